@@ -1,0 +1,71 @@
+# ==============================================================================
+# Makefile  DURIS build, checks and sign-off
+# ==============================================================================
+
+DESIGN      ?= spdt_78g
+PYTHON      ?= python3.11
+export PDK_ROOT ?= /opt/pdk
+
+VENV        := .venv
+PY          := $(VENV)/bin/python
+DESIGN_FILE := designs/$(DESIGN).toml
+CELLS       := duris_unit duris_array_tx duris_array_rx
+GDS         := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all venv compile cells taps wiring test signoff pending check clean
+
+all: compile
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+$(PY): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $(PY)
+
+venv: $(PY)
+
+# ------------------------------------------------------------------------------
+# Flow
+# ------------------------------------------------------------------------------
+
+compile: $(PY)
+	$(PY) -m duris.cli compile $(DESIGN_FILE) --cells build/cells --gds build/gds
+
+# refresh the committed schematics after a change to the netlister or design
+cells: compile
+	cp $(CELLS:%=build/cells/%.spice) cells/
+
+# ------------------------------------------------------------------------------
+# Own checks
+# ------------------------------------------------------------------------------
+
+# reads the built layouts as they are, so a damaged copy is judged unrebuilt
+taps: $(PY)
+	$(PY) rules/taps.py --design $(DESIGN_FILE) $(GDS)
+
+wiring: $(PY)
+	$(PY) -m duris.cli wiring $(DESIGN_FILE)
+
+test: $(PY)
+	$(PY) -m pytest -q
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+
+pending:
+	@echo "---- signoff/pending: items not built or not met ----"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+	@echo "---- $$(grep -cvE '^\s*(#|$$)' signoff/pending) rows ----"
+
+signoff: pending
+	signoff run signoff/spdt.toml
+
+check: compile taps wiring test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,86 @@
+=============================
+DURIS design review findings
+=============================
+
+1. Findings of the plan review
+==============================
+
+The plan was reviewed before design work began, and each finding changed the plan. The table below gives each finding with the test or run that now covers it. A finding that nothing covers yet has a row of its own in signoff/pending under ``duris:review:``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Feed inductance inside a branch never reaches the benches, because sign-off extracts C only. A few pH of feed moves S22 by 2 to 4 dB.
+     - high
+     - Compact arrays with a centre feed, a bounded feed length, and a series R-L per feed from the line model.
+     - Partly. The arrays are drawn as near-square tiles with a centre drain feed (test_tiler). The feed model is not built (pending ``duris:review:R1``).
+   * - R2
+     - A cap_cmim stub end is not a short at 78 GHz, and sizing on it passes sign-off while the real capacitor fails S22.
+     - high
+     - cap_rfcmim for stub ends and DC blocks, with the plate reactance in the stub length.
+     - Not yet. The branch cells are not drawn (pending ``duris:review:R2``).
+   * - R3
+     - The PCell's Metal1 strips add about 21 % to the unit Coff, so the array agreement row fails and the stub detunes.
+     - high
+     - A wiring budget of 8 % of unit Coff, met by trimmed metal and straps on different metals, and characterisation of the extracted unit.
+     - The unit is drawn with split contacts and a Metal2 drain bar and meets the budget at 6.44 % of Coff (``make wiring``, doc/unit_wiring.rst, test_wiring). Characterisation of the extracted unit is not built (pending ``duris:step:characterise``).
+   * - R4
+     - Sizing for isolation alone fails S22 at ss and 86 GHz.
+     - high
+     - The sizer picks the unit count and the tuning frequency together.
+     - Not yet. The sizer is not built (pending ``duris:review:R4``).
+   * - R5
+     - The first insertion-loss budget was about 1 dB short.
+     - medium
+     - The restated budget and a sized per-unit gate resistor.
+     - Partly. The gate resistor is a design-file value (3 kOhm) and is drawn as a folded rppd. The budget is not checked by any bench yet (pending ``duris:review:R5``).
+   * - R6
+     - ngspice refuses an LTRA line with loss conductance, and TXL has no AC response.
+     - medium
+     - Lumped RLGC ladders of at least 16 sections per quarter wave.
+     - Not yet. The line model is not built (pending ``duris:review:R6``).
+   * - R7
+     - One array cell shared by both branches left the half_isolation_array fault nothing to patch.
+     - medium
+     - Separate TX and RX array and branch cells.
+     - The arrays are separate cells, duris_array_tx and duris_array_rx, each with its own count in the design file (test_netlist, signoff lvs). The fault itself needs the sp bench (pending ``duris:fault:half_isolation_array``).
+   * - R8
+     - Two faults named no single failing row.
+     - medium
+     - stub_short and gate_resistors_shorted both fail spec:s22, and stub_short patches the drawn stubs only.
+     - Not yet (pending ``duris:review:R8``).
+   * - R9
+     - No step wrote the Touchstone view.
+     - medium
+     - acsk writes a .s3p per corner and state with scikit-rf.
+     - Not yet (pending ``duris:review:R9``).
+   * - R10
+     - No single line's capacitance can be read from the extracted switch.
+     - medium
+     - A line-only test layout extracted by Magic.
+     - Not yet (pending ``duris:review:R10``).
+
+2. Cases from the second review
+===============================
+
+The second review gave one case, which was found by reading the plan and was not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - failing case
+     - rule now in the plan of the cell
+     - status
+   * - 1
+     - The branch cell joins the array drain, the DC block and the node inside it, so a bench can add the feed only in series with the line. The port then sees the bare array resistance, and isolation reads about 1.7 dB better than the layout gives at ss and 86 GHz.
+     - duris_branch_tx and duris_branch_rx bring the array drain out as a pin of its own. duris_spdt joins it to the node in metal, and every RF bench places the modelled feed, ground bus included, between the node and that pin.
+     - Not built yet. The branch cells, duris_spdt and the sp bench carry the rule in signoff/pending (``duris:review:second_case1``).

@@ -1,0 +1,59 @@
+# ==============================================================================
+# cli.py  duris command line
+# ==============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import design as design_file
+from . import kit
+
+
+def _compile(args):
+    from . import netlist, tiler
+
+    design = design_file.load(args.design)
+    cells = netlist.render(design, source=args.design)
+    layout_cells = None
+    if args.gds:
+        layout_cells = tiler.build_in_memory(design)
+    netlist.write(cells, args.cells)
+    if layout_cells:
+        tiler.write_all(layout_cells, args.gds)
+    for name in cells:
+        print(f"compiled {name}")
+
+
+def _wiring(args):
+    from . import wiring
+    status = wiring.main([args.design])
+    if status:
+        raise SystemExit(status)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="duris")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    compile_ = commands.add_parser("compile", help="netlists and layouts of the cells")
+    compile_.add_argument("design")
+    compile_.add_argument("--cells", default="build/cells")
+    compile_.add_argument("--gds", default="build/gds")
+    compile_.set_defaults(run=_compile)
+
+    wiring_ = commands.add_parser("wiring", help="drain wiring of the unit against its Coff")
+    wiring_.add_argument("design")
+    wiring_.set_defaults(run=_wiring)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (design_file.DesignError, kit.KitError, ValueError) as error:
+        print(f"duris: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+# ==============================================================================
+# design.py  design file reader and checks
+# ==============================================================================
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class DesignError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Schema: key, type, lower bound
+# ------------------------------------------------------------------------------
+
+SCHEMA = {
+    "unit": {
+        "finger_width_um": (float, 0.15),
+        "fingers": (int, 1),
+        "length_um": (float, 0.13),
+        "drain_contacts": (int, 1),
+        "source_contacts": (int, 1),
+    },
+    "gate_resistor": {
+        "ohms": (float, 200.0),
+        "width_um": (float, 0.5),
+        "bends": (int, 0),
+    },
+    "tap": {
+        "ring_width_um": (float, 0.36),
+        "max_distance_um": (float, 0.1),
+    },
+    "array.tx": {
+        "units": (int, 1),
+    },
+    "array.rx": {
+        "units": (int, 1),
+    },
+    "budget": {
+        "unit_wiring_pct": (float, 0.0),
+    },
+}
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    values: dict
+
+    def __getitem__(self, dotted):
+        table, key = dotted.rsplit(".", 1)
+        return self.values[table][key]
+
+
+def _flatten(raw, prefix=""):
+    tables = {}
+    for key, value in raw.items():
+        name = f"{prefix}{key}"
+        if isinstance(value, dict):
+            if any(isinstance(v, dict) for v in value.values()):
+                tables.update(_flatten(value, name + "."))
+            else:
+                tables[name] = value
+        else:
+            raise DesignError(f"{name}: a value outside any table")
+    return tables
+
+
+def _number(where, value, kind, lower):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}: {value!r} is not a number")
+    if kind is int:
+        if isinstance(value, float) and not value.is_integer():
+            raise DesignError(f"{where}: {value!r} is not a whole number")
+        value = int(value)
+    else:
+        value = float(value)
+        if not math.isfinite(value):
+            raise DesignError(f"{where}: {value!r} is not finite")
+    if value < lower:
+        raise DesignError(f"{where}: {value} is below {lower}")
+    return value
+
+
+def load(path):
+    path = Path(path)
+    try:
+        raw = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+
+    tables = _flatten(raw)
+    for table in tables:
+        if table not in SCHEMA:
+            raise DesignError(f"{path}: unknown table [{table}]")
+
+    values = {}
+    for table, keys in SCHEMA.items():
+        given = tables.get(table)
+        if given is None:
+            raise DesignError(f"{path}: missing table [{table}]")
+        for key in given:
+            if key not in keys:
+                raise DesignError(f"{path}: unknown key {table}.{key}")
+        values[table] = {}
+        for key, (kind, lower) in keys.items():
+            if key not in given:
+                raise DesignError(f"{path}: missing key {table}.{key}")
+            values[table][key] = _number(f"{path}: {table}.{key}", given[key], kind, lower)
+
+    return Design(name=path.stem, values=values)

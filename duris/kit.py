@@ -1,0 +1,103 @@
+# ==============================================================================
+# kit.py  IHP SG13G2 paths, layers and device constants
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+
+class KitError(Exception):
+    pass
+
+
+def kit_root(kit=KIT):
+    if kit != KIT:
+        raise KitError(f"kit {kit!r} is not supported, only {KIT}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / kit
+    if not path.is_dir():
+        raise KitError(f"kit {kit!r} is not installed under {root}")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# GDS layers (layer, datatype)
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":     (1, 0),
+    "GatPoly":   (5, 0),
+    "Cont":      (6, 0),
+    "nSD":       (7, 0),
+    "Metal1":    (8, 0),
+    "Metal1pin": (8, 2),
+    "Metal1txt": (8, 25),
+    "pSD":       (14, 0),
+    "Via1":      (19, 0),
+    "Metal2":    (10, 0),
+    "Metal2pin": (10, 2),
+    "Metal2txt": (10, 25),
+    "Via2":      (29, 0),
+    "Metal3":    (30, 0),
+    "Metal3pin": (30, 2),
+    "Metal3txt": (30, 25),
+    "Via3":      (49, 0),
+    "Metal4":    (50, 0),
+    "Metal4pin": (50, 2),
+    "Metal4txt": (50, 25),
+    "NWell":     (31, 0),
+    "Substrate": (40, 0),
+}
+
+# ------------------------------------------------------------------------------
+# rppd, from the kit's resistor model
+# ------------------------------------------------------------------------------
+
+RPPD_SHEET_OHMS = 260.0
+RPPD_HEAD_OHM_M = 35e-6
+RPPD_WIDTH_BIAS_M = 0.006e-6
+RPPD_BEND_KAPPA = 1.85
+RPPD_SEGMENT_SPACE_M = 0.18e-6
+
+
+def rppd_length_um(ohms, width_um, bends=0):
+    """Length of each straight segment that gives `ohms` at nominal sheet resistance."""
+    width = width_um * 1e-6
+    body = ohms - 2 * RPPD_HEAD_OHM_M / width
+    if body <= 0:
+        raise KitError(f"rppd of {ohms} Ohm is below its two heads at w={width_um} um")
+    weff = width + RPPD_WIDTH_BIAS_M
+    total = body * weff / RPPD_SHEET_OHMS
+    corners = (2 / RPPD_BEND_KAPPA * weff + RPPD_SEGMENT_SPACE_M) * bends
+    length = (total - corners) / (bends + 1)
+    if length <= 0:
+        raise KitError(f"rppd of {ohms} Ohm is too short for {bends} bends")
+    return round(length * 1e6 / 0.01) * 0.01
+
+
+# ------------------------------------------------------------------------------
+# SG13_dev PCell library
+# ------------------------------------------------------------------------------
+
+_pcells = None
+
+
+def pcell_library(kit=KIT):
+    global _pcells
+    if _pcells is not None:
+        return _pcells
+    python = kit_root(kit) / "libs.tech" / "klayout" / "python"
+    for path in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if str(path) not in sys.path:
+            sys.path.append(str(path))
+    import pya
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    _pcells = pya.Library.library_by_name("SG13_dev")
+    if _pcells is None:
+        raise KitError("the SG13_dev PCell library did not load")
+    return _pcells

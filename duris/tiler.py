@@ -1,0 +1,449 @@
+# ==============================================================================
+# tiler.py  unit cell and shunt array layouts
+# ==============================================================================
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+
+DBU = 0.001
+
+
+def nm(value_um):
+    return int(round(value_um / DBU))
+
+
+# ------------------------------------------------------------------------------
+# Drawing rules used here
+# ------------------------------------------------------------------------------
+
+CONT = 0.16
+CONT_SPACE = 0.18
+CONT_IN_ACTIV = 0.07
+CONT_IN_POLY = 0.07
+METAL_OVER_CONT = 0.05
+VIA = 0.19
+VIA_SPACE = 0.22
+METAL_OVER_VIA = 0.05
+PSD_OVER_ACTIV = 0.03
+POLY_ENDCAP = 0.18
+CLEAR = 0.30
+IMPLANT_CLEAR = 0.45
+
+
+@dataclass
+class Port:
+    name: str
+    layer: str
+    box: tuple
+
+
+@dataclass
+class Drawn:
+    cell: object
+    ports: list = field(default_factory=list)
+    anchors: dict = field(default_factory=dict)
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def layer(self, name):
+        number, datatype = kit.LAYERS[name]
+        return self.layout.layer(number, datatype)
+
+    def box(self, name, x1, y1, x2, y2):
+        import pya
+        self.cell.shapes(self.layer(name)).insert(
+            pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+    def polygon(self, name, polygon):
+        self.cell.shapes(self.layer(name)).insert(polygon)
+
+    def via_array(self, via, x1, y1, x2, y2):
+        """Vias of minimum size, as many as fit inside the box with the metal enclosure."""
+        pitch = VIA + VIA_SPACE
+        inner_x = (x2 - x1) - 2 * METAL_OVER_VIA
+        inner_y = (y2 - y1) - 2 * METAL_OVER_VIA
+        count_x = max(1, int((inner_x - VIA) // pitch) + 1)
+        count_y = max(1, int((inner_y - VIA) // pitch) + 1)
+        span_x = (count_x - 1) * pitch + VIA
+        span_y = (count_y - 1) * pitch + VIA
+        start_x = round(((x1 + x2) - span_x) / 2, 3)
+        start_y = round(((y1 + y2) - span_y) / 2, 3)
+        for i in range(count_x):
+            for j in range(count_y):
+                x = start_x + i * pitch
+                y = start_y + j * pitch
+                self.box(via, x, y, x + VIA, y + VIA)
+
+    def port(self, drawn, name, metal, x1, y1, x2, y2):
+        import pya
+        self.box(metal + "pin", x1, y1, x2, y2)
+        text = pya.Text(name, pya.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2)))
+        self.cell.shapes(self.layer(metal + "txt")).insert(text)
+        self.cell.shapes(self.layer(metal)).insert(text)
+        drawn.ports.append(Port(name, metal, (x1, y1, x2, y2)))
+
+
+def new_layout():
+    import pya
+    kit.pcell_library()
+    layout = pya.Layout()
+    layout.dbu = DBU
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def _snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def _boxes(cell, layer):
+    found = []
+    for shape in cell.shapes(layer).each():
+        if not shape.is_text():
+            found.append(shape.bbox())
+    return found
+
+
+# ------------------------------------------------------------------------------
+# duris_unit
+# ------------------------------------------------------------------------------
+
+def draw_unit(layout, design, name="duris_unit", strips="split", drain_bar="over"):
+    """Layout of one switch unit.
+
+    strips "split" contacts the drain at the top of each strip and the source at
+    the bottom, so their Metal1 never runs side by side; "full" contacts the whole
+    finger as the PCell does. drain_bar "over" runs the Metal2 drain bar along the
+    drain vias over the active; "above" runs it above the gate bar.
+    """
+    import pya
+
+    fingers = design["unit.fingers"]
+    finger_w = design["unit.finger_width_um"]
+    length = design["unit.length_um"]
+    drain_rows = design["unit.drain_contacts"]
+    source_rows = design["unit.source_contacts"]
+    ring_w = design["tap.ring_width_um"]
+    res_w = design["gate_resistor.width_um"]
+    bends = design["gate_resistor.bends"]
+    res_l = kit.rppd_length_um(design["gate_resistor.ohms"], res_w, bends)
+
+    rows = int((finger_w - 2 * CONT_IN_ACTIV + CONT_SPACE) // (CONT + CONT_SPACE))
+    if drain_rows + source_rows > rows:
+        raise ValueError(
+            f"unit.drain_contacts + unit.source_contacts = {drain_rows + source_rows}, "
+            f"but a {finger_w} um finger holds {rows} contact rows")
+
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    drawn = Drawn(cell)
+    library = kit.pcell_library()
+
+    # transistor from the kit PCell, flattened so its strips can be trimmed
+    device = layout.create_cell("nmos", "SG13_dev", {
+        "model": "sg13_lv_nmos",
+        "w": f"{fingers * finger_w:.3f}u",
+        "l": f"{length:.3f}u",
+        "ng": fingers,
+    })
+    if device is None:
+        raise kit.KitError("the SG13_dev nmos PCell did not build")
+    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+    cell.flatten(True)
+
+    contacts = _boxes(cell, canvas.layer("Cont"))
+    columns = sorted({(box.left + box.right) // 2 for box in contacts})
+    columns = [x * DBU for x in columns]
+    gates = sorted(_boxes(cell, canvas.layer("GatPoly")), key=lambda b: b.left)
+    active = cell.bbox_per_layer(canvas.layer("Activ"))
+    width = active.width() * DBU
+    height = active.height() * DBU
+    if len(columns) != fingers + 1 or len(gates) != fingers or abs(height - finger_w) > 1e-6:
+        raise kit.KitError("the nmos PCell was not drawn as expected")
+
+    for layer in ("Cont", "Metal1", "Metal1pin"):
+        cell.shapes(canvas.layer(layer)).clear()
+    number, datatype = 5, 2
+    cell.shapes(layout.layer(number, datatype)).clear()
+
+    # contact rows, drain at the top of each strip and source at the bottom
+    def row_y(index, from_top):
+        if from_top:
+            top = height - CONT_IN_ACTIV - index * (CONT + CONT_SPACE)
+            return top - CONT, top
+        bottom = CONT_IN_ACTIV + index * (CONT + CONT_SPACE)
+        return bottom, bottom + CONT
+
+    source_strips = []
+    drain_pad_w = VIA + 2 * METAL_OVER_VIA
+    drain_pads = []
+    for index, x in enumerate(columns):
+        is_drain = index % 2 == 1
+        count = drain_rows if is_drain else source_rows
+        if strips == "full":
+            count = rows
+        spans = [row_y(i, is_drain) for i in range(count)]
+        for y1, y2 in spans:
+            canvas.box("Cont", x - CONT / 2, y1, x + CONT / 2, y2)
+        low = min(y for y, _ in spans) - METAL_OVER_CONT
+        high = max(y for _, y in spans) + METAL_OVER_CONT
+        if is_drain:
+            canvas.box("Metal1", x - drain_pad_w / 2, low, x + drain_pad_w / 2, high)
+            top_y1, top_y2 = spans[0]
+            middle = (top_y1 + top_y2) / 2
+            canvas.box("Via1", x - VIA / 2, middle - VIA / 2, x + VIA / 2, middle + VIA / 2)
+            drain_pads.append((x, middle))
+        else:
+            canvas.box("Metal1", x - CONT / 2, low, x + CONT / 2, high)
+            source_strips.append(x)
+
+    # gate bar and contact, right of the active
+    poly_bar = (height + POLY_ENDCAP - 0.06, height + POLY_ENDCAP + 0.16)
+    pad = CONT + 2 * CONT_IN_POLY
+    pad_x1 = width + CLEAR
+    pad_x2 = pad_x1 + pad
+    canvas.box("GatPoly", gates[0].left * DBU, poly_bar[0], pad_x2, poly_bar[1])
+    canvas.box("GatPoly", pad_x1, poly_bar[0], pad_x2, poly_bar[0] + pad)
+    gate_x = (pad_x1 + pad_x2) / 2
+    gate_y = poly_bar[0] + pad / 2
+    canvas.box("Cont", gate_x - CONT / 2, gate_y - CONT / 2, gate_x + CONT / 2, gate_y + CONT / 2)
+    half = VIA / 2 + METAL_OVER_VIA + 0.01
+    canvas.box("Metal1", gate_x - half, gate_y - half, gate_x + half, gate_y + half)
+    canvas.box("Via1", gate_x - VIA / 2, gate_y - VIA / 2, gate_x + VIA / 2, gate_y + VIA / 2)
+
+    # drain bar on Metal2, clear of the source metal
+    strap_w = VIA + 2 * METAL_OVER_VIA + 0.10
+    if drain_bar == "over":
+        middle = drain_pads[0][1]
+        drain_bar = (middle - VIA / 2 - METAL_OVER_VIA, middle + VIA / 2 + METAL_OVER_VIA)
+    else:
+        drain_bar = (gate_y + half + 0.25, gate_y + half + 0.55)
+        for x, middle in drain_pads:
+            canvas.box("Metal2", x - strap_w / 2, middle - VIA / 2 - METAL_OVER_VIA,
+                       x + strap_w / 2, drain_bar[0])
+    bar_x1 = drain_pads[0][0] - drain_pad_w / 2
+    bar_x2 = drain_pads[-1][0] + drain_pad_w / 2
+    canvas.box("Metal2", bar_x1, drain_bar[0], bar_x2, drain_bar[1])
+
+    # gate resistor, folded, right of the gate contact with both heads low
+    resistor = layout.create_cell("rppd", "SG13_dev", {
+        "model": "res_rppd",
+        "w": f"{res_w:.3f}u",
+        "l": f"{res_l:.3f}u",
+        "b": bends,
+    })
+    if resistor is None:
+        raise kit.KitError("the SG13_dev rppd PCell did not build")
+    res_box = resistor.bbox()
+    heads = sorted(_boxes(resistor, canvas.layer("Metal1")), key=lambda b: b.left)
+    if len(heads) != 2 or (bends % 2 == 1) != (heads[0].bottom == heads[1].bottom):
+        raise kit.KitError("the rppd PCell was not drawn as expected")
+    dx = _snap(pad_x2 + IMPLANT_CLEAR - res_box.left * DBU)
+    dy = _snap(-res_box.bottom * DBU)
+    cell.insert(pya.CellInstArray(resistor.cell_index(), pya.Trans(pya.Vector(nm(dx), nm(dy)))))
+    placed = res_box.moved(nm(dx), nm(dy))
+    gate_head, ctrl_head = [head.moved(nm(dx), nm(dy)) for head in heads]
+    head_y = gate_head.center().y * DBU
+    head_x = gate_head.center().x * DBU
+    canvas.box("Via1", head_x - VIA / 2, head_y - VIA / 2, head_x + VIA / 2, head_y + VIA / 2)
+    canvas.box("Metal2", gate_x - strap_w / 2, head_y - strap_w / 2,
+               gate_x + strap_w / 2, gate_y + half)
+    canvas.box("Metal2", gate_x - strap_w / 2, head_y - strap_w / 2,
+               head_x + strap_w / 2, head_y + strap_w / 2)
+    ctrl_x = ctrl_head.center().x * DBU
+    ctrl_y = ctrl_head.center().y * DBU
+    canvas.box("Via1", ctrl_x - VIA / 2, ctrl_y - VIA / 2, ctrl_x + VIA / 2, ctrl_y + VIA / 2)
+    ctrl_box = (ctrl_x - strap_w / 2, ctrl_y - 0.25, ctrl_x + strap_w / 2, ctrl_y + 0.25)
+    canvas.box("Metal2", *ctrl_box)
+
+    # closed ptap ring, the source strips run down into its lower side
+    hole_x1 = -IMPLANT_CLEAR
+    hole_x2 = placed.right * DBU + IMPLANT_CLEAR
+    hole_y1 = min(-IMPLANT_CLEAR, placed.bottom * DBU - IMPLANT_CLEAR)
+    hole_y2 = max(drain_bar[1], gate_y + half, placed.top * DBU) + IMPLANT_CLEAR
+    _ring(canvas, hole_x1, hole_y1, hole_x2, hole_y2, ring_w)
+    for x in source_strips:
+        canvas.box("Metal1", x - CONT / 2, hole_y1 - ring_w / 2, x + CONT / 2, CONT_IN_ACTIV)
+
+    # ports
+    canvas.port(drawn, "d", "Metal2", bar_x1, drain_bar[0], bar_x2, drain_bar[1])
+    canvas.port(drawn, "ctrl", "Metal2", *ctrl_box)
+    canvas.port(drawn, "gnd", "Metal1", hole_x1 - ring_w, hole_y1 - ring_w, hole_x1, hole_y1)
+
+    # origin at the ring's lower left corner
+    shift = pya.Trans(pya.Vector(-nm(hole_x1 - ring_w), -nm(hole_y1 - ring_w)))
+    cell.transform(shift)
+    offset_x = -(hole_x1 - ring_w)
+    offset_y = -(hole_y1 - ring_w)
+    drawn.ports = [Port(p.name, p.layer, (p.box[0] + offset_x, p.box[1] + offset_y,
+                                           p.box[2] + offset_x, p.box[3] + offset_y))
+                   for p in drawn.ports]
+    drawn.anchors = {
+        "drain_bar": (bar_x1 + offset_x, drain_bar[0] + offset_y,
+                      bar_x2 + offset_x, drain_bar[1] + offset_y),
+        "ctrl": (ctrl_box[0] + offset_x, ctrl_box[1] + offset_y,
+                 ctrl_box[2] + offset_x, ctrl_box[3] + offset_y),
+        "ring": ring_w,
+        "size": (hole_x2 - hole_x1 + 2 * ring_w, hole_y2 - hole_y1 + 2 * ring_w),
+        "active": (offset_x, offset_y, width + offset_x, height + offset_y),
+    }
+    return drawn
+
+
+def _ring(canvas, x1, y1, x2, y2, ring_w):
+    import pya
+    outer = pya.Region(pya.Box(nm(x1 - ring_w), nm(y1 - ring_w), nm(x2 + ring_w), nm(y2 + ring_w)))
+    inner = pya.Region(pya.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+    ring = outer - inner
+    for polygon in ring.each():
+        canvas.polygon("Activ", polygon)
+        canvas.polygon("Metal1", polygon)
+    grow = nm(PSD_OVER_ACTIV)
+    implant = (outer.sized(grow)) - (inner.sized(-grow))
+    for polygon in implant.each():
+        canvas.polygon("pSD", polygon)
+
+    # contacts along the centre line of each side
+    pitch = CONT + CONT_SPACE + 0.02
+    centre = ring_w / 2
+    corners = [(x1 - centre, y1 - centre), (x2 + centre, y1 - centre),
+               (x2 + centre, y2 + centre), (x1 - centre, y2 + centre)]
+    spots = set()
+    for (ax, ay), (bx, by) in zip(corners, corners[1:] + corners[:1]):
+        run = math.hypot(bx - ax, by - ay)
+        count = int(run // pitch)
+        for i in range(count):
+            t = i * pitch / run
+            spots.add((round(ax + t * (bx - ax), 3), round(ay + t * (by - ay), 3)))
+    for x, y in spots:
+        canvas.box("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+
+
+# ------------------------------------------------------------------------------
+# duris_array_tx, duris_array_rx
+# ------------------------------------------------------------------------------
+
+def grid(units, unit_w, unit_h):
+    """Columns and rows of the most nearly square tile that holds every unit."""
+    best = None
+    for columns in range(1, units + 1):
+        rows = math.ceil(units / columns)
+        if (rows - 1) * columns >= units:
+            continue
+        aspect = max(columns * unit_w, rows * unit_h) / min(columns * unit_w, rows * unit_h)
+        key = (round(aspect, 6), rows * columns - units)
+        if best is None or key < best[0]:
+            best = (key, columns, rows)
+    return best[1], best[2]
+
+
+def draw_array(layout, unit, units, name):
+    import pya
+
+    if units < 1:
+        raise ValueError(f"{name}: unit count {units} is below 1")
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    drawn = Drawn(cell)
+    unit_w, unit_h = unit.anchors["size"]
+    columns, rows = grid(units, unit_w, unit_h)
+
+    # repeated instances, the last row centred
+    places = []
+    for index in range(units):
+        row, column = divmod(index, columns)
+        in_row = min(columns, units - row * columns)
+        shift = (columns - in_row) * unit_w / 2
+        x = _snap(shift + column * unit_w)
+        y = row * unit_h
+        cell.insert(pya.CellInstArray(unit.cell.cell_index(),
+                                      pya.Trans(pya.Vector(nm(x), nm(y)))))
+        places.append((row, x, y))
+
+    total_w = columns * unit_w
+    total_h = rows * unit_h
+    spine_w = 2.0
+    spine_x1 = _snap(total_w / 2 - spine_w / 2)
+    spine_x2 = spine_x1 + spine_w
+    ctrl_x1 = 0.0
+    ctrl_x2 = 1.0
+
+    # drain rails on Metal3, one a row, joined by the centre spine on Metal4
+    bar = unit.anchors["drain_bar"]
+    ctrl = unit.anchors["ctrl"]
+    for row in range(rows):
+        in_row = [x for r, x, _ in places if r == row]
+        y = row * unit_h
+        rail_y1 = y + bar[1]
+        rail_y2 = y + bar[3]
+        rail_x1 = min(in_row) + bar[0]
+        rail_x2 = max(in_row) + bar[2]
+        canvas.box("Metal3", min(rail_x1, spine_x1), rail_y1, max(rail_x2, spine_x2), rail_y2)
+        for x in in_row:
+            canvas.via_array("Via2", x + bar[0], rail_y1, x + bar[2], rail_y2)
+        canvas.via_array("Via3", spine_x1, rail_y1, spine_x2, rail_y2)
+
+        # control rails on Metal3, joined at the left edge on Metal4
+        ctrl_y1 = y + ctrl[1]
+        ctrl_y2 = y + ctrl[3]
+        canvas.box("Metal3", ctrl_x1, ctrl_y1, max(in_row) + ctrl[2], ctrl_y2)
+        for x in in_row:
+            canvas.via_array("Via2", x + ctrl[0], ctrl_y1, x + ctrl[2], ctrl_y2)
+        canvas.via_array("Via3", ctrl_x1, ctrl_y1, ctrl_x2, ctrl_y2)
+
+    first_drain = unit.anchors["drain_bar"][1]
+    last_drain = (rows - 1) * unit_h + unit.anchors["drain_bar"][3]
+    canvas.box("Metal4", spine_x1, first_drain, spine_x2, last_drain)
+    first_ctrl = ctrl[1]
+    last_ctrl = (rows - 1) * unit_h + ctrl[3]
+    canvas.box("Metal4", ctrl_x1, first_ctrl, ctrl_x2, last_ctrl)
+
+    # ports
+    middle_row = (rows - 1) // 2
+    feed_y1 = middle_row * unit_h + bar[1]
+    canvas.port(drawn, "d", "Metal4", spine_x1, feed_y1, spine_x2, feed_y1 + (bar[3] - bar[1]))
+    canvas.port(drawn, "ctrl", "Metal4", ctrl_x1, first_ctrl, ctrl_x2, ctrl[3])
+    ring = unit.anchors["ring"]
+    x0 = min(x for _, x, _ in places)
+    canvas.port(drawn, "gnd", "Metal1", x0, 0.0, x0 + ring, ring)
+    drawn.anchors = {"grid": (columns, rows), "size": (total_w, total_h)}
+    return drawn
+
+
+# ------------------------------------------------------------------------------
+# Build every cell into its own GDS
+# ------------------------------------------------------------------------------
+
+def write_cell(layout, cell, path):
+    import pya
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.select_all_layers()
+    options.clear_cells()
+    options.add_cell(cell.cell_index())
+    layout.write(str(path), options)
+
+
+def build_in_memory(design):
+    layout = new_layout()
+    unit = draw_unit(layout, design)
+    drawn = {"duris_unit": unit}
+    for side in ("tx", "rx"):
+        name = f"duris_array_{side}"
+        drawn[name] = draw_array(layout, unit, design[f"array.{side}.units"], name)
+    return layout, drawn
+
+
+def write_all(built, gds_dir):
+    layout, drawn = built
+    for name, cell in drawn.items():
+        write_cell(layout, cell.cell, Path(gds_dir) / f"{name}.gds")

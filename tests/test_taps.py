@@ -1,0 +1,286 @@
+# ==============================================================================
+# test_taps.py  tests of the substrate-tap rule
+# ==============================================================================
+
+import importlib.util
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+GENERATOR = ROOT / "tests" / "cases" / "taps" / "make_tap_cases.py"
+LIMIT = 1.0
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+taps = load("taps", ROOT / "rules" / "taps.py")
+generator = load("make_tap_cases", GENERATOR)
+
+# layouts are never committed, so the cases are drawn afresh for each session
+CASES = Path(tempfile.mkdtemp(prefix="taps-cases-"))
+WRITTEN = generator.write_cases(CASES)
+
+
+def run(capsys, *argv):
+    code = taps.main([str(arg) for arg in argv])
+    return code, capsys.readouterr().out.splitlines()
+
+
+# ------------------------------------------------------------------------------
+# Distance limit
+# ------------------------------------------------------------------------------
+
+def test_just_within_passes():
+    result = taps.check(CASES / "just_within.gds", LIMIT)
+    assert result.passed
+    assert result.distances_um == [pytest.approx(0.990)]
+
+
+def test_just_past_fails():
+    result = taps.check(CASES / "just_past.gds", LIMIT)
+    assert not result.passed
+    assert result.worst_um == pytest.approx(1.010)
+    assert len(result.misses) == 1
+    assert "1.010 um" in result.misses[0]
+
+
+def test_limit_is_inclusive_to_one_database_unit():
+    assert taps.check(CASES / "just_within.gds", 0.990).passed
+    assert not taps.check(CASES / "just_within.gds", 0.989).passed
+
+
+@pytest.mark.parametrize("name, order", [
+    ("two_actives_far_left.gds", [0.95, 0.80]),
+    ("two_actives_far_right.gds", [0.80, 0.95]),
+])
+def test_worst_over_two_actives(name, order):
+    result = taps.check(CASES / name, LIMIT)
+    assert result.passed
+    assert result.distances_um == [pytest.approx(value) for value in order]
+    assert result.worst_um == pytest.approx(0.95)
+
+    tight = taps.check(CASES / name, 0.90)
+    assert not tight.passed
+    assert len(tight.misses) == 1
+    assert "0.950 um" in tight.misses[0]
+
+
+def test_generated_worst_distances_agree():
+    for make in generator.LAYOUTS:
+        _, worst_nm = make()
+        if worst_nm is None:
+            continue
+        result = taps.check(CASES / f"{make.__name__}.gds", LIMIT)
+        assert result.worst_um == pytest.approx(worst_nm / 1000), make.__name__
+
+
+# ------------------------------------------------------------------------------
+# Ring and active presence
+# ------------------------------------------------------------------------------
+
+def test_ring_with_gap_fails():
+    result = taps.check(CASES / "ring_gap.gds", LIMIT)
+    assert not result.passed
+    assert result.misses == ["no closed ptap ring around the active at (1.000, 0.500)"]
+
+
+def test_active_without_ring_fails():
+    result = taps.check(CASES / "no_ring.gds", LIMIT)
+    assert not result.passed
+    assert "no closed ptap ring" in result.misses[0]
+
+
+def test_ring_without_active_fails():
+    result = taps.check(CASES / "ring_only.gds", LIMIT)
+    assert not result.passed
+    assert "no NMOS active" in result.problem
+
+
+def test_nwell_devices_are_not_nmos():
+    result = taps.check(CASES / "with_nwell.gds", LIMIT)
+    assert result.passed
+    assert len(result.distances_um) == 1
+
+
+def test_active_in_subcell_is_found():
+    result = taps.check(CASES / "in_subcell.gds", LIMIT)
+    assert result.passed
+    assert result.worst_um == pytest.approx(0.990)
+
+
+# ------------------------------------------------------------------------------
+# Unreadable input
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, problem", [
+    ("absent.gds", "no such file"),
+    ("garbled.gds", "not a GDS stream"),
+    ("truncated.gds", "cannot read"),
+    ("no_top_cell.gds", "no top cell"),
+])
+def test_unreadable_gds_fails(capsys, name, problem):
+    if name == "absent.gds":
+        assert not (CASES / name).exists()
+    result = taps.check(CASES / name, LIMIT)
+    assert not result.passed
+    assert problem in result.problem
+
+    code, lines = run(capsys, "--distance", LIMIT, CASES / name)
+    assert code == 1
+    assert problem in lines[0]
+    assert lines[-1] == "taps: FAIL"
+
+
+def test_one_failing_file_fails_the_run(capsys):
+    code, lines = run(capsys, "--distance", LIMIT, CASES / "just_within.gds",
+                      CASES / "garbled.gds")
+    assert code == 1
+    assert lines[0].startswith("taps: just_within: pass")
+    assert lines[-1] == "taps: FAIL"
+
+
+# ------------------------------------------------------------------------------
+# Kit
+# ------------------------------------------------------------------------------
+
+def test_other_kit_fails(capsys):
+    result = taps.check(CASES / "just_within.gds", LIMIT, kit="nokit")
+    assert not result.passed
+    assert "'nokit' is not supported" in result.problem
+
+    code, lines = run(capsys, "--kit", "nokit", "--distance", LIMIT, CASES / "just_within.gds")
+    assert code != 0
+    assert "'nokit' is not supported" in lines[0]
+    assert lines[-1] == "taps: FAIL"
+
+
+def test_missing_kit_fails(capsys, monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    code, lines = run(capsys, "--distance", LIMIT, CASES / "just_within.gds")
+    assert code != 0
+    assert "not installed" in lines[0]
+
+    monkeypatch.delenv("PDK_ROOT")
+    code, lines = run(capsys, "--distance", LIMIT, CASES / "just_within.gds")
+    assert code != 0
+    assert "PDK_ROOT is not set" in lines[0]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_pass_report(capsys):
+    code, lines = run(capsys, "--distance", LIMIT, CASES / "two_actives_far_left.gds")
+    assert code == 0
+    assert lines == [
+        "taps: two_actives_far_left: pass, 2 active regions, worst distance 0.950 um",
+        "taps: PASS",
+    ]
+
+
+def test_fail_report_gives_location(capsys):
+    code, lines = run(capsys, "--distance", LIMIT, CASES / "just_past.gds")
+    assert code == 1
+    assert lines[0].startswith("taps: just_past: FAIL, 1 active regions, 1 misses")
+    assert re.search(r"near \(\d+\.\d{3}, \d+\.\d{3}\)", lines[1])
+    assert lines[-1] == "taps: FAIL"
+
+
+@pytest.mark.parametrize("distance, code", [(1.0, 0), (0.98, 1)])
+def test_distance_from_design_file(capsys, tmp_path, distance, code):
+    design = tmp_path / "design.toml"
+    design.write_text(f"[tap]\nring_width_um = 0.44\nmax_distance_um = {distance}\n")
+    assert run(capsys, "--design", design, CASES / "just_within.gds")[0] == code
+
+
+@pytest.mark.parametrize("text", ["[tap]\nring_width_um = 0.44\n",
+                                  "[tap]\nmax_distance_um = \"far\"\n",
+                                  "[tap\n"])
+def test_bad_design_file_fails(capsys, tmp_path, text):
+    design = tmp_path / "design.toml"
+    design.write_text(text)
+    code, lines = run(capsys, "--design", design, CASES / "just_within.gds")
+    assert code == 2
+    assert lines[-1] == "taps: FAIL"
+
+
+def test_design_file_must_exist(capsys, tmp_path):
+    code, _ = run(capsys, "--design", tmp_path / "absent.toml", CASES / "just_within.gds")
+    assert code == 2
+
+
+@pytest.mark.parametrize("distance", ["0", "-1", "nan"])
+def test_distance_must_be_positive(capsys, distance):
+    code, _ = run(capsys, "--distance", distance, CASES / "just_within.gds")
+    assert code == 2
+
+
+@pytest.mark.parametrize("argv", [
+    [str(CASES / "just_within.gds")],
+    ["--distance", "1.0", "--design", "designs/spdt_78g.toml", str(CASES / "just_within.gds")],
+])
+def test_distance_source_is_required_once(argv):
+    with pytest.raises(SystemExit) as stop:
+        taps.main(argv)
+    assert stop.value.code == 2
+
+
+def test_exception_exits_two(capsys, monkeypatch):
+    def broken(*args, **kwargs):
+        raise RuntimeError("reader crashed")
+
+    monkeypatch.setattr(taps, "check", broken)
+    code, lines = run(capsys, "--distance", LIMIT, CASES / "just_within.gds")
+    assert code == 2
+    assert "reader crashed" in lines[0]
+    assert lines[-1] == "taps: FAIL"
+
+
+@pytest.mark.parametrize("name, code", [("just_within.gds", 0), ("garbled.gds", 1)])
+def test_script_runs_standalone(name, code):
+    run = subprocess.run(
+        [sys.executable, str(ROOT / "rules" / "taps.py"), "--distance", "1.0", str(CASES / name)],
+        capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == code, run.stdout + run.stderr
+
+
+# ------------------------------------------------------------------------------
+# Generated cases
+# ------------------------------------------------------------------------------
+
+def test_generator_is_repeatable(tmp_path):
+    written = generator.write_cases(tmp_path)
+    assert sorted(written) == sorted(WRITTEN)
+    for name in written:
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+
+
+# ------------------------------------------------------------------------------
+# Listed misses (tests/misses.txt)
+# ------------------------------------------------------------------------------
+
+def test_ring_without_contacts_fails(tmp_path):
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("bare_ring")
+    active = layout.layer(1, 0)
+    implant = layout.layer(14, 0)
+    top.shapes(active).insert(kdb.Box(0, 0, 2000, 1000))
+    ring = kdb.Region(kdb.Box(-940, -940, 2940, 1940)) - kdb.Region(kdb.Box(-500, -500, 2500, 1500))
+    top.shapes(active).insert(ring)
+    top.shapes(implant).insert(ring.sized(30))
+    path = tmp_path / "bare_ring.gds"
+    layout.write(str(path))
+    assert not taps.check(path, LIMIT).passed

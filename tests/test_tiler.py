@@ -1,0 +1,102 @@
+# ==============================================================================
+# test_tiler.py  unit and array layouts
+# ==============================================================================
+
+import re
+
+import klayout.db as db
+import pytest
+
+from duris import kit, tiler
+
+METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4"}
+PORTS = {"d", "ctrl", "gnd"}
+
+
+def _with_units(design, tx, rx):
+    values = {table: dict(keys) for table, keys in design.values.items()}
+    values["array.tx"]["units"] = tx
+    values["array.rx"]["units"] = rx
+    return type(design)(design.name, values)
+
+
+@pytest.fixture(scope="module")
+def built(design, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    tiler.write_all(tiler.build_in_memory(_with_units(design, 7, 18)), folder)
+    return folder
+
+
+def _read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def _labels(layout, top):
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.setdefault(shape.text.string, []).append((info, shape.text))
+    return found
+
+
+@pytest.mark.parametrize("cell", ["duris_unit", "duris_array_tx", "duris_array_rx"])
+def test_port_labels_on_metal(built, cell):
+    layout, top = _read(built / f"{cell}.gds")
+    assert top.name == cell
+    labels = _labels(layout, top)
+    assert PORTS <= set(labels)
+    for port in PORTS:
+        for info, text in labels[port]:
+            assert info.layer in METALS, (port, info)
+            drawn = db.Region(top.begin_shapes_rec(layout.layer(info.layer, 0)))
+            spot = db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)
+            assert not drawn.interacting(db.Region(spot)).is_empty(), (port, info)
+
+
+@pytest.mark.parametrize("cell, units", [("duris_array_tx", 7), ("duris_array_rx", 18)])
+def test_array_unit_count(built, cell, units):
+    layout, top = _read(built / f"{cell}.gds")
+    unit = layout.cell("duris_unit")
+    placed = [inst for inst in top.each_inst() if inst.cell_index == unit.cell_index()]
+    assert sum(inst.size() for inst in placed) == units
+    assert all(not inst.is_regular_array() for inst in placed)
+    spots = {(inst.trans.disp.x, inst.trans.disp.y) for inst in placed}
+    assert len(spots) == units
+
+
+def test_unit_device_and_resistor(built, design):
+    layout, top = _read(built / "duris_unit.gds")
+    gates = db.Region(top.begin_shapes_rec(layout.layer(5, 0))) & \
+        db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    assert gates.count() == design["unit.fingers"]
+    text = next(shape.text.string for index in layout.layer_indexes()
+                for cell in layout.each_cell() for shape in cell.shapes(index).each()
+                if shape.is_text() and shape.text.string.startswith("rppd r="))
+    drawn_ohms = float(re.search(r"r=([\d.]+)", text).group(1))
+    assert drawn_ohms == pytest.approx(design["gate_resistor.ohms"], rel=0.01)
+
+
+@pytest.mark.parametrize("units, expected", [(1, (1, 1)), (4, (2, 2)), (18, (4, 5)), (40, (6, 7))])
+def test_grid_is_near_square(units, expected):
+    columns, rows = tiler.grid(units, 6.7, 5.6)
+    assert (columns, rows) == expected
+    assert columns * rows >= units and (rows - 1) * columns < units
+
+
+def test_rppd_length_by_hand():
+    # 3 kOhm, w 0.5 um: 2860 Ohm of body at 260 Ohm/sq over weff 0.506 um
+    assert kit.rppd_length_um(3000, 0.5) == pytest.approx(2860 * 0.506 / 260, abs=0.01)
+    straight = kit.rppd_length_um(3000, 0.5)
+    folded = kit.rppd_length_um(3000, 0.5, bends=1)
+    assert folded == pytest.approx((straight - (2 / 1.85 * 0.506 + 0.18)) / 2, abs=0.01)
+    with pytest.raises(kit.KitError):
+        kit.rppd_length_um(100, 0.5)
+
+
+def test_wrong_kit_stops():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.kit_root("nokit")

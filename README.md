@@ -1,0 +1,52 @@
+# DURIS
+
+DURIS sizes and compiles shunt-NMOS SPDT switches on IHP SG13G2. Its first design is an E-band transmit/receive switch for 71 to 76 GHz and 81 to 86 GHz, centred on 78 GHz. The antenna port feeds two quarter-wave TopMetal2 lines, and each line ends in a branch node with a shunt array of sg13_lv_nmos units, a shorted stub that tunes out the array's off capacitance, and a DC block to the branch port.
+
+## 1. Set-up
+
+Two commands build and check the default design on a machine with the tools of Section 2.
+
+| command | what it does |
+|---|---|
+| `make` | makes a Python 3.11 venv in .venv and compiles the default design (designs/spdt_78g.toml) into netlists and layouts under build/ |
+| `make check` | builds, runs the own tap rule, the unit wiring report, pytest and `signoff run signoff/spdt.toml`, and prints signoff/pending |
+
+The CI script .ci/run installs the Debian packages that are missing and then runs `make check`.
+
+## 2. Tools
+
+The project needs the tools below. None of them is installed by the project.
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, specification rows over corners, committed views and faults |
+| ngspice | unit measurements |
+| Magic, Netgen, KLayout | extraction, LVS and DRC, run by `signoff` |
+| IHP SG13G2 kit under $PDK_ROOT | device models and the SG13_dev PCells |
+
+Python packages (numpy, scipy, scikit-rf, klayout, jinja2, psutil and pytest) come from PyPI into the venv. The kit's PCell library needs psutil.
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row, cell, bench, view and fault of the plan that is not built or not met yet. No release is cut while that list holds a row.
+
+## 3. Cells
+
+The cells below are compiled from the design file. Layouts go to build/gds/ and are never committed. The schematics in cells/ are committed, and the sign-off compares them with the ones just built.
+
+| cell | contents | ports |
+|---|---|---|
+| duris_unit | one sg13_lv_nmos, a folded rppd gate resistor and a closed ptap ring | d ctrl gnd |
+| duris_array_tx | the TX count of duris_unit instances in a near-square tile, with a centre drain feed | d ctrl gnd |
+| duris_array_rx | the same for the RX branch | d ctrl gnd |
+
+After a change to the netlister or the design file, `make cells` refreshes the committed schematics.
+
+## 4. Files
+
+| path | contents |
+|---|---|
+| designs/ | design files, the only place a number of a design is typed |
+| duris/ | the compiler: design reader, netlister, tiler and unit wiring report |
+| rules/taps.py | own substrate-tap rule (KLayout Python) |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest suites, their inputs (cases/) and the planted faults (faults/) |
+| doc/ | design notes and the design review table |
