@@ -5,7 +5,7 @@ DURIS design review findings
 1. Findings of the plan review
 ==============================
 
-The plan was reviewed before design work began, and each finding changed the plan. The table below gives each finding with the test or run that now covers it. A finding that nothing covers yet has a row of its own in signoff/pending under ``duris:review:``.
+The findings below are those of the Design review of the DURIS plan (Sections 1 and 2), and each of them changed the plan. The table gives each finding with the test or run that now covers it. A finding that nothing covers yet has a row of its own in signoff/pending under ``duris:review:``.
 
 .. list-table::
    :header-rows: 1

@@ -103,6 +103,14 @@ def _snap(value):
     return round(value / 0.005) * 0.005
 
 
+def _pcell(layout, name, **parameters):
+    kit.pcell_library()
+    cell = layout.create_cell(name, "SG13_dev", parameters)
+    if cell is None:
+        raise kit.KitError(f"the SG13_dev {name} PCell did not build")
+    return cell
+
+
 def _boxes(cell, layer):
     found = []
     for shape in cell.shapes(layer).each():
@@ -144,17 +152,10 @@ def draw_unit(layout, design, name="duris_unit", strips="split", drain_bar="over
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     drawn = Drawn(cell)
-    library = kit.pcell_library()
 
     # transistor from the kit PCell, flattened so its strips can be trimmed
-    device = layout.create_cell("nmos", "SG13_dev", {
-        "model": "sg13_lv_nmos",
-        "w": f"{fingers * finger_w:.3f}u",
-        "l": f"{length:.3f}u",
-        "ng": fingers,
-    })
-    if device is None:
-        raise kit.KitError("the SG13_dev nmos PCell did not build")
+    device = _pcell(layout, "nmos", model="sg13_lv_nmos", w=f"{fingers * finger_w:.3f}u",
+                    l=f"{length:.3f}u", ng=fingers)
     cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
     cell.flatten(True)
 
@@ -233,14 +234,8 @@ def draw_unit(layout, design, name="duris_unit", strips="split", drain_bar="over
     canvas.box("Metal2", bar_x1, drain_bar[0], bar_x2, drain_bar[1])
 
     # gate resistor, folded, right of the gate contact with both heads low
-    resistor = layout.create_cell("rppd", "SG13_dev", {
-        "model": "res_rppd",
-        "w": f"{res_w:.3f}u",
-        "l": f"{res_l:.3f}u",
-        "b": bends,
-    })
-    if resistor is None:
-        raise kit.KitError("the SG13_dev rppd PCell did not build")
+    resistor = _pcell(layout, "rppd", model="res_rppd", w=f"{res_w:.3f}u", l=f"{res_l:.3f}u",
+                      b=bends)
     res_box = resistor.bbox()
     heads = sorted(_boxes(resistor, canvas.layer("Metal1")), key=lambda b: b.left)
     if len(heads) != 2 or (bends % 2 == 1) != (heads[0].bottom == heads[1].bottom):

@@ -5,22 +5,22 @@
 
 import argparse
 import math
-import os
 import sys
 import tomllib
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
 
-# klayout comes from the venv, and without it the rule must fail rather than skip
+# klayout and duris come from the venv, and without them the rule must fail rather than skip
 try:
     import klayout.db as db
+    from duris import kit as duris_kit
 except ImportError as error:
-    print(f"taps: cannot import klayout.db ({error})")
+    print(f"taps: cannot import ({error})")
     print("taps: FAIL")
     sys.exit(2)
 
-KIT = "ihp-sg13g2"
+KIT = duris_kit.KIT
 LAYER_FILE = Path("libs.tech") / "klayout" / "tech" / "sg13g2.lyp"
 LAYER_NAMES = ("Activ", "pSD", "NWell")
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -43,15 +43,10 @@ class TapError(Exception):
 
 def kit_layers(kit=KIT):
     """GDS layer and datatype of Activ, pSD and NWell from the kit's layer file."""
-    if kit != KIT:
-        raise TapError(f"kit {kit!r} is not supported, this rule is written for {KIT}")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TapError("PDK_ROOT is not set")
-    kit_root = Path(root) / kit
-    if not kit_root.is_dir():
-        raise TapError(f"kit {kit} is not installed under {root}")
-    layer_file = kit_root / LAYER_FILE
+    try:
+        layer_file = duris_kit.kit_root(kit) / LAYER_FILE
+    except duris_kit.KitError as error:
+        raise TapError(str(error)) from None
     try:
         tree = ElementTree.parse(layer_file)
     except (OSError, ElementTree.ParseError) as error:
