@@ -83,4 +83,4 @@ The second review gave one case, which was found by reading the plan and was not
    * - 1
      - The branch cell joins the array drain, the DC block and the node inside it, so a bench can add the feed only in series with the line. The port then sees the bare array resistance, and isolation reads about 1.7 dB better than the layout gives at ss and 86 GHz.
      - duris_branch_tx and duris_branch_rx bring the array drain out as a pin of its own. duris_spdt joins it to the node in metal, and every RF bench places the modelled feed, ground bus included, between the node and that pin.
-     - Not built yet. The branch cells, duris_spdt and the sp bench carry the rule in signoff/pending (``duris:review:second_case1``).
+     - Not built yet, so not simulated. The arithmetic holds with ideal elements: the RX node is 5.07 Ohm without the feed and 6.21 Ohm with it, 1.76 dB more voltage at the node. The branch cells, duris_spdt and the sp bench carry the rule in signoff/pending (``duris:review:second_case1``).
