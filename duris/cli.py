@@ -4,7 +4,6 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 from . import design as design_file
 from . import kit

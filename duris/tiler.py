@@ -92,7 +92,6 @@ class Canvas:
 
 def new_layout():
     import pya
-    kit.pcell_library()
     layout = pya.Layout()
     layout.dbu = DBU
     layout.technology_name = "sg13g2"
@@ -169,10 +168,8 @@ def draw_unit(layout, design, name="duris_unit", strips="split", drain_bar="over
     if len(columns) != fingers + 1 or len(gates) != fingers or abs(height - finger_w) > 1e-6:
         raise kit.KitError("the nmos PCell was not drawn as expected")
 
-    for layer in ("Cont", "Metal1", "Metal1pin"):
+    for layer in ("Cont", "Metal1", "Metal1pin", "GatPolypin"):
         cell.shapes(canvas.layer(layer)).clear()
-    number, datatype = 5, 2
-    cell.shapes(layout.layer(number, datatype)).clear()
 
     # contact rows, drain at the top of each strip and source at the bottom
     def row_y(index, from_top):
