@@ -12,9 +12,9 @@ DESIGN_FILE := designs/$(DESIGN).toml
 CELLS       := duris_unit duris_array_tx duris_array_rx
 GDS         := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv compile cells views taps wiring test signoff pending check clean
+.PHONY: all venv compile characterise cells views taps wiring test signoff pending check clean
 
-all: compile
+all: compile characterise
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -35,15 +35,20 @@ venv: $(PY)
 compile: $(PY)
 	$(PY) -m duris.cli compile $(DESIGN_FILE) --cells build/cells --gds build/gds
 
+# unit table at every process corner, from the built duris_unit
+characterise: $(PY)
+	$(PY) -m duris.cli characterise $(DESIGN_FILE)
+
 # refresh the committed schematics after a change to the netlister or design
 cells: compile
 	cp $(CELLS:%=build/cells/%.spice) cells/
 
-# refresh the committed wiring table after a change to a layout; a missed
-# budget (exit 1) still writes the table
-views: $(PY)
+# refresh the committed tables after a change to a layout; a missed wiring
+# budget (exit 1) still writes its table
+views: characterise
 	$(PY) -m duris.cli wiring $(DESIGN_FILE) || [ $$? -eq 1 ]
 	mkdir -p views
+	cp build/unit/unit_table.csv views/unit_table.csv
 	cp build/wiring/wiring.csv views/wiring.csv
 
 # ------------------------------------------------------------------------------
@@ -73,7 +78,7 @@ pending:
 signoff: pending
 	signoff run signoff/spdt.toml
 
-check: compile taps wiring test signoff
+check: compile characterise taps wiring test signoff
 
 clean:
 	rm -rf build

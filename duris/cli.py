@@ -34,6 +34,17 @@ def _wiring(args):
         raise SystemExit(status)
 
 
+def _characterise(args):
+    from . import characterise
+    argv = [args.design, "--signoff", args.signoff, "--bench", args.bench, "--out", args.out,
+            "--corners", args.corners]
+    if args.jobs:
+        argv += ["--jobs", str(args.jobs)]
+    status = characterise.main(argv)
+    if status:
+        raise SystemExit(status)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="duris")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -43,6 +54,15 @@ def main(argv=None):
     compile_.add_argument("--cells", default="build/cells")
     compile_.add_argument("--gds", default="build/gds")
     compile_.set_defaults(run=_compile)
+
+    characterise_ = commands.add_parser("characterise", help="unit Ron and Coff at every corner")
+    characterise_.add_argument("design")
+    characterise_.add_argument("--signoff", default="signoff/spdt.toml")
+    characterise_.add_argument("--bench", default="benches/unit.sp")
+    characterise_.add_argument("--out", default="build/unit")
+    characterise_.add_argument("--corners", default="tt,ss,ff,sf,fs")
+    characterise_.add_argument("--jobs", type=int, default=None)
+    characterise_.set_defaults(run=_characterise)
 
     wiring_ = commands.add_parser("wiring", help="extracted against schematic Ron and Coff")
     wiring_.add_argument("design")

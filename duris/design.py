@@ -54,6 +54,10 @@ SCHEMA = {
         "unit_coff_pct": (float, 0.0),
         "unit_ron_pct": (float, 0.0),
     },
+    "characterise": {
+        "gate_resistor_ohms": (list, (float, 200.0)),
+        "finger_widths_um": (list, (float, 0.15)),
+    },
 }
 
 
@@ -105,6 +109,12 @@ def _number(where, value, kind, lower):
     return value
 
 
+def _numbers(where, value, kind, lower):
+    if not isinstance(value, list) or not value:
+        raise DesignError(f"{where}: {value!r} is not a list of numbers")
+    return [_number(f"{where}[{index}]", item, kind, lower) for index, item in enumerate(value)]
+
+
 def load(path):
     path = Path(path)
     try:
@@ -134,6 +144,8 @@ def load(path):
             where = f"{path}: {table}.{key}"
             if kind is str:
                 values[table][key] = _word(where, given[key], lower)
+            elif kind is list:
+                values[table][key] = _numbers(where, given[key], *lower)
             else:
                 values[table][key] = _number(where, given[key], kind, lower)
 

@@ -72,6 +72,7 @@ RPPD_HEAD_OHM_M = 35e-6
 RPPD_WIDTH_BIAS_M = 0.006e-6
 RPPD_BEND_KAPPA = 1.85
 RPPD_SEGMENT_SPACE_M = 0.18e-6
+RPPD_MIN_LENGTH_UM = 0.5
 
 
 def rppd_length_um(ohms, width_um, bends=0):
@@ -84,9 +85,11 @@ def rppd_length_um(ohms, width_um, bends=0):
     total = body * weff / RPPD_SHEET_OHMS
     corners = (2 / RPPD_BEND_KAPPA * weff + RPPD_SEGMENT_SPACE_M) * bends
     length = (total - corners) / (bends + 1)
-    if length <= 0:
-        raise KitError(f"rppd of {ohms} Ohm is too short for {bends} bends")
-    return round(length * 1e6 / 0.01) * 0.01
+    length_um = round(length * 1e6 / 0.01) * 0.01
+    if length_um < RPPD_MIN_LENGTH_UM:
+        raise KitError(f"rppd of {ohms} Ohm is too short for {bends} bends "
+                       f"({length_um:.2f} um a segment, the PCell's least is {RPPD_MIN_LENGTH_UM} um)")
+    return length_um
 
 
 # ------------------------------------------------------------------------------

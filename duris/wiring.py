@@ -133,6 +133,15 @@ def _corner(path, entry):
     return Corner(name, process, vdd, temp, RESISTOR_LIBRARIES[res])
 
 
+def read_limits(path):
+    """The limits file that the sign-off configuration includes."""
+    settings = _toml(path, "sign-off configuration")
+    include = settings.get("include")
+    if not isinstance(include, str):
+        raise WiringError(f"{path}: no readable include")
+    return _toml(include, "limits file")
+
+
 def read_config(path):
     """Schematic and layout paths from the sign-off configuration, corners from its limits."""
     path = Path(path)
@@ -197,7 +206,8 @@ def bench(cell, includes, corner, title):
                         vdd=corner.vdd, frequency=FREQUENCY_HZ)
 
 
-def read_figures(output, returncode=0):
+def read_printed(output, names, returncode=0):
+    """Each of names from one 'name = value' line of an ngspice run, which must be clean."""
     errors = [line.strip() for line in output.splitlines() if "error" in line.lower()]
     if errors:
         raise WiringError(f"ngspice reported an error: {errors[0]}")
@@ -205,7 +215,7 @@ def read_figures(output, returncode=0):
         raise WiringError(f"ngspice exited {returncode}")
 
     figures = {}
-    for name in FIGURES:
+    for name in names:
         pattern = re.compile(rf"^\s*{name}\s*=\s*(.*?)\s*$")
         found = [match.group(1) for match in map(pattern.match, output.splitlines()) if match]
         if not found:
@@ -216,13 +226,26 @@ def read_figures(output, returncode=0):
             value = float(found[0])
         except ValueError:
             raise WiringError(f"ngspice printed a garbled {name}: {found[0]!r}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise WiringError(f"{name} of {found[0]} is not positive")
+        if not math.isfinite(value):
+            raise WiringError(f"{name} of {found[0]} is not finite")
         figures[name] = value
     return figures
 
 
-def simulate(deck, folder):
+def printed_text(output, name):
+    match = re.search(rf"(?m)^\s*{name}\s*=\s*(.*?)\s*$", output)
+    return match.group(1) if match else "?"
+
+
+def read_figures(output, returncode=0):
+    printed = read_printed(output, FIGURES, returncode)
+    for name, value in printed.items():
+        if value <= 0:
+            raise WiringError(f"{name} of {printed_text(output, name)} is not positive")
+    return printed
+
+
+def simulate(deck, folder, reader=read_figures):
     tool = shutil.which("ngspice")
     if tool is None:
         raise WiringError("ngspice is not on PATH")
@@ -241,7 +264,7 @@ def simulate(deck, folder):
     output = done.stdout + done.stderr
     (folder / "bench.out").write_text(output)
     try:
-        return read_figures(output, done.returncode)
+        return reader(output, done.returncode)
     except WiringError as error:
         raise WiringError(f"{folder}: {error}") from None
 

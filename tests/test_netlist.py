@@ -27,7 +27,8 @@ def test_cases_match_generator(root, monkeypatch):
 
 
 @pytest.mark.parametrize("case", ["missing_key", "non_numeric", "unknown_key",
-                                  "zero_units", "bool_value", "garbled"])
+                                  "zero_units", "bool_value", "garbled",
+                                  "empty_sweep", "scalar_sweep"])
 def test_bad_design_stops_and_writes_nothing(root, tmp_path, capsys, case):
     cases = _cases(root)
     named = {name: key for name, _, _, key in cases.CASES}[case]

@@ -19,6 +19,8 @@ CASES = [
     ("zero_units",   r"(?m)^(\[array\.rx\]\nunits\s*=\s*)\d+", r"\g<1>0",                  "array.rx.units"),
     ("bool_value",   r"(?m)^(ohms\s*=\s*).*$",                r"\1true",                   "gate_resistor.ohms"),
     ("garbled",      r"(?m)^\[tap\]$",                        "[tap",                      "garbled.toml"),
+    ("empty_sweep",  r"(?m)^(finger_widths_um\s*=\s*).*$",   r"\1[]",                     "characterise.finger_widths_um"),
+    ("scalar_sweep", r"(?m)^(gate_resistor_ohms\s*=\s*).*$", r"\g<1>3000",                "characterise.gate_resistor_ohms"),
 ]
 
 

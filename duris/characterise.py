@@ -1,0 +1,645 @@
+# ==============================================================================
+# characterise.py  switch unit Ron and Coff at every process corner
+# ==============================================================================
+
+import argparse
+import csv
+import io
+import json
+import math
+import os
+import re
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import design as design_file
+from . import kit, magic, netlist, tiler, wiring
+
+UNIT         = "duris_unit"
+FREQUENCY_HZ = 78e9
+PRIMARY      = ("ron_ohm", "coff_ff", "goff_us")
+DERIVED      = ("q_off", "ron_coff_fs")
+FIGURES      = PRIMARY + DERIVED
+GENERATOR    = "duris characterise"
+PROCESSES    = ("tt", "ss", "ff", "sf", "fs")
+
+# The deck prints Q and Ron times Coff beside the figures they come from, and
+# each must agree with them to its printed precision.
+CONSISTENCY = 1e-5
+
+# wiring variant taken with each sign-off corner's conditions, beside nominal
+WIRING_AT = {device_corner: variant for _, device_corner, variant in wiring.CORNERS
+             if variant != "nominal"}
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corners and conditions
+# ------------------------------------------------------------------------------
+
+def kit_processes(kit_name=kit.KIT):
+    """Process corners of the kit's cornerMOSlv.lib, in the file's order."""
+    path = kit.kit_root(kit_name) / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not path.is_file():
+        raise CharacteriseError(f"no corner library {path}")
+    found = re.findall(r"(?im)^\s*\.lib\s+mos_([a-z]+)\s*$", path.read_text())
+    if not found:
+        raise CharacteriseError(f"{path} holds no mos_ corner")
+    return tuple(dict.fromkeys(name.lower() for name in found))
+
+
+def check_processes(names, available):
+    if not names:
+        raise CharacteriseError("no process corner was asked for")
+    for name in names:
+        if name not in available:
+            raise CharacteriseError(f"corner {name!r} is not in cornerMOSlv.lib, "
+                                    f"which has {', '.join(available)}")
+    if len(set(names)) != len(names):
+        raise CharacteriseError(f"a corner is named twice in {', '.join(names)}")
+
+
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    resistors: str
+    signoff: bool
+
+
+def volts_name(vdd):
+    return f"{vdd:.2f}".replace(".", "v")
+
+
+def conditions(config_path):
+    """Temperature, control level and resistor corner of each sign-off corner, and
+    of each extra point that a specification row names with `at`."""
+    config = wiring.read_config(config_path)
+    limits = wiring.read_limits(config_path)
+    found = {name: Condition(name, corner.process, corner.temp, corner.vdd, corner.resistors, True)
+             for name, corner in config.corners.items()}
+
+    for spec in limits.get("spec", []):
+        at = spec.get("at") or {}
+        unknown = set(at) - {"vdd", "temp"}
+        if unknown:
+            raise CharacteriseError(f"spec {spec.get('name')}: at holds {', '.join(sorted(unknown))}, "
+                                    "which the unit bench does not sweep")
+        if not at:
+            continue
+        for corner_name in spec.get("corners", list(config.corners)):
+            corner = config.corners.get(corner_name)
+            if corner is None:
+                raise CharacteriseError(f"spec {spec.get('name')} names corner {corner_name!r}, "
+                                        "which the limits do not define")
+            volts = at.get("vdd", corner.vdd)
+            temps = at.get("temp", corner.temp)
+            for vdd in volts if isinstance(volts, list) else [volts]:
+                for temp in temps if isinstance(temps, list) else [temps]:
+                    name = corner.name
+                    if "vdd" in at:
+                        name += f"_{volts_name(float(vdd))}"
+                    if "temp" in at:
+                        name += f"_{float(temp):g}c"
+                    found.setdefault(name, Condition(name, corner.process, float(temp), float(vdd),
+                                                     corner.resistors, False))
+    return list(found.values())
+
+
+# ------------------------------------------------------------------------------
+# Unit variants of the sweeps
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    design: design_file.Design
+
+    @property
+    def gate_resistor_ohm(self):
+        return self.design["gate_resistor.ohms"]
+
+    @property
+    def finger_width_um(self):
+        return self.design["unit.finger_width_um"]
+
+    @property
+    def fingers(self):
+        return self.design["unit.fingers"]
+
+
+def _changed(design, changes):
+    values = {table: dict(keys) for table, keys in design.values.items()}
+    for dotted, value in changes.items():
+        table, key = dotted.rsplit(".", 1)
+        values[table][key] = value
+    return design_file.Design(design.name, values)
+
+
+def widened(design, width):
+    """The unit with another finger width, its contact rows scaled with the width."""
+    scale = width / design["unit.finger_width_um"]
+    rows = tiler.contact_rows(width)
+    changes = {"unit.finger_width_um": width}
+    for key in ("unit.drain_contacts", "unit.source_contacts"):
+        changes[key] = min(rows, max(1, round(design[key] * scale)))
+    return _changed(design, changes)
+
+
+def resized(design, ohms):
+    """The unit with another gate resistor, folded fewer times where its segments
+    would fall under the PCell's least length."""
+    for bends in range(design["gate_resistor.bends"], -1, -1):
+        try:
+            kit.rppd_length_um(ohms, design["gate_resistor.width_um"], bends)
+        except kit.KitError:
+            continue
+        return _changed(design, {"gate_resistor.ohms": ohms, "gate_resistor.bends": bends})
+    raise CharacteriseError(f"no rppd of {ohms:g} Ohm can be drawn")
+
+
+def number_name(value):
+    return f"{value:g}".replace(".", "p")
+
+
+def variants(design):
+    """The design's own unit first, then one variant for each other swept value."""
+    found = [Variant("base", design)]
+    for ohms in design["characterise.gate_resistor_ohms"]:
+        if ohms != design["gate_resistor.ohms"]:
+            found.append(Variant(f"gate_{number_name(ohms)}", resized(design, ohms)))
+    for width in design["characterise.finger_widths_um"]:
+        if width != design["unit.finger_width_um"]:
+            found.append(Variant(f"width_{number_name(width)}", widened(design, width)))
+    names = [variant.name for variant in found]
+    if len(set(names)) != len(names):
+        raise CharacteriseError(f"a swept value is named twice: {', '.join(names)}")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Points and the runs that make them
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Point:
+    process: str
+    condition: Condition
+    view: str
+    wiring: str
+    variant: Variant
+
+    def run(self, source):
+        return (self.process, self.condition.name, self.variant.name, source)
+
+    def sources(self):
+        if self.view == "device":
+            return ["device"]
+        if self.wiring == "nominal":
+            return ["signoff"]
+        return ["signoff", "magic_nominal", f"magic_{self.wiring}"]
+
+
+def plan(processes, found_conditions, found_variants):
+    """Every process at every sign-off condition and the extra points of its own
+    process; the sweeps at each sign-off corner's own process only."""
+    base, *swept = found_variants
+    points = []
+    for condition in found_conditions:
+        for process in processes:
+            if not condition.signoff and process != condition.process:
+                continue
+            points.append(Point(process, condition, "device", "none", base))
+            points.append(Point(process, condition, "unit", "nominal", base))
+            if condition.signoff and condition.name in WIRING_AT:
+                points.append(Point(process, condition, "unit", WIRING_AT[condition.name], base))
+    for variant in swept:
+        for condition in found_conditions:
+            if condition.signoff and condition.process in processes:
+                points.append(Point(condition.process, condition, "device", "none", variant))
+                points.append(Point(condition.process, condition, "unit", "nominal", variant))
+    return points
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def read_bench(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path}: no unit bench") from None
+    if "{vdd}" not in text:
+        raise CharacteriseError(f"{path}: the bench takes no {{vdd}}")
+    if not text.startswith("*"):
+        raise CharacteriseError(f"{path}: the bench has no title line")
+    return text
+
+
+def deck(bench_text, includes, process, condition, title):
+    """The sign-off bench with the models, netlists, temperature and control level
+    that sign-off would supply."""
+    lines = [f"* {title}",
+             f".lib cornerMOSlv.lib mos_{process}",
+             f".lib cornerRES.lib {condition.resistors}"]
+    for include in includes:
+        include = Path(include)
+        if not include.is_file():
+            raise CharacteriseError(f"{include}: netlist is missing")
+        lines.append(f".include {include.resolve()}")
+    lines.append(f".temp {condition.temp:g}")
+    body = bench_text.split("\n", 1)[1] if "\n" in bench_text else ""
+    return "\n".join(lines) + "\n" + body.replace("{vdd}", f"{condition.vdd:g}")
+
+
+def derived(ron_ohm, coff_ff, goff_us):
+    return {"q_off": 2 * math.pi * FREQUENCY_HZ * coff_ff * 1e-15 / (goff_us * 1e-6),
+            "ron_coff_fs": ron_ohm * coff_ff}
+
+
+def read_figures(output, returncode=0):
+    """Figures of one run of the unit bench."""
+    try:
+        printed = wiring.read_printed(output, FIGURES, returncode)
+    except wiring.WiringError as error:
+        raise CharacteriseError(str(error)) from None
+    for name in FIGURES:
+        if printed[name] <= 0:
+            raise CharacteriseError(f"{name} of {printed[name]:g} is not positive")
+    expected = derived(*(printed[name] for name in PRIMARY))
+    for name, value in expected.items():
+        if abs(printed[name] / value - 1) > CONSISTENCY:
+            raise CharacteriseError(f"{name} of {printed[name]:g} disagrees with the figures "
+                                    f"it comes from ({value:g})")
+    return printed
+
+
+def simulate(deck_text, folder):
+    try:
+        return wiring.simulate(deck_text, folder, reader=_reader)
+    except wiring.WiringError as error:
+        raise CharacteriseError(str(error)) from None
+
+
+def _reader(output, returncode):
+    try:
+        return read_figures(output, returncode)
+    except CharacteriseError as error:
+        raise wiring.WiringError(str(error)) from None
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+VARIANT_CONFIG = """\
+kind = "analog"
+kit  = "ihp-sg13g2"
+
+[library]
+cells      = ["duris_unit"]
+layout     = "gds/{cell}.gds"
+schematic  = "cells/{cell}.spice"
+parasitics = "rc"
+
+[[cell]]
+name  = "duris_unit"
+ports = "d ctrl gnd"
+"""
+
+
+def draw_variant(variant, folder, source):
+    """Schematic, layout and extraction set-up of a swept unit under folder."""
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "cells").mkdir(parents=True)
+    (folder / "gds").mkdir()
+    (folder / "unit.toml").write_text(VARIANT_CONFIG)
+    schematic = folder / "cells" / f"{UNIT}.spice"
+    schematic.write_text(netlist.render(variant.design, source)[UNIT])
+    layout = tiler.new_layout()
+    unit = tiler.draw_unit(layout, variant.design)
+    tiler.write_cell(layout, unit.cell, folder / "gds" / f"{UNIT}.gds")
+    return schematic
+
+
+def netlists(config, found_variants, points, out, jobs, source):
+    """Schematic and extracted netlists of each variant, and the own Magic netlists
+    of the base unit in each wiring variant."""
+    out = Path(out)
+    schematic = {"base": config.schematic_of(UNIT)}
+    # the kit's PCells load badly from several threads, so drawing is serial
+    for variant in found_variants[1:]:
+        schematic[variant.name] = draw_variant(variant, out / "variants" / variant.name, source)
+
+    def extract(variant):
+        if variant.name == "base":
+            return wiring.signoff_extract(config.path, [UNIT], out / "signoff")[UNIT]
+        folder = out / "variants" / variant.name
+        return wiring.signoff_extract("unit.toml", [UNIT], folder / "extract", root=folder)[UNIT]
+
+    wanted = sorted({(point.wiring, point.condition.temp) for point in points
+                     if point.wiring not in ("none", "nominal")})
+    own = {}
+    if wanted:
+        try:
+            flat = magic.flatten(config.layout_of(UNIT), UNIT, out / "magic" / "flat.gds")
+        except magic.MagicError as error:
+            raise CharacteriseError(str(error)) from None
+        tasks = [("nominal", None)] + wanted
+
+        def own_netlist(task):
+            variant, temp = task
+            folder = out / "magic" / (variant if temp is None else f"{variant}_{temp:g}c")
+            return wiring.magic_extract(config, flat, UNIT, variant, temp, folder)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        extracted = pool.map(extract, found_variants)
+        if wanted:
+            own_built = pool.map(own_netlist, tasks)
+            own = {("nominal" if temp is None else f"{variant}_{temp:g}"): netlist_path
+                   for (variant, temp), netlist_path in zip(tasks, own_built)}
+        extracted = {variant.name: netlist_path
+                     for variant, netlist_path in zip(found_variants, extracted)}
+    return schematic, extracted, own
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+def measure(points, bench_text, schematic, extracted, own, out, jobs):
+    """Figures of every run, keyed by (process, condition, variant, source)."""
+    runs = {}
+    for point in points:
+        for source in point.sources():
+            key = point.run(source)
+            if key in runs:
+                continue
+            if source == "device":
+                includes = [schematic[point.variant.name]]
+            elif source == "signoff":
+                includes = [extracted[point.variant.name]]
+            elif source == "magic_nominal":
+                includes = [own["nominal"]]
+            else:
+                includes = [own[f"{point.wiring}_{point.condition.temp:g}"]]
+            runs[key] = (point, includes)
+
+    def run(item):
+        (process, condition, variant, source), (point, includes) = item
+        title = f"{UNIT} {variant}, {source}, mos_{process} at {condition}"
+        text = deck(bench_text, includes, process, point.condition, title)
+        return simulate(text, Path(out) / "runs" / f"{process}_{condition}_{variant}_{source}")
+
+    items = list(runs.items())
+    figures = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for count, (item, result) in enumerate(zip(items, pool.map(run, items)), start=1):
+            figures[item[0]] = result
+            print(f"characterise: {count}/{len(items)} {' '.join(item[0])}", flush=True)
+    return figures
+
+
+def rows(points, figures):
+    """One row a point; a high or low wiring row is the sign-off extraction plus the
+    change that the variant makes in the own Magic extraction."""
+    table = []
+    for point in points:
+        values = dict(figures[point.run(point.sources()[0])])
+        if point.wiring not in ("none", "nominal"):
+            base = figures[point.run("magic_nominal")]
+            changed = figures[point.run(f"magic_{point.wiring}")]
+            for name in PRIMARY:
+                values[name] += changed[name] - base[name]
+        for name in PRIMARY:
+            if values[name] <= 0:
+                raise CharacteriseError(f"{point.run(point.wiring)}: {name} is not positive")
+        values.update(derived(*(values[name] for name in PRIMARY)))
+        table.append({
+            "process": point.process, "condition": point.condition.name,
+            "temp_c": point.condition.temp, "vdd_v": point.condition.vdd,
+            "resistors": point.condition.resistors, "view": point.view, "wiring": point.wiring,
+            "variant": point.variant.name, "gate_resistor_ohm": point.variant.gate_resistor_ohm,
+            "finger_width_um": point.variant.finger_width_um, "fingers": point.variant.fingers,
+            **{name: values[name] for name in FIGURES}})
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Picks over the table
+# ------------------------------------------------------------------------------
+
+SENSES = {"ron_ohm": max, "coff_ff": max, "goff_us": max, "q_off": min, "ron_coff_fs": max}
+
+
+def worst(table, figure, **match):
+    """Row of the worst figure among the rows that match every given column."""
+    if figure not in SENSES:
+        raise CharacteriseError(f"no worst sense for {figure!r}")
+    chosen = [row for row in table if all(row[key] == value for key, value in match.items())]
+    if not chosen:
+        raise CharacteriseError(f"no row with {match}")
+    return SENSES[figure](chosen, key=lambda row: row[figure])
+
+
+def worst_rows(table):
+    """Worst process for each figure, view, wiring and condition of the base unit."""
+    base = [row for row in table if row["variant"] == "base"]
+    groups = dict.fromkeys((row["condition"], row["view"], row["wiring"]) for row in base)
+    found = []
+    for condition, view, wiring_name in groups:
+        for figure in SENSES:
+            row = worst(base, figure, condition=condition, view=view, wiring=wiring_name)
+            found.append({"condition": condition, "view": view, "wiring": wiring_name,
+                          "figure": figure, "pick": SENSES[figure].__name__,
+                          "process": row["process"], "value": row[figure]})
+    return found
+
+
+def wiring_share(table, process="tt", condition="tt"):
+    """Extracted unit over the device with no wiring, in per cent."""
+    device = [row for row in table if (row["process"], row["condition"], row["variant"],
+                                       row["view"]) == (process, condition, "base", "device")]
+    unit = [row for row in table if (row["process"], row["condition"], row["variant"], row["view"],
+                                     row["wiring"]) == (process, condition, "base", "unit", "nominal")]
+    if len(device) != 1 or len(unit) != 1:
+        raise CharacteriseError(f"no single device and unit row at {process}, {condition}")
+    return {name: 100 * (unit[0][name] / device[0][name] - 1) for name in ("ron_ohm", "coff_ff")}
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+COLUMNS = [
+    ("process", str), ("condition", str), ("temp_c", float), ("vdd_v", float),
+    ("resistors", str), ("view", str), ("wiring", str), ("variant", str),
+    ("gate_resistor_ohm", float), ("finger_width_um", float), ("fingers", int),
+    ("ron_ohm", float), ("coff_ff", float), ("goff_us", float), ("q_off", float),
+    ("ron_coff_fs", float),
+]
+VIEWS = {"device": ("none",), "unit": ("nominal", "high", "low")}
+
+
+def csv_text(table, source):
+    stream = io.StringIO()
+    stream.write(f"# Generated by {GENERATOR} from {source}; do not edit.\n")
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow([name for name, _ in COLUMNS])
+    for row in table:
+        writer.writerow([f"{float(f'{row[name]:.4g}'):g}" if kind is float else row[name]
+                         for name, kind in COLUMNS])
+    return stream.getvalue()
+
+
+def check_row(row, where):
+    for name, kind in COLUMNS:
+        if name not in row:
+            raise CharacteriseError(f"{where}: no {name}")
+        value = row[name]
+        if kind is str and not isinstance(value, str):
+            raise CharacteriseError(f"{where}: {name} is not a word")
+        if kind is not str:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise CharacteriseError(f"{where}: {name} of {value!r} is not a number")
+    if row["wiring"] not in VIEWS.get(row["view"], ()):
+        raise CharacteriseError(f"{where}: view {row['view']!r} with wiring {row['wiring']!r}")
+    for name in FIGURES:
+        if row[name] <= 0:
+            raise CharacteriseError(f"{where}: {name} of {row[name]:g} is not positive")
+    return row
+
+
+def read_csv(path):
+    """Rows of a unit table as written by csv_text."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path}: no unit table") from None
+    if not lines or not lines[0].startswith(f"# Generated by {GENERATOR}"):
+        raise CharacteriseError(f"{path}: not a unit table of {GENERATOR}")
+    reader = csv.reader(lines[1:])
+    header = next(reader, None)
+    if header != [name for name, _ in COLUMNS]:
+        raise CharacteriseError(f"{path}: columns are {header}")
+    table = []
+    for number, fields in enumerate(reader, start=3):
+        where = f"{path}:{number}"
+        if len(fields) != len(COLUMNS):
+            raise CharacteriseError(f"{where}: {len(fields)} fields, not {len(COLUMNS)}")
+        row = {}
+        for (name, kind), field in zip(COLUMNS, fields):
+            try:
+                row[name] = kind(field)
+            except ValueError:
+                raise CharacteriseError(f"{where}: {name} of {field!r} is not a number") from None
+        table.append(check_row(row, where))
+    if not table:
+        raise CharacteriseError(f"{path}: no rows")
+    return table
+
+
+def read_corner(path):
+    """Header and rows of one build/unit/CORNER.json."""
+    path = Path(path)
+    try:
+        found = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path}: no corner table") from None
+    except json.JSONDecodeError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    if not isinstance(found, dict) or not isinstance(found.get("rows"), list) or not found["rows"]:
+        raise CharacteriseError(f"{path}: no rows")
+    for index, row in enumerate(found["rows"]):
+        if not isinstance(row, dict):
+            raise CharacteriseError(f"{path}: row {index} is not a table")
+        check_row(row, f"{path}: row {index}")
+        if row["process"] != found.get("process"):
+            raise CharacteriseError(f"{path}: row {index} is of corner {row['process']}")
+    return found
+
+
+def write(table, found_worst, processes, design, source, out):
+    out = Path(out)
+    for process in processes:
+        chosen = [row for row in table if row["process"] == process]
+        report = {"generator": GENERATOR, "design": design.name, "process": process,
+                  "library": f"cornerMOSlv.lib mos_{process}", "frequency_hz": FREQUENCY_HZ,
+                  "rows": chosen}
+        (out / f"{process}.json").write_text(json.dumps(report, indent=2) + "\n")
+    (out / "worst.json").write_text(json.dumps(found_worst, indent=2) + "\n")
+    (out / "unit_table.csv").write_text(csv_text(table, source))
+
+
+def text_table(table):
+    lines = [f"unit at {FREQUENCY_HZ / 1e9:g} GHz, Ron from DC, Coff and Q off behind the gate resistor",
+             f"  {'corner':<16}{'view':<16}{'Ron ohm':>9}{'Coff fF':>9}{'Q off':>8}{'RonCoff fs':>12}"]
+    for row in table:
+        if row["variant"] != "base":
+            continue
+        view = row["view"] if row["view"] == "device" else f"unit {row['wiring']}"
+        lines.append(f"  {row['process'] + ' @ ' + row['condition']:<16}{view:<16}"
+                     f"{row['ron_ohm']:>9.2f}{row['coff_ff']:>9.3f}{row['q_off']:>8.1f}"
+                     f"{row['ron_coff_fs']:>12.1f}")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="duris characterise")
+    parser.add_argument("design")
+    parser.add_argument("--signoff", default="signoff/spdt.toml")
+    parser.add_argument("--bench", default="benches/unit.sp")
+    parser.add_argument("--out", default="build/unit")
+    parser.add_argument("--corners", default=",".join(PROCESSES),
+                        help="process corners of cornerMOSlv.lib, comma-separated")
+    parser.add_argument("--jobs", type=int, default=None)
+    args = parser.parse_args(argv)
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for stale in [*out.glob("*.json"), out / "unit_table.csv"]:
+        stale.unlink(missing_ok=True)
+    jobs = args.jobs or len(os.sched_getaffinity(0))
+
+    try:
+        processes = [name.strip() for name in args.corners.split(",") if name.strip()]
+        check_processes(processes, kit_processes())
+        design = design_file.load(args.design)
+        bench_text = read_bench(args.bench)
+        config = wiring.read_config(args.signoff)
+        found_conditions = conditions(args.signoff)
+        found_variants = variants(design)
+        points = plan(processes, found_conditions, found_variants)
+        schematic, extracted, own = netlists(config, found_variants, points, out, jobs, args.design)
+        figures = measure(points, bench_text, schematic, extracted, own, out, jobs)
+        table = rows(points, figures)
+        found_worst = worst_rows(table)
+    except (CharacteriseError, wiring.WiringError, design_file.DesignError, kit.KitError,
+            ValueError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 2
+
+    write(table, found_worst, processes, design, args.design, out)
+    print(text_table(table))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
