@@ -30,7 +30,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - The PCell's Metal1 strips add about 21 % to the unit Coff, so the array agreement row fails and the stub detunes.
      - high
      - A wiring budget of 8 % of unit Coff, met by trimmed metal and straps on different metals, and characterisation of the extracted unit.
-     - Partly. The drain-only share of issue 2 was replaced by the whole-cell measurement of R11. The unit is drawn as 2 fingers of 5 um with the drain contacted in the middle of its strip, and its extracted Coff is 5.4 % over its schematic at tt, against a target of 4 % (``make wiring``, doc/unit_wiring.rst, pending ``duris:wiring:unit_coff``). Characterisation of the extracted unit is not built (pending ``duris:step:characterise``).
+     - Partly. The unit is drawn as 2 fingers of 5 um with the drain contacted in the middle of its strip. ``make characterise`` measures the extracted unit at every process corner and writes the table that the sizer will read (doc/characterisation.rst). Its extracted Coff is 5.4 % over the device at tt, against a target of 4 %, and test_characterise holds that share to the design file's budget as a listed miss (tests/misses.txt, pending ``duris:wiring:unit_coff``). The proof bench that compares corner by corner needs the sizer (pending ``spdt:spec:coff_agreement``).
    * - R4
      - Sizing for isolation alone fails S22 at ss and 86 GHz.
      - high
@@ -40,7 +40,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - The first insertion-loss budget was about 1 dB short.
      - medium
      - The restated budget and a sized per-unit gate resistor.
-     - Partly. The gate resistor is a design-file value (3 kOhm) and is drawn as a folded rppd. The budget is not checked by any bench yet (pending ``duris:review:R5``).
+     - Partly. The gate resistor is a design-file value (3 kOhm), drawn as a folded rppd. ``make characterise`` sweeps it over 1, 3 and 10 kOhm. The device's off-state Q at tt is 12.4, 36.7 and 119, close to the restated budget's, but the extracted unit's is 10.8, 22.0 and 36.2, because about 7.5 Ohm of unit wiring sits in series with Coff (doc/characterisation.rst, Section 3.3). The budget itself is not checked by any bench yet (pending ``duris:review:R5``).
    * - R6
      - ngspice refuses an LTRA line with loss conductance, and TXL has no AC response.
      - medium
@@ -80,7 +80,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - sign-off extracts with nominal wiring, so ss figures miss the kit's high-resistance wiring and the 125 C rise of metal resistance (about +1.2 Ohm on the first array).
      - high
      - The characterise step reports ss with the high-resistance wiring and the temperature coefficient, and ff with the low variant, and the sizer uses them.
-     - Partly. ``make wiring`` reports the corners ss_high (the kit's hrhc Magic variant at 125 C) and ff_low (lrlc at -40 C) for every cell. The characterise step and the sizer that must use them are not built (pending ``duris:review:R13``).
+     - Partly. ``make wiring`` reports the corners ss_high (the kit's hrhc Magic variant at 125 C) and ff_low (lrlc at -40 C) for every cell, and ``make characterise`` reports the unit at the ss conditions with the high wiring and at the ff conditions with the low, for all five process corners. The sizer that must use them is not built (pending ``duris:review:R13``).
    * - R14
      - Unit and array were held to the same 10 % and 8 % of the same base, so a unit at its budget left nothing for the buses, and the off array's wiring was missing from the insertion-loss budget.
      - high

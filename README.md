@@ -8,8 +8,8 @@ Two commands build and check the default design on a machine with the tools of S
 
 | command | what it does |
 |---|---|
-| `make` | makes a Python 3.11 venv in .venv and compiles the default design (designs/spdt_78g.toml) into netlists and layouts under build/ |
-| `make check` | builds, runs the own tap rule, the wiring measurement, pytest and `signoff run signoff/spdt.toml`, and prints signoff/pending |
+| `make` | makes a Python 3.11 venv in .venv, compiles the default design (designs/spdt_78g.toml) into netlists and layouts under build/, and characterises its unit at every process corner into build/unit/ |
+| `make check` | builds and characterises, runs the own tap rule, the wiring measurement, pytest and `signoff run signoff/spdt.toml`, and prints signoff/pending |
 
 The CI script .ci/run installs the Debian packages that are missing and then runs `make check`.
 
@@ -20,7 +20,7 @@ The project needs the tools below. None of them is installed by the project.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, specification rows over corners, committed views and faults |
-| ngspice | wiring measurements |
+| ngspice | unit characterisation and wiring measurements |
 | Magic | extraction in the kit's high- and low-resistance wiring variants, for the wiring measurement |
 | Magic, Netgen, KLayout | extraction, LVS and DRC, run by `signoff` |
 | IHP SG13G2 kit under $PDK_ROOT | device models and the SG13_dev PCells |
@@ -39,21 +39,26 @@ The cells below are compiled from the design file. Layouts go to build/gds/ and 
 | duris_array_tx | the TX count of duris_unit instances in a near-square tile, with a centre drain feed | d ctrl gnd |
 | duris_array_rx | the same for the RX branch | d ctrl gnd |
 
-The buses of the arrays are described in doc/array_buses.rst. After a change to the netlister or the design file, `make cells` refreshes the committed schematics. After a change to a layout, `make views` refreshes the committed wiring table (views/wiring.csv), which the sign-off also compares with the one just measured.
+The buses of the arrays are described in doc/array_buses.rst. After a change to the netlister or the design file, `make cells` refreshes the committed schematics. After a change to a layout, `make views` refreshes the committed unit table (views/unit_table.csv) and wiring table (views/wiring.csv), which the sign-off also compares with the ones just measured.
 
 ## 4. Wiring
 
 Every cell is extracted with resistance and capacitance. `make wiring` simulates each cell's schematic and its extracted netlist at 78 GHz and compares on-state Ron, off-state Coff and off-state series resistance. The corners are the three sign-off corners with the kit's nominal wiring, ss with the kit's high-resistance Magic variant at 125 C, and ff with the low-resistance variant at -40 C. The design file holds the budgets, and a budget that is missed must stand on signoff/pending. doc/unit_wiring.rst gives the method and the figures.
 
-## 5. Files
+## 5. Characterisation
+
+`make characterise` (`duris characterise`) runs the sign-off unit bench, benches/unit.sp, on the kit model of the device and on the extracted duris_unit. It covers every corner of the kit's cornerMOSlv.lib at the conditions of the three sign-off corners, and tt at the 1.08 V control level of the Monte Carlo row. It writes build/unit/CORNER.json for each process corner, build/unit/worst.json and the committed views/unit_table.csv, with Ron, Coff, off-state conductance and Q, and Ron times Coff. Sweeps of the gate resistor and the finger width come from the design file. `signoff run` runs the same bench on the extracted unit at its three corners for the stretch row ron_coff. doc/characterisation.rst gives the method and the figures.
+
+## 6. Files
 
 | path | contents |
 |---|---|
 | designs/ | design files, the only place a number of a design is typed |
-| duris/ | the compiler: design reader, netlister, tiler, wiring measurement and own Magic extraction |
+| duris/ | the compiler: design reader, netlister, tiler, unit characterisation, wiring measurement and own Magic extraction |
 | rules/taps.py | own substrate-tap rule (KLayout Python) |
+| benches/ | ngspice benches that `signoff run` runs (unit.sp) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suites, their inputs (cases/) and the planted faults (faults/) |
-| views/ | generated views that are committed (wiring.csv) |
+| views/ | generated views that are committed (unit_table.csv, wiring.csv) |
 | study/ | layout studies, which make and CI do not run, each writing to its own folder under build/study/ |
 | doc/ | design notes and the design review table |
