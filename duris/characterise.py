@@ -350,27 +350,24 @@ def netlists(config, found_variants, points, out, jobs, source):
 
     wanted = sorted({(point.wiring, point.condition.temp) for point in points
                      if point.wiring not in ("none", "nominal")})
-    own = {}
-    if wanted:
+    tasks = [("nominal", None)] + wanted if wanted else []
+    if tasks:
         try:
             flat = magic.flatten(config.layout_of(UNIT), UNIT, out / "magic" / "flat.gds")
         except magic.MagicError as error:
             raise CharacteriseError(str(error)) from None
-        tasks = [("nominal", None)] + wanted
 
-        def own_netlist(task):
-            variant, temp = task
-            folder = out / "magic" / (variant if temp is None else f"{variant}_{temp:g}c")
-            return wiring.magic_extract(config, flat, UNIT, variant, temp, folder)
+    def own_netlist(task):
+        variant, temp = task
+        folder = out / "magic" / (variant if temp is None else f"{variant}_{temp:g}c")
+        return wiring.magic_extract(config, flat, UNIT, variant, temp, folder)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         extracted = pool.map(extract, found_variants)
-        if wanted:
-            own_built = pool.map(own_netlist, tasks)
-            own = {("nominal" if temp is None else f"{variant}_{temp:g}"): netlist_path
-                   for (variant, temp), netlist_path in zip(tasks, own_built)}
-        extracted = {variant.name: netlist_path
-                     for variant, netlist_path in zip(found_variants, extracted)}
+        own_built = pool.map(own_netlist, tasks)
+        extracted = {variant.name: path for variant, path in zip(found_variants, extracted)}
+        own = {("nominal" if temp is None else f"{variant}_{temp:g}"): path
+               for (variant, temp), path in zip(tasks, own_built)}
     return schematic, extracted, own
 
 
@@ -424,7 +421,9 @@ def rows(points, figures):
                 values[name] += changed[name] - base[name]
         for name in PRIMARY:
             if values[name] <= 0:
-                raise CharacteriseError(f"{point.run(point.wiring)}: {name} is not positive")
+                raise CharacteriseError(f"{point.variant.name} {point.view} {point.wiring}, "
+                                        f"mos_{point.process} at {point.condition.name}: "
+                                        f"{name} is not positive")
         values.update(derived(*(values[name] for name in PRIMARY)))
         table.append({
             "process": point.process, "condition": point.condition.name,
@@ -607,8 +606,8 @@ def main(argv=None):
     parser.add_argument("--signoff", default="signoff/spdt.toml")
     parser.add_argument("--bench", default="benches/unit.sp")
     parser.add_argument("--out", default="build/unit")
-    parser.add_argument("--corners", default=",".join(PROCESSES),
-                        help="process corners of cornerMOSlv.lib, comma-separated")
+    parser.add_argument("--corners", default=None,
+                        help="process corners of cornerMOSlv.lib, comma-separated (default: all)")
     parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
 
@@ -619,8 +618,10 @@ def main(argv=None):
     jobs = args.jobs or len(os.sched_getaffinity(0))
 
     try:
-        processes = [name.strip() for name in args.corners.split(",") if name.strip()]
-        check_processes(processes, kit_processes())
+        available = kit_processes()
+        processes = list(available) if args.corners is None else \
+            [name.strip() for name in args.corners.split(",") if name.strip()]
+        check_processes(processes, available)
         design = design_file.load(args.design)
         bench_text = read_bench(args.bench)
         config = wiring.read_config(args.signoff)

@@ -36,8 +36,9 @@ def _wiring(args):
 
 def _characterise(args):
     from . import characterise
-    argv = [args.design, "--signoff", args.signoff, "--bench", args.bench, "--out", args.out,
-            "--corners", args.corners]
+    argv = [args.design, "--signoff", args.signoff, "--bench", args.bench, "--out", args.out]
+    if args.corners:
+        argv += ["--corners", args.corners]
     if args.jobs:
         argv += ["--jobs", str(args.jobs)]
     status = characterise.main(argv)
@@ -60,7 +61,7 @@ def main(argv=None):
     characterise_.add_argument("--signoff", default="signoff/spdt.toml")
     characterise_.add_argument("--bench", default="benches/unit.sp")
     characterise_.add_argument("--out", default="build/unit")
-    characterise_.add_argument("--corners", default="tt,ss,ff,sf,fs")
+    characterise_.add_argument("--corners", default=None)
     characterise_.add_argument("--jobs", type=int, default=None)
     characterise_.set_defaults(run=_characterise)
 

@@ -378,18 +378,23 @@ def wiring_csv(root):
     return list(csv.DictReader(lines))
 
 
-@pytest.mark.parametrize("condition, wiring_name, corner", [
-    ("tt", "nominal", "tt"), ("ss", "high", "ss_high"), ("ff", "low", "ff_low"),
+@pytest.mark.parametrize("condition, view, wiring_name, corner, column", [
+    ("tt", "unit",   "nominal", "tt",      "ext"),
+    ("ss", "unit",   "high",    "ss_high", "ext"),
+    ("ff", "unit",   "low",     "ff_low",  "ext"),
+    ("tt", "device", "none",    "tt",      "sch"),
+    ("ss", "device", "none",    "ss",      "sch"),
 ])
-def test_table_agrees_with_make_wiring(root, unit_table, condition, wiring_name, corner):
-    """The same extracted unit in make wiring's bench. Coff must agree. Ron from the
-    DC slope reads up to 8 % above Re(1/Y11) at 78 GHz, in the schematic as well, so
-    it is held within 10 %."""
+def test_table_agrees_with_make_wiring(root, unit_table, condition, view, wiring_name, corner,
+                                       column):
+    """The same netlist in make wiring's bench. Coff must agree. Ron from the DC slope
+    reads up to 8.3 % above Re(1/Y11) at 78 GHz, in the schematic as well, so it is
+    held within 10 %."""
     row, = [r for r in unit_table if (r["process"], r["condition"], r["view"], r["wiring"],
-                                      r["variant"]) == (condition, condition, "unit", wiring_name, "base")]
+                                      r["variant"]) == (condition, condition, view, wiring_name, "base")]
     other = _wiring_row(root, corner)
-    assert row["coff_ff"] == pytest.approx(float(other["coff_ext_ff"]), rel=0.005)
-    assert row["ron_ohm"] == pytest.approx(float(other["ron_ext_ohm"]), rel=0.10)
+    assert row["coff_ff"] == pytest.approx(float(other[f"coff_{column}_ff"]), rel=0.005)
+    assert row["ron_ohm"] == pytest.approx(float(other[f"ron_{column}_ohm"]), rel=0.10)
 
 
 def test_missing_table_fails(tmp_path):
