@@ -232,16 +232,11 @@ def read_printed(output, names, returncode=0):
     return figures
 
 
-def printed_text(output, name):
-    match = re.search(rf"(?m)^\s*{name}\s*=\s*(.*?)\s*$", output)
-    return match.group(1) if match else "?"
-
-
 def read_figures(output, returncode=0):
     printed = read_printed(output, FIGURES, returncode)
     for name, value in printed.items():
         if value <= 0:
-            raise WiringError(f"{name} of {printed_text(output, name)} is not positive")
+            raise WiringError(f"{name} of {value!r} is not positive")
     return printed
 
 
