@@ -35,7 +35,8 @@ WIRING_AT = {device_corner: variant for _, device_corner, variant in wiring.CORN
              if variant != "nominal"}
 
 
-class CharacteriseError(Exception):
+# a WiringError, so that wiring.simulate names the run folder of a failed read
+class CharacteriseError(wiring.WiringError):
     pass
 
 
@@ -286,16 +287,9 @@ def read_figures(output, returncode=0):
 
 def simulate(deck_text, folder):
     try:
-        return wiring.simulate(deck_text, folder, reader=_reader)
+        return wiring.simulate(deck_text, folder, reader=read_figures)
     except wiring.WiringError as error:
         raise CharacteriseError(str(error)) from None
-
-
-def _reader(output, returncode):
-    try:
-        return read_figures(output, returncode)
-    except CharacteriseError as error:
-        raise wiring.WiringError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -632,8 +626,7 @@ def main(argv=None):
         figures = measure(points, bench_text, schematic, extracted, own, out, jobs)
         table = rows(points, figures)
         found_worst = worst_rows(table)
-    except (CharacteriseError, wiring.WiringError, design_file.DesignError, kit.KitError,
-            ValueError) as error:
+    except (wiring.WiringError, design_file.DesignError, kit.KitError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 2
 
