@@ -58,6 +58,28 @@ SCHEMA = {
         "gate_resistor_ohms": (list, (float, 200.0)),
         "finger_widths_um": (list, (float, 0.15)),
     },
+    "buses": {
+        "rail_metals": (list, (str, None)),
+        "rail_below_um": (float, 0.0),
+        "rail_height_um": (float, 0.2),
+        "landing_width_um": (float, 0.2),
+        "landing_below_um": (float, 0.0),
+        "landing_above_um": (float, 0.0),
+        "pad_below_um": (float, 0.0),
+        "spine_metals": (list, (str, None)),
+        "spine_width_um": (float, 0.2),
+        "hub_width_um": (float, 0.0),
+        "hub_height_um": (float, 0.0),
+        "ctrl_metal": (str, None),
+        "ctrl_spine_um": (float, 0.2),
+        "ctrl_height_um": (float, 0.2),
+        "ctrl_clear_um": (float, 0.0),
+        "ground_metals": (list, (str, None)),
+        "ground_bar_um": (float, 0.2),
+        "ground_column_um": (float, 0.2),
+        "column_landing_um": (float, 0.0),
+        "band_half_um": (float, 0.0),
+    },
 }
 
 
@@ -86,9 +108,9 @@ def _flatten(raw, prefix=""):
 
 
 def _word(where, value, allowed):
-    if not isinstance(value, str):
+    if not isinstance(value, str) or not value.strip():
         raise DesignError(f"{where}: {value!r} is not a word")
-    if value not in allowed:
+    if allowed is not None and value not in allowed:
         raise DesignError(f"{where}: {value!r} is not one of {', '.join(allowed)}")
     return value
 
@@ -111,7 +133,9 @@ def _number(where, value, kind, lower):
 
 def _numbers(where, value, kind, lower):
     if not isinstance(value, list) or not value:
-        raise DesignError(f"{where}: {value!r} is not a list of numbers")
+        raise DesignError(f"{where}: {value!r} is not a list")
+    if kind is str:
+        return [_word(f"{where}[{index}]", item, lower) for index, item in enumerate(value)]
     return [_number(f"{where}[{index}]", item, kind, lower) for index, item in enumerate(value)]
 
 

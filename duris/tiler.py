@@ -102,15 +102,19 @@ class Canvas:
                 x = start_x + i * pitch
                 y = start_y + j * pitch_y
                 self.box(via, x, y, x + size, y + size)
+        return count_x * count_y
 
     def stack(self, lower, upper, x1, y1, x2, y2, cuts=True):
         """Metals lower to upper over the box, joined by via arrays when cuts is set."""
         first = METALS.index(lower)
         last = METALS.index(upper)
+        counts = {}
         for index in range(first, last + 1):
             self.box(METALS[index], x1, y1, x2, y2)
             if cuts and index < last:
-                self.via_array(CUT_ABOVE[METALS[index]], x1, y1, x2, y2)
+                via = CUT_ABOVE[METALS[index]]
+                counts[via] = self.via_array(via, x1, y1, x2, y2)
+        return counts
 
     def port(self, drawn, name, metal, x1, y1, x2, y2):
         import pya
@@ -412,7 +416,7 @@ def draw_unit(layout, design, name="duris_unit"):
     if gate_side == "bottom":
         hole_y1 = min(hole_y1, poly_bar[0] - 0.30)
     hole_y2 = max(bar[1], gate_top, placed.top * DBU, height + POLY_ENDCAP) + IMPLANT_CLEAR
-    _ring(canvas, hole_x1, hole_y1, hole_x2, hole_y2, ring_w)
+    ring_contacts = _ring(canvas, hole_x1, hole_y1, hole_x2, hole_y2, ring_w)
     for x, spans, reaches_top, top in sources:
         pad_low = min(y for y, _ in spans) - METAL_OVER_CONT
         canvas.box("Metal1", x - source_w / 2, hole_y1 - ring_w / 2, x + source_w / 2,
@@ -448,11 +452,16 @@ def draw_unit(layout, design, name="duris_unit"):
         "ctrl": (ctrl_box[0] + offset_x, ctrl_box[1] + offset_y,
                  ctrl_box[2] + offset_x, ctrl_box[3] + offset_y),
         "ring": ring_w,
+        "ring_contacts": ring_contacts,
         "size": (hole_x2 - hole_x1 + 2 * ring_w, hole_y2 - hole_y1 + 2 * ring_w),
         "active": (offset_x, offset_y, width + offset_x, height + offset_y),
         "strips": strips,
         "landing": (bar_x1 + offset_x, bar[0] + offset_y, bar_x2 + offset_x,
                     (height if above else hole_y2 - CLEAR) + offset_y),
+        # where source Metal1 meets the ring's lower and upper sides
+        "source_ends": [(x + offset_x, end) for x, _, reaches_top, _ in sources
+                        for end in (("bottom", "top") if reaches_top and not above
+                                    else ("bottom",))],
     }
     return drawn
 
@@ -484,6 +493,7 @@ def _ring(canvas, x1, y1, x2, y2, ring_w):
             spots.add((round(ax + t * (bx - ax), 3), round(ay + t * (by - ay), 3)))
     for x, y in spots:
         canvas.box("Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+    return len(spots)
 
 
 # ------------------------------------------------------------------------------
@@ -506,37 +516,68 @@ def grid(units, unit_w, unit_h):
 
 @dataclass
 class Buses:
-    """Bus plan of an array, in um from the unit's drain bar, control box and ring."""
-    rail_metals:    tuple = ("Metal4",)
-    rail_below:     float = 0.99
-    rail_height:    float = 2.07
-    landing:        float = 0.75
-    landing_width:  float = 1.125
-    landing_below:  float = 0.95
+    """Bus plan of an array, in um from the unit's drain bar, control box and ring.
+
+    The first group comes from the design file's [buses] table. The rest are
+    layout choices that the array studies vary.
+    """
+    rail_metals:    tuple
+    rail_below:     float
+    rail_height:    float
+    landing:        float
+    landing_width:  float
+    landing_below:  float
+    pad_below:      float
+    spine_metals:   tuple
+    spine_width:    float
+    hub:            tuple
+    ctrl_metal:     str
+    ctrl_spine:     float
+    ctrl_height:    float
+    ctrl_clear:     float
+    column_metals:  tuple
+    column_width:   float
+    column_landing: float
+    bar_height:     float
+    bar_metals:     tuple
+    band_half:      float
     pad_grow:       float = 0.0
-    pad_below:      float = 0.95
-    spine_metals:   tuple = ("TopMetal1",)
-    spine_width:    float = 2.0
-    hub:            tuple = (6.0, 4.0)
     feed:           str   = "row"
     feed_metal:     str   = ""
     feed_size:      tuple = (6.0, 4.0)
-    ctrl_metal:     str   = "Metal3"
-    ctrl_spine:     float = 0.4
-    ctrl_height:    float = 0.2
-    ctrl_clear:     float = 1.0
     mirror:         str   = "left"
     grid_columns:   int   = 0
     ring_copy:      str   = ""
     band_metals:    tuple = ("Metal1",)
-    band_half:      float = 0.22
-    column_metals:  tuple = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-    column_width:   float = 3.0
     column_outside: bool  = True
-    column_landing: float = 2.0
-    bar_height:     float = 6.0
-    bar_metals:     tuple = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
     gnd_label:      str   = "box"
+
+    @classmethod
+    def from_design(cls, design, **changes):
+        given = dict(
+            rail_metals=tuple(design["buses.rail_metals"]),
+            rail_below=design["buses.rail_below_um"],
+            rail_height=design["buses.rail_height_um"],
+            landing=design["buses.landing_above_um"],
+            landing_width=design["buses.landing_width_um"],
+            landing_below=design["buses.landing_below_um"],
+            pad_below=design["buses.pad_below_um"],
+            spine_metals=tuple(design["buses.spine_metals"]),
+            spine_width=design["buses.spine_width_um"],
+            hub=(design["buses.hub_width_um"], design["buses.hub_height_um"]),
+            ctrl_metal=design["buses.ctrl_metal"],
+            ctrl_spine=design["buses.ctrl_spine_um"],
+            ctrl_height=design["buses.ctrl_height_um"],
+            ctrl_clear=design["buses.ctrl_clear_um"],
+            column_metals=tuple(design["buses.ground_metals"]),
+            column_width=design["buses.ground_column_um"],
+            column_landing=design["buses.column_landing_um"],
+            bar_height=design["buses.ground_bar_um"],
+            bar_metals=tuple(design["buses.ground_metals"]),
+            band_half=design["buses.band_half_um"],
+        )
+        given.update(changes)
+        return cls(**given)
 
 
 GAP = 0.2
@@ -552,7 +593,14 @@ def draw_array(layout, unit, units, name, buses=None):
 
     if units < 1:
         raise ValueError(f"{name}: unit count {units} is below 1")
-    buses = buses or Buses()
+    if buses is None:
+        raise ValueError(f"{name}: no bus plan")
+    for metals in (buses.rail_metals, buses.spine_metals, buses.column_metals,
+                   buses.bar_metals, buses.band_metals, (buses.ctrl_metal,)):
+        for metal in metals:
+            if metal not in METALS:
+                raise ValueError(f"{name}: {metal!r} is not a metal the buses can be drawn on "
+                                 f"({', '.join(METALS)})")
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     drawn = Drawn(cell)
@@ -582,11 +630,19 @@ def draw_array(layout, unit, units, name, buses=None):
         cell.insert(pya.CellInstArray(unit.cell.cell_index(), trans))
         places.append((row, x, y))
     row_places = [[x for r, x, _ in places if r == row] for row in range(rows)]
+    _check_closure(name, buses, unit, columns * unit_w)
+    plan = {"units": [], "rails": [], "ctrl": [], "ring": ring,
+            "ring_contacts": unit.anchors["ring_contacts"], "unit_size": (unit_w, unit_h),
+            "grid": (columns, rows), "rail_metals": tuple(buses.rail_metals),
+            "spine_metals": tuple(buses.spine_metals)}
 
     def across(box, row, x):
         if (row, x) in flipped:
             return x + unit_w - box[2], x + unit_w - box[0]
         return x + box[0], x + box[2]
+
+    def _mirror(end_x, row, x):
+        return x + unit_w - end_x if (row, x) in flipped else x + end_x
 
     def land(row, x):
         x1, x2 = across(unit.anchors["drain_bar"], row, x)
@@ -624,19 +680,35 @@ def draw_array(layout, unit, units, name, buses=None):
     cut_y1 = max(land_y1, rail_y1)
     if pad_top != "Metal2":
         cut_y1 = max(cut_y1, bar[1] - buses.pad_below)
+    if min(pad_y2, rail_y2) - cut_y1 < VIA + 2 * METAL_OVER_VIA:
+        raise ValueError(f"{name}: no Via2 fits between the drain landing and the rail")
     for row, x, y in places:
         land_x1, land_x2 = land(row, x)
+        record = {"row": row, "origin": (x, y), "flipped": (row, x) in flipped,
+                  "drain": _centre(across(_port(unit, "d"), row, x), y, _port(unit, "d")),
+                  "gnd": _centre(across(_port(unit, "gnd"), row, x), y, _port(unit, "gnd")),
+                  "sources": [(_mirror(end_x, row, x), y + (ring / 2 if end == "bottom"
+                                                            else unit_h - ring / 2))
+                              for end_x, end in unit.anchors["source_ends"]],
+                  "shapes": [], "cuts": {}}
+        bar_x1, bar_x2 = across(bar, row, x)
+        record["drain_bar"] = (bar_x1, y + bar[1], bar_x2, y + bar[3])
         if buses.landing:
             canvas.box("Metal2", land_x1, y + land_y1, land_x2, y + pad_y2)
-        canvas.via_array("Via2", land_x1, y + cut_y1, land_x2, y + min(pad_y2, rail_y2))
+            record["shapes"].append(("Metal2", (land_x1, y + land_y1, land_x2, y + pad_y2)))
+        record["cuts"]["Via2"] = canvas.via_array("Via2", land_x1, y + cut_y1, land_x2,
+                                                  y + min(pad_y2, rail_y2))
         if pad_top != "Metal2":
             pad = (max(land_x1 - buses.pad_grow, min(land_x1, ctrl_x2 + buses.ctrl_clear)),
                    y + bar[1] - buses.pad_below,
                    land_x2 + buses.pad_grow, y + pad_y2)
             canvas.stack("Metal3", pad_top, *pad)
+            record["shapes"] += [(metal, pad) for metal in _between("Metal3", pad_top)]
             # the rail overhangs the pad, so only the pad's enclosure limits the cut
-            canvas.via_array(CUT_ABOVE[pad_top], *pad, enclosure=0.1 if rail_low ==
-                             "TopMetal1" else None)
+            via = CUT_ABOVE[pad_top]
+            record["cuts"][via] = canvas.via_array(via, *pad, enclosure=0.1 if rail_low ==
+                                                   "TopMetal1" else None)
+        plan["units"].append(record)
 
     # drain rails, one a row, and the centre spine
     spine_low, spine_high = _span(buses.spine_metals)
@@ -658,6 +730,7 @@ def draw_array(layout, unit, units, name, buses=None):
         for left, right in ((x1, spine_x1 - GAP), (spine_x2 + GAP, x2)):
             if right - left > 0.5:
                 canvas.stack(rail_low, rail_high, left, y1, right, y2)
+        rail = {"row": row, "box": (x1, y1, x2, y2)}
         # one stack a row from the rail up to the spine, under the spine's crossing
         hub_w = max(buses.hub[0], spine_x2 - spine_x1)
         hub_h = max(buses.hub[1], y2 - y1)
@@ -667,9 +740,13 @@ def draw_array(layout, unit, units, name, buses=None):
             # a tall hub is centred between two control rails, away from both
             middle = row * unit_h + (ctrl[1] + ctrl[3] + unit_h) / 2
             hub_y1 = min(_snap(middle - hub_h / 2), y1)
-        canvas.stack(METALS[low], METALS[high], hub_x1, hub_y1, hub_x1 + hub_w,
-                     max(hub_y1 + hub_h, y2))
+        hub = (hub_x1, hub_y1, hub_x1 + hub_w, max(hub_y1 + hub_h, y2))
+        rail["hub"] = hub
+        rail["hub_metals"] = _between(METALS[low], METALS[high])
+        rail["hub_cuts"] = canvas.stack(METALS[low], METALS[high], *hub)
+        plan["rails"].append(rail)
     canvas.stack(spine_low, spine_high, spine_x1, rails[0][0], spine_x2, rails[-1][1], cuts=False)
+    plan["spine"] = (spine_x1, rails[0][0], spine_x2, rails[-1][1])
     for (_, below), (above, _) in zip(rails, rails[1:]):
         canvas.stack(spine_low, spine_high, spine_x1, below + GAP, spine_x2, above - GAP)
 
@@ -694,6 +771,7 @@ def draw_array(layout, unit, units, name, buses=None):
             canvas.box(bridge, left - 0.6, y1, right + 0.6, y2)
         else:
             canvas.box(ctrl_metal, ctrl_x1, y1, x2, y2)
+        plan["ctrl"].append((ctrl_metal, (ctrl_x1, y1, x2, y2)))
         for x in in_row:
             box_x1, box_x2 = across(ctrl, row, x)
             canvas.stack("Metal3", ctrl_metal, box_x1, row * unit_h + ctrl[1],
@@ -704,6 +782,7 @@ def draw_array(layout, unit, units, name, buses=None):
         elif ctrl_metal != "Metal4":
             canvas.stack("Metal4", ctrl_metal, ctrl_x1, y1, ctrl_x2, y2)
     canvas.box("Metal4", ctrl_x1, ctrl[1], ctrl_x2, (rows - 1) * unit_h + ctrl[3])
+    plan["ctrl"].append(("Metal4", (ctrl_x1, ctrl[1], ctrl_x2, (rows - 1) * unit_h + ctrl[3])))
 
     # ground
     left_edge = 0.0
@@ -736,8 +815,7 @@ def draw_array(layout, unit, units, name, buses=None):
                 canvas.via_array("Via1", min(near), ring_y1, max(near) + unit_w, ring_y2)
     if buses.column_metals:
         lowest, highest = _span(buses.column_metals)
-        full = [row for row in range(rows) if len(row_places[row]) == columns]
-        top = (max(full) + 1) * unit_h if full else unit_h
+        top = _column_top(row_places, columns, unit_h)
         for x1, x2 in ((left_edge, left_edge + buses.column_width),
                        (right_edge - buses.column_width, right_edge)):
             canvas.stack(lowest, highest, x1, -buses.bar_height, x2, top, cuts=False)
@@ -757,6 +835,20 @@ def draw_array(layout, unit, units, name, buses=None):
     if buses.bar_height:
         bar_low, bar_high = _span(buses.bar_metals)
         canvas.stack(bar_low, bar_high, left_edge, -buses.bar_height, right_edge, 0.0)
+    plan["ground"] = {
+        "edges": (left_edge, right_edge), "tile": (0.0, total_w), "clear": CLEAR,
+        "bar": (left_edge, -buses.bar_height, right_edge, 0.0) if buses.bar_height else None,
+        "bar_metals": _between(*_span(buses.bar_metals)),
+        "columns": [] if not buses.column_metals else [
+            (left_edge, -buses.bar_height, left_edge + buses.column_width, _column_top(
+                row_places, columns, unit_h)),
+            (right_edge - buses.column_width, -buses.bar_height, right_edge, _column_top(
+                row_places, columns, unit_h))],
+        "column_metals": _between(*_span(buses.column_metals)) if buses.column_metals else (),
+        "column_landing": max(buses.band_half, buses.column_landing),
+        "band_metals": _between(*_span(buses.band_metals)) if buses.band_metals else (),
+        "band_half": buses.band_half if buses.band_metals else 0.0,
+    }
 
     # ports
     middle_row = (rows - 1) // 2
@@ -778,9 +870,49 @@ def draw_array(layout, unit, units, name, buses=None):
         canvas.port(drawn, "d", spine_high, spine_x1, feed_y1, spine_x2, feed_y2)
     canvas.port(drawn, "ctrl", "Metal4", ctrl_x1, ctrl[1], ctrl_x2, ctrl[3])
     _gnd_port(canvas, drawn, buses, places, left_edge, right_edge, ring, unit_w)
+    d = _port(drawn, "d")
+    plan["d"] = _centre((d[0], d[2]), 0.0, d)
+    gnd = [port.box for port in drawn.ports if port.name == "gnd"]
+    plan["gnd"] = [_centre((box[0], box[2]), 0.0, box) for box in gnd]
     drawn.anchors = {"grid": (columns, rows), "size": (right_edge - left_edge,
-                                                       total_h + buses.bar_height)}
+                                                       total_h + buses.bar_height),
+                     "plan": plan}
     return drawn
+
+
+def _port(drawn, name):
+    return next(port.box for port in drawn.ports if port.name == name)
+
+
+def _centre(span, y, box):
+    """Text point of a port box whose x span has been placed and mirrored."""
+    return ((span[0] + span[1]) / 2, y + (box[1] + box[3]) / 2)
+
+
+def _between(lower, upper):
+    return tuple(METALS[METALS.index(lower):METALS.index(upper) + 1])
+
+
+def _column_top(row_places, columns, unit_h):
+    full = [row for row, places in enumerate(row_places) if len(places) == columns]
+    return (max(full) + 1) * unit_h if full else unit_h
+
+
+def _check_closure(name, buses, unit, tile_w):
+    """Bus dimensions that would short two rows or leave the tile."""
+    unit_w, unit_h = unit.anchors["size"]
+    ring = unit.anchors["ring"]
+    if buses.rail_height + 2 * GAP >= unit_h:
+        raise ValueError(f"{name}: a {buses.rail_height} um rail leaves no gap to the next "
+                         f"row at a {unit_h:.2f} um pitch")
+    if buses.hub[1] >= unit_h:
+        raise ValueError(f"{name}: a {buses.hub[1]} um hub meets the next row's hub at a "
+                         f"{unit_h:.2f} um pitch")
+    if max(buses.hub[0], buses.spine_width) >= tile_w:
+        raise ValueError(f"{name}: the spine or hub is as wide as the {tile_w:.2f} um tile")
+    if buses.landing_width > unit_w - 2 * ring:
+        raise ValueError(f"{name}: a {buses.landing_width} um landing is wider than the unit "
+                         f"inside its ring")
 
 
 def _ring_copy(canvas, places, unit_w, unit_h, ring, sides):
@@ -857,7 +989,8 @@ def build_in_memory(design):
     drawn = {"duris_unit": unit}
     for side in ("tx", "rx"):
         name = f"duris_array_{side}"
-        drawn[name] = draw_array(layout, unit, design[f"array.{side}.units"], name)
+        drawn[name] = draw_array(layout, unit, design[f"array.{side}.units"], name,
+                                 Buses.from_design(design))
     return layout, drawn
 
 

@@ -176,7 +176,8 @@ stage(BARE, tm1_bare_pad0u3=dict(pad_grow=0.3), tm1_bare_pad0u8=dict(pad_grow=0.
       tm1_left_pad0u3=dict(mirror="left", pad_grow=0.3),
       tm1_left_l12_p04=dict(LOW, mirror="left", pad_grow=0.4),
       tm1_left_l12_c02=dict(LOW, mirror="left", ctrl_height=0.2))
-VARIANTS["recommended"] = tiler.Buses()
+VARIANTS["recommended"] = tiler.Buses.from_design(
+    design_file.load(ROOT / "designs" / "spdt_78g.toml"))
 
 # ------------------------------------------------------------------------------
 # Second round, on the unit with one centred 0.62 um drain bar
@@ -341,7 +342,7 @@ def main(names):
 
     # references: schematic array and extracted units in parallel
     reference = OUT / "reference"
-    draw("reference", tiler.Buses(), design, schematics)
+    draw("reference", tiler.Buses.from_design(design), design, schematics)
     unit = extract(reference, "duris_unit")
     cells = reference / "cells"
     schematic = measure(reference / "schematic", CELL,

@@ -24,6 +24,17 @@ CASES = [
 ]
 
 
+# bus plans that the design reader takes and the tiler or bus model refuses,
+# written to tests/cases/buses/: case name, pattern, replacement, words of the error
+BUS_CASES = [
+    ("unknown_metal", r'(?m)^(rail_metals\s*=\s*).*$',    r'\1["Metal9"]',  "Metal9"),
+    ("tall_rails",    r"(?m)^(rail_height_um\s*=\s*).*$", r"\g<1>7.5",       "no gap"),
+    ("tall_hubs",     r"(?m)^(hub_height_um\s*=\s*).*$",  r"\g<1>8.0",       "next row's hub"),
+    ("wide_spine",    r"(?m)^(spine_width_um\s*=\s*).*$", r"\g<1>40.0",      "as wide as"),
+    ("wide_landing",  r"(?m)^(landing_width_um\s*=\s*).*$", r"\g<1>5.5",     "wider than the unit"),
+]
+
+
 def render(text, pattern, replacement):
     edited, count = re.subn(pattern, replacement, text, count=1)
     if count != 1:
@@ -36,6 +47,10 @@ def main():
     text = SOURCE.read_text()
     for name, pattern, replacement, _ in CASES:
         (HERE / f"{name}.toml").write_text(render(text, pattern, replacement))
+    buses = HERE.parent / "buses"
+    buses.mkdir(exist_ok=True)
+    for name, pattern, replacement, _ in BUS_CASES:
+        (buses / f"{name}.toml").write_text(render(text, pattern, replacement))
 
 
 if __name__ == "__main__":
