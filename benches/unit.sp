@@ -1,4 +1,4 @@
-* unit.sp  duris_unit on-state Ron and off-state Coff at 78 GHz
+* unit.sp  duris_unit on-state Ron and impedance, off-state Coff at 78 GHz
 
 * ------------------------------------------------------------------------------
 * Switch unit, control high for Ron and low for Coff
@@ -19,6 +19,13 @@ let di = id - mean(id)
 let ron_ohm = mean(dv * dv) / mean(dv * di)
 print ron_ohm
 set ron = $&ron_ohm
+
+* on-state impedance at 78 GHz, which carries the device's reactance
+ac lin 1 78e9 78e9
+let zon = 1 / (-i(vd))
+let ron_rf_ohm = real(zon)
+let xon_ohm = imag(zon)
+print ron_rf_ohm xon_ohm
 
 * Coff, gate held at 0 V behind the unit's gate resistor
 alter vctrl dc = 0

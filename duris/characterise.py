@@ -21,8 +21,10 @@ from . import kit, magic, netlist, tiler, wiring
 UNIT         = "duris_unit"
 FREQUENCY_HZ = 78e9
 PRIMARY      = ("ron_ohm", "coff_ff", "goff_us")
+ONSTATE      = ("ron_rf_ohm", "xon_ohm")
 DERIVED      = ("q_off", "ron_coff_fs")
-FIGURES      = PRIMARY + DERIVED
+FIGURES      = PRIMARY + ONSTATE + DERIVED
+SIGNED       = ("xon_ohm",)
 GENERATOR    = "duris characterise"
 PROCESSES    = ("tt", "ss", "ff", "sf", "fs")
 
@@ -275,7 +277,7 @@ def read_figures(output, returncode=0):
     except wiring.WiringError as error:
         raise CharacteriseError(str(error)) from None
     for name in FIGURES:
-        if printed[name] <= 0:
+        if printed[name] <= 0 and name not in SIGNED:
             raise CharacteriseError(f"{name} of {printed[name]:g} is not positive")
     expected = derived(*(printed[name] for name in PRIMARY))
     for name, value in expected.items():
@@ -411,9 +413,9 @@ def rows(points, figures):
         if point.wiring not in ("none", "nominal"):
             base = figures[point.run("magic_nominal")]
             changed = figures[point.run(f"magic_{point.wiring}")]
-            for name in PRIMARY:
+            for name in PRIMARY + ONSTATE:
                 values[name] += changed[name] - base[name]
-        for name in PRIMARY:
+        for name in PRIMARY + ("ron_rf_ohm",):
             if values[name] <= 0:
                 raise CharacteriseError(f"{point.variant.name} {point.view} {point.wiring}, "
                                         f"mos_{point.process} at {point.condition.name}: "
@@ -479,8 +481,8 @@ COLUMNS = [
     ("process", str), ("condition", str), ("temp_c", float), ("vdd_v", float),
     ("resistors", str), ("view", str), ("wiring", str), ("variant", str),
     ("gate_resistor_ohm", float), ("finger_width_um", float), ("fingers", int),
-    ("ron_ohm", float), ("coff_ff", float), ("goff_us", float), ("q_off", float),
-    ("ron_coff_fs", float),
+    ("ron_ohm", float), ("ron_rf_ohm", float), ("xon_ohm", float), ("coff_ff", float),
+    ("goff_us", float), ("q_off", float), ("ron_coff_fs", float),
 ]
 VIEWS = {"device": ("none",), "unit": ("nominal", "high", "low")}
 
@@ -510,7 +512,7 @@ def check_row(row, where):
     if row["wiring"] not in VIEWS.get(row["view"], ()):
         raise CharacteriseError(f"{where}: view {row['view']!r} with wiring {row['wiring']!r}")
     for name in FIGURES:
-        if row[name] <= 0:
+        if row[name] <= 0 and name not in SIGNED:
             raise CharacteriseError(f"{where}: {name} of {row[name]:g} is not positive")
     return row
 

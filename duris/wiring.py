@@ -25,6 +25,7 @@ UNIT         = "duris_unit"
 ARRAYS       = ("duris_array_tx", "duris_array_rx")
 FREQUENCY_HZ = 78e9
 FIGURES      = ("ron_ohm", "coff_f", "rser_off_ohm")
+REACTANCE    = ("xon_ohm",)
 TIMEOUT_S    = 600
 GENERATOR    = "duris wiring"
 
@@ -182,7 +183,8 @@ Vd    d    0 dc 0 ac 1
 set num_threads=1
 ac lin 1 {frequency:g} {frequency:g}
 let ron_ohm = real(1 / (-i(vd)))
-print ron_ohm
+let xon_ohm = imag(1 / (-i(vd)))
+print ron_ohm xon_ohm
 alter vctrl dc = 0
 ac lin 1 {frequency:g} {frequency:g}
 let y_off = -i(vd)
@@ -233,10 +235,10 @@ def read_printed(output, names, returncode=0):
 
 
 def read_figures(output, returncode=0):
-    printed = read_printed(output, FIGURES, returncode)
-    for name, value in printed.items():
-        if value <= 0:
-            raise WiringError(f"{name} of {value!r} is not positive")
+    printed = read_printed(output, FIGURES + REACTANCE, returncode)
+    for name in FIGURES:
+        if printed[name] <= 0:
+            raise WiringError(f"{name} of {printed[name]!r} is not positive")
     return printed
 
 
@@ -319,13 +321,15 @@ def schematic_includes(config, cell):
     return includes
 
 
-def measure(config, out, cells=CELLS, jobs=None):
-    """Figures of every run, keyed by (cell, view, device corner)."""
+def measure(config, out, cells=CELLS, jobs=None, root=None):
+    """Figures of every run, keyed by (cell, view, device corner); root is the folder
+    that the configuration's paths start from."""
     out = Path(out)
     jobs = jobs or len(os.sched_getaffinity(0))
     corners = config.corners
 
-    netlists = signoff_extract(config.path, cells, out / "signoff", jobs=min(jobs, len(cells)))
+    netlists = signoff_extract(config.path, cells, out / "signoff", jobs=min(jobs, len(cells)),
+                               root=root)
 
     # own Magic runs, one nominal and one a variant, at that variant's temperature
     flat = {}
@@ -386,7 +390,7 @@ def rows(figures, cells=CELLS):
             if variant != "nominal":
                 base = figures[(cell, "magic_nominal", device_corner)]
                 changed = figures[(cell, f"magic_{variant}", device_corner)]
-                for key in FIGURES:
+                for key in FIGURES + REACTANCE:
                     extracted[key] += changed[key] - base[key]
             row = {"cell": cell, "corner": name, "devices": device_corner, "wiring": variant}
             for key in FIGURES:
@@ -395,6 +399,9 @@ def rows(figures, cells=CELLS):
                 row[f"{key}_schematic"] = schematic[key]
                 row[f"{key}_extracted"] = extracted[key]
                 row[f"{key}_ratio"] = extracted[key] / schematic[key]
+            for key in REACTANCE:
+                row[f"{key}_schematic"] = schematic[key]
+                row[f"{key}_extracted"] = extracted[key]
             table.append(row)
     return table
 

@@ -38,6 +38,10 @@ def test_resistor_and_capacitor_read_back(root, tmp_path):
     assert found["goff_us"] == pytest.approx(1e6 / 50, rel=0.005)
     assert found["q_off"] == pytest.approx(OMEGA * 10e-15 * 50, rel=0.005)
     assert found["ron_coff_fs"] == pytest.approx(500.0, rel=0.005)
+    z_on = 1 / (1 / 50 + 1j * OMEGA * 10e-15)
+    assert found["ron_rf_ohm"] == pytest.approx(z_on.real, rel=0.005)
+    assert found["xon_ohm"] == pytest.approx(z_on.imag, rel=0.005)
+    assert found["xon_ohm"] < 0
 
 
 def test_series_branch_takes_the_imaginary_part(root, tmp_path):
@@ -79,8 +83,9 @@ def test_bench_without_control_level(tmp_path):
 
 def test_read_good_output():
     found = characterise.read_figures((CASES / "ngspice_good.txt").read_text())
-    assert found == pytest.approx({"ron_ohm": 50.0, "coff_ff": 10.0, "goff_us": 20000.0,
-                                   "q_off": 0.2450442, "ron_coff_fs": 500.0})
+    assert found == pytest.approx({"ron_ohm": 50.0, "ron_rf_ohm": 47.16773, "xon_ohm": -11.5582,
+                                   "coff_ff": 10.0, "goff_us": 20000.0, "q_off": 0.2450442,
+                                   "ron_coff_fs": 500.0})
 
 
 @pytest.mark.parametrize("case, message", [
@@ -222,12 +227,17 @@ def test_variant_rows_add_the_own_change(root, design):
     base = characterise.variants(design)[0]
     point = characterise.Point("sf", conditions["ss"], "unit", "high", base)
     figures = {
-        point.run("signoff"):       {"ron_ohm": 100.0, "coff_ff": 5.0, "goff_us": 100.0},
-        point.run("magic_nominal"): {"ron_ohm": 98.0, "coff_ff": 4.9, "goff_us": 90.0},
-        point.run("magic_high"):    {"ron_ohm": 106.0, "coff_ff": 4.95, "goff_us": 140.0},
+        point.run("signoff"):       {"ron_ohm": 100.0, "ron_rf_ohm": 99.0, "xon_ohm": -16.0,
+                                     "coff_ff": 5.0, "goff_us": 100.0},
+        point.run("magic_nominal"): {"ron_ohm": 98.0, "ron_rf_ohm": 97.0, "xon_ohm": -15.8,
+                                     "coff_ff": 4.9, "goff_us": 90.0},
+        point.run("magic_high"):    {"ron_ohm": 106.0, "ron_rf_ohm": 105.5, "xon_ohm": -15.5,
+                                     "coff_ff": 4.95, "goff_us": 140.0},
     }
     row, = characterise.rows([point], figures)
     assert row["ron_ohm"] == pytest.approx(108.0)
+    assert row["ron_rf_ohm"] == pytest.approx(107.5)
+    assert row["xon_ohm"] == pytest.approx(-15.7)
     assert row["coff_ff"] == pytest.approx(5.05)
     assert row["goff_us"] == pytest.approx(150.0)
     assert row["q_off"] == pytest.approx(OMEGA * 5.05e-15 / 150e-6)

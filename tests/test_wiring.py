@@ -75,16 +75,17 @@ def test_garbled_value(text):
 
 def test_read_figures():
     found = wiring.read_figures((CASES / "ngspice_good.txt").read_text())
-    assert found["ron_ohm"] == pytest.approx(62.68405, rel=1e-9)
-    assert found["coff_f"] == pytest.approx(4.805098e-15, rel=1e-9)
-    assert found["rser_off_ohm"] == pytest.approx(11.73249, rel=1e-9)
+    assert found["ron_ohm"] == pytest.approx(59.94975, rel=1e-9)
+    assert found["xon_ohm"] == pytest.approx(-10.6069, rel=1e-9)
+    assert found["coff_f"] == pytest.approx(5.025911e-15, rel=1e-9)
+    assert found["rser_off_ohm"] == pytest.approx(11.06572, rel=1e-9)
 
 
 @pytest.mark.parametrize("case, message", [
     ("ngspice_error.txt",     "reported an error"),
     ("ngspice_no_marker.txt", "no 'rser_off_ohm =' line"),
     ("ngspice_garbled.txt",   "garbled coff_f"),
-    ("ngspice_negative.txt",  "coff_f of -4.805098e-15 is not positive"),
+    ("ngspice_negative.txt",  "coff_f of -5.025911e-15 is not positive"),
 ])
 def test_bad_output(case, message):
     with pytest.raises(wiring.WiringError, match=message):
@@ -276,7 +277,7 @@ def test_wiring_scale_at_corners():
 # ------------------------------------------------------------------------------
 
 def _figures(ron, coff, rser):
-    return {"ron_ohm": ron, "coff_f": coff, "rser_off_ohm": rser}
+    return {"ron_ohm": ron, "xon_ohm": -ron / 6, "coff_f": coff, "rser_off_ohm": rser}
 
 
 def _measured(coff_tx_pct, coff_rx_pct, ron_pct=5.0, unit_pct=2.0):
