@@ -12,9 +12,10 @@ DESIGN_FILE := designs/$(DESIGN).toml
 CELLS       := duris_unit duris_array_tx duris_array_rx
 GDS         := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv compile characterise cells views taps wiring test signoff pending check clean
+.PHONY: all venv compile characterise buses compare cells views taps wiring test signoff \
+        pending check clean
 
-all: compile characterise
+all: compile characterise buses
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -39,17 +40,26 @@ compile: $(PY)
 characterise: $(PY)
 	$(PY) -m duris.cli characterise $(DESIGN_FILE)
 
+# array Ron and Coff of the design's unit count, units from the table plus the bus model
+buses: $(PY)
+	$(PY) -m duris.cli buses $(DESIGN_FILE)
+
+# bus model against extracted arrays of half, one and twice the unit count
+compare: $(PY)
+	$(PY) -m duris.cli buses $(DESIGN_FILE) --compare
+
 # refresh the committed schematics after a change to the netlister or design
 cells: compile
 	cp $(CELLS:%=build/cells/%.spice) cells/
 
 # refresh the committed tables after a change to a layout; a missed wiring
 # budget (exit 1) still writes its table
-views: characterise
+views: characterise compare
 	$(PY) -m duris.cli wiring $(DESIGN_FILE) || [ $$? -eq 1 ]
 	mkdir -p views
 	cp build/unit/unit_table.csv views/unit_table.csv
 	cp build/wiring/wiring.csv views/wiring.csv
+	cp build/buses/compare.csv views/bus_model.csv
 
 # ------------------------------------------------------------------------------
 # Own checks
@@ -78,7 +88,7 @@ pending:
 signoff: pending
 	signoff run signoff/spdt.toml
 
-check: compile characterise taps wiring test signoff
+check: compile characterise buses compare taps wiring test signoff
 
 clean:
 	rm -rf build

@@ -46,6 +46,23 @@ def _characterise(args):
         raise SystemExit(status)
 
 
+def _buses(args):
+    from . import buses
+    argv = [args.design, "--signoff", args.signoff, "--unit-table", args.unit_table,
+            "--out", args.out]
+    if args.units:
+        argv += ["--units", str(args.units)]
+    if args.compare:
+        argv += ["--compare"]
+    if args.sizes:
+        argv += ["--sizes", args.sizes]
+    if args.jobs:
+        argv += ["--jobs", str(args.jobs)]
+    status = buses.main(argv)
+    if status:
+        raise SystemExit(status)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="duris")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -72,6 +89,18 @@ def main(argv=None):
     wiring_.add_argument("--out", default="build/wiring")
     wiring_.add_argument("--jobs", type=int, default=None)
     wiring_.set_defaults(run=_wiring)
+
+    buses_ = commands.add_parser("buses", help="array Ron and Coff from units and a bus model")
+    buses_.add_argument("design")
+    buses_.add_argument("--units", type=int, default=None)
+    buses_.add_argument("--signoff", default="signoff/spdt.toml")
+    buses_.add_argument("--unit-table", default="build/unit/unit_table.csv")
+    buses_.add_argument("--compare", action="store_true",
+                        help="against extracted arrays of half, one and twice the unit count")
+    buses_.add_argument("--sizes", default=None)
+    buses_.add_argument("--out", default="build/buses")
+    buses_.add_argument("--jobs", type=int, default=None)
+    buses_.set_defaults(run=_buses)
 
     args = parser.parse_args(argv)
     try:
