@@ -5,7 +5,7 @@ DURIS shunt array buses
 1. Bus plan
 ===========
 
-duris_array_tx and duris_array_rx tile 18 duris_unit instances in 5 columns and 4 rows, with the three units of the top row centred. The unit is 5.73 um wide and 7.56 um high and has one drain bar on Metal2, 0.62 um wide. Units left of the tile centre are mirrored, so every drain bar lies close to the centre line. The buses below are drawn by ``draw_array`` in duris/tiler.py, with the defaults of its ``Buses`` class.
+duris_array_tx and duris_array_rx tile 18 duris_unit instances in 5 columns and 4 rows, with the three units of the top row centred. The unit is 5.73 um wide and 7.56 um high and has one drain bar on Metal2, 0.62 um wide. Units left of the tile centre are mirrored, so every drain bar lies close to the centre line. The buses below are drawn by ``draw_array`` in duris/tiler.py, with the dimensions of the [buses] table of designs/spdt_78g.toml.
 
 Each drain bar is widened on Metal2 into a landing 1.125 um wide, centred on the bar, which reaches from 0.95 um below the bar to 0.75 um above it. The landing thus fills the part of the drain column between the two groups of source contacts, where no ground Metal1 lies under it. It holds 15 Via2 to a Metal3 pad of the same size, and 15 Via3 join that pad to a Metal4 rail 2.07 um high across the row.
 
@@ -190,7 +190,7 @@ The second round was run on the present unit, starting from the first plan (r2_b
      - 15.85 (17.52 %)
      - 428
    * - r2_h_6x4
-     - as r2_h with a 6 x 4 um hub (recommended, the ``Buses`` defaults)
+     - as r2_h with a 6 x 4 um hub (recommended, the [buses] table of the design file)
      - 3.854
      - 110.81
      - 0.815

@@ -18,6 +18,12 @@ The figures are defined in the table below. Port d is driven by a voltage source
    * - ron_ohm
      - at the condition's control level (vdd)
      - inverse least-squares slope of Id against Vds over -20 to +20 mV in 5 mV steps, at DC
+   * - ron_rf_ohm
+     - vdd
+     - Re(1/Y11) at 78 GHz
+   * - xon_ohm
+     - vdd
+     - Im(1/Y11) at 78 GHz, the on-state reactance, negative where the device's capacitance dominates
    * - coff_ff
      - 0 V, the gate behind its resistor
      - Im(Y11)/omega at 78 GHz, which holds Cds and Cgd in series with Cgs and the gate node's capacitance
@@ -31,7 +37,7 @@ The figures are defined in the table below. Port d is driven by a voltage source
      - both
      - ron_ohm times coff_ff
 
-Ron from the DC slope reads 3.6 % (tt) to 8.2 % (ss) above Re(1/Y11) at 78 GHz, the figure of ``make wiring``, and the schematic shows the same gap. The DC slope is the definition that the plan gives for the sizer.
+Ron from the DC slope reads 3.6 % (tt) to 8.2 % (ss) above Re(1/Y11) at 78 GHz, the figure of ``make wiring``, and the schematic shows the same gap. The DC slope is the definition that the plan gives for ron_ohm. The array bus model (doc/unit_wiring.rst, Section 9) takes the on-state impedance at 78 GHz, ron_rf_ohm and xon_ohm, because the buses' capacitance acts on the device's reactance.
 
 2. Corners, views and sweeps
 ============================
@@ -236,9 +242,9 @@ The wider finger gives the lowest Ron times Coff of the sweep (358 fs against 36
 
 The checks below are held by tests/test_characterise.py.
 
-- The unit bench, run on 50 Ohm in parallel with 10 fF in place of the unit, reads Ron 50 Ohm, Coff 10 fF, Goff 20 mS and Q 0.245 within 0.5 %. Run on 100 Ohm beside 50 Ohm in series with 10 fF, it reads the Coff, Goff and Q of that network's admittance, so a swapped real and imaginary part or a factor of 2 fails.
+- The unit bench, run on 50 Ohm in parallel with 10 fF in place of the unit, reads Ron 50 Ohm, Coff 10 fF, Goff 20 mS and Q 0.245 within 0.5 %, and an on-state impedance of 47.17 - j11.56 Ohm, that of the same network at 78 GHz. Run on 100 Ohm beside 50 Ohm in series with 10 fF, it reads the Coff, Goff and Q of that network's admittance, so a swapped real and imaginary part or a factor of 2 fails.
 - The reader fails on an empty, truncated or garbled ngspice output, on a run that printed an error, on a non-zero exit, on a negative figure, and on a Q or Ron times Coff that disagrees with the figures it comes from.
 - Each pick of a worst process is fed two unequal rows in both orders.
 - A corner that cornerMOSlv.lib does not hold (nokit) stops the command with the list of those it holds, and leaves no table.
-- The committed table is compared with views/wiring.csv for the same extracted unit at tt, ss with high wiring and ff with low. Coff agrees within 0.5 % and Ron within 10 %.
+- The committed table is compared with views/wiring.csv for the same extracted unit at tt, ss with high wiring and ff with low. Coff and ron_rf_ohm agree within 0.5 % and the DC Ron within 10 %.
 - The unit's wiring share at tt is held to the design file's unit budgets (design review R3). Both tests stand in tests/misses.txt as listed misses, with Coff at +5.4 % against 4 % and Ron at +10.9 % against 5 %.

@@ -95,7 +95,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - On a clean build no extracted array of the new unit count exists when the sizer runs, and a ratio taken from an extracted array would make coff_agreement pass by construction.
      - medium
      - An analytic model of the tile's buses feeds the sizer, and the proof bench compares it with the extracted arrays.
-     - Not yet. The bus model and the sizer are not built (pending ``duris:review:R16``).
+     - Partly. duris/buses.py gives the arrays' figures from the unit table and an analytic model of the tile's buses, and ``make compare`` holds it against extracted arrays of 9, 18 and 36 units, within 20 % on the bus shares at tt and ss with high-resistance wiring (doc/unit_wiring.rst, Section 9). The sizer and the proof bench are not built (pending ``duris:review:R16``).
 
 2. Cases from the second review
 ===============================

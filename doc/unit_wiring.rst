@@ -47,6 +47,9 @@ The units take about half of the arrays' allowance, so the buses keep the other 
    * - Coff
      - 0 V, the gate behind its resistor
      - Im(y)/omega, which holds Cds and Cgd in series with Cgs and the gate node's capacitance to ground
+   * - on-state reactance
+     - at the corner's vdd
+     - Im(1/y), which the bus model of Section 9 needs and the budgets do not use
    * - off-state series resistance
      - 0 V
      - Re(1/y)
@@ -639,3 +642,124 @@ Magic takes the text point of a port's first label as its port node, not the lab
 The resistor body is extracted as a net of its own, which sign-off ties to ground only through 1e15 Ohm, so its 0.66 fF to the substrate reaches neither resistor terminal.
 
 Near-identical layouts differ by a few mOhm in Magic's resistance network, and overlapping vias read low until the layout is DRC clean, so only DRC-clean variants are compared.
+
+9. Bus model
+============
+
+The sizer chooses the unit count before any array of that count is drawn, so it takes the array's figures from N extracted units (the unit table, doc/characterisation.rst) and an analytic model of the tile's buses, duris/buses.py. ``duris buses DESIGN --units N`` (``make buses`` at the design's count) prints them at every wiring corner and writes build/buses/model_N.json.
+
+The model draws the array in memory with the tiler and reads the bus geometry that the tiler records while it draws: the landing and pad of each unit with their cut counts, each rail, hub and its cut counts, the spine, the ground bar and columns, the bands and the rings. The bus dimensions come from the [buses] table of the design file, which the tiler reads too. The figures of the kit come from its ITF file and its Magic extraction rules, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - source
+   * - sheet resistance of each metal, resistance of each cut
+     - ITF (RPSQ, RPV), times the Magic variant's figure over its nominal one at ss_high and ff_low, times 1 + 0.35 %/K
+   * - plate capacitance to the substrate
+     - ITF dielectric stack below the metal, thickness over permittivity in series
+   * - fringe of one edge
+     - edge term of Sakurai and Tamaru's single-line formula, 1.40 eps (t/h)^0.222, with the stack's mean permittivity
+   * - capacitance at ss_high and ff_low
+     - times the Magic variant's area and perimeter coefficients over the nominal ones (hrhc, lrlc)
+
+The drain path is a nodal network of the spine between the rails' centres, one hub a row (Via4 and TopVia1 by count), each rail by squares between the landings, and each landing's Via2 and Via3 by count. The ground path is the Metal1 of the rings, bands and bar as lines along each row boundary, the rings' sides between rows, the edge columns by squares of their parallel metals, and one ptap node joined to each ring through its contacts. Port gnd is the text point of the array's gnd label. Each unit is its on-state impedance, or its off-state admittance, at 78 GHz, split into equal branches from its drain to the points where its source Metal1 meets the ring. The branches are scaled so that the unit on its own, with its own ring and its gnd label at the ring's corner, gives back the unit table's figure. The buses' capacitance to ground loads the drain nodes in proportion to each part's own area and edges. Plate is counted over the part of a metal that no lower drain metal covers and fringe on every edge of every metal, as Magic counts it, and an edge facing drain metal of its own layer within 5 um keeps (2/pi) atan(gap/h) of its fringe. Drain metal facing ground metal of its own layer within 5 um gains a parallel-plate side term.
+
+The bus share of a figure is the array's figure less that of N units in parallel. The model is compared with extracted arrays of half, one and twice the design's unit count, each drawn by the compiler under build/buses/units_N/, extracted by ``signoff extract`` with rc and measured with the bench of ``make wiring`` (Section 2). The model is then fed the extracted unit of the same run, so the comparison tests the buses alone. ``make compare`` runs it and writes build/buses/compare.csv, which views/bus_model.csv holds and sign-off compares. The table below is from that run on 2026-12-21, with the shares in Ohm and fF and the model's error over the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - units
+     - corner
+     - Ron share model
+     - Ron share extracted
+     - error
+     - Coff share model
+     - Coff share extracted
+     - error
+   * - 9
+     - tt
+     - 0.137
+     - 0.166
+     - -17.9 %
+     - 10.77
+     - 9.74
+     - +10.5 %
+   * - 9
+     - ss_high
+     - 0.255
+     - 0.288
+     - -11.6 %
+     - 11.63
+     - 10.93
+     - +6.4 %
+   * - 9
+     - ff_low
+     - 0.059
+     - 0.081
+     - -26.6 %
+     - 9.83
+     - 8.51
+     - +15.5 %
+   * - 18
+     - tt
+     - 0.129
+     - 0.155
+     - -17.1 %
+     - 17.98
+     - 15.46
+     - +16.3 %
+   * - 18
+     - ss_high
+     - 0.254
+     - 0.289
+     - -12.0 %
+     - 19.35
+     - 17.35
+     - +11.5 %
+   * - 18
+     - ff_low
+     - 0.060
+     - 0.080
+     - -25.0 %
+     - 16.42
+     - 13.41
+     - +22.5 %
+   * - 36
+     - tt
+     - 0.121
+     - 0.140
+     - -13.8 %
+     - 34.40
+     - 29.03
+     - +18.5 %
+   * - 36
+     - ss_high
+     - 0.230
+     - 0.253
+     - -8.8 %
+     - 36.73
+     - 32.54
+     - +12.9 %
+   * - 36
+     - ff_low
+     - 0.061
+     - 0.078
+     - -21.8 %
+     - 31.46
+     - 25.07
+     - +25.5 %
+
+At tt and at ss with high-resistance wiring, every size is within 20 % on both shares. Whole arrays agree closer, because the units carry most of each figure. At 18 units the model gives 3.828 Ohm and 113.3 fF at tt against 3.854 Ohm and 110.8 fF extracted, and 5.781 Ohm against 5.815 Ohm at ss_high. At ff_low the model misses by more than 20 % on Ron at every size (-21.8 % to -26.6 %) and on Coff at 18 and 36 units (+22.5 % and +25.5 %). These five cases stand in tests/misses.txt. No cause was found for them. The extraction's bus Coff falls by 13 % from tt to ff_low, while the Magic rules' own low-capacitance coefficients fall by about 9 %.
+
+The shares do not scale as 1/N. From 9 to 36 units the extracted Ron share falls only from 0.166 to 0.140 Ohm and the Coff share grows by a factor of 3.0, not 4, because rails, hubs and spine grow with the tile's side and rows rather than with the unit count.
+
+Three causes were found and mended while the model was brought to the extraction. The figures of the earlier forms come from development runs of the model on the same extractions and were not kept.
+
+- Without the shielding of facing drain edges, the bus Coff read about +41 % at 18 units and tt. Magic's own runs on parts of the bus plan showed that an isolated part matches the per-edge sum within about 10 %, while neighbouring rails and pads of the same net take part of each other's fringe.
+- With each unit tied to the mesh at its own gnd label and no ptap node, the Ron share read +45 % at 18 units. Magic extracts the abutting ptap of all rings as one node with no resistance, joined to each ring through its contacts, which is a second ground path across the whole tile.
+- With resistive units and no bus capacitance in the on state, the Ron share read +12 % at 18 units and +47 % at 9. The buses' capacitance acts on the units' on-state reactance (about -11 Ohm for one unit at tt) and lowers Re(1/y) by about 0.1 Ohm at 9 units, which is why the unit table now carries the on-state impedance at 78 GHz.
+
+The model's fringe coefficients run 7 % to 13 % above those of the kit's Magic rules (32.7 against 29.1 aF/um on Metal4), which accounts for most of the Coff excess at tt. The ptap node is an idealisation of the extraction and not of the silicon. The physical array's ground path is longer than both the extraction and the model show, and no figure here measures by how much.

@@ -397,13 +397,14 @@ def wiring_csv(root):
 ])
 def test_table_agrees_with_make_wiring(root, unit_table, condition, view, wiring_name, corner,
                                        column):
-    """The same netlist in make wiring's bench. Coff must agree. Ron from the DC slope
-    reads up to 8.3 % above Re(1/Y11) at 78 GHz, in the schematic as well, so it is
-    held within 10 %."""
+    """The same netlist in make wiring's bench. Coff and the on-state resistance at
+    78 GHz must agree. Ron from the DC slope reads up to 8.3 % above Re(1/Y11) at
+    78 GHz, in the schematic as well, so it is held within 10 %."""
     row, = [r for r in unit_table if (r["process"], r["condition"], r["view"], r["wiring"],
                                       r["variant"]) == (condition, condition, view, wiring_name, "base")]
     other = _wiring_row(root, corner)
     assert row["coff_ff"] == pytest.approx(float(other[f"coff_{column}_ff"]), rel=0.005)
+    assert row["ron_rf_ohm"] == pytest.approx(float(other[f"ron_{column}_ohm"]), rel=0.005)
     assert row["ron_ohm"] == pytest.approx(float(other[f"ron_{column}_ohm"]), rel=0.10)
 
 
