@@ -5,6 +5,8 @@
 DESIGN      ?= spdt_78g
 PYTHON      ?= python3.11
 export PDK_ROOT ?= /opt/pdk
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 
 VENV        := .venv
 PY          := $(VENV)/bin/python

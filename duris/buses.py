@@ -11,7 +11,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy
+# one BLAS thread, so the solved figures do not change with the number of cores
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy  # noqa: E402
 
 from . import characterise, kit, netlist, tiler, wiring
 from . import design as design_file
@@ -393,14 +397,15 @@ def bus_capacitance(plan, wiring_at):
 # ------------------------------------------------------------------------------
 
 class Network:
+    """Branches between named nodes; a branch of no resistance joins its two nodes."""
+
     def __init__(self):
-        self.index = {}
+        self.keys = {}
+        self.joined = []
         self.branches = []
 
-    def node(self, key):
-        if key not in self.index:
-            self.index[key] = len(self.index)
-        return self.index[key]
+    def _see(self, key):
+        self.keys.setdefault(key, len(self.keys))
 
     def add(self, first, second, admittance, kind):
         if first == second:
@@ -408,44 +413,69 @@ class Network:
         if not (admittance != 0 and numpy.isfinite(admittance)):
             raise BusError(f"branch {kind} between {first} and {second} has admittance "
                            f"{admittance}")
-        self.branches.append((self.node(first), self.node(second), admittance, kind))
+        self._see(first)
+        self._see(second)
+        self.branches.append((first, second, admittance, kind))
 
     def resistor(self, first, second, ohms, kind):
         if ohms <= 0:
-            self.add(first, second, 1e9, kind)
+            self._see(first)
+            self._see(second)
+            self.joined.append((first, second))
         else:
             self.add(first, second, 1 / ohms, kind)
 
     def ohms(self, first, second, kind):
         """Resistance of the one branch of kind between two nodes."""
-        pair = {self.index[first], self.index[second]}
         found = [value for a, b, value, branch in self.branches
-                 if branch == kind and {a, b} == pair]
+                 if branch == kind and {a, b} == {first, second}]
         if len(found) != 1:
             raise BusError(f"{len(found)} {kind} branches between {first} and {second}")
         return 1 / found[0]
 
+    def _groups(self, short):
+        parent = {key: key for key in self.keys}
+
+        def root(key):
+            while parent[key] != key:
+                parent[key] = parent[parent[key]]
+                key = parent[key]
+            return key
+
+        pairs = list(self.joined) + [(a, b) for a, b, _, kind in self.branches if kind in short]
+        for first, second in pairs:
+            parent[root(first)] = root(second)
+        return root
+
     def admittance(self, port, ground, short=()):
-        """Admittance into port against ground, with the branch kinds in short set to 1 GS."""
-        size = len(self.index)
-        matrix = numpy.zeros((size, size), dtype=complex)
-        for first, second, value, kind in self.branches:
-            if kind in short:
-                value = 1e9
-            matrix[first, first] += value
-            matrix[second, second] += value
-            matrix[first, second] -= value
-            matrix[second, first] -= value
-        keep = [index for index in range(size) if index != self.index[ground]]
-        reduced = matrix[numpy.ix_(keep, keep)]
-        source = numpy.zeros(len(keep), dtype=complex)
-        port_index = keep.index(self.index[port])
-        source[port_index] = 1.0
-        try:
-            voltage = numpy.linalg.solve(reduced, source)
-        except numpy.linalg.LinAlgError:
-            raise BusError("the bus network is not connected from d to gnd") from None
-        return 1 / voltage[port_index]
+        """Admittance into port against ground, with the branch kinds in short taken as
+        shorts. Nodes that no branch ties to ground are left out."""
+        root = self._groups(short)
+        branches = [(root(a), root(b), value) for a, b, value, kind in self.branches
+                    if kind not in short and root(a) != root(b)]
+        reach = {root(ground)}
+        grown = True
+        while grown:
+            grown = False
+            for first, second, _ in branches:
+                if (first in reach) != (second in reach):
+                    reach |= {first, second}
+                    grown = True
+        if root(port) not in reach:
+            raise BusError("the bus network is not connected from d to gnd")
+        index = {key: number for number, key in enumerate(sorted(reach - {root(ground)},
+                                                                  key=self.keys.get))}
+        matrix = numpy.zeros((len(index), len(index)), dtype=complex)
+        for first, second, value in branches:
+            for one, other in ((first, second), (second, first)):
+                if one in index:
+                    matrix[index[one], index[one]] += value
+                    if other in index:
+                        matrix[index[one], index[other]] -= value
+        source = numpy.zeros(len(index), dtype=complex)
+        source[index[root(port)]] = 1.0
+        voltage = numpy.linalg.solve(matrix, source)
+        return 1 / voltage[index[root(port)]]
 
 
 def _path_cuts(lower_metals, upper_metals):
@@ -557,11 +587,11 @@ def build_network(plan, wiring_at, unit_core, loads=None):
         for node, farads in loads.items():
             if node[0] == "rail":
                 row = node[1]
-                targets = [key for key in network.index if key[0] == "rail" and key[1] == row]
+                targets = [key for key in network.keys if key[0] == "rail" and key[1] == row]
             elif node[0] == "hub":
                 targets = [("rail", node[1], centre_x)]
             elif node[0] == "spine":
-                targets = [key for key in network.index if key[0] == "spine" or key == "d"]
+                targets = [key for key in network.keys if key[0] == "spine" or key == "d"]
             else:
                 targets = [node]
             for target in targets:
