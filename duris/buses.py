@@ -323,6 +323,16 @@ def _facing(first, second):
     return None
 
 
+def _shielded_um(region, metal, stack):
+    """Edge length lost to same-net metal facing it within LATERAL_UM."""
+    import klayout.db as db
+    lost = 0.0
+    for pair in region.space_check(tiler.nm(LATERAL_UM), False, db.Metrics.Projection).each():
+        length = (pair.first.length() + pair.second.length()) * tiler.DBU
+        lost += length * (1 - stack.shielding(metal, pair.distance() * tiler.DBU))
+    return lost
+
+
 def bus_capacitance(plan, wiring_at):
     """Capacitance of the drain buses to ground in F, total and by loaded node.
 
@@ -333,15 +343,12 @@ def bus_capacitance(plan, wiring_at):
     term. The units' own drain bars are taken out, because the unit table
     holds them.
     """
-    import klayout.db as db
-
     stack = wiring_at.stack
     shapes = drain_shapes(plan)
     bars = [record["drain_bar"] for record in plan["units"]]
 
     by_metal = {}
     below = _region([])
-    parts = {}
     for metal in tiler.METALS:
         own = [box for shape_metal, box, _ in shapes if shape_metal == metal]
         unit_own = bars if metal == "Metal2" else []
@@ -352,19 +359,10 @@ def bus_capacitance(plan, wiring_at):
         units_only = _region(unit_own)
         area = _area_um2(with_units - below) - _area_um2(units_only - below)
         perimeter = _perimeter_um(with_units) - _perimeter_um(units_only)
-        shielded = 0.0
-        for pair in with_units.space_check(tiler.nm(LATERAL_UM), False,
-                                           db.Metrics.Projection).each():
-            length = (pair.first.length() + pair.second.length()) * tiler.DBU
-            shielded += length * (1 - stack.shielding(metal, pair.distance() * tiler.DBU))
-        for pair in units_only.space_check(tiler.nm(LATERAL_UM), False,
-                                           db.Metrics.Projection).each():
-            length = (pair.first.length() + pair.second.length()) * tiler.DBU
-            shielded -= length * (1 - stack.shielding(metal, pair.distance() * tiler.DBU))
+        shielded = _shielded_um(with_units, metal, stack) - _shielded_um(units_only, metal, stack)
         plate = stack.plate_f_um2(metal) * wiring_at.area_factor[metal]
         fringe = stack.fringe_f_um(metal) * wiring_at.fringe_factor[metal]
         by_metal[metal] = plate * area + fringe * (perimeter - shielded)
-        parts[metal] = {"area_um2": area, "perimeter_um": perimeter, "shielded_um": shielded}
         below = below + with_units
 
     side = 0.0
@@ -388,8 +386,7 @@ def bus_capacitance(plan, wiring_at):
         weights[node] = weights.get(node, 0.0) + weight
     scale = total / sum(weights.values())
     loads = {node: weight * scale for node, weight in weights.items()}
-    return {"total_f": total, "side_f": side, "by_metal_f": by_metal, "parts": parts,
-            "loads_f": loads}
+    return {"total_f": total, "side_f": side, "by_metal_f": by_metal, "loads_f": loads}
 
 
 # ------------------------------------------------------------------------------
@@ -538,9 +535,6 @@ def core_admittance(plan, wiring_at, unit_admittance):
 def build_network(plan, wiring_at, unit_core, loads=None):
     """Nodal network of the array: drain buses, units and ground mesh."""
     network = Network()
-    rows = plan["grid"][1]
-    unit_w, unit_h = plan["unit_size"]
-    ring = plan["ring"]
 
     # spine, with the d port on it
     spine = plan["spine"]
@@ -555,9 +549,9 @@ def build_network(plan, wiring_at, unit_core, loads=None):
     # hubs and rails
     rail_sheet = wiring_at.sheet_ohm(plan["rail_metals"])
     centre_x = (spine[0] + spine[2]) / 2
+    cuts = _path_cuts(plan["rail_metals"], plan["spine_metals"])
     for rail in plan["rails"]:
         row = rail["row"]
-        cuts = _path_cuts(plan["rail_metals"], plan["spine_metals"])
         hub_ohm = sum(wiring_at.cut_ohm(via) / rail["hub_cuts"][via] for via in cuts)
         network.resistor(("spine", row), ("rail", row, centre_x), hub_ohm, "hub")
         height = rail["box"][3] - rail["box"][1]
@@ -824,26 +818,6 @@ def array_figures(plan, wiring_at, unit):
 # Extracted arrays of other sizes
 # ------------------------------------------------------------------------------
 
-SIZE_CONFIG = """\
-kind = "analog"
-kit  = "ihp-sg13g2"
-
-[library]
-cells      = ["duris_unit", "duris_array_rx"]
-layout     = "gds/{cell}.gds"
-schematic  = "cells/{cell}.spice"
-parasitics = "rc"
-
-[[cell]]
-name  = "duris_unit"
-ports = "d ctrl gnd"
-
-[[cell]]
-name  = "duris_array_rx"
-ports = "d ctrl gnd"
-"""
-
-
 def sized(design, units):
     return characterise._changed(design, {"array.tx.units": units, "array.rx.units": units})
 
@@ -859,7 +833,7 @@ def draw_size(design, units, folder, source):
     folder = Path(folder)
     for part in ("cells", "gds"):
         (folder / part).mkdir(parents=True, exist_ok=True)
-    (folder / "array.toml").write_text(SIZE_CONFIG)
+    (folder / "array.toml").write_text(wiring.local_config([UNIT, ARRAY]))
     changed = sized(design, units)
     cells = netlist.render(changed, source)
     for cell in (UNIT, ARRAY):

@@ -296,29 +296,13 @@ def simulate(deck_text, folder):
 # Netlists
 # ------------------------------------------------------------------------------
 
-VARIANT_CONFIG = """\
-kind = "analog"
-kit  = "ihp-sg13g2"
-
-[library]
-cells      = ["duris_unit"]
-layout     = "gds/{cell}.gds"
-schematic  = "cells/{cell}.spice"
-parasitics = "rc"
-
-[[cell]]
-name  = "duris_unit"
-ports = "d ctrl gnd"
-"""
-
-
 def draw_variant(variant, folder, source):
     """Schematic, layout and extraction set-up of a swept unit under folder."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     (folder / "cells").mkdir(parents=True)
     (folder / "gds").mkdir()
-    (folder / "unit.toml").write_text(VARIANT_CONFIG)
+    (folder / "unit.toml").write_text(wiring.local_config([UNIT]))
     schematic = folder / "cells" / f"{UNIT}.spice"
     schematic.write_text(netlist.render(variant.design, source)[UNIT])
     layout = tiler.new_layout()

@@ -270,6 +270,17 @@ def simulate(deck, folder, reader=read_figures):
 # Extracted netlists
 # ------------------------------------------------------------------------------
 
+def local_config(cells):
+    """Sign-off configuration for cells drawn into gds/ and cells/ of one folder."""
+    listed = ", ".join(f'"{cell}"' for cell in cells)
+    text = ('kind = "analog"\nkit  = "ihp-sg13g2"\n\n[library]\n'
+            f'cells      = [{listed}]\nlayout     = "gds/{{cell}}.gds"\n'
+            'schematic  = "cells/{cell}.spice"\nparasitics = "rc"\n')
+    for cell in cells:
+        text += f'\n[[cell]]\nname  = "{cell}"\nports = "d ctrl gnd"\n'
+    return text
+
+
 def signoff_extract(config, cells, folder, jobs=1, root=None):
     """Netlists of cells under folder/netlists; root is the project root the config names."""
     tool = shutil.which("signoff")
