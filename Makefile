@@ -13,9 +13,10 @@ PY          := $(VENV)/bin/python
 DESIGN_FILE := designs/$(DESIGN).toml
 CELLS       := duris_unit duris_array_tx duris_array_rx
 GDS         := $(CELLS:%=build/gds/%.gds)
+ARRAY_GDS   := build/gds/duris_array_tx.gds build/gds/duris_array_rx.gds
 
-.PHONY: all venv compile characterise buses compare cells views taps wiring test signoff \
-        pending check clean
+.PHONY: all venv compile characterise buses compare cells views taps ground wiring test \
+        signoff pending check clean
 
 all: compile characterise buses
 
@@ -71,6 +72,10 @@ views: characterise compare
 taps: $(PY)
 	$(PY) rules/taps.py --design $(DESIGN_FILE) $(GDS)
 
+# the rings of each array on one metal net with the gnd label, the diffusion left out
+ground: $(PY)
+	$(PY) rules/ground.py $(ARRAY_GDS)
+
 # extracted against schematic at 78 GHz, gated on the budgets of the design file
 wiring: $(PY)
 	$(PY) -m duris.cli wiring $(DESIGN_FILE)
@@ -90,7 +95,7 @@ pending:
 signoff: pending
 	signoff run signoff/spdt.toml
 
-check: compile characterise buses compare taps wiring test signoff
+check: compile characterise buses compare taps ground wiring test signoff
 
 clean:
 	rm -rf build
