@@ -133,16 +133,14 @@ def main(path):
         inst.cell_index = variant.cell_index()
 
     # bands, straps and column stacks of the top cell over the lower ring side
-    cut = 0
     for layer, shapes, part in zip(CHAIN, drawn, ground):
         removed = part & db.Region(strip)
         if not removed.is_empty():
             replace(top, layout, layer, shapes - removed)
-            cut += 1
     layout.write(path)
     print(f"ground_row_cut: top row of {len(row)} units cut from ground at "
-          f"y = {seam * layout.dbu:.3f} um, {gap * layout.dbu:.3f} um into the units and "
-          f"{depth * layout.dbu:.3f} um on {cut} layers of the top cell, in {path}")
+          f"y = {seam * layout.dbu:.3f} um, {gap * layout.dbu:.3f} um deep in the units "
+          f"and {depth * layout.dbu:.3f} um in the top cell, in {path}")
 
 
 if __name__ == "__main__":
