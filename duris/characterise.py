@@ -167,6 +167,13 @@ def resized(design, ohms):
     raise CharacteriseError(f"no rppd of {ohms:g} Ohm can be drawn")
 
 
+def regrouped(design, fingers):
+    """The unit with another finger count and the gate resistor scaled to keep its
+    product with the gate width, so the off-state Q stays."""
+    ohms = design["gate_resistor.ohms"] * design["unit.fingers"] / fingers
+    return resized(_changed(design, {"unit.fingers": fingers}), ohms)
+
+
 def number_name(value):
     return f"{value:g}".replace(".", "p")
 
@@ -180,6 +187,9 @@ def variants(design):
     for width in design["characterise.finger_widths_um"]:
         if width != design["unit.finger_width_um"]:
             found.append(Variant(f"width_{number_name(width)}", widened(design, width)))
+    for fingers in design["characterise.finger_counts"]:
+        if fingers != design["unit.fingers"]:
+            found.append(Variant(f"fingers_{fingers}", regrouped(design, fingers)))
     names = [variant.name for variant in found]
     if len(set(names)) != len(names):
         raise CharacteriseError(f"a swept value is named twice: {', '.join(names)}")

@@ -57,8 +57,10 @@ SCHEMA = {
     "characterise": {
         "gate_resistor_ohms": (list, (float, 200.0)),
         "finger_widths_um": (list, (float, 0.15)),
+        "finger_counts": (list, (int, 1)),
     },
     "buses": {
+        "plan": (str, ("tile", "row")),
         "rail_metals": (list, (str, None)),
         "rail_below_um": (float, 0.0),
         "rail_height_um": (float, 0.2),

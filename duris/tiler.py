@@ -541,6 +541,7 @@ class Buses:
     bar_height:     float
     bar_metals:     tuple
     band_half:      float
+    plan:           str   = "tile"
     pad_grow:       float = 0.0
     feed:           str   = "row"
     feed_metal:     str   = ""
@@ -555,6 +556,7 @@ class Buses:
     @classmethod
     def from_design(cls, design, **changes):
         given = dict(
+            plan=design["buses.plan"],
             rail_metals=tuple(design["buses.rail_metals"]),
             rail_below=design["buses.rail_below_um"],
             rail_height=design["buses.rail_height_um"],
@@ -581,6 +583,11 @@ class Buses:
 
 
 GAP = 0.2
+METAL3_SPACE = 0.21
+
+# tile: rows of the most nearly square grid, a rail a row and a centre spine
+# row: every unit on one rail, the spine reduced to the feed stack
+PLANS = ("tile", "row")
 
 
 def _span(metals):
@@ -606,8 +613,13 @@ def draw_array(layout, unit, units, name, buses=None):
     drawn = Drawn(cell)
     unit_w, unit_h = unit.anchors["size"]
     ring = unit.anchors["ring"]
+    if buses.plan not in PLANS:
+        raise ValueError(f"{name}: the tiler draws no plan {buses.plan!r} "
+                         f"({', '.join(PLANS)})")
     columns, rows = grid(units, unit_w, unit_h)
-    if buses.grid_columns:
+    if buses.plan == "row":
+        columns, rows = units, 1
+    elif buses.grid_columns:
         columns = buses.grid_columns
         rows = math.ceil(units / columns)
 
@@ -751,13 +763,34 @@ def draw_array(layout, unit, units, name, buses=None):
         canvas.stack(spine_low, spine_high, spine_x1, below + GAP, spine_x2, above - GAP)
 
     # control rails, one a row, joined at the left edge on Metal4
+    # A rail on the pads' metal that would cross them at the control contact's height
+    # is moved down between the ring and the pads, and each control contact is
+    # strapped down to it.
     ctrl_metal = buses.ctrl_metal
+    pad_metals = list(_between("Metal3", pad_top)) if pad_top != "Metal2" else []
+    pad_y1 = min(bar[1] - buses.pad_below, land_y1)
+    ctrl_span = []
     for row, in_row in enumerate(row_places):
+        lifted = False
         y1 = row * unit_h + ctrl[1]
         y2 = row * unit_h + ctrl[3]
         if buses.ctrl_height:
             y1 = _snap((y1 + y2 - buses.ctrl_height) / 2)
             y2 = y1 + buses.ctrl_height
+        meets = (row * unit_h + pad_y1 - METAL3_SPACE < y2
+                 and y1 < row * unit_h + pad_y2 + METAL3_SPACE)
+        if ctrl_metal in pad_metals + ["Metal2"] and meets:
+            if ctrl_metal != "Metal3":
+                raise ValueError(f"{name}: the {ctrl_metal} control rail crosses the drain "
+                                 "landings")
+            height = y2 - y1
+            low = row * unit_h + ring
+            high = row * unit_h + pad_y1 - METAL3_SPACE
+            if high - low < height:
+                raise ValueError(f"{name}: no room for the control rail below the drain pads")
+            y1 = _snap((low + high - height) / 2)
+            y2 = y1 + height
+            lifted = True
         x2 = max(across(ctrl, row, x)[1] for x in in_row)
         if ctrl_metal in buses.spine_metals and x2 > spine_x1:
             # the spine cuts the control rail, which hops over it one metal higher
@@ -772,17 +805,26 @@ def draw_array(layout, unit, units, name, buses=None):
         else:
             canvas.box(ctrl_metal, ctrl_x1, y1, x2, y2)
         plan["ctrl"].append((ctrl_metal, (ctrl_x1, y1, x2, y2)))
+        ctrl_span += [y1, y2]
         for x in in_row:
             box_x1, box_x2 = across(ctrl, row, x)
             canvas.stack("Metal3", ctrl_metal, box_x1, row * unit_h + ctrl[1],
                          box_x2, row * unit_h + ctrl[3])
-            canvas.via_array("Via2", box_x1, y1, box_x2, y2)
+            if lifted:
+                canvas.box("Metal3", box_x1, y1, box_x2, row * unit_h + ctrl[3])
+                canvas.via_array("Via2", box_x1, row * unit_h + ctrl[1], box_x2,
+                                 row * unit_h + ctrl[3])
+                plan["ctrl"].append(("Metal3", (box_x1, y1, box_x2, row * unit_h + ctrl[3])))
+            else:
+                canvas.via_array("Via2", box_x1, y1, box_x2, y2)
         if ctrl_metal == "Metal3":
             canvas.via_array("Via3", ctrl_x1, y1, ctrl_x2, y2)
         elif ctrl_metal != "Metal4":
             canvas.stack("Metal4", ctrl_metal, ctrl_x1, y1, ctrl_x2, y2)
-    canvas.box("Metal4", ctrl_x1, ctrl[1], ctrl_x2, (rows - 1) * unit_h + ctrl[3])
-    plan["ctrl"].append(("Metal4", (ctrl_x1, ctrl[1], ctrl_x2, (rows - 1) * unit_h + ctrl[3])))
+    spine_y1 = min(ctrl[1], min(ctrl_span))
+    spine_y2 = max((rows - 1) * unit_h + ctrl[3], max(ctrl_span))
+    canvas.box("Metal4", ctrl_x1, spine_y1, ctrl_x2, spine_y2)
+    plan["ctrl"].append(("Metal4", (ctrl_x1, spine_y1, ctrl_x2, spine_y2)))
 
     # ground
     left_edge = 0.0

@@ -29,6 +29,16 @@ def plan(design):
 
 
 @pytest.fixture(scope="module")
+def first_tile(design):
+    """The tile of the first two rounds: 18 units of 2 fingers, the resistor folded once."""
+    two = characterise.regrouped(design, 2)
+    two = characterise.resized(characterise._changed(two, {"gate_resistor.bends": 1}),
+                               two["gate_resistor.ohms"])
+    two = characterise._changed(two, {"buses.plan": "tile"})
+    return buses.draw_plan(buses.sized(two, 18), 18)
+
+
+@pytest.fixture(scope="module")
 def unit_table(root):
     return characterise.read_csv(root / "views" / "unit_table.csv")
 
@@ -71,7 +81,8 @@ def test_high_wiring_at_125c(corners):
 # Straps and via stacks against hand calculations
 # ------------------------------------------------------------------------------
 
-def test_rail_strap_by_squares(plan, corners):
+def test_rail_strap_by_squares(first_tile, corners):
+    plan = first_tile
     network, _ = buses.build_network(plan, corners["tt"][1], 1 / 60)
     first, second = [u for u in plan["units"] if u["row"] == 0][:2]
     # 5.73 um of a 2.07 um Metal4 rail at 88 mOhm a square
@@ -80,7 +91,8 @@ def test_rail_strap_by_squares(plan, corners):
     assert found == pytest.approx(hand, rel=0.01)
 
 
-def test_hub_and_landing_by_via_count(plan, corners):
+def test_hub_and_landing_by_via_count(first_tile, corners):
+    plan = first_tile
     network, _ = buses.build_network(plan, corners["tt"][1], 1 / 60)
     rail = plan["rails"][0]
     centre = (plan["spine"][0] + plan["spine"][2]) / 2

@@ -194,9 +194,15 @@ def test_condition_with_temperatures(root, tmp_path):
 
 def test_swept_variants(design):
     found = {variant.name: variant for variant in characterise.variants(design)}
-    assert list(found) == ["base", "gate_1000", "gate_10000", "width_2p5", "width_7p5"]
-    assert found["gate_1000"].design["gate_resistor.bends"] == 0
-    assert found["gate_10000"].design["gate_resistor.bends"] == design["gate_resistor.bends"]
+    assert list(found) == ["base", "gate_500", "gate_5000", "width_2p5", "width_7p5",
+                           "fingers_2", "fingers_12"]
+    assert found["gate_500"].design["gate_resistor.bends"] == 0
+    assert found["gate_5000"].design["gate_resistor.bends"] == design["gate_resistor.bends"]
+    # units of other finger counts keep the gate resistor times the gate width
+    for name in ("fingers_2", "fingers_12"):
+        variant = found[name]
+        assert variant.gate_resistor_ohm * variant.fingers == pytest.approx(
+            design["gate_resistor.ohms"] * design["unit.fingers"])
     narrow = found["width_2p5"].design
     assert (narrow["unit.drain_contacts"], narrow["unit.source_contacts"]) == (3, 4)
     wide = found["width_7p5"].design
@@ -218,7 +224,7 @@ def test_plan_counts(root, design):
     assert {(p.condition.name, p.wiring) for p in base if p.wiring in ("high", "low")} == \
         {("ss", "high"), ("ff", "low")}
     swept = [p for p in points if p.variant.name != "base"]
-    assert len(swept) == 4 * 3 * 2
+    assert len(swept) == 6 * 3 * 2
     assert all(p.process == p.condition.process for p in swept)
 
 
@@ -287,8 +293,9 @@ def test_worst_of_nothing():
 def test_committed_table_reads(root):
     table = characterise.read_csv(root / "views" / "unit_table.csv")
     assert {row["process"] for row in table} == set(characterise.PROCESSES)
-    assert {row["variant"] for row in table} == {"base", "gate_1000", "gate_10000",
-                                                 "width_2p5", "width_7p5"}
+    assert {row["variant"] for row in table} == {"base", "gate_500", "gate_5000",
+                                                 "width_2p5", "width_7p5", "fingers_2",
+                                                 "fingers_12"}
 
 
 def _edited(root, tmp_path, old, new):

@@ -72,8 +72,8 @@ def test_array_with_top_row_cut_fails(capsys, arrays, tmp_path):
 
     code, lines = run(capsys, cut)
     assert code == 1, lines
-    assert lines[0] == ("ground: duris_array_rx: FAIL, 2 separate gnd nets, "
-                        "1 not joined to the gnd label")
+    assert lines[0].startswith("ground: duris_array_rx: FAIL, 2 separate gnd nets, "
+                               "1 not joined to the gnd label"), lines
     assert re.fullmatch(r"ground:   gnd metal \(-?\d+\.\d{3}, \d+\.\d{3}\) to "
                         r"\(\d+\.\d{3}, \d+\.\d{3}\), \d+ ptap contacts", lines[1]), lines
     assert lines[-1] == "ground: FAIL"

@@ -28,7 +28,7 @@ def test_cases_match_generator(root, monkeypatch):
 
 @pytest.mark.parametrize("case", ["missing_key", "non_numeric", "unknown_key",
                                   "zero_units", "bool_value", "garbled",
-                                  "empty_sweep", "scalar_sweep"])
+                                  "empty_sweep", "scalar_sweep", "unknown_plan"])
 def test_bad_design_stops_and_writes_nothing(root, tmp_path, capsys, case):
     cases = _cases(root)
     named = {name: key for name, _, _, key in cases.CASES}[case]
@@ -70,7 +70,7 @@ def test_unit_netlist(design):
     assert f"ng={design['unit.fingers']}" in device
     width = design["unit.fingers"] * design["unit.finger_width_um"]
     assert f"w={width:.3f}u" in device
-    assert "rppd" in text and "b=1" in text
+    assert "rppd" in text and f"b={design['gate_resistor.bends']}" in text
 
 
 def test_committed_netlists_say_generated(root):

@@ -113,3 +113,62 @@ def test_array_gnd_labelled_once_on_south_side(built, cell):
     box = top.bbox()
     assert y - box.bottom < 0.25 * box.height()
     assert abs(x - box.center().x) < 0.1 * box.width()
+
+
+# ------------------------------------------------------------------------------
+# Plans
+# ------------------------------------------------------------------------------
+
+def _plan_of(design, units, **changes):
+    from duris import characterise
+    changed = characterise._changed(_with_units(design, units, units), changes)
+    layout = tiler.new_layout()
+    unit = tiler.draw_unit(layout, changed)
+    return tiler.draw_array(layout, unit, units, "duris_array_rx",
+                            tiler.Buses.from_design(changed))
+
+
+@pytest.mark.parametrize("plan, units, grid", [("row", 9, (9, 1)), ("row", 4, (4, 1)),
+                                              ("tile", 9, (4, 3))])
+def test_plan_sets_the_grid(design, plan, units, grid):
+    drawn = _plan_of(design, units, **{"buses.plan": plan})
+    assert drawn.anchors["plan"]["grid"] == grid
+    assert len(drawn.anchors["plan"]["rails"]) == grid[1]
+
+
+def test_plan_the_tiler_does_not_know(design):
+    layout = tiler.new_layout()
+    unit = tiler.draw_unit(layout, design)
+    buses = tiler.Buses.from_design(design, plan="facing")
+    with pytest.raises(ValueError, match="draws no plan 'facing'"):
+        tiler.draw_array(layout, unit, 9, "duris_array_rx", buses)
+
+
+def test_control_rail_clears_the_drain_pads(design):
+    # the unit's control contact sits at the height of its drain bar, so a Metal3
+    # rail at that height would join ctrl to every Metal3 pad
+    plan = _plan_of(design, 9).anchors["plan"]
+    pads = db.Region()
+    for record in plan["units"]:
+        for metal, (x1, y1, x2, y2) in record["shapes"]:
+            if metal == "Metal3":
+                pads.insert(db.Box(tiler.nm(x1), tiler.nm(y1), tiler.nm(x2), tiler.nm(y2)))
+    rails = db.Region()
+    for metal, (x1, y1, x2, y2) in plan["ctrl"]:
+        if metal == "Metal3":
+            rails.insert(db.Box(tiler.nm(x1), tiler.nm(y1), tiler.nm(x2), tiler.nm(y2)))
+    assert not pads.is_empty() and not rails.is_empty()
+    assert (pads & rails.sized(tiler.nm(tiler.METAL3_SPACE) - 1)).is_empty()
+    rail = plan["ctrl"][0][1]
+    assert rail[3] < _port_box(design, "ctrl")[1]
+
+
+def test_control_rail_on_the_landing_metal_is_refused(design):
+    with pytest.raises(ValueError, match="Metal2 control rail crosses the drain landings"):
+        _plan_of(design, 9, **{"buses.ctrl_metal": "Metal2"})
+
+
+def _port_box(design, name):
+    layout = tiler.new_layout()
+    unit = tiler.draw_unit(layout, design)
+    return next(port.box for port in unit.ports if port.name == name)

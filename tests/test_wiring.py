@@ -242,7 +242,7 @@ def test_magic_netlist_of_another_cell():
 
 
 def test_gate_resistor_from_schematic(unit_schematic, tmp_path):
-    assert magic.gate_resistor(unit_schematic) == {"w": "0.500u", "l": "2.420u", "b": "1"}
+    assert magic.gate_resistor(unit_schematic) == {"w": "0.500u", "l": "2.650u", "b": "0"}
     with pytest.raises(magic.MagicError, match="unit schematic is missing"):
         magic.gate_resistor(tmp_path / "duris_unit.spice")
 
@@ -441,16 +441,20 @@ def test_measurement(monkeypatch, tmp_path, capsys):
 def unit_drain_and_source_by_hand(report, design_path):
     """The kit's hrhc cuts (contact 22, via 20 Ohm, against 17 and 9) at 125 C.
 
-    The sum holds for a 2-finger unit whose single drain strip carries the
-    whole current through its contacts and Via1, and whose two source strips
-    share it through theirs, so it fails loudly on another unit.
+    The fingers pair up on drain strips, each of which carries two fingers'
+    current through its contacts and Via1. The source strips at the ends carry
+    one finger's current and those between carry two, so with n contacts a
+    source strip the sources add (17 / n) (2 f - 2) / f^2 for f fingers. The sum
+    needs an even finger count and contacts at the centre of each strip.
     """
     from duris import design as design_file
     design = design_file.load(design_path)
-    assert design["unit.fingers"] == 2 and design["unit.contact_place"] == "centre"
-    drain = design["unit.drain_contacts"]
-    vias = design["unit.drain_vias"] * design["unit.drain_via_columns"]
-    source = 2 * design["unit.source_contacts"]
+    fingers = design["unit.fingers"]
+    assert fingers % 2 == 0 and design["unit.contact_place"] == "centre"
+    strips = fingers // 2
+    drain = design["unit.drain_contacts"] * strips
+    vias = design["unit.drain_vias"] * design["unit.drain_via_columns"] * strips
+    source = design["unit.source_contacts"] * fingers ** 2 / (2 * fingers - 2)
     scale = kit.wiring_scale(125)
     nominal = 17 / drain + 9 / vias + 17 / source
     high = scale * (22 / drain + 20 / vias + 22 / source)

@@ -21,6 +21,7 @@ CASES = [
     ("garbled",      r"(?m)^\[tap\]$",                        "[tap",                      "garbled.toml"),
     ("empty_sweep",  r"(?m)^(finger_widths_um\s*=\s*).*$",   r"\1[]",                     "characterise.finger_widths_um"),
     ("scalar_sweep", r"(?m)^(gate_resistor_ohms\s*=\s*).*$", r"\g<1>3000",                "characterise.gate_resistor_ohms"),
+    ("unknown_plan", r'(?m)^(plan\s*=\s*).*$',              r'\1"spiral"',               "buses.plan"),
 ]
 
 
@@ -30,8 +31,8 @@ BUS_CASES = [
     ("unknown_metal", r'(?m)^(rail_metals\s*=\s*).*$',    r'\1["Metal9"]',  "Metal9"),
     ("tall_rails",    r"(?m)^(rail_height_um\s*=\s*).*$", r"\g<1>7.5",       "no gap"),
     ("tall_hubs",     r"(?m)^(hub_height_um\s*=\s*).*$",  r"\g<1>8.0",       "next row's hub"),
-    ("wide_spine",    r"(?m)^(spine_width_um\s*=\s*).*$", r"\g<1>40.0",      "as wide as"),
-    ("wide_landing",  r"(?m)^(landing_width_um\s*=\s*).*$", r"\g<1>5.5",     "wider than the unit"),
+    ("wide_spine",    r"(?m)^(spine_width_um\s*=\s*).*$", r"\g<1>80.0",      "as wide as"),
+    ("wide_landing",  r"(?m)^(landing_width_um\s*=\s*).*$", r"\g<1>7.0",     "wider than the unit"),
 ]
 
 
