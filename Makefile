@@ -15,7 +15,7 @@ CELLS       := duris_unit duris_array_tx duris_array_rx
 GDS         := $(CELLS:%=build/gds/%.gds)
 ARRAY_GDS   := build/gds/duris_array_tx.gds build/gds/duris_array_rx.gds
 
-.PHONY: all venv compile characterise buses compare cells views taps ground wiring test \
+.PHONY: all venv compile characterise buses floor compare cells views taps ground wiring test \
         signoff pending check clean
 
 all: compile characterise buses
@@ -46,6 +46,10 @@ characterise: $(PY)
 # array Ron and Coff of the design's unit count, units from the table plus the bus model
 buses: $(PY)
 	$(PY) -m duris.cli buses $(DESIGN_FILE)
+
+# least Coff of each floorplan candidate, from the unit table's finger-count sweep
+floor: $(PY)
+	$(PY) -m duris.cli floor $(DESIGN_FILE)
 
 # bus model against extracted arrays of half, one and twice the unit count
 compare: $(PY)
@@ -95,7 +99,7 @@ pending:
 signoff: pending
 	signoff run signoff/spdt.toml
 
-check: compile characterise buses compare taps ground wiring test signoff
+check: compile characterise buses floor compare taps ground wiring test signoff
 
 clean:
 	rm -rf build

@@ -63,6 +63,14 @@ def _buses(args):
         raise SystemExit(status)
 
 
+def _floor(args):
+    from . import floor
+    status = floor.main([args.design, "--signoff", args.signoff, "--unit-table",
+                         args.unit_table, "--out", args.out])
+    if status:
+        raise SystemExit(status)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="duris")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -101,6 +109,13 @@ def main(argv=None):
     buses_.add_argument("--out", default="build/buses")
     buses_.add_argument("--jobs", type=int, default=None)
     buses_.set_defaults(run=_buses)
+
+    floor_ = commands.add_parser("floor", help="least array Coff of each floorplan")
+    floor_.add_argument("design")
+    floor_.add_argument("--signoff", default="signoff/spdt.toml")
+    floor_.add_argument("--unit-table", default="build/unit/unit_table.csv")
+    floor_.add_argument("--out", default="build/floor")
+    floor_.set_defaults(run=_floor)
 
     args = parser.parse_args(argv)
     try:
