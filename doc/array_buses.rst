@@ -5,17 +5,13 @@ DURIS shunt array buses
 1. Bus plan
 ===========
 
-duris_array_tx and duris_array_rx tile 18 duris_unit instances in 5 columns and 4 rows, with the three units of the top row centred. The unit is 5.73 um wide and 7.56 um high and has one drain bar on Metal2, 0.62 um wide. Units left of the tile centre are mirrored, so every drain bar lies close to the centre line. The buses below are drawn by ``draw_array`` in duris/tiler.py, with the dimensions of the [buses] table of designs/spdt_78g.toml.
+duris_array_tx and duris_array_rx place 9 duris_unit instances in one row, with the units left of the centre mirrored so every drain bar lies close to the centre. The unit has 4 fingers of 5 um and a straight 1.5 kOhm rppd, and is 6.07 um wide and 7.56 um high. Its drain bar on Metal2 is 1.64 um long and 0.29 um high. The buses below are drawn by ``draw_array`` in duris/tiler.py, with the dimensions of the [buses] table of designs/spdt_78g.toml and ``plan = "row"``.
 
-Each drain bar is widened on Metal2 into a landing 1.125 um wide, centred on the bar, which reaches from 0.95 um below the bar to 0.75 um above it. The landing thus fills the part of the drain column between the two groups of source contacts, where no ground Metal1 lies under it. It holds 15 Via2 to a Metal3 pad of the same size, and 15 Via3 join that pad to a Metal4 rail 2.07 um high across the row.
+Each drain bar is widened on Metal2 into a landing as long as the bar, which reaches from 0.95 um below the bar to 0.75 um above it. It holds 16 Via2 to a Metal3 pad of the same size, and 16 Via3 join that pad to a Metal4 rail 2.07 um high and 48.25 um long along the row. At the middle of the rail a feed stack of Metal4, Metal5 and TopMetal1, 6 um wide and 4 um high, holds 112 Via4 and 24 TopVia1. Port d is labelled on TopMetal1 over the stack, where the TopMetal2 line will land through TopVia2.
 
-The four rails meet a TopMetal1 spine 2 um wide on the vertical centre line. At each crossing a hub, a stack of Metal4, Metal5 and TopMetal1 6 um wide and 4 um high, holds 112 Via4 and 24 TopVia1. A hub is centred between the control rail of its row and that of the row above, and always covers its rail. Port d is labelled on the spine where it crosses the rail of the second row, which is where the TopMetal2 line will land through TopVia2.
+The unit's control contact sits at the height of its drain bar. A Metal3 control rail at that height would join every pad, so the tiler moves it down, midway between the ring's lower side and the pads (1.565 um to 1.765 um above the row's base), and straps each control contact down to it on Metal3. A Metal4 spine 0.4 um wide at the left end joins the rail and carries the ctrl label. A control rail on Metal2, where it would cross the landings, is refused.
 
-The control rails stay on Metal3, 0.2 um high and centred on each unit's control contact. They are joined at the left edge by a Metal4 spine 0.4 um wide, which carries the ctrl label.
-
-Ground is the units' ptap-ring mesh on Metal1, led to the south side of the tile. A ground bar 6 um high on Metal1 to Metal5 runs along the south side, and a column 3 um wide on Metal1 to Metal5 runs up each side edge, outside the rings. Each column meets every ring row with a via stack over 4 um of height. No ground metal is drawn over the units, because metal there couples to the drain.
-
-The ports of the arrays are listed in the table below.
+Ground is the units' ptap-ring mesh on Metal1. A ground bar 6 um high on Metal1 to Metal5 runs along the south side, under every ring, and a column 3 um wide on Metal1 to Metal5 stands at each end. The ports of the arrays are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -25,22 +21,22 @@ The ports of the arrays are listed in the table below.
      - place
    * - d
      - TopMetal1
-     - spine, at the rail of the second row
+     - feed stack at the middle of the rail
    * - ctrl
      - Metal4
-     - control spine, at the first row
+     - control spine at the left end
    * - gnd
      - Metal1
      - pin along the whole south edge of the ground bar, text at its middle
 
-The tile is 35.25 um wide and 36.24 um high, including the ground columns and bar.
+The array is 61.23 um wide and 13.59 um high with its ground bar and columns, 832 um2 against 1278 um2 for the tile of Section 7 (``signoff run`` area figures). The plan ``tile`` of the same table draws the units in the most nearly square grid with a rail a row and a TopMetal1 spine, as in Sections 7 and 8.
 
 2. Measurement
 ==============
 
 Each variant is compiled into its own folder under build/study/array_buses/ and extracted with ``signoff extract`` and ``parasitics = "rc"``. study/switch_bench.py runs the bench of ``make wiring`` at tt (doc/unit_wiring.rst, Section 2): d is driven with 1 V AC at 78 GHz, with ctrl at 1.2 V for Ron and at 0 V for Coff and the off-state series resistance. With y the current into d, Ron and the series resistance are Re(1/y), and Coff is Im(y) over 2 pi f.
 
-The bus share of a variant is its extracted figure less that of 18 extracted units in parallel, and it is also given as a percentage of the schematic array. The reference figures of the present unit are listed below.
+The bus share of a variant is its extracted figure less that of its extracted units in parallel, and it is also given as a percentage of the schematic array. The reference figures of the present row and of the tile of Section 7 are listed below (``make wiring`` and study/floor_plans.py, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +45,19 @@ The bus share of a variant is its extracted figure less that of 18 extracted uni
      - Ron (Ohm)
      - Coff (fF)
      - series R off (Ohm)
-   * - schematic array
+   * - schematic array, 9 units of 4 fingers
+     - 3.341
+     - 85.15
+     - 0.703
+   * - 9 extracted units in parallel
+     - 3.744
+     - 91.89
+     - 1.897
+   * - extracted array, one row (present)
+     - 4.221
+     - 102.33
+     - 1.283
+   * - schematic array, 18 units of 2 fingers
      - 3.331
      - 90.47
      - 0.615
@@ -57,21 +65,224 @@ The bus share of a variant is its extracted figure less that of 18 extracted uni
      - 3.699
      - 95.35
      - 0.970
-   * - extracted array, first plan (r2_base)
-     - 4.037
-     - 109.86
-     - 1.004
-   * - extracted array, this plan
+   * - extracted array, tile of Section 7 (r2_h_6x4)
      - 3.854
      - 110.81
      - 0.815
 
-The buses are allowed half of the array budgets of designs/spdt_78g.toml, that is 5 % of the schematic Ron (0.167 Ohm) and 4 % of its Coff (3.62 fF). ``duris wiring`` gives the same array figures as the study at tt.
+The buses are allowed half of the array budgets of designs/spdt_78g.toml, that is 5 % of the schematic Ron (0.167 Ohm) and 4 % of its Coff (3.41 fF for the row, 3.62 fF for the tile). The row's buses take 0.477 Ohm (14.3 %) and 10.44 fF (12.3 %), and its units alone already take 7.9 % of Coff. ``duris wiring`` gives the same array figures as the study at tt. The off-state series resistance of the units alone is higher than the array's, because each lone unit reaches ground through its own ring to one corner.
 
-3. Variants on the present unit
+3. Floor analysis
+=================
+
+The floor of a plan is the least Coff that its units and drain wiring can give, before any via stack is placed for the feed. ``make floor`` (``duris floor DESIGN``, duris/floor.py) works it out for nine plans and writes build/floor/floor.csv. Each plan keeps the design's total gate width of 180 um, in units of 2, 4 or 12 fingers, and each unit keeps the product of its gate resistor and gate width, so its off-state Q stays.
+
+The units' own share is N times the extracted unit's Coff less the device's, from the finger-count sweep of the unit table at nominal wiring. The least drain wiring is made of the parts below.
+
+* A rail along each row from its first drain bar to its last, with the units left of the centre mirrored.
+* For a tile, a spine of one unit height a row gap. For two rows facing one rail, each drain bar extended across its ring to the rail, as long as the bar.
+* At each unit, a square array of cuts on every level from Metal2 up to the rail metal, with a pad of its size on each metal between.
+
+The rail metal (Metal3 to TopMetal1), its width and the cut count are chosen together for the least capacitance, with the drain wiring's Ron share held at half of the array's Ron budget (5 % of the schematic Ron). A rail fed at its middle and loaded evenly is taken at a twelfth of its end-to-end resistance. Capacitance is the bus model's plate per area and fringe per edge to the substrate from the kit's ITF (doc/unit_wiring.rst, Section 9). The feed stack, the control rails, ground metal and coupling to the units' metal beneath are left out, because every plan needs them, so the floor is a lower bound. The tap rule is run on each unit, and a unit that fails it cannot be drawn.
+
+The floors of ``make floor`` on 2026-12-21 are listed in the table below, as a percentage of the schematic array Coff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 14 18 10 10 10
+
+   * - plan
+     - units
+     - tap rule (um)
+     - least drain wiring
+     - floor tt
+     - floor ss
+     - floor ff
+   * - tile_2
+     - 18 x 2
+     - 2.010
+     - Metal3, 1.57 um, 88.9 um
+     - 16.6 %
+     - 16.3 %
+     - 16.5 %
+   * - facing_2
+     - 18 x 2
+     - 2.010
+     - Metal3, 3.42 um, 39.1 um
+     - 20.1 %
+     - 19.7 %
+     - 20.1 %
+   * - row_2
+     - 18 x 2
+     - 2.010
+     - Metal3, 5.29 um, 84.5 um
+     - 20.1 %
+     - 19.6 %
+     - 20.1 %
+   * - tile_4
+     - 9 x 4
+     - 2.795
+     - Metal3, 1.28 um, 52.6 um
+     - 14.7 %
+     - 14.0 %
+     - 14.8 %
+   * - facing_4
+     - 9 x 4
+     - 2.795
+     - Metal3, 1.93 um, 24.0 um
+     - 15.7 %
+     - 14.9 %
+     - 15.8 %
+   * - row_4
+     - 9 x 4
+     - 2.795
+     - Metal3, 3.21 um, 48.2 um
+     - 15.6 %
+     - 14.8 %
+     - 15.6 %
+   * - tile_12
+     - 3 x 12
+     - 3.575, fails
+     - Metal3, 1.02 um, 27.2 um
+     - 11.6 %
+     - 10.0 %
+     - 12.2 %
+   * - facing_12
+     - 3 x 12
+     - 3.575, fails
+     - Metal3, 1.40 um, 13.9 um
+     - 12.4 %
+     - 10.8 %
+     - 13.0 %
+   * - row_12
+     - 3 x 12
+     - 3.575, fails
+     - Metal3, 1.97 um, 24.1 um
+     - 11.6 %
+     - 10.0 %
+     - 12.2 %
+
+Every floor lies above the 8 % gate. The units' own share grows with the finger count (5.1 % for 2 fingers, 7.9 % for 4 and 8.0 % for 12 at tt), because every drain strip past the first needs its bar across a source strip, while the drain wiring falls from 11.5 % to 3.7 %. Two rows facing one rail need longer drain wiring than the tile of the same unit, because the Ron allowance makes a single rail wide and every drain bar runs on across its ring (review R17).
+
+The 12-finger unit has the lowest floor but its active is 6.4 um wide, so its middle is 3.575 um from the nearest ring contact against the 3.0 um of the design file. A 6-finger unit reads 3.305 um and also fails. The 4-finger unit passes at 2.795 um with its resistor straight and fails at 3.030 um with it folded once, so the resistor is drawn straight. The 2-finger unit of this table is the one the design file gives with 2 fingers (a straight 3 kOhm resistor, 5.05 um by 8.57 um), not the folded one of Sections 7 and 8, and its own share is 0.25 fF lower.
+
+The two tap-clean plans of lowest floor are tile_4 and row_4.
+
+4. Drawn candidates and the choice
+==================================
+
+study/floor_plans.py draws and extracts tile_4 and row_4, and the tile of Section 7 (tile_2) for reference, with the same bus dimensions, and measures them with the bench of ``make wiring`` at tt, ss_high and ff_low. It also gives the bus model's figures from the tiler's recorded geometry. The run of 2026-12-21 is listed in the table below, with each figure's ratio to the schematic array in brackets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 13 13 13 9 9 9
+
+   * - plan
+     - corner
+     - Ron (Ohm)
+     - Coff (fF)
+     - series R off (Ohm)
+     - model Ron
+     - model Coff
+     - model R off
+   * - tile_2
+     - tt
+     - 3.854 (1.157)
+     - 110.80 (1.225)
+     - 0.815 (1.326)
+     - 3.828
+     - 113.30
+     - 0.833
+   * - tile_2
+     - ss_high
+     - 5.815 (1.221)
+     - 118.60 (1.246)
+     - 1.146 (2.326)
+     - 5.781
+     - 120.60
+     - 1.252
+   * - tile_4
+     - tt
+     - 3.990 (1.194)
+     - 103.50 (1.215)
+     - 0.964 (1.371)
+     - 3.950
+     - 103.30
+     - 1.705
+   * - tile_4
+     - ss_high
+     - 6.175 (1.287)
+     - 110.60 (1.230)
+     - 1.413 (2.503)
+     - 6.109
+     - 107.60
+     - 2.643
+   * - row_4
+     - tt
+     - 4.221 (1.264)
+     - 102.30 (1.202)
+     - 1.283 (1.825)
+     - 4.134
+     - 101.20
+     - 1.951
+   * - row_4
+     - ss_high
+     - 6.645 (1.386)
+     - 109.00 (1.212)
+     - 1.914 (3.390)
+     - 6.521
+     - 104.80
+     - 3.145
+
+Neither candidate is within the 8 % gate, so the one of lowest Coff is kept as the default, and that is row_4 (+20.2 % at tt against +21.5 % for tile_4). The choice costs Ron and loss. Against tile_4, row_4 has 5.8 % more Ron at tt (0.47 Ohm more at ss_high), 33 % more off-state series resistance, and a Ron times Coff of 432 against 413 Ohm fF. Against the tile of Section 7 it saves 8.5 fF and 446 um2 for 0.37 Ohm of Ron at tt and 0.47 Ohm of off-state series resistance.
+
+A variant of tile_4 with landings no taller than the drain bar (tile_4_flat in study/floor_plans.py) gave 102.0 fF (1.198) and 4.370 Ohm (1.308) at tt. It is not kept, because it adds 9.5 % of Ron for 1.5 % of Coff.
+
+This is the third attempt at the Coff budget. The first round (Section 8) reached +19.9 % at best on an older unit, and the second (Section 7) +22.5 % with the kept tile, +20.2 % at best over its variants. The best figure of the third is +20.2 % on row_4, against a least floor of 14.7 %, so ``duris:wiring:array_coff`` and ``spdt:spec:coff_agreement`` stay on signoff/pending.
+
+The bus model follows the extraction within 1.1 % on the total Coff of row_4 at tt and within 4 % at ss_high, but its off-state series resistance is 52 % high at tt on the 4-finger units, against 2 % on the tile of Section 7. Its Coff share misses by 32 % and 49 % at ss_high for 9 and 18 units (views/bus_model.csv, tests/misses.txt).
+
+5. Current path to the gnd side
 ===============================
 
-The second round was run on the present unit, starting from the first plan (r2_base). ``.venv/bin/python study/array_buses.py 'r2*'`` draws and measures every variant of this round and writes build/study/array_buses/table_r2.csv. The main variants are listed in the table below, where each row states how it differs from the row it names.
+The feed model of the line step needs the length and width of the path from d to the gnd side, where the line's return leaves the array. The figures of the drawn plans, read from the tiler's recorded geometry, are listed in the table below. Heights are above the top of the ground bar, which is the gnd side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 18 20 18
+
+   * - plan
+     - d above the gnd side (um)
+     - farthest drain above the gnd side (um)
+     - drain path
+     - return path
+   * - row_4
+     - 4.1
+     - 4.1, one row
+     - Metal4 rail 2.07 um high, 24.1 um each side of d
+     - 54.6 um of ring mesh straight onto the 6 um bar, columns 3 um wide at both ends
+   * - tile_4
+     - 11.7
+     - 19.2, top row of one unit
+     - TopMetal1 spine 2 um wide, 17.2 um long, and rails 2.07 um high, 9.0 um each side
+     - ring mesh of three rows, 24.3 um wide, and columns 3 um wide, 15.1 um high
+   * - tile_2
+     - 11.7
+     - 26.9, top row of three units
+     - TopMetal1 spine 2 um wide, 24.8 um long, and rails 2.07 um high, 10.7 um each side
+     - ring mesh of four rows, 28.7 um wide, and columns 3 um wide, 22.7 um high
+
+In the default row every drain current flows along the rail and straight down through its unit to the bar, so no far row returns across the array (review R19). The lateral run along the rail is the longer path, 24.1 um each side of d over the units' Metal1.
+
+6. Ground connectivity
+======================
+
+The ptap rings extract as the substrate node, so neither LVS nor extraction notices a row whose ground metal is cut off from the labelled bar. rules/ground.py (``make ground``, in ``make check``) therefore joins the metals and cuts from Metal1 to TopMetal2, with contacts taken as ending on Metal1 so that the ring diffusion joins nothing. It requires every metal net that holds a ptap contact to be one net, and that net to hold the gnd text of the top cell. Both arrays pass with one gnd net of 612 ptap contacts. The planted fault ground_row_cut opens the top row's ring where it meets the bar or the row below, and must fail the rule in ``signoff run``.
+
+7. Second round, tile of 2-finger units
+=======================================
+
+The second round was run on the 2-finger unit that the arrays used before the floor analysis (5.73 um by 7.56 um, a 3 kOhm rppd folded once), starting from the first plan (r2_base). ``.venv/bin/python study/array_buses.py 'r2*'`` draws and measures every variant of this round and writes build/study/array_buses/table_r2.csv. The main variants are listed in the table below, where each row states how it differs from the row it names.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +401,7 @@ The second round was run on the present unit, starting from the first plan (r2_b
      - 15.85 (17.52 %)
      - 428
    * - r2_h_6x4
-     - as r2_h with a 6 x 4 um hub (recommended, the [buses] table of the design file)
+     - as r2_h with a 6 x 4 um hub (kept, the [buses] table of the design file)
      - 3.854
      - 110.81
      - 0.815
@@ -224,12 +435,12 @@ The second round was run on the present unit, starting from the first plan (r2_b
 
 With the first plan, the single column of 3 Via2 on the narrow drain bar, the 12 Via3 and 12 Via4 of each pad and its 4 TopVia1 set about 0.28 Ohm of the 0.34 Ohm bus share, because Magic takes 9 Ohm for each Via1 to Via4 and 2.2 Ohm for each TopVia1. The tall and wide landing removes most of it. Dropping the rails to Metal4, with Metal3 pads no wider than the landing, takes Via4 and TopVia1 out of every unit and puts them in one hub a row, which lowers the bus Coff by about 1.6 fF at the same Ron. Ground columns on Metal1 to Metal5 and a 6 um ground bar lower the bus Ron by 0.020 Ohm at no cost in Coff. That margin is spent on a smaller hub.
 
-The recommended plan has a bus share of 0.155 Ohm (4.65 %) and 15.46 fF (17.09 %). Against the first plan it halves the bus Ron for 0.95 fF more Coff, and its Ron times Coff of 427 Ohm fF is 3.7 % lower. A 5 x 4 um hub (r2_h_5x4) gives 0.35 fF less, but leaves 0.001 Ohm of margin to the allowance. A 0.72 um landing or a grid of 6 columns and 3 rows gives 0.7 to 1 fF less, but exceeds the Ron allowance.
+The plan kept from this round has a bus share of 0.155 Ohm (4.65 %) and 15.46 fF (17.09 %). Against the first plan it halves the bus Ron for 0.95 fF more Coff, and its Ron times Coff of 427 Ohm fF is 3.7 % lower. A 5 x 4 um hub (r2_h_5x4) gives 0.35 fF less, but leaves 0.001 Ohm of margin to the allowance. A 0.72 um landing or a grid of 6 columns and 3 rows gives 0.7 to 1 fF less, but exceeds the Ron allowance.
 
 Every plan with the ground bar and columns, and with either a stack on every unit or a hub, has a Ron times Coff between 426 and 450 Ohm fF, whatever the rail metal, grid or via layout. Ron and Coff are therefore traded along one line. Only plans without a hub (r2x_rail_m5, r2_m3_hub2) or without the ground bar and columns (r2x_no_ground) lie well above it, at 460 to 470 Ohm fF.
 
-4. Variants on the older unit
-=============================
+8. First round, tile of an older unit
+====================================
 
 The first round was run on an older unit with a wider drain bar, tiled in 4 columns and 5 rows. Its references were 3.482 Ohm and 86.49 fF for the schematic array and 4.151 Ohm and 95.41 fF for 18 extracted units, and its allowance was 0.174 Ohm and 3.46 fF. The main variants are listed in the table below. Each variant changes the one named before it unless its row says otherwise. The variants are kept in study/array_buses.py, but on the present unit they give other figures, and some of them (m3_top_s5) no longer extract.
 
@@ -487,18 +698,18 @@ On the older unit, the first plan met the Ron allowance with 0.016 Ohm to spare 
 
 A negative bus share of the off-state series resistance is expected in both rounds. The units alone reach ground through their own ring to one corner, while the array also reaches it through the bar and columns.
 
-5. Ground label
+9. Ground label
 ===============
 
 Magic takes a port label as a point at its text, whatever pin rectangle is drawn around it. A gnd pin along the whole south side with its text at the middle gave exactly the figures of a small label at the middle, and the same pin with its text at the left end gave exactly those of a label at the left corner. Two gnd labels, at the corner and the middle, also gave the corner's figures, because only one label of a net becomes its port node. Eight labels along the side gave 0.352 Ohm of bus Ron, between the corner's 0.397 Ohm and the middle's 0.122 Ohm, in the ground variant.
 
 The gnd pin therefore spans the south side, where the Metal1 ground plane under the TopMetal2 line meets the array, and its text is placed at the middle of that side, under the line. Bus figures depend on that choice by about 0.27 Ohm, so they must be compared at the same label.
 
-6. Limits
-=========
+10. Limits
+==========
 
-The Coff allowance cannot be met with the present unit. Magic's fringe capacitance to the substrate is 35 aF/um per edge on Metal2, 29 aF/um on Metal4 and 37 aF/um on TopMetal1, and the drain bars of a full row span about 21 um, so the 18 units need about 100 um of rail and spine whatever the grid. The landing and pad of each unit add their edges on Metal2 and Metal3, and every Via1 to Via4 is taken as 9 Ohm, which sets how small those can be. Wider metal lowers Ron and adds Coff in about the same ratio, which is why the variants of section 3 keep Ron times Coff within 6 %.
+The Coff allowance could not be met with the 2-finger unit. Magic's fringe capacitance to the substrate is 35 aF/um per edge on Metal2, 29 aF/um on Metal4 and 37 aF/um on TopMetal1, and the drain bars of a full row span about 21 um, so the 18 units need about 100 um of rail and spine whatever the grid. The landing and pad of each unit add their edges on Metal2 and Metal3, and every Via1 to Via4 is taken as 9 Ohm, which sets how small those can be. Wider metal lowers Ron and adds Coff in about the same ratio, which is why the variants of section 3 keep Ron times Coff within 6 %.
 
 A drain network that stays below TopMetal1 needs a hub where it meets the spine, and the hub must be several times larger than a unit's stack because it carries the current of a whole row. The TopMetal1 spine still carries every via up to TopMetal1, so the figures include all of the feed except TopVia2.
 
-A lower Coff needs a unit whose drain bar spans more of its width, or a closer unit pitch along the rows.
+A lower Coff needs a unit whose drain bar spans more of its width, or a closer unit pitch along the rows. Sections 3 and 4 follow that lever to its end.

@@ -5,7 +5,7 @@ DURIS design review findings
 1. Findings of the plan review
 ==============================
 
-The findings below are those of the Design review of the DURIS plan (Sections 1 and 2), and each of them changed the plan. The table gives each finding with the test or run that now covers it. A finding that nothing covers yet has a row of its own in signoff/pending under ``duris:review:``.
+The findings below are those of the Design review of the DURIS plan (Sections 1 and 2), and each of them changed the plan. R17 to R21 come from its review of the two-row array plan. The table gives each finding with the test or run that now covers it. A finding that nothing covers yet has a row of its own in signoff/pending under ``duris:review:``.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - Feed inductance inside a branch never reaches the benches, because sign-off extracts C only. A few pH of feed moves S22 by 2 to 4 dB.
      - high
      - Compact arrays with a centre feed, a bounded feed length, and a series R-L per feed from the line model.
-     - Partly. The arrays are drawn as near-square tiles with a centre drain feed (test_tiler). The feed model is not built (pending ``duris:review:R1``).
+     - Partly. The arrays are drawn as one row of units with the drain fed at its centre, or as near-square tiles with a centre spine (test_tiler). The feed model is not built (pending ``duris:review:R1``).
    * - R2
      - A cap_cmim stub end is not a short at 78 GHz, and sizing on it passes sign-off while the real capacitor fails S22.
      - high
@@ -90,12 +90,38 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - With contacts per strip from 1 to 7, the unit's Ron overhead ran from +31 % to +11 % while its Coff overhead ran from +7 % to +27 %, so no contact count met both budgets.
      - medium
      - The unit is traded on extracted Ron times Coff, with the contact count chosen from an extracted sweep.
-     - study/unit_layout.py sweeps contacts, vias, straps, gate bar and finger split on the extracted unit, and the chosen unit has the lowest Ron times Coff of the 2-finger plateau (doc/unit_wiring.rst). The case held: no variant met both targets.
+     - study/unit_layout.py sweeps contacts, vias, straps, gate bar and finger split on the extracted unit, and the chosen unit has the lowest Ron times Coff of the 2-finger plateau (doc/unit_wiring.rst). The case held: no variant met both targets. The arrays now use a 4-finger unit with the same strips and contacts, chosen by the floor analysis (doc/array_buses.rst, Section 4).
    * - R16
      - On a clean build no extracted array of the new unit count exists when the sizer runs, and a ratio taken from an extracted array would make coff_agreement pass by construction.
      - medium
      - An analytic model of the tile's buses feeds the sizer, and the proof bench compares it with the extracted arrays.
-     - Partly. duris/buses.py gives the arrays' figures from the unit table and an analytic model of the tile's buses, and ``make compare`` holds it against extracted arrays of 9, 18 and 36 units, within 20 % on the bus shares at tt and ss with high-resistance wiring (doc/unit_wiring.rst, Section 9). The sizer and the proof bench are not built (pending ``duris:review:R16``).
+     - Partly. duris/buses.py gives the arrays' figures from the unit table and an analytic model of the tile's buses, and ``make compare`` holds it against extracted arrays of half, one and twice the design's unit count. On the tile of 18 two-finger units it was within 20 % on the bus shares at tt and at ss with high-resistance wiring. On the present row of four-finger units it is within 20 % at tt and misses at ss with high-resistance wiring, by up to 49 % on the Coff share (doc/unit_wiring.rst, Section 9, and tests/misses.txt). The sizer and the proof bench are not built (pending ``duris:review:R16``).
+
+   * - R17
+     - Two rows facing one drain rail were said to cut the bus capacitance to a third of the tile's, but the rail's edges and the drain extensions across each ring give 50 to 80 % of it.
+     - high
+     - The floorplan is chosen from a floor analysis and extracted drawings, on gate width per area, the number of drains and the unit's own share.
+     - ``make floor`` gives the floor of nine plans at tt, ss and ff, and ``study/floor_plans.py`` draws and extracts the two tap-clean plans of lowest floor beside the previous tile (doc/array_buses.rst, Sections 3 and 4). The two facing plans have floors 3.5 and 1.0 points above the tile of the same unit. No plan reaches the 8 % gate, so ``duris:wiring:array_coff`` stays pending after three attempts.
+   * - R18
+     - At ss the sizer's entry takes high-resistance wiring while sign-off extracts with nominal wiring, which alone differs by 2 to 6 %.
+     - medium
+     - The proof bench takes the sizer's entry at nominal wiring for each corner.
+     - Not yet. The proof bench is not built (pending ``duris:review:R18``).
+   * - R19
+     - With the line landed over one row, the far rows' current crosses the array to the ground side, about 5 to 7 pH in series with the array, which fails S22 at ss.
+     - high
+     - The feed model includes the far rows' return, and the floorplan is chosen on L and C together.
+     - Partly. doc/array_buses.rst, Section 5, gives the current path from d to the gnd side of each drawn plan. The default plan has one row, so no far row returns across it. The feed model is not built (pending ``duris:review:R19``).
+   * - R20
+     - A row whose ground metal is cut off from the labelled bar still passes LVS and extraction through the ring's substrate node, while on silicon it returns through the substrate.
+     - high
+     - An own check that all gnd metal of an array, with the ring diffusion left out, forms one net holding the gnd label.
+     - rules/ground.py in ``make check`` on both arrays (test_ground), and the fault ground_row_cut in ``signoff run``, which cuts the top row off its ground metal and must fail the rule.
+   * - R21
+     - The compiled netlist is always the smallest of the three Coff values, so a sizer without a bus model passes the 10 % spread while its stub resonates 1.6 GHz low.
+     - high
+     - The proof bench also prints the sizer's error against the extracted array alone, held within 3 % by an own check.
+     - Not yet. The proof bench and the sizer are not built (pending ``duris:review:R21``).
 
 2. Cases from the second review
 ===============================

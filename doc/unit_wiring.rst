@@ -302,7 +302,7 @@ Against the arrays of issue 2 (18 units of 4 x 2.5 um), the RX array went from R
 4. Unit layout
 ==============
 
-duris_unit holds one sg13_lv_nmos of 10 um total width (2 fingers of 5 um, length 0.13 um), a 3 kOhm rppd gate resistor folded once (w 0.5 um, 2.42 um per segment) and a closed ptap ring 0.44 um wide with contacts along all four sides. The transistor is drawn by the SG13_dev nmos PCell and then flattened, so its contacts and Metal1 can be redrawn.
+The unit of this study holds one sg13_lv_nmos of 10 um total width (2 fingers of 5 um, length 0.13 um), a 3 kOhm rppd gate resistor folded once (w 0.5 um, 2.42 um per segment) and a closed ptap ring 0.44 um wide with contacts along all four sides. The design now draws the same strips in a unit of 4 fingers with a straight 1.5 kOhm resistor (doc/array_buses.rst, Section 4). The transistor is drawn by the SG13_dev nmos PCell and then flattened, so its contacts and Metal1 can be redrawn.
 
 The single drain strip is contacted in the 6 middle rows of its 14. Over the middle of those rows, 2 x 2 Via1 on a Metal1 pad 0.62 um wide lift the drain to a Metal2 strap, which is the drain port. The pad lies between the source contact groups, so it faces no source Metal1. Each source strip is contacted in its 4 lowest and 4 highest rows, and its Metal1 runs out to the ring at both ends. The gate bar is poly below the active, contacted at its right end, and reaches the gate-side head of the resistor on Metal1 with no via. The control port is a Metal2 pad on the other head.
 
@@ -619,16 +619,16 @@ Many 2-finger variants sit on a plateau of 351 to 356 fs. The chosen one, f2c_d6
 6. Array buses
 ==============
 
-The arrays tile the units in 5 columns and 4 rows with the left half mirrored. Each unit's Metal2 drain is widened into a landing with 15 Via2 to a Metal3 pad and 15 Via3 to a Metal4 rail across its row. The rails meet a TopMetal1 spine at the centre through one Metal4 to TopMetal1 stack a row, and d is labelled on the spine. A ground bar on Metal1 to Metal5 runs along the south side, where gnd is labelled once, and ground columns run up both edges. doc/array_buses.rst gives the plan and both rounds of variants.
+The arrays of the first two rounds tiled 18 units of this section in 5 columns and 4 rows with the left half mirrored. Each unit's Metal2 drain was widened into a landing with 15 Via2 to a Metal3 pad and 15 Via3 to a Metal4 rail across its row, and the rails met a TopMetal1 spine at the centre through one Metal4 to TopMetal1 stack a row. Split into 18 extracted units in parallel and the rest, that RX array's wiring at tt was +0.368 Ohm and +4.88 fF in the units and +0.155 Ohm and +15.46 fF in the buses. Shorting all drain wiring of the extracted array took its Ron from 3.854 to 3.431 Ohm, and shorting all ground wiring took it to 3.723 Ohm, so the drain path carried about three quarters of the wiring resistance.
 
-Split into 18 extracted units in parallel and the rest, the RX array's wiring at tt is +0.368 Ohm and +4.88 fF in the units and +0.155 Ohm and +15.46 fF in the buses. Shorting all drain wiring of the extracted RX array takes its Ron from 3.854 to 3.431 Ohm, and shorting all ground wiring takes it to 3.723 Ohm, so the drain path carries about three quarters of the wiring resistance. The buses meet their half of the Ron allowance (4.65 % against 5 %) and miss their half of the Coff allowance by a factor of four.
+The floor analysis of doc/array_buses.rst, Sections 3 and 4, then replaced it with one row of 9 units of 4 fingers, each with the strips, contacts and Via1 of the 2-finger unit and a straight 1.5 kOhm gate resistor. At tt that array's wiring is +0.403 Ohm and +6.74 fF in the units and +0.477 Ohm and +10.44 fF in the buses (``make wiring``, 2026-12-21). Neither level meets its half of the allowance.
 
 7. Why the budgets are not met
 ==============================
 
 Each contact is 17 Ohm and each Via1 to Via4 9 Ohm in the kit's Magic rules, against a unit Ron of about 60 Ohm. Even with every row of both strips contacted and 12 Via1, the unit stays 5.9 % over its schematic Ron, and its Coff is then 29 % over, because drain and source Metal1 face each other along the whole strip. No contact count meets 5 % on Ron and 4 % on Coff together, as design review R15 expected.
 
-Magic puts about 31 aF/um of fringe on each edge of a Metal3 line and 35 to 40 aF/um on Metal1 and Metal2, so a bus's capacitance goes with the length of its edges, not its width. Units at 5.73 um pitch need more than 100 um of rail and spine to join 18 drains, which is 6 fF or more before any via pad, against an array allowance of 7.2 fF of which the units already take 4.9 fF. Across both rounds of bus variants, every plan with a ground bar landed between 426 and 450 Ohm fF of array Ron times Coff, so lower Ron was bought with Coff along one line. Every via level of a pad adds about 30 aF per um of pad edge. Pads that cut the rail's via resistance therefore cost Coff, and thin Metal3 rails that save Coff cost 0.3 to 1 Ohm of Ron (doc/array_buses.rst). No layout tried met either array budget.
+Magic puts about 31 aF/um of fringe on each edge of a Metal3 line and 35 to 40 aF/um on Metal1 and Metal2, so a bus's capacitance goes with the length of its edges, not its width. Units at 5.73 um pitch need more than 100 um of rail and spine to join 18 drains, which is 6 fF or more before any via pad, against an array allowance of 7.2 fF of which the units already take 4.9 fF. Wider units need fewer drains joined, but each drain strip past the first crosses a source strip, so the 4-finger unit takes 7.9 % of the array's Coff by itself. Across both rounds of bus variants, every plan with a ground bar landed between 426 and 450 Ohm fF of array Ron times Coff, so lower Ron was bought with Coff along one line. Every via level of a pad adds about 30 aF per um of pad edge. Pads that cut the rail's via resistance therefore cost Coff, and thin Metal3 rails that save Coff cost 0.3 to 1 Ohm of Ron (doc/array_buses.rst). No layout tried met either array budget.
 
 8. Caveats
 ==========
@@ -679,82 +679,84 @@ The bus share of a figure is the array's figure less that of N units in parallel
      - Coff share model
      - Coff share extracted
      - error
+   * - 4
+     - tt
+     - 0.376
+     - 0.462
+     - -18.5 %
+     - 4.97
+     - 5.09
+     - -2.4 %
+   * - 4
+     - ss_high
+     - 1.054
+     - 1.201
+     - -12.2 %
+     - 5.13
+     - 6.39
+     - -19.8 %
+   * - 4
+     - ff_low
+     - 0.154
+     - 0.202
+     - -23.5 %
+     - 4.60
+     - 4.19
+     - +9.7 %
    * - 9
      - tt
-     - 0.137
-     - 0.166
-     - -17.9 %
-     - 10.77
-     - 9.74
-     - +10.5 %
+     - 0.389
+     - 0.477
+     - -18.4 %
+     - 9.26
+     - 10.44
+     - -11.2 %
    * - 9
      - ss_high
-     - 0.255
-     - 0.288
-     - -11.6 %
-     - 11.63
-     - 10.93
-     - +6.4 %
+     - 0.934
+     - 1.058
+     - -11.7 %
+     - 8.91
+     - 13.07
+     - -31.8 %
    * - 9
      - ff_low
-     - 0.059
-     - 0.081
-     - -26.6 %
-     - 9.83
-     - 8.51
-     - +15.5 %
+     - 0.184
+     - 0.242
+     - -24.0 %
+     - 8.70
+     - 8.44
+     - +3.1 %
    * - 18
      - tt
-     - 0.129
-     - 0.155
-     - -17.1 %
-     - 17.98
-     - 15.46
-     - +16.3 %
+     - 0.530
+     - 0.621
+     - -14.8 %
+     - 15.54
+     - 18.50
+     - -16.0 %
    * - 18
      - ss_high
-     - 0.254
-     - 0.289
-     - -12.0 %
-     - 19.35
-     - 17.35
-     - +11.5 %
+     - 1.092
+     - 1.212
+     - -9.9 %
+     - 10.95
+     - 21.36
+     - -48.8 %
    * - 18
      - ff_low
-     - 0.060
-     - 0.080
-     - -25.0 %
-     - 16.42
-     - 13.41
-     - +22.5 %
-   * - 36
-     - tt
-     - 0.121
-     - 0.140
-     - -13.8 %
-     - 34.40
-     - 29.03
-     - +18.5 %
-   * - 36
-     - ss_high
-     - 0.230
-     - 0.253
-     - -8.8 %
-     - 36.73
-     - 32.54
-     - +12.9 %
-   * - 36
-     - ff_low
-     - 0.061
-     - 0.078
-     - -21.8 %
-     - 31.46
-     - 25.07
-     - +25.5 %
+     - 0.283
+     - 0.347
+     - -18.3 %
+     - 15.57
+     - 15.04
+     - +3.5 %
 
-At tt and at ss with high-resistance wiring, every size is within 20 % on both shares. Whole arrays agree closer, because the units carry most of each figure. At 18 units the model gives 3.828 Ohm and 113.3 fF at tt against 3.854 Ohm and 110.8 fF extracted, and 5.781 Ohm against 5.815 Ohm at ss_high. At ff_low the model misses by more than 20 % on Ron at every size (-21.8 % to -26.6 %) and on Coff at 18 and 36 units (+22.5 % and +25.5 %). These five cases stand in tests/misses.txt. No cause was found for them. The extraction's bus Coff falls by 13 % from tt to ff_low, while the Magic rules' own low-capacitance coefficients fall by about 9 %.
+The arrays are the default row of 4, 9 and 18 units of 4 fingers. At tt every size is within 20 % on both shares, and whole arrays agree closer, because the units carry most of each figure. At 9 units the model gives 4.134 Ohm and 101.2 fF at tt against 4.221 Ohm and 102.3 fF extracted, and 6.521 Ohm against 6.645 Ohm at ss_high. At ss_high the Coff share misses by 31.8 % at 9 units and 48.8 % at 18, and at ff_low the Ron share misses by 23.5 % and 24.0 % at 4 and 9 units. These four cases stand in tests/misses.txt. The model's off-state series resistance is also 52 % above the extraction's at tt, which no test holds. The lone 4-finger unit has 17 Ohm of off-state series resistance through its ring, and an Im(Y11) over omega reading falls by (omega R C) squared over one, so the lone unit's Coff and the model's core are both taken low where that resistance is high. That is one likely part of the ss_high misses and was not followed further.
 
-The shares do not scale as 1/N. From 9 to 36 units the extracted Ron share falls only from 0.166 to 0.140 Ohm and the Coff share grows by a factor of 3.0, not 4, because rails, hubs and spine grow with the tile's side and rows rather than with the unit count.
+On the tile of 18 two-finger units of the first two rounds, the same comparison at 9, 18 and 36 units was within 20 % on both shares at tt and at ss_high, and missed at ff_low by -21.8 % to -26.6 % on Ron and by +22.5 % and +25.5 % on Coff at 18 and 36 units (``make compare`` of 2026-12-21 before the plan changed). At 18 units it gave 3.828 Ohm and 113.3 fF at tt against 3.854 Ohm and 110.8 fF extracted.
+
+The shares do not scale as 1/N. On the row, from 4 to 18 units the extracted Ron share grows from 0.462 to 0.621 Ohm as the rail lengthens, and the Coff share grows by a factor of 3.6, not 4.5. On the tile, from 9 to 36 units the Ron share fell only from 0.166 to 0.140 Ohm and the Coff share grew by a factor of 3.0, not 4, because rails, hubs and spine grow with the tile's side and rows rather than with the unit count.
 
 Three causes were found and mended while the model was brought to the extraction. The figures of the earlier forms come from development runs of the model on the same extractions and were not kept.
 

@@ -9,7 +9,7 @@ Two commands build and check the default design on a machine with the tools of S
 | command | what it does |
 |---|---|
 | `make` | makes a Python 3.11 venv in .venv, compiles the default design (designs/spdt_78g.toml) into netlists and layouts under build/, characterises its unit at every process corner into build/unit/, and gives its arrays' figures from the bus model into build/buses/ |
-| `make check` | builds and characterises, compares the bus model with extracted arrays of three sizes, runs the own tap rule, the wiring measurement, pytest and `signoff run signoff/spdt.toml`, and prints signoff/pending |
+| `make check` | builds and characterises, gives the floor analysis, compares the bus model with extracted arrays of three sizes, runs the own tap and ground rules, the wiring measurement, pytest and `signoff run signoff/spdt.toml`, and prints signoff/pending |
 
 The CI script .ci/run installs the Debian packages that are missing and then runs `make check`.
 
@@ -35,8 +35,8 @@ The cells below are compiled from the design file. Layouts go to build/gds/ and 
 
 | cell | contents | ports |
 |---|---|---|
-| duris_unit | one sg13_lv_nmos, a folded rppd gate resistor and a closed ptap ring | d ctrl gnd |
-| duris_array_tx | the TX count of duris_unit instances in a near-square tile, with a centre drain feed | d ctrl gnd |
+| duris_unit | one sg13_lv_nmos of 4 fingers, an rppd gate resistor and a closed ptap ring | d ctrl gnd |
+| duris_array_tx | the TX count of duris_unit instances in one row, or in a near-square tile with the plan `tile`, with a centre drain feed | d ctrl gnd |
 | duris_array_rx | the same for the RX branch | d ctrl gnd |
 
 The buses of the arrays are described in doc/array_buses.rst, and their dimensions are the [buses] table of the design file. After a change to the netlister or the design file, `make cells` refreshes the committed schematics. After a change to a layout, `make views` refreshes the committed unit table (views/unit_table.csv), wiring table (views/wiring.csv) and bus model comparison (views/bus_model.csv), which the sign-off also compares with the ones just measured.
@@ -47,19 +47,22 @@ Every cell is extracted with resistance and capacitance. `make wiring` simulates
 
 ## 5. Characterisation
 
-`make characterise` (`duris characterise`) runs the sign-off unit bench, benches/unit.sp, on the kit model of the device and on the extracted duris_unit. It covers every corner of the kit's cornerMOSlv.lib at the conditions of the three sign-off corners, and tt at the 1.08 V control level of the Monte Carlo row. It writes build/unit/CORNER.json for each process corner, build/unit/worst.json and the committed views/unit_table.csv, with Ron, the on-state impedance at 78 GHz, Coff, off-state conductance and Q, and Ron times Coff. Sweeps of the gate resistor and the finger width come from the design file. `signoff run` runs the same bench on the extracted unit at its three corners for the stretch row ron_coff. doc/characterisation.rst gives the method and the figures.
+`make characterise` (`duris characterise`) runs the sign-off unit bench, benches/unit.sp, on the kit model of the device and on the extracted duris_unit. It covers every corner of the kit's cornerMOSlv.lib at the conditions of the three sign-off corners, and tt at the 1.08 V control level of the Monte Carlo row. It writes build/unit/CORNER.json for each process corner, build/unit/worst.json and the committed views/unit_table.csv, with Ron, the on-state impedance at 78 GHz, Coff, off-state conductance and Q, and Ron times Coff. Sweeps of the gate resistor, the finger width and the finger count come from the design file. `signoff run` runs the same bench on the extracted unit at its three corners for the stretch row ron_coff. doc/characterisation.rst gives the method and the figures.
 
-## 6. Array bus model
+## 6. Array bus model and floor analysis
 
 The sizer needs an array's figures before the array is drawn. `make buses` (`duris buses DESIGN --units N`) takes N units from the unit table and adds an analytic model of the tile's buses, built from the tiler's own geometry and the kit's ITF and Magic rules. It prints the array's Ron, Coff and off-state series resistance with the bus share at every wiring corner and writes build/buses/model_N.json. `make compare` draws and extracts arrays of half, one and twice the design's unit count, measures them as `make wiring` does, and writes the model's and the extraction's bus shares side by side into build/buses/compare.csv. doc/unit_wiring.rst, Section 9, gives the model and the comparison.
+
+`make floor` (`duris floor DESIGN`) gives the least Coff of each floorplan candidate, from the units' own share in the unit table and the least drain wiring that joins their drains, and runs the tap rule on each candidate's unit. It writes build/floor/floor.csv. study/floor_plans.py draws and extracts the candidates of lowest floor. `make ground` runs the own rule that every piece of gnd metal of an array forms one net with the gnd label. doc/array_buses.rst, Sections 3 to 6, gives the floor analysis, the choice of plan and the ground rule.
 
 ## 7. Files
 
 | path | contents |
 |---|---|
 | designs/ | design files, the only place a number of a design is typed |
-| duris/ | the compiler: design reader, netlister, tiler, unit characterisation, bus model, wiring measurement and own Magic extraction |
+| duris/ | the compiler: design reader, netlister, tiler, unit characterisation, bus model, floor analysis, wiring measurement and own Magic extraction |
 | rules/taps.py | own substrate-tap rule (KLayout Python) |
+| rules/ground.py | own array ground connectivity rule (KLayout Python) |
 | benches/ | ngspice benches that `signoff run` runs (unit.sp) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suites, their inputs (cases/) and the planted faults (faults/) |
