@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .tiler import PLANS
+
 
 class DesignError(Exception):
     pass
@@ -60,7 +62,7 @@ SCHEMA = {
         "finger_counts": (list, (int, 1)),
     },
     "buses": {
-        "plan": (str, ("tile", "row")),
+        "plan": (str, PLANS),
         "rail_metals": (list, (str, None)),
         "rail_below_um": (float, 0.0),
         "rail_height_um": (float, 0.2),

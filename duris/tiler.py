@@ -771,7 +771,7 @@ def draw_array(layout, unit, units, name, buses=None):
     pad_y1 = min(bar[1] - buses.pad_below, land_y1)
     ctrl_span = []
     for row, in_row in enumerate(row_places):
-        lifted = False
+        moved = False
         y1 = row * unit_h + ctrl[1]
         y2 = row * unit_h + ctrl[3]
         if buses.ctrl_height:
@@ -790,7 +790,7 @@ def draw_array(layout, unit, units, name, buses=None):
                 raise ValueError(f"{name}: no room for the control rail below the drain pads")
             y1 = _snap((low + high - height) / 2)
             y2 = y1 + height
-            lifted = True
+            moved = True
         x2 = max(across(ctrl, row, x)[1] for x in in_row)
         if ctrl_metal in buses.spine_metals and x2 > spine_x1:
             # the spine cuts the control rail, which hops over it one metal higher
@@ -810,7 +810,7 @@ def draw_array(layout, unit, units, name, buses=None):
             box_x1, box_x2 = across(ctrl, row, x)
             canvas.stack("Metal3", ctrl_metal, box_x1, row * unit_h + ctrl[1],
                          box_x2, row * unit_h + ctrl[3])
-            if lifted:
+            if moved:
                 canvas.box("Metal3", box_x1, y1, box_x2, row * unit_h + ctrl[3])
                 canvas.via_array("Via2", box_x1, row * unit_h + ctrl[1], box_x2,
                                  row * unit_h + ctrl[3])
