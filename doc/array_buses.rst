@@ -80,7 +80,7 @@ The floor of a plan is the least Coff that its units and drain wiring can give, 
 The units' own share is N times the extracted unit's Coff less the device's, from the finger-count sweep of the unit table at nominal wiring. The least drain wiring is made of the parts below.
 
 * A rail along each row from its first drain bar to its last, with the units left of the centre mirrored.
-* For a tile, a spine of one unit height a row gap. For two rows facing one rail, each drain bar extended across its ring to the rail, as long as the bar.
+* For a tile, a spine of one unit height a row gap. For two rows facing one rail, each drain bar extended across its ring to the rail, as long as the bar. The far row's return to the ground bar is ground metal and adds no drain capacitance, so it is left out with the rest of the ground metal.
 * At each unit, a square array of cuts on every level from Metal2 up to the rail metal, with a pad of its size on each metal between.
 
 The rail metal (Metal3 to TopMetal1), its width and the cut count are chosen together for the least capacitance, with the drain wiring's Ron share held at half of the array's Ron budget (5 % of the schematic Ron). A rail fed at its middle and loaded evenly is taken at a twelfth of its end-to-end resistance. Capacitance is the bus model's plate per area and fringe per edge to the substrate from the kit's ITF (doc/unit_wiring.rst, Section 9). The feed stack, the control rails, ground metal and coupling to the units' metal beneath are left out, because every plan needs them, so the floor is a lower bound. The tap rule is run on each unit, and a unit that fails it cannot be drawn.

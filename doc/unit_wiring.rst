@@ -752,7 +752,7 @@ The bus share of a figure is the array's figure less that of N units in parallel
      - 15.04
      - +3.5 %
 
-The arrays are the default row of 4, 9 and 18 units of 4 fingers. At tt every size is within 20 % on both shares, and whole arrays agree closer, because the units carry most of each figure. At 9 units the model gives 4.134 Ohm and 101.2 fF at tt against 4.221 Ohm and 102.3 fF extracted, and 6.521 Ohm against 6.645 Ohm at ss_high. At ss_high the Coff share misses by 31.8 % at 9 units and 48.8 % at 18, and at ff_low the Ron share misses by 23.5 % and 24.0 % at 4 and 9 units. These four cases stand in tests/misses.txt. The model's off-state series resistance is also 52 % above the extraction's at tt, which no test holds. The lone 4-finger unit has 17 Ohm of off-state series resistance through its ring, and an Im(Y11) over omega reading falls by (omega R C) squared over one, so the lone unit's Coff and the model's core are both taken low where that resistance is high. That is one likely part of the ss_high misses and was not followed further.
+The arrays are the default row of 4, 9 and 18 units of 4 fingers, which carry the gate width of 8, 18 and 36 units of the earlier 2-finger unit. At tt every size is within 20 % on both shares, and whole arrays agree closer, because the units carry most of each figure. At 9 units the model gives 4.134 Ohm and 101.2 fF at tt against 4.221 Ohm and 102.3 fF extracted, and 6.521 Ohm against 6.645 Ohm at ss_high. At ss_high the Coff share misses by 31.8 % at 9 units and 48.8 % at 18, and at ff_low the Ron share misses by 23.5 % and 24.0 % at 4 and 9 units. These four cases stand in tests/misses.txt. The model's off-state series resistance is also 52 % above the extraction's at tt, which no test holds. The lone 4-finger unit has 17 Ohm of off-state series resistance through its ring, and an Im(Y11) over omega reading falls by (omega R C) squared over one, so the lone unit's Coff and the model's core are both taken low where that resistance is high. That is one likely part of the ss_high misses and was not followed further.
 
 On the tile of 18 two-finger units of the first two rounds, the same comparison at 9, 18 and 36 units was within 20 % on both shares at tt and at ss_high, and missed at ff_low by -21.8 % to -26.6 % on Ron and by +22.5 % and +25.5 % on Coff at 18 and 36 units (``make compare`` of 2026-12-21 before the plan changed). At 18 units it gave 3.828 Ohm and 113.3 fF at tt against 3.854 Ohm and 110.8 fF extracted.
 

@@ -181,6 +181,9 @@ Vd    d    0 dc 0 ac 1
 
 .control
 set num_threads=1
+* twelve digits, so that a last-digit change from the extractor's element order
+* stays far below the four digits of the tables
+set numdgt=12
 ac lin 1 {frequency:g} {frequency:g}
 let ron_ohm = real(1 / (-i(vd)))
 let xon_ohm = imag(1 / (-i(vd)))

@@ -163,6 +163,12 @@ def test_control_rail_clears_the_drain_pads(design):
     assert rail[3] < _port_box(design, "ctrl")[1]
 
 
+def test_no_room_for_the_control_rail(design):
+    # pads reaching down to the ring leave the moved control rail no room
+    with pytest.raises(ValueError, match="no room for the control rail below the drain pads"):
+        _plan_of(design, 9, **{"buses.pad_below_um": 3.5})
+
+
 def test_control_rail_on_the_landing_metal_is_refused(design):
     with pytest.raises(ValueError, match="Metal2 control rail crosses the drain landings"):
         _plan_of(design, 9, **{"buses.ctrl_metal": "Metal2"})
