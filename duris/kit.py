@@ -25,6 +25,35 @@ def kit_root(kit=KIT):
     return path
 
 
+LAYER_FILE = Path("libs.tech") / "klayout" / "tech" / "sg13g2.lyp"
+
+
+def layer_file_layers(names, kit=KIT):
+    """GDS layer and datatype of each of names (Metal1.pin) from the kit's layer file."""
+    import xml.etree.ElementTree as ElementTree
+
+    layer_file = kit_root(kit) / LAYER_FILE
+    try:
+        tree = ElementTree.parse(layer_file)
+    except (OSError, ElementTree.ParseError) as error:
+        raise KitError(f"cannot read the kit layer file {layer_file}: {error}") from None
+
+    found = {}
+    for entry in tree.iter("properties"):
+        name = (entry.findtext("name") or "").strip()
+        source = (entry.findtext("source") or "").strip()
+        if name in names:
+            layer, _, datatype = source.partition("/")
+            try:
+                found[name] = (int(layer), int(datatype.split("@")[0]))
+            except ValueError:
+                raise KitError(f"{layer_file} gives {name} the source {source!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise KitError(f"{layer_file} defines no layer {', '.join(missing)}")
+    return found
+
+
 # ------------------------------------------------------------------------------
 # GDS layers (layer, datatype)
 # ------------------------------------------------------------------------------

@@ -5,7 +5,6 @@
 
 import argparse
 import sys
-import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,7 +18,7 @@ except ImportError as error:
     sys.exit(2)
 
 KIT = duris_kit.KIT
-LAYER_FILE = Path("libs.tech") / "klayout" / "tech" / "sg13g2.lyp"
+LAYER_FILE = duris_kit.LAYER_FILE
 GDS_HEADER = b"\x00\x06\x00\x02"
 SHOWN_PIECES = 5
 
@@ -45,28 +44,9 @@ class GroundError(Exception):
 def kit_layers(kit=KIT):
     """GDS layer and datatype of every layer the rule reads, by kit name (Metal1.pin)."""
     try:
-        layer_file = duris_kit.kit_root(kit) / LAYER_FILE
+        return duris_kit.layer_file_layers(LAYER_NAMES, kit)
     except duris_kit.KitError as error:
         raise GroundError(str(error)) from None
-    try:
-        tree = ElementTree.parse(layer_file)
-    except (OSError, ElementTree.ParseError) as error:
-        raise GroundError(f"cannot read the kit layer file {layer_file}: {error}") from None
-
-    found = {}
-    for entry in tree.iter("properties"):
-        name = (entry.findtext("name") or "").strip()
-        source = (entry.findtext("source") or "").strip()
-        if name in LAYER_NAMES:
-            layer, _, datatype = source.partition("/")
-            try:
-                found[name] = (int(layer), int(datatype.split("@")[0]))
-            except ValueError:
-                raise GroundError(f"{layer_file} gives {name} the source {source!r}") from None
-    missing = [name for name in LAYER_NAMES if name not in found]
-    if missing:
-        raise GroundError(f"{layer_file} defines no layer {', '.join(missing)}")
-    return found
 
 
 # ------------------------------------------------------------------------------

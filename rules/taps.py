@@ -7,7 +7,6 @@ import argparse
 import math
 import sys
 import tomllib
-import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -21,7 +20,7 @@ except ImportError as error:
     sys.exit(2)
 
 KIT = duris_kit.KIT
-LAYER_FILE = Path("libs.tech") / "klayout" / "tech" / "sg13g2.lyp"
+LAYER_FILE = duris_kit.LAYER_FILE
 LAYER_NAMES = ("Activ", "pSD", "NWell", "Cont", "Metal1")
 GDS_HEADER = b"\x00\x06\x00\x02"
 SHOWN_MISSES = 5
@@ -46,25 +45,10 @@ class TapError(Exception):
 def kit_layers(kit=KIT):
     """GDS layer and datatype of every layer the rule reads, from the kit's layer file."""
     try:
-        layer_file = duris_kit.kit_root(kit) / LAYER_FILE
+        found = duris_kit.layer_file_layers([f"{name}.drawing" for name in LAYER_NAMES], kit)
     except duris_kit.KitError as error:
         raise TapError(str(error)) from None
-    try:
-        tree = ElementTree.parse(layer_file)
-    except (OSError, ElementTree.ParseError) as error:
-        raise TapError(f"cannot read the kit layer file {layer_file}: {error}") from None
-
-    found = {}
-    for entry in tree.iter("properties"):
-        name = (entry.findtext("name") or "").strip()
-        source = (entry.findtext("source") or "").strip()
-        if name.endswith(".drawing") and name[:-len(".drawing")] in LAYER_NAMES:
-            layer, _, datatype = source.partition("/")
-            found[name[:-len(".drawing")]] = (int(layer), int(datatype.split("@")[0]))
-    missing = [name for name in LAYER_NAMES if name not in found]
-    if missing:
-        raise TapError(f"{layer_file} defines no drawing layer for {', '.join(missing)}")
-    return found
+    return {name[:-len(".drawing")]: layer for name, layer in found.items()}
 
 
 # ------------------------------------------------------------------------------
