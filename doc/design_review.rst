@@ -40,7 +40,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - The first insertion-loss budget was about 1 dB short.
      - medium
      - The restated budget and a sized per-unit gate resistor.
-     - Partly. The gate resistor is a design-file value (3 kOhm), drawn as a folded rppd. ``make characterise`` sweeps it over 1, 3 and 10 kOhm. The device's off-state Q at tt is 12.4, 36.7 and 119, close to the restated budget's, but the extracted unit's is 10.8, 22.0 and 36.2, because about 7.5 Ohm of unit wiring sits in series with Coff (doc/characterisation.rst, Section 3.3). The budget itself is not checked by any bench yet (pending ``duris:review:R5``).
+     - Partly. The gate resistor is a design-file value (1.5 kOhm for the 4-finger unit), drawn as a straight rppd. ``make characterise`` sweeps it over 0.5, 1.5 and 5 kOhm. The device's off-state Q at tt is 11.9, 34.1 and 114.5, close to the restated budget's, but the extracted unit's is 7.6, 11.6 and 34.3, held down by its wiring. The 2-finger unit at the same resistor times width keeps 21.9 (doc/characterisation.rst, Section 3.3). The budget itself is not checked by any bench yet (pending ``duris:review:R5``).
    * - R6
      - ngspice refuses an LTRA line with loss conductance, and TXL has no AC response.
      - medium
