@@ -795,6 +795,7 @@ def array_figures(plan, wiring_at, unit):
     figures = {
         "units": count,
         "ron_ohm": (1 / y_on).real,
+        "xon_ohm": (1 / y_on).imag,
         "coff_f": y_off.imag / omega,
         "rser_off_ohm": (1 / y_off).real,
         "units_ron_ohm": unit.ron_ohm / count,

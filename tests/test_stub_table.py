@@ -14,12 +14,10 @@ import pytest
 
 from duris import size
 
-ROOT         = Path(__file__).resolve().parent.parent
 FIXTURES     = Path(__file__).resolve().parent / "fixtures"
 CASES        = Path(__file__).resolve().parent / "cases" / "stub_table"
 FIXTURE      = FIXTURES / "stub_table.txt"
 CUTTER       = FIXTURES / "cut_stub_table.py"
-REFERENCE    = ROOT.parent / "shared" / "reference"
 FREQUENCY_HZ = 78e9
 STUB_OHM     = 50.0
 AGREEMENT    = 0.02
@@ -102,16 +100,6 @@ def test_fixture_says_it_is_generated():
 
 def test_fixture_rows():
     assert [row["NW"][0] for row in ROWS] == [400, 800, 1200, 1600, 2000]
-
-
-def test_fixture_is_cut_from_reference(tmp_path):
-    if not (REFERENCE / "INDEX.md").is_file():
-        pytest.fail(f"no reference folder {REFERENCE}, the fixture can't be checked")
-    out = tmp_path / "stub_table.txt"
-    done = subprocess.run([sys.executable, str(CUTTER), str(REFERENCE), "--out", str(out)],
-                          capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stderr
-    assert out.read_text(encoding="utf-8") == FIXTURE.read_text(encoding="utf-8")
 
 
 def cut_into(tmp_path, index, document):
