@@ -15,10 +15,10 @@ CELLS       := duris_unit duris_array_tx duris_array_rx
 GDS         := $(CELLS:%=build/gds/%.gds)
 ARRAY_GDS   := build/gds/duris_array_tx.gds build/gds/duris_array_rx.gds
 
-.PHONY: all venv compile characterise buses floor compare cells views taps ground wiring test \
-        signoff pending check clean
+.PHONY: all venv unit compile characterise size buses floor compare cells views taps ground \
+        wiring test signoff pending check clean
 
-all: compile characterise buses
+all: unit characterise size compile buses
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -36,22 +36,32 @@ venv: $(PY)
 # Flow
 # ------------------------------------------------------------------------------
 
-compile: $(PY)
-	$(PY) -m duris.cli compile $(DESIGN_FILE) --cells build/cells --gds build/gds
+# duris_unit alone, which the characterisation extracts before any array is sized
+unit: $(PY)
+	$(PY) -m duris.cli compile $(DESIGN_FILE) --unit-only --cells build/cells --gds build/gds
 
 # unit table at every process corner, from the built duris_unit
 characterise: $(PY)
 	$(PY) -m duris.cli characterise $(DESIGN_FILE)
 
-# array Ron and Coff of the design's unit count, units from the table plus the bus model
+# unit counts, stub and lines from the unit table, written to build/size/spdt.json
+size: $(PY)
+	$(PY) -m duris.cli size $(DESIGN_FILE)
+
+# the unit and both arrays, at the unit counts of build/size/spdt.json
+compile: $(PY)
+	$(PY) -m duris.cli compile $(DESIGN_FILE) --cells build/cells --gds build/gds
+
+# array Ron and Coff at the sized unit count, units from the table plus the bus model
 buses: $(PY)
 	$(PY) -m duris.cli buses $(DESIGN_FILE)
 
-# least Coff of each floorplan candidate, from the unit table's finger-count sweep
+# least Coff of each floorplan candidate at the sized gate width, from the unit
+# table's finger-count sweep
 floor: $(PY)
 	$(PY) -m duris.cli floor $(DESIGN_FILE)
 
-# bus model against extracted arrays of half, one and twice the unit count
+# bus model against extracted arrays of half, one and twice the sized unit count
 compare: $(PY)
 	$(PY) -m duris.cli buses $(DESIGN_FILE) --compare
 
@@ -59,9 +69,10 @@ compare: $(PY)
 cells: compile
 	cp $(CELLS:%=build/cells/%.spice) cells/
 
-# refresh the committed tables after a change to a layout; a missed wiring
-# budget (exit 1) still writes its table
-views: characterise compare
+# refresh the committed tables after a change to a layout, with the arrays sized
+# and drawn again on the new unit table; a missed wiring budget (exit 1) still
+# writes its table
+views: characterise size compile compare
 	$(PY) -m duris.cli wiring $(DESIGN_FILE) || [ $$? -eq 1 ]
 	mkdir -p views
 	cp build/unit/unit_table.csv views/unit_table.csv
@@ -99,7 +110,7 @@ pending:
 signoff: pending
 	signoff run signoff/spdt.toml
 
-check: compile characterise buses floor compare taps ground wiring test signoff
+check: unit characterise size compile buses floor compare taps ground wiring test signoff
 
 clean:
 	rm -rf build

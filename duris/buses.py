@@ -819,11 +819,11 @@ def array_figures(plan, wiring_at, unit):
 # ------------------------------------------------------------------------------
 
 def sized(design, units):
-    return characterise._changed(design, {"array.tx.units": units, "array.rx.units": units})
+    return design_file.with_units(design, units, units)
 
 
 def comparison_sizes(design):
-    """The design's unit count, half of it and twice it."""
+    """The sizing's RX unit count, half of it and twice it."""
     units = design["array.rx.units"]
     return sorted({max(1, round(units / 2)), units, 2 * units})
 
@@ -996,6 +996,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="duris buses")
     parser.add_argument("design")
     parser.add_argument("--units", type=int, default=None)
+    parser.add_argument("--sizing", default=design_file.SIZING)
     parser.add_argument("--signoff", default="signoff/spdt.toml")
     parser.add_argument("--unit-table", default="build/unit/unit_table.csv")
     parser.add_argument("--compare", action="store_true")
@@ -1007,14 +1008,20 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        design = design_file.load(args.design)
+        # the sizing is read only where no count is given
+        given = args.sizes if args.compare else args.units
+        if given is None:
+            design = design_file.load_sized(args.design, args.sizing)
+        else:
+            design = design_file.load(args.design)
         config = wiring.read_config(args.signoff)
         if args.compare:
             target = out / "compare.csv"
             target.unlink(missing_ok=True)
-            sizes = comparison_sizes(design)
             if args.sizes:
                 sizes = sorted({int(size) for size in args.sizes.split(",")})
+            else:
+                sizes = comparison_sizes(design)
             jobs = args.jobs or len(os.sched_getaffinity(0))
             table = compare(design, config, sizes, out, jobs, args.design)
             target.write_text(csv_text(table, args.design))
@@ -1023,7 +1030,7 @@ def main(argv=None):
                 print(f"buses: miss, {units} units at {corner}: bus {figure} off by {error:+.1f} % "
                       f"against {100 * AGREEMENT:g} %")
             return 0
-        units = args.units or design["array.rx.units"]
+        units = design["array.rx.units"] if args.units is None else args.units
         if units < 1:
             raise BusError(f"--units {units} is below 1")
         unit_table = characterise.read_csv(args.unit_table)

@@ -12,11 +12,14 @@ from . import kit
 def _compile(args):
     from . import netlist, tiler
 
-    design = design_file.load(args.design)
-    cells = netlist.render(design, source=args.design)
+    if args.unit_only:
+        design = design_file.load(args.design)
+    else:
+        design = design_file.load_sized(args.design, args.sizing)
+    cells = netlist.render(design, source=args.design, unit_only=args.unit_only)
     layout_cells = None
     if args.gds:
-        layout_cells = tiler.build_in_memory(design)
+        layout_cells = tiler.build_in_memory(design, unit_only=args.unit_only)
     netlist.write(cells, args.cells)
     if layout_cells:
         tiler.write_all(layout_cells, args.gds)
@@ -49,8 +52,8 @@ def _characterise(args):
 def _buses(args):
     from . import buses
     argv = [args.design, "--signoff", args.signoff, "--unit-table", args.unit_table,
-            "--out", args.out]
-    if args.units:
+            "--sizing", args.sizing, "--out", args.out]
+    if args.units is not None:
         argv += ["--units", str(args.units)]
     if args.compare:
         argv += ["--compare"]
@@ -66,7 +69,7 @@ def _buses(args):
 def _floor(args):
     from . import floor
     status = floor.main([args.design, "--signoff", args.signoff, "--unit-table",
-                         args.unit_table, "--out", args.out])
+                         args.unit_table, "--sizing", args.sizing, "--out", args.out])
     if status:
         raise SystemExit(status)
 
@@ -79,6 +82,10 @@ def main(argv=None):
     compile_.add_argument("design")
     compile_.add_argument("--cells", default="build/cells")
     compile_.add_argument("--gds", default="build/gds")
+    compile_.add_argument("--sizing", default=design_file.SIZING,
+                          help="unit counts of the arrays, from duris size")
+    compile_.add_argument("--unit-only", action="store_true",
+                          help="duris_unit alone, which needs no sizing")
     compile_.set_defaults(run=_compile)
 
     characterise_ = commands.add_parser("characterise", help="unit Ron and Coff at every corner")
@@ -101,6 +108,7 @@ def main(argv=None):
     buses_ = commands.add_parser("buses", help="array Ron and Coff from units and a bus model")
     buses_.add_argument("design")
     buses_.add_argument("--units", type=int, default=None)
+    buses_.add_argument("--sizing", default=design_file.SIZING)
     buses_.add_argument("--signoff", default="signoff/spdt.toml")
     buses_.add_argument("--unit-table", default="build/unit/unit_table.csv")
     buses_.add_argument("--compare", action="store_true",
@@ -114,6 +122,7 @@ def main(argv=None):
     floor_.add_argument("design")
     floor_.add_argument("--signoff", default="signoff/spdt.toml")
     floor_.add_argument("--unit-table", default="build/unit/unit_table.csv")
+    floor_.add_argument("--sizing", default=design_file.SIZING)
     floor_.add_argument("--out", default="build/floor")
     floor_.set_defaults(run=_floor)
 

@@ -2,6 +2,7 @@
 # design.py  design file reader and checks
 # ==============================================================================
 
+import json
 import math
 import tomllib
 from dataclasses import dataclass
@@ -12,6 +13,21 @@ from .tiler import PLANS
 
 class DesignError(Exception):
     pass
+
+
+SIZER = "duris size"
+SIZING = "build/size/spdt.json"
+SIDES = ("tx", "rx")
+ARRAYS = tuple(f"array.{side}" for side in SIDES)
+FROM_SIZING = "because the unit counts come from the sizing (make size), not the design file"
+
+# metal names of the kit's stack, lower to upper
+STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+# least plate side of the kit's cap_rfcmim, from its PCell and model, and the
+# least TopMetal2 width (TM2.a)
+MIM_SIDE_UM = 7.0
+TOPMETAL2_WIDTH_UM = 2.0
 
 
 # ------------------------------------------------------------------------------
@@ -44,11 +60,31 @@ SCHEMA = {
         "ring_width_um": (float, 0.36),
         "max_distance_um": (float, 0.1),
     },
-    "array.tx": {
-        "units": (int, 1),
+    "switch": {
+        "bands_ghz": (list, (float, 1e-3)),
+        "centre_ghz": (float, 1e-3),
+        "band_step_ghz": (float, 1e-3),
+        "antenna_ohms": (float, 1e-3),
+        "port_ohms": (float, 1e-3),
+        "isolation_margin_db": (float, 0.0),
+        "match_margin_db": (float, 0.0),
+        "max_units": (int, 1),
+        "tuning_ghz": (list, (float, 1e-3)),
+        "tuning_step_ghz": (float, 1e-3),
     },
-    "array.rx": {
-        "units": (int, 1),
+    "lines": {
+        "metal": (str, STACK),
+        "plane": (str, STACK),
+        "stub_ohms": (float, 1e-3),
+        "highest_ghz": (float, 1e-3),
+    },
+    "mim": {
+        "stub_um": (float, MIM_SIDE_UM),
+        "block_um": (float, MIM_SIDE_UM),
+    },
+    "feed": {
+        "landing_width_um": (float, TOPMETAL2_WIDTH_UM),
+        "longest_um": (float, 0.0),
     },
     "budget": {
         "array_coff_pct": (float, 0.0),
@@ -94,6 +130,8 @@ class Design:
 
     def __getitem__(self, dotted):
         table, key = dotted.rsplit(".", 1)
+        if table in ARRAYS and table not in self.values:
+            raise DesignError(f"{self.name}: {dotted} is not set {FROM_SIZING}")
         return self.values[table][key]
 
 
@@ -154,6 +192,8 @@ def load(path):
 
     tables = _flatten(raw)
     for table in tables:
+        if table == "array" or table.startswith("array."):
+            raise DesignError(f"{path}: [{table}] is not read {FROM_SIZING}")
         if table not in SCHEMA:
             raise DesignError(f"{path}: unknown table [{table}]")
 
@@ -178,3 +218,54 @@ def load(path):
                 values[table][key] = _number(where, given[key], kind, lower)
 
     return Design(name=path.stem, values=values)
+
+
+# ------------------------------------------------------------------------------
+# Unit counts from the sizing
+# ------------------------------------------------------------------------------
+
+def read_sizing(path, design_name=None):
+    """Unit count of each array, {"tx": N, "rx": N}, from the sizer's report."""
+    path = Path(path)
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no sizing report, run make size first") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise DesignError(f"{path}: not a sizing report ({error})") from None
+
+    if not isinstance(report, dict):
+        raise DesignError(f"{path}: not a sizing report (a JSON object is expected)")
+    if report.get("generator") != SIZER:
+        raise DesignError(f"{path}: generator {report.get('generator')!r}, not {SIZER!r}")
+    name = report.get("design")
+    if not isinstance(name, str) or not name:
+        raise DesignError(f"{path}: no design name")
+    if design_name is not None and name != design_name:
+        raise DesignError(f"{path}: sized for the design {name!r}, not {design_name!r}")
+
+    arrays = report.get("arrays")
+    if not isinstance(arrays, dict):
+        raise DesignError(f"{path}: no arrays")
+    counts = {}
+    for side in SIDES:
+        array = arrays.get(side)
+        if not isinstance(array, dict) or "units" not in array:
+            raise DesignError(f"{path}: no arrays.{side}.units")
+        counts[side] = _number(f"{path}: arrays.{side}.units", array["units"], int, 1)
+    return counts
+
+
+def with_units(design, tx, rx):
+    """The design with the unit count of each array set."""
+    values = {table: dict(keys) for table, keys in design.values.items()}
+    for side, units in zip(SIDES, (tx, rx)):
+        where = f"{design.name}: array.{side}.units"
+        values[f"array.{side}"] = {"units": _number(where, units, int, 1)}
+    return Design(name=design.name, values=values)
+
+
+def load_sized(path, sizing_path=SIZING):
+    design = load(path)
+    counts = read_sizing(sizing_path, design.name)
+    return with_units(design, counts["tx"], counts["rx"])

@@ -53,7 +53,7 @@ PLANS = ("tile", "facing", "row")
 
 
 def unit_count(design, fingers):
-    """Units of fingers each that keep the design's total gate width."""
+    """Units of fingers each that keep the sized RX array's total gate width."""
     total = design["array.rx.units"] * design["unit.fingers"]
     if total % fingers:
         raise FloorError(f"{total} fingers do not split into units of {fingers}")
@@ -335,11 +335,12 @@ def main(argv=None):
     parser.add_argument("design")
     parser.add_argument("--signoff", default="signoff/spdt.toml")
     parser.add_argument("--unit-table", default="build/unit/unit_table.csv")
+    parser.add_argument("--sizing", default=design_file.SIZING)
     parser.add_argument("--out", default="build/floor")
     args = parser.parse_args(argv)
 
     try:
-        design = design_file.load(args.design)
+        design = design_file.load_sized(args.design, args.sizing)
         config = wiring.read_config(args.signoff)
         unit_table = characterise.read_csv(args.unit_table)
         wiring_at = buses.wiring_corners(config)["tt"][1]

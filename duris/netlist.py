@@ -17,7 +17,7 @@ _templates = jinja2.Environment(
 )
 
 
-def render(design, source):
+def render(design, source, unit_only=False):
     res_w = design["gate_resistor.width_um"]
     common = {"generator": GENERATOR, "source": source}
     cells = {}
@@ -30,6 +30,8 @@ def render(design, source):
         res_l=kit.rppd_length_um(design["gate_resistor.ohms"], res_w, design["gate_resistor.bends"]),
         bends=design["gate_resistor.bends"],
         **common)
+    if unit_only:
+        return cells
     for side in ("tx", "rx"):
         name = f"duris_array_{side}"
         units = design[f"array.{side}.units"]

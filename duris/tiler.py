@@ -1025,10 +1025,12 @@ def write_cell(layout, cell, path):
     layout.write(str(path), options)
 
 
-def build_in_memory(design):
+def build_in_memory(design, unit_only=False):
     layout = new_layout()
     unit = draw_unit(layout, design)
     drawn = {"duris_unit": unit}
+    if unit_only:
+        return layout, drawn
     for side in ("tx", "rx"):
         name = f"duris_array_{side}"
         drawn[name] = draw_array(layout, unit, design[f"array.{side}.units"], name,

@@ -1,10 +1,12 @@
 # ==============================================================================
 # array_buses.py  extracted bus variants of the RX array
 # ==============================================================================
-# Run from the project root with the venv: .venv/bin/python study/array_buses.py [PATTERN ...]
+# Run from the project root with the venv after make size:
+# .venv/bin/python study/array_buses.py [--sizing PATH] [PATTERN ...]
 # Writes build/study/array_buses/table.csv, or table_PATTERN.csv for a selection such as
 # 'r2_*', and prints the same table.
 
+import argparse
 import csv
 import fnmatch
 import sys
@@ -335,8 +337,18 @@ def run(name):
     return result, caps
 
 
-def main(names):
-    design = design_file.load(ROOT / "designs" / "spdt_78g.toml")
+def main(argv):
+    parser = argparse.ArgumentParser(prog="study/array_buses.py")
+    parser.add_argument("names", nargs="*", metavar="PATTERN")
+    parser.add_argument("--sizing", default=str(ROOT / design_file.SIZING))
+    args = parser.parse_args(argv)
+    names = args.names
+
+    try:
+        design = design_file.load_sized(ROOT / "designs" / "spdt_78g.toml", args.sizing)
+    except design_file.DesignError as error:
+        print(f"array_buses: {error}", file=sys.stderr)
+        return 2
     schematics = netlist.render(design, "study/array_buses.py")
     schematics = {"duris_unit": schematics["duris_unit"], CELL: schematics[CELL]}
 

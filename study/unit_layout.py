@@ -273,7 +273,7 @@ def build(name, overrides):
     (folder / "cells").mkdir()
     (folder / "signoff" / "unit.toml").write_text(CONFIG)
     schematic = folder / "cells" / f"{CELL}.spice"
-    schematic.write_text(netlist.render(design, "study/unit_layout.py")[CELL])
+    schematic.write_text(netlist.render(design, "study/unit_layout.py", unit_only=True)[CELL])
     layout = tiler.new_layout()
     unit = tiler.draw_unit(layout, design)
     tiler.write_cell(layout, unit.cell, folder / "build" / "gds" / f"{CELL}.gds")

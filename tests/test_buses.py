@@ -2,6 +2,7 @@
 # test_buses.py  analytic bus model of the shunt arrays
 # ==============================================================================
 
+import json
 import math
 import re
 
@@ -23,9 +24,12 @@ def corners(config):
     return buses.wiring_corners(config)
 
 
+UNITS = 9
+
+
 @pytest.fixture(scope="module")
 def plan(design):
-    return buses.draw_plan(design, design["array.rx.units"])
+    return buses.draw_plan(buses.sized(design, UNITS), UNITS)
 
 
 @pytest.fixture(scope="module")
@@ -191,7 +195,7 @@ def test_bus_share_is_not_one_over_n(two_sizes):
 def test_bus_plan_refused(root, case, words):
     design = design_file.load(root / "tests" / "cases" / "buses" / f"{case}.toml")
     with pytest.raises(ValueError, match=re.escape(words)):
-        buses.draw_plan(design, design["array.rx.units"])
+        buses.draw_plan(buses.sized(design, UNITS), UNITS)
 
 
 def test_itf_without_a_via(tmp_path, plan, config):
@@ -233,20 +237,65 @@ def test_magic_rules_without_a_variant(tmp_path):
         buses.read_magic_variants(tmp_path / "extract.tech")
 
 
-def test_garbled_unit_table(tmp_path, root, design):
+def _sizing(root, case):
+    return str(root / "tests" / "cases" / "sizing" / f"{case}.json")
+
+
+def test_garbled_unit_table(tmp_path, root, capsys):
     text = (root / "views" / "unit_table.csv").read_text()
     (tmp_path / "unit_table.csv").write_text(text.replace(",unit,nominal,", ",unit,nominl,", 1))
     status = buses.main([str(root / "designs" / "spdt_78g.toml"), "--signoff",
                          str(root / "signoff" / "spdt.toml"), "--unit-table",
-                         str(tmp_path / "unit_table.csv"), "--out", str(tmp_path / "out")])
+                         str(tmp_path / "unit_table.csv"), "--sizing", _sizing(root, "good"),
+                         "--out", str(tmp_path / "out")])
     assert status == 2
-    assert not (tmp_path / "out" / "model_18.json").exists()
+    assert "nominl" in capsys.readouterr().err
+    assert not list((tmp_path / "out").glob("model_*.json"))
 
 
 def test_unit_table_without_a_corner(unit_table, corners):
     kept = [row for row in unit_table if not (row["wiring"] == "high")]
     with pytest.raises(buses.BusError, match="0 rows of the unit at ss_high"):
         buses.unit_rows(kept, corners)
+
+
+# ------------------------------------------------------------------------------
+# Unit count from the sizing
+# ------------------------------------------------------------------------------
+
+def _model(root, tmp_path, *options):
+    return buses.main([str(root / "designs" / "spdt_78g.toml"),
+                       "--signoff", str(root / "signoff" / "spdt.toml"),
+                       "--unit-table", str(root / "views" / "unit_table.csv"),
+                       "--out", str(tmp_path / "out"), *options])
+
+
+def test_model_at_the_sized_count(root, tmp_path):
+    assert _model(root, tmp_path, "--sizing", _sizing(root, "unequal")) == 0
+    report = json.loads((tmp_path / "out" / "model_8.json").read_text())
+    assert report["units"] == 8
+
+
+def test_model_without_a_sizing_fails(root, tmp_path, capsys):
+    assert _model(root, tmp_path, "--sizing", str(tmp_path / "none.json")) == 2
+    assert "run make size" in capsys.readouterr().err
+    assert not list((tmp_path / "out").glob("model_*.json"))
+
+
+def test_given_units_need_no_sizing(root, tmp_path):
+    assert _model(root, tmp_path, "--units", "4", "--sizing", str(tmp_path / "none.json")) == 0
+    assert (tmp_path / "out" / "model_4.json").is_file()
+
+
+def test_given_units_below_one_fail(root, tmp_path, capsys):
+    assert _model(root, tmp_path, "--units", "0") == 2
+    assert "--units 0 is below 1" in capsys.readouterr().err
+
+
+def test_comparison_sizes_from_the_sizing(design):
+    assert buses.comparison_sizes(design_file.with_units(design, 10, 9)) == [4, 9, 18]
+    with pytest.raises(design_file.DesignError, match="come from the sizing"):
+        buses.comparison_sizes(design)
 
 
 # ------------------------------------------------------------------------------

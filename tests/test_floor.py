@@ -5,6 +5,7 @@
 import pytest
 
 from duris import buses, characterise, floor, wiring
+from duris import design as design_file
 
 EPS0_F_UM = 8.8541878128e-18
 
@@ -20,8 +21,17 @@ def nominal(config):
 
 
 @pytest.fixture(scope="module")
+def sized(design):
+    return design_file.with_units(design, 9, 9)
+
+
+@pytest.fixture(scope="module")
 def unit_table(root):
     return characterise.read_csv(root / "views" / "unit_table.csv")
+
+
+def _sizing(root, case):
+    return str(root / "tests" / "cases" / "sizing" / f"{case}.json")
 
 
 def _row(name, floor_pct, taps="pass", corner="tt"):
@@ -46,14 +56,14 @@ def test_metal3_rail_by_hand(nominal):
     assert 1.0e-15 < found < 2.0e-15
 
 
-def test_rail_width_meets_the_allowance(design, unit_table, nominal, tmp_path):
-    table = floor.floors(design, unit_table, nominal, tmp_path,
+def test_rail_width_meets_the_allowance(sized, unit_table, nominal, tmp_path):
+    table = floor.floors(sized, unit_table, nominal, tmp_path,
                          candidates=[floor.Candidate("row_4", "row", 4)], corners=("tt",))
     row = table[0]
     units = row["units"]
-    device, _ = floor.unit_rows(unit_table, floor.variant_name(design, 4), "tt")
-    allowance = design["budget.array_ron_pct"] / 200 * device["ron_ohm"] / units
-    geometry = floor.unit_geometry(design, 4, tmp_path)
+    device, _ = floor.unit_rows(unit_table, floor.variant_name(sized, 4), "tt")
+    allowance = sized["budget.array_ron_pct"] / 200 * device["ron_ohm"] / units
+    geometry = floor.unit_geometry(sized, 4, tmp_path)
     wires = floor.least_wires("row", geometry, units)
     landing = floor.least_landing(geometry, row["rail_metal"], row["landing_cuts"], nominal)
     rail = nominal.sheet_ohm([row["rail_metal"]]) / row["rail_width_um"] * wires.ohm_factor_um
@@ -96,9 +106,19 @@ def test_unknown_plan():
         floor.least_wires("spiral", geometry, 9)
 
 
-def test_fingers_that_do_not_split(design):
+@pytest.mark.parametrize("units, fingers, expected", [(9, 2, 18), (9, 12, 3), (10, 4, 10)])
+def test_unit_count_keeps_the_sized_gate_width(design, units, fingers, expected):
+    assert floor.unit_count(design_file.with_units(design, 1, units), fingers) == expected
+
+
+def test_fingers_that_do_not_split(sized):
     with pytest.raises(floor.FloorError, match="do not split"):
-        floor.unit_count(design, 7)
+        floor.unit_count(sized, 7)
+
+
+def test_unsized_design_has_no_gate_width(design):
+    with pytest.raises(design_file.DesignError, match="come from the sizing"):
+        floor.unit_count(design, 4)
 
 
 def test_unit_table_without_the_variant(design, unit_table):
@@ -119,7 +139,7 @@ def test_garbled_unit_table_fails(root, tmp_path, capsys):
     table.write_text((root / "views" / "unit_table.csv").read_text().replace(",base,", ",base", 1))
     status = floor.main([str(root / "designs" / "spdt_78g.toml"), "--unit-table", str(table),
                          "--signoff", str(root / "signoff" / "spdt.toml"),
-                         "--out", str(tmp_path / "out")])
+                         "--sizing", _sizing(root, "good"), "--out", str(tmp_path / "out")])
     assert status == 2
     assert "floor:" in capsys.readouterr().err
     assert not (tmp_path / "out" / "floor.csv").exists()
@@ -129,5 +149,15 @@ def test_missing_unit_table_fails(root, tmp_path):
     status = floor.main([str(root / "designs" / "spdt_78g.toml"),
                          "--unit-table", str(tmp_path / "none.csv"),
                          "--signoff", str(root / "signoff" / "spdt.toml"),
-                         "--out", str(tmp_path / "out")])
+                         "--sizing", _sizing(root, "good"), "--out", str(tmp_path / "out")])
     assert status == 2
+
+
+def test_missing_sizing_fails(root, tmp_path, capsys):
+    status = floor.main([str(root / "designs" / "spdt_78g.toml"),
+                         "--unit-table", str(root / "views" / "unit_table.csv"),
+                         "--signoff", str(root / "signoff" / "spdt.toml"),
+                         "--sizing", str(tmp_path / "none.json"), "--out", str(tmp_path / "out")])
+    assert status == 2
+    assert "run make size" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "floor.csv").exists()

@@ -13,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from duris import tiler
+from duris.design import with_units
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "tests" / "cases" / "ground" / "make_ground_cases.py"
@@ -49,7 +50,7 @@ def only(name):
 @pytest.fixture(scope="module")
 def arrays(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    tiler.write_all(tiler.build_in_memory(design), folder)
+    tiler.write_all(tiler.build_in_memory(with_units(design, 9, 9)), folder)
     return folder
 
 

@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from duris import cli, netlist
-
+from duris import design as design_file
 
 
 def _cases(root):
@@ -21,24 +21,82 @@ def test_cases_match_generator(root, monkeypatch):
     cases = _cases(root)
     monkeypatch.chdir(root)
     text = (root / "designs" / "spdt_78g.toml").read_text()
-    for name, pattern, replacement, _ in cases.CASES:
-        committed = (root / "tests" / "cases" / "designs" / f"{name}.toml").read_text()
-        assert committed == cases.render(text, pattern, replacement), name
+    for folder, found in (("designs", cases.CASES), ("buses", cases.BUS_CASES)):
+        for name, pattern, replacement, _ in found:
+            committed = (root / "tests" / "cases" / folder / f"{name}.toml").read_text()
+            assert committed == cases.render(text, pattern, replacement), name
 
 
-@pytest.mark.parametrize("case", ["missing_key", "non_numeric", "unknown_key",
-                                  "zero_units", "bool_value", "garbled",
-                                  "empty_sweep", "scalar_sweep", "unknown_plan"])
-def test_bad_design_stops_and_writes_nothing(root, tmp_path, capsys, case):
+def _sizing(root, case):
+    return str(root / "tests" / "cases" / "sizing" / f"{case}.json")
+
+
+BAD_DESIGNS = ["missing_key", "non_numeric", "unknown_key", "typed_units", "bool_value",
+               "garbled", "empty_sweep", "scalar_sweep", "unknown_plan", "zero_centre",
+               "zero_port", "zero_tuning", "negative_margin", "zero_max_units", "unknown_plane",
+               "small_mim", "narrow_feed", "negative_feed"]
+
+
+@pytest.mark.parametrize("case", BAD_DESIGNS)
+@pytest.mark.parametrize("unit_only", [False, True], ids=["arrays", "unit_only"])
+def test_bad_design_stops_and_writes_nothing(root, tmp_path, capsys, case, unit_only):
     cases = _cases(root)
     named = {name: key for name, _, _, key in cases.CASES}[case]
     cells = tmp_path / "cells"
     gds = tmp_path / "gds"
-    status = cli.main(["compile", str(root / "tests" / "cases" / "designs" / f"{case}.toml"),
-                       "--cells", str(cells), "--gds", str(gds)])
+    argv = ["compile", str(root / "tests" / "cases" / "designs" / f"{case}.toml"),
+            "--cells", str(cells), "--gds", str(gds), "--sizing", _sizing(root, "good")]
+    status = cli.main(argv + (["--unit-only"] if unit_only else []))
     assert status != 0
     assert named in capsys.readouterr().err
     assert not cells.exists() and not gds.exists()
+
+
+def test_every_generated_case_is_tried(root):
+    assert sorted(BAD_DESIGNS) == sorted(name for name, _, _, _ in _cases(root).CASES)
+
+
+@pytest.mark.parametrize("case, words", [
+    (None,           "run make size"),
+    ("garbled",      "not a sizing report"),
+    ("zero_units",   "arrays.rx.units: 0 is below 1"),
+    ("wrong_design", "spdt_94g"),
+])
+def test_bad_sizing_stops_and_writes_nothing(root, tmp_path, capsys, case, words):
+    cells = tmp_path / "cells"
+    gds = tmp_path / "gds"
+    sizing = tmp_path / "none.json" if case is None else _sizing(root, case)
+    status = cli.main(["compile", str(root / "designs" / "spdt_78g.toml"),
+                       "--cells", str(cells), "--gds", str(gds), "--sizing", str(sizing)])
+    assert status != 0
+    assert words in capsys.readouterr().err
+    assert not cells.exists() and not gds.exists()
+
+
+def test_unit_only_needs_no_sizing(root, tmp_path, capsys):
+    cells = tmp_path / "cells"
+    status = cli.main(["compile", str(root / "designs" / "spdt_78g.toml"), "--unit-only",
+                       "--cells", str(cells), "--gds", "", "--sizing", str(tmp_path / "none.json")])
+    assert status == 0
+    assert sorted(path.name for path in cells.iterdir()) == ["duris_unit.spice"]
+    assert capsys.readouterr().out == "compiled duris_unit\n"
+
+
+def test_compile_takes_the_sizing(root, tmp_path):
+    cells = tmp_path / "cells"
+    status = cli.main(["compile", str(root / "designs" / "spdt_78g.toml"), "--cells", str(cells),
+                       "--gds", "",
+                       "--sizing", _sizing(root, "unequal")])
+    assert status == 0
+    for name, count in (("duris_array_tx", 10), ("duris_array_rx", 8)):
+        text = (cells / f"{name}.spice").read_text()
+        assert len([line for line in text.splitlines() if line.startswith("XU")]) == count
+
+
+def test_unsized_arrays_are_not_rendered(design):
+    with pytest.raises(design_file.DesignError, match="come from the sizing"):
+        netlist.render(design, "test")
+    assert list(netlist.render(design, "test", unit_only=True)) == ["duris_unit"]
 
 
 def test_missing_design_file_stops(tmp_path, capsys):
@@ -50,10 +108,7 @@ def test_missing_design_file_stops(tmp_path, capsys):
 
 @pytest.mark.parametrize("units", [1, 7, 18])
 def test_array_repeats_units(design, units):
-    values = {table: dict(keys) for table, keys in design.values.items()}
-    values["array.rx"]["units"] = units
-    values["array.tx"]["units"] = units + 1
-    cells = netlist.render(type(design)(design.name, values), "test")
+    cells = netlist.render(design_file.with_units(design, units + 1, units), "test")
     for name, count in (("duris_array_rx", units), ("duris_array_tx", units + 1)):
         lines = cells[name].splitlines()
         instances = [line for line in lines if line.startswith("XU")]
@@ -64,7 +119,7 @@ def test_array_repeats_units(design, units):
 
 
 def test_unit_netlist(design):
-    text = netlist.render(design, "test")["duris_unit"]
+    text = netlist.render(design, "test", unit_only=True)["duris_unit"]
     device = next(line for line in text.splitlines() if line.startswith("XM1"))
     assert "sg13_lv_nmos" in device
     assert f"ng={design['unit.fingers']}" in device

@@ -8,22 +8,16 @@ import klayout.db as db
 import pytest
 
 from duris import kit, tiler
+from duris.design import DesignError, with_units
 
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
 PORTS = {"d", "ctrl", "gnd"}
 
 
-def _with_units(design, tx, rx):
-    values = {table: dict(keys) for table, keys in design.values.items()}
-    values["array.tx"]["units"] = tx
-    values["array.rx"]["units"] = rx
-    return type(design)(design.name, values)
-
-
 @pytest.fixture(scope="module")
 def built(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    tiler.write_all(tiler.build_in_memory(_with_units(design, 7, 18)), folder)
+    tiler.write_all(tiler.build_in_memory(with_units(design, 7, 18)), folder)
     return folder
 
 
@@ -80,6 +74,13 @@ def test_unit_device_and_resistor(built, design):
     assert drawn_ohms == pytest.approx(design["gate_resistor.ohms"], rel=0.01)
 
 
+def test_unit_alone_needs_no_counts(design):
+    _, drawn = tiler.build_in_memory(design, unit_only=True)
+    assert list(drawn) == ["duris_unit"]
+    with pytest.raises(DesignError, match="come from the sizing"):
+        tiler.build_in_memory(design)
+
+
 @pytest.mark.parametrize("units, expected", [(1, (1, 1)), (4, (2, 2)), (18, (4, 5)), (40, (6, 7))])
 def test_grid_is_near_square(units, expected):
     columns, rows = tiler.grid(units, 6.7, 5.6)
@@ -121,7 +122,7 @@ def test_array_gnd_labelled_once_on_south_side(built, cell):
 
 def _plan_of(design, units, **changes):
     from duris import characterise
-    changed = characterise._changed(_with_units(design, units, units), changes)
+    changed = characterise._changed(with_units(design, units, units), changes)
     layout = tiler.new_layout()
     unit = tiler.draw_unit(layout, changed)
     return tiler.draw_array(layout, unit, units, "duris_array_rx",

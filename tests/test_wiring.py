@@ -34,7 +34,7 @@ def unit_schematic(tmp_path_factory):
     from duris import design as design_file, netlist
     folder = tmp_path_factory.mktemp("cells")
     design = design_file.load(ROOT / "designs" / "spdt_78g.toml")
-    netlist.write(netlist.render(design, source="test"), folder)
+    netlist.write(netlist.render(design, source="test", unit_only=True), folder)
     return folder / "duris_unit.spice"
 
 
@@ -411,7 +411,9 @@ def test_measurement(monkeypatch, tmp_path, capsys):
     library = tomllib.loads((tmp_path / "signoff" / "spdt.toml").read_text())["library"]
     cells = str(Path(library["schematic"]).parent)
     layouts = str(Path(library["layout"]).parent)
-    assert cli.main(["compile", str(design), "--cells", cells, "--gds", layouts]) == 0
+    sizing = ROOT / "tests" / "cases" / "sizing" / "good.json"
+    assert cli.main(["compile", str(design), "--cells", cells, "--gds", layouts,
+                     "--sizing", str(sizing)]) == 0
 
     code = wiring.main([str(design)])
     report = json.loads((tmp_path / "build" / "wiring" / "wiring.json").read_text())

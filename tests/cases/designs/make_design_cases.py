@@ -13,15 +13,24 @@ SOURCE = Path("designs/spdt_78g.toml")
 
 # case name, pattern, replacement, key the error must name
 CASES = [
-    ("missing_key",  r"(?m)^fingers\s*=.*\n",                 "",                          "unit.fingers"),
-    ("non_numeric",  r"(?m)^length_um(\s*)=.*$",              r'length_um\1= "short"',     "unit.length_um"),
-    ("unknown_key",  r"(?m)^(\[unit\]\n)",                    r"\1finger_space_um = 0.2\n", "unit.finger_space_um"),
-    ("zero_units",   r"(?m)^(\[array\.rx\]\nunits\s*=\s*)\d+", r"\g<1>0",                  "array.rx.units"),
-    ("bool_value",   r"(?m)^(ohms\s*=\s*).*$",                r"\1true",                   "gate_resistor.ohms"),
-    ("garbled",      r"(?m)^\[tap\]$",                        "[tap",                      "garbled.toml"),
-    ("empty_sweep",  r"(?m)^(finger_widths_um\s*=\s*).*$",   r"\1[]",                     "characterise.finger_widths_um"),
-    ("scalar_sweep", r"(?m)^(gate_resistor_ohms\s*=\s*).*$", r"\g<1>3000",                "characterise.gate_resistor_ohms"),
-    ("unknown_plan", r'(?m)^(plan\s*=\s*).*$',              r'\1"spiral"',               "buses.plan"),
+    ("missing_key",     r"(?m)^fingers\s*=.*\n",                        "",                             "unit.fingers"),
+    ("non_numeric",     r"(?m)^length_um(\s*)=.*$",                     r'length_um\1= "short"',        "unit.length_um"),
+    ("unknown_key",     r"(?m)^(\[unit\]\n)",                           r"\1finger_space_um = 0.2\n",   "unit.finger_space_um"),
+    ("typed_units",     r"(?m)^(\[buses\]\n)",                          r"[array.rx]\nunits = 9\n\n\1", "array.rx"),
+    ("bool_value",      r"(?m)^(ohms\s*=\s*).*$",                       r"\1true",                      "gate_resistor.ohms"),
+    ("garbled",         r"(?m)^\[tap\]$",                               "[tap",                         "garbled.toml"),
+    ("empty_sweep",     r"(?m)^(finger_widths_um\s*=\s*).*$",           r"\1[]",                        "characterise.finger_widths_um"),
+    ("scalar_sweep",    r"(?m)^(gate_resistor_ohms\s*=\s*).*$",         r"\g<1>3000",                   "characterise.gate_resistor_ohms"),
+    ("unknown_plan",    r"(?m)^(plan\s*=\s*).*$",                       r'\1"spiral"',                  "buses.plan"),
+    ("zero_centre",     r"(?m)^(centre_ghz\s*=\s*).*$",                 r"\g<1>0.0",                    "switch.centre_ghz"),
+    ("zero_port",       r"(?m)^(port_ohms\s*=\s*).*$",                  r"\g<1>0.0",                    "switch.port_ohms"),
+    ("zero_tuning",     r"(?m)^(tuning_ghz\s*=\s*).*$",                 r"\g<1>[0.0, 90.0]",            "switch.tuning_ghz[0]"),
+    ("negative_margin", r"(?m)^(isolation_margin_db\s*=\s*).*$",        r"\g<1>-0.1",                   "switch.isolation_margin_db"),
+    ("zero_max_units",  r"(?m)^(max_units\s*=\s*).*$",                  r"\g<1>0",                      "switch.max_units"),
+    ("unknown_plane",   r"(?m)^(plane\s*=\s*).*$",                      r'\1"Metal9"',                  "lines.plane"),
+    ("small_mim",       r"(?m)^(stub_um\s*=\s*).*$",                    r"\g<1>6.9",                    "mim.stub_um"),
+    ("narrow_feed",     r"(?m)^(\[feed\]\nlanding_width_um\s*=\s*).*$", r"\g<1>1.9",                    "feed.landing_width_um"),
+    ("negative_feed",   r"(?m)^(longest_um\s*=\s*).*$",                 r"\g<1>-0.1",                   "feed.longest_um"),
 ]
 
 
@@ -32,7 +41,8 @@ BUS_CASES = [
     ("tall_rails",    r"(?m)^(rail_height_um\s*=\s*).*$", r"\g<1>7.5",       "no gap"),
     ("tall_hubs",     r"(?m)^(hub_height_um\s*=\s*).*$",  r"\g<1>8.0",       "next row's hub"),
     ("wide_spine",    r"(?m)^(spine_width_um\s*=\s*).*$", r"\g<1>80.0",      "as wide as"),
-    ("wide_landing",  r"(?m)^(landing_width_um\s*=\s*).*$", r"\g<1>7.0",     "wider than the unit"),
+    ("wide_landing",  r"(?ms)^(\[buses\]\n.*?^landing_width_um\s*=\s*)[^\n]*", r"\g<1>7.0",
+     "wider than the unit"),
 ]
 
 

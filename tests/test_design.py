@@ -1,0 +1,167 @@
+# ==============================================================================
+# test_design.py  design file tables and the sizing's unit counts
+# ==============================================================================
+
+import importlib.util
+import json
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from duris import design as design_file
+
+DesignError = design_file.DesignError
+
+
+@pytest.fixture(scope="module")
+def sizing(root):
+    return root / "tests" / "cases" / "sizing"
+
+
+def _generator(root):
+    path = root / "tests" / "cases" / "sizing" / "make_sizing_cases.py"
+    spec = importlib.util.spec_from_file_location("make_sizing_cases", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_cases_match_generator(root, sizing):
+    cases = _generator(root)
+    for name, note, changes in cases.CASES:
+        assert (sizing / f"{name}.json").read_text() == cases.render(note, changes), name
+    assert (sizing / "garbled.json").read_text() == cases.garbled()
+
+
+# ------------------------------------------------------------------------------
+# Sizing report
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, counts", [
+    ("good",     {"tx": 9, "rx": 9}),
+    ("unequal",  {"tx": 10, "rx": 8}),
+    ("one_unit", {"tx": 1, "rx": 1}),
+])
+def test_sizing_read(sizing, case, counts):
+    assert design_file.read_sizing(sizing / f"{case}.json", "spdt_78g") == counts
+
+
+def test_sizing_without_a_design_name_to_match(sizing):
+    assert design_file.read_sizing(sizing / "wrong_design.json") == {"tx": 9, "rx": 9}
+
+
+@pytest.mark.parametrize("case, words", [
+    ("garbled",         "not a sizing report"),
+    ("wrong_generator", "'duris buses'"),
+    ("zero_units",      "arrays.rx.units: 0 is below 1"),
+    ("half_units",      "arrays.tx.units: 2.5 is not a whole number"),
+    ("text_units",      "arrays.tx.units: '9' is not a number"),
+    ("no_arrays",       "no arrays"),
+    ("no_rx",           "no arrays.rx.units"),
+    ("wrong_design",    "sized for the design 'spdt_94g', not 'spdt_78g'"),
+    ("no_design",       "no design name"),
+])
+def test_bad_sizing_fails(sizing, case, words):
+    with pytest.raises(DesignError, match=re.escape(words)):
+        design_file.read_sizing(sizing / f"{case}.json", "spdt_78g")
+
+
+def test_missing_sizing_says_to_size(tmp_path):
+    with pytest.raises(DesignError, match="run make size"):
+        design_file.read_sizing(tmp_path / "spdt.json", "spdt_78g")
+
+
+def test_sizing_not_an_object(tmp_path):
+    (tmp_path / "spdt.json").write_text("[9, 9]\n")
+    with pytest.raises(DesignError, match="JSON object"):
+        design_file.read_sizing(tmp_path / "spdt.json")
+
+
+# ------------------------------------------------------------------------------
+# Sized and unsized designs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("side", ["tx", "rx"])
+def test_unsized_design_names_the_sizing(design, side):
+    with pytest.raises(DesignError, match="come from the sizing"):
+        design[f"array.{side}.units"]
+
+
+def test_with_units_leaves_the_design(design):
+    sized = design_file.with_units(design, 10, 8)
+    assert (sized["array.tx.units"], sized["array.rx.units"]) == (10, 8)
+    assert sized["unit.fingers"] == design["unit.fingers"]
+    assert "array.tx" not in design.values
+
+
+@pytest.mark.parametrize("tx, rx, words", [(0, 9, "array.tx.units: 0 is below 1"),
+                                           (9, 2.5, "array.rx.units: 2.5 is not a whole"),
+                                           (True, 9, "array.tx.units: True is not a number")])
+def test_with_units_refuses(design, tx, rx, words):
+    with pytest.raises(DesignError, match=re.escape(words)):
+        design_file.with_units(design, tx, rx)
+
+
+def test_load_sized(root, sizing):
+    sized = design_file.load_sized(root / "designs" / "spdt_78g.toml", sizing / "unequal.json")
+    assert (sized["array.tx.units"], sized["array.rx.units"]) == (10, 8)
+
+
+def test_load_sized_of_another_design(root, sizing):
+    with pytest.raises(DesignError, match="spdt_94g"):
+        design_file.load_sized(root / "designs" / "spdt_78g.toml", sizing / "wrong_design.json")
+
+
+# ------------------------------------------------------------------------------
+# Design file tables
+# ------------------------------------------------------------------------------
+
+def test_typed_units_fail(root):
+    with pytest.raises(DesignError, match=r"\[array\.rx\].*come from the sizing"):
+        design_file.load(root / "tests" / "cases" / "designs" / "typed_units.toml")
+
+
+def test_array_table_of_any_form_fails(root, tmp_path):
+    text = (root / "designs" / "spdt_78g.toml").read_text()
+    (tmp_path / "spdt_78g.toml").write_text(text + "\n[array]\ntx_units = 9\n")
+    with pytest.raises(DesignError, match="come from the sizing"):
+        design_file.load(tmp_path / "spdt_78g.toml")
+
+
+def test_new_tables_read(design):
+    assert design["switch.bands_ghz"] == [71.0, 76.0, 81.0, 86.0]
+    assert design["switch.max_units"] == 40
+    assert design["switch.tuning_ghz"] == [74.0, 90.0]
+    assert (design["lines.metal"], design["lines.plane"]) == ("TopMetal2", "Metal1")
+    assert (design["mim.stub_um"], design["mim.block_um"]) == (15.0, 15.0)
+    assert design["feed.landing_width_um"] == 10.0
+
+
+@pytest.mark.parametrize("dotted, value", [
+    ("switch.isolation_margin_db", 0.0),
+    ("switch.max_units",           1),
+    ("mim.stub_um",                7.0),
+    ("mim.block_um",               7.0),
+    ("feed.landing_width_um",      2.0),
+    ("feed.longest_um",            0.0),
+])
+def test_new_tables_at_their_limits(root, tmp_path, dotted, value):
+    table, key = dotted.split(".")
+    text = (root / "designs" / "spdt_78g.toml").read_text()
+    block = re.search(rf"(?ms)^\[{table}\]\n.*?(?=^\n|\Z)", text).group(0)
+    edited = re.sub(rf"(?m)^({key}\s*=\s*).*$", rf"\g<1>{value}", block, count=1)
+    (tmp_path / "spdt_78g.toml").write_text(text.replace(block, edited))
+    assert design_file.load(tmp_path / "spdt_78g.toml")[dotted] == value
+
+
+def test_mim_limit_is_the_kit_plate():
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech"
+    model = (kit / "ngspice" / "models" / "capacitors_mod.lib").read_text()
+    found = re.search(r"valid parameter range for w and l: ([\d.]+)um", model)
+    assert found, "no cap_rfcmim range in capacitors_mod.lib"
+    assert float(found.group(1)) == design_file.MIM_SIDE_UM
+    tech = json.loads((kit / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json")
+                      .read_text())
+    assert tech["techParams"]["rfcmim_minLW"] == f"{design_file.MIM_SIDE_UM:g}u"
