@@ -314,7 +314,7 @@ def draw_variant(variant, folder, source):
     (folder / "gds").mkdir()
     (folder / "unit.toml").write_text(wiring.local_config([UNIT]))
     schematic = folder / "cells" / f"{UNIT}.spice"
-    schematic.write_text(netlist.render(variant.design, source)[UNIT])
+    schematic.write_text(netlist.render(variant.design, source, unit_only=True)[UNIT])
     layout = tiler.new_layout()
     unit = tiler.draw_unit(layout, variant.design)
     tiler.write_cell(layout, unit.cell, folder / "gds" / f"{UNIT}.gds")

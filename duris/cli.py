@@ -66,6 +66,14 @@ def _buses(args):
         raise SystemExit(status)
 
 
+def _size(args):
+    from . import size
+    status = size.main([args.design, "--signoff", args.signoff, "--unit-table", args.unit_table,
+                        "--pending", args.pending, "--out", args.out])
+    if status:
+        raise SystemExit(status)
+
+
 def _floor(args):
     from . import floor
     status = floor.main([args.design, "--signoff", args.signoff, "--unit-table",
@@ -117,6 +125,14 @@ def main(argv=None):
     buses_.add_argument("--out", default="build/buses")
     buses_.add_argument("--jobs", type=int, default=None)
     buses_.set_defaults(run=_buses)
+
+    size_ = commands.add_parser("size", help="unit count, stub and lines of the switch")
+    size_.add_argument("design")
+    size_.add_argument("--signoff", default="signoff/spdt.toml")
+    size_.add_argument("--unit-table", default="build/unit/unit_table.csv")
+    size_.add_argument("--pending", default="signoff/pending")
+    size_.add_argument("--out", default="build/size")
+    size_.set_defaults(run=_size)
 
     floor_ = commands.add_parser("floor", help="least array Coff of each floorplan")
     floor_.add_argument("design")

@@ -24,9 +24,10 @@ FROM_SIZING = "because the unit counts come from the sizing (make size), not the
 # metal names of the kit's stack, lower to upper
 STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
-# least plate side of the kit's cap_rfcmim, from its PCell and model, and the
-# least TopMetal2 width (TM2.a)
+# least plate side and feed width of the kit's cap_rfcmim, from its model, and
+# the least TopMetal2 width (TM2.a)
 MIM_SIDE_UM = 7.0
+MIM_FEED_UM = 1.0
 TOPMETAL2_WIDTH_UM = 2.0
 
 
@@ -81,6 +82,7 @@ SCHEMA = {
     "mim": {
         "stub_um": (float, MIM_SIDE_UM),
         "block_um": (float, MIM_SIDE_UM),
+        "feed_um": (float, MIM_FEED_UM),
     },
     "feed": {
         "landing_width_um": (float, TOPMETAL2_WIDTH_UM),

@@ -522,15 +522,15 @@ def fixed_parts(design, config, limits_path, out):
     for corner in CORNERS:
         library, temp = _corner_capacitor(capacitors, corner)
         end = mim.run(design["mim.stub_um"], library, temp, sweep,
-                      Path(out) / "mim" / f"stub_{corner}")
+                      Path(out) / "mim" / f"stub_{corner}", wfeed_um=design["mim.feed_um"])
         through = mim.run(design["mim.block_um"], library, temp, sweep,
-                          Path(out) / "mim" / f"block_{corner}")
+                          Path(out) / "mim" / f"block_{corner}", wfeed_um=design["mim.feed_um"])
         stub_end[corner] = pick(sweep, end.z_end, band)
         block[corner] = pick(sweep, through.y, band)
         if corner == "tt":
             x_end = pick(sweep, end.z_end, tunings).imag
             wide = mim.run(design["mim.stub_um"], library, temp, RESONANCE_SWEEP_HZ,
-                           Path(out) / "mim" / "stub_resonance")
+                           Path(out) / "mim" / "stub_resonance", wfeed_um=design["mim.feed_um"])
             resonance = mim.series_resonance_hz(wide)
 
     landing = {}
@@ -718,7 +718,7 @@ def report(design, source, units, figures, found, fixed, shapes, tried, feeds, c
                  "inductance_h": stub.inductance_h, "node_coff_f": stub.coff_f,
                  "x_end_ohm": stub.x_end_ohm},
         "mim": {"stub_um": design["mim.stub_um"], "block_um": design["mim.block_um"],
-                "stub_resonance_hz": fixed.stub_resonance_hz},
+                "feed_um": design["mim.feed_um"], "stub_resonance_hz": fixed.stub_resonance_hz},
         "feed": feeds,
         "array": figures,
         "targets": {name: fixed.targets.target(name) for name in SENSES},

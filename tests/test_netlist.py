@@ -34,7 +34,7 @@ def _sizing(root, case):
 BAD_DESIGNS = ["missing_key", "non_numeric", "unknown_key", "typed_units", "bool_value",
                "garbled", "empty_sweep", "scalar_sweep", "unknown_plan", "zero_centre",
                "zero_port", "zero_tuning", "negative_margin", "zero_max_units", "unknown_plane",
-               "small_mim", "narrow_feed", "negative_feed"]
+               "small_mim", "narrow_mim_feed", "narrow_feed", "negative_feed"]
 
 
 @pytest.mark.parametrize("case", BAD_DESIGNS)

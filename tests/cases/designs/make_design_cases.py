@@ -29,6 +29,7 @@ CASES = [
     ("zero_max_units",  r"(?m)^(max_units\s*=\s*).*$",                  r"\g<1>0",                      "switch.max_units"),
     ("unknown_plane",   r"(?m)^(plane\s*=\s*).*$",                      r'\1"Metal9"',                  "lines.plane"),
     ("small_mim",       r"(?m)^(stub_um\s*=\s*).*$",                    r"\g<1>6.9",                    "mim.stub_um"),
+    ("narrow_mim_feed", r"(?m)^(feed_um\s*=\s*).*$",                    r"\g<1>0.9",                    "mim.feed_um"),
     ("narrow_feed",     r"(?m)^(\[feed\]\nlanding_width_um\s*=\s*).*$", r"\g<1>1.9",                    "feed.landing_width_um"),
     ("negative_feed",   r"(?m)^(longest_um\s*=\s*).*$",                 r"\g<1>-0.1",                   "feed.longest_um"),
 ]
