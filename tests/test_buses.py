@@ -59,7 +59,7 @@ def test_metal4_plate_from_the_itf_stack():
     stack = buses.read_itf(buses.itf_path())
     # Trench, fox, nitride, dummyOx, ox1, ox2 and ox3 below Metal4, thickness over ER
     oxide = 0.4 / 8.85 + 0.4 / 3.95 + 0.04 / 6.5 + 0.64 / 4.1 + 0.92 / 4.1 + 1.03 / 4.1 + 1.03 / 4.1
-    assert stack.plate_f_um2("Metal4") == pytest.approx(8.8541878128e-18 / oxide, rel=1e-6)
+    assert stack.plate_f_um2("Metal4") == pytest.approx(8.8541878128e-18 / oxide, rel=1e-6, abs=0)
     # the kit's Magic rules give 8.948 aF/um2 from the same stack
     assert stack.plate_f_um2("Metal4") * 1e18 == pytest.approx(8.948, rel=0.05)
 
@@ -147,7 +147,7 @@ def test_unit_core_gives_back_the_unit(plan, corners):
 def test_off_unit_from_coff_and_series():
     unit = buses.UnitFigures(66.6, -10.9, 5.3e-15, 17.5)
     admittance = unit.off()
-    assert admittance.imag / OMEGA == pytest.approx(5.3e-15, rel=1e-9)
+    assert admittance.imag / OMEGA == pytest.approx(5.3e-15, rel=1e-9, abs=0)
     assert (1 / admittance).real == pytest.approx(17.5, rel=1e-9)
 
 

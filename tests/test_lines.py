@@ -38,15 +38,19 @@ def quarter_um(line):
     return line.wavelength_um(CENTRE_HZ) / 4
 
 
+# the rail figures are stated for nine units, whatever the sizing chose
+UNITS = 9
+
+
 @pytest.fixture(scope="module")
 def row_plan(design):
-    return buses.draw_plan(design, design["array.rx.units"])
+    return buses.draw_plan(buses.sized(design, UNITS), UNITS)
 
 
 @pytest.fixture(scope="module")
 def tile_plan(design):
     tiled = characterise._changed(design, {"buses.plan": "tile"})
-    return buses.draw_plan(tiled, design["array.rx.units"])
+    return buses.draw_plan(buses.sized(tiled, UNITS), UNITS)
 
 
 def _mline(line, frequency_hz, plane_metal=True, disp="none", tand=None):
@@ -445,9 +449,6 @@ def test_rosa_against_the_integral_for_a_tall_stack():
                                                                    rel=0.01, abs=0)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: Rosa's long-bar formula is 29 % above "
-                   "the integral for the 2.8 um TopVia2 stack under a 6 um square")
 def test_rosa_against_the_integral_for_the_topvia2_stack():
     assert lines.bar_inductance_h(2.8, 6.0, 6.0) == pytest.approx(_bar_integral_h(6.0, 2.8),
                                                                   rel=0.05, abs=0)

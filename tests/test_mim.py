@@ -77,7 +77,7 @@ def hand_impedance(frequency_hz):
 
 
 def test_hand_figures():
-    assert -1 / (2 * math.pi * 1e9 * hand_impedance(1e9).imag) == pytest.approx(HAND_C_1G_F, rel=1e-4)
+    assert -1 / (2 * math.pi * 1e9 * hand_impedance(1e9).imag) == pytest.approx(HAND_C_1G_F, rel=1e-4, abs=0)
     assert hand_impedance(78e9).imag == pytest.approx(HAND_X_78G, abs=1e-3)
     assert hand_impedance(HAND_SERIES * 0.995).imag < 0 < hand_impedance(HAND_SERIES * 1.005).imag
 
@@ -87,7 +87,7 @@ def test_hand_figures():
 # ------------------------------------------------------------------------------
 
 def test_capacitance_at_1ghz(typical):
-    assert capacitance_f(typical, 1e9) == pytest.approx(HAND_C_1G_F, rel=0.02)
+    assert capacitance_f(typical, 1e9) == pytest.approx(HAND_C_1G_F, rel=0.02, abs=0)
 
 
 def test_reactance_at_78ghz(typical):

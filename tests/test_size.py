@@ -56,7 +56,7 @@ def test_stub_inductance_and_length_by_hand():
     # 2 Ohm of stub end leaves 17.89 Ohm, atan(17.89 / 50) = 0.3436 rad, and the
     # wavelength at eps_eff 4 is 1.8737 mm, so l = 1.8737 mm x 0.3436 / (2 pi) = 102.5 um
     inductance = size.stub_inductance_h(100e-15, 80e9)
-    assert inductance == pytest.approx(39.58e-12, rel=1e-3)
+    assert inductance == pytest.approx(39.58e-12, rel=1e-3, abs=0)
     length = size.stub_length_m(inductance, 2.0, 50.0, 80e9, 4.0)
     assert length == pytest.approx(102.5e-6, rel=2e-3)
 
@@ -90,7 +90,7 @@ def test_array_model_returns_its_figures_at_78_ghz():
     assert on.real == pytest.approx(4.2, rel=1e-9)
     assert on.imag == pytest.approx(-0.3, rel=1e-9)
     off = model.admittance(78e9, False)
-    assert off.imag / (2 * math.pi * 78e9) == pytest.approx(102e-15, rel=1e-9)
+    assert off.imag / (2 * math.pi * 78e9) == pytest.approx(102e-15, rel=1e-9, abs=0)
     assert (1 / off).real == pytest.approx(1.3, rel=1e-9)
 
 

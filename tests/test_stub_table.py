@@ -159,13 +159,13 @@ def label(row):
 
 
 def test_800_nanowires():
-    assert size.stub_inductance_h(41.6e-15, FREQUENCY_HZ) == pytest.approx(100e-12, rel=AGREEMENT)
+    assert size.stub_inductance_h(41.6e-15, FREQUENCY_HZ) == pytest.approx(100e-12, rel=AGREEMENT, abs=0)
 
 
 @pytest.mark.parametrize("row", ROWS, ids=label)
 def test_inductance(row):
     inductance = size.stub_inductance_h(row["Coff"][0] * 1e-15, FREQUENCY_HZ)
-    assert inductance == pytest.approx(row["L"][0] * 1e-12, rel=AGREEMENT)
+    assert inductance == pytest.approx(row["L"][0] * 1e-12, rel=AGREEMENT, abs=0)
 
 
 # A 50 Ohm shorted stub with no end reactance; length over the wavelength in

@@ -60,7 +60,7 @@ def unit_schematic(tmp_path_factory):
     ("2.3349e-16", 2.3349e-16),
 ])
 def test_value(text, value):
-    assert wiring.parse_value(text) == pytest.approx(value, rel=1e-12)
+    assert wiring.parse_value(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["", "abc", "f", "1.2.3", "1e", "2.3x4", "7.3x78e-17", "1fx", "inf"])
@@ -77,7 +77,7 @@ def test_read_figures():
     found = wiring.read_figures((CASES / "ngspice_good.txt").read_text())
     assert found["ron_ohm"] == pytest.approx(59.94975, rel=1e-9)
     assert found["xon_ohm"] == pytest.approx(-10.6069, rel=1e-9)
-    assert found["coff_f"] == pytest.approx(5.025911e-15, rel=1e-9)
+    assert found["coff_f"] == pytest.approx(5.025911e-15, rel=1e-9, abs=0)
     assert found["rser_off_ohm"] == pytest.approx(11.06572, rel=1e-9)
 
 
@@ -156,7 +156,7 @@ def test_gate_capacitance_reaches_coff(tmp_path, cell, cx_f):
     cds, cgd, cgs = 3e-15, 2e-15, 2e-15
     expected = cds + cgd * (cgs + cx_f) / (cgd + cgs + cx_f)
     found = figures(cell, [CASES / "linear_off.spice"], tmp_path)
-    assert found["coff_f"] == pytest.approx(expected, rel=0.005)
+    assert found["coff_f"] == pytest.approx(expected, rel=0.005, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -307,7 +307,7 @@ def test_variant_rows_add_the_own_change():
     low = next(r for r in table if r["cell"] == "duris_array_rx" and r["corner"] == "ff_low")
     assert high["ron_ohm_extracted"] == pytest.approx(4.2 + 0.5)
     assert high["rser_off_ohm_extracted"] == pytest.approx(1.5 + 0.4)
-    assert high["coff_f_extracted"] == pytest.approx(103e-15 + 1e-15)
+    assert high["coff_f_extracted"] == pytest.approx(103e-15 + 1e-15, abs=0)
     assert low["ron_ohm_extracted"] == pytest.approx(4.2 - 0.2)
     assert high["ron_ohm_ratio"] == pytest.approx(4.7 / 4.0)
     assert len(table) == len(wiring.CELLS) * len(wiring.CORNERS)
@@ -429,7 +429,7 @@ def test_measurement(monkeypatch, tmp_path, capsys):
         own = runs[(cell, "magic_nominal", "ss")]
         signoff = runs[(cell, "signoff", "ss")]
         assert own["ron_ohm"] == pytest.approx(signoff["ron_ohm"], rel=0.02), cell
-        assert own["coff_f"] == pytest.approx(signoff["coff_f"], rel=0.06), cell
+        assert own["coff_f"] == pytest.approx(signoff["coff_f"], rel=0.06, abs=0), cell
 
     # the high-resistance change of the unit's Ron against a hand sum of its cuts
     unit_drain_and_source_by_hand(report, design)
