@@ -53,11 +53,11 @@ PLANS = ("tile", "facing", "row")
 
 
 def unit_count(design, fingers):
-    """Units of fingers each that keep the sized RX array's total gate width."""
+    """Units of fingers each that hold at least the sized RX array's total gate
+    width; the floor is a share of the units' Coff, so the few fingers added
+    where the width does not split leave it nearly unchanged."""
     total = design["array.rx.units"] * design["unit.fingers"]
-    if total % fingers:
-        raise FloorError(f"{total} fingers do not split into units of {fingers}")
-    return total // fingers
+    return math.ceil(total / fingers)
 
 
 def variant_name(design, fingers):

@@ -533,10 +533,14 @@ def fixed_parts(design, config, limits_path, out):
                            Path(out) / "mim" / "stub_resonance", wfeed_um=design["mim.feed_um"])
             resonance = mim.series_resonance_hz(wide)
 
+    # a line that ends over the hub has no landing
     landing = {}
     for corner in CORNERS:
         strip = lines.strip(stacks[corner], metal, design["feed.landing_width_um"], plane=plane)
-        landing[corner] = lines.strip_feed(strip, design["feed.longest_um"], centre)
+        if design["feed.longest_um"] > 0:
+            landing[corner] = [lines.strip_feed(strip, design["feed.longest_um"], centre)]
+        else:
+            landing[corner] = []
 
     fixed = Fixed(band, tunings, port, targets, line, stub, stacks, wirings, stub_end, block,
                   x_end, resonance, landing)
@@ -567,39 +571,42 @@ def array_models(design, config, unit_table, units):
 def feed_parts(fixed, plan, corner):
     """Series parts from the line's end to the array's rail, at one corner.
 
-    The bus model holds the array's resistance from the hub down, so the stack
-    below the hub and the rail add inductance only here.
+    The line lands on the hub of the first rail. The bus model holds the
+    array's resistance from the hub down, so the stack below the hub and the
+    rail add inductance only here.
     """
     from . import lines
     stack = fixed.stacks[corner]
-    hub = plan["spine_metals"][-1]
-    rail = plan["rail_metals"][0]
-    side = min(plan["spine"][2] - plan["spine"][0], plan["spine"][3] - plan["spine"][1])
-    top = {"TopVia2": cut_count("TopVia2", side)}
-    below = dict(plan["rails"][0]["hub_cuts"])
-    vertical = lines.via_stack(stack, rail, "TopMetal2", side, {**below, **top}, name="stack")
+    rail = plan["rails"][0]
+    hub = rail["hub_metals"][-1]
+    x1, y1, x2, y2 = rail["hub"]
+    width, height = x2 - x1, y2 - y1
+    side = math.sqrt(width * height)
+    top = {"TopVia2": cut_count("TopVia2", width, height)}
+    vertical = lines.via_stack(stack, rail["hub_metals"][0], "TopMetal2", side,
+                               {**rail["hub_cuts"], **top}, name="stack")
     through = lines.via_stack(stack, hub, "TopMetal2", side, top, name="top via")
     distributed = lines.rail_feed(plan, stack)
-    return [fixed.landing[corner],
-            replace(vertical, r_ohm=through.r_ohm),
-            replace(distributed, r_ohm=0.0)]
+    return fixed.landing[corner] + [replace(vertical, r_ohm=through.r_ohm),
+                                    replace(distributed, r_ohm=0.0)]
 
 
 # TopVia2 size, space and enclosure, from the kit's layout rules
 TOP_VIA2_UM = (0.9, 1.06, 0.5)
 
 
-def cut_count(via, side_um):
-    """Cuts of one via level that fit a square of side_um."""
+def cut_count(via, width_um, height_um):
+    """Cuts of one via level that fit a rectangle."""
     from . import tiler
     rules = {**tiler.CUTS, "TopVia2": TOP_VIA2_UM}
     if via not in rules:
         raise SizeError(f"no layout rules for {via}")
     size, space, enclosure = rules[via]
-    across = math.floor((side_um - 2 * enclosure + space) / (size + space))
-    if across < 1:
-        raise SizeError(f"no {via} fits a {side_um:g} um square")
-    return across * across
+    across = [math.floor((side - 2 * enclosure + space) / (size + space))
+              for side in (width_um, height_um)]
+    if min(across) < 1:
+        raise SizeError(f"no {via} fits a {width_um:g} by {height_um:g} um rectangle")
+    return across[0] * across[1]
 
 
 def branches(fixed, figures, plan):
@@ -642,13 +649,19 @@ def best_tuning(fixed, branch_by_corner, stub_ohm, stub_eps_eff):
     checked = sorted({corner for corners in CHECKED.values() for corner in corners})
     best = None
     for tuning, x_end in zip(fixed.tuning_hz, fixed.x_end_tt):
-        stub = tune(branch_by_corner["tt"], tuning, x_end, stub_ohm, stub_eps_eff)
+        try:
+            stub = tune(branch_by_corner["tt"], tuning, x_end, stub_ohm, stub_eps_eff)
+        except (SizeError, ValueError):
+            # past the feed's series resonance, or a stub end above the stub
+            continue
         cut = {corner: with_stub(branch, stub.length_m)
                for corner, branch in branch_by_corner.items()}
         worst = evaluate(cut, checked, frequency, fixed.port_ohm)
         least, misses = judge(worst, fixed.targets)
         if best is None or least[0] > best["least"][0]:
             best = {"stub": stub, "least": least, "misses": misses, "branches": cut}
+    if best is None:
+        raise SizeError("no tuning frequency gives a stub for this array and feed")
     return best
 
 
@@ -667,8 +680,15 @@ def search(design, config, unit_table, fixed, shapes, log=print):
     candidates = []
     for units in range(1, design["switch.max_units"] + 1):
         figures, plan = array_models(design, config, unit_table, units)
-        found = best_tuning(fixed, branches(fixed, figures, plan), shapes["stub"]["ohms"],
-                            shapes["stub"]["eps_eff"])
+        try:
+            found = best_tuning(fixed, branches(fixed, figures, plan), shapes["stub"]["ohms"],
+                                shapes["stub"]["eps_eff"])
+        except SizeError as error:
+            log(f"size: {units:>3} units, {error}")
+            tried.append({"units": units, "tuning_hz": None, "least_margin_db": None,
+                          "figure": None, "corner": None, "value_db": None,
+                          "frequency_hz": None, "state": None, "isolation_met": False})
+            continue
         margin, figure, corner, value, frequency, state = found["least"]
         tried.append({"units": units, "tuning_hz": found["stub"].tuning_hz,
                       "least_margin_db": margin, "figure": figure, "corner": corner,
@@ -683,7 +703,11 @@ def search(design, config, unit_table, fixed, shapes, log=print):
             candidates.append((margin, -units, units, figures, plan, found))
 
     if not candidates:
-        best = max(tried, key=lambda row: row["least_margin_db"])
+        scored = [row for row in tried if row["least_margin_db"] is not None]
+        if not scored:
+            raise SizeError(f"no unit count up to switch.max_units = "
+                            f"{design['switch.max_units']} gives a stub")
+        best = max(scored, key=lambda row: row["least_margin_db"])
         raise SizeError(f"no unit count up to switch.max_units = {design['switch.max_units']} "
                         f"meets isolation at ss with its margin; the best was {best['units']} "
                         f"units tuned at {best['tuning_hz'] / 1e9:g} GHz, {best['figure']} "

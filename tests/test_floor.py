@@ -106,14 +106,10 @@ def test_unknown_plan():
         floor.least_wires("spiral", geometry, 9)
 
 
-@pytest.mark.parametrize("units, fingers, expected", [(9, 2, 18), (9, 12, 3), (10, 4, 10)])
+@pytest.mark.parametrize("units, fingers, expected", [(9, 2, 18), (9, 12, 3), (10, 4, 10),
+                                                     (13, 12, 5), (12, 12, 4)])
 def test_unit_count_keeps_the_sized_gate_width(design, units, fingers, expected):
     assert floor.unit_count(design_file.with_units(design, 1, units), fingers) == expected
-
-
-def test_fingers_that_do_not_split(sized):
-    with pytest.raises(floor.FloorError, match="do not split"):
-        floor.unit_count(sized, 7)
 
 
 def test_unsized_design_has_no_gate_width(design):
