@@ -72,7 +72,7 @@ cells: compile
 # refresh the committed tables after a change to a layout, with the arrays sized
 # and drawn again on the new unit table; a missed wiring budget (exit 1) still
 # writes its table
-views: characterise size compile compare
+views: characterise size cells compare
 	$(PY) -m duris.cli wiring $(DESIGN_FILE) || [ $$? -eq 1 ]
 	mkdir -p views
 	cp build/unit/unit_table.csv views/unit_table.csv
