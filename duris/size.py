@@ -789,8 +789,9 @@ def text_report(sizing):
                      f"{miss['frequency_hz'] / 1e9:g} GHz, {miss['margin_db']:+.2f} dB from "
                      f"its target")
     lines.append("")
-    lines.append("  one stub at ANT instead of one a branch, same length:")
-    for corner, found in sizing["antenna_stub"].items():
+    lines.append(f"  one stub at ANT instead of one a branch, "
+                 f"{sizing['antenna_stub']['length_um']:.0f} um long:")
+    for corner, found in sizing["antenna_stub"]["figures"].items():
         lines.append(f"  {corner:<7}" + "".join(f"{found[figure]['db']:>8.2f}"
                                                for figure in SENSES))
     return "\n".join(lines)
@@ -816,9 +817,32 @@ def size(design, config, limits_path, unit_table, out, source, log=print):
     frequency = frequency_axis(fixed.band_hz)
     found["figures"] = _figures_json(evaluate(found["branches"], list(CORNERS), frequency,
                                               fixed.port_ohm))
-    compared = _figures_json(evaluate(found["branches"], list(CORNERS), frequency,
-                                      fixed.port_ohm, antenna_stub=True))
+    length = antenna_stub_length(found["branches"]["tt"], frequency, fixed.port_ohm,
+                                 shapes["stub"]["eps_eff"], design["switch.centre_ghz"] * 1e9)
+    moved = {corner: with_stub(branch, length) for corner, branch in found["branches"].items()}
+    compared = {"length_um": length * 1e6,
+                "figures": _figures_json(evaluate(moved, list(CORNERS), frequency,
+                                                  fixed.port_ohm, antenna_stub=True))}
     return report(design, source, units, figures, found, fixed, shapes, tried, feeds, compared)
+
+
+ANTENNA_STEP_M = 2e-6
+
+
+def antenna_stub_length(branch, frequency, port_ohm, eps_eff, centre_hz):
+    """Length of one stub at ANT, up to half a wave, of least worst insertion loss
+    at tt; no length at ANT tunes the arrays a quarter wave away, so it is searched."""
+    half = LIGHT_M_S / (2 * centre_hz * math.sqrt(eps_eff))
+    best = None
+    for length in numpy.arange(ANTENNA_STEP_M, half, ANTENNA_STEP_M):
+        moved = with_stub(branch, float(length))
+        loss = max(numpy.max(switch_figures(switch_network(frequency, moved, moved, state,
+                                                           port_ohm, antenna_stub=moved),
+                                            state)["insertion_loss"])
+                   for state in STATES)
+        if best is None or loss < best[0]:
+            best = (loss, float(length))
+    return best[1]
 
 
 def main(argv=None):
