@@ -5,9 +5,9 @@ DURIS shunt array buses
 1. Bus plan
 ===========
 
-duris_array_tx and duris_array_rx place 9 duris_unit instances in one row, with the units left of the centre mirrored so every drain bar lies close to the centre. The unit has 4 fingers of 5 um and a straight 1.5 kOhm rppd, and is 6.07 um wide and 7.56 um high. Its drain bar on Metal2 is 1.64 um long and 0.29 um high. The buses below are drawn by ``draw_array`` in duris/tiler.py, with the dimensions of the [buses] table of designs/spdt_78g.toml and ``plan = "row"``.
+duris_array_tx and duris_array_rx place the sizing's count of duris_unit instances in one row, 13 each in the present sizing (doc/sizing.rst), with the units left of the centre mirrored so every drain bar lies close to the centre. The unit has 4 fingers of 5 um and a straight 1.5 kOhm rppd, and is 6.07 um wide and 7.56 um high. Its drain bar on Metal2 is 1.64 um long and 0.29 um high. The buses below are drawn by ``draw_array`` in duris/tiler.py, with the dimensions of the [buses] table of designs/spdt_78g.toml and ``plan = "row"``.
 
-Each drain bar is widened on Metal2 into a landing as long as the bar, which reaches from 0.95 um below the bar to 0.75 um above it. It holds 16 Via2 to a Metal3 pad of the same size, and 16 Via3 join that pad to a Metal4 rail 2.07 um high and 48.25 um long along the row. At the middle of the rail a feed stack of Metal4, Metal5 and TopMetal1, 6 um wide and 4 um high, holds 112 Via4 and 24 TopVia1. Port d is labelled on TopMetal1 over the stack, where the TopMetal2 line will land through TopVia2.
+Each drain bar is widened on Metal2 into a landing as long as the bar, which reaches from 0.95 um below the bar to 0.75 um above it. It holds 16 Via2 to a Metal3 pad of the same size, and 16 Via3 join that pad to a Metal4 rail 2.07 um high along the row (72.53 um long for 13 units). At the middle of the rail a feed stack of Metal4, Metal5 and TopMetal1, 6 um wide and 4 um high, holds 112 Via4 and 24 TopVia1. Port d is labelled on TopMetal1 over the stack, where the TopMetal2 line will land through TopVia2.
 
 The unit's control contact sits at the height of its drain bar. A Metal3 control rail at that height would join every pad, so the tiler moves it down, midway between the ring's lower side and the pads (1.565 um to 1.765 um above the row's base), and straps each control contact down to it on Metal3. A Metal4 spine 0.4 um wide at the left end joins the rail and carries the ctrl label. A control rail on Metal2, where it would cross the landings, is refused.
 
@@ -29,14 +29,14 @@ Ground is the units' ptap-ring mesh on Metal1. A ground bar 6 um high on Metal1 
      - Metal1
      - pin along the whole south edge of the ground bar, text at its middle
 
-The array is 61.23 um wide and 13.59 um high with its ground bar and columns, 832 um2 against 1278 um2 for the tile of Section 7 (``signoff run`` area figures). The plan ``tile`` of the same table draws the units in the most nearly square grid with a rail a row and a TopMetal1 spine, as in Sections 7 and 8.
+The array of 13 units is 85.51 um wide and 13.59 um high with its ground bar and columns (1162 um2, from the built layout). The 9-unit row on which the plan was chosen (Section 4) was 61.23 um by 13.59 um, 832 um2 against 1278 um2 for the tile of Section 7 of 18 two-finger units (``signoff run`` area figures). The plan ``tile`` of the same table draws the units in the most nearly square grid with a rail a row and a TopMetal1 spine, as in Sections 7 and 8.
 
 2. Measurement
 ==============
 
 Each variant is compiled into its own folder under build/study/array_buses/ and extracted with ``signoff extract`` and ``parasitics = "rc"``. study/switch_bench.py runs the bench of ``make wiring`` at tt (doc/unit_wiring.rst, Section 2): d is driven with 1 V AC at 78 GHz, with ctrl at 1.2 V for Ron and at 0 V for Coff and the off-state series resistance. With y the current into d, Ron and the series resistance are Re(1/y), and Coff is Im(y) over 2 pi f.
 
-The bus share of a variant is its extracted figure less that of its extracted units in parallel, and it is also given as a percentage of the schematic array. The reference figures of the present row and of the tile of Section 7 are listed below (``make wiring`` and study/floor_plans.py, 2026-12-21).
+The bus share of a variant is its extracted figure less that of its extracted units in parallel, and it is also given as a percentage of the schematic array. The reference figures of the present row of 13 units, of the 9-unit row on which the plan was chosen, and of the tile of Section 7 are listed below (``make wiring`` and study/floor_plans.py, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -45,6 +45,18 @@ The bus share of a variant is its extracted figure less that of its extracted un
      - Ron (Ohm)
      - Coff (fF)
      - series R off (Ohm)
+   * - schematic array, 13 units of 4 fingers
+     - 2.313
+     - 123.0
+     - 0.487
+   * - 13 extracted units in parallel
+     - 2.592
+     - 132.73
+     - 1.313
+   * - extracted array, one row of 13 (present)
+     - 3.128
+     - 147.1
+     - 1.038
    * - schematic array, 9 units of 4 fingers
      - 3.341
      - 85.15
@@ -53,7 +65,7 @@ The bus share of a variant is its extracted figure less that of its extracted un
      - 3.744
      - 91.89
      - 1.897
-   * - extracted array, one row (present)
+   * - extracted array, one row of 9
      - 4.221
      - 102.33
      - 1.283
@@ -70,7 +82,7 @@ The bus share of a variant is its extracted figure less that of its extracted un
      - 110.81
      - 0.815
 
-The buses are allowed half of the array budgets of designs/spdt_78g.toml, that is 5 % of the schematic Ron (0.167 Ohm) and 4 % of its Coff (3.41 fF for the row, 3.62 fF for the tile). The row's buses take 0.477 Ohm (14.3 %) and 10.44 fF (12.3 %), and its units alone already take 7.9 % of Coff. ``duris wiring`` gives the same array figures as the study at tt. The off-state series resistance of the units alone is higher than the array's, because each lone unit reaches ground through its own ring to one corner.
+The buses are allowed half of the array budgets of designs/spdt_78g.toml, that is 5 % of the schematic Ron and 4 % of its Coff (0.116 Ohm and 4.92 fF for the row of 13, 0.167 Ohm and 3.41 fF for the row of 9). The buses of the row of 13 take 0.536 Ohm (23.2 %) and 14.37 fF (11.7 %), those of the row of 9 took 0.477 Ohm (14.3 %) and 10.44 fF (12.3 %), and the units alone already take 7.9 % of Coff. The Ron share grows with the row, because the rail is longer. ``duris wiring`` gives the same array figures as the study at tt. The off-state series resistance of the units alone is higher than the array's, because each lone unit reaches ground through its own ring to one corner.
 
 3. Floor analysis
 =================

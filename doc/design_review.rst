@@ -20,37 +20,37 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - Feed inductance inside a branch never reaches the benches, because sign-off extracts C only. A few pH of feed moves S22 by 2 to 4 dB.
      - high
      - Compact arrays with a centre feed, a bounded feed length, and a series R-L per feed from the line model.
-     - Partly. The arrays are drawn as one row of units with the drain fed at its centre, or as near-square tiles with a centre spine (test_tiler). The feed model is not built (pending ``duris:review:R1``).
+     - Partly. The arrays are drawn as one row of units with the drain fed at its centre, or as near-square tiles with a centre spine (test_tiler). The design file bounds the landing (feed.longest_um), and duris/lines.py gives the feed's series R and L from the landing, the hub stack and the drain rail, with one inductance held to a hand calculation (test_lines). The sizer tunes the stub through the feed (6.72 pH for the row of 13 units, doc/sizing.rst, Section 3). The benches that would carry the feed are not written (pending ``duris:review:R1``).
    * - R2
      - A cap_cmim stub end is not a short at 78 GHz, and sizing on it passes sign-off while the real capacitor fails S22.
      - high
      - cap_rfcmim for stub ends and DC blocks, with the plate reactance in the stub length.
-     - Not yet. The branch cells are not drawn (pending ``duris:review:R2``).
+     - Partly. The sizer takes the stub end and the DC block from ngspice runs of the kit's cap_rfcmim at each corner, held to a hand calculation from the model's own expressions (test_mim), and puts the stub end's reactance in the stub length (doc/sizing.rst, Sections 4 and 5). The branch cells that draw them are not built (pending ``duris:review:R2``).
    * - R3
      - The PCell's Metal1 strips add about 21 % to the unit Coff, so the array agreement row fails and the stub detunes.
      - high
      - A wiring budget of 8 % of unit Coff, met by trimmed metal and straps on different metals, and characterisation of the extracted unit.
-     - Partly. The unit is drawn as 2 fingers of 5 um with the drain contacted in the middle of its strip. ``make characterise`` measures the extracted unit at every process corner and writes the table that the sizer will read (doc/characterisation.rst). Its extracted Coff is 5.4 % over the device at tt, against a target of 4 %, and test_characterise holds that share to the design file's budget as a listed miss (tests/misses.txt, pending ``duris:wiring:unit_coff``). The proof bench that compares corner by corner needs the sizer (pending ``spdt:spec:coff_agreement``).
+     - Partly. The unit is drawn as 4 fingers of 5 um with the drain contacted in the middle of its strip. ``make characterise`` measures the extracted unit at every process corner and writes the table that the sizer reads (doc/characterisation.rst). Its extracted Coff is 7.9 % over the device at tt, against a target of 4 %, and test_characterise holds that share to the design file's budget as a listed miss (tests/misses.txt, pending ``duris:wiring:unit_coff``). The proof bench that compares corner by corner needs the sizer (pending ``spdt:spec:coff_agreement``).
    * - R4
      - Sizing for isolation alone fails S22 at ss and 86 GHz.
      - high
      - The sizer picks the unit count and the tuning frequency together.
-     - Not yet. The sizer is not built (pending ``duris:review:R4``).
+     - ``duris size`` chooses the unit count and the tuning frequency together in a 3-port model, with isolation at ss and S11, S22 and insertion loss at ss and ff over every band point (doc/sizing.rst, Section 5). test_size holds the ss, 86 GHz point: a stub tuned at 78 GHz leaves its worst S22 at 86 GHz, and a higher tuning frequency lowers it. The sized design still misses S11, S22 and insertion loss in the model (pending ``duris:size:*``).
    * - R5
      - The first insertion-loss budget was about 1 dB short.
      - medium
      - The restated budget and a sized per-unit gate resistor.
-     - Partly. The gate resistor is a design-file value (1.5 kOhm for the 4-finger unit), drawn as a straight rppd. ``make characterise`` sweeps it over 0.5, 1.5 and 5 kOhm. The device's off-state Q at tt is 11.9, 34.1 and 114.5, close to the restated budget's, but the extracted unit's is 7.6, 11.6 and 34.3, held down by its wiring. The 2-finger unit at the same resistor times width keeps 21.9 (doc/characterisation.rst, Section 3.3). The budget itself is not checked by any bench yet (pending ``duris:review:R5``).
+     - Partly. The gate resistor is a design-file value (1.5 kOhm for the 4-finger unit), drawn as a straight rppd. ``make characterise`` sweeps it over 0.5, 1.5 and 5 kOhm. The device's off-state Q at tt is 11.9, 34.1 and 114.5, close to the restated budget's, but the extracted unit's is 7.6, 11.6 and 34.3, held down by its wiring. The 2-finger unit at the same resistor times width keeps 21.9 (doc/characterisation.rst, Section 3.3). The 3-port model of the sizer gives 9.66 dB at ss for 13 units, and the unit table's 5 kOhm variant recovers 0.7 dB of it, because the buses hold much of the off-state series resistance (doc/sizing.rst, Section 7). No bench checks the budget yet (pending ``duris:review:R5``).
    * - R6
      - ngspice refuses an LTRA line with loss conductance, and TXL has no AC response.
      - medium
      - Lumped RLGC ladders of at least 16 sections per quarter wave.
-     - Not yet. The line model is not built (pending ``duris:review:R6``).
+     - duris/lines.py writes each line as a ladder of plain R, L, C and G with at least 16 sections per quarter wave. Its Z0, eps_eff and loss agree with scikit-rf's MLine within 0.1 % and 2 %, and a quarter-wave ladder's S21 from ngspice agrees with the distributed line within 0.0007 dB and 0.04 degree at 78 GHz (test_lines, doc/sizing.rst, Section 2).
    * - R7
      - One array cell shared by both branches left the half_isolation_array fault nothing to patch.
      - medium
      - Separate TX and RX array and branch cells.
-     - The arrays are separate cells, duris_array_tx and duris_array_rx, each with its own count in the design file (test_netlist, signoff lvs). The fault itself needs the sp bench (pending ``duris:fault:half_isolation_array``).
+     - The arrays are separate cells, duris_array_tx and duris_array_rx, each with its own count in the sizing that the compiler reads (test_netlist, test_design, signoff lvs). The fault itself needs the sp bench (pending ``duris:fault:half_isolation_array``).
    * - R8
      - Two faults named no single failing row.
      - medium
@@ -80,7 +80,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - sign-off extracts with nominal wiring, so ss figures miss the kit's high-resistance wiring and the 125 C rise of metal resistance (about +1.2 Ohm on the first array).
      - high
      - The characterise step reports ss with the high-resistance wiring and the temperature coefficient, and ff with the low variant, and the sizer uses them.
-     - Partly. ``make wiring`` reports the corners ss_high (the kit's hrhc Magic variant at 125 C) and ff_low (lrlc at -40 C) for every cell, and ``make characterise`` reports the unit at the ss conditions with the high wiring and at the ff conditions with the low, for all five process corners. The sizer that must use them is not built (pending ``duris:review:R13``).
+     - ``make wiring`` reports the corners ss_high (the kit's hrhc Magic variant at 125 C) and ff_low (lrlc at -40 C) for every cell, and ``make characterise`` reports the unit at the ss conditions with the high wiring and at the ff conditions with the low, for all five process corners. The sizer checks ss with the high-resistance wiring and ff with the low, for the arrays and the lines (doc/sizing.rst, Section 5).
    * - R14
      - Unit and array were held to the same 10 % and 8 % of the same base, so a unit at its budget left nothing for the buses, and the off array's wiring was missing from the insertion-loss budget.
      - high
@@ -95,7 +95,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - On a clean build no extracted array of the new unit count exists when the sizer runs, and a ratio taken from an extracted array would make coff_agreement pass by construction.
      - medium
      - An analytic model of the tile's buses feeds the sizer, and the proof bench compares it with the extracted arrays.
-     - Partly. duris/buses.py gives the arrays' figures from the unit table and an analytic model of the tile's buses, and ``make compare`` holds it against extracted arrays of half, one and twice the design's unit count. On the tile of 18 two-finger units it was within 20 % on the bus shares at tt and at ss with high-resistance wiring. On the present row of four-finger units it is within 20 % at tt and misses at ss with high-resistance wiring, by up to 49 % on the Coff share (doc/unit_wiring.rst, Section 9, and tests/misses.txt). The sizer and the proof bench are not built (pending ``duris:review:R16``).
+     - Partly. duris/buses.py gives the arrays' figures from the unit table and an analytic model of the tile's buses, and ``make compare`` holds it against extracted arrays of half, one and twice the design's unit count. On the tile of 18 two-finger units it was within 20 % on the bus shares at tt and at ss with high-resistance wiring. On the present row of four-finger units it is within 20 % at tt and misses at ss with high-resistance wiring, by up to 49 % on the Coff share (doc/unit_wiring.rst, Section 9, and tests/misses.txt). The sizer reads it, and at tt its 13-unit array is 1.4 % below the extraction in Coff. On the row of 6 to 26 units the Coff share at ss with high-resistance wiring misses by 26 to 90 % (tests/misses.txt). The proof bench is not built (pending ``duris:review:R16``).
 
    * - R17
      - Two rows facing one drain rail were said to cut the bus capacitance to a third of the tile's, but the rail's edges and the drain extensions across each ring give 50 to 80 % of it.
@@ -111,7 +111,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - With the line landed over one row, the far rows' current crosses the array to the ground side, about 5 to 7 pH in series with the array, which fails S22 at ss.
      - high
      - The feed model includes the far rows' return, and the floorplan is chosen on L and C together.
-     - Partly. doc/array_buses.rst, Section 5, gives the current path from d to the gnd side of each drawn plan. The default plan has one row, so no far row returns across it. The feed model is not built (pending ``duris:review:R19``).
+     - Partly. doc/array_buses.rst, Section 5, gives the current path from d to the gnd side of each drawn plan. The default plan has one row, so no far row returns across it. The feed model holds the drain rail's loop over the ground bar for the row and tile plans, 4.48 pH for the row of 13 units and 2.2 pH less for a tile of them (doc/sizing.rst, Sections 3 and 7). The plan has not been chosen again on L and C together at the sized count (pending ``duris:review:R19``).
    * - R20
      - A row whose ground metal is cut off from the labelled bar still passes LVS and extraction through the ring's substrate node, while on silicon it returns through the substrate.
      - high
@@ -121,7 +121,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - The compiled netlist is always the smallest of the three Coff values, so a sizer without a bus model passes the 10 % spread while its stub resonates 1.6 GHz low.
      - high
      - The proof bench also prints the sizer's error against the extracted array alone, held within 3 % by an own check.
-     - Not yet. The proof bench and the sizer are not built (pending ``duris:review:R21``).
+     - Not yet. The proof bench is not built (pending ``duris:review:R21``). At tt the sizer's 13-unit array is 1.4 % below make wiring's extraction in Coff (doc/sizing.rst, Section 8).
 
 2. Cases from the second review
 ===============================

@@ -105,7 +105,7 @@ The hand sum counts the drain strip's 6 contacts and 4 Via1 and the two source s
 3. Results
 ==========
 
-The figures below are those of ``make wiring`` on the layouts of this tree, which views/wiring.csv holds as well. The sign-off compares that file with every new run.
+The figures below are those of ``make wiring`` on the layouts of this tree (2026-12-21), which views/wiring.csv holds as well. The sign-off compares that file with every new run.
 
 .. list-table::
    :header-rows: 1
@@ -122,154 +122,154 @@ The figures below are those of ``make wiring`` on the layouts of this tree, whic
      - Rs off extracted Ohm
    * - duris_unit
      - tt
-     - 59.950
-     - 66.589
-     - +11.1
-     - 5.03
-     - 5.30
-     - +5.4
-     - 11.066
-     - 17.452
+     - 30.060
+     - 33.700
+     - +12.1
+     - 9.46
+     - 10.21
+     - +7.9
+     - 6.327
+     - 17.070
    * - duris_unit
      - ss
-     - 85.757
-     - 92.107
+     - 43.160
+     - 46.340
      - +7.4
-     - 5.29
-     - 5.59
-     - +5.7
-     - 8.868
-     - 15.988
+     - 9.99
+     - 10.74
+     - +7.6
+     - 5.082
+     - 17.530
    * - duris_unit
      - ff
-     - 48.928
-     - 55.638
-     - +13.7
-     - 4.89
-     - 5.13
-     - +4.9
-     - 13.132
-     - 18.988
+     - 24.510
+     - 28.280
+     - +15.4
+     - 9.18
+     - 9.89
+     - +7.8
+     - 7.470
+     - 16.930
    * - duris_unit
      - ss_high
-     - 85.757
-     - 99.478
-     - +16.0
-     - 5.29
-     - 5.62
-     - +6.3
-     - 8.868
-     - 22.970
+     - 43.160
+     - 50.290
+     - +16.5
+     - 9.99
+     - 10.66
+     - +6.7
+     - 5.082
+     - 24.010
    * - duris_unit
      - ff_low
-     - 48.928
-     - 51.657
-     - +5.6
-     - 4.89
-     - 5.08
-     - +4.0
-     - 13.132
-     - 15.633
+     - 24.510
+     - 26.030
+     - +6.2
+     - 9.18
+     - 9.86
+     - +7.4
+     - 7.470
+     - 13.370
    * - duris_array_tx
      - tt
-     - 3.331
-     - 3.854
-     - +15.7
-     - 90.47
-     - 110.81
-     - +22.5
-     - 0.615
-     - 0.815
+     - 2.313
+     - 3.128
+     - +35.3
+     - 123.00
+     - 147.10
+     - +19.6
+     - 0.487
+     - 1.038
    * - duris_array_tx
      - ss
-     - 4.764
-     - 5.195
-     - +9.1
-     - 95.19
-     - 116.05
-     - +21.9
-     - 0.493
-     - 0.767
+     - 3.320
+     - 4.085
+     - +23.0
+     - 129.80
+     - 154.70
+     - +19.1
+     - 0.391
+     - 1.002
    * - duris_array_tx
      - ff
-     - 2.718
-     - 3.264
-     - +20.1
-     - 87.93
-     - 107.71
-     - +22.5
-     - 0.730
-     - 0.868
+     - 1.886
+     - 2.712
+     - +43.9
+     - 119.30
+     - 142.60
+     - +19.5
+     - 0.575
+     - 1.074
    * - duris_array_tx
      - ss_high
-     - 4.764
-     - 5.815
-     - +22.1
-     - 95.19
-     - 118.58
-     - +24.6
-     - 0.493
-     - 1.146
+     - 3.320
+     - 4.974
+     - +49.8
+     - 129.80
+     - 156.10
+     - +20.3
+     - 0.391
+     - 1.601
    * - duris_array_tx
      - ff_low
-     - 2.718
-     - 2.950
-     - +8.5
-     - 87.93
-     - 104.89
-     - +19.3
-     - 0.730
-     - 0.717
+     - 1.886
+     - 2.290
+     - +21.5
+     - 119.30
+     - 139.80
+     - +17.1
+     - 0.575
+     - 0.833
    * - duris_array_rx
      - tt
-     - 3.331
-     - 3.854
-     - +15.7
-     - 90.47
-     - 110.81
-     - +22.5
-     - 0.615
-     - 0.815
+     - 2.313
+     - 3.128
+     - +35.3
+     - 123.00
+     - 147.10
+     - +19.6
+     - 0.487
+     - 1.038
    * - duris_array_rx
      - ss
-     - 4.764
-     - 5.195
-     - +9.1
-     - 95.19
-     - 116.05
-     - +21.9
-     - 0.493
-     - 0.767
+     - 3.320
+     - 4.085
+     - +23.0
+     - 129.80
+     - 154.70
+     - +19.1
+     - 0.391
+     - 1.002
    * - duris_array_rx
      - ff
-     - 2.718
-     - 3.264
-     - +20.1
-     - 87.93
-     - 107.71
-     - +22.5
-     - 0.730
-     - 0.868
+     - 1.886
+     - 2.712
+     - +43.9
+     - 119.30
+     - 142.60
+     - +19.5
+     - 0.575
+     - 1.074
    * - duris_array_rx
      - ss_high
-     - 4.764
-     - 5.815
-     - +22.1
-     - 95.19
-     - 118.58
-     - +24.6
-     - 0.493
-     - 1.146
+     - 3.320
+     - 4.974
+     - +49.8
+     - 129.80
+     - 156.10
+     - +20.3
+     - 0.391
+     - 1.601
    * - duris_array_rx
      - ff_low
-     - 2.718
-     - 2.950
-     - +8.5
-     - 87.93
-     - 104.89
-     - +19.3
-     - 0.730
-     - 0.717
+     - 1.886
+     - 2.290
+     - +21.5
+     - 119.30
+     - 139.80
+     - +17.1
+     - 0.575
+     - 0.833
 
 The budgets stand as follows at tt.
 
@@ -281,23 +281,23 @@ The budgets stand as follows at tt.
      - limit
      - state
    * - array Coff
-     - +22.5 %
+     - +19.6 %
      - 8 %
      - missed, on signoff/pending
    * - array Ron
-     - +15.7 %
+     - +35.3 %
      - 10 %
      - missed, on signoff/pending
    * - unit Coff
-     - +5.4 %
+     - +7.9 %
      - 4 %
      - missed, on signoff/pending
    * - unit Ron
-     - +11.1 %
+     - +12.1 %
      - 5 %
      - missed, on signoff/pending
 
-Against the arrays of issue 2 (18 units of 4 x 2.5 um), the RX array went from Ron 5.375 Ohm, Coff 103.7 fF and off-state series resistance 1.959 Ohm to 3.854 Ohm, 110.8 fF and 0.815 Ohm at tt. Its Ron times Coff fell from 557 to 427 Ohm fF, and at ss_high its Ron fell from 8.98 to 5.82 Ohm. The schematic array also changed, from 3.482 to 3.331 Ohm and from 86.5 to 90.5 fF, because the 2-finger device of the same width has a lower Ron and a higher Coff in the kit's model.
+The arrays are one row of 13 units of 4 fingers, the count of the present sizing (doc/sizing.rst). Against the first arrays (18 units of 4 x 2.5 um, tiled), which read Ron 5.375 Ohm, Coff 103.7 fF and off-state series resistance 1.959 Ohm at tt for the RX array, the tile of 18 two-finger units of Section 6 read 3.854 Ohm, 110.8 fF and 0.815 Ohm, and the row of 9 four-finger units 4.221 Ohm, 102.3 fF and 1.283 Ohm.
 
 4. Unit layout
 ==============
@@ -621,7 +621,7 @@ Many 2-finger variants sit on a plateau of 351 to 356 fs. The chosen one, f2c_d6
 
 The arrays of the first two rounds tiled 18 units of this section in 5 columns and 4 rows with the left half mirrored. Each unit's Metal2 drain was widened into a landing with 15 Via2 to a Metal3 pad and 15 Via3 to a Metal4 rail across its row, and the rails met a TopMetal1 spine at the centre through one Metal4 to TopMetal1 stack a row. Split into 18 extracted units in parallel and the rest, that RX array's wiring at tt was +0.368 Ohm and +4.88 fF in the units and +0.155 Ohm and +15.46 fF in the buses. Shorting all drain wiring of the extracted array took its Ron from 3.854 to 3.431 Ohm, and shorting all ground wiring took it to 3.723 Ohm, so the drain path carried about three quarters of the wiring resistance.
 
-The floor analysis of doc/array_buses.rst, Sections 3 and 4, then replaced it with one row of 9 units of 4 fingers, each with the strips, contacts and Via1 of the 2-finger unit and a straight 1.5 kOhm gate resistor. At tt that array's wiring is +0.403 Ohm and +6.74 fF in the units and +0.477 Ohm and +10.44 fF in the buses (``make wiring``, 2026-12-21). Neither level meets its half of the allowance.
+The floor analysis of doc/array_buses.rst, Sections 3 and 4, then replaced it with one row of 9 units of 4 fingers, each with the strips, contacts and Via1 of the 2-finger unit and a straight 1.5 kOhm gate resistor. At tt that array's wiring was +0.403 Ohm and +6.74 fF in the units and +0.477 Ohm and +10.44 fF in the buses. The sizer now sets the count to 13 (doc/sizing.rst), and the row of 13 has +0.279 Ohm and +9.73 fF in the units and +0.536 Ohm and +14.37 fF in the buses (``make wiring``, 2026-12-21). Neither level meets its half of the allowance.
 
 7. Why the budgets are not met
 ==============================
@@ -633,7 +633,7 @@ Magic puts about 31 aF/um of fringe on each edge of a Metal3 line and 35 to 40 a
 8. Caveats
 ==========
 
-Magic gives diffusion no sheet resistance, so a strip contacted over only part of its length looks better in extraction than it is. The diffusion column of Section 5 estimates the missing series resistance for current fed evenly along each strip, with an assumed 7 Ohm/sq for salicided n+ Activ. The kit's ITF file gives no usable figure, and 7 Ohm/sq is the kit's figure for its salicided poly resistor. On that estimate the unit of issue 2 hides about 6.3 Ohm and the chosen one about 2.4 Ohm.
+Magic gives diffusion no sheet resistance, so a strip contacted over only part of its length looks better in extraction than it is. The diffusion column of Section 5 estimates the missing series resistance for current fed evenly along each strip, with an assumed 7 Ohm/sq for salicided n+ Activ. The kit's ITF file gives no usable figure, and 7 Ohm/sq is the kit's figure for its salicided poly resistor. On that estimate the first unit (4 x 2.5 um) hides about 6.3 Ohm and the chosen one about 2.4 Ohm.
 
 signoff extracts every finger as a separate device with ng=1 and pre_layout=0. The kit model sets the outer fringe capacitance cfrw to 2e-16/ng per device and pre_layout=0 trims the overlap length, so the bare extracted devices differ from the schematic device before any wiring: +0.5 % (4.829 against 4.805 fF) for 4 fingers of 2.5 um and -4.5 % (4.802 against 5.026 fF) for 2 fingers of 5 um. The 2-finger unit's Coff overhead of +5.4 % is therefore about +10 % of wiring over its bare extracted devices.
 
@@ -646,7 +646,7 @@ Near-identical layouts differ by a few mOhm in Magic's resistance network, and o
 9. Bus model
 ============
 
-The sizer chooses the unit count before any array of that count is drawn, so it takes the array's figures from N extracted units (the unit table, doc/characterisation.rst) and an analytic model of the tile's buses, duris/buses.py. ``duris buses DESIGN --units N`` (``make buses`` at the design's count) prints them at every wiring corner and writes build/buses/model_N.json.
+The sizer chooses the unit count before any array of that count is drawn, so it takes the array's figures from N extracted units (the unit table, doc/characterisation.rst) and an analytic model of the tile's buses, duris/buses.py. ``duris buses DESIGN --units N`` (``make buses`` at the sized count) prints them at every wiring corner and writes build/buses/model_N.json.
 
 The model draws the array in memory with the tiler and reads the bus geometry that the tiler records while it draws: the landing and pad of each unit with their cut counts, each rail, hub and its cut counts, the spine, the ground bar and columns, the bands and the rings. The bus dimensions come from the [buses] table of the design file, which the tiler reads too. The figures of the kit come from its ITF file and its Magic extraction rules, as listed below.
 
@@ -666,7 +666,7 @@ The model draws the array in memory with the tiler and reads the bus geometry th
 
 The drain path is a nodal network of the spine between the rails' centres, one hub a row (Via4 and TopVia1 by count), each rail by squares between the landings, and each landing's Via2 and Via3 by count. The ground path is the Metal1 of the rings, bands and bar as lines along each row boundary, the rings' sides between rows, the edge columns by squares of their parallel metals, and one ptap node joined to each ring through its contacts. Port gnd is the text point of the array's gnd label. Each unit is its on-state impedance, or its off-state admittance, at 78 GHz, split into equal branches from its drain to the points where its source Metal1 meets the ring. The branches are scaled so that the unit on its own, with its own ring and its gnd label at the ring's corner, gives back the unit table's figure. The buses' capacitance to ground loads the drain nodes in proportion to each part's own area and edges. Plate is counted over the part of a metal that no lower drain metal covers and fringe on every edge of every metal, as Magic counts it, and an edge facing drain metal of its own layer within 5 um keeps (2/pi) atan(gap/h) of its fringe. Drain metal facing ground metal of its own layer within 5 um gains a parallel-plate side term.
 
-The bus share of a figure is the array's figure less that of N units in parallel. The model is compared with extracted arrays of half, one and twice the design's unit count, each drawn by the compiler under build/buses/units_N/, extracted by ``signoff extract`` with rc and measured with the bench of ``make wiring`` (Section 2). The model is then fed the extracted unit of the same run, so the comparison tests the buses alone. ``make compare`` runs it and writes build/buses/compare.csv, which views/bus_model.csv holds and sign-off compares. The table below is from that run on 2026-12-21, with the shares in Ohm and fF and the model's error over the extraction.
+The bus share of a figure is the array's figure less that of N units in parallel. The model is compared with extracted arrays of half, one and twice the sized unit count, each drawn by the compiler under build/buses/units_N/, extracted by ``signoff extract`` with rc and measured with the bench of ``make wiring`` (Section 2). The model is then fed the extracted unit of the same run, so the comparison tests the buses alone. ``make compare`` runs it and writes build/buses/compare.csv, which views/bus_model.csv holds and sign-off compares. The table below is from that run on 2026-12-21, with the shares in Ohm and fF and the model's error over the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -679,84 +679,86 @@ The bus share of a figure is the array's figure less that of N units in parallel
      - Coff share model
      - Coff share extracted
      - error
-   * - 4
+   * - 6
      - tt
-     - 0.376
-     - 0.462
-     - -18.5 %
-     - 4.97
-     - 5.09
-     - -2.4 %
-   * - 4
+     - 0.362
+     - 0.444
+     - -18.6 %
+     - 6.73
+     - 7.29
+     - -7.7 %
+   * - 6
      - ss_high
-     - 1.054
-     - 1.201
+     - 0.950
+     - 1.075
+     - -11.6 %
+     - 6.78
+     - 9.15
+     - -25.9 %
+   * - 6
+     - ff_low
+     - 0.158
+     - 0.210
+     - -24.7 %
+     - 6.25
+     - 5.94
+     - +5.2 %
+   * - 13
+     - tt
+     - 0.447
+     - 0.536
+     - -16.5 %
+     - 12.37
+     - 14.37
+     - -13.9 %
+   * - 13
+     - ss_high
+     - 0.987
+     - 1.106
+     - -10.7 %
+     - 10.85
+     - 17.52
+     - -38.1 %
+   * - 13
+     - ff_low
+     - 0.227
+     - 0.288
+     - -21.1 %
+     - 11.87
+     - 11.61
+     - +2.3 %
+   * - 26
+     - tt
+     - 0.664
+     - 0.757
      - -12.2 %
-     - 5.13
-     - 6.39
-     - -19.8 %
-   * - 4
-     - ff_low
-     - 0.154
-     - 0.202
-     - -23.5 %
-     - 4.60
-     - 4.19
-     - +9.7 %
-   * - 9
-     - tt
-     - 0.389
-     - 0.477
-     - -18.4 %
-     - 9.26
-     - 10.44
-     - -11.2 %
-   * - 9
+     - 17.55
+     - 22.54
+     - -22.1 %
+   * - 26
      - ss_high
-     - 0.934
-     - 1.058
-     - -11.7 %
-     - 8.91
-     - 13.07
-     - -31.8 %
-   * - 9
+     - 1.284
+     - 1.398
+     - -8.1 %
+     - 2.00
+     - 19.84
+     - -89.9 %
+   * - 26
      - ff_low
-     - 0.184
-     - 0.242
-     - -24.0 %
-     - 8.70
-     - 8.44
-     - +3.1 %
-   * - 18
-     - tt
-     - 0.530
-     - 0.621
+     - 0.374
+     - 0.439
      - -14.8 %
-     - 15.54
-     - 18.50
-     - -16.0 %
-   * - 18
-     - ss_high
-     - 1.092
-     - 1.212
-     - -9.9 %
-     - 10.95
-     - 21.36
-     - -48.8 %
-   * - 18
-     - ff_low
-     - 0.283
-     - 0.347
-     - -18.3 %
-     - 15.57
-     - 15.04
-     - +3.5 %
+     - 20.37
+     - 19.21
+     - +6.0 %
 
-The arrays are the default row of 4, 9 and 18 units of 4 fingers, which carry the gate width of 8, 18 and 36 units of the earlier 2-finger unit. At tt every size is within 20 % on both shares, and whole arrays agree closer, because the units carry most of each figure. At 9 units the model gives 4.134 Ohm and 101.2 fF at tt against 4.221 Ohm and 102.3 fF extracted, and 6.521 Ohm against 6.645 Ohm at ss_high. At ss_high the Coff share misses by 31.8 % at 9 units and 48.8 % at 18, and at ff_low the Ron share misses by 23.5 % and 24.0 % at 4 and 9 units. These four cases stand in tests/misses.txt. The model's off-state series resistance is also 52 % above the extraction's at tt, which no test holds. The lone 4-finger unit has 17 Ohm of off-state series resistance through its ring, and an Im(Y11) over omega reading falls by (omega R C) squared over one, so the lone unit's Coff and the model's core are both taken low where that resistance is high. That is one likely part of the ss_high misses and was not followed further.
+The arrays are the default row at 6, 13 and 26 units of 4 fingers, half, one and twice the sized count. At tt the Ron share is within 20 % at every size and the Coff share at 6 and 13 units, and whole arrays agree closer, because the units carry most of each figure. At 13 units the model gives 3.040 Ohm and 145.1 fF at tt against 3.128 Ohm and 147.1 fF extracted, and 4.855 Ohm and 149.4 fF against 4.974 Ohm and 156.1 fF at ss_high. The Coff share misses by 22.1 % at 26 units and tt, and at ss_high by 26.0 %, 38.1 % and 89.9 % at 6, 13 and 26 units, where the model's array Coff at 26 units falls to 2.0 fF over its units. At ff_low the Ron share misses by 24.7 % and 21.2 % at 6 and 13 units. These six cases stand in tests/misses.txt. The model's off-state series resistance is 48 % above the extraction's at 13 units and tt (1.537 against 1.038 Ohm), which no test holds and which makes the sizer's insertion loss pessimistic. The lone 4-finger unit has 17 Ohm of off-state series resistance through its ring, and an Im(Y11) over omega reading falls by (omega R C) squared over one, so the lone unit's Coff and the model's core are both taken low where that resistance is high. That is one likely part of the ss_high misses, which grow with the row's length, and was not followed further.
+
+On the row of 4, 9 and 18 units, before the sizer chose the count, the same comparison was within 20 % at tt on both shares and missed at ss_high by 31.8 % and 48.8 % on the Coff share at 9 and 18 units, and at ff_low by 23.5 % and 24.0 % on the Ron share at 4 and 9 units (``make compare`` of 2026-12-21, 9 units then typed in the design file). At 9 units it gave 4.134 Ohm and 101.2 fF at tt against 4.221 Ohm and 102.3 fF extracted.
 
 On the tile of 18 two-finger units of the first two rounds, the same comparison at 9, 18 and 36 units was within 20 % on both shares at tt and at ss_high, and missed at ff_low by -21.8 % to -26.6 % on Ron and by +22.5 % and +25.5 % on Coff at 18 and 36 units (``make compare`` of 2026-12-21 before the plan changed). At 18 units it gave 3.828 Ohm and 113.3 fF at tt against 3.854 Ohm and 110.8 fF extracted.
 
-The shares do not scale as 1/N. On the row, from 4 to 18 units the extracted Ron share grows from 0.462 to 0.621 Ohm as the rail lengthens, and the Coff share grows by a factor of 3.6, not 4.5. On the tile, from 9 to 36 units the Ron share fell only from 0.166 to 0.140 Ohm and the Coff share grew by a factor of 3.0, not 4, because rails, hubs and spine grow with the tile's side and rows rather than with the unit count.
+The shares do not scale as 1/N. On the row, from 6 to 26 units the extracted Ron share grows from 0.444 to 0.757 Ohm as the rail lengthens, and the Coff share grows by a factor of 3.1, not 4.3. The shares are taken from the extracted figures at the four significant figures that the tables publish, because sign-off's extraction of one layout moves them by about 1e-7 from run to run. On the tile, from 9 to 36 units the Ron share fell only from 0.166 to 0.140 Ohm and the Coff share grew by a factor of 3.0, not 4, because rails, hubs and spine grow with the tile's side and rows rather than with the unit count.
 
 Three causes were found and mended while the model was brought to the extraction. The figures of the earlier forms come from development runs of the model on the same extractions and were not kept.
 

@@ -874,9 +874,22 @@ COLUMNS = [
 ]
 
 
+def published(value):
+    """value to the 4 significant figures of the committed tables."""
+    return float(f"{value:.4g}")
+
+
 def compare_row(units, corner, unit_row, array_row, model):
-    """Model and extraction side by side, each bus share over units alone."""
-    unit = unit_from_wiring(unit_row)
+    """Model and extraction side by side, each bus share over units alone.
+
+    sign-off's extraction moves the array's figures by about 1e-7 from run to
+    run, and a share is a small difference of two of them, so the shares are
+    taken from the extracted figures at the 4 figures that the tables publish.
+    """
+    unit = unit_from_wiring({key: published(value) if key.endswith("_extracted") else value
+                             for key, value in unit_row.items()})
+    array_row = {key: published(value) if key.endswith("_extracted") else value
+                 for key, value in array_row.items()}
     ron_bus = array_row["ron_ohm_extracted"] - unit.ron_ohm / units
     coff_bus = array_row["coff_f_extracted"] - unit.coff_f * units
     if ron_bus <= 0 or coff_bus <= 0:

@@ -343,6 +343,21 @@ def test_negative_extracted_share_fails():
         buses.compare_row(9, "ss", unit, array, {})
 
 
+def test_shares_hold_against_extraction_noise():
+    # sign-off's extraction of one layout moved the array's Coff by 4e-7 between two
+    # runs; here two such figures put the share either side of a rounding step
+    unit = {"ron_ohm_extracted": 33.70173, "xon_ohm_extracted": -5.2,
+            "coff_f_extracted": 10.21063e-15, "rser_off_ohm_extracted": 17.06629}
+    model = {"bus_ron_ohm": 0.36, "bus_coff_f": 6.7e-15, "ron_ohm": 5.98, "coff_f": 68.0e-15,
+             "rser_off_ohm": 2.68}
+    rows = []
+    for coff in (68.55226e-15, 68.55230e-15):
+        array = {"ron_ohm_extracted": 6.061286, "coff_f_extracted": coff,
+                 "rser_off_ohm_extracted": 1.629351, "devices": "tt", "wiring": "nominal"}
+        rows.append(buses.csv_text([buses.compare_row(6, "tt", unit, array, model)], "test"))
+    assert rows[0] == rows[1]
+
+
 # The committed table, from make compare: every size at the two judged corners
 # and at ff_low, each bus share within 20 % of the extraction.
 def _committed():

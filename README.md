@@ -8,8 +8,8 @@ Two commands build and check the default design on a machine with the tools of S
 
 | command | what it does |
 |---|---|
-| `make` | makes a Python 3.11 venv in .venv, compiles the default design (designs/spdt_78g.toml) into netlists and layouts under build/, characterises its unit at every process corner into build/unit/, and gives its arrays' figures from the bus model into build/buses/ |
-| `make check` | builds and characterises, gives the floor analysis, compares the bus model with extracted arrays of three sizes, runs the own tap and ground rules, the wiring measurement, pytest and `signoff run signoff/spdt.toml`, and prints signoff/pending |
+| `make` | makes a Python 3.11 venv in .venv, draws the unit of the default design (designs/spdt_78g.toml), characterises it at every process corner into build/unit/, sizes the switch into build/size/spdt.json, compiles the cells at the sized unit counts into netlists and layouts under build/, and gives the arrays' figures from the bus model into build/buses/ |
+| `make check` | does what `make` does, gives the floor analysis, compares the bus model with extracted arrays of three sizes, runs the own tap and ground rules, the wiring measurement, pytest and `signoff run signoff/spdt.toml`, and prints signoff/pending |
 
 The CI script .ci/run installs the Debian packages that are missing and then runs `make check`.
 
@@ -20,7 +20,7 @@ The project needs the tools below. None of them is installed by the project.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, specification rows over corners, committed views and faults |
-| ngspice | unit characterisation and wiring measurements |
+| ngspice | unit characterisation, wiring measurements and the kit's cap_rfcmim for the sizer |
 | Magic | extraction in the kit's high- and low-resistance wiring variants, for the wiring measurement |
 | Magic, Netgen, KLayout | extraction, LVS and DRC, run by `signoff` |
 | IHP SG13G2 kit under $PDK_ROOT | device models and the SG13_dev PCells |
@@ -31,12 +31,12 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS means the desig
 
 ## 3. Cells
 
-The cells below are compiled from the design file. Layouts go to build/gds/ and are never committed. The schematics in cells/ are committed, and the sign-off compares them with the ones just built.
+The cells below are compiled from the design file, with the unit counts of the sizing (Section 7), which the design file does not type. Layouts go to build/gds/ and are never committed. The schematics in cells/ are committed, and the sign-off compares them with the ones just built.
 
 | cell | contents | ports |
 |---|---|---|
 | duris_unit | one sg13_lv_nmos of 4 fingers, an rppd gate resistor and a closed ptap ring | d ctrl gnd |
-| duris_array_tx | the TX count of duris_unit instances in one row, or in a near-square tile with the plan `tile`, with a centre drain feed | d ctrl gnd |
+| duris_array_tx | the sized TX count of duris_unit instances (13 at present) in one row, or in a near-square tile with the plan `tile`, with a centre drain feed | d ctrl gnd |
 | duris_array_rx | the same for the RX branch | d ctrl gnd |
 
 The buses of the arrays are described in doc/array_buses.rst, and their dimensions are the [buses] table of the design file. After a change to the netlister or the design file, `make cells` refreshes the committed schematics. After a change to a layout, `make views` refreshes the committed unit table (views/unit_table.csv), wiring table (views/wiring.csv) and bus model comparison (views/bus_model.csv), which the sign-off also compares with the ones just measured.
@@ -51,21 +51,25 @@ Every cell is extracted with resistance and capacitance. `make wiring` simulates
 
 ## 6. Array bus model and floor analysis
 
-The sizer needs an array's figures before the array is drawn. `make buses` (`duris buses DESIGN --units N`) takes N units from the unit table and adds an analytic model of the tile's buses, built from the tiler's own geometry and the kit's ITF and Magic rules. It prints the array's Ron, Coff and off-state series resistance with the bus share at every wiring corner and writes build/buses/model_N.json. `make compare` draws and extracts arrays of half, one and twice the design's unit count, measures them as `make wiring` does, and writes the model's and the extraction's bus shares side by side into build/buses/compare.csv. doc/unit_wiring.rst, Section 9, gives the model and the comparison.
+The sizer needs an array's figures before the array is drawn. `make buses` (`duris buses DESIGN`, or `--units N` for another count) takes the sized count of units, or N, from the unit table and adds an analytic model of the tile's buses, built from the tiler's own geometry and the kit's ITF and Magic rules. It prints the array's Ron, Coff and off-state series resistance with the bus share at every wiring corner and writes build/buses/model_N.json. `make compare` draws and extracts arrays of half, one and twice the sized unit count, measures them as `make wiring` does, and writes the model's and the extraction's bus shares side by side into build/buses/compare.csv. doc/unit_wiring.rst, Section 9, gives the model and the comparison.
 
 `make floor` (`duris floor DESIGN`) gives the least Coff of each floorplan candidate, from the units' own share in the unit table and the least drain wiring that joins their drains, and runs the tap rule on each candidate's unit. It writes build/floor/floor.csv. study/floor_plans.py draws and extracts the candidates of lowest floor. `make ground` runs the own rule that every piece of gnd metal of an array forms one net with the gnd label. doc/array_buses.rst, Sections 3 to 6, gives the floor analysis, the choice of plan and the ground rule.
 
-## 7. Files
+## 7. Sizing
+
+`make size` (`duris size DESIGN`) chooses the unit count of each branch and the stub's tuning frequency together in a 3-port model of the switch built in scikit-rf. The arrays come from the unit table and the bus model, the lines, stubs and branch feeds from the project's analytic model of a TopMetal2 strip over a Metal1 plane (duris/lines.py, with the kit's ITF), and the stub ends and DC blocks from ngspice runs of the kit's cap_rfcmim (duris/mim.py). Isolation is checked at ss with the high-resistance wiring, and S11, S22 and insertion loss at ss and at ff with the low-resistance wiring, over every band point, against the specification's limits and the design file's margins. It writes build/size/spdt.json and prints the sized figures, the misses and a comparison with one stub at ANT. A missed figure must stand on signoff/pending under `duris:size:`. doc/sizing.rst gives the model, its checks and the present sizing, which misses insertion loss, S11 and S22 in the model. study/sizing_levers.py gives the cost of each loss term.
+
+## 8. Files
 
 | path | contents |
 |---|---|
-| designs/ | design files, the only place a number of a design is typed |
-| duris/ | the compiler: design reader, netlister, tiler, unit characterisation, bus model, floor analysis, wiring measurement and own Magic extraction |
+| designs/ | design files, the only place a number of a design is typed; the unit counts come from the sizing |
+| duris/ | the compiler: design reader, netlister, tiler, unit characterisation, bus model, floor analysis, line model, cap_rfcmim runs, sizer, wiring measurement and own Magic extraction |
 | rules/taps.py | own substrate-tap rule (KLayout Python) |
 | rules/ground.py | own array ground connectivity rule (KLayout Python) |
 | benches/ | ngspice benches that `signoff run` runs (unit.sp) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest suites, their inputs (cases/) and the planted faults (faults/) |
+| tests/ | pytest suites, their inputs (cases/), files cut from elsewhere with the commands that cut them (fixtures/) and the planted faults (faults/) |
 | views/ | generated views that are committed (unit_table.csv, wiring.csv, bus_model.csv) |
-| study/ | layout studies, which make and CI do not run, each writing to its own folder under build/study/ |
+| study/ | layout and sizing studies, which make and CI do not run, each writing to its own folder under build/study/ |
 | doc/ | design notes and the design review table |
