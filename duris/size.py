@@ -480,6 +480,7 @@ class Fixed:
     x_end_tt: numpy.ndarray
     stub_resonance_hz: float
     landing: dict
+    metal: str = "TopMetal2"
 
 
 def fixed_parts(design, config, limits_path, out):
@@ -507,6 +508,10 @@ def fixed_parts(design, config, limits_path, out):
         z0, eps_eff = lines.strip(stack, metal, width, plane=plane).quasi_static()
         shapes[role] = {"ohms": ohms, "width_um": width, "z0_ohm": z0, "eps_eff": eps_eff}
     shapes["line"]["length_um"] = quarter_wave_m(centre, shapes["line"]["eps_eff"]) * 1e6
+    shapes["line"]["sections"] = lines.sections(shapes["line"]["length_um"],
+                                                lines.strip(stack, metal, shapes["line"]["width_um"],
+                                                            plane=plane),
+                                                centre, design["lines.highest_ghz"] * 1e9)
 
     line, stub = {}, {}
     for corner in CORNERS:
@@ -543,7 +548,7 @@ def fixed_parts(design, config, limits_path, out):
             landing[corner] = []
 
     fixed = Fixed(band, tunings, port, targets, line, stub, stacks, wirings, stub_end, block,
-                  x_end, resonance, landing)
+                  x_end, resonance, landing, metal)
     return fixed, shapes
 
 
@@ -583,9 +588,9 @@ def feed_parts(fixed, plan, corner):
     width, height = x2 - x1, y2 - y1
     side = math.sqrt(width * height)
     top = {"TopVia2": cut_count("TopVia2", width, height)}
-    vertical = lines.via_stack(stack, rail["hub_metals"][0], "TopMetal2", side,
+    vertical = lines.via_stack(stack, rail["hub_metals"][0], fixed.metal, side,
                                {**rail["hub_cuts"], **top}, name="stack")
-    through = lines.via_stack(stack, hub, "TopMetal2", side, top, name="top via")
+    through = lines.via_stack(stack, hub, fixed.metal, side, top, name="top via")
     distributed = lines.rail_feed(plan, stack)
     return fixed.landing[corner] + [replace(vertical, r_ohm=through.r_ohm),
                                     replace(distributed, r_ohm=0.0)]
@@ -736,7 +741,7 @@ def report(design, source, units, figures, found, fixed, shapes, tried, feeds, c
         "arrays": {"tx": {"units": units}, "rx": {"units": units}},
         "tuning_hz": stub.tuning_hz,
         "line": {key: shapes["line"][key] for key in ("ohms", "width_um", "length_um",
-                                                      "z0_ohm", "eps_eff")},
+                                                      "z0_ohm", "eps_eff", "sections")},
         "stub": {"ohms": shapes["stub"]["ohms"], "width_um": shapes["stub"]["width_um"],
                  "eps_eff": shapes["stub"]["eps_eff"], "length_um": stub.length_m * 1e6,
                  "inductance_h": stub.inductance_h, "node_coff_f": stub.coff_f,
@@ -764,7 +769,8 @@ def text_report(sizing):
         f"SPDT sizing of {sizing['design']}: {sizing['arrays']['tx']['units']} units a branch, "
         f"stub tuned at {sizing['tuning_hz'] / 1e9:.2f} GHz",
         f"  line   {line['ohms']:6.1f} Ohm  {line['width_um']:6.2f} um wide  "
-        f"{line['length_um']:7.1f} um long  eps_eff {line['eps_eff']:.3f}",
+        f"{line['length_um']:7.1f} um long  eps_eff {line['eps_eff']:.3f}  "
+        f"{line['sections']} ladder sections",
         f"  stub   {stub['ohms']:6.1f} Ohm  {stub['width_um']:6.2f} um wide  "
         f"{stub['length_um']:7.1f} um long  {stub['inductance_h'] * 1e12:.1f} pH for "
         f"{stub['node_coff_f'] * 1e15:.2f} fF, end {stub['x_end_ohm']:+.2f} Ohm",
