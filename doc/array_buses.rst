@@ -254,6 +254,39 @@ This is the third attempt at the Coff budget. The first round (Section 8) reache
 
 The bus model follows the extraction within 1.1 % on the total Coff of row_4 at tt and within 4 % at ss_high, but its off-state series resistance is 52 % high at tt on the 4-finger units, against 2 % on the tile of Section 7. Its Coff share misses by 32 % and 49 % at ss_high for 9 and 18 units (views/bus_model.csv, tests/misses.txt).
 
+At the sized count of 13 units (doc/sizing.rst) both candidates were drawn and extracted again (``study/floor_plans.py --fingers 52 tile_4 row_4``, 2026-12-21), with the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - corner
+     - Ron extracted (ratio)
+     - Coff extracted (ratio)
+     - series R off extracted
+   * - tile_4
+     - tt
+     - 2.791 (1.207)
+     - 148.33 (1.206)
+     - 0.713
+   * - tile_4
+     - ss_high
+     - 4.326 (1.303)
+     - 158.38 (1.220)
+     - 1.045
+   * - row_4
+     - tt
+     - 3.128 (1.353)
+     - 147.10 (1.196)
+     - 1.038
+   * - row_4
+     - ss_high
+     - 4.974 (1.498)
+     - 156.12 (1.203)
+     - 1.601
+
+At 13 units the row keeps the lower Coff by 1.0 point, but the tile has 11 % less Ron at tt (13 % at ss_high), 31 % less off-state series resistance and a feed 2.2 pH lower (doc/sizing.rst, Section 3). On the sizer's model the tile lowers the insertion loss at ss by 1.3 dB (doc/sizing.rst, Section 7). The plan has not been changed here, because the feed that decides it is drawn with the branch cells, and the choice on L and C together stays open (pending ``duris:review:R19``).
+
 5. Current path to the gnd side
 ===============================
 

@@ -352,20 +352,11 @@ PENDING_PREFIX = "duris:size:"
 
 def read_pending(path):
     """Figures that signoff/pending lists as missed by the sizing."""
-    path = Path(path)
+    from . import wiring
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SizeError(f"{path}: no pending list") from None
-    keys = set()
-    for line in text.splitlines():
-        line = line.strip()
-        if line and not line.startswith("#"):
-            key, _, reason = line.partition(" ")
-            if key.startswith(PENDING_PREFIX):
-                if not reason.strip():
-                    raise SizeError(f"{path}: {key} has no reason")
-                keys.add(key[len(PENDING_PREFIX):])
+        keys = wiring.read_pending(path, PENDING_PREFIX)
+    except wiring.WiringError as error:
+        raise SizeError(str(error)) from None
     unknown = keys - set(CHECKED)
     if unknown:
         raise SizeError(f"{path}: unknown sizing items {', '.join(sorted(unknown))}")

@@ -446,8 +446,8 @@ BUDGETS = (
 PENDING_PREFIX = "duris:wiring:"
 
 
-def read_pending(path):
-    """Keys of signoff/pending that start with duris:wiring:."""
+def read_pending(path, prefix=PENDING_PREFIX):
+    """Items of signoff/pending whose key starts with prefix, the prefix cut off."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -458,10 +458,10 @@ def read_pending(path):
         line = line.strip()
         if line and not line.startswith("#"):
             key, _, reason = line.partition(" ")
-            if key.startswith(PENDING_PREFIX):
+            if key.startswith(prefix):
                 if not reason.strip():
                     raise WiringError(f"{path}: {key} has no reason")
-                keys.add(key[len(PENDING_PREFIX):])
+                keys.add(key[len(prefix):])
     return keys
 
 
