@@ -64,7 +64,7 @@ The 3-port model's worst figures of that run are listed below, each the worst po
      - at most -10.5 dB
      - at most -10.5 dB
 
-Isolation at ss is met from 13 units up. No unit count meets insertion loss, S11 and S22 at the same time, so the sizing stands with those three figures missed, each listed in signoff/pending under ``duris:size:``. Section 7 gives the terms that cost the most.
+Isolation at ss is met from 13 to 26 units at each count's best tuning frequency. No unit count meets insertion loss, S11 and S22 at the same time, so the sizing stands with those three figures missed, each listed in signoff/pending under ``duris:size:``. Section 7 gives the terms that cost the most.
 
 2. Line model
 =============
@@ -197,7 +197,7 @@ The thesis "E-Band SPDT RF Switch for a Class F PA in III-V Nanowire MOSFET Tech
 6. Search
 =========
 
-The least margin of each unit count at its best tuning frequency, from the same run, is listed below. Counts above 34 give no stub in the tuning range.
+The least margin of each unit count at its best tuning frequency, from the same run, is listed below. Counts above 31 give no stub in the tuning range, because the feed resonates with the array below 74 GHz.
 
 .. list-table::
    :header-rows: 1
