@@ -27,14 +27,18 @@ def _compile(args):
         print(f"compiled {name}")
 
 
+def _delegate(command, argv):
+    status = command(argv)
+    if status:
+        raise SystemExit(status)
+
+
 def _wiring(args):
     from . import wiring
     argv = [args.design, "--signoff", args.signoff, "--pending", args.pending, "--out", args.out]
     if args.jobs:
         argv += ["--jobs", str(args.jobs)]
-    status = wiring.main(argv)
-    if status:
-        raise SystemExit(status)
+    _delegate(wiring.main, argv)
 
 
 def _characterise(args):
@@ -44,9 +48,7 @@ def _characterise(args):
         argv += ["--corners", args.corners]
     if args.jobs:
         argv += ["--jobs", str(args.jobs)]
-    status = characterise.main(argv)
-    if status:
-        raise SystemExit(status)
+    _delegate(characterise.main, argv)
 
 
 def _buses(args):
@@ -61,25 +63,19 @@ def _buses(args):
         argv += ["--sizes", args.sizes]
     if args.jobs:
         argv += ["--jobs", str(args.jobs)]
-    status = buses.main(argv)
-    if status:
-        raise SystemExit(status)
+    _delegate(buses.main, argv)
 
 
 def _size(args):
     from . import size
-    status = size.main([args.design, "--signoff", args.signoff, "--unit-table", args.unit_table,
-                        "--pending", args.pending, "--out", args.out])
-    if status:
-        raise SystemExit(status)
+    _delegate(size.main, [args.design, "--signoff", args.signoff, "--unit-table",
+                          args.unit_table, "--pending", args.pending, "--out", args.out])
 
 
 def _floor(args):
     from . import floor
-    status = floor.main([args.design, "--signoff", args.signoff, "--unit-table",
-                         args.unit_table, "--sizing", args.sizing, "--out", args.out])
-    if status:
-        raise SystemExit(status)
+    _delegate(floor.main, [args.design, "--signoff", args.signoff, "--unit-table",
+                           args.unit_table, "--sizing", args.sizing, "--out", args.out])
 
 
 def main(argv=None):
