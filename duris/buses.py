@@ -17,7 +17,7 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy  # noqa: E402
 
-from . import characterise, kit, netlist, tiler, wiring
+from . import array_cell, canvas, characterise, kit, netlist, unit_cell, wiring
 from . import design as design_file
 
 FREQUENCY_HZ = 78e9
@@ -251,14 +251,14 @@ def wiring_corners(config, stack=None, magic_variants=None):
 
 
 # ------------------------------------------------------------------------------
-# Tile geometry from the tiler
+# Tile geometry from the array compiler
 # ------------------------------------------------------------------------------
 
 def draw_plan(design, units):
-    """Bus plan of an array of units as the tiler draws it."""
-    layout = tiler.new_layout()
-    unit = tiler.draw_unit(layout, design)
-    drawn = tiler.draw_array(layout, unit, units, ARRAY, tiler.Buses.from_design(design))
+    """Bus plan of an array of units as array_cell draws it."""
+    layout = canvas.new_layout()
+    unit = unit_cell.draw_unit(layout, design)
+    drawn = array_cell.draw_array(layout, unit, units, ARRAY, array_cell.Buses.from_design(design))
     return drawn.anchors["plan"]
 
 
@@ -270,16 +270,16 @@ def _region(boxes):
     import klayout.db as db
     region = db.Region()
     for x1, y1, x2, y2 in boxes:
-        region.insert(db.Box(tiler.nm(x1), tiler.nm(y1), tiler.nm(x2), tiler.nm(y2)))
+        region.insert(db.Box(canvas.nm(x1), canvas.nm(y1), canvas.nm(x2), canvas.nm(y2)))
     return region.merged()
 
 
 def _area_um2(region):
-    return region.area() * tiler.DBU ** 2
+    return region.area() * canvas.DBU ** 2
 
 
 def _perimeter_um(region):
-    return region.perimeter() * tiler.DBU
+    return region.perimeter() * canvas.DBU
 
 
 def drain_shapes(plan):
@@ -327,9 +327,9 @@ def _shielded_um(region, metal, stack):
     """Edge length lost to same-net metal facing it within LATERAL_UM."""
     import klayout.db as db
     lost = 0.0
-    for pair in region.space_check(tiler.nm(LATERAL_UM), False, db.Metrics.Projection).each():
-        length = (pair.first.length() + pair.second.length()) * tiler.DBU
-        lost += length * (1 - stack.shielding(metal, pair.distance() * tiler.DBU))
+    for pair in region.space_check(canvas.nm(LATERAL_UM), False, db.Metrics.Projection).each():
+        length = (pair.first.length() + pair.second.length()) * canvas.DBU
+        lost += length * (1 - stack.shielding(metal, pair.distance() * canvas.DBU))
     return lost
 
 
@@ -349,7 +349,7 @@ def bus_capacitance(plan, wiring_at):
 
     by_metal = {}
     below = _region([])
-    for metal in tiler.METALS:
+    for metal in canvas.METALS:
         own = [box for shape_metal, box, _ in shapes if shape_metal == metal]
         unit_own = bars if metal == "Metal2" else []
         if not own:
@@ -477,11 +477,11 @@ class Network:
 
 def _path_cuts(lower_metals, upper_metals):
     """Cut layers a current crosses from the top of one stack to the bottom of another."""
-    low = max(tiler.METALS.index(metal) for metal in lower_metals)
-    high = min(tiler.METALS.index(metal) for metal in upper_metals)
+    low = max(canvas.METALS.index(metal) for metal in lower_metals)
+    high = min(canvas.METALS.index(metal) for metal in upper_metals)
     if low > high:
         low, high = high, low
-    return [tiler.CUT_ABOVE[tiler.METALS[index]] for index in range(low, high)]
+    return [canvas.CUT_ABOVE[canvas.METALS[index]] for index in range(low, high)]
 
 
 def _rail_length(x_first, x_second, hub):
@@ -839,11 +839,11 @@ def draw_size(design, units, folder, source):
     cells = netlist.render(changed, source)
     for cell in (UNIT, ARRAY):
         (folder / "cells" / f"{cell}.spice").write_text(cells[cell])
-    layout = tiler.new_layout()
-    unit = tiler.draw_unit(layout, changed)
-    array = tiler.draw_array(layout, unit, units, ARRAY, tiler.Buses.from_design(changed))
-    tiler.write_cell(layout, unit.cell, folder / "gds" / f"{UNIT}.gds")
-    tiler.write_cell(layout, array.cell, folder / "gds" / f"{ARRAY}.gds")
+    layout = canvas.new_layout()
+    unit = unit_cell.draw_unit(layout, changed)
+    array = array_cell.draw_array(layout, unit, units, ARRAY, array_cell.Buses.from_design(changed))
+    canvas.write_cell(layout, unit.cell, folder / "gds" / f"{UNIT}.gds")
+    canvas.write_cell(layout, array.cell, folder / "gds" / f"{ARRAY}.gds")
     return array.anchors["plan"]
 
 

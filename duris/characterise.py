@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import design as design_file
-from . import kit, magic, netlist, tiler, wiring
+from . import canvas, kit, magic, netlist, unit_cell, wiring
 
 UNIT         = "duris_unit"
 FREQUENCY_HZ = 78e9
@@ -148,7 +148,7 @@ def _changed(design, changes):
 def widened(design, width):
     """The unit with another finger width, its contact rows scaled with the width."""
     scale = width / design["unit.finger_width_um"]
-    rows = tiler.contact_rows(width)
+    rows = unit_cell.contact_rows(width)
     changes = {"unit.finger_width_um": width}
     for key in ("unit.drain_contacts", "unit.source_contacts"):
         changes[key] = min(rows, max(1, round(design[key] * scale)))
@@ -315,9 +315,9 @@ def draw_variant(variant, folder, source):
     (folder / "unit.toml").write_text(wiring.local_config([UNIT]))
     schematic = folder / "cells" / f"{UNIT}.spice"
     schematic.write_text(netlist.render(variant.design, source, unit_only=True)[UNIT])
-    layout = tiler.new_layout()
-    unit = tiler.draw_unit(layout, variant.design)
-    tiler.write_cell(layout, unit.cell, folder / "gds" / f"{UNIT}.gds")
+    layout = canvas.new_layout()
+    unit = unit_cell.draw_unit(layout, variant.design)
+    canvas.write_cell(layout, unit.cell, folder / "gds" / f"{UNIT}.gds")
     return schematic
 
 

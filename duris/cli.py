@@ -10,7 +10,7 @@ from . import kit
 
 
 def _compile(args):
-    from . import netlist, tiler
+    from . import compiler, netlist
 
     if args.unit_only:
         design = design_file.load(args.design)
@@ -19,10 +19,10 @@ def _compile(args):
     cells = netlist.render(design, source=args.design, unit_only=args.unit_only)
     layout_cells = None
     if args.gds:
-        layout_cells = tiler.build_in_memory(design, unit_only=args.unit_only)
+        layout_cells = compiler.build_in_memory(design, unit_only=args.unit_only)
     netlist.write(cells, args.cells)
     if layout_cells:
-        tiler.write_all(layout_cells, args.gds)
+        compiler.write_all(layout_cells, args.gds)
     for name in cells:
         print(f"compiled {name}")
 

@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tiler import PLANS
+from .array_cell import PLANS
 
 
 class DesignError(Exception):

@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import buses, characterise, tiler, wiring
+from . import array_cell, buses, canvas, characterise, unit_cell, wiring
 from . import design as design_file
 
 GENERATOR = "duris floor"
@@ -37,7 +37,7 @@ class Candidate:
     fingers: int
 
 
-# tile and row are drawn by the tiler; facing is two rows mirrored about one rail
+# tile and row are drawn by array_cell; facing is two rows mirrored about one rail
 CANDIDATES = (
     Candidate("tile_2",    "tile",   2),
     Candidate("facing_2",  "facing", 2),
@@ -90,12 +90,12 @@ def unit_design(design, fingers):
 
 def unit_geometry(design, fingers, folder):
     """Size and drain bar of the unit, and its worst tap distance from the tap rule."""
-    layout = tiler.new_layout()
-    drawn = tiler.draw_unit(layout, unit_design(design, fingers))
+    layout = canvas.new_layout()
+    drawn = unit_cell.draw_unit(layout, unit_design(design, fingers))
     width, height = drawn.anchors["size"]
     path = Path(folder) / f"unit_{fingers}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
-    tiler.write_cell(layout, drawn.cell, path)
+    canvas.write_cell(layout, drawn.cell, path)
     result = tap_rule().check(path, design["tap.max_distance_um"], design["tap.ring_width_um"])
     if result.problem or result.worst_um is None:
         raise FloorError(f"the tap rule cannot judge the unit of {fingers} fingers: "
@@ -116,7 +116,7 @@ def tap_rule():
 
 def _row_span(geometry, count):
     """Length from the first drain bar to the last of a row of count units, with
-    the units left of the centre mirrored as the tiler draws them."""
+    the units left of the centre mirrored as array_cell draws them."""
     lefts = []
     for column in range(count):
         x = column * geometry.width
@@ -142,7 +142,7 @@ def least_wires(plan, geometry, units):
     """Drain wires that join every drain bar, with the factor that turns a sheet
     resistance over a width into their Ron share."""
     if plan == "tile":
-        columns, rows = tiler.grid(units, geometry.width, geometry.height)
+        columns, rows = array_cell.grid(units, geometry.width, geometry.height)
         counts = [min(columns, units - row * columns) for row in range(rows)]
         rails = [_row_span(geometry, count) for count in counts]
         spine = (rows - 1) * geometry.height
@@ -215,11 +215,11 @@ def least_landing(geometry, metal, cuts, wiring_at):
     """A square array of cuts on every level from Metal2 up to the rail metal, with
     a pad of its size on each metal between and on Metal2 where it leaves the bar."""
     stack = wiring_at.stack
-    pitch = tiler.VIA + tiler.VIA_SPACE
+    pitch = canvas.VIA + canvas.VIA_SPACE
     across = math.ceil(math.sqrt(cuts))
-    side = across * pitch - tiler.VIA_SPACE + 2 * tiler.METAL_OVER_VIA
-    levels = tiler.METALS[tiler.METALS.index("Metal2"):tiler.METALS.index(metal)]
-    ohms = sum(wiring_at.cut_ohm(tiler.CUT_ABOVE[lower]) for lower in levels) / cuts
+    side = across * pitch - canvas.VIA_SPACE + 2 * canvas.METAL_OVER_VIA
+    levels = canvas.METALS[canvas.METALS.index("Metal2"):canvas.METALS.index(metal)]
+    ohms = sum(wiring_at.cut_ohm(canvas.CUT_ABOVE[lower]) for lower in levels) / cuts
 
     capacitance = 0.0
     for pad in levels:

@@ -593,8 +593,8 @@ TOP_VIA2_UM = (0.9, 1.06, 0.5)
 
 def cut_count(via, width_um, height_um):
     """Cuts of one via level that fit a rectangle."""
-    from . import tiler
-    rules = {**tiler.CUTS, "TopVia2": TOP_VIA2_UM}
+    from . import canvas
+    rules = {**canvas.CUTS, "TopVia2": TOP_VIA2_UM}
     if via not in rules:
         raise SizeError(f"no layout rules for {via}")
     size, space, enclosure = rules[via]

@@ -17,7 +17,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from duris import design as design_file  # noqa: E402
-from duris import netlist, tiler, wiring  # noqa: E402
+from duris import array_cell, canvas, netlist, unit_cell, wiring  # noqa: E402
 from switch_bench import measure, parallel_units  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,7 +46,7 @@ parasitics = "rc"
 # Variants
 # ------------------------------------------------------------------------------
 
-# the first tiler's buses, which every variant starts from
+# the first array compiler's buses, which every variant starts from
 FIRST = dict(rail_metals=("Metal3",), rail_below=0.0, rail_height=0.0, landing=0.0,
              landing_width=0.0, landing_below=0.0, pad_grow=0.0, pad_below=0.0,
              spine_metals=("Metal4",), spine_width=2.0, hub=(0.0, 0.0), feed="row",
@@ -71,7 +71,7 @@ VARIANTS = {}
 
 def stage(start, **variants):
     for name, changes in variants.items():
-        VARIANTS[name] = tiler.Buses(**vary(start, **changes))
+        VARIANTS[name] = array_cell.Buses(**vary(start, **changes))
 
 
 # drain levers, ground as the units draw it
@@ -178,7 +178,7 @@ stage(BARE, tm1_bare_pad0u3=dict(pad_grow=0.3), tm1_bare_pad0u8=dict(pad_grow=0.
       tm1_left_pad0u3=dict(mirror="left", pad_grow=0.3),
       tm1_left_l12_p04=dict(LOW, mirror="left", pad_grow=0.4),
       tm1_left_l12_c02=dict(LOW, mirror="left", ctrl_height=0.2))
-VARIANTS["recommended"] = tiler.Buses.from_design(
+VARIANTS["recommended"] = array_cell.Buses.from_design(
     design_file.load(ROOT / "designs" / "spdt_78g.toml"))
 
 # ------------------------------------------------------------------------------
@@ -315,11 +315,11 @@ def draw(name, buses, design, schematics):
     for cell, text in schematics.items():
         (folder / "cells" / f"{cell}.spice").write_text(text)
     (folder / "signoff" / "study.toml").write_text(CONFIG.format(cell=CELL))
-    layout = tiler.new_layout()
-    unit = tiler.draw_unit(layout, design)
-    array = tiler.draw_array(layout, unit, design["array.rx.units"], CELL, buses)
-    tiler.write_cell(layout, unit.cell, folder / "build" / "gds" / "duris_unit.gds")
-    tiler.write_cell(layout, array.cell, folder / "build" / "gds" / f"{CELL}.gds")
+    layout = canvas.new_layout()
+    unit = unit_cell.draw_unit(layout, design)
+    array = array_cell.draw_array(layout, unit, design["array.rx.units"], CELL, buses)
+    canvas.write_cell(layout, unit.cell, folder / "build" / "gds" / "duris_unit.gds")
+    canvas.write_cell(layout, array.cell, folder / "build" / "gds" / f"{CELL}.gds")
     return array.anchors["size"]
 
 
@@ -354,7 +354,7 @@ def main(argv):
 
     # references: schematic array and extracted units in parallel
     reference = OUT / "reference"
-    draw("reference", tiler.Buses.from_design(design), design, schematics)
+    draw("reference", array_cell.Buses.from_design(design), design, schematics)
     unit = extract(reference, "duris_unit")
     cells = reference / "cells"
     schematic = measure(reference / "schematic", CELL,

@@ -16,7 +16,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from duris import design as design_file  # noqa: E402
-from duris import kit, netlist, tiler, wiring  # noqa: E402
+from duris import canvas, kit, netlist, unit_cell, wiring  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "study" / "unit_layout"
@@ -274,9 +274,9 @@ def build(name, overrides):
     (folder / "signoff" / "unit.toml").write_text(CONFIG)
     schematic = folder / "cells" / f"{CELL}.spice"
     schematic.write_text(netlist.render(design, "study/unit_layout.py", unit_only=True)[CELL])
-    layout = tiler.new_layout()
-    unit = tiler.draw_unit(layout, design)
-    tiler.write_cell(layout, unit.cell, folder / "build" / "gds" / f"{CELL}.gds")
+    layout = canvas.new_layout()
+    unit = unit_cell.draw_unit(layout, design)
+    canvas.write_cell(layout, unit.cell, folder / "build" / "gds" / f"{CELL}.gds")
     spread = diffusion_ohms(unit.anchors["strips"], design["unit.fingers"],
                             design["unit.finger_width_um"])
     return {"name": name, "overrides": overrides, "diffusion_ohm": spread,

@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from duris import buses, characterise, tiler, wiring
+from duris import buses, characterise, wiring
 from duris import design as design_file
 
 OMEGA = 2 * math.pi * 78e9

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from duris import tiler
+from duris import compiler
 from duris.design import with_units
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,7 +50,7 @@ def only(name):
 @pytest.fixture(scope="module")
 def arrays(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    tiler.write_all(tiler.build_in_memory(with_units(design, 9, 9)), folder)
+    compiler.write_all(compiler.build_in_memory(with_units(design, 9, 9)), folder)
     return folder
 
 

@@ -35,7 +35,7 @@ CASES = [
 ]
 
 
-# bus plans that the design reader takes and the tiler or bus model refuses,
+# bus plans that the design reader takes and the array compiler or bus model refuses,
 # written to tests/cases/buses/: case name, pattern, replacement, words of the error
 BUS_CASES = [
     ("unknown_metal", r'(?m)^(rail_metals\s*=\s*).*$',    r'\1["Metal9"]',  "Metal9"),

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_tiler.py  unit and array layouts
+# test_cells.py  unit and array layouts
 # ==============================================================================
 
 import re
@@ -7,7 +7,7 @@ import re
 import klayout.db as db
 import pytest
 
-from duris import kit, tiler
+from duris import array_cell, canvas, compiler, kit, unit_cell
 from duris.design import DesignError, with_units
 
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1"}
@@ -17,7 +17,7 @@ PORTS = {"d", "ctrl", "gnd"}
 @pytest.fixture(scope="module")
 def built(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    tiler.write_all(tiler.build_in_memory(with_units(design, 7, 18)), folder)
+    compiler.write_all(compiler.build_in_memory(with_units(design, 7, 18)), folder)
     return folder
 
 
@@ -75,15 +75,15 @@ def test_unit_device_and_resistor(built, design):
 
 
 def test_unit_alone_needs_no_counts(design):
-    _, drawn = tiler.build_in_memory(design, unit_only=True)
+    _, drawn = compiler.build_in_memory(design, unit_only=True)
     assert list(drawn) == ["duris_unit"]
     with pytest.raises(DesignError, match="come from the sizing"):
-        tiler.build_in_memory(design)
+        compiler.build_in_memory(design)
 
 
 @pytest.mark.parametrize("units, expected", [(1, (1, 1)), (4, (2, 2)), (18, (4, 5)), (40, (6, 7))])
 def test_grid_is_near_square(units, expected):
-    columns, rows = tiler.grid(units, 6.7, 5.6)
+    columns, rows = array_cell.grid(units, 6.7, 5.6)
     assert (columns, rows) == expected
     assert columns * rows >= units and (rows - 1) * columns < units
 
@@ -123,10 +123,10 @@ def test_array_gnd_labelled_once_on_south_side(built, cell):
 def _plan_of(design, units, **changes):
     from duris import characterise
     changed = characterise._changed(with_units(design, units, units), changes)
-    layout = tiler.new_layout()
-    unit = tiler.draw_unit(layout, changed)
-    return tiler.draw_array(layout, unit, units, "duris_array_rx",
-                            tiler.Buses.from_design(changed))
+    layout = canvas.new_layout()
+    unit = unit_cell.draw_unit(layout, changed)
+    return array_cell.draw_array(layout, unit, units, "duris_array_rx",
+                                 array_cell.Buses.from_design(changed))
 
 
 @pytest.mark.parametrize("plan, units, grid", [("row", 9, (9, 1)), ("row", 4, (4, 1)),
@@ -137,12 +137,12 @@ def test_plan_sets_the_grid(design, plan, units, grid):
     assert len(drawn.anchors["plan"]["rails"]) == grid[1]
 
 
-def test_plan_the_tiler_does_not_know(design):
-    layout = tiler.new_layout()
-    unit = tiler.draw_unit(layout, design)
-    buses = tiler.Buses.from_design(design, plan="facing")
+def test_plan_the_array_compiler_does_not_know(design):
+    layout = canvas.new_layout()
+    unit = unit_cell.draw_unit(layout, design)
+    buses = array_cell.Buses.from_design(design, plan="facing")
     with pytest.raises(ValueError, match="draws no plan 'facing'"):
-        tiler.draw_array(layout, unit, 9, "duris_array_rx", buses)
+        array_cell.draw_array(layout, unit, 9, "duris_array_rx", buses)
 
 
 def test_control_rail_clears_the_drain_pads(design):
@@ -153,13 +153,13 @@ def test_control_rail_clears_the_drain_pads(design):
     for record in plan["units"]:
         for metal, (x1, y1, x2, y2) in record["shapes"]:
             if metal == "Metal3":
-                pads.insert(db.Box(tiler.nm(x1), tiler.nm(y1), tiler.nm(x2), tiler.nm(y2)))
+                pads.insert(db.Box(canvas.nm(x1), canvas.nm(y1), canvas.nm(x2), canvas.nm(y2)))
     rails = db.Region()
     for metal, (x1, y1, x2, y2) in plan["ctrl"]:
         if metal == "Metal3":
-            rails.insert(db.Box(tiler.nm(x1), tiler.nm(y1), tiler.nm(x2), tiler.nm(y2)))
+            rails.insert(db.Box(canvas.nm(x1), canvas.nm(y1), canvas.nm(x2), canvas.nm(y2)))
     assert not pads.is_empty() and not rails.is_empty()
-    assert (pads & rails.sized(tiler.nm(tiler.METAL3_SPACE) - 1)).is_empty()
+    assert (pads & rails.sized(canvas.nm(array_cell.METAL3_SPACE) - 1)).is_empty()
     rail = plan["ctrl"][0][1]
     assert rail[3] < _port_box(design, "ctrl")[1]
 
@@ -176,6 +176,6 @@ def test_control_rail_on_the_landing_metal_is_refused(design):
 
 
 def _port_box(design, name):
-    layout = tiler.new_layout()
-    unit = tiler.draw_unit(layout, design)
+    layout = canvas.new_layout()
+    unit = unit_cell.draw_unit(layout, design)
     return next(port.box for port in unit.ports if port.name == name)

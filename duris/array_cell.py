@@ -1,0 +1,522 @@
+# ==============================================================================
+# array_cell.py  duris_array_tx and duris_array_rx shunt arrays
+# ==============================================================================
+
+import math
+from dataclasses import dataclass
+
+from .canvas import (CLEAR, CUT_ABOVE, METAL_OVER_VIA, METALS, VIA, Canvas, Drawn, Port, nm,
+                     snap)
+
+
+# ------------------------------------------------------------------------------
+# duris_array_tx, duris_array_rx
+# ------------------------------------------------------------------------------
+
+def grid(units, unit_w, unit_h):
+    """Columns and rows of the most nearly square tile that holds every unit."""
+    best = None
+    for columns in range(1, units + 1):
+        rows = math.ceil(units / columns)
+        if (rows - 1) * columns >= units:
+            continue
+        aspect = max(columns * unit_w, rows * unit_h) / min(columns * unit_w, rows * unit_h)
+        key = (round(aspect, 6), rows * columns - units)
+        if best is None or key < best[0]:
+            best = (key, columns, rows)
+    return best[1], best[2]
+
+
+@dataclass
+class Buses:
+    """Bus plan of an array, in um from the unit's drain bar, control box and ring.
+
+    The first group comes from the design file's [buses] table. The rest are
+    layout choices that the array studies vary.
+    """
+    rail_metals:    tuple
+    rail_below:     float
+    rail_height:    float
+    landing:        float
+    landing_width:  float
+    landing_below:  float
+    pad_below:      float
+    spine_metals:   tuple
+    spine_width:    float
+    hub:            tuple
+    ctrl_metal:     str
+    ctrl_spine:     float
+    ctrl_height:    float
+    ctrl_clear:     float
+    column_metals:  tuple
+    column_width:   float
+    column_landing: float
+    bar_height:     float
+    bar_metals:     tuple
+    band_half:      float
+    plan:           str   = "tile"
+    pad_grow:       float = 0.0
+    feed:           str   = "row"
+    feed_metal:     str   = ""
+    feed_size:      tuple = (6.0, 4.0)
+    mirror:         str   = "left"
+    grid_columns:   int   = 0
+    ring_copy:      str   = ""
+    band_metals:    tuple = ("Metal1",)
+    column_outside: bool  = True
+    gnd_label:      str   = "box"
+
+    @classmethod
+    def from_design(cls, design, **changes):
+        given = dict(
+            plan=design["buses.plan"],
+            rail_metals=tuple(design["buses.rail_metals"]),
+            rail_below=design["buses.rail_below_um"],
+            rail_height=design["buses.rail_height_um"],
+            landing=design["buses.landing_above_um"],
+            landing_width=design["buses.landing_width_um"],
+            landing_below=design["buses.landing_below_um"],
+            pad_below=design["buses.pad_below_um"],
+            spine_metals=tuple(design["buses.spine_metals"]),
+            spine_width=design["buses.spine_width_um"],
+            hub=(design["buses.hub_width_um"], design["buses.hub_height_um"]),
+            ctrl_metal=design["buses.ctrl_metal"],
+            ctrl_spine=design["buses.ctrl_spine_um"],
+            ctrl_height=design["buses.ctrl_height_um"],
+            ctrl_clear=design["buses.ctrl_clear_um"],
+            column_metals=tuple(design["buses.ground_metals"]),
+            column_width=design["buses.ground_column_um"],
+            column_landing=design["buses.column_landing_um"],
+            bar_height=design["buses.ground_bar_um"],
+            bar_metals=tuple(design["buses.ground_metals"]),
+            band_half=design["buses.band_half_um"],
+        )
+        given.update(changes)
+        return cls(**given)
+
+
+GAP = 0.2
+METAL3_SPACE = 0.21
+
+# tile: rows of the most nearly square grid, a rail a row and a centre spine
+# row: every unit on one rail, the spine reduced to the feed stack
+PLANS = ("tile", "row")
+
+
+def _span(metals):
+    order = sorted(metals, key=METALS.index)
+    return order[0], order[-1]
+
+
+def draw_array(layout, unit, units, name, buses=None):
+    import pya
+
+    if units < 1:
+        raise ValueError(f"{name}: unit count {units} is below 1")
+    if buses is None:
+        raise ValueError(f"{name}: no bus plan")
+    for metals in (buses.rail_metals, buses.spine_metals, buses.column_metals,
+                   buses.bar_metals, buses.band_metals, (buses.ctrl_metal,)):
+        for metal in metals:
+            if metal not in METALS:
+                raise ValueError(f"{name}: {metal!r} is not a metal the buses can be drawn on "
+                                 f"({', '.join(METALS)})")
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    drawn = Drawn(cell)
+    unit_w, unit_h = unit.anchors["size"]
+    ring = unit.anchors["ring"]
+    if buses.plan not in PLANS:
+        raise ValueError(f"{name}: the array compiler draws no plan {buses.plan!r} "
+                         f"({', '.join(PLANS)})")
+    columns, rows = grid(units, unit_w, unit_h)
+    if buses.plan == "row":
+        columns, rows = units, 1
+    elif buses.grid_columns:
+        columns = buses.grid_columns
+        rows = math.ceil(units / columns)
+
+    # repeated instances, the last row centred
+    # Units left of the centre can be mirrored, which brings their drain bars closer to the
+    # spine and shortens every rail.
+    places = []
+    flipped = set()
+    for index in range(units):
+        row, column = divmod(index, columns)
+        in_row = min(columns, units - row * columns)
+        shift = (columns - in_row) * unit_w / 2
+        x = snap(shift + column * unit_w)
+        y = row * unit_h
+        trans = pya.Trans(pya.Vector(nm(x), nm(y)))
+        left_half = x + unit_w / 2 < columns * unit_w / 2
+        if buses.mirror == "first" and column == 0 or buses.mirror == "left" and left_half:
+            trans = pya.Trans(pya.Trans.M90, pya.Vector(nm(x + unit_w), nm(y)))
+            flipped.add((row, x))
+        cell.insert(pya.CellInstArray(unit.cell.cell_index(), trans))
+        places.append((row, x, y))
+    row_places = [[x for r, x, _ in places if r == row] for row in range(rows)]
+    _check_closure(name, buses, unit, columns * unit_w)
+    plan = {"units": [], "rails": [], "ctrl": [], "ring": ring,
+            "ring_contacts": unit.anchors["ring_contacts"], "unit_size": (unit_w, unit_h),
+            "grid": (columns, rows), "rail_metals": tuple(buses.rail_metals),
+            "spine_metals": tuple(buses.spine_metals)}
+
+    def across(box, row, x):
+        if (row, x) in flipped:
+            return x + unit_w - box[2], x + unit_w - box[0]
+        return x + box[0], x + box[2]
+
+    def _mirror(end_x, row, x):
+        return x + unit_w - end_x if (row, x) in flipped else x + end_x
+
+    def land(row, x):
+        x1, x2 = across(unit.anchors["drain_bar"], row, x)
+        if buses.landing_width <= x2 - x1:
+            return x1, x2
+        x1 = snap((x1 + x2 - buses.landing_width) / 2)
+        return x1, snap(x1 + buses.landing_width)
+
+    total_w = columns * unit_w
+    total_h = rows * unit_h
+    spine_x1 = snap(total_w / 2 - buses.spine_width / 2)
+    spine_x2 = snap(spine_x1 + buses.spine_width)
+    ctrl_x1 = 0.0
+    ctrl_x2 = buses.ctrl_spine
+    bar = unit.anchors["drain_bar"]
+    ctrl = unit.anchors["ctrl"]
+    if unit.anchors["drain_metal"] != "Metal2":
+        raise ValueError(f"{name}: the buses land on a Metal2 drain, not "
+                         f"{unit.anchors['drain_metal']}")
+    landing = unit.anchors["landing"]
+    if "Metal3" in buses.spine_metals:
+        # a spine on Metal3 must clear the control vias, so it moves right of any it meets
+        for left, right in sorted({across(ctrl, row, x) for row, x, _ in places}):
+            if spine_x1 < right + CLEAR and left - CLEAR < spine_x2:
+                spine_x1 = snap(right + CLEAR)
+                spine_x2 = snap(spine_x1 + buses.spine_width)
+
+    # drain landings on Metal2 over each drain bar, with a via stack up to the rail
+    rail_low, rail_high = _span(buses.rail_metals)
+    rail_y1 = bar[1] - buses.rail_below
+    rail_y2 = rail_y1 + (buses.rail_height or bar[3] - bar[1])
+    pad_y2 = min(bar[3] + buses.landing, landing[3])
+    pad_top = METALS[METALS.index(rail_low) - 1]
+    land_y1 = bar[1] - buses.landing_below
+    cut_y1 = max(land_y1, rail_y1)
+    if pad_top != "Metal2":
+        cut_y1 = max(cut_y1, bar[1] - buses.pad_below)
+    if min(pad_y2, rail_y2) - cut_y1 < VIA + 2 * METAL_OVER_VIA:
+        raise ValueError(f"{name}: no Via2 fits between the drain landing and the rail")
+    for row, x, y in places:
+        land_x1, land_x2 = land(row, x)
+        record = {"row": row, "origin": (x, y), "flipped": (row, x) in flipped,
+                  "drain": _centre(across(_port(unit, "d"), row, x), y, _port(unit, "d")),
+                  "gnd": _centre(across(_port(unit, "gnd"), row, x), y, _port(unit, "gnd")),
+                  "sources": [(_mirror(end_x, row, x), y + (ring / 2 if end == "bottom"
+                                                            else unit_h - ring / 2))
+                              for end_x, end in unit.anchors["source_ends"]],
+                  "shapes": [], "cuts": {}}
+        bar_x1, bar_x2 = across(bar, row, x)
+        record["drain_bar"] = (bar_x1, y + bar[1], bar_x2, y + bar[3])
+        if buses.landing:
+            canvas.box("Metal2", land_x1, y + land_y1, land_x2, y + pad_y2)
+            record["shapes"].append(("Metal2", (land_x1, y + land_y1, land_x2, y + pad_y2)))
+        record["cuts"]["Via2"] = canvas.via_array("Via2", land_x1, y + cut_y1, land_x2,
+                                                  y + min(pad_y2, rail_y2))
+        if pad_top != "Metal2":
+            pad = (max(land_x1 - buses.pad_grow, min(land_x1, ctrl_x2 + buses.ctrl_clear)),
+                   y + bar[1] - buses.pad_below,
+                   land_x2 + buses.pad_grow, y + pad_y2)
+            canvas.stack("Metal3", pad_top, *pad)
+            record["shapes"] += [(metal, pad) for metal in _between("Metal3", pad_top)]
+            # the rail overhangs the pad, so only the pad's enclosure limits the cut
+            via = CUT_ABOVE[pad_top]
+            record["cuts"][via] = canvas.via_array(via, *pad, enclosure=0.1 if rail_low ==
+                                                   "TopMetal1" else None)
+        plan["units"].append(record)
+
+    # drain rails, one a row, and the centre spine
+    spine_low, spine_high = _span(buses.spine_metals)
+    low = min(METALS.index(rail_low), METALS.index(spine_low))
+    high = max(METALS.index(rail_high), METALS.index(spine_high))
+    rails = []
+    for row, in_row in enumerate(row_places):
+        y1 = row * unit_h + rail_y1
+        y2 = row * unit_h + rail_y2
+        grow = buses.pad_grow if pad_top != "Metal2" else 0.0
+        overhang = 0.42 if rail_low == "TopMetal1" else 0.0
+        first = min(land(row, x)[0] for x in in_row)
+        last = max(land(row, x)[1] for x in in_row)
+        left = max(first - grow, min(first, ctrl_x2 + buses.ctrl_clear))
+        x1 = min(left - overhang, spine_x1)
+        x2 = max(last + grow + overhang, spine_x2)
+        rails.append((y1, y2))
+        canvas.stack(rail_low, rail_high, x1, y1, x2, y2, cuts=False)
+        for left, right in ((x1, spine_x1 - GAP), (spine_x2 + GAP, x2)):
+            if right - left > 0.5:
+                canvas.stack(rail_low, rail_high, left, y1, right, y2)
+        rail = {"row": row, "box": (x1, y1, x2, y2)}
+        # one stack a row from the rail up to the spine, under the spine's crossing
+        hub_w = max(buses.hub[0], spine_x2 - spine_x1)
+        hub_h = max(buses.hub[1], y2 - y1)
+        hub_x1 = snap((spine_x1 + spine_x2 - hub_w) / 2)
+        hub_y1 = snap((y1 + y2 - hub_h) / 2)
+        if hub_h > y2 - y1:
+            # a tall hub is centred between two control rails, away from both
+            middle = row * unit_h + (ctrl[1] + ctrl[3] + unit_h) / 2
+            hub_y1 = min(snap(middle - hub_h / 2), y1)
+        hub = (hub_x1, hub_y1, hub_x1 + hub_w, max(hub_y1 + hub_h, y2))
+        rail["hub"] = hub
+        rail["hub_metals"] = _between(METALS[low], METALS[high])
+        rail["hub_cuts"] = canvas.stack(METALS[low], METALS[high], *hub)
+        plan["rails"].append(rail)
+    canvas.stack(spine_low, spine_high, spine_x1, rails[0][0], spine_x2, rails[-1][1], cuts=False)
+    plan["spine"] = (spine_x1, rails[0][0], spine_x2, rails[-1][1])
+    for (_, below), (above, _) in zip(rails, rails[1:]):
+        canvas.stack(spine_low, spine_high, spine_x1, below + GAP, spine_x2, above - GAP)
+
+    # control rails, one a row, joined at the left edge on Metal4
+    # A rail on the pads' metal that would cross them at the control contact's height
+    # is moved down between the ring and the pads, and each control contact is
+    # strapped down to it.
+    ctrl_metal = buses.ctrl_metal
+    pad_metals = list(_between("Metal3", pad_top)) if pad_top != "Metal2" else []
+    pad_y1 = min(bar[1] - buses.pad_below, land_y1)
+    ctrl_span = []
+    for row, in_row in enumerate(row_places):
+        moved = False
+        y1 = row * unit_h + ctrl[1]
+        y2 = row * unit_h + ctrl[3]
+        if buses.ctrl_height:
+            y1 = snap((y1 + y2 - buses.ctrl_height) / 2)
+            y2 = y1 + buses.ctrl_height
+        meets = (row * unit_h + pad_y1 - METAL3_SPACE < y2
+                 and y1 < row * unit_h + pad_y2 + METAL3_SPACE)
+        if ctrl_metal in pad_metals + ["Metal2"] and meets:
+            if ctrl_metal != "Metal3":
+                raise ValueError(f"{name}: the {ctrl_metal} control rail crosses the drain "
+                                 "landings")
+            height = y2 - y1
+            low = row * unit_h + ring
+            high = row * unit_h + pad_y1 - METAL3_SPACE
+            if high - low < height:
+                raise ValueError(f"{name}: no room for the control rail below the drain pads")
+            y1 = snap((low + high - height) / 2)
+            y2 = y1 + height
+            moved = True
+        x2 = max(across(ctrl, row, x)[1] for x in in_row)
+        if ctrl_metal in buses.spine_metals and x2 > spine_x1:
+            # the spine cuts the control rail, which hops over it one metal higher
+            bridge = METALS[METALS.index(spine_high) + 1]
+            left = spine_x1 - CLEAR
+            right = spine_x2 + CLEAR
+            canvas.box(ctrl_metal, ctrl_x1, y1, left, y2)
+            canvas.box(ctrl_metal, right, y1, x2, y2)
+            canvas.stack(ctrl_metal, bridge, left - 0.6, y1, left, y2)
+            canvas.stack(ctrl_metal, bridge, right, y1, right + 0.6, y2)
+            canvas.box(bridge, left - 0.6, y1, right + 0.6, y2)
+        else:
+            canvas.box(ctrl_metal, ctrl_x1, y1, x2, y2)
+        plan["ctrl"].append((ctrl_metal, (ctrl_x1, y1, x2, y2)))
+        ctrl_span += [y1, y2]
+        for x in in_row:
+            box_x1, box_x2 = across(ctrl, row, x)
+            canvas.stack("Metal3", ctrl_metal, box_x1, row * unit_h + ctrl[1],
+                         box_x2, row * unit_h + ctrl[3])
+            if moved:
+                canvas.box("Metal3", box_x1, y1, box_x2, row * unit_h + ctrl[3])
+                canvas.via_array("Via2", box_x1, row * unit_h + ctrl[1], box_x2,
+                                 row * unit_h + ctrl[3])
+                plan["ctrl"].append(("Metal3", (box_x1, y1, box_x2, row * unit_h + ctrl[3])))
+            else:
+                canvas.via_array("Via2", box_x1, y1, box_x2, y2)
+        if ctrl_metal == "Metal3":
+            canvas.via_array("Via3", ctrl_x1, y1, ctrl_x2, y2)
+        elif ctrl_metal != "Metal4":
+            canvas.stack("Metal4", ctrl_metal, ctrl_x1, y1, ctrl_x2, y2)
+    spine_y1 = min(ctrl[1], min(ctrl_span))
+    spine_y2 = max((rows - 1) * unit_h + ctrl[3], max(ctrl_span))
+    canvas.box("Metal4", ctrl_x1, spine_y1, ctrl_x2, spine_y2)
+    plan["ctrl"].append(("Metal4", (ctrl_x1, spine_y1, ctrl_x2, spine_y2)))
+
+    # ground
+    left_edge = 0.0
+    right_edge = total_w
+    if buses.column_metals:
+        left_edge = -buses.column_width - CLEAR
+        if buses.column_outside:
+            right_edge = total_w + CLEAR + buses.column_width
+    if buses.ring_copy:
+        _ring_copy(canvas, places, unit_w, unit_h, ring, buses.ring_copy)
+    if buses.band_metals:
+        band_low, band_high = _span(buses.band_metals)
+        for index in range(rows + 1):
+            y = index * unit_h
+            near = [x for r in (index - 1, index) if 0 <= r < rows for x in row_places[r]]
+            x1 = min(near)
+            x2 = max(near) + unit_w
+            if x1 == 0.0:
+                x1 = left_edge
+            if x2 == total_w:
+                x2 = right_edge
+            y1 = y - buses.band_half if index else -buses.bar_height
+            y2 = y + buses.band_half if index < rows else y
+            canvas.stack(band_low, band_high, x1, y1, x2, y2)
+            below = index > 0 and len(row_places[index - 1]) == columns
+            above = index < rows and len(row_places[index]) == columns
+            ring_y1 = y - ring if below or not above else y
+            ring_y2 = y + ring if above or not below else y
+            if band_low != "Metal1":
+                canvas.via_array("Via1", min(near), ring_y1, max(near) + unit_w, ring_y2)
+    if buses.column_metals:
+        lowest, highest = _span(buses.column_metals)
+        top = _column_top(row_places, columns, unit_h)
+        for x1, x2 in ((left_edge, left_edge + buses.column_width),
+                       (right_edge - buses.column_width, right_edge)):
+            canvas.stack(lowest, highest, x1, -buses.bar_height, x2, top, cuts=False)
+            if buses.band_metals:
+                band_top = _span(buses.band_metals)[1]
+                for index in range(rows + 1):
+                    y = index * unit_h
+                    if y > top:
+                        continue
+                    reach = max(buses.band_half, buses.column_landing)
+                    y1 = max(y - reach, -buses.bar_height)
+                    y2 = min(y + reach, top)
+                    joined = band_top
+                    if not index and buses.bar_height:
+                        joined = _span(buses.bar_metals)[1]
+                    canvas.stack(joined, highest, x1, y1, x2, y2)
+    if buses.bar_height:
+        bar_low, bar_high = _span(buses.bar_metals)
+        canvas.stack(bar_low, bar_high, left_edge, -buses.bar_height, right_edge, 0.0)
+    plan["ground"] = {
+        "edges": (left_edge, right_edge), "tile": (0.0, total_w), "clear": CLEAR,
+        "bar": (left_edge, -buses.bar_height, right_edge, 0.0) if buses.bar_height else None,
+        "bar_metals": _between(*_span(buses.bar_metals)),
+        "columns": [] if not buses.column_metals else [
+            (left_edge, -buses.bar_height, left_edge + buses.column_width, _column_top(
+                row_places, columns, unit_h)),
+            (right_edge - buses.column_width, -buses.bar_height, right_edge, _column_top(
+                row_places, columns, unit_h))],
+        "column_metals": _between(*_span(buses.column_metals)) if buses.column_metals else (),
+        "column_landing": max(buses.band_half, buses.column_landing),
+        "band_metals": _between(*_span(buses.band_metals)) if buses.band_metals else (),
+        "band_half": buses.band_half if buses.band_metals else 0.0,
+    }
+
+    # ports
+    middle_row = (rows - 1) // 2
+    feed_y1, feed_y2 = rails[middle_row]
+    if buses.feed == "centre":
+        feed_y1 = snap(total_h / 2 - (rail_y2 - rail_y1) / 2)
+        feed_y2 = feed_y1 + rail_y2 - rail_y1
+    feed_metal = buses.feed_metal or spine_high
+    if METALS.index(feed_metal) > METALS.index(spine_high):
+        # the stack that the TopMetal2 line will land on, so its vias are measured here
+        width, height = buses.feed_size
+        middle_x = (spine_x1 + spine_x2) / 2
+        middle_y = (feed_y1 + feed_y2) / 2
+        box = (snap(middle_x - width / 2), snap(middle_y - height / 2),
+               snap(middle_x + width / 2), snap(middle_y + height / 2))
+        canvas.stack(spine_low, feed_metal, *box)
+        canvas.port(drawn, "d", feed_metal, *box)
+    else:
+        canvas.port(drawn, "d", spine_high, spine_x1, feed_y1, spine_x2, feed_y2)
+    canvas.port(drawn, "ctrl", "Metal4", ctrl_x1, ctrl[1], ctrl_x2, ctrl[3])
+    _gnd_port(canvas, drawn, buses, places, left_edge, right_edge, ring, unit_w)
+    d = _port(drawn, "d")
+    plan["d"] = _centre((d[0], d[2]), 0.0, d)
+    gnd = [port.box for port in drawn.ports if port.name == "gnd"]
+    plan["gnd"] = [_centre((box[0], box[2]), 0.0, box) for box in gnd]
+    drawn.anchors = {"grid": (columns, rows), "size": (right_edge - left_edge,
+                                                       total_h + buses.bar_height),
+                     "plan": plan}
+    return drawn
+
+
+def _port(drawn, name):
+    return next(port.box for port in drawn.ports if port.name == name)
+
+
+def _centre(span, y, box):
+    """Text point of a port box whose x span has been placed and mirrored."""
+    return ((span[0] + span[1]) / 2, y + (box[1] + box[3]) / 2)
+
+
+def _between(lower, upper):
+    return tuple(METALS[METALS.index(lower):METALS.index(upper) + 1])
+
+
+def _column_top(row_places, columns, unit_h):
+    full = [row for row, places in enumerate(row_places) if len(places) == columns]
+    return (max(full) + 1) * unit_h if full else unit_h
+
+
+def _check_closure(name, buses, unit, tile_w):
+    """Bus dimensions that would short two rows or leave the tile."""
+    unit_w, unit_h = unit.anchors["size"]
+    ring = unit.anchors["ring"]
+    if buses.rail_height + 2 * GAP >= unit_h:
+        raise ValueError(f"{name}: a {buses.rail_height} um rail leaves no gap to the next "
+                         f"row at a {unit_h:.2f} um pitch")
+    if buses.hub[1] >= unit_h:
+        raise ValueError(f"{name}: a {buses.hub[1]} um hub meets the next row's hub at a "
+                         f"{unit_h:.2f} um pitch")
+    if max(buses.hub[0], buses.spine_width) >= tile_w:
+        raise ValueError(f"{name}: the spine or hub is as wide as the {tile_w:.2f} um tile")
+    if buses.landing_width > unit_w - 2 * ring:
+        raise ValueError(f"{name}: a {buses.landing_width} um landing is wider than the unit "
+                         f"inside its ring")
+
+
+def _ring_copy(canvas, places, unit_w, unit_h, ring, sides):
+    """Metal2 over the sides of every unit's ring, with Via1 down to it."""
+    for _, x, y in places:
+        if sides == "all":
+            for x1, y1, x2, y2 in ((x, y, x + unit_w, y + ring),
+                                   (x, y + unit_h - ring, x + unit_w, y + unit_h)):
+                canvas.box("Metal2", x1, y1, x2, y2)
+                canvas.via_array("Via1", x1, y1, x2, y2)
+        for x1, x2 in ((x, x + ring), (x + unit_w - ring, x + unit_w)):
+            canvas.box("Metal2", x1, y, x2, y + unit_h)
+            canvas.via_array("Via1", x1, y + ring + GAP, x2, y + unit_h - ring - GAP)
+
+
+def _gnd_port(canvas, drawn, buses, places, left_edge, total_w, ring, unit_w):
+    import pya
+
+    bottom = [x for r, x, _ in places if r == 0]
+    if buses.bar_height:
+        y1, y2 = -buses.bar_height, 0.0
+        x1, x2 = left_edge, total_w
+    else:
+        y1, y2 = 0.0, ring
+        x1, x2 = min(bottom), max(bottom) + unit_w
+    style = buses.gnd_label
+    if style == "corner":
+        canvas.port(drawn, "gnd", "Metal1", x1, y1, x1 + (y2 - y1), y2)
+    elif style == "middle":
+        middle = snap((x1 + x2) / 2)
+        canvas.port(drawn, "gnd", "Metal1", middle - 0.2, y1, middle + 0.2, y2)
+    elif style == "box":
+        canvas.port(drawn, "gnd", "Metal1", x1, y1, x2, y2)
+    elif style == "box_left":
+        # whole south side as the pin, with its text at the left end
+        canvas.box("Metal1pin", x1, y1, x2, y2)
+        text = pya.Text("gnd", pya.Trans(nm(x1 + (y2 - y1) / 2), nm((y1 + y2) / 2)))
+        canvas.cell.shapes(canvas.layer("Metal1txt")).insert(text)
+        canvas.cell.shapes(canvas.layer("Metal1")).insert(text)
+        drawn.ports.append(Port("gnd", "Metal1", (x1, y1, x2, y2)))
+    elif style == "corner_middle":
+        middle = snap((x1 + x2) / 2)
+        canvas.port(drawn, "gnd", "Metal1", x1, y1, x1 + (y2 - y1), y2)
+        canvas.port(drawn, "gnd", "Metal1", middle - 0.2, y1, middle + 0.2, y2)
+    elif style == "points":
+        count = len(bottom) * 2
+        pitch = (x2 - x1) / count
+        for index in range(count):
+            middle = snap(x1 + (index + 0.5) * pitch)
+            canvas.port(drawn, "gnd", "Metal1", middle - 0.2, y1, middle + 0.2, y2)
+    else:
+        raise ValueError(f"unknown gnd label style {style!r}")
