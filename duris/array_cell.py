@@ -108,9 +108,62 @@ def _span(metals):
     return order[0], order[-1]
 
 
-def draw_array(layout, unit, units, name, buses=None):
-    import pya
+@dataclass
+class _Placement:
+    unit:       Drawn
+    buses:      Buses
+    columns:    int
+    rows:       int
+    unit_w:     float
+    unit_h:     float
+    ring:       float
+    places:     list    # row, x and y of every unit
+    flipped:    set     # row and x of the mirrored units
+    row_places: list    # x of every unit, row by row
 
+    @property
+    def total_w(self):
+        return self.columns * self.unit_w
+
+    @property
+    def total_h(self):
+        return self.rows * self.unit_h
+
+    def across(self, box, row, x):
+        if (row, x) in self.flipped:
+            return x + self.unit_w - box[2], x + self.unit_w - box[0]
+        return x + box[0], x + box[2]
+
+    def mirror(self, end_x, row, x):
+        return x + self.unit_w - end_x if (row, x) in self.flipped else x + end_x
+
+    def land(self, row, x):
+        x1, x2 = self.across(self.unit.anchors["drain_bar"], row, x)
+        if self.buses.landing_width <= x2 - x1:
+            return x1, x2
+        x1 = snap((x1 + x2 - self.buses.landing_width) / 2)
+        return x1, snap(x1 + self.buses.landing_width)
+
+
+@dataclass
+class _Frame:
+    spine_x1:   float
+    spine_x2:   float
+    spine_low:  str
+    spine_high: str
+    ctrl_x1:    float
+    ctrl_x2:    float
+    rail_low:   str
+    rail_high:  str
+    rail_y1:    float
+    rail_y2:    float
+    land_y1:    float
+    cut_y1:     float
+    pad_y2:     float
+    pad_top:    str
+
+
+def draw_array(layout, unit, units, name, buses=None):
     if units < 1:
         raise ValueError(f"{name}: unit count {units} is below 1")
     if buses is None:
@@ -124,8 +177,43 @@ def draw_array(layout, unit, units, name, buses=None):
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     drawn = Drawn(cell)
+
+    # repeated instances, the last row centred
+    tile = _place_units(name, cell, unit, units, buses)
+    _check_closure(name, buses, unit, tile.total_w)
+    plan = {"units": [], "rails": [], "ctrl": [], "ring": tile.ring,
+            "ring_contacts": unit.anchors["ring_contacts"], "unit_size": (tile.unit_w, tile.unit_h),
+            "grid": (tile.columns, tile.rows), "rail_metals": tuple(buses.rail_metals),
+            "spine_metals": tuple(buses.spine_metals)}
+    if unit.anchors["drain_metal"] != "Metal2":
+        raise ValueError(f"{name}: the buses land on a Metal2 drain, not "
+                         f"{unit.anchors['drain_metal']}")
+    frame = _frame(name, tile)
+
+    # drain landings on Metal2 over each drain bar, with a via stack up to the rail
+    _landings(canvas, tile, frame, plan)
+
+    # drain rails, one a row, and the centre spine
+    rails = _drain_rails(canvas, tile, frame, plan)
+
+    # control rails, one a row, joined at the left edge on Metal4
+    _control_bus(canvas, name, tile, frame, plan)
+
+    # ground
+    left_edge, right_edge = _ground(canvas, tile, plan)
+
+    # ports
+    _ports(canvas, drawn, tile, frame, rails, left_edge, right_edge, plan)
+    drawn.anchors = {"grid": (tile.columns, tile.rows),
+                     "size": (right_edge - left_edge, tile.total_h + buses.bar_height),
+                     "plan": plan}
+    return drawn
+
+
+def _place_units(name, cell, unit, units, buses):
+    import pya
+
     unit_w, unit_h = unit.anchors["size"]
-    ring = unit.anchors["ring"]
     if buses.plan not in PLANS:
         raise ValueError(f"{name}: the array compiler draws no plan {buses.plan!r} "
                          f"({', '.join(PLANS)})")
@@ -136,7 +224,6 @@ def draw_array(layout, unit, units, name, buses=None):
         columns = buses.grid_columns
         rows = math.ceil(units / columns)
 
-    # repeated instances, the last row centred
     # Units left of the centre can be mirrored, which brings their drain bars closer to the
     # spine and shortens every rail.
     places = []
@@ -155,47 +242,25 @@ def draw_array(layout, unit, units, name, buses=None):
         cell.insert(pya.CellInstArray(unit.cell.cell_index(), trans))
         places.append((row, x, y))
     row_places = [[x for r, x, _ in places if r == row] for row in range(rows)]
-    _check_closure(name, buses, unit, columns * unit_w)
-    plan = {"units": [], "rails": [], "ctrl": [], "ring": ring,
-            "ring_contacts": unit.anchors["ring_contacts"], "unit_size": (unit_w, unit_h),
-            "grid": (columns, rows), "rail_metals": tuple(buses.rail_metals),
-            "spine_metals": tuple(buses.spine_metals)}
+    return _Placement(unit, buses, columns, rows, unit_w, unit_h, unit.anchors["ring"],
+                      places, flipped, row_places)
 
-    def across(box, row, x):
-        if (row, x) in flipped:
-            return x + unit_w - box[2], x + unit_w - box[0]
-        return x + box[0], x + box[2]
 
-    def _mirror(end_x, row, x):
-        return x + unit_w - end_x if (row, x) in flipped else x + end_x
-
-    def land(row, x):
-        x1, x2 = across(unit.anchors["drain_bar"], row, x)
-        if buses.landing_width <= x2 - x1:
-            return x1, x2
-        x1 = snap((x1 + x2 - buses.landing_width) / 2)
-        return x1, snap(x1 + buses.landing_width)
-
-    total_w = columns * unit_w
-    total_h = rows * unit_h
-    spine_x1 = snap(total_w / 2 - buses.spine_width / 2)
+def _frame(name, tile):
+    """Spine and rail positions and the drain landing's levels, common to every row."""
+    buses = tile.buses
+    bar = tile.unit.anchors["drain_bar"]
+    ctrl = tile.unit.anchors["ctrl"]
+    landing = tile.unit.anchors["landing"]
+    spine_x1 = snap(tile.total_w / 2 - buses.spine_width / 2)
     spine_x2 = snap(spine_x1 + buses.spine_width)
-    ctrl_x1 = 0.0
-    ctrl_x2 = buses.ctrl_spine
-    bar = unit.anchors["drain_bar"]
-    ctrl = unit.anchors["ctrl"]
-    if unit.anchors["drain_metal"] != "Metal2":
-        raise ValueError(f"{name}: the buses land on a Metal2 drain, not "
-                         f"{unit.anchors['drain_metal']}")
-    landing = unit.anchors["landing"]
     if "Metal3" in buses.spine_metals:
         # a spine on Metal3 must clear the control vias, so it moves right of any it meets
-        for left, right in sorted({across(ctrl, row, x) for row, x, _ in places}):
+        for left, right in sorted({tile.across(ctrl, row, x) for row, x, _ in tile.places}):
             if spine_x1 < right + CLEAR and left - CLEAR < spine_x2:
                 spine_x1 = snap(right + CLEAR)
                 spine_x2 = snap(spine_x1 + buses.spine_width)
 
-    # drain landings on Metal2 over each drain bar, with a via stack up to the rail
     rail_low, rail_high = _span(buses.rail_metals)
     rail_y1 = bar[1] - buses.rail_below
     rail_y2 = rail_y1 + (buses.rail_height or bar[3] - bar[1])
@@ -207,55 +272,70 @@ def draw_array(layout, unit, units, name, buses=None):
         cut_y1 = max(cut_y1, bar[1] - buses.pad_below)
     if min(pad_y2, rail_y2) - cut_y1 < VIA + 2 * METAL_OVER_VIA:
         raise ValueError(f"{name}: no Via2 fits between the drain landing and the rail")
-    for row, x, y in places:
-        land_x1, land_x2 = land(row, x)
-        record = {"row": row, "origin": (x, y), "flipped": (row, x) in flipped,
-                  "drain": _centre(across(_port(unit, "d"), row, x), y, _port(unit, "d")),
-                  "gnd": _centre(across(_port(unit, "gnd"), row, x), y, _port(unit, "gnd")),
-                  "sources": [(_mirror(end_x, row, x), y + (ring / 2 if end == "bottom"
-                                                            else unit_h - ring / 2))
+    spine_low, spine_high = _span(buses.spine_metals)
+    return _Frame(spine_x1, spine_x2, spine_low, spine_high, 0.0, buses.ctrl_spine,
+                  rail_low, rail_high, rail_y1, rail_y2, land_y1, cut_y1, pad_y2, pad_top)
+
+
+def _landings(canvas, tile, frame, plan):
+    unit = tile.unit
+    buses = tile.buses
+    ring = tile.ring
+    bar = unit.anchors["drain_bar"]
+    for row, x, y in tile.places:
+        land_x1, land_x2 = tile.land(row, x)
+        record = {"row": row, "origin": (x, y), "flipped": (row, x) in tile.flipped,
+                  "drain": _centre(tile.across(_port(unit, "d"), row, x), y, _port(unit, "d")),
+                  "gnd": _centre(tile.across(_port(unit, "gnd"), row, x), y, _port(unit, "gnd")),
+                  "sources": [(tile.mirror(end_x, row, x),
+                               y + (ring / 2 if end == "bottom" else tile.unit_h - ring / 2))
                               for end_x, end in unit.anchors["source_ends"]],
                   "shapes": [], "cuts": {}}
-        bar_x1, bar_x2 = across(bar, row, x)
+        bar_x1, bar_x2 = tile.across(bar, row, x)
         record["drain_bar"] = (bar_x1, y + bar[1], bar_x2, y + bar[3])
         if buses.landing:
-            canvas.box("Metal2", land_x1, y + land_y1, land_x2, y + pad_y2)
-            record["shapes"].append(("Metal2", (land_x1, y + land_y1, land_x2, y + pad_y2)))
-        record["cuts"]["Via2"] = canvas.via_array("Via2", land_x1, y + cut_y1, land_x2,
-                                                  y + min(pad_y2, rail_y2))
-        if pad_top != "Metal2":
-            pad = (max(land_x1 - buses.pad_grow, min(land_x1, ctrl_x2 + buses.ctrl_clear)),
+            canvas.box("Metal2", land_x1, y + frame.land_y1, land_x2, y + frame.pad_y2)
+            record["shapes"].append(("Metal2", (land_x1, y + frame.land_y1, land_x2,
+                                                y + frame.pad_y2)))
+        record["cuts"]["Via2"] = canvas.via_array("Via2", land_x1, y + frame.cut_y1, land_x2,
+                                                  y + min(frame.pad_y2, frame.rail_y2))
+        if frame.pad_top != "Metal2":
+            pad = (max(land_x1 - buses.pad_grow, min(land_x1, frame.ctrl_x2 + buses.ctrl_clear)),
                    y + bar[1] - buses.pad_below,
-                   land_x2 + buses.pad_grow, y + pad_y2)
-            canvas.stack("Metal3", pad_top, *pad)
-            record["shapes"] += [(metal, pad) for metal in _between("Metal3", pad_top)]
+                   land_x2 + buses.pad_grow, y + frame.pad_y2)
+            canvas.stack("Metal3", frame.pad_top, *pad)
+            record["shapes"] += [(metal, pad) for metal in _between("Metal3", frame.pad_top)]
             # the rail overhangs the pad, so only the pad's enclosure limits the cut
-            via = CUT_ABOVE[pad_top]
-            record["cuts"][via] = canvas.via_array(via, *pad, enclosure=0.1 if rail_low ==
+            via = CUT_ABOVE[frame.pad_top]
+            record["cuts"][via] = canvas.via_array(via, *pad, enclosure=0.1 if frame.rail_low ==
                                                    "TopMetal1" else None)
         plan["units"].append(record)
 
-    # drain rails, one a row, and the centre spine
-    spine_low, spine_high = _span(buses.spine_metals)
-    low = min(METALS.index(rail_low), METALS.index(spine_low))
-    high = max(METALS.index(rail_high), METALS.index(spine_high))
+
+def _drain_rails(canvas, tile, frame, plan):
+    buses = tile.buses
+    ctrl = tile.unit.anchors["ctrl"]
+    spine_x1, spine_x2 = frame.spine_x1, frame.spine_x2
+    low = min(METALS.index(frame.rail_low), METALS.index(frame.spine_low))
+    high = max(METALS.index(frame.rail_high), METALS.index(frame.spine_high))
     rails = []
-    for row, in_row in enumerate(row_places):
-        y1 = row * unit_h + rail_y1
-        y2 = row * unit_h + rail_y2
-        grow = buses.pad_grow if pad_top != "Metal2" else 0.0
-        overhang = 0.42 if rail_low == "TopMetal1" else 0.0
-        first = min(land(row, x)[0] for x in in_row)
-        last = max(land(row, x)[1] for x in in_row)
-        left = max(first - grow, min(first, ctrl_x2 + buses.ctrl_clear))
+    for row, in_row in enumerate(tile.row_places):
+        y1 = row * tile.unit_h + frame.rail_y1
+        y2 = row * tile.unit_h + frame.rail_y2
+        grow = buses.pad_grow if frame.pad_top != "Metal2" else 0.0
+        overhang = 0.42 if frame.rail_low == "TopMetal1" else 0.0
+        first = min(tile.land(row, x)[0] for x in in_row)
+        last = max(tile.land(row, x)[1] for x in in_row)
+        left = max(first - grow, min(first, frame.ctrl_x2 + buses.ctrl_clear))
         x1 = min(left - overhang, spine_x1)
         x2 = max(last + grow + overhang, spine_x2)
         rails.append((y1, y2))
-        canvas.stack(rail_low, rail_high, x1, y1, x2, y2, cuts=False)
+        canvas.stack(frame.rail_low, frame.rail_high, x1, y1, x2, y2, cuts=False)
         for left, right in ((x1, spine_x1 - GAP), (spine_x2 + GAP, x2)):
             if right - left > 0.5:
-                canvas.stack(rail_low, rail_high, left, y1, right, y2)
+                canvas.stack(frame.rail_low, frame.rail_high, left, y1, right, y2)
         rail = {"row": row, "box": (x1, y1, x2, y2)}
+
         # one stack a row from the rail up to the spine, under the spine's crossing
         hub_w = max(buses.hub[0], spine_x2 - spine_x1)
         hub_h = max(buses.hub[1], y2 - y1)
@@ -263,27 +343,40 @@ def draw_array(layout, unit, units, name, buses=None):
         hub_y1 = snap((y1 + y2 - hub_h) / 2)
         if hub_h > y2 - y1:
             # a tall hub is centred between two control rails, away from both
-            middle = row * unit_h + (ctrl[1] + ctrl[3] + unit_h) / 2
+            middle = row * tile.unit_h + (ctrl[1] + ctrl[3] + tile.unit_h) / 2
             hub_y1 = min(snap(middle - hub_h / 2), y1)
         hub = (hub_x1, hub_y1, hub_x1 + hub_w, max(hub_y1 + hub_h, y2))
         rail["hub"] = hub
         rail["hub_metals"] = _between(METALS[low], METALS[high])
         rail["hub_cuts"] = canvas.stack(METALS[low], METALS[high], *hub)
         plan["rails"].append(rail)
-    canvas.stack(spine_low, spine_high, spine_x1, rails[0][0], spine_x2, rails[-1][1], cuts=False)
+
+    canvas.stack(frame.spine_low, frame.spine_high, spine_x1, rails[0][0], spine_x2,
+                 rails[-1][1], cuts=False)
     plan["spine"] = (spine_x1, rails[0][0], spine_x2, rails[-1][1])
     for (_, below), (above, _) in zip(rails, rails[1:]):
-        canvas.stack(spine_low, spine_high, spine_x1, below + GAP, spine_x2, above - GAP)
+        canvas.stack(frame.spine_low, frame.spine_high, spine_x1, below + GAP, spine_x2,
+                     above - GAP)
+    return rails
 
-    # control rails, one a row, joined at the left edge on Metal4
-    # A rail on the pads' metal that would cross them at the control contact's height
-    # is moved down between the ring and the pads, and each control contact is
-    # strapped down to it.
+
+def _control_bus(canvas, name, tile, frame, plan):
+    """Control rails, one a row, with the Metal4 spine at the left edge.
+
+    A rail on the pads' metal that would cross them at the control contact's
+    height is moved down between the ring and the pads, and each control
+    contact is strapped down to it.
+    """
+    buses = tile.buses
+    unit_h = tile.unit_h
+    bar = tile.unit.anchors["drain_bar"]
+    ctrl = tile.unit.anchors["ctrl"]
+    ctrl_x1, ctrl_x2 = frame.ctrl_x1, frame.ctrl_x2
     ctrl_metal = buses.ctrl_metal
-    pad_metals = list(_between("Metal3", pad_top)) if pad_top != "Metal2" else []
-    pad_y1 = min(bar[1] - buses.pad_below, land_y1)
+    pad_metals = list(_between("Metal3", frame.pad_top)) if frame.pad_top != "Metal2" else []
+    pad_y1 = min(bar[1] - buses.pad_below, frame.land_y1)
     ctrl_span = []
-    for row, in_row in enumerate(row_places):
+    for row, in_row in enumerate(tile.row_places):
         moved = False
         y1 = row * unit_h + ctrl[1]
         y2 = row * unit_h + ctrl[3]
@@ -291,25 +384,27 @@ def draw_array(layout, unit, units, name, buses=None):
             y1 = snap((y1 + y2 - buses.ctrl_height) / 2)
             y2 = y1 + buses.ctrl_height
         meets = (row * unit_h + pad_y1 - METAL3_SPACE < y2
-                 and y1 < row * unit_h + pad_y2 + METAL3_SPACE)
+                 and y1 < row * unit_h + frame.pad_y2 + METAL3_SPACE)
         if ctrl_metal in pad_metals + ["Metal2"] and meets:
             if ctrl_metal != "Metal3":
                 raise ValueError(f"{name}: the {ctrl_metal} control rail crosses the drain "
                                  "landings")
             height = y2 - y1
-            low = row * unit_h + ring
+            low = row * unit_h + tile.ring
             high = row * unit_h + pad_y1 - METAL3_SPACE
             if high - low < height:
                 raise ValueError(f"{name}: no room for the control rail below the drain pads")
             y1 = snap((low + high - height) / 2)
             y2 = y1 + height
             moved = True
-        x2 = max(across(ctrl, row, x)[1] for x in in_row)
-        if ctrl_metal in buses.spine_metals and x2 > spine_x1:
+
+        # the rail itself
+        x2 = max(tile.across(ctrl, row, x)[1] for x in in_row)
+        if ctrl_metal in buses.spine_metals and x2 > frame.spine_x1:
             # the spine cuts the control rail, which hops over it one metal higher
-            bridge = METALS[METALS.index(spine_high) + 1]
-            left = spine_x1 - CLEAR
-            right = spine_x2 + CLEAR
+            bridge = METALS[METALS.index(frame.spine_high) + 1]
+            left = frame.spine_x1 - CLEAR
+            right = frame.spine_x2 + CLEAR
             canvas.box(ctrl_metal, ctrl_x1, y1, left, y2)
             canvas.box(ctrl_metal, right, y1, x2, y2)
             canvas.stack(ctrl_metal, bridge, left - 0.6, y1, left, y2)
@@ -319,8 +414,10 @@ def draw_array(layout, unit, units, name, buses=None):
             canvas.box(ctrl_metal, ctrl_x1, y1, x2, y2)
         plan["ctrl"].append((ctrl_metal, (ctrl_x1, y1, x2, y2)))
         ctrl_span += [y1, y2]
+
+        # each unit's control contact up or down to the rail
         for x in in_row:
-            box_x1, box_x2 = across(ctrl, row, x)
+            box_x1, box_x2 = tile.across(ctrl, row, x)
             canvas.stack("Metal3", ctrl_metal, box_x1, row * unit_h + ctrl[1],
                          box_x2, row * unit_h + ctrl[3])
             if moved:
@@ -334,12 +431,20 @@ def draw_array(layout, unit, units, name, buses=None):
             canvas.via_array("Via3", ctrl_x1, y1, ctrl_x2, y2)
         elif ctrl_metal != "Metal4":
             canvas.stack("Metal4", ctrl_metal, ctrl_x1, y1, ctrl_x2, y2)
+
     spine_y1 = min(ctrl[1], min(ctrl_span))
-    spine_y2 = max((rows - 1) * unit_h + ctrl[3], max(ctrl_span))
+    spine_y2 = max((tile.rows - 1) * unit_h + ctrl[3], max(ctrl_span))
     canvas.box("Metal4", ctrl_x1, spine_y1, ctrl_x2, spine_y2)
     plan["ctrl"].append(("Metal4", (ctrl_x1, spine_y1, ctrl_x2, spine_y2)))
 
-    # ground
+
+def _ground(canvas, tile, plan):
+    buses = tile.buses
+    columns, rows = tile.columns, tile.rows
+    unit_w, unit_h = tile.unit_w, tile.unit_h
+    ring = tile.ring
+    row_places = tile.row_places
+    total_w = tile.total_w
     left_edge = 0.0
     right_edge = total_w
     if buses.column_metals:
@@ -347,7 +452,9 @@ def draw_array(layout, unit, units, name, buses=None):
         if buses.column_outside:
             right_edge = total_w + CLEAR + buses.column_width
     if buses.ring_copy:
-        _ring_copy(canvas, places, unit_w, unit_h, ring, buses.ring_copy)
+        _ring_copy(canvas, tile.places, unit_w, unit_h, ring, buses.ring_copy)
+
+    # bands along the rings between the rows
     if buses.band_metals:
         band_low, band_high = _span(buses.band_metals)
         for index in range(rows + 1):
@@ -368,6 +475,8 @@ def draw_array(layout, unit, units, name, buses=None):
             ring_y2 = y + ring if above or not below else y
             if band_low != "Metal1":
                 canvas.via_array("Via1", min(near), ring_y1, max(near) + unit_w, ring_y2)
+
+    # columns at both sides, joined to every band
     if buses.column_metals:
         lowest, highest = _span(buses.column_metals)
         top = _column_top(row_places, columns, unit_h)
@@ -387,6 +496,8 @@ def draw_array(layout, unit, units, name, buses=None):
                     if not index and buses.bar_height:
                         joined = _span(buses.bar_metals)[1]
                     canvas.stack(joined, highest, x1, y1, x2, y2)
+
+    # bar along the south side
     if buses.bar_height:
         bar_low, bar_high = _span(buses.bar_metals)
         canvas.stack(bar_low, bar_high, left_edge, -buses.bar_height, right_edge, 0.0)
@@ -404,35 +515,38 @@ def draw_array(layout, unit, units, name, buses=None):
         "band_metals": _between(*_span(buses.band_metals)) if buses.band_metals else (),
         "band_half": buses.band_half if buses.band_metals else 0.0,
     }
+    return left_edge, right_edge
 
-    # ports
-    middle_row = (rows - 1) // 2
+
+def _ports(canvas, drawn, tile, frame, rails, left_edge, right_edge, plan):
+    buses = tile.buses
+    ctrl = tile.unit.anchors["ctrl"]
+    middle_row = (tile.rows - 1) // 2
     feed_y1, feed_y2 = rails[middle_row]
     if buses.feed == "centre":
-        feed_y1 = snap(total_h / 2 - (rail_y2 - rail_y1) / 2)
-        feed_y2 = feed_y1 + rail_y2 - rail_y1
-    feed_metal = buses.feed_metal or spine_high
-    if METALS.index(feed_metal) > METALS.index(spine_high):
+        feed_y1 = snap(tile.total_h / 2 - (frame.rail_y2 - frame.rail_y1) / 2)
+        feed_y2 = feed_y1 + frame.rail_y2 - frame.rail_y1
+    feed_metal = buses.feed_metal or frame.spine_high
+    if METALS.index(feed_metal) > METALS.index(frame.spine_high):
         # the stack that the TopMetal2 line will land on, so its vias are measured here
         width, height = buses.feed_size
-        middle_x = (spine_x1 + spine_x2) / 2
+        middle_x = (frame.spine_x1 + frame.spine_x2) / 2
         middle_y = (feed_y1 + feed_y2) / 2
         box = (snap(middle_x - width / 2), snap(middle_y - height / 2),
                snap(middle_x + width / 2), snap(middle_y + height / 2))
-        canvas.stack(spine_low, feed_metal, *box)
+        canvas.stack(frame.spine_low, feed_metal, *box)
         canvas.port(drawn, "d", feed_metal, *box)
     else:
-        canvas.port(drawn, "d", spine_high, spine_x1, feed_y1, spine_x2, feed_y2)
-    canvas.port(drawn, "ctrl", "Metal4", ctrl_x1, ctrl[1], ctrl_x2, ctrl[3])
-    _gnd_port(canvas, drawn, buses, places, left_edge, right_edge, ring, unit_w)
+        canvas.port(drawn, "d", frame.spine_high, frame.spine_x1, feed_y1, frame.spine_x2,
+                    feed_y2)
+    canvas.port(drawn, "ctrl", "Metal4", frame.ctrl_x1, ctrl[1], frame.ctrl_x2, ctrl[3])
+    _gnd_port(canvas, drawn, buses, tile.places, left_edge, right_edge, tile.ring, tile.unit_w)
+
     d = _port(drawn, "d")
     plan["d"] = _centre((d[0], d[2]), 0.0, d)
     gnd = [port.box for port in drawn.ports if port.name == "gnd"]
     plan["gnd"] = [_centre((box[0], box[2]), 0.0, box) for box in gnd]
-    drawn.anchors = {"grid": (columns, rows), "size": (right_edge - left_edge,
-                                                       total_h + buses.bar_height),
-                     "plan": plan}
-    return drawn
+
 
 
 def _port(drawn, name):
