@@ -5,11 +5,11 @@ DURIS shunt array buses
 1. Bus plan
 ===========
 
-duris_array_tx and duris_array_rx place the sizing's count of duris_unit instances in one row, 13 each in the present sizing (doc/sizing.rst), with the units left of the centre mirrored so every drain bar lies close to the centre. The unit has 4 fingers of 5 um and a straight 1.5 kOhm rppd, and is 6.07 um wide and 7.56 um high. Its drain bar on Metal2 is 1.64 um long and 0.29 um high. The buses below are drawn by ``draw_array`` in duris/tiler.py, with the dimensions of the [buses] table of designs/spdt_78g.toml and ``plan = "row"``.
+duris_array_tx and duris_array_rx place the sizing's count of duris_unit instances in one row, 13 each in the present sizing (doc/sizing.rst), with the units left of the centre mirrored so every drain bar lies close to the centre. The unit has 4 fingers of 5 um and a straight 1.5 kOhm rppd, and is 6.07 um wide and 7.56 um high. Its drain bar on Metal2 is 1.64 um long and 0.29 um high. The buses below are drawn by ``draw_array`` in duris/array_cell.py, with the dimensions of the [buses] table of designs/spdt_78g.toml and ``plan = "row"``.
 
 Each drain bar is widened on Metal2 into a landing as long as the bar, which reaches from 0.95 um below the bar to 0.75 um above it. It holds 16 Via2 to a Metal3 pad of the same size, and 16 Via3 join that pad to a Metal4 rail 2.07 um high along the row (72.53 um long for 13 units). At the middle of the rail a feed stack of Metal4, Metal5 and TopMetal1, 6 um wide and 4 um high, holds 112 Via4 and 24 TopVia1. Port d is labelled on TopMetal1 over the stack, where the TopMetal2 line will land through TopVia2.
 
-The unit's control contact sits at the height of its drain bar. A Metal3 control rail at that height would join every pad, so the tiler moves it down, midway between the ring's lower side and the pads (1.565 um to 1.765 um above the row's base), and straps each control contact down to it on Metal3. A Metal4 spine 0.4 um wide at the left end joins the rail and carries the ctrl label. A control rail on Metal2, where it would cross the landings, is refused.
+The unit's control contact sits at the height of its drain bar. A Metal3 control rail at that height would join every pad, so the array compiler moves it down, midway between the ring's lower side and the pads (1.565 um to 1.765 um above the row's base), and straps each control contact down to it on Metal3. A Metal4 spine 0.4 um wide at the left end joins the rail and carries the ctrl label. A control rail on Metal2, where it would cross the landings, is refused.
 
 Ground is the units' ptap-ring mesh on Metal1. A ground bar 6 um high on Metal1 to Metal5 runs along the south side, under every ring, and a column 3 um wide on Metal1 to Metal5 stands at each end. The ports of the arrays are listed in the table below.
 
@@ -183,7 +183,7 @@ The two tap-clean plans of lowest floor are tile_4 and row_4.
 4. Drawn candidates and the choice
 ==================================
 
-study/floor_plans.py draws and extracts tile_4 and row_4, and the tile of Section 7 (tile_2) for reference, with the same bus dimensions, and measures them with the bench of ``make wiring`` at tt, ss_high and ff_low. It also gives the bus model's figures from the tiler's recorded geometry. The run of 2026-12-21 is listed in the table below, with each figure's ratio to the schematic array in brackets.
+study/floor_plans.py draws and extracts tile_4 and row_4, and the tile of Section 7 (tile_2) for reference, with the same bus dimensions, and measures them with the bench of ``make wiring`` at tt, ss_high and ff_low. It also gives the bus model's figures from the geometry that duris/array_cell.py records. The run of 2026-12-21 is listed in the table below, with each figure's ratio to the schematic array in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -290,7 +290,7 @@ At 13 units the row keeps the lower Coff by 1.0 point, but the tile has 11 % les
 5. Current path to the gnd side
 ===============================
 
-The feed model of the line step needs the length and width of the path from d to the gnd side, where the line's return leaves the array. The figures of the drawn plans, read from the tiler's recorded geometry, are listed in the table below. Heights are above the top of the ground bar, which is the gnd side.
+The feed model of the line step needs the length and width of the path from d to the gnd side, where the line's return leaves the array. The figures of the drawn plans, read from the geometry that duris/array_cell.py records, are listed in the table below. Heights are above the top of the ground bar, which is the gnd side.
 
 .. list-table::
    :header-rows: 1
@@ -501,7 +501,7 @@ The first round was run on an older unit with a wider drain bar, tiled in 4 colu
      - bus Ron (Ohm)
      - bus Coff (fF)
    * - base
-     - Metal3 rails as tall as the drain bar, a 2 um Metal4 spine and gnd at a ring corner (first tiler)
+     - Metal3 rails as tall as the drain bar, a 2 um Metal4 spine and gnd at a ring corner (first array compiler)
      - 5.375
      - 103.68
      - 1.959
@@ -739,7 +739,7 @@ The first round was run on an older unit with a wider drain bar, tiled in 4 colu
      - 0.158 (4.55 %)
      - 16.35 (18.9 %)
 
-On the older unit, the first plan met the Ron allowance with 0.016 Ohm to spare and exceeded the Coff allowance by a factor of 4.7. Its Ron times Coff of 482 Ohm fF was 14 % below that of the first tiler. Two trims reach up to 0.35 fF less (tm1_left_pad0u3 and tm1_left_l12_p04 in the table file), but they leave under 0.005 Ohm of margin to the allowance.
+On the older unit, the first plan met the Ron allowance with 0.016 Ohm to spare and exceeded the Coff allowance by a factor of 4.7. Its Ron times Coff of 482 Ohm fF was 14 % below that of the first array compiler. Two trims reach up to 0.35 fF less (tm1_left_pad0u3 and tm1_left_l12_p04 in the table file), but they leave under 0.005 Ohm of margin to the allowance.
 
 A negative bus share of the off-state series resistance is expected in both rounds. The units alone reach ground through their own ring to one corner, while the array also reaches it through the bar and columns.
 

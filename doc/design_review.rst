@@ -20,7 +20,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - Feed inductance inside a branch never reaches the benches, because sign-off extracts C only. A few pH of feed moves S22 by 2 to 4 dB.
      - high
      - Compact arrays with a centre feed, a bounded feed length, and a series R-L per feed from the line model.
-     - Partly. The arrays are drawn as one row of units with the drain fed at its centre, or as near-square tiles with a centre spine (test_tiler). The design file bounds the landing (feed.longest_um), and duris/lines.py gives the feed's series R and L from the landing, the hub stack and the drain rail, with one inductance held to a hand calculation (test_lines). The sizer tunes the stub through the feed (6.72 pH for the row of 13 units, doc/sizing.rst, Section 3). The benches that would carry the feed are not written (pending ``duris:review:R1``).
+     - Partly. The arrays are drawn as one row of units with the drain fed at its centre, or as near-square tiles with a centre spine (test_cells). The design file bounds the landing (feed.longest_um), and duris/lines.py gives the feed's series R and L from the landing, the hub stack and the drain rail, with one inductance held to a hand calculation (test_lines). The sizer tunes the stub through the feed (6.72 pH for the row of 13 units, doc/sizing.rst, Section 3). The benches that would carry the feed are not written (pending ``duris:review:R1``).
    * - R2
      - A cap_cmim stub end is not a short at 78 GHz, and sizing on it passes sign-off while the real capacitor fails S22.
      - high
@@ -75,7 +75,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - Labels of gnd along every edge of an array model an ideal ground all round and read Ron about 0.45 Ohm low.
      - high
      - gnd labelled once, on the side where the return current leaves, and the Metal1 plane up to the line's return in the feed model.
-     - Partly. The arrays carry one gnd label on the south side, at the middle of a ground bar (doc/array_buses.rst, test_tiler). Magic was found to take the first label's text point as the port node, so the text's place matters and is fixed. The plane in the feed model needs the line model (pending ``duris:review:R12``).
+     - Partly. The arrays carry one gnd label on the south side, at the middle of a ground bar (doc/array_buses.rst, test_cells). Magic was found to take the first label's text point as the port node, so the text's place matters and is fixed. The plane in the feed model needs the line model (pending ``duris:review:R12``).
    * - R13
      - sign-off extracts with nominal wiring, so ss figures miss the kit's high-resistance wiring and the 125 C rise of metal resistance (about +1.2 Ohm on the first array).
      - high

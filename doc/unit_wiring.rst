@@ -648,7 +648,7 @@ Near-identical layouts differ by a few mOhm in Magic's resistance network, and o
 
 The sizer chooses the unit count before any array of that count is drawn, so it takes the array's figures from N extracted units (the unit table, doc/characterisation.rst) and an analytic model of the tile's buses, duris/buses.py. ``duris buses DESIGN --units N`` (``make buses`` at the sized count) prints them at every wiring corner and writes build/buses/model_N.json.
 
-The model draws the array in memory with the tiler and reads the bus geometry that the tiler records while it draws: the landing and pad of each unit with their cut counts, each rail, hub and its cut counts, the spine, the ground bar and columns, the bands and the rings. The bus dimensions come from the [buses] table of the design file, which the tiler reads too. The figures of the kit come from its ITF file and its Magic extraction rules, as listed below.
+The model draws the array in memory with duris/array_cell.py and reads the bus geometry that it records while it draws: the landing and pad of each unit with their cut counts, each rail, hub and its cut counts, the spine, the ground bar and columns, the bands and the rings. The bus dimensions come from the [buses] table of the design file, which the array compiler reads too. The figures of the kit come from its ITF file and its Magic extraction rules, as listed below.
 
 .. list-table::
    :header-rows: 1

@@ -51,7 +51,7 @@ Every cell is extracted with resistance and capacitance. `make wiring` simulates
 
 ## 6. Array bus model and floor analysis
 
-The sizer needs an array's figures before the array is drawn. `make buses` (`duris buses DESIGN`, or `--units N` for another count) takes the sized count of units, or N, from the unit table and adds an analytic model of the tile's buses, built from the tiler's own geometry and the kit's ITF and Magic rules. It prints the array's Ron, Coff and off-state series resistance with the bus share at every wiring corner and writes build/buses/model_N.json. `make compare` draws and extracts arrays of half, one and twice the sized unit count, measures them as `make wiring` does, and writes the model's and the extraction's bus shares side by side into build/buses/compare.csv. doc/unit_wiring.rst, Section 9, gives the model and the comparison.
+The sizer needs an array's figures before the array is drawn. `make buses` (`duris buses DESIGN`, or `--units N` for another count) takes the sized count of units, or N, from the unit table and adds an analytic model of the tile's buses, built from the geometry that duris/array_cell.py records as it draws and from the kit's ITF and Magic rules. It prints the array's Ron, Coff and off-state series resistance with the bus share at every wiring corner and writes build/buses/model_N.json. `make compare` draws and extracts arrays of half, one and twice the sized unit count, measures them as `make wiring` does, and writes the model's and the extraction's bus shares side by side into build/buses/compare.csv. doc/unit_wiring.rst, Section 9, gives the model and the comparison.
 
 `make floor` (`duris floor DESIGN`) gives the least Coff of each floorplan candidate, from the units' own share in the unit table and the least drain wiring that joins their drains, and runs the tap rule on each candidate's unit. It writes build/floor/floor.csv. study/floor_plans.py draws and extracts the candidates of lowest floor. `make ground` runs the own rule that every piece of gnd metal of an array forms one net with the gnd label. doc/array_buses.rst, Sections 3 to 6, gives the floor analysis, the choice of plan and the ground rule.
 
@@ -64,7 +64,7 @@ The sizer needs an array's figures before the array is drawn. `make buses` (`dur
 | path | contents |
 |---|---|
 | designs/ | design files, the only place a number of a design is typed; the unit counts come from the sizing |
-| duris/ | the compiler: design reader, netlister, tiler, unit characterisation, bus model, floor analysis, line model, cap_rfcmim runs, sizer, wiring measurement and own Magic extraction |
+| duris/ | the compiler: design reader, netlister, cell layouts (canvas.py, unit_cell.py, array_cell.py, compiler.py), unit characterisation, bus model, floor analysis, line model, cap_rfcmim runs, sizer, wiring measurement and own Magic extraction |
 | rules/taps.py | own substrate-tap rule (KLayout Python) |
 | rules/ground.py | own array ground connectivity rule (KLayout Python) |
 | benches/ | ngspice benches that `signoff run` runs (unit.sp) |
