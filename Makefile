@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 VENV        := .venv
 PY          := $(VENV)/bin/python
 DESIGN_FILE := designs/$(DESIGN).toml
-CELLS       := duris_unit duris_array_tx duris_array_rx
+CELLS       := duris_unit duris_array_tx duris_array_rx duris_branch_tx duris_branch_rx
 GDS         := $(CELLS:%=build/gds/%.gds)
 ARRAY_GDS   := build/gds/duris_array_tx.gds build/gds/duris_array_rx.gds
 

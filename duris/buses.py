@@ -836,7 +836,7 @@ def draw_size(design, units, folder, source):
         (folder / part).mkdir(parents=True, exist_ok=True)
     (folder / "array.toml").write_text(wiring.local_config([UNIT, ARRAY]))
     changed = sized(design, units)
-    cells = netlist.render(changed, source)
+    cells = netlist.render(changed, source, branches=False)
     for cell in (UNIT, ARRAY):
         (folder / "cells" / f"{cell}.spice").write_text(cells[cell])
     layout = canvas.new_layout()
@@ -1025,7 +1025,7 @@ def main(argv=None):
         # the sizing is read only where no count is given
         given = args.sizes if args.compare else args.units
         if given is None:
-            design = design_file.load_sized(args.design, args.sizing)
+            design = design_file.load_sized(args.design, args.sizing, geometry=False)
         else:
             design = design_file.load(args.design)
         config = wiring.read_config(args.signoff)

@@ -5,6 +5,7 @@
 from pathlib import Path
 
 from .array_cell import Buses, draw_array
+from .branch_cell import BranchPlan, draw_branch
 from .canvas import new_layout, write_cell
 from .unit_cell import draw_unit
 
@@ -13,7 +14,7 @@ from .unit_cell import draw_unit
 # Build every cell into its own GDS
 # ------------------------------------------------------------------------------
 
-def build_in_memory(design, unit_only=False):
+def build_in_memory(design, unit_only=False, branches=True):
     layout = new_layout()
     unit = draw_unit(layout, design)
     drawn = {"duris_unit": unit}
@@ -24,6 +25,13 @@ def build_in_memory(design, unit_only=False):
         name = f"duris_array_{side}"
         drawn[name] = draw_array(layout, unit, design[f"array.{side}.units"], name,
                                  Buses.from_design(design))
+    if not branches:
+        return layout, drawn
+
+    plan = BranchPlan.from_design(design)
+    for side in ("tx", "rx"):
+        drawn[f"duris_branch_{side}"] = draw_branch(layout, drawn[f"duris_array_{side}"], plan,
+                                                    f"duris_branch_{side}")
     return layout, drawn
 
 

@@ -20,6 +20,18 @@ SIZING = "build/size/spdt.json"
 SIDES = ("tx", "rx")
 ARRAYS = tuple(f"array.{side}" for side in SIDES)
 FROM_SIZING = "because the unit counts come from the sizing (make size), not the design file"
+SIZED = "sized"
+
+# branch geometry that the compiler takes from the sizing: key, then its place
+# in the sizer's report
+SIZED_GEOMETRY = {
+    "line_width_um":   ("line", "width_um"),
+    "stub_width_um":   ("stub", "width_um"),
+    "stub_length_um":  ("stub", "length_um"),
+    "stub_plate_um":   ("mim", "stub_um"),
+    "block_plate_um":  ("mim", "block_um"),
+    "mim_feed_um":     ("mim", "feed_um"),
+}
 
 # metal names of the kit's stack, lower to upper
 STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -88,6 +100,16 @@ SCHEMA = {
         "landing_width_um": (float, TOPMETAL2_WIDTH_UM),
         "longest_um": (float, 0.0),
     },
+    "branch": {
+        "port_pad_um": (float, TOPMETAL2_WIDTH_UM),
+        "via_patch_um": (float, TOPMETAL2_WIDTH_UM),
+        "stub_pad_um": (float, TOPMETAL2_WIDTH_UM),
+        "ground_stack_um": (float, 1.0),
+        "clear_um": (float, 0.5),
+        "plane_margin_um": (float, 0.0),
+        "plane_hole_um": (float, 0.5),
+        "plane_pitch_um": (float, 1.0),
+    },
     "budget": {
         "array_coff_pct": (float, 0.0),
         "array_ron_pct": (float, 0.0),
@@ -134,6 +156,9 @@ class Design:
         table, key = dotted.rsplit(".", 1)
         if table in ARRAYS and table not in self.values:
             raise DesignError(f"{self.name}: {dotted} is not set {FROM_SIZING}")
+        if table == SIZED and table not in self.values:
+            raise DesignError(f"{self.name}: {dotted} is not set, because the branch geometry "
+                              "comes from the sizing (make size)")
         return self.values[table][key]
 
 
@@ -223,11 +248,10 @@ def load(path):
 
 
 # ------------------------------------------------------------------------------
-# Unit counts from the sizing
+# Unit counts and branch geometry from the sizing
 # ------------------------------------------------------------------------------
 
-def read_sizing(path, design_name=None):
-    """Unit count of each array, {"tx": N, "rx": N}, from the sizer's report."""
+def _report(path, design_name):
     path = Path(path)
     try:
         report = json.loads(path.read_text())
@@ -245,7 +269,12 @@ def read_sizing(path, design_name=None):
         raise DesignError(f"{path}: no design name")
     if design_name is not None and name != design_name:
         raise DesignError(f"{path}: sized for the design {name!r}, not {design_name!r}")
+    return report
 
+
+def read_sizing(path, design_name=None):
+    """Unit count of each array, {"tx": N, "rx": N}, from the sizer's report."""
+    report = _report(path, design_name)
     arrays = report.get("arrays")
     if not isinstance(arrays, dict):
         raise DesignError(f"{path}: no arrays")
@@ -258,6 +287,18 @@ def read_sizing(path, design_name=None):
     return counts
 
 
+def read_geometry(path, design_name=None):
+    """Line, stub and capacitor dimensions of the branches, in um, from the sizer's report."""
+    report = _report(path, design_name)
+    geometry = {}
+    for key, (table, entry) in SIZED_GEOMETRY.items():
+        section = report.get(table)
+        if not isinstance(section, dict) or entry not in section:
+            raise DesignError(f"{path}: no {table}.{entry}")
+        geometry[key] = _number(f"{path}: {table}.{entry}", section[entry], float, 1e-3)
+    return geometry
+
+
 def with_units(design, tx, rx):
     """The design with the unit count of each array set."""
     values = {table: dict(keys) for table, keys in design.values.items()}
@@ -267,7 +308,17 @@ def with_units(design, tx, rx):
     return Design(name=design.name, values=values)
 
 
-def load_sized(path, sizing_path=SIZING):
+def with_geometry(design, geometry):
+    values = {table: dict(keys) for table, keys in design.values.items()}
+    values[SIZED] = dict(geometry)
+    return Design(name=design.name, values=values)
+
+
+def load_sized(path, sizing_path=SIZING, geometry=True):
+    """The design with its unit counts and, for the branches, the sized geometry."""
     design = load(path)
     counts = read_sizing(sizing_path, design.name)
-    return with_units(design, counts["tx"], counts["rx"])
+    sized = with_units(design, counts["tx"], counts["rx"])
+    if not geometry:
+        return sized
+    return with_geometry(sized, read_geometry(sizing_path, design.name))

@@ -340,7 +340,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        design = design_file.load_sized(args.design, args.sizing)
+        design = design_file.load_sized(args.design, args.sizing, geometry=False)
         config = wiring.read_config(args.signoff)
         unit_table = characterise.read_csv(args.unit_table)
         wiring_at = buses.wiring_corners(config)["tt"][1]

@@ -88,6 +88,10 @@ LAYERS = {
     "TopMetal1":     (126, 0),
     "TopMetal1pin":  (126, 2),
     "TopMetal1txt":  (126, 25),
+    "TopVia2":       (133, 0),
+    "TopMetal2":     (134, 0),
+    "TopMetal2pin":  (134, 2),
+    "TopMetal2txt":  (134, 25),
     "NWell":         (31, 0),
     "Substrate":     (40, 0),
 }

@@ -1,5 +1,5 @@
 # ==============================================================================
-# netlist.py  SPICE schematics of the unit and the arrays
+# netlist.py  SPICE schematics of the unit, arrays and branches
 # ==============================================================================
 
 from pathlib import Path
@@ -17,7 +17,7 @@ _templates = jinja2.Environment(
 )
 
 
-def render(design, source, unit_only=False):
+def render(design, source, unit_only=False, branches=True):
     res_w = design["gate_resistor.width_um"]
     common = {"generator": GENERATOR, "source": source}
     cells = {}
@@ -40,6 +40,16 @@ def render(design, source, unit_only=False):
         cells[name] = _templates.get_template("duris_array.spice.j2").render(
             banner=f"{name}.spice  {side.upper()} shunt array",
             name=name, units=units, **common)
+    if not branches:
+        return cells
+    for side in ("tx", "rx"):
+        name = f"duris_branch_{side}"
+        cells[name] = _templates.get_template("duris_branch.spice.j2").render(
+            banner=f"{name}.spice  {side.upper()} branch, array, DC block and stub end",
+            name=name, array=f"duris_array_{side}",
+            block_plate=f"{design['sized.block_plate_um']:g}",
+            stub_plate=f"{design['sized.stub_plate_um']:g}",
+            feed=f"{design['sized.mim_feed_um']:g}", **common)
     return cells
 
 

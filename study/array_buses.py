@@ -345,11 +345,12 @@ def main(argv):
     names = args.names
 
     try:
-        design = design_file.load_sized(ROOT / "designs" / "spdt_78g.toml", args.sizing)
+        design = design_file.load_sized(ROOT / "designs" / "spdt_78g.toml", args.sizing,
+                                           geometry=False)
     except design_file.DesignError as error:
         print(f"array_buses: {error}", file=sys.stderr)
         return 2
-    schematics = netlist.render(design, "study/array_buses.py")
+    schematics = netlist.render(design, "study/array_buses.py", branches=False)
     schematics = {"duris_unit": schematics["duris_unit"], CELL: schematics[CELL]}
 
     # references: schematic array and extracted units in parallel

@@ -17,7 +17,7 @@ PORTS = {"d", "ctrl", "gnd"}
 @pytest.fixture(scope="module")
 def built(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    compiler.write_all(compiler.build_in_memory(with_units(design, 7, 18)), folder)
+    compiler.write_all(compiler.build_in_memory(with_units(design, 7, 18), branches=False), folder)
     return folder
 
 

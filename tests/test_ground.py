@@ -50,7 +50,7 @@ def only(name):
 @pytest.fixture(scope="module")
 def arrays(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    compiler.write_all(compiler.build_in_memory(with_units(design, 9, 9)), folder)
+    compiler.write_all(compiler.build_in_memory(with_units(design, 9, 9), branches=False), folder)
     return folder
 
 

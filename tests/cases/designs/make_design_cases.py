@@ -32,6 +32,7 @@ CASES = [
     ("narrow_mim_feed", r"(?m)^(feed_um\s*=\s*).*$",                    r"\g<1>0.9",                    "mim.feed_um"),
     ("narrow_feed",     r"(?m)^(\[feed\]\nlanding_width_um\s*=\s*).*$", r"\g<1>1.9",                    "feed.landing_width_um"),
     ("negative_feed",   r"(?m)^(longest_um\s*=\s*).*$",                 r"\g<1>-0.1",                   "feed.longest_um"),
+    ("narrow_port_pad", r"(?m)^(port_pad_um\s*=\s*).*$",                r"\g<1>1.9",                    "branch.port_pad_um"),
 ]
 
 

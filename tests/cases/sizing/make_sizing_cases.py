@@ -9,8 +9,17 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).parent
+
+# array Coff at nominal wiring a sign-off corner, as the proof bench reads it
+ARRAY = {"tt": {"coff_f": 1.00e-13}, "ss": {"coff_f": 1.05e-13}, "ff": {"coff_f": 0.98e-13}}
+LINE  = {"width_um": 17.34, "length_um": 560.0}
+STUB  = {"width_um": 17.34, "length_um": 64.2}
+MIM   = {"stub_um": 15.0, "block_um": 15.0, "feed_um": 2.0}
+
 GOOD = {"generator": "duris size", "design": "spdt_78g",
-        "arrays": {"tx": {"units": 9}, "rx": {"units": 9}}}
+        "arrays": {"tx": {"units": 9, "array": ARRAY}, "rx": {"units": 9, "array": ARRAY}},
+        "line": LINE, "stub": STUB, "mim": MIM}
+NO_SS = {corner: entry for corner, entry in ARRAY.items() if corner != "ss"}
 
 # case name, what it holds, keys changed over GOOD (None drops the key)
 CASES = [
@@ -25,6 +34,12 @@ CASES = [
     ("no_rx",           "no RX array",                {"arrays": {"tx": {"units": 9}}}),
     ("wrong_design",    "sized for another design",   {"design": "spdt_94g"}),
     ("no_design",       "no design name",             {"design": None}),
+    ("no_stub_length",  "a stub without its length",  {"stub": {"width_um": 17.34}}),
+    ("zero_plate",      "a stub end of 0 um",         {"mim": {**MIM, "stub_um": 0.0}}),
+    ("no_ss_entry",     "no RX entry at ss",          {"arrays": {"tx": {"units": 9, "array": ARRAY},
+                                                                  "rx": {"units": 9, "array": NO_SS}}}),
+    ("text_coff",       "the TX Coff at tt as text",  {"arrays": {"tx": {"units": 9, "array": {**ARRAY, "tt": {"coff_f": "100f"}}},
+                                                                  "rx": {"units": 9, "array": ARRAY}}}),
 ]
 
 
