@@ -72,6 +72,11 @@ def _size(args):
                           args.unit_table, "--pending", args.pending, "--out", args.out])
 
 
+def _proof(args):
+    from . import proof
+    _delegate(proof.main, [args.design, "--sizing", args.sizing, "--cells", args.cells])
+
+
 def _floor(args):
     from . import floor
     _delegate(floor.main, [args.design, "--signoff", args.signoff, "--unit-table",
@@ -137,6 +142,13 @@ def main(argv=None):
     floor_.add_argument("--sizing", default=design_file.SIZING)
     floor_.add_argument("--out", default="build/floor")
     floor_.set_defaults(run=_floor)
+
+    proof_ = commands.add_parser("proof", help="sizer, compiled and extracted arrays, "
+                                               "as a signoff command bench")
+    proof_.add_argument("design")
+    proof_.add_argument("--sizing", default=design_file.SIZING)
+    proof_.add_argument("--cells", default="cells")
+    proof_.set_defaults(run=_proof)
 
     args = parser.parse_args(argv)
     try:

@@ -168,13 +168,15 @@ def read_config(path):
 # Bench
 # ------------------------------------------------------------------------------
 
-BENCH = """\
+BENCH_HEAD = """\
 * {title}
 .lib cornerMOSlv.lib mos_{process}
 .lib cornerRES.lib {resistors}
 {includes}
 .temp {temp:g}
+"""
 
+BENCH = """
 X1 d ctrl 0 {cell}
 Vctrl ctrl 0 dc {vdd:g}
 Vd    d    0 dc 0 ac 1
@@ -199,16 +201,27 @@ print coff_f rser_off_ohm
 """
 
 
-def bench(cell, includes, corner, title):
+def _include_lines(includes):
     lines = []
     for include in includes:
         include = Path(include)
         if not include.is_file():
             raise WiringError(f"{include}: netlist is missing")
         lines.append(f".include {include.resolve()}")
-    return BENCH.format(title=title, process=corner.process, resistors=corner.resistors,
-                        includes="\n".join(lines), temp=corner.temp, cell=cell,
-                        vdd=corner.vdd, frequency=FREQUENCY_HZ)
+    return "\n".join(lines)
+
+
+def bench(cell, includes, corner, title):
+    head = BENCH_HEAD.format(title=title, process=corner.process, resistors=corner.resistors,
+                             includes=_include_lines(includes), temp=corner.temp)
+    return head + BENCH.format(cell=cell, vdd=corner.vdd, frequency=FREQUENCY_HZ)
+
+
+def bench_under(header, cell, includes, vdd, title):
+    """The same bench under a sign-off header, which holds the corner's models,
+    temperature and supply."""
+    head = f"* {title}\n{_include_lines([header])}\n{_include_lines(includes)}\n"
+    return head + BENCH.format(cell=cell, vdd=vdd, frequency=FREQUENCY_HZ)
 
 
 def read_printed(output, names, returncode=0):
