@@ -123,22 +123,22 @@ def draw_branch(layout, array, plan, name):
     block = _mim(layout, plan.block_plate, plan.feed_width)
     block_x = snap(node[2] + plan.clear + RING_OUTER)
     feed_y = snap(max(node_y, array_box.top + plan.clear + RING_OUTER + plan.block_plate / 2))
-    if feed_y + plan.via_patch / 2 > node[3]:
+    feed_half = plan.feed_width / 2
+    if feed_y + feed_half + TOPVIA2[2] > node[3]:
         raise ValueError(f"{name}: the DC block's feed clears the array only above the "
                          f"{plan.line_width} um node pad")
     block_y = snap(feed_y - plan.block_plate / 2)
     cell.insert(pya.CellInstArray(block.cell_index(), pya.Trans(pya.Vector(nm(block_x), nm(block_y)))))
-    feed_half = plan.feed_width / 2
-    patch = (snap(node[2] - plan.via_patch), snap(feed_y - plan.via_patch / 2),
-             node[2], snap(feed_y + plan.via_patch / 2))
+    patch = (snap(node[2] - plan.via_patch), snap(max(node[1], feed_y - plan.via_patch / 2)),
+             node[2], snap(min(node[3], feed_y + plan.via_patch / 2)))
     canvas.box("TopMetal1", *patch)
     canvas.box("TopMetal1", patch[0], feed_y - feed_half, block_x - RING_INNER,
                feed_y + feed_half)
     node_cuts = _top_via_array(canvas, *patch)
 
-    # port pad at the end of MINUS, Metal5 up to TopMetal2
+    # port pad from the end of MINUS, Metal5 up to TopMetal2
     minus_end = block_x + plan.block_plate + RING_OUTER
-    port_x1 = snap(minus_end + plan.clear)
+    port_x1 = snap(minus_end)
     port = (port_x1, snap(feed_y - plan.port_pad / 2), snap(port_x1 + plan.port_pad),
             snap(feed_y + plan.port_pad / 2))
     if port[1] < array_box.top + plan.clear:
@@ -165,9 +165,8 @@ def draw_branch(layout, array, plan, name):
 
     # stub end's MINUS to the plane through every metal
     minus_top = plate_y + plan.stub_plate + RING_OUTER
-    ground = (snap(plate_x - RING_OUTER), snap(minus_top + plan.clear),
-              snap(plate_x + plan.stub_plate + RING_OUTER),
-              snap(minus_top + plan.clear + plan.ground_stack))
+    ground = (snap(plate_x - RING_OUTER), snap(minus_top),
+              snap(plate_x + plan.stub_plate + RING_OUTER), snap(minus_top + plan.ground_stack))
     canvas.box("Metal5", centre_x - feed_half, minus_top - RING_OVERLAP, centre_x + feed_half,
                ground[1])
     ground_cuts = canvas.stack("Metal1", "Metal5", *ground)

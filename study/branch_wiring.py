@@ -1,0 +1,128 @@
+# ==============================================================================
+# branch_wiring.py  extracted branch capacitors against their schematic
+# ==============================================================================
+# Run from the project root with the venv after make compile:
+# .venv/bin/python study/branch_wiring.py writes build/study/branch/branch_wiring.csv.
+
+import csv
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from duris import wiring  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "study" / "branch"
+CELLS = ("duris_branch_tx", "duris_branch_rx")
+CORNERS = ("tt", "ss", "ff")
+CAPACITOR_LIBRARIES = {None: "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
+
+# Each pin of the branch is held by a source. With only the driven one at 1 V,
+# the others are shorted to ground in AC, so each run gives one column of Y.
+DECK = """\
+* {cell} capacitors, {view}, {corner}
+.lib cornerMOSlv.lib mos_{process}
+.lib cornerRES.lib {resistors}
+.lib cornerCAP.lib {capacitors}
+{includes}
+.temp {temp:g}
+
+X1 node drain stub port ctrl 0 {cell}
+Vctrl  ctrl  0 dc 0
+Vdrain drain 0 dc 0 ac 0
+Vnode  node  0 dc 0 ac 1
+Vport  port  0 dc 0 ac 0
+Vstub  stub  0 dc 0 ac 0
+
+.control
+set num_threads=1
+set numdgt=12
+ac lin 1 {frequency:.12g} {frequency:.12g}
+let z_block = -1 / (-i(vport))
+let r_block_ohm = real(z_block)
+let x_block_ohm = imag(z_block)
+print r_block_ohm x_block_ohm
+alter vnode ac = 0
+alter vstub ac = 1
+ac lin 1 {frequency:.12g} {frequency:.12g}
+let z_end = 1 / (-i(vstub))
+let r_end_ohm = real(z_end)
+let x_end_ohm = imag(z_end)
+print r_end_ohm x_end_ohm
+.endc
+.end
+"""
+
+FIGURES = ("r_block_ohm", "x_block_ohm", "r_end_ohm", "x_end_ohm")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    resistors: str
+    capacitors: str
+    temp: float
+
+
+def deck(cell, view, corner, includes, frequency):
+    return DECK.format(cell=cell, view=view, corner=corner.name, process=corner.process,
+                       resistors=corner.resistors, capacitors=corner.capacitors,
+                       includes="\n".join(f".include {Path(path).resolve()}" for path in includes),
+                       temp=corner.temp, frequency=frequency)
+
+
+def main():
+    config = wiring.read_config(ROOT / "signoff" / "spdt.toml")
+    limits = wiring.read_limits(ROOT / "signoff" / "spdt.toml")
+    capacitors = {entry["name"]: entry.get("cap") for entry in limits.get("corner", [])}
+    sizing = json.loads((ROOT / "build" / "size" / "spdt.json").read_text())
+    frequency = sizing["tuning_hz"]
+
+    netlists = wiring.signoff_extract(config.path, list(CELLS), OUT / "signoff", root=ROOT)
+    rows = []
+    for cell in CELLS:
+        side = cell.rsplit("_", 1)[1]
+        schematic = [ROOT / "cells" / name for name in
+                     ("duris_unit.spice", f"duris_array_{side}.spice", f"{cell}.spice")]
+        for name in CORNERS:
+            found_corner = config.corners[name]
+            corner = Corner(name, found_corner.process, found_corner.resistors,
+                            CAPACITOR_LIBRARIES[capacitors[name]], found_corner.temp)
+            found = {}
+            for view, includes in (("schematic", schematic), ("extracted", [netlists[cell]])):
+                text = deck(cell, view, corner, includes, frequency)
+                found[view] = wiring.simulate(text, OUT / "runs" / f"{cell}_{view}_{name}",
+                                              lambda output, code: wiring.read_printed(
+                                                  output, FIGURES, code))
+            row = {"cell": cell, "corner": name, "frequency_ghz": frequency / 1e9}
+            for figure in FIGURES:
+                row[f"{figure}_schematic"] = found["schematic"][figure]
+                row[f"{figure}_extracted"] = found["extracted"][figure]
+            rows.append(row)
+
+    OUT.mkdir(parents=True, exist_ok=True)
+    with open(OUT / "branch_wiring.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+    print(f"branch capacitors at {frequency / 1e9:.2f} GHz, schematic against extracted")
+    print(f"{'cell':<17}{'corner':<7}{'block R':>16}{'block X':>18}{'stub end R':>18}"
+          f"{'stub end X':>18}")
+    for row in rows:
+        pairs = "".join(f"{row[f'{figure}_schematic']:>8.3f}{row[f'{figure}_extracted']:>9.3f} "
+                        for figure in FIGURES)
+        print(f"{row['cell']:<17}{row['corner']:<7}{pairs}")
+    if not all(math.isfinite(value) for row in rows for key, value in row.items()
+               if key.endswith(("_schematic", "_extracted"))):
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
