@@ -20,17 +20,17 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - Feed inductance inside a branch never reaches the benches, because sign-off extracts C only. A few pH of feed moves S22 by 2 to 4 dB.
      - high
      - Compact arrays with a centre feed, a bounded feed length, and a series R-L per feed from the line model.
-     - Partly. The arrays are drawn as one row of units with the drain fed at its centre, or as near-square tiles with a centre spine (test_cells). The design file bounds the landing (feed.longest_um), and duris/lines.py gives the feed's series R and L from the landing, the hub stack and the drain rail, with one inductance held to a hand calculation (test_lines). The sizer tunes the stub through the feed (6.72 pH for the row of 13 units, doc/sizing.rst, Section 3). The benches that would carry the feed are not written (pending ``duris:review:R1``).
+     - Partly. The arrays are drawn as one row of units with the drain fed at its centre, or as near-square tiles with a centre spine (test_cells). The design file bounds the landing (feed.longest_um), and duris/lines.py gives the feed's series R and L from the landing, the hub stack and the drain rail, with one inductance held to a hand calculation (test_lines). The sizer tunes the stub through the feed (6.72 pH for the row of 13 units, doc/sizing.rst, Section 3). The branch cells bring the array drain out apart from the node and draw the node pad one landing from the hub (doc/branch_cells.rst, Section 1). The benches that would carry the feed are not written (pending ``duris:review:R1``).
    * - R2
      - A cap_cmim stub end is not a short at 78 GHz, and sizing on it passes sign-off while the real capacitor fails S22.
      - high
      - cap_rfcmim for stub ends and DC blocks, with the plate reactance in the stub length.
-     - Partly. The sizer takes the stub end and the DC block from ngspice runs of the kit's cap_rfcmim at each corner, held to a hand calculation from the model's own expressions (test_mim), and puts the stub end's reactance in the stub length (doc/sizing.rst, Sections 4 and 5). The branch cells that draw them are not built (pending ``duris:review:R2``).
+     - duris_branch_tx and duris_branch_rx draw the stub end and the DC block as the kit's rfcmim PCell, 15 um plates with a 2 um feed from the sizing, and pass drc, lvs and pex in ``signoff run``. The stub end resonates at 69.0 GHz and is +1.70 Ohm at the 78.25 GHz tuning frequency, which the sizer takes off the stub length. test_branch holds that value and the sizer's 78 GHz reactance to an ngspice deck of its own within 5 %. Extracted, the capacitors' reactance agrees with the schematic within 0.01 Ohm, and their resistance is 0.5 to 0.7 Ohm higher (doc/branch_cells.rst, Sections 1 and 2).
    * - R3
      - The PCell's Metal1 strips add about 21 % to the unit Coff, so the array agreement row fails and the stub detunes.
      - high
      - A wiring budget of 8 % of unit Coff, met by trimmed metal and straps on different metals, and characterisation of the extracted unit.
-     - Partly. The unit is drawn as 4 fingers of 5 um with the drain contacted in the middle of its strip. ``make characterise`` measures the extracted unit at every process corner and writes the table that the sizer reads (doc/characterisation.rst). Its extracted Coff is 7.9 % over the device at tt, against a target of 4 %, and test_characterise holds that share to the design file's budget as a listed miss (tests/misses.txt, pending ``duris:wiring:unit_coff``). The proof bench that compares corner by corner needs the sizer (pending ``spdt:spec:coff_agreement``).
+     - Partly. The unit is drawn as 4 fingers of 5 um with the drain contacted in the middle of its strip. ``make characterise`` measures the extracted unit at every process corner and writes the table that the sizer reads (doc/characterisation.rst). Its extracted Coff is 7.9 % over the device at tt, against a target of 4 %, and test_characterise holds that share to the design file's budget as a listed miss (tests/misses.txt, pending ``duris:wiring:unit_coff``). The proof bench compares corner by corner with the same corner's sizer entry and counts units by gate width. The counts agree at tt, ss and ff, and coff_agreement misses at 19 to 20 % (doc/branch_cells.rst, Section 3, pending ``spdt:spec:coff_agreement``).
    * - R4
      - Sizing for isolation alone fails S22 at ss and 86 GHz.
      - high
@@ -95,7 +95,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - On a clean build no extracted array of the new unit count exists when the sizer runs, and a ratio taken from an extracted array would make coff_agreement pass by construction.
      - medium
      - An analytic model of the tile's buses feeds the sizer, and the proof bench compares it with the extracted arrays.
-     - Partly. duris/buses.py gives the arrays' figures from the unit table and an analytic model of the tile's buses, and ``make compare`` holds it against extracted arrays of half, one and twice the design's unit count. On the tile of 18 two-finger units it was within 20 % on the bus shares at tt and at ss with high-resistance wiring. On the present row of four-finger units it is within 20 % at tt and misses at ss with high-resistance wiring, by up to 49 % on the Coff share (doc/unit_wiring.rst, Section 9, and tests/misses.txt). The sizer reads it, and at tt its 13-unit array is 1.4 % below the extraction in Coff. On the row of 6 to 26 units the Coff share at ss with high-resistance wiring misses by 26 to 90 % (tests/misses.txt). The proof bench is not built (pending ``duris:review:R16``).
+     - duris/buses.py gives the arrays' figures from the unit table and an analytic model of the tile's buses, and ``make compare`` holds it against extracted arrays of half, one and twice the design's unit count. The proof bench compares the sizer's array with the extracted one at every sign-off corner: at 13 units its Coff is 1.36 % low at tt, 1.83 % at ss and 1.07 % at ff (doc/branch_cells.rst, Section 3). On the row of 6 to 26 units the bus model's Coff share at ss with high-resistance wiring misses by 26 to 90 %, and those cases stay listed in tests/misses.txt.
 
    * - R17
      - Two rows facing one drain rail were said to cut the bus capacitance to a third of the tile's, but the rail's edges and the drain extensions across each ring give 50 to 80 % of it.
@@ -106,7 +106,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - At ss the sizer's entry takes high-resistance wiring while sign-off extracts with nominal wiring, which alone differs by 2 to 6 %.
      - medium
      - The proof bench takes the sizer's entry at nominal wiring for each corner.
-     - Not yet. The proof bench is not built (pending ``duris:review:R18``).
+     - The proof bench reads the sizer's array at the sign-off corner with nominal wiring (arrays.tx.array.ss and so on in build/size/spdt.json), which the sizer writes beside the high- and low-resistance entries that it sizes with (doc/branch_cells.rst, Section 3).
    * - R19
      - With the line landed over one row, the far rows' current crosses the array to the ground side, about 5 to 7 pH in series with the array, which fails S22 at ss.
      - high
@@ -121,7 +121,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - The compiled netlist is always the smallest of the three Coff values, so a sizer without a bus model passes the 10 % spread while its stub resonates 1.6 GHz low.
      - high
      - The proof bench also prints the sizer's error against the extracted array alone, held within 3 % by an own check.
-     - Not yet. The proof bench is not built (pending ``duris:review:R21``). At tt the sizer's 13-unit array is 1.4 % below make wiring's extraction in Coff (doc/sizing.rst, Section 8).
+     - The proof bench prints sizer_coff_error_pct, and the own row sizer_coff_error in signoff/spdt.toml holds it within 3 % at every corner (1.36, 1.83 and 1.07 % at tt, ss and ff). The fault no_bus_capacitance patches a copy of the bus model to leave the buses' capacitance out, sizes again and fails that row (131.9 fF against 147.1 fF at tt, -10.3 %), while coff_agreement alone would not change.
 
 2. Cases from the second review
 ===============================
@@ -139,7 +139,7 @@ The second review gave two cases, which were found by reading the plan and were 
    * - 1
      - The branch cell joins the array drain, the DC block and the node inside it, so a bench can add the feed only in series with the line. The port then sees the bare array resistance, and isolation reads about 1.7 dB better than the layout gives at ss and 86 GHz.
      - duris_branch_tx and duris_branch_rx bring the array drain out as a pin of its own. duris_spdt joins it to the node in metal, and every RF bench places the modelled feed, ground bus included, between the node and that pin.
-     - Not built yet, so not simulated. The arithmetic holds with ideal elements: the RX node is 5.07 Ohm without the feed and 6.21 Ohm with it, 1.76 dB more voltage at the node. The branch cells, duris_spdt and the sp bench carry the rule in signoff/pending (``duris:review:second_case1``).
+     - Partly. duris_branch_tx and duris_branch_rx bring the array's drain out as the pin drain, apart from the node, and LVS compares them with six distinct ports (doc/branch_cells.rst, Section 1). The case itself is not simulated, because duris_spdt and the sp bench are not built. The arithmetic holds with ideal elements: the RX node is 5.07 Ohm without the feed and 6.21 Ohm with it, 1.76 dB more voltage at the node. The rule stays in signoff/pending for those (``duris:review:second_case1``).
    * - 2
      - In duris_spdt the lines, stubs and branch nodes are all one net in LVS, and the benches join lines and branches in their own netlist. A quarter-wave line landed on the stub's capacitor end instead of the branch node would pass LVS, DRC and every RF row, so a dead TX path could be signed off.
      - An own connectivity check on duris_spdt: with the line and stub strips cut out of the layout, ANT, both branch nodes and both stub ends are separate nets, and each strip touches exactly its two intended nets.

@@ -322,8 +322,8 @@ No single term closes the gap. The feed inductance costs most (2.5 dB of loss an
 
 The model leaves out the items below, and each is a pending row or a listed miss.
 
-- The branch cells and duris_spdt are not drawn, so the feed is the design file's bound and the array's drawn plan, not a drawn branch (``duris:cell:*``, ``duris:step:lines``).
+- duris_spdt is not drawn and the lines step does not read the drawn branches yet, so the feed is the design file's bound and the array's drawn plan, not a drawn branch (``duris:cell:duris_spdt``, ``duris:step:lines``). The extracted branch cells add 0.5 Ohm to the DC block and 0.7 Ohm to the stub end, which the sizer does not carry (doc/branch_cells.rst, Section 2).
 - The sp and acsk benches that would judge the figures on extracted branches are not written (``duris:bench:sp``, ``duris:bench:acsk``).
 - The bus model's Coff share at ss with high-resistance wiring runs 26 to 90 % below the extraction for rows of 6 to 26 units (tests/misses.txt), so the sizer's array Coff at ss is low by about 4 % at 13 units (149.4 fF against 156.1 fF extracted).
 - The bus model's off-state series resistance is 48 % above the extraction's at 13 units and tt (1.537 against 1.038 Ohm, doc/unit_wiring.rst, Section 9), so the sizer's insertion loss is pessimistic. With no off-array series resistance at all the loss at ss falls by 2.5 dB (Section 7), so this error is worth less than that, and it does not close the gap.
-- The proof bench that compares the sizer's entry with the compiled and extracted arrays is not written (``duris:bench:proof``). At tt the sizer's 145.1 fF and 3.04 Ohm sit 1.4 % and 2.8 % below make wiring's extraction of the 13-unit array (147.1 fF and 3.13 Ohm).
+- The proof bench compares the sizer's array Coff with the compiled and extracted arrays at tt, ss and ff. The sizer is 1.36, 1.83 and 1.07 % low (doc/branch_cells.rst, Section 3). At tt its Ron of 3.04 Ohm is 2.8 % below make wiring's extraction of the 13-unit array (3.13 Ohm), which no bench checks.

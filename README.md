@@ -20,7 +20,7 @@ The project needs the tools below. None of them is installed by the project.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, specification rows over corners, committed views and faults |
-| ngspice | unit characterisation, wiring measurements and the kit's cap_rfcmim for the sizer |
+| ngspice | unit characterisation, wiring measurements, the proof bench and the kit's cap_rfcmim for the sizer |
 | Magic | extraction in the kit's high- and low-resistance wiring variants, for the wiring measurement |
 | Magic, Netgen, KLayout | extraction, LVS and DRC, run by `signoff` |
 | IHP SG13G2 kit under $PDK_ROOT | device models and the SG13_dev PCells |
@@ -31,15 +31,17 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS means the desig
 
 ## 3. Cells
 
-The cells below are compiled from the design file, with the unit counts of the sizing (Section 7), which the design file does not type. Layouts go to build/gds/ and are never committed. The schematics in cells/ are committed, and the sign-off compares them with the ones just built.
+The cells below are compiled from the design file, with the unit counts and branch dimensions of the sizing (Section 7), which the design file does not type. Layouts go to build/gds/ and are never committed. The schematics in cells/ are committed, and the sign-off compares them with the ones just built.
 
 | cell | contents | ports |
 |---|---|---|
 | duris_unit | one sg13_lv_nmos of 4 fingers, an rppd gate resistor and a closed ptap ring | d ctrl gnd |
 | duris_array_tx | the sized TX count of duris_unit instances (13 at present) in one row, or in a near-square tile with the plan `tile`, with a centre drain feed | d ctrl gnd |
 | duris_array_rx | the same for the RX branch | d ctrl gnd |
+| duris_branch_tx | duris_array_tx, a cap_rfcmim DC block from the node to the port and a cap_rfcmim stub end one stub length away, over a Metal1 plane; the array's drain is a pin of its own | node drain stub port ctrl gnd |
+| duris_branch_rx | the same with duris_array_rx | node drain stub port ctrl gnd |
 
-The buses of the arrays are described in doc/array_buses.rst, and their dimensions are the [buses] table of the design file. After a change to the netlister or the design file, `make cells` refreshes the committed schematics. After a change to a layout, `make views` refreshes the committed unit table (views/unit_table.csv), wiring table (views/wiring.csv) and bus model comparison (views/bus_model.csv), which the sign-off also compares with the ones just measured.
+The buses of the arrays are described in doc/array_buses.rst, and their dimensions are the [buses] table of the design file. The branch cells take the line and stub widths, the stub length and the capacitor plates from the sizing and their other dimensions from the [branch] table, and doc/branch_cells.rst describes them. After a change to the netlister or the design file, `make cells` refreshes the committed schematics. After a change to a layout, `make views` refreshes the committed unit table (views/unit_table.csv), wiring table (views/wiring.csv) and bus model comparison (views/bus_model.csv), which the sign-off also compares with the ones just measured.
 
 ## 4. Wiring
 
@@ -59,17 +61,21 @@ The sizer needs an array's figures before the array is drawn. `make buses` (`dur
 
 `make size` (`duris size DESIGN`) chooses the unit count of each branch and the stub's tuning frequency together in a 3-port model of the switch built in scikit-rf. The arrays come from the unit table and the bus model, the lines, stubs and branch feeds from the project's analytic model of a TopMetal2 strip over a Metal1 plane (duris/lines.py, with the kit's ITF), and the stub ends and DC blocks from ngspice runs of the kit's cap_rfcmim (duris/mim.py). Isolation is checked at ss with the high-resistance wiring, and S11, S22 and insertion loss at ss and at ff with the low-resistance wiring, over every band point, against the specification's limits and the design file's margins. It writes build/size/spdt.json and prints the sized figures, the misses and a comparison with one stub at ANT. A missed figure must stand on signoff/pending under `duris:size:`. doc/sizing.rst gives the model, its checks and the present sizing, which misses insertion loss, S11 and S22 in the model. study/sizing_levers.py gives the cost of each loss term.
 
-## 8. Files
+## 8. Proof bench
+
+`signoff run` runs the proof bench (`duris proof`, a command bench) at tt, ss and ff. For each array it compares the sizer's unit count and Coff at nominal wiring with the compiled schematic and the extracted layout, counts units by gate width and takes Coff from the Y11 testbench of `make wiring`. It prints unit_count_spread and coff_spread_pct for the rows unit_count_agreement and coff_agreement, and the sizer's Coff error against the extracted array for the project's own row sizer_coff_error (at most 3 %). doc/branch_cells.rst, Section 3, gives the method and the figures. At present the unit counts agree and the sizer is within 1.9 % at every corner, while coff_agreement misses at 19 to 20 %, which is the arrays' wiring (signoff/pending).
+
+## 9. Files
 
 | path | contents |
 |---|---|
 | designs/ | design files, the only place a number of a design is typed; the unit counts come from the sizing |
-| duris/ | the compiler: design reader, netlister, cell layouts (canvas.py, unit_cell.py, array_cell.py, compiler.py), unit characterisation, bus model, floor analysis, line model, cap_rfcmim runs, sizer, wiring measurement and own Magic extraction |
+| duris/ | the compiler: design reader, netlister, cell layouts (canvas.py, unit_cell.py, array_cell.py, branch_cell.py, compiler.py), unit characterisation, bus model, floor analysis, line model, cap_rfcmim runs, sizer, wiring measurement, own Magic extraction and the proof bench (proof.py) |
 | rules/taps.py | own substrate-tap rule (KLayout Python) |
 | rules/ground.py | own array ground connectivity rule (KLayout Python) |
 | benches/ | ngspice benches that `signoff run` runs (unit.sp) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest suites, their inputs (cases/), files cut from elsewhere with the commands that cut them (fixtures/) and the planted faults (faults/) |
+| tests/ | pytest suites, their inputs (cases/), files cut from elsewhere with the commands that cut them (fixtures/) and the planted faults and patches (faults/) |
 | views/ | generated views that are committed (unit_table.csv, wiring.csv, bus_model.csv) |
 | study/ | layout and sizing studies, which make and CI do not run, each writing to its own folder under build/study/ |
 | doc/ | design notes and the design review table |
