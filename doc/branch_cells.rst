@@ -137,7 +137,7 @@ unit_count_agreement is met at every corner. coff_agreement is missed at every c
 4. Checks
 =========
 
-test_proof holds the proof's figures: a spread just past and just within the locked 10 %, the worse array picked in both orders for each printed figure, a sizer entry that lacks a corner, a garbled or foreign sizing file, a Coff given as text, a netlist with no transistor, one without the array and one with a garbled width, and a unit count from a netlist of fingers with one finger short. It runs the bench at tt through ``signoff sim`` and recomputes each array's coff_spread_pct and signed sizer error by hand from the three printed Y11 susceptances. test_branch holds the ports, the array each branch places, the geometry against the sizing, the node apart from the drain, the capacitors clear of the array and the plane within the slot rule.
+test_proof holds the proof's figures: a spread just past and just within the locked 10 %, the worse array picked in both orders for each printed figure, a sizer entry that lacks a corner, a garbled or foreign sizing file, a Coff given as text, a netlist with no transistor, one without the array and one with a garbled width, and a unit count from a netlist of fingers with one finger short. It runs the bench at tt through ``signoff sim`` and recomputes each array's coff_spread_pct and signed sizer error from the three printed Y11 susceptances, with the formulas written out in the test. test_branch holds the ports, the array each branch places, the geometry against the sizing, the node apart from the drain, the capacitors clear of the array and the plane within the slot rule.
 
 5. Not built
 ============

@@ -251,7 +251,8 @@ def load(path):
 # Unit counts and branch geometry from the sizing
 # ------------------------------------------------------------------------------
 
-def _report(path, design_name):
+def read_report(path, design_name=None):
+    """The sizer's report as read from JSON, checked for its generator and design."""
     path = Path(path)
     try:
         report = json.loads(path.read_text())
@@ -274,7 +275,7 @@ def _report(path, design_name):
 
 def read_sizing(path, design_name=None):
     """Unit count of each array, {"tx": N, "rx": N}, from the sizer's report."""
-    report = _report(path, design_name)
+    report = read_report(path, design_name)
     arrays = report.get("arrays")
     if not isinstance(arrays, dict):
         raise DesignError(f"{path}: no arrays")
@@ -289,7 +290,7 @@ def read_sizing(path, design_name=None):
 
 def read_geometry(path, design_name=None):
     """Line, stub and capacitor dimensions of the branches, in um, from the sizer's report."""
-    report = _report(path, design_name)
+    report = read_report(path, design_name)
     geometry = {}
     for key, (table, entry) in SIZED_GEOMETRY.items():
         section = report.get(table)

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import json
 import math
 import os
 import sys
@@ -44,24 +43,24 @@ def sizer_entries(path, corner):
     """Each array's unit count and its Coff at the corner, at nominal wiring."""
     path = Path(path)
     try:
-        report = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ProofError(f"{path}: no sizing report, run make size first") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise ProofError(f"{path}: not a sizing report ({error})") from None
-    if not isinstance(report, dict) or report.get("generator") != design_file.SIZER:
-        raise ProofError(f"{path}: not a report of {design_file.SIZER}")
+        report = design_file.read_report(path)
+    except design_file.DesignError as error:
+        raise ProofError(str(error)) from None
 
+    arrays = report.get("arrays")
+    if not isinstance(arrays, dict):
+        raise ProofError(f"{path}: no arrays")
     entries = {}
     for side in SIDES:
         where = f"{path}: arrays.{side}"
-        array = (report.get("arrays") or {}).get(side)
+        array = arrays.get(side)
         if not isinstance(array, dict):
             raise ProofError(f"{where} is missing")
         units = array.get("units")
         if not isinstance(units, int) or isinstance(units, bool) or units < 1:
             raise ProofError(f"{where}.units is {units!r}, not a count")
-        figures = (array.get("array") or {}).get(corner)
+        corners = array.get("array")
+        figures = corners.get(corner) if isinstance(corners, dict) else None
         if not isinstance(figures, dict):
             raise ProofError(f"{where}.array has no entry for the corner {corner}")
         coff = figures.get("coff_f")

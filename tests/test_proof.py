@@ -106,8 +106,9 @@ def test_sizer_entries(root):
     ("garbled",      "tt", "not a sizing report"),
     ("text_coff",    "tt", "arrays.tx.array.tt.coff_f is '100f'"),
     ("half_units",   "tt", "arrays.tx.units is 2.5"),
-    ("no_arrays",    "tt", "arrays.tx is missing"),
-    ("wrong_generator", "tt", "not a report of duris size"),
+    ("no_arrays",    "tt", "no arrays"),
+    ("no_rx",        "tt", "arrays.tx.array has no entry for the corner tt"),
+    ("wrong_generator", "tt", "generator 'duris buses', not 'duris size'"),
 ])
 def test_bad_sizer_entries_stop(root, case, corner, words):
     with pytest.raises(proof.ProofError, match=re.escape(words)):
