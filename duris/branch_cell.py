@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from .canvas import Canvas, Drawn, nm, pcell, snap
+from .canvas import CUTS, Canvas, Drawn, nm, pcell, snap
 
 # ------------------------------------------------------------------------------
 # cap_rfcmim PCell geometry, about its plate's lower left corner
@@ -16,7 +16,6 @@ RING_OUTER = 5.6
 RING_INNER = 3.6
 RING_OVERLAP = 1.0
 
-TOPVIA2 = (0.9, 1.06, 0.5)
 TOPMETAL2_WIDTH = 2.0
 
 
@@ -63,22 +62,6 @@ def _port_box(drawn, name):
     return next(port.box for port in drawn.ports if port.name == name)
 
 
-def _top_via_array(canvas, x1, y1, x2, y2):
-    """TopVia2 cuts inside a box that both top metals cover."""
-    size, space, enclosure = TOPVIA2
-    pitch = size + space
-    count_x = max(1, int((x2 - x1 - 2 * enclosure - size) // pitch) + 1)
-    count_y = max(1, int((y2 - y1 - 2 * enclosure - size) // pitch) + 1)
-    start_x = snap((x1 + x2 - (count_x - 1) * pitch - size) / 2)
-    start_y = snap((y1 + y2 - (count_y - 1) * pitch - size) / 2)
-    for i in range(count_x):
-        for j in range(count_y):
-            x = start_x + i * pitch
-            y = start_y + j * pitch
-            canvas.box("TopVia2", x, y, x + size, y + size)
-    return count_x * count_y
-
-
 def _mim(layout, plate, feed):
     return pcell(layout, "rfcmim", w=plate * 1e-6, l=plate * 1e-6, wfeed=feed * 1e-6)
 
@@ -94,7 +77,7 @@ def draw_branch(layout, array, plan, name):
 
     if plan.line_width < TOPMETAL2_WIDTH or plan.stub_width < TOPMETAL2_WIDTH:
         raise ValueError(f"{name}: a line or stub under {TOPMETAL2_WIDTH} um of TopMetal2")
-    if plan.feed_width + 2 * TOPVIA2[2] > plan.via_patch:
+    if plan.feed_width + 2 * CUTS["TopVia2"][2] > plan.via_patch:
         raise ValueError(f"{name}: a {plan.via_patch} um via patch is narrower than the feed")
     if plan.stub_length <= 0:
         raise ValueError(f"{name}: a stub of {plan.stub_length} um")
@@ -124,7 +107,7 @@ def draw_branch(layout, array, plan, name):
     block_x = snap(node[2] + plan.clear + RING_OUTER)
     feed_y = snap(max(node_y, array_box.top + plan.clear + RING_OUTER + plan.block_plate / 2))
     feed_half = plan.feed_width / 2
-    if feed_y + feed_half + TOPVIA2[2] > node[3]:
+    if feed_y + feed_half + CUTS["TopVia2"][2] > node[3]:
         raise ValueError(f"{name}: the DC block's feed clears the array only above the "
                          f"{plan.line_width} um node pad")
     block_y = snap(feed_y - plan.block_plate / 2)
@@ -134,7 +117,7 @@ def draw_branch(layout, array, plan, name):
     canvas.box("TopMetal1", *patch)
     canvas.box("TopMetal1", patch[0], feed_y - feed_half, block_x - RING_INNER,
                feed_y + feed_half)
-    node_cuts = _top_via_array(canvas, *patch)
+    node_cuts = canvas.via_array("TopVia2", *patch)
 
     # port pad from the end of MINUS, Metal5 up to TopMetal2
     minus_end = block_x + plan.block_plate + RING_OUTER
@@ -161,7 +144,7 @@ def draw_branch(layout, array, plan, name):
     canvas.box("TopMetal1", *stub_patch)
     canvas.box("TopMetal1", centre_x - feed_half, stub_patch[1], centre_x + feed_half,
                plate_y - RING_INNER)
-    stub_cuts = _top_via_array(canvas, *stub_patch)
+    stub_cuts = canvas.via_array("TopVia2", *stub_patch)
 
     # stub end's MINUS to the plane through every metal
     minus_top = plate_y + plan.stub_plate + RING_OUTER
@@ -222,7 +205,7 @@ def _pad_stack(canvas, box):
     canvas.box("Metal5", *box)
     canvas.box("TopMetal1", *box)
     canvas.box("TopMetal2", *box)
-    counts["TopVia2"] = _top_via_array(canvas, *box)
+    counts["TopVia2"] = canvas.via_array("TopVia2", *box)
     return counts
 
 

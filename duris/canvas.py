@@ -43,6 +43,7 @@ CUTS = {
     "Via3":    (VIA,  VIA_SPACE, METAL_OVER_VIA),
     "Via4":    (VIA,  VIA_SPACE, METAL_OVER_VIA),
     "TopVia1": (0.42, 0.42,      0.42),
+    "TopVia2": (0.9,  1.06,      0.5),
 }
 WIDE_ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
 

@@ -587,14 +587,10 @@ def feed_parts(fixed, plan, corner):
                                     replace(distributed, r_ohm=0.0)]
 
 
-# TopVia2 size, space and enclosure, from the kit's layout rules
-TOP_VIA2_UM = (0.9, 1.06, 0.5)
-
-
 def cut_count(via, width_um, height_um):
     """Cuts of one via level that fit a rectangle."""
     from . import canvas
-    rules = {**canvas.CUTS, "TopVia2": TOP_VIA2_UM}
+    rules = canvas.CUTS
     if via not in rules:
         raise SizeError(f"no layout rules for {via}")
     size, space, enclosure = rules[via]

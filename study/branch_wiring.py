@@ -13,13 +13,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from duris import wiring  # noqa: E402
+from duris import mim, wiring  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "study" / "branch"
 CELLS = ("duris_branch_tx", "duris_branch_rx")
 CORNERS = ("tt", "ss", "ff")
-CAPACITOR_LIBRARIES = {None: "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
 
 # Each pin of the branch is held by a source. With only the driven one at 1 V,
 # the others are shorted to ground in AC, so each run gives one column of Y.
@@ -78,8 +77,7 @@ def deck(cell, view, corner, includes, frequency):
 
 def main():
     config = wiring.read_config(ROOT / "signoff" / "spdt.toml")
-    limits = wiring.read_limits(ROOT / "signoff" / "spdt.toml")
-    capacitors = {entry["name"]: entry.get("cap") for entry in limits.get("corner", [])}
+    capacitors = mim.corner_capacitors(ROOT / "signoff" / "spdt.limits.toml")
     sizing = json.loads((ROOT / "build" / "size" / "spdt.json").read_text())
     frequency = sizing["tuning_hz"]
 
@@ -92,7 +90,7 @@ def main():
         for name in CORNERS:
             found_corner = config.corners[name]
             corner = Corner(name, found_corner.process, found_corner.resistors,
-                            CAPACITOR_LIBRARIES[capacitors[name]], found_corner.temp)
+                            capacitors[name].capacitors, found_corner.temp)
             found = {}
             for view, includes in (("schematic", schematic), ("extracted", [netlists[cell]])):
                 text = deck(cell, view, corner, includes, frequency)
