@@ -5,8 +5,8 @@
 import math
 from dataclasses import dataclass
 
-from .canvas import (CLEAR, CUT_ABOVE, METAL_OVER_VIA, METALS, VIA, Canvas, Drawn, Port, nm,
-                     snap)
+from .canvas import (CLEAR, CUT_ABOVE, DBU, METAL_OVER_VIA, METALS, VIA, Canvas, Drawn, Port,
+                     nm, snap)
 
 
 # ------------------------------------------------------------------------------
@@ -120,6 +120,7 @@ class _Placement:
     places:     list    # row, x and y of every unit
     flipped:    set     # row and x of the mirrored units
     row_places: list    # x of every unit, row by row
+    transforms: list    # placement of every unit, in netlist order
 
     @property
     def total_w(self):
@@ -202,12 +203,32 @@ def draw_array(layout, unit, units, name, buses=None):
     # ground
     left_edge, right_edge = _ground(canvas, tile, plan)
 
-    # ports
+    # ports, and each unit's gate net named as in the schematic
     _ports(canvas, drawn, tile, frame, rails, left_edge, right_edge, plan)
+    gates = gate_labels(canvas, unit, tile.transforms)
     drawn.anchors = {"grid": (tile.columns, tile.rows),
                      "size": (right_edge - left_edge, tile.total_h + buses.bar_height),
-                     "plan": plan}
+                     "plan": plan, "gates": gates}
     return drawn
+
+
+# The extraction carries rfmode=1 only onto fingers whose gate net keeps a
+# schematic name, and the arrays' gate nets are inner nets of repeated units,
+# so each one is labelled with its flattened schematic name.
+def gate_labels(canvas, unit, transforms, prefix=""):
+    """Label xuN/g on the gate of each unit, N in netlist order; the labels and
+    their places."""
+    import pya
+    gate_x, gate_y = unit.anchors["gate"]
+    point = pya.Point(nm(gate_x), nm(gate_y))
+    labels = []
+    for index, trans in enumerate(transforms, start=1):
+        placed = trans * point
+        name = f"{prefix}xu{index}/g"
+        x, y = placed.x * DBU, placed.y * DBU
+        canvas.label(name, "Metal1", x, y)
+        labels.append((name, x, y))
+    return labels
 
 
 def _place_units(name, cell, unit, units, buses):
@@ -227,6 +248,7 @@ def _place_units(name, cell, unit, units, buses):
     # Units left of the centre can be mirrored, which brings their drain bars closer to the
     # spine and shortens every rail.
     places = []
+    transforms = []
     flipped = set()
     for index in range(units):
         row, column = divmod(index, columns)
@@ -241,9 +263,10 @@ def _place_units(name, cell, unit, units, buses):
             flipped.add((row, x))
         cell.insert(pya.CellInstArray(unit.cell.cell_index(), trans))
         places.append((row, x, y))
+        transforms.append(trans)
     row_places = [[x for r, x, _ in places if r == row] for row in range(rows)]
     return _Placement(unit, buses, columns, rows, unit_w, unit_h, unit.anchors["ring"],
-                      places, flipped, row_places)
+                      places, flipped, row_places, transforms)
 
 
 def _frame(name, tile):

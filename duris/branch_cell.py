@@ -12,6 +12,9 @@ from .canvas import CUTS, Canvas, Drawn, nm, pcell, snap
 
 # The feeds leave the plate at its middle: PLUS on TopMetal1 to the west and
 # MINUS on Metal5 to the east, each running to the outer edge of the Metal1 ring.
+# instance name of the array in the branch schematic, lower case as extracted
+ARRAY_INSTANCE = "xa"
+
 RING_OUTER = 5.6
 RING_INNER = 3.6
 RING_OVERLAP = 1.0
@@ -175,6 +178,10 @@ def draw_branch(layout, array, plan, name):
     canvas.port(drawn, "port", "TopMetal2", *port)
     canvas.port(drawn, "ctrl", *_layer_box(array, "ctrl"))
     canvas.port(drawn, "gnd", *_layer_box(array, "gnd"))
+
+    # the array's gate labels again, under the array instance's schematic name
+    for name, x, y in array.anchors["gates"]:
+        canvas.label(f"{ARRAY_INSTANCE}/{name}", "Metal1", x, y)
 
     drawn.anchors.update({
         "node": node, "stub": stub_pad, "port": port, "drain": drain, "hub_top": hub_top,

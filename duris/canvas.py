@@ -129,6 +129,14 @@ class Canvas:
         drawn.ports.append(Port(name, metal, (x1, y1, x2, y2)))
 
 
+    def label(self, name, metal, x, y):
+        """A net name on metal that is no port, for the extraction to keep."""
+        import pya
+        text = pya.Text(name, pya.Trans(nm(x), nm(y)))
+        self.cell.shapes(self.layer(metal + "txt")).insert(text)
+        self.cell.shapes(self.layer(metal)).insert(text)
+
+
 def new_layout():
     import pya
     layout = pya.Layout()

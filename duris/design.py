@@ -36,6 +36,13 @@ SIZED_GEOMETRY = {
 # metal names of the kit's stack, lower to upper
 STACK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
+# sg13_lv_nmos model of the switch fingers, by its design-file name, as the
+# rfmode value of the kit's subcircuit; "rf" holds the gate and substrate networks
+DEVICE_MODELS = {"rf": 1, "default": 0}
+
+# one multi-finger device, or one device a finger as Magic extracts it
+DEVICE_FORMS = ("multi", "fingers")
+
 # least plate side and feed width of the kit's cap_rfcmim, from its model, and
 # the least TopMetal2 width (TM2.a)
 MIM_SIDE_UM = 7.0
@@ -62,6 +69,8 @@ SCHEMA = {
         "drain_bar": (str, ("over", "above")),
         "gate_bar": (str, ("top", "bottom")),
         "gate_strap_metal": (int, 1),
+        "model": (str, tuple(DEVICE_MODELS)),
+        "netlist_form": (str, DEVICE_FORMS),
     },
     "gate_resistor": {
         "ohms": (float, 200.0),

@@ -29,7 +29,8 @@ class MagicError(Exception):
 # ------------------------------------------------------------------------------
 
 # Magic joins every label of one name into one ideal node, so the units' own
-# d, ctrl and gnd labels are dropped before the array is flattened.
+# d, ctrl and gnd labels are dropped before the array is flattened, and so are
+# the top cell's gate-net names, which only sign-off's extraction reads.
 def flatten(source, cell, target):
     import klayout.db as db
 
@@ -45,12 +46,11 @@ def flatten(source, cell, target):
     if top is None:
         raise MagicError(f"{source}: no cell {cell}")
     for child in layout.each_cell():
-        if child.cell_index() == top.cell_index():
-            continue
         for index in layout.layer_indexes():
             shapes = child.shapes(index)
             for text in list(shapes.each(db.Shapes.STexts)):
-                shapes.erase(text)
+                if child.cell_index() != top.cell_index() or text.text.string not in PORTS:
+                    shapes.erase(text)
     top.flatten(True)
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
@@ -151,7 +151,8 @@ def gate_resistor(schematic):
 def simulable(text, cell, resistor, resistance_scale=1.0):
     """Magic's netlist made ready for ngspice.
 
-    Devices get pre_layout=0, as extracted devices must, and the folded rppd
+    Devices get pre_layout=0, as extracted devices must, and rfmode=1, the
+    kit's RF model that every switch finger is simulated on. The folded rppd
     gets the schematic's segment length and bend count, because Magic gives
     its whole length. Wiring resistors are scaled by resistance_scale.
     """
@@ -184,8 +185,10 @@ def simulable(text, cell, resistor, resistance_scale=1.0):
             words[3] = f"{ohms * resistance_scale:.6g}"
             line = " ".join(words)
         elif kind == "x" and "sg13_lv_nmos" in words:
+            words = [w for w in words if not w.lower().startswith("rfmode=")]
             if not any(w.startswith("pre_layout=") for w in words):
-                line = f"{line} pre_layout=0"
+                words.append("pre_layout=0")
+            line = " ".join(words + ["rfmode=1"])
         elif kind == "x" and "rppd" in words:
             model = words.index("rppd")
             kept = [w for w in words[model + 1:] if w.split("=")[0] not in ("w", "l", "b")]

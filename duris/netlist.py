@@ -6,7 +6,9 @@ from pathlib import Path
 
 import jinja2
 
+from . import design as design_file
 from . import kit
+from .branch_cell import ARRAY_INSTANCE
 
 GENERATOR = "duris netlist"
 
@@ -17,13 +19,54 @@ _templates = jinja2.Environment(
 )
 
 
+def rfmode(design):
+    """rfmode of the kit's sg13_lv_nmos for the design's device model."""
+    name = design["unit.model"]
+    if name not in design_file.DEVICE_MODELS:
+        raise ValueError(f"unit.model: {name!r} is not one of "
+                         f"{', '.join(design_file.DEVICE_MODELS)}")
+    return design_file.DEVICE_MODELS[name]
+
+
+# the kit model's diffusion lengths of an outer strip and of a strip shared by
+# two fingers (z1 and z2 of sg13_lv_nmos), in um
+OUTER_STRIP_UM = 0.34
+SHARED_STRIP_UM = 0.38
+
+
+def finger_diffusions(fingers, finger_width_um):
+    """ad, pd, as and ps of each finger of a row of strips S D S D ..., where a
+    strip between two fingers gives each of them half its area."""
+    def strip(index):
+        if index in (0, fingers):
+            return (finger_width_um * OUTER_STRIP_UM, 2 * (finger_width_um + OUTER_STRIP_UM))
+        return (finger_width_um * SHARED_STRIP_UM / 2, finger_width_um + SHARED_STRIP_UM)
+
+    found = []
+    for finger in range(1, fingers + 1):
+        left, right = finger - 1, finger
+        drain, source = (left, right) if left % 2 else (right, left)
+        (drain_area, drain_edge), (source_area, source_edge) = strip(drain), strip(source)
+        found.append({"ad": f"{drain_area:.6g}p", "pd": f"{drain_edge:.6g}u",
+                      "as_": f"{source_area:.6g}p", "ps": f"{source_edge:.6g}u"})
+    return found
+
+
 def render(design, source, unit_only=False, branches=True):
     res_w = design["gate_resistor.width_um"]
+    form = design["unit.netlist_form"]
+    if form not in design_file.DEVICE_FORMS:
+        raise ValueError(f"unit.netlist_form: {form!r} is not one of "
+                         f"{', '.join(design_file.DEVICE_FORMS)}")
     common = {"generator": GENERATOR, "source": source}
     cells = {}
     cells["duris_unit"] = _templates.get_template("duris_unit.spice.j2").render(
         banner="duris_unit.spice  shunt switch unit, nmos and gate resistor",
         width=design["unit.fingers"] * design["unit.finger_width_um"],
+        finger_width=design["unit.finger_width_um"],
+        finger_list=finger_diffusions(design["unit.fingers"], design["unit.finger_width_um"]),
+        form=form,
+        rfmode=rfmode(design),
         length=design["unit.length_um"],
         fingers=design["unit.fingers"],
         res_w=res_w,
@@ -46,7 +89,7 @@ def render(design, source, unit_only=False, branches=True):
         name = f"duris_branch_{side}"
         cells[name] = _templates.get_template("duris_branch.spice.j2").render(
             banner=f"{name}.spice  {side.upper()} branch, array, DC block and stub end",
-            name=name, array=f"duris_array_{side}",
+            name=name, array=f"duris_array_{side}", instance=ARRAY_INSTANCE.upper(),
             block_plate=f"{design['sized.block_plate_um']:g}",
             stub_plate=f"{design['sized.stub_plate_um']:g}",
             feed=f"{design['sized.mim_feed_um']:g}", **common)

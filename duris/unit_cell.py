@@ -183,6 +183,8 @@ def draw_unit(layout, design, name="duris_unit"):
         "active": (offset_x, offset_y, device.width + offset_x, device.height + offset_y),
         "strips": strips.contacts,
         "landing": _moved((bar[0], bar[1], bar[2], landing_top), offset_x, offset_y),
+        # the gate net's Metal1 over the poly contact, where the arrays name it
+        "gate": (gate.x + offset_x, gate.y + offset_y),
         # where source Metal1 meets the ring's lower and upper sides
         "source_ends": [(x + offset_x, end) for x, _, reaches_top, _ in strips.sources
                         for end in (("bottom", "top") if reaches_top and not keys.above

@@ -34,7 +34,8 @@ def _sizing(root, case):
 BAD_DESIGNS = ["missing_key", "non_numeric", "unknown_key", "typed_units", "bool_value",
                "garbled", "empty_sweep", "scalar_sweep", "unknown_plan", "zero_centre",
                "zero_port", "zero_tuning", "negative_margin", "zero_max_units", "unknown_plane",
-               "small_mim", "narrow_mim_feed", "narrow_feed", "negative_feed", "narrow_port_pad"]
+               "small_mim", "narrow_mim_feed", "narrow_feed", "negative_feed", "narrow_port_pad",
+               "missing_model", "unknown_model", "unknown_form"]
 
 
 @pytest.mark.parametrize("case", BAD_DESIGNS)
@@ -121,14 +122,66 @@ def test_array_repeats_units(design, units):
         assert not any(re.search(r"\bm\s*=", line) for line in instances)
 
 
-def test_unit_netlist(design):
-    text = netlist.render(design, "test", unit_only=True)["duris_unit"]
-    device = next(line for line in text.splitlines() if line.startswith("XM1"))
-    assert "sg13_lv_nmos" in device
-    assert f"ng={design['unit.fingers']}" in device
+def _unit_with(design, **changes):
+    values = {table: dict(keys) for table, keys in design.values.items()}
+    for key, value in changes.items():
+        values["unit"][key] = value
+    return design_file.Design(design.name, values)
+
+
+def _devices(text):
+    return [line.split() for line in text.splitlines()
+            if line.startswith("X") and "sg13_lv_nmos" in line.split()]
+
+
+def test_unit_netlist_multi(design):
+    multi = _unit_with(design, netlist_form="multi")
+    text = netlist.render(multi, "test", unit_only=True)["duris_unit"]
+    devices = _devices(text)
+    assert len(devices) == 1
     width = design["unit.fingers"] * design["unit.finger_width_um"]
-    assert f"w={width:.3f}u" in device
+    assert f"w={width:.3f}u" in devices[0] and f"ng={design['unit.fingers']}" in devices[0]
+    assert "rfmode=1" in devices[0] and not any(w.startswith("pre_layout") for w in devices[0])
     assert "rppd" in text and f"b={design['gate_resistor.bends']}" in text
+
+
+def test_unit_netlist_fingers(design):
+    text = netlist.render(design, "test", unit_only=True)["duris_unit"]
+    devices = _devices(text)
+    assert design["unit.netlist_form"] == "fingers"
+    assert len(devices) == design["unit.fingers"]
+    for words in devices:
+        assert f"w={design['unit.finger_width_um']:.3f}u" in words and "ng=1" in words
+        assert words[-2:] == ["pre_layout=0", "rfmode=1"]
+    assert len({words[0] for words in devices}) == len(devices)
+
+
+@pytest.mark.parametrize("form", ["multi", "fingers"])
+def test_default_model_writes_rfmode_zero(design, form):
+    plain = _unit_with(design, model="default", netlist_form=form)
+    devices = _devices(netlist.render(plain, "test", unit_only=True)["duris_unit"])
+    assert devices and all("rfmode=0" in words for words in devices)
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("model", "fast", "unit.model"),
+    ("netlist_form", "folded", "unit.netlist_form"),
+])
+def test_unknown_model_or_form_fails(design, key, value, words):
+    with pytest.raises(ValueError, match=words):
+        netlist.render(_unit_with(design, **{key: value}), "test", unit_only=True)
+
+
+def test_finger_diffusions_by_hand():
+    # 4 fingers of 5 um on S D S D S: both drains shared, two outer sources
+    found = netlist.finger_diffusions(4, 5.0)
+    assert [finger["ad"] for finger in found] == ["0.95p"] * 4
+    assert [finger["pd"] for finger in found] == ["5.38u"] * 4
+    assert [finger["as_"] for finger in found] == ["1.7p", "0.95p", "0.95p", "1.7p"]
+    assert [finger["ps"] for finger in found] == ["10.68u", "5.38u", "5.38u", "10.68u"]
+    # one finger has both strips outside
+    assert netlist.finger_diffusions(1, 2.0) == [{"ad": "0.68p", "pd": "4.68u",
+                                                  "as_": "0.68p", "ps": "4.68u"}]
 
 
 def test_committed_netlists_say_generated(root):

@@ -211,7 +211,7 @@ def test_magic_netlist_made_simulable():
     lines = text.splitlines()
     assert ".subckt duris_unit d ctrl gnd" in lines
     nmos = next(line for line in lines if "sg13_lv_nmos" in line)
-    assert nmos.endswith("pre_layout=0")
+    assert nmos.endswith("pre_layout=0 rfmode=1")
     rppd = next(line for line in lines if " rppd " in line)
     assert rppd == "X0 ctrl.t0 g.t0 gnd.t2 rppd w=0.500u l=2.420u b=1 postsim=1"
     resistors = {line.split()[0]: float(line.split()[3]) for line in lines if line.startswith("R")}

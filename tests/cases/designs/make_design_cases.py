@@ -33,6 +33,9 @@ CASES = [
     ("narrow_feed",     r"(?m)^(\[feed\]\nlanding_width_um\s*=\s*).*$", r"\g<1>1.9",                    "feed.landing_width_um"),
     ("negative_feed",   r"(?m)^(longest_um\s*=\s*).*$",                 r"\g<1>-0.1",                   "feed.longest_um"),
     ("narrow_port_pad", r"(?m)^(port_pad_um\s*=\s*).*$",                r"\g<1>1.9",                    "branch.port_pad_um"),
+    ("missing_model",   r"(?m)^model\s*=.*\n",                           "",                             "unit.model"),
+    ("unknown_model",   r"(?m)^(model\s*=\s*).*$",                        r'\1"fast"',                   "unit.model"),
+    ("unknown_form",    r"(?m)^(netlist_form\s*=\s*).*$",                 r'\1"folded"',                 "unit.netlist_form"),
 ]
 
 
