@@ -8,6 +8,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -26,9 +27,17 @@ SIGNED       = ("xon_ohm",)
 GENERATOR    = "duris characterise"
 PROCESSES    = ("tt", "ss", "ff", "sf", "fs")
 
+# device models and forms of the table; the sizer takes the RF model on the
+# extracted unit, which Magic gives as one device a finger
+MODELS       = tuple(design_file.DEVICE_MODELS)
+FORMS        = design_file.DEVICE_FORMS
+SIZED_MODEL  = "rf"
+EXTRACTED_FORM = "fingers"
+
 # The deck prints Q and Ron times Coff beside the figures they come from, and
 # each must agree with them to its printed precision.
 CONSISTENCY = 1e-5
+TIMEOUT_S   = 600
 
 # wiring variant taken with each sign-off corner's conditions, beside nominal
 WIRING_AT = {device_corner: variant for _, device_corner, variant in wiring.CORNERS
@@ -146,10 +155,15 @@ def _changed(design, changes):
 
 
 def widened(design, width):
-    """The unit with another finger width, its contact rows scaled with the width."""
+    """The unit with another finger width and the same gate width, its fingers
+    counted again and its contact rows scaled with the width."""
+    gate = design["unit.finger_width_um"] * design["unit.fingers"]
+    fingers = gate / width
+    if abs(fingers - round(fingers)) > 1e-6 or round(fingers) < 1:
+        raise CharacteriseError(f"a {gate:g} um gate does not split into fingers of {width:g} um")
     scale = width / design["unit.finger_width_um"]
     rows = unit_cell.contact_rows(width)
-    changes = {"unit.finger_width_um": width}
+    changes = {"unit.finger_width_um": width, "unit.fingers": round(fingers)}
     for key in ("unit.drain_contacts", "unit.source_contacts"):
         changes[key] = min(rows, max(1, round(design[key] * scale)))
     return _changed(design, changes)
@@ -172,6 +186,10 @@ def regrouped(design, fingers):
     product with the gate width, so the off-state Q stays."""
     ohms = design["gate_resistor.ohms"] * design["unit.fingers"] / fingers
     return resized(_changed(design, {"unit.fingers": fingers}), ohms)
+
+
+def with_model(design, model, form):
+    return _changed(design, {"unit.model": model, "unit.netlist_form": form})
 
 
 def number_name(value):
@@ -207,36 +225,47 @@ class Point:
     view: str
     wiring: str
     variant: Variant
+    model: str = SIZED_MODEL
+    form: str = EXTRACTED_FORM
 
     def run(self, source):
-        return (self.process, self.condition.name, self.variant.name, source)
+        return (self.process, self.condition.name, self.variant.name, self.model, source)
 
     def sources(self):
         if self.view == "device":
-            return ["device"]
+            return [f"device_{self.form}"]
         if self.wiring == "nominal":
             return ["signoff"]
         return ["signoff", "magic_nominal", f"magic_{self.wiring}"]
 
 
+def _views(process, condition, variant, models, wiring_at=None):
+    points = []
+    for model in models:
+        for form in FORMS:
+            points.append(Point(process, condition, "device", "none", variant, model, form))
+        points.append(Point(process, condition, "unit", "nominal", variant, model))
+        if wiring_at:
+            points.append(Point(process, condition, "unit", wiring_at, variant, model))
+    return points
+
+
 def plan(processes, found_conditions, found_variants):
     """Every process at every sign-off condition and the extra points of its own
-    process; the sweeps at each sign-off corner's own process only."""
+    process, under both models and in both device forms; the sweeps at each
+    sign-off corner's own process, under the RF model only."""
     base, *swept = found_variants
     points = []
     for condition in found_conditions:
         for process in processes:
             if not condition.signoff and process != condition.process:
                 continue
-            points.append(Point(process, condition, "device", "none", base))
-            points.append(Point(process, condition, "unit", "nominal", base))
-            if condition.signoff and condition.name in WIRING_AT:
-                points.append(Point(process, condition, "unit", WIRING_AT[condition.name], base))
+            wiring_at = WIRING_AT.get(condition.name) if condition.signoff else None
+            points += _views(process, condition, base, MODELS, wiring_at)
     for variant in swept:
         for condition in found_conditions:
             if condition.signoff and condition.process in processes:
-                points.append(Point(condition.process, condition, "device", "none", variant))
-                points.append(Point(condition.process, condition, "unit", "nominal", variant))
+                points += _views(condition.process, condition, variant, (SIZED_MODEL,))
     return points
 
 
@@ -306,6 +335,45 @@ def simulate(deck_text, folder):
 # Netlists
 # ------------------------------------------------------------------------------
 
+RFMODE = re.compile(r"(?i)^rfmode=")
+
+
+def set_rfmode(text, value, require=None):
+    """The netlist with rfmode=value on every sg13_lv_nmos line. With require,
+    every such line must already carry rfmode=require."""
+    lines, fingers = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][:1].lower() == "x" and "sg13_lv_nmos" in (w.lower() for w in words):
+            fingers += 1
+            given = [w.split("=", 1)[1] for w in words if RFMODE.match(w)]
+            if require is not None and given != [str(require)]:
+                raise CharacteriseError(f"a finger without rfmode={require}: {line.strip()}")
+            line = " ".join([w for w in words if not RFMODE.match(w)] + [f"rfmode={value}"])
+        lines.append(line)
+    if not fingers:
+        raise CharacteriseError("a netlist without sg13_lv_nmos")
+    return "\n".join(lines) + "\n"
+
+
+def model_copy(path, model, folder):
+    """The extracted netlist at path under the given model, checked to carry the
+    RF model on every finger as extracted."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    try:
+        text = set_rfmode(text, design_file.DEVICE_MODELS[model], require=1)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    target = Path(folder) / f"{path.stem}_{model}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target
+
+
 def draw_variant(variant, folder, source):
     """Schematic, layout and extraction set-up of a swept unit under folder."""
     folder = Path(folder)
@@ -321,14 +389,97 @@ def draw_variant(variant, folder, source):
     return schematic
 
 
-def netlists(config, found_variants, points, out, jobs, source):
-    """Schematic and extracted netlists of each variant, and the own Magic netlists
-    of the base unit in each wiring variant."""
+def device_netlists(found_variants, out, source):
+    """Schematic of each variant under each model and in each device form."""
+    found = {}
+    for variant in found_variants:
+        models = MODELS if variant.name == "base" else (SIZED_MODEL,)
+        for model in models:
+            for form in FORMS:
+                text = netlist.render(with_model(variant.design, model, form), source,
+                                      unit_only=True)[UNIT]
+                path = Path(out) / "device" / f"{variant.name}_{model}_{form}.spice"
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(text)
+                found[(variant.name, model, form)] = path
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Checks of a swept unit before its figures count
+# ------------------------------------------------------------------------------
+
+CHECKS = ("taps", "drc", "lvs")
+
+
+def check_variant(folder, design_path):
+    """Tap rule, drc and lvs of a drawn variant: {check: (passed, words)}."""
+    folder = Path(folder).resolve()
+    gds = folder / "gds" / f"{UNIT}.gds"
+    results = {}
+    rule = Path(__file__).resolve().parent.parent / "rules" / "taps.py"
+    try:
+        done = subprocess.run([sys.executable, str(rule), "--design", str(Path(design_path).resolve()),
+                               str(gds)], capture_output=True, text=True, timeout=TIMEOUT_S,
+                              stdin=subprocess.DEVNULL)
+        words = (done.stdout + done.stderr).strip().splitlines()
+        results["taps"] = (done.returncode == 0 and "taps: PASS" in words,
+                           words[-1] if words else "no output")
+    except subprocess.TimeoutExpired:
+        results["taps"] = (False, f"timed out after {TIMEOUT_S} s")
+
+    tool = shutil.which("signoff")
+    if tool is None:
+        raise CharacteriseError("signoff is not on PATH")
+    report = folder / "build" / "signoff" / "unit" / "report.json"
+    report.unlink(missing_ok=True)
+    try:
+        subprocess.run([tool, "run", "unit.toml", "--only", "drc,lvs"], cwd=folder,
+                       capture_output=True, text=True, timeout=TIMEOUT_S, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        pass
+    try:
+        checks = json.loads(report.read_text())["checks"]
+    except (OSError, ValueError, KeyError, TypeError):
+        checks = {}
+    for name in ("drc", "lvs"):
+        entry = checks.get(name) if isinstance(checks, dict) else None
+        if not isinstance(entry, dict):
+            results[name] = (False, f"no {name} result in {report}")
+            continue
+        items = entry.get("items") or []
+        words = "; ".join(str(item.get("text", "")) for item in items if isinstance(item, dict))
+        results[name] = (entry.get("status") == "pass", words or entry.get("status", ""))
+    return results
+
+
+def netlists(config, found_variants, points, out, jobs, source, design_path):
+    """Device netlists of each variant, sign-off extractions of the base unit and
+    of each swept unit that passes its checks, and the own Magic netlists of the
+    base unit in each wiring variant; each extraction is copied once a model.
+
+    Returns the netlists, the variants kept and the verdict on each swept one.
+    """
     out = Path(out)
-    schematic = {"base": config.schematic_of(UNIT)}
+    devices = device_netlists(found_variants, out, source)
+
     # the kit's PCells load badly from several threads, so drawing is serial
+    drawn, verdicts = [found_variants[0]], {}
     for variant in found_variants[1:]:
-        schematic[variant.name] = draw_variant(variant, out / "variants" / variant.name, source)
+        try:
+            draw_variant(variant, out / "variants" / variant.name, source)
+        except (ValueError, kit.KitError, RuntimeError) as error:
+            verdicts[variant.name] = {"drawn": (False, str(error))}
+            continue
+        drawn.append(variant)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        checked = pool.map(lambda variant: check_variant(out / "variants" / variant.name,
+                                                         design_path), drawn[1:])
+        for variant, result in zip(drawn[1:], checked):
+            verdicts[variant.name] = {"drawn": (True, ""), **result}
+    kept = [variant for variant in drawn
+            if variant.name == "base" or all(ok for ok, _ in verdicts[variant.name].values())]
 
     def extract(variant):
         if variant.name == "base":
@@ -351,41 +502,53 @@ def netlists(config, found_variants, points, out, jobs, source):
         return wiring.magic_extract(config, flat, UNIT, variant, temp, folder)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        extracted = pool.map(extract, found_variants)
+        extracted = pool.map(extract, kept)
         own_built = pool.map(own_netlist, tasks)
-        extracted = {variant.name: path for variant, path in zip(found_variants, extracted)}
+        extracted = {variant.name: path for variant, path in zip(kept, extracted)}
         own = {("nominal" if temp is None else f"{variant}_{temp:g}"): path
                for (variant, temp), path in zip(tasks, own_built)}
-    return schematic, extracted, own
+
+    copies = out / "models"
+    models = {}
+    for variant in kept:
+        for model in (MODELS if variant.name == "base" else (SIZED_MODEL,)):
+            models[("signoff", variant.name, model)] = model_copy(
+                extracted[variant.name], model, copies / "signoff" / variant.name)
+    for key, path in own.items():
+        for model in MODELS:
+            models[("own", key, model)] = model_copy(path, model, copies / "own" / key)
+    return devices, models, kept, verdicts
 
 
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
 
-def measure(points, bench_text, schematic, extracted, own, out, jobs):
-    """Figures of every run, keyed by (process, condition, variant, source)."""
+def measure(points, bench_text, devices, models, out, jobs):
+    """Figures of every run, keyed by (process, condition, variant, model, source)."""
     runs = {}
     for point in points:
         for source in point.sources():
             key = point.run(source)
             if key in runs:
                 continue
-            if source == "device":
-                includes = [schematic[point.variant.name]]
+            if source.startswith("device_"):
+                includes = [devices[(point.variant.name, point.model, point.form)]]
             elif source == "signoff":
-                includes = [extracted[point.variant.name]]
+                includes = [models[("signoff", point.variant.name, point.model)]]
             elif source == "magic_nominal":
-                includes = [own["nominal"]]
+                includes = [models[("own", "nominal", point.model)]]
             else:
-                includes = [own[f"{point.wiring}_{point.condition.temp:g}"]]
+                includes = [models[("own", f"{point.wiring}_{point.condition.temp:g}",
+                                    point.model)]]
             runs[key] = (point, includes)
 
     def run(item):
-        (process, condition, variant, source), (point, includes) = item
-        title = f"{UNIT} {variant}, {source}, mos_{process} at {condition}"
+        (process, condition, variant, model, source), (point, includes) = item
+        title = f"{UNIT} {variant}, {model} model, {source}, mos_{process} at {condition}"
         text = deck(bench_text, includes, process, point.condition, title)
-        return simulate(text, Path(out) / "runs" / f"{process}_{condition}_{variant}_{source}")
+        return simulate(text, Path(out) / "runs" /
+                        f"{process}_{condition}_{variant}_{model}_{source}")
 
     items = list(runs.items())
     figures = {}
@@ -409,7 +572,8 @@ def rows(points, figures):
                 values[name] += changed[name] - base[name]
         for name in PRIMARY + ("ron_rf_ohm",):
             if values[name] <= 0:
-                raise CharacteriseError(f"{point.variant.name} {point.view} {point.wiring}, "
+                raise CharacteriseError(f"{point.variant.name} {point.model} {point.view} "
+                                        f"{point.wiring}, "
                                         f"mos_{point.process} at {point.condition.name}: "
                                         f"{name} is not positive")
         values.update(derived(*(values[name] for name in PRIMARY)))
@@ -417,6 +581,7 @@ def rows(points, figures):
             "process": point.process, "condition": point.condition.name,
             "temp_c": point.condition.temp, "vdd_v": point.condition.vdd,
             "resistors": point.condition.resistors, "view": point.view, "wiring": point.wiring,
+            "model": point.model, "form": point.form,
             "variant": point.variant.name, "gate_resistor_ohm": point.variant.gate_resistor_ohm,
             "finger_width_um": point.variant.finger_width_um, "fingers": point.variant.fingers,
             **{name: values[name] for name in FIGURES}})
@@ -440,26 +605,47 @@ def worst(table, figure, **match):
     return SENSES[figure](chosen, key=lambda row: row[figure])
 
 
+BEST = {"ron_ohm": min, "coff_ff": min, "q_off": max, "ron_coff_fs": min}
+
+
+def best_unit(table, figure, condition):
+    """Row of the best unit, of every variant, on the RF model as extracted at the
+    condition's own process; a gain of the device alone is no gain."""
+    if figure not in BEST:
+        raise CharacteriseError(f"no best sense for {figure!r}")
+    chosen = [row for row in table if row["condition"] == condition
+              and row["process"] == row["condition"] and row["view"] == "unit"
+              and row["wiring"] == "nominal" and row["model"] == SIZED_MODEL]
+    if not chosen:
+        raise CharacteriseError(f"no extracted row at {condition}")
+    return BEST[figure](chosen, key=lambda row: row[figure])
+
+
 def worst_rows(table):
-    """Worst process for each figure, view, wiring and condition of the base unit."""
+    """Worst process for each figure, view, wiring, model, form and condition of
+    the base unit."""
     base = [row for row in table if row["variant"] == "base"]
-    groups = dict.fromkeys((row["condition"], row["view"], row["wiring"]) for row in base)
+    groups = dict.fromkeys((row["condition"], row["view"], row["wiring"], row["model"],
+                            row["form"]) for row in base)
     found = []
-    for condition, view, wiring_name in groups:
+    for condition, view, wiring_name, model, form in groups:
         for figure in SENSES:
-            row = worst(base, figure, condition=condition, view=view, wiring=wiring_name)
+            row = worst(base, figure, condition=condition, view=view, wiring=wiring_name,
+                        model=model, form=form)
             found.append({"condition": condition, "view": view, "wiring": wiring_name,
-                          "figure": figure, "pick": SENSES[figure].__name__,
-                          "process": row["process"], "value": row[figure]})
+                          "model": model, "form": form, "figure": figure,
+                          "pick": SENSES[figure].__name__, "process": row["process"],
+                          "value": row[figure]})
     return found
 
 
-def wiring_share(table, process="tt", condition="tt"):
-    """Extracted unit over the device with no wiring, in per cent."""
-    device = [row for row in table if (row["process"], row["condition"], row["variant"],
-                                       row["view"]) == (process, condition, "base", "device")]
-    unit = [row for row in table if (row["process"], row["condition"], row["variant"], row["view"],
-                                     row["wiring"]) == (process, condition, "base", "unit", "nominal")]
+def wiring_share(table, process="tt", condition="tt", model=SIZED_MODEL):
+    """Extracted unit over the device in the extracted form with no wiring, in per cent."""
+    def pick(view, wiring_name):
+        return [row for row in table if (row["process"], row["condition"], row["variant"],
+                                         row["view"], row["wiring"], row["model"], row["form"])
+                == (process, condition, "base", view, wiring_name, model, EXTRACTED_FORM)]
+    device, unit = pick("device", "none"), pick("unit", "nominal")
     if len(device) != 1 or len(unit) != 1:
         raise CharacteriseError(f"no single device and unit row at {process}, {condition}")
     return {name: 100 * (unit[0][name] / device[0][name] - 1) for name in ("ron_ohm", "coff_ff")}
@@ -471,7 +657,8 @@ def wiring_share(table, process="tt", condition="tt"):
 
 COLUMNS = [
     ("process", str), ("condition", str), ("temp_c", float), ("vdd_v", float),
-    ("resistors", str), ("view", str), ("wiring", str), ("variant", str),
+    ("resistors", str), ("view", str), ("wiring", str), ("model", str), ("form", str),
+    ("variant", str),
     ("gate_resistor_ohm", float), ("finger_width_um", float), ("fingers", int),
     ("ron_ohm", float), ("ron_rf_ohm", float), ("xon_ohm", float), ("coff_ff", float),
     ("goff_us", float), ("q_off", float), ("ron_coff_fs", float),
@@ -496,6 +683,10 @@ def check_row(row, where):
                 raise CharacteriseError(f"{where}: {name} of {value!r} is not a number")
     if row["wiring"] not in VIEWS.get(row["view"], ()):
         raise CharacteriseError(f"{where}: view {row['view']!r} with wiring {row['wiring']!r}")
+    if row["model"] not in MODELS:
+        raise CharacteriseError(f"{where}: model {row['model']!r} is not one of {', '.join(MODELS)}")
+    if row["form"] not in FORMS or row["view"] == "unit" and row["form"] != EXTRACTED_FORM:
+        raise CharacteriseError(f"{where}: view {row['view']!r} in form {row['form']!r}")
     for name in FIGURES:
         if row[name] <= 0 and name not in SIGNED:
             raise CharacteriseError(f"{where}: {name} of {row[name]:g} is not positive")
@@ -528,8 +719,12 @@ def read_corner(path):
     return found
 
 
-def write(table, found_worst, processes, design, source, out):
+def write(table, found_worst, processes, design, source, out, verdicts=None):
     out = Path(out)
+    if verdicts is not None:
+        (out / "variants.json").write_text(json.dumps(
+            {name: {check: {"pass": ok, "words": words} for check, (ok, words) in checks.items()}
+             for name, checks in verdicts.items()}, indent=2) + "\n")
     for process in processes:
         chosen = [row for row in table if row["process"] == process]
         report = {"generator": GENERATOR, "design": design.name, "process": process,
@@ -542,14 +737,46 @@ def write(table, found_worst, processes, design, source, out):
 
 def text_table(table):
     lines = [f"unit at {FREQUENCY_HZ / 1e9:g} GHz, Ron from DC, Coff and Q off behind the gate resistor",
-             f"  {'corner':<16}{'view':<16}{'Ron ohm':>9}{'Coff fF':>9}{'Q off':>8}{'RonCoff fs':>12}"]
+             f"  {'corner':<16}{'model':<9}{'view':<16}{'Ron ohm':>9}{'Coff fF':>9}{'Q off':>8}"
+             f"{'RonCoff fs':>12}"]
     for row in table:
         if row["variant"] != "base":
             continue
-        view = row["view"] if row["view"] == "device" else f"unit {row['wiring']}"
-        lines.append(f"  {row['process'] + ' @ ' + row['condition']:<16}{view:<16}"
+        view = f"device {row['form']}" if row["view"] == "device" else f"unit {row['wiring']}"
+        lines.append(f"  {row['process'] + ' @ ' + row['condition']:<16}{row['model']:<9}{view:<16}"
                      f"{row['ron_ohm']:>9.2f}{row['coff_ff']:>9.3f}{row['q_off']:>8.1f}"
                      f"{row['ron_coff_fs']:>12.1f}")
+    return "\n".join(lines)
+
+
+def text_sweeps(table, conditions=("tt", "ss", "ff")):
+    lines = ["swept units on the RF model, device in both forms and the extracted unit",
+             f"  {'unit':<12}{'corner':<8}{'Q multi':>8}{'Q fingers':>10}{'Q unit':>8}"
+             f"{'Ron ohm':>9}{'Coff fF':>9}{'RonCoff fs':>12}"]
+    names = list(dict.fromkeys(row["variant"] for row in table))
+    for name in names:
+        for condition in conditions:
+            found = {(row["view"], row["form"]): row for row in table
+                     if row["variant"] == name and row["condition"] == condition
+                     and row["process"] == condition and row["model"] == SIZED_MODEL
+                     and row["wiring"] in ("none", "nominal")}
+            if len(found) != 3:
+                continue
+            unit = found[("unit", EXTRACTED_FORM)]
+            lines.append(f"  {name:<12}{condition:<8}{found[('device', 'multi')]['q_off']:>8.2f}"
+                         f"{found[('device', 'fingers')]['q_off']:>10.2f}{unit['q_off']:>8.2f}"
+                         f"{unit['ron_ohm']:>9.2f}{unit['coff_ff']:>9.3f}{unit['ron_coff_fs']:>12.1f}")
+    for condition in conditions:
+        picks = [f"{figure} {best_unit(table, figure, condition)['variant']}" for figure in BEST]
+        lines.append(f"  best extracted at {condition}: {', '.join(picks)}")
+    return "\n".join(lines)
+
+
+def text_variants(verdicts):
+    lines = ["swept units, drawn and checked before their figures count"]
+    for name, checks in verdicts.items():
+        failed = [f"{check}: {words}" for check, (ok, words) in checks.items() if not ok]
+        lines.append(f"  {name:<14}{'kept' if not failed else 'left out, ' + '; '.join(failed)}")
     return "\n".join(lines)
 
 
@@ -585,16 +812,21 @@ def main(argv=None):
         found_conditions = conditions(args.signoff)
         found_variants = variants(design)
         points = plan(processes, found_conditions, found_variants)
-        schematic, extracted, own = netlists(config, found_variants, points, out, jobs, args.design)
-        figures = measure(points, bench_text, schematic, extracted, own, out, jobs)
+        devices, models, kept, verdicts = netlists(config, found_variants, points, out, jobs,
+                                                   args.design, args.design)
+        names = {variant.name for variant in kept}
+        points = [point for point in points if point.variant.name in names]
+        figures = measure(points, bench_text, devices, models, out, jobs)
         table = rows(points, figures)
         found_worst = worst_rows(table)
     except (wiring.WiringError, design_file.DesignError, kit.KitError, ValueError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 2
 
-    write(table, found_worst, processes, design, args.design, out)
+    write(table, found_worst, processes, design, args.design, out, verdicts)
     print(text_table(table))
+    print(text_sweeps(table))
+    print(text_variants(verdicts))
     return 0
 
 

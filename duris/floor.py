@@ -238,12 +238,14 @@ def least_landing(geometry, metal, cuts, wiring_at):
 # ------------------------------------------------------------------------------
 
 def unit_rows(table, variant, corner):
-    """Device and extracted unit rows of a variant at a corner with nominal wiring."""
+    """Device and extracted unit rows of a variant at a corner with nominal wiring,
+    on the RF model, the device in the form that Magic extracts."""
     found = {}
     for view, wiring_name in (("device", "none"), ("unit", "nominal")):
         chosen = [row for row in table if row["variant"] == variant and row["view"] == view
                   and row["process"] == corner and row["condition"] == corner
-                  and row["wiring"] == wiring_name]
+                  and row["wiring"] == wiring_name and row["model"] == characterise.SIZED_MODEL
+                  and row["form"] == characterise.EXTRACTED_FORM]
         if len(chosen) != 1:
             raise FloorError(f"the unit table holds {len(chosen)} {view} rows of {variant} "
                              f"at {corner}, not one")
@@ -251,11 +253,22 @@ def unit_rows(table, variant, corner):
     return found["device"], found["unit"]
 
 
+def missing(design, unit_table, candidates=CANDIDATES):
+    """Candidates whose unit the table has no rows of, because characterise left
+    out a swept unit that failed the tap rule, drc or lvs."""
+    held = {row["variant"] for row in unit_table}
+    return [candidate for candidate in candidates
+            if variant_name(design, candidate.fingers) not in held]
+
+
 def floors(design, unit_table, wiring_at, folder, candidates=CANDIDATES, corners=CORNERS):
     budget = design["budget.array_ron_pct"] / 2 / 100
     geometries = {}
     table = []
+    left_out = missing(design, unit_table, candidates)
     for candidate in candidates:
+        if candidate in left_out:
+            continue
         units = unit_count(design, candidate.fingers)
         if candidate.fingers not in geometries:
             geometries[candidate.fingers] = unit_geometry(design, candidate.fingers, folder)
@@ -345,6 +358,7 @@ def main(argv=None):
         unit_table = characterise.read_csv(args.unit_table)
         wiring_at = buses.wiring_corners(config)["tt"][1]
         table = floors(design, unit_table, wiring_at, Path(args.out))
+        left_out = missing(design, unit_table)
         chosen = lowest(table)
     except (design_file.DesignError, wiring.WiringError, ValueError) as error:
         print(f"floor: {error}", file=sys.stderr)
@@ -354,6 +368,9 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     (out / "floor.csv").write_text(csv_text(table, args.design))
     print(text_table(table))
+    for candidate in left_out:
+        print(f"left out: {candidate.name}, whose unit failed a check in characterise "
+              f"(build/unit/variants.json)")
     print(f"lowest floors at tt: {', '.join(chosen)}")
     print(f"floor: wrote {out / 'floor.csv'}")
     return 0

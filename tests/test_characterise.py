@@ -194,19 +194,29 @@ def test_condition_with_temperatures(root, tmp_path):
 
 def test_swept_variants(design):
     found = {variant.name: variant for variant in characterise.variants(design)}
-    assert list(found) == ["base", "gate_500", "gate_5000", "width_2p5", "width_7p5",
-                           "fingers_2", "fingers_12"]
-    assert found["gate_500"].design["gate_resistor.bends"] == 0
-    assert found["gate_5000"].design["gate_resistor.bends"] == design["gate_resistor.bends"]
+    assert list(found) == ["base", "gate_3000", "gate_5000", "gate_10000", "gate_20000",
+                           "width_1p25", "width_2p5", "width_10", "fingers_2", "fingers_8",
+                           "fingers_12"]
+    assert all(found[name].design["gate_resistor.bends"] == 0 for name in found)
+    # finger widths keep the gate width and the gate resistor
+    gate = design["unit.fingers"] * design["unit.finger_width_um"]
+    for name, fingers in (("width_1p25", 16), ("width_2p5", 8), ("width_10", 2)):
+        variant = found[name]
+        assert variant.fingers == fingers
+        assert variant.fingers * variant.finger_width_um == pytest.approx(gate)
+        assert variant.gate_resistor_ohm == design["gate_resistor.ohms"]
     # units of other finger counts keep the gate resistor times the gate width
-    for name in ("fingers_2", "fingers_12"):
+    for name in ("fingers_2", "fingers_8", "fingers_12"):
         variant = found[name]
         assert variant.gate_resistor_ohm * variant.fingers == pytest.approx(
             design["gate_resistor.ohms"] * design["unit.fingers"])
     narrow = found["width_2p5"].design
     assert (narrow["unit.drain_contacts"], narrow["unit.source_contacts"]) == (3, 4)
-    wide = found["width_7p5"].design
-    assert (wide["unit.drain_contacts"], wide["unit.source_contacts"]) == (9, 12)
+
+
+def test_width_that_does_not_split_the_gate(design):
+    with pytest.raises(characterise.CharacteriseError, match="does not split"):
+        characterise.widened(design, 3.0)
 
 
 def test_short_resistor_segment_stops():
@@ -219,13 +229,19 @@ def test_plan_counts(root, design):
     points = characterise.plan(characterise.PROCESSES, list(_conditions(root).values()),
                                characterise.variants(design))
     base = [p for p in points if p.variant.name == "base"]
-    assert len([p for p in base if p.view == "device"]) == 5 * 3 + 1
-    assert len([p for p in base if p.wiring == "nominal"]) == 5 * 3 + 1
-    assert {(p.condition.name, p.wiring) for p in base if p.wiring in ("high", "low")} == \
-        {("ss", "high"), ("ff", "low")}
+    # 5 processes at 3 sign-off conditions and tt at 1.08 V, under 2 models
+    for model in ("rf", "default"):
+        mine = [p for p in base if p.model == model]
+        assert len([p for p in mine if p.view == "device" and p.form == "multi"]) == 5 * 3 + 1
+        assert len([p for p in mine if p.view == "device" and p.form == "fingers"]) == 5 * 3 + 1
+        assert len([p for p in mine if p.wiring == "nominal"]) == 5 * 3 + 1
+        assert {(p.condition.name, p.wiring) for p in mine if p.wiring in ("high", "low")} == \
+            {("ss", "high"), ("ff", "low")}
+    assert all(p.form == "fingers" for p in points if p.view == "unit")
     swept = [p for p in points if p.variant.name != "base"]
-    assert len(swept) == 6 * 3 * 2
-    assert all(p.process == p.condition.process for p in swept)
+    # 10 swept units at 3 conditions, device in two forms and the extracted unit
+    assert len(swept) == 10 * 3 * 3
+    assert all(p.process == p.condition.process and p.model == "rf" for p in swept)
 
 
 def test_variant_rows_add_the_own_change(root, design):
@@ -254,10 +270,11 @@ def test_variant_rows_add_the_own_change(root, design):
 # Picks of the worst corner
 # ------------------------------------------------------------------------------
 
-def _row(process, ron, coff, goff, q, condition="ss", view="unit", wiring_name="nominal"):
+def _row(process, ron, coff, goff, q, condition="ss", view="unit", wiring_name="nominal",
+         model="rf", form="fingers", variant="base"):
     return {"process": process, "condition": condition, "view": view, "wiring": wiring_name,
-            "variant": "base", "ron_ohm": ron, "coff_ff": coff, "goff_us": goff, "q_off": q,
-            "ron_coff_fs": ron * coff}
+            "model": model, "form": form, "variant": variant, "ron_ohm": ron, "coff_ff": coff,
+            "goff_us": goff, "q_off": q, "ron_coff_fs": ron * coff}
 
 
 @pytest.mark.parametrize("figure, expected", [
@@ -279,6 +296,43 @@ def test_worst_rows_keep_groups_apart(order):
     assert picks[("unit", "q_off")] == "ss" and picks[("device", "q_off")] == "sf"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_rows_keep_models_and_forms_apart(order):
+    table = [_row("ss", 107.0, 5.6, 60.0, 4.5), _row("sf", 104.0, 5.7, 70.0, 4.6),
+             _row("ss", 107.0, 7.6, 10.0, 40.0, model="default"),
+             _row("sf", 104.0, 7.7, 12.0, 38.0, model="default"),
+             _row("ss", 93.0, 5.3, 30.0, 6.0, view="device", wiring_name="none", form="multi"),
+             _row("sf", 95.0, 5.2, 31.0, 5.0, view="device", wiring_name="none", form="multi"),
+             _row("ss", 93.0, 5.1, 30.0, 5.0, view="device", wiring_name="none"),
+             _row("sf", 95.0, 5.4, 31.0, 6.0, view="device", wiring_name="none")][::order]
+    picks = {(p["view"], p["model"], p["form"], p["figure"]): p["process"]
+             for p in characterise.worst_rows(table)}
+    assert picks[("unit", "rf", "fingers", "q_off")] == "ss"
+    assert picks[("unit", "default", "fingers", "q_off")] == "sf"
+    assert picks[("device", "rf", "multi", "q_off")] == "sf"
+    assert picks[("device", "rf", "fingers", "q_off")] == "ss"
+    assert picks[("device", "rf", "multi", "coff_ff")] == "ss"
+    assert picks[("device", "rf", "fingers", "coff_ff")] == "sf"
+
+
+@pytest.mark.parametrize("figure, expected", [
+    ("ron_coff_fs", "width_2p5"), ("q_off", "gate_3000"), ("coff_ff", "width_2p5"),
+])
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_swept_unit_in_both_orders(figure, expected, order):
+    table = [_row("tt", 35.0, 7.7, 100.0, 4.7, condition="tt", variant="gate_3000"),
+             _row("tt", 35.2, 7.6, 110.0, 4.6, condition="tt", variant="width_2p5"),
+             _row("tt", 30.0, 6.0, 90.0, 9.9, condition="tt", variant="width_10",
+                  view="device", wiring_name="none")][::order]
+    best = characterise.best_unit(table, figure, condition="tt")
+    assert best["variant"] == expected
+
+
+def test_best_of_nothing():
+    with pytest.raises(characterise.CharacteriseError, match="no extracted row"):
+        characterise.best_unit([_row("ss", 1.0, 1.0, 1.0, 1.0)], "q_off", condition="tt")
+
+
 def test_worst_of_nothing():
     with pytest.raises(characterise.CharacteriseError, match="no row"):
         characterise.worst([_row("ss", 1.0, 1.0, 1.0, 1.0)], "ron_ohm", condition="tt")
@@ -293,9 +347,12 @@ def test_worst_of_nothing():
 def test_committed_table_reads(root):
     table = characterise.read_csv(root / "views" / "unit_table.csv")
     assert {row["process"] for row in table} == set(characterise.PROCESSES)
-    assert {row["variant"] for row in table} == {"base", "gate_500", "gate_5000",
-                                                 "width_2p5", "width_7p5", "fingers_2",
-                                                 "fingers_12"}
+    assert {row["model"] for row in table} == {"rf", "default"}
+    assert {(row["view"], row["form"]) for row in table} == {
+        ("device", "multi"), ("device", "fingers"), ("unit", "fingers")}
+    kept = json.loads((root / "views" / "unit_variants.json").read_text())
+    assert {row["variant"] for row in table} == {"base"} | {
+        name for name, checks in kept.items() if all(check["pass"] for check in checks.values())}
 
 
 def _edited(root, tmp_path, old, new):
@@ -377,9 +434,11 @@ def test_unit_ron_share_within_budget(unit_table, design):
 def test_share_just_past_budget(design):
     limit = design["budget.unit_coff_pct"]
     table = [_row("tt", 60.0, 5.0, 1.0, 1.0, condition="tt", view="device", wiring_name="none"),
+             _row("tt", 60.0, 9.0, 1.0, 1.0, condition="tt", view="device", wiring_name="none",
+                  form="multi"),
              _row("tt", 60.0, 5.0 * (1 + limit / 100) * 1.001, 1.0, 1.0, condition="tt")]
     assert characterise.wiring_share(table)["coff_ff"] > limit
-    table[1]["coff_ff"] = 5.0 * (1 + limit / 100) * 0.999
+    table[2]["coff_ff"] = 5.0 * (1 + limit / 100) * 0.999
     assert characterise.wiring_share(table)["coff_ff"] <= limit
 
 
@@ -408,7 +467,8 @@ def test_table_agrees_with_make_wiring(root, unit_table, condition, view, wiring
     78 GHz must agree. Ron from the DC slope reads up to 8.3 % above Re(1/Y11) at
     78 GHz, in the schematic as well, so it is held within 10 %."""
     row, = [r for r in unit_table if (r["process"], r["condition"], r["view"], r["wiring"],
-                                      r["variant"]) == (condition, condition, view, wiring_name, "base")]
+                                      r["variant"], r["model"], r["form"])
+            == (condition, condition, view, wiring_name, "base", "rf", "fingers")]
     other = _wiring_row(root, corner)
     assert row["coff_ff"] == pytest.approx(float(other[f"coff_{column}_ff"]), rel=0.005)
     assert row["ron_rf_ohm"] == pytest.approx(float(other[f"ron_{column}_ohm"]), rel=0.005)
