@@ -83,6 +83,14 @@ def _floor(args):
                            args.unit_table, "--sizing", args.sizing, "--out", args.out])
 
 
+def _rfmode(args):
+    from . import rfmode
+    argv = [args.config, "--out", args.out]
+    for netlist in args.netlist:
+        argv += ["--netlist", netlist]
+    _delegate(rfmode.main, argv)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="duris")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -149,6 +157,14 @@ def main(argv=None):
     proof_.add_argument("--sizing", default=design_file.SIZING)
     proof_.add_argument("--cells", default="cells")
     proof_.set_defaults(run=_proof)
+
+    rfmode_ = commands.add_parser("rfmode", help="rfmode=1 on every finger that signoff or "
+                                                 "a bench simulates")
+    rfmode_.add_argument("config")
+    rfmode_.add_argument("--netlist", action="append", default=[],
+                         help="own Magic netlist, besides the extracted cells and schematics")
+    rfmode_.add_argument("--out", default="build/rfmode")
+    rfmode_.set_defaults(run=_rfmode)
 
     args = parser.parse_args(argv)
     try:
