@@ -206,7 +206,8 @@ def test_spread_from_three_y11_figures(bench_tt, side):
     error = abs(sizer - extracted) / extracted * 100
     assert bench_tt[f"{side}_sizer_error_signed_pct"] == pytest.approx(
         (sizer - extracted) / extracted * 100, rel=1e-3)
-    assert error <= bench_tt["sizer_coff_error_pct"] * (1 + 1e-6)
+    # the figures are printed to six digits, and the error is a small difference
+    assert error <= bench_tt["sizer_coff_error_pct"] * (1 + 1e-3)
 
 
 def test_bench_counts_the_sized_units(root, bench_tt):

@@ -422,8 +422,10 @@ def test_garbled_unit_table_fails(root, tmp_path):
     # the committed table with the tt unit's Ron garbled
     text = (root / "views" / "unit_table.csv").read_text()
     row = next(line for line in text.splitlines() if line.startswith("tt,tt,27,1.2,res_typ,unit,"))
+    header = next(line for line in text.splitlines() if line.startswith("process,"))
     fields = row.split(",")
-    fields[11] = fields[11] + "x"
+    column = header.split(",").index("ron_ohm")
+    fields[column] = fields[column] + "x"
     garbled = tmp_path / "unit_table.csv"
     garbled.write_text(text.replace(row, ",".join(fields)))
     from duris import characterise
