@@ -5,7 +5,7 @@ DURIS unit-cell characterisation
 1. Unit and figures
 ===================
 
-The switch unit duris_unit is one sg13_lv_nmos of 4 fingers of 5 um (l = 0.13 um) with a straight 1.5 kOhm rppd in its gate and a closed ptap ring, as set in designs/spdt_78g.toml. ``duris characterise`` (``make characterise``, also run by ``make``) measures it in ngspice and writes the table that the sizer reads. Each figure is taken from the sign-off unit bench, benches/unit.sp, so the table and the ``unit`` bench of ``signoff run`` compute the same quantities in the same deck.
+The switch unit duris_unit is one sg13_lv_nmos of 4 fingers of 5 um (l = 0.13 um) with a straight 1.5 kOhm rppd in its gate and a closed ptap ring, as set in designs/spdt_78g.toml. Every switch finger is simulated on the kit's RF model, sg13_lv_nmos with rfmode=1 (Section 2). ``duris characterise`` (``make characterise``, also run by ``make``) measures it in ngspice and writes the table that the sizer reads. Each figure is taken from the sign-off unit bench, benches/unit.sp, so the table and the ``unit`` bench of ``signoff run`` compute the same quantities in the same deck.
 
 The figures are defined in the table below. Port d is driven by a voltage source and the current into d is taken as Id, or as Y11 in the AC run.
 
@@ -39,7 +39,40 @@ The figures are defined in the table below. Port d is driven by a voltage source
 
 Ron from the DC slope reads 3.6 % (tt) to 8.2 % (ss) above Re(1/Y11) at 78 GHz, the figure of ``make wiring``, and the schematic shows the same gap. The DC slope is the definition that the plan gives for ron_ohm. The array bus model (doc/unit_wiring.rst, Section 9) takes the on-state impedance at 78 GHz, ron_rf_ohm and xon_ohm, because the buses' capacitance acts on the device's reactance.
 
-2. Corners, views and sweeps
+2. Device models and forms
+==========================
+
+The kit's sg13_lv_nmos has two models. The default one (rfmode=0) has neither the gate electrode's resistance nor the substrate network, so at 78 GHz the off device looks almost lossless. The RF model (rfmode=1) holds both, and they set the off-state loss. The design file names the model (unit.model, "rf" or "default"), and the netlister writes the matching rfmode on every finger. A missing or unknown name stops the netlister. The design uses "rf", and the sizer and every bench take only the RF model.
+
+The two models were compared at tt and 27 C on the kit's device of 4 fingers of 5 um in a deck of its own (tests/test_rf_model.py) and in the unit table. The table below gives the figures of that deck and of ``make characterise`` on 2026-12-22, on the tree of this document.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - default model
+     - RF model
+   * - gate floating (1 POhm to ground), off-state Q
+     - 674,000
+     - 7.7
+   * - behind the 1.5 kOhm rppd, off-state Q
+     - 34.1
+     - 5.9
+   * - behind the 1.5 kOhm rppd, Coff
+     - 9.46 fF
+     - 7.54 fF
+   * - gate tied to AC ground, Coff
+     - 13.54 fF
+     - 11.40 fF
+   * - extracted unit at 1.2 V: Ron, Coff, Q
+     - 35.0 Ohm, 10.21 fF, 11.6
+     - 35.0 Ohm, 7.73 fF, 4.7
+
+The device also depends on its form. The schematic can hold one device of 4 fingers, or one device a finger as Magic extracts it. The finger form is written with pre_layout=0 and with the diffusion areas of strips shared between neighbouring fingers (0.95 um2 for half of a shared strip and 1.7 um2 for an outer strip), which are the values that the extraction gives the fingers. The kit's pre_layout=1, the default, adds an estimate of the wiring's overlap and fringe capacitance. With it the finger form read 9.18 fF at tt on the RF model, 19 % over the extracted unit, because that estimate and the extracted wiring both counted. With pre_layout=0 it reads 7.36 fF, and the extracted unit is 5.1 % above it, which is the drawn wiring alone.
+
+The compiled netlist cells/duris_unit.spice therefore takes the finger form (unit.netlist_form = "fingers"), so that the proof bench's Coff agreement measures the layout and not the form. The proof's figures under both forms are given in doc/branch_cells.rst, Section 3.
+
+3. Corners, views and sweeps
 ============================
 
 Every process corner of the kit's cornerMOSlv.lib (tt, ss, ff, sf and fs) is run at the temperature, control level and resistor corner of each of the three sign-off corners. The extra condition tt_1v08 is taken from the locked limits, where the Monte Carlo row is stated at 1.08 V, and is run at the tt process only. The conditions are listed below.
@@ -68,195 +101,233 @@ Every process corner of the kit's cornerMOSlv.lib (tt, ss, ff, sf and fs) is run
      - 1.08 V
      - res_typ
 
-Each point is simulated in up to four views, given below.
+Each point of the design's unit is simulated under both models, in the views given below.
 
 .. list-table::
    :header-rows: 1
 
-   * - view
+   * - view, wiring, form
      - netlist
-   * - device, wiring none
-     - the schematic cells/duris_unit.spice: the kit's nmos and rppd models with no wiring
-   * - unit, wiring nominal
+   * - device, none, multi
+     - the unit rendered as one sg13_lv_nmos of 4 fingers and the rppd, with no wiring
+   * - device, none, fingers
+     - the unit rendered as one device a finger with pre_layout=0, as compiled
+   * - unit, nominal, fingers
      - the ``signoff extract`` netlist of duris_unit, with resistance and capacitance
-   * - unit, wiring high (ss only)
+   * - unit, high (ss only)
      - the nominal netlist plus the change that the kit's hrhc Magic variant makes in an own Magic extraction, with metal resistance raised by 0.35 %/K to 125 C
-   * - unit, wiring low (ff only)
+   * - unit, low (ff only)
      - the same with the lrlc variant at -40 C
 
-The high and low views are made as in ``make wiring`` (doc/unit_wiring.rst, Section 2), so that the two extractions' other differences stay out of them.
+The extraction keeps rfmode=1 on every finger of duris_unit, and the characterise step stops if any finger of an extracted netlist lacks it. The default-model rows run a copy of each extracted netlist with rfmode=0. The high and low views are made as in ``make wiring`` (doc/unit_wiring.rst, Section 2), so that the two extractions' other differences stay out of them.
 
-Three sweeps are run at each sign-off corner's own process and conditions, in the device and the nominal unit views. The gate resistor takes 0.5, 1.5 and 5 kOhm, the finger width 2.5, 5 and 7.5 um with 4 fingers, and the finger count 2, 4 and 12 with the gate resistor scaled to keep its product with the gate width, from the [characterise] table of the design file. A swept unit is drawn and extracted on its own. A narrower or wider finger keeps the design's contact density, so its drain and source contact rows scale with the width (3 and 4 rows at 2.5 um, 9 and 12 at 7.5 um). Every resistor of the sweeps is drawn straight, as the design's is, because the folded 4-finger unit fails the tap rule (doc/array_buses.rst, Section 3).
+Three sweeps are run at each sign-off corner's own process and conditions, on the RF model, in both device forms and as the extracted unit. The sweeps come from the [characterise] table of the design file and are listed below.
 
-Every ngspice run has one thread and a folder of its own under build/unit/runs/, and the runs go to a pool sized to the cores. No run draws a random number.
+.. list-table::
+   :header-rows: 1
 
-3. Results
+   * - sweep
+     - values
+     - held
+   * - gate resistor
+     - 1.5, 3, 5, 10 and 20 kOhm
+     - 4 fingers of 5 um
+   * - finger width
+     - 1.25, 2.5, 5 and 10 um
+     - 20 um of gate and 1.5 kOhm, so 16, 8, 4 and 2 fingers
+   * - finger count
+     - 2, 4, 8 and 12 fingers of 5 um
+     - the gate resistor times the gate width
+
+A swept unit is drawn and extracted on its own. A narrower or wider finger keeps the design's contact density, so its contact rows scale with the width. Every resistor of the sweeps is drawn straight. Each swept unit must pass the tap rule (rules/taps.py) and signoff's drc and lvs before its figures count, and one that fails is left out of the table with the check that it failed (build/unit/variants.json, committed as views/unit_variants.json). Three units failed in the run of this document. The unit of 16 fingers of 1.25 um fails drc with 32 Metal1 spacing errors (M1.b) between its narrow strips, and the units of 8 and 12 fingers of 5 um fail the tap rule. The issue asked for the 1.25 um unit, so it stays listed as a miss in Section 5.
+
+Every ngspice run has one thread and a folder of its own under build/unit/runs/, and the runs go to a pool sized to the cores. No run draws a random number. The whole step took 56 s on 8 cores.
+
+4. Results
 ==========
 
-All figures in this section come from one run of ``make characterise`` on 2026-12-21, on the tree that added this document. views/unit_table.csv holds every row of that run, and ``signoff run`` holds the committed table equal to the one just built.
+All figures in this section come from one run of ``make characterise`` on 2026-12-22, on the tree that changed this document. views/unit_table.csv holds every row of that run, and ``signoff run`` holds the committed table equal to the one just built.
 
-3.1 Unit at the sign-off corners
+4.1 Unit at the sign-off corners
 --------------------------------
 
-The table below gives the unit at each sign-off corner's own process. The device row has no wiring.
+The table below gives the design's unit at each sign-off corner's own process on the RF model, with the default model's extracted unit beside it.
 
 .. list-table::
    :header-rows: 1
 
    * - process at condition
-     - view
+     - model, view
      - Ron (Ohm)
      - Coff (fF)
-     - Goff (uS)
      - Q off
      - Ron Coff (fs)
    * - tt at tt
-     - device
+     - RF, device multi
      - 31.10
-     - 9.461
-     - 136.1
-     - 34.1
-     - 294
+     - 7.535
+     - 5.9
+     - 234
    * - tt at tt
-     - unit nominal
+     - RF, device fingers
+     - 31.10
+     - 7.355
+     - 4.9
+     - 229
+   * - tt at tt
+     - RF, unit nominal
      - 35.03
-     - 10.210
-     - 430.5
+     - 7.729
+     - 4.7
+     - 271
+   * - tt at tt
+     - default, unit nominal
+     - 35.03
+     - 10.211
      - 11.6
      - 358
    * - ss at ss
-     - device
+     - RF, device fingers
      - 46.44
-     - 9.986
-     - 121.8
-     - 40.2
-     - 464
+     - 7.673
+     - 4.4
+     - 356
    * - ss at ss
-     - unit nominal
+     - RF, unit nominal
      - 50.38
-     - 10.740
-     - 489.9
-     - 10.8
-     - 541
+     - 7.985
+     - 4.3
+     - 402
    * - ss at ss
-     - unit high
+     - RF, unit high
      - 54.62
-     - 10.660
-     - 663.0
-     - 7.9
-     - 582
+     - 7.899
+     - 4.1
+     - 431
+   * - ss at ss
+     - default, unit nominal
+     - 50.38
+     - 10.742
+     - 10.7
+     - 541
    * - ff at ff
-     - device
+     - RF, device fingers
      - 25.07
-     - 9.179
-     - 151.3
-     - 29.7
-     - 230
+     - 7.176
+     - 5.3
+     - 180
    * - ff at ff
-     - unit nominal
+     - RF, unit nominal
+     - 29.01
+     - 7.596
+     - 5.0
+     - 220
+   * - ff at ff
+     - RF, unit low
+     - 26.69
+     - 7.611
+     - 5.2
+     - 203
+   * - ff at ff
+     - default, unit nominal
      - 29.01
      - 9.893
-     - 400.8
      - 12.1
      - 287
-   * - ff at ff
-     - unit low
-     - 26.69
-     - 9.861
-     - 314.7
-     - 15.4
-     - 263
-   * - tt at tt_1v08
-     - device
-     - 36.33
-     - 9.461
-     - 136.1
-     - 34.1
-     - 344
-   * - tt at tt_1v08
-     - unit nominal
-     - 40.27
-     - 10.210
-     - 430.5
-     - 11.6
-     - 411
 
-The unit is that of the design file, 4 fingers of 5 um with a straight 1.5 kOhm gate resistor (``make characterise``, 2026-12-21). At tt the extracted unit is 12.6 % above the device in Ron and 7.9 % above it in Coff. The stretch row ron_coff (at most 250 fs) is not met at any corner. The unit bench of ``signoff run`` prints 358 fs at tt, 541 fs at ss and 287 fs at ff, and the device alone is 294 fs at tt. The row stands in signoff/pending as ``duris:stretch:ron_coff``.
+On the RF model the extracted unit is 12.6 % above the device in the extracted form in Ron and 5.1 % above it in Coff at tt. The default model gave 25 to 32 % more Coff and more than twice the Q at every corner. The stretch row ron_coff (at most 250 fs) is met at ff only: the unit bench of ``signoff run`` reads 271 fs at tt, 402 fs at ss and 220 fs at ff.
 
-3.2 Worst process at each condition
+4.2 Worst process at each condition
 -----------------------------------
 
-build/unit/worst.json names, for each condition and view, the process with the highest Ron, Coff, Goff and Ron Coff and the lowest Q. The ss process is the worst in Ron, Coff and Ron Coff at every sign-off condition, in both views, so the sizer can take its isolation corner from ss alone. The lowest Q is at ff in the device view and mostly at ss in the unit view, where the wiring sets it. At tt the sf process is second in Ron (35.61 Ohm in the unit view against 36.26 Ohm at ss).
+build/unit/worst.json names, for each condition, view, model and form, the process with the highest Ron, Coff, Goff and Ron Coff and the lowest Q. The ss process is the worst in Ron and Ron Coff at every sign-off condition, so the sizer takes its isolation corner from ss.
 
-3.3 Gate resistor, finger width and finger count
-----------------------------------------------
+4.3 Gate resistor, finger width and finger count
+------------------------------------------------
 
-The sweeps at tt are given below. Both views are at the tt process and condition.
+The sweeps at tt are given below, on the RF model at the tt process and condition. The Q columns give the device in both forms and the extracted unit.
 
 .. list-table::
    :header-rows: 1
 
    * - unit
-     - device Q off
-     - unit Q off
-     - unit Ron (Ohm)
-     - unit Coff (fF)
-     - unit Ron Coff (fs)
-   * - 0.5 kOhm, 4 x 5 um
-     - 11.9
-     - 7.6
-     - 35.03
-     - 10.320
-     - 361
+     - Q, one device
+     - Q, a device a finger
+     - Q, extracted
+     - Ron (Ohm)
+     - Coff (fF)
+     - Ron Coff (fs)
    * - 1.5 kOhm, 4 x 5 um
-     - 34.1
-     - 11.6
+     - 5.88
+     - 4.87
+     - 4.71
      - 35.03
-     - 10.210
-     - 358
+     - 7.729
+     - 271
+   * - 3 kOhm, 4 x 5 um
+     - 6.71
+     - 5.33
+     - 5.44
+     - 35.09
+     - 7.970
+     - 280
    * - 5 kOhm, 4 x 5 um
-     - 114.5
-     - 34.3
+     - 7.15
+     - 5.57
+     - 5.66
      - 35.25
-     - 10.350
-     - 365
-   * - 1.5 kOhm, 4 x 2.5 um
-     - 18.0
-     - 15.9
-     - 71.18
-     - 5.407
-     - 385
-   * - 1.5 kOhm, 4 x 7.5 um
-     - 50.1
-     - 14.8
-     - 23.49
-     - 15.150
-     - 356
+     - 7.999
+     - 282
+   * - 10 kOhm, 4 x 5 um
+     - 7.57
+     - 5.84
+     - 5.89
+     - 35.47
+     - 8.081
+     - 287
+   * - 20 kOhm, 4 x 5 um
+     - 7.80
+     - 6.07
+     - 6.06
+     - 35.65
+     - 8.226
+     - 293
+   * - 1.5 kOhm, 8 x 2.5 um
+     - 7.42
+     - 4.80
+     - 5.22
+     - 36.01
+     - 8.586
+     - 309
+   * - 1.5 kOhm, 2 x 10 um
+     - 5.44
+     - 5.11
+     - 4.92
+     - 34.85
+     - 7.548
+     - 263
    * - 3 kOhm, 2 x 5 um
-     - 36.7
-     - 21.9
+     - 5.62
+     - 5.26
+     - 5.59
      - 69.04
-     - 5.283
-     - 365
-   * - 0.5 kOhm, 12 x 5 um
-     - 32.8
-     - 7.7
-     - 12.17
-     - 29.460
-     - 358
+     - 4.105
+     - 283
 
-The device's off-state Q follows the gate resistor, but the extracted unit's does not. The unit's wiring adds about 290 uS of off-state conductance at tt to the 4-finger unit, against about 50 uS to the 2-finger unit of the previous design, and it caps the unit's Q near 12 at 1.5 kOhm and 34 at 5 kOhm. The 2-finger unit keeps a Q of 22 at the same product of gate resistor and width, so the wider unit's own wiring, not the resistor, sets its loss, and the cause was not traced. This is the case of design review R14, in which a larger gate resistor recovers little while the wiring dominates. The unit's ground is labelled at one corner of its ring, so the ring's resistance is in series here. In the arrays the rings abut and share the current, so the unit figure is the upper end of that term.
+Under the RF model the off-state loss is mostly the device's own substrate network. A gate resistor of 20 kOhm raises the extracted Q from 4.7 to 6.1 at tt, and costs 6 % of Coff and 8 % of Ron times Coff. Narrower fingers raise the Q of one multi-finger device (7.4 at 2.5 um against 5.9 at 5 um), but not the Q of the form that the extraction gives, which stays near 5 and costs 11 % more Coff. That gain is the form's alone, so the narrow unit is no better on the switch's figures (design review R25). The 2-finger unit of 10 um gives the lowest Ron times Coff of the sweep at every corner (263 fs at tt, 387 fs at ss, 216 fs at ff), 3 % below the design's unit. The sweep rows at ss and ff are in views/unit_table.csv, and ``make characterise`` prints the best extracted unit for each figure.
 
-The finger-count rows keep the gate resistor times the gate width of the design's unit, and they feed the floor analysis (doc/array_buses.rst, Section 3). The wider finger gives the lowest Ron times Coff of the width sweep (356 fs against 358 fs), and the narrower one the highest. The sweep rows at ss and ff are in views/unit_table.csv.
+The finger-count rows feed the floor analysis (doc/array_buses.rst, Section 3), which leaves out the candidates whose unit failed a check.
 
-4. Checks
+5. Checks
 =========
 
-The checks below are held by tests/test_characterise.py.
+The checks below are held by tests/test_characterise.py and tests/test_rf_model.py.
 
 - The unit bench, run on 50 Ohm in parallel with 10 fF in place of the unit, reads Ron 50 Ohm, Coff 10 fF, Goff 20 mS and Q 0.245 within 0.5 %, and an on-state impedance of 47.17 - j11.56 Ohm, that of the same network at 78 GHz. Run on 100 Ohm beside 50 Ohm in series with 10 fF, it reads the Coff, Goff and Q of that network's admittance, so a swapped real and imaginary part or a factor of 2 fails.
-- The reader fails on an empty, truncated or garbled ngspice output, on a run that printed an error, on a non-zero exit, on a negative figure, and on a Q or Ron times Coff that disagrees with the figures it comes from.
-- Each pick of a worst process is fed two unequal rows in both orders.
+- The table's device rows of one multi-finger device at tt under each model agree with the own deck within 1 % in Coff and 2 % in Q. The two models differ by 25 % in Coff and a factor of 6 in Q there, so a swapped model column fails.
+- The reader fails on an empty, truncated or garbled ngspice output, on a run that printed an error, on a non-zero exit, on a negative figure, and on a Q or Ron times Coff that disagrees with the figures it comes from. The table reader fails on an unknown model or on an extracted row in any form but one device a finger.
+- Each pick of a worst process, and each pick of the best swept unit, is fed unequal rows in both orders, and the picks keep the models and forms apart.
 - A corner that cornerMOSlv.lib does not hold (nokit) stops the command with the list of those it holds, and leaves no table.
-- The committed table is compared with views/wiring.csv for the same extracted unit at tt, ss with high wiring and ff with low. Coff and ron_rf_ohm agree within 0.5 % and the DC Ron within 10 %.
-- The unit's wiring share at tt is held to the design file's unit budgets (design review R3). Both tests stand in tests/misses.txt as listed misses, with Coff at +7.9 % against 4 % and Ron at +12.6 % against 5 %.
+- The committed table is compared with views/wiring.csv for the same extracted unit at tt, ss with high wiring and ff with low, and for the compiled schematic. Coff and ron_rf_ohm agree within 0.5 % and the DC Ron within 10 %.
+- The unit's wiring share at tt is held to the design file's unit budgets (design review R3). Both tests stand in tests/misses.txt as listed misses, with Coff at +5.1 % against 4 % and Ron at +12.6 % against 5 %.
+- The swept unit of 16 fingers of 1.25 um fails drc and is left out of the table, so the finger-width sweep lacks its narrowest point.
