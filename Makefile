@@ -15,8 +15,37 @@ CELLS       := duris_unit duris_array_tx duris_array_rx duris_branch_tx duris_br
 GDS         := $(CELLS:%=build/gds/%.gds)
 ARRAY_GDS   := build/gds/duris_array_tx.gds build/gds/duris_array_rx.gds
 
+# ------------------------------------------------------------------------------
+# Inputs and outputs of the flow
+# ------------------------------------------------------------------------------
+
+SOURCES     := $(wildcard duris/*.py duris/templates/*.j2)
+SIGNOFF     := signoff/spdt.toml signoff/spdt.limits.toml
+PENDING     := signoff/pending
+SCHEMATICS  := $(CELLS:%=cells/%.spice)
+SIZED_CELLS := $(filter-out duris_unit,$(CELLS))
+
+# The venv is an order-only prerequisite of every step, and pyproject.toml
+# stands in for it. Its python is a link to the shared interpreter, whose time
+# moves whenever any venv on the machine is made.
+FLOW_INPUTS := pyproject.toml $(DESIGN_FILE) $(SOURCES)
+
+UNIT_GDS    := build/gds/duris_unit.gds
+UNIT_FILES  := $(UNIT_GDS) build/cells/duris_unit.spice
+COMPILED    := $(SIZED_CELLS:%=build/gds/%.gds) $(SIZED_CELLS:%=build/cells/%.spice)
+UNIT_TABLE  := build/unit/unit_table.csv
+SIZING      := build/size/spdt.json
+BUS_MODEL   := build/buses/model.stamp
+FLOOR_TABLE := build/floor/floor.csv
+COMPARISON  := build/buses/compare.csv
+WIRING      := build/wiring/wiring.csv build/wiring/wiring.json
+
 .PHONY: all venv unit compile characterise size buses floor compare cells views taps ground \
         wiring test signoff pending check clean
+
+# A step that fails leaves no output behind, so the next make runs it again
+# instead of building on a failed sizing.
+.DELETE_ON_ERROR:
 
 all: unit characterise size compile buses
 
@@ -37,42 +66,72 @@ venv: $(PY)
 # ------------------------------------------------------------------------------
 
 # duris_unit alone, which the characterisation extracts before any array is sized
-unit: $(PY)
+$(UNIT_FILES) &: $(FLOW_INPUTS) | $(PY)
 	$(PY) -m duris.cli compile $(DESIGN_FILE) --unit-only --cells build/cells --gds build/gds
 
 # unit table at every process corner, from the built duris_unit
-characterise: $(PY)
+# The unit layout is order-only because compile draws duris_unit again after
+# sizing. The inputs of the unit are listed instead, so a change to them still
+# reruns the characterisation.
+$(UNIT_TABLE): $(FLOW_INPUTS) benches/unit.sp $(SIGNOFF) cells/duris_unit.spice | $(PY) $(UNIT_GDS)
 	$(PY) -m duris.cli characterise $(DESIGN_FILE)
 
-# unit counts, stub and lines from the unit table, written to build/size/spdt.json
-size: $(PY)
+# unit counts, stub and lines from the unit table
+$(SIZING): $(FLOW_INPUTS) $(SIGNOFF) $(PENDING) $(UNIT_TABLE) | $(PY)
 	$(PY) -m duris.cli size $(DESIGN_FILE)
 
-# the unit and both arrays, at the unit counts of build/size/spdt.json
-compile: $(PY)
+# the arrays and branches at the sized unit counts, with duris_unit drawn again
+$(COMPILED) &: $(FLOW_INPUTS) $(SIZING) | $(PY)
 	$(PY) -m duris.cli compile $(DESIGN_FILE) --cells build/cells --gds build/gds
 
-# array Ron and Coff at the sized unit count, units from the table plus the bus model
-buses: $(PY)
+# array Ron and Coff at the sized unit count, units from the table plus the bus
+# model; the stamp stands for build/buses/model_N.json, whose N is the sized count
+$(BUS_MODEL): $(FLOW_INPUTS) $(SIGNOFF) $(UNIT_TABLE) $(SIZING) | $(PY)
 	$(PY) -m duris.cli buses $(DESIGN_FILE)
+	touch $@
 
 # least Coff of each floorplan candidate at the sized gate width, from the unit
 # table's finger-count sweep
-floor: $(PY)
+$(FLOOR_TABLE): $(FLOW_INPUTS) rules/taps.py $(SIGNOFF) $(UNIT_TABLE) $(SIZING) | $(PY)
 	$(PY) -m duris.cli floor $(DESIGN_FILE)
 
 # bus model against extracted arrays of half, one and twice the sized unit count
-compare: $(PY)
+$(COMPARISON): $(FLOW_INPUTS) $(SIGNOFF) $(SIZING) | $(PY)
 	$(PY) -m duris.cli buses $(DESIGN_FILE) --compare
 
+# extracted against schematic at 78 GHz, on the committed schematics
+# A missed budget (exit 1) still writes both files, and the wiring target
+# below judges the report on every make.
+$(WIRING) &: $(FLOW_INPUTS) $(SIGNOFF) $(PENDING) $(SCHEMATICS) $(UNIT_FILES) $(COMPILED) | $(PY)
+	$(PY) -m duris.cli wiring $(DESIGN_FILE) || [ $$? -eq 1 ]
+
+unit: $(UNIT_FILES)
+
+characterise: $(UNIT_TABLE)
+
+size: $(SIZING)
+
+compile: $(UNIT_FILES) $(COMPILED)
+
+buses: $(BUS_MODEL)
+
+floor: $(FLOOR_TABLE)
+
+compare: $(COMPARISON)
+
 # refresh the committed schematics after a change to the netlister or design
-cells: compile
-	cp $(CELLS:%=build/cells/%.spice) cells/
+# Only a schematic that differs is copied, because the characterisation and
+# the wiring measurement read the committed ones and rerun on a newer file.
+cells: $(UNIT_FILES) $(COMPILED)
+	for cell in $(CELLS); do \
+	    cmp -s build/cells/$$cell.spice cells/$$cell.spice || cp build/cells/$$cell.spice cells/; \
+	done
 
 # refresh the committed tables after a change to a layout, with the arrays sized
-# and drawn again on the new unit table; a missed wiring budget (exit 1) still
-# writes its table
-views: characterise size cells compare
+# and drawn again on the new unit table
+# The wiring is measured again here, after the schematics are refreshed, and a
+# missed budget (exit 1) still writes its table.
+views: $(UNIT_TABLE) $(SIZING) cells $(COMPARISON)
 	$(PY) -m duris.cli wiring $(DESIGN_FILE) || [ $$? -eq 1 ]
 	mkdir -p views
 	cp build/unit/unit_table.csv views/unit_table.csv
@@ -91,9 +150,10 @@ taps: $(PY)
 ground: $(PY)
 	$(PY) rules/ground.py $(ARRAY_GDS)
 
-# extracted against schematic at 78 GHz, gated on the budgets of the design file
-wiring: $(PY)
-	$(PY) -m duris.cli wiring $(DESIGN_FILE)
+# gated on the budgets of the design file and the wiring items of signoff/pending
+wiring: $(WIRING)
+	@$(PY) -c 'import json, sys; sys.exit(not json.load(open(sys.argv[1]))["pass"])' \
+	    build/wiring/wiring.json || { echo "wiring: FAIL (build/wiring/wiring.json)"; exit 1; }
 
 test: $(PY)
 	$(PY) -m pytest -q
