@@ -41,7 +41,7 @@ COMPARISON  := build/buses/compare.csv
 WIRING      := build/wiring/wiring.csv build/wiring/wiring.json
 
 .PHONY: all venv unit compile characterise size buses floor compare cells views taps ground \
-        wiring test signoff pending check clean
+        wiring rfmode test signoff pending check clean
 
 # A step that fails leaves no output behind, so the next make runs it again
 # instead of building on a failed sizing.
@@ -73,7 +73,7 @@ $(UNIT_FILES) &: $(FLOW_INPUTS) | $(PY)
 # The unit layout is order-only because compile draws duris_unit again after
 # sizing. The inputs of the unit are listed instead, so a change to them still
 # reruns the characterisation.
-$(UNIT_TABLE): $(FLOW_INPUTS) benches/unit.sp $(SIGNOFF) cells/duris_unit.spice | $(PY) $(UNIT_GDS)
+$(UNIT_TABLE): $(FLOW_INPUTS) benches/unit.sp rules/taps.py $(SIGNOFF) cells/duris_unit.spice | $(PY) $(UNIT_GDS)
 	$(PY) -m duris.cli characterise $(DESIGN_FILE)
 
 # unit counts, stub and lines from the unit table
@@ -135,6 +135,7 @@ views: $(UNIT_TABLE) $(SIZING) cells $(COMPARISON)
 	$(PY) -m duris.cli wiring $(DESIGN_FILE) || [ $$? -eq 1 ]
 	mkdir -p views
 	cp build/unit/unit_table.csv views/unit_table.csv
+	cp build/unit/variants.json views/unit_variants.json
 	cp build/wiring/wiring.csv views/wiring.csv
 	cp build/buses/compare.csv views/bus_model.csv
 
@@ -155,6 +156,16 @@ wiring: $(WIRING)
 	@$(PY) -c 'import json, sys; sys.exit(not json.load(open(sys.argv[1]))["pass"])' \
 	    build/wiring/wiring.json || { echo "wiring: FAIL (build/wiring/wiring.json)"; exit 1; }
 
+# every finger of the extracted cells, the committed schematics and the own
+# Magic netlists of the unit and arrays on rfmode=1
+WIRED_CELLS  := duris_unit duris_array_tx duris_array_rx
+OWN_NETLISTS := $(foreach variant,nominal high low,$(foreach cell,$(WIRED_CELLS),\
+                    build/wiring/magic/$(variant)/$(cell)/$(cell).spice)) \
+                $(foreach variant,nominal high_125c low_-40c,build/unit/magic/$(variant)/duris_unit.spice)
+
+rfmode: $(WIRING) $(UNIT_TABLE) $(UNIT_FILES) $(COMPILED) | $(PY)
+	$(PY) -m duris.cli rfmode signoff/spdt.toml $(addprefix --netlist ,$(OWN_NETLISTS))
+
 test: $(PY)
 	$(PY) -m pytest -q
 
@@ -170,7 +181,7 @@ pending:
 signoff: pending
 	signoff run signoff/spdt.toml
 
-check: unit characterise size compile buses floor compare taps ground wiring test signoff
+check: unit characterise size compile buses floor compare taps ground wiring rfmode test signoff
 
 clean:
 	rm -rf build
