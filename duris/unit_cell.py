@@ -13,6 +13,9 @@ from .canvas import (CLEAR, CONT, CONT_IN_ACTIV, CONT_IN_POLY, CONT_SPACE, DBU, 
 # width of the gate and control straps on Metal2
 WIRE = VIA + 2 * METAL_OVER_VIA + 0.10
 
+METAL1_SPACE = 0.18
+SIDE_TIE     = 0.5
+
 
 # ------------------------------------------------------------------------------
 # duris_unit
@@ -125,9 +128,11 @@ def draw_unit(layout, design, name="duris_unit"):
     between both ends, each end tied to the ring. Each drain strip has a column
     of unit.drain_vias Via1, strapped on Metal2 or, through stacked Via2, on
     Metal3, and the straps join in a bar at the top Via1 row or above the
-    active. The poly gate bar runs along the top or the bottom of the fingers.
-    The gate resistor sits beside the device, or above it with its gate head
-    over a contact in the middle of a top gate bar.
+    active. A second Via1 column is left out where its wider pad would come
+    within the Metal1 space of the source strips, as on narrow fingers. The
+    poly gate bar runs along the top or the bottom of the fingers. The gate
+    resistor sits beside the device, or above it with its gate head over a
+    contact in the middle of a top gate bar.
     """
     import pya
 
@@ -270,61 +275,96 @@ def _strips(canvas, keys, device):
     place = keys.place
     pad_w = VIA + 2 * 0.01
     via_pitch = VIA + VIA_SPACE
-    via_offsets = [(i - (keys.via_columns - 1) / 2) * via_pitch for i in range(keys.via_columns)]
-    via_pad_w = (keys.via_columns - 1) * via_pitch + pad_w
-    strap_w = max(keys.strap_w, via_pad_w)
     source_w = CONT
-    if device.pitch - (pad_w + source_w) / 2 < 0.18 - 1e-9:
+    if device.pitch - (pad_w + source_w) / 2 < METAL1_SPACE - 1e-9:
         raise ValueError("drain and source Metal1 are closer than 0.18 um")
+
+    # source rows, at the lower end or split between both ends
+    count = keys.source_rows
+    groups = [_row_spans(count, rows, height, "ends", from_top=False)]
+    if place == "centre" and count < rows and count > 1:
+        lower_count = (count + 1) // 2
+        groups = [_row_spans(lower_count, rows, height, "ends", from_top=False),
+                  _row_spans(count - lower_count, rows, height, "ends", from_top=True)]
+    reaches_top = len(groups) == 2 or (place == "centre" and count == rows)
+
+    # drain rows and Via1 column
+    drain_spans = _row_spans(keys.drain_rows, rows, height, place, from_top=True)
+    drain_low = min(y for y, _ in drain_spans)
+    drain_high = max(y for _, y in drain_spans)
+    middles = _via_column(keys.via_count, drain_low, drain_high, height,
+                          from_top=(place == "ends"))
+    via_low = min(middles) - VIA / 2 - METAL_OVER_VIA
+    via_high = max(middles) + VIA / 2 + METAL_OVER_VIA
+
+    # A second Via1 column widens the drain pad past the source strips' Metal1
+    # on narrow fingers, so a single column is drawn wherever it would crowd them.
+    via_columns = keys.via_columns
+    if via_columns > 1:
+        wide_pad_w = (via_columns - 1) * via_pitch + pad_w
+        reach = _source_reach(keys, groups, reaches_top)
+        if _crowds(device.pitch - (wide_pad_w + source_w) / 2, via_low, via_high, reach):
+            via_columns = 1
+    via_offsets = [(i - (via_columns - 1) / 2) * via_pitch for i in range(via_columns)]
+    via_pad_w = (via_columns - 1) * via_pitch + pad_w
+    strap_w = max(keys.strap_w, via_pad_w)
 
     lowest = None
     drains = []
     sources = []
     contacts = []
     for index, x in enumerate(device.columns):
-        is_drain = index % 2 == 1
-        count = keys.drain_rows if is_drain else keys.source_rows
 
-        # source strip, its rows at the lower end or split between both ends
-        if not is_drain:
-            groups = [_row_spans(count, rows, height, "ends", from_top=False)]
-            if place == "centre" and count < rows and count > 1:
-                lower_count = (count + 1) // 2
-                groups = [_row_spans(lower_count, rows, height, "ends", from_top=False),
-                          _row_spans(count - lower_count, rows, height, "ends", from_top=True)]
+        # source strip
+        if index % 2 == 0:
             for spans in groups:
                 for y1, y2 in spans:
                     canvas.box("Cont", x - CONT / 2, y1, x + CONT / 2, y2)
                 low = min(y for y, _ in spans) - METAL_OVER_CONT
                 high = max(y for _, y in spans) + METAL_OVER_CONT
                 canvas.box("Metal1", x - source_w / 2, low, x + source_w / 2, high)
-            reaches_top = len(groups) == 2 or (place == "centre" and count == rows)
             sources.append((x, groups[0], reaches_top, high))
             contacts.append(("s", x, sorted(span for spans in groups for span in spans)))
             continue
 
         # drain strip
-        spans = _row_spans(count, rows, height, place, from_top=True)
-        for y1, y2 in spans:
+        for y1, y2 in drain_spans:
             canvas.box("Cont", x - CONT / 2, y1, x + CONT / 2, y2)
-        low = min(y for y, _ in spans)
-        high = max(y for _, y in spans)
-        contacts.append(("d", x, sorted(spans)))
-        middles = _via_column(keys.via_count, low, high, height, from_top=(place == "ends"))
+        contacts.append(("d", x, sorted(drain_spans)))
         for middle in middles:
             for offset in via_offsets:
                 box = (x + offset - VIA / 2, middle - VIA / 2, x + offset + VIA / 2, middle + VIA / 2)
                 canvas.box("Via1", *box)
                 if keys.drain_metal == 3:
                     canvas.box("Via2", *box)
-        via_low = min(middles) - VIA / 2 - METAL_OVER_VIA
-        via_high = max(middles) + VIA / 2 + METAL_OVER_VIA
-        canvas.box("Metal1", x - pad_w / 2, min(low - METAL_OVER_CONT, via_low),
-                   x + pad_w / 2, max(high + METAL_OVER_CONT, via_high))
+        canvas.box("Metal1", x - pad_w / 2, min(drain_low - METAL_OVER_CONT, via_low),
+                   x + pad_w / 2, max(drain_high + METAL_OVER_CONT, via_high))
         canvas.box("Metal1", x - via_pad_w / 2, via_low, x + via_pad_w / 2, via_high)
         drains.append((x, via_low, via_high, max(middles)))
         lowest = via_low if lowest is None else min(lowest, via_low)
     return _Strips(drains, sources, contacts, lowest, via_pad_w, strap_w, source_w)
+
+
+def _source_reach(keys, groups, reaches_top):
+    """Heights of the source Metal1 beside a drain strip, its ties to the ring included."""
+    lower_top = max(y for _, y in groups[0]) + METAL_OVER_CONT
+    reach = [(-math.inf, lower_top)]
+    if reaches_top:
+        upper_low = min(y for y, _ in groups[-1]) - METAL_OVER_CONT
+        upper_top = max(y for _, y in groups[-1]) + METAL_OVER_CONT
+        if keys.above:
+            reach.append((min(upper_low, upper_top - SIDE_TIE), upper_top))
+        else:
+            reach.append((upper_low, math.inf))
+    return reach
+
+
+def _crowds(space, low, high, reach):
+    """Whether a drain pad from low to high, space beside the source Metal1, breaks M1.b."""
+    if space >= METAL1_SPACE - 1e-9:
+        return False
+    rise = math.sqrt(METAL1_SPACE ** 2 - max(space, 0) ** 2)
+    return any(low - top < rise - 1e-9 and bottom - high < rise - 1e-9 for bottom, top in reach)
 
 
 def _gate_contact(canvas, keys, device):
@@ -485,9 +525,9 @@ def _tie_sources(canvas, keys, device, strips, hole):
         if reaches_top and keys.above:
             # the resistor sits above, so the upper contacts are tied to the ring's side
             if x == device.columns[0]:
-                canvas.box("Metal1", hole_x1 - ring_w / 2, top - 0.5, x + source_w / 2, top)
+                canvas.box("Metal1", hole_x1 - ring_w / 2, top - SIDE_TIE, x + source_w / 2, top)
             elif x == device.columns[-1]:
-                canvas.box("Metal1", x - source_w / 2, top - 0.5, hole_x2 + ring_w / 2, top)
+                canvas.box("Metal1", x - source_w / 2, top - SIDE_TIE, hole_x2 + ring_w / 2, top)
             else:
                 raise ValueError("with the gate resistor above, only the outer source strips "
                                  "can reach the ring from their upper contacts")

@@ -74,6 +74,21 @@ def test_unit_device_and_resistor(built, design):
     assert drawn_ohms == pytest.approx(design["gate_resistor.ohms"], rel=0.01)
 
 
+# On 1.25 um fingers the two-column Via1 pad would sit 0.12 um from the source
+# Metal1, so the drain strips fall back to one column there.
+@pytest.mark.parametrize("width, columns", [(1.25, 1), (2.5, 2), (5.0, 2), (10.0, 2)])
+def test_swept_width_keeps_metal1_space(design, width, columns):
+    from duris import characterise
+    changed = characterise.widened(design, width)
+    layout = canvas.new_layout()
+    top = unit_cell.draw_unit(layout, changed).cell
+    metal1 = db.Region(top.begin_shapes_rec(layout.layer(8, 0))).merged()
+    assert metal1.space_check(canvas.nm(unit_cell.METAL1_SPACE)).is_empty()
+    vias = db.Region(top.begin_shapes_rec(layout.layer(19, 0)))
+    drains = changed["unit.fingers"] // 2
+    assert vias.count() == drains * changed["unit.drain_vias"] * columns + 1
+
+
 def test_unit_alone_needs_no_counts(design):
     _, drawn = compiler.build_in_memory(design, unit_only=True)
     assert list(drawn) == ["duris_unit"]
