@@ -96,7 +96,7 @@ $(FLOOR_TABLE): $(FLOW_INPUTS) rules/taps.py $(SIGNOFF) $(UNIT_TABLE) $(SIZING) 
 	$(PY) -m duris.cli floor $(DESIGN_FILE)
 
 # bus model against extracted arrays of half, one and twice the sized unit count
-$(COMPARISON): $(FLOW_INPUTS) $(SIGNOFF) $(SIZING) | $(PY)
+$(COMPARISON): $(FLOW_INPUTS) $(SIGNOFF) $(UNIT_TABLE) $(SIZING) | $(PY)
 	$(PY) -m duris.cli buses $(DESIGN_FILE) --compare
 
 # extracted against schematic at 78 GHz, on the committed schematics

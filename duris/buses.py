@@ -775,19 +775,54 @@ def unit_from_table(row):
                        (1 / admittance).real)
 
 
+def ring_tie(unit, tie):
+    """The unit as it sits in an array, its body held by the abutting rings: the
+    change that tying every finger's body to gnd makes in the lone unit."""
+    omega = 2 * math.pi * FREQUENCY_HZ
+    on = 1 / unit.on() + complex(tie["ron_rf_ohm"], tie["xon_ohm"])
+    off = unit.off() + complex(tie["goff_us"] * 1e-6, omega * tie["coff_ff"] * 1e-15)
+    if on.real <= 0 or off.real <= 0 or off.imag <= 0:
+        raise BusError(f"the ring tie {tie} leaves no unit")
+    return UnitFigures(on.real, on.imag, off.imag / omega, (1 / off).real)
+
+
+TIE_FIGURES = ("ron_rf_ohm", "xon_ohm", "goff_us", "coff_ff")
+
+
+def ring_ties(table, corners):
+    """Tied less lone extracted unit on the RF model, at each corner's process and
+    nominal wiring."""
+    found = {}
+    for name, (device_corner, _) in corners.items():
+        pair = {}
+        for wiring_name in ("nominal", "tied"):
+            chosen = [row for row in table if row["variant"] == "base" and row["view"] == "unit"
+                      and row["process"] == device_corner and row["condition"] == device_corner
+                      and row["wiring"] == wiring_name and row["model"] == SIZED_MODEL]
+            if len(chosen) != 1:
+                raise BusError(f"the unit table holds {len(chosen)} {wiring_name} rows of the "
+                               f"unit at {device_corner}, not one")
+            pair[wiring_name] = chosen[0]
+        found[name] = {key: pair["tied"][key] - pair["nominal"][key] for key in TIE_FIGURES}
+    return found
+
+
 def unit_from_wiring(row):
     """Unit figures from a row of make wiring's measurement."""
     return UnitFigures(row["ron_ohm_extracted"], row["xon_ohm_extracted"],
                        row["coff_f_extracted"], row["rser_off_ohm_extracted"])
 
 
-def array_figures(plan, wiring_at, unit):
-    """Ron, Coff and off-state series resistance of the array, and of its units alone."""
+def array_figures(plan, wiring_at, unit, placed=None):
+    """Ron, Coff and off-state series resistance of the array, and of its units
+    alone; placed is the unit as it sits in the array, whose change over the lone
+    unit counts as the buses'."""
     count = len(plan["units"])
+    placed = placed or unit
     capacitance = bus_capacitance(plan, wiring_at)
-    on, gnd = build_network(plan, wiring_at, core_admittance(plan, wiring_at, unit.on()),
+    on, gnd = build_network(plan, wiring_at, core_admittance(plan, wiring_at, placed.on()),
                             capacitance["loads_f"])
-    off, _ = build_network(plan, wiring_at, core_admittance(plan, wiring_at, unit.off()),
+    off, _ = build_network(plan, wiring_at, core_admittance(plan, wiring_at, placed.off()),
                            capacitance["loads_f"])
     y_on = on.admittance("d", gnd)
     y_off = off.admittance("d", gnd)
@@ -933,8 +968,10 @@ def read_csv(path):
     return rows
 
 
-def compare(design, config, sizes, out, jobs, source):
-    """Bus model and extraction of arrays of each size, at every wiring corner."""
+def compare(design, config, sizes, out, jobs, source, ties):
+    """Bus model and extraction of arrays of each size, at every wiring corner;
+    the model's units carry the ring tie, and the extracted bus share is taken
+    over the lone units."""
     corners = wiring_corners(config)
     table = []
     # the kit's PCells load badly from several threads, so each size is drawn in turn
@@ -946,7 +983,8 @@ def compare(design, config, sizes, out, jobs, source):
         for corner in SHOWN:
             wiring_at = corners[corner][1]
             unit_row = measured[(UNIT, corner)]
-            model = array_figures(plan, wiring_at, unit_from_wiring(unit_row))
+            model = array_figures(plan, wiring_at, unit_from_wiring(unit_row),
+                                  ring_tie(unit_from_wiring(unit_row), ties[corner]))
             table.append(compare_row(units, corner, unit_row, measured[(ARRAY, corner)], model))
     return table
 
@@ -977,9 +1015,11 @@ def model_table(design, config, unit_table, units):
     plan = draw_plan(sized(design, units), units)
     corners = wiring_corners(config)
     rows = unit_rows(unit_table, corners)
+    ties = ring_ties(unit_table, corners)
     found = {}
     for name, (device_corner, wiring_at) in corners.items():
-        found[name] = array_figures(plan, wiring_at, unit_from_table(rows[name]))
+        unit = unit_from_table(rows[name])
+        found[name] = array_figures(plan, wiring_at, unit, ring_tie(unit, ties[name]))
         found[name]["devices"] = device_corner
         found[name]["wiring"] = wiring_at.variant
     return found
@@ -1041,7 +1081,8 @@ def main(argv=None):
             else:
                 sizes = comparison_sizes(design)
             jobs = args.jobs or len(os.sched_getaffinity(0))
-            table = compare(design, config, sizes, out, jobs, args.design)
+            ties = ring_ties(characterise.read_csv(args.unit_table), wiring_corners(config))
+            table = compare(design, config, sizes, out, jobs, args.design, ties)
             target.write_text(csv_text(table, args.design))
             print(text_compare(table))
             for units, corner, figure, error in misses(table):

@@ -34,6 +34,12 @@ FORMS        = design_file.DEVICE_FORMS
 SIZED_MODEL  = "rf"
 EXTRACTED_FORM = "fingers"
 
+# The lone unit's body returns to its one gnd label through the ring, while in
+# an array the rings abut and the ground bars hold them. Under the RF model that
+# moves Coff by about 4 %, so the unit is also run with every finger's body on
+# the gnd port, and the bus model takes the change.
+TIED = "tied"
+
 # The deck prints Q and Ron times Coff beside the figures they come from, and
 # each must agree with them to its printed precision.
 CONSISTENCY = 1e-5
@@ -234,8 +240,8 @@ class Point:
     def sources(self):
         if self.view == "device":
             return [f"device_{self.form}"]
-        if self.wiring == "nominal":
-            return ["signoff"]
+        if self.wiring in ("nominal", TIED):
+            return ["signoff" if self.wiring == "nominal" else "signoff_tied"]
         return ["signoff", "magic_nominal", f"magic_{self.wiring}"]
 
 
@@ -245,6 +251,8 @@ def _views(process, condition, variant, models, wiring_at=None):
         for form in FORMS:
             points.append(Point(process, condition, "device", "none", variant, model, form))
         points.append(Point(process, condition, "unit", "nominal", variant, model))
+        if variant.name == "base":
+            points.append(Point(process, condition, "unit", TIED, variant, model))
         if wiring_at:
             points.append(Point(process, condition, "unit", wiring_at, variant, model))
     return points
@@ -374,6 +382,28 @@ def model_copy(path, model, folder):
     return target
 
 
+def body_tied(path, folder):
+    """A copy of the extracted unit with every finger's body on the gnd port."""
+    path = Path(path)
+    lines, fingers = [], 0
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0][:1].lower() == "x" and "sg13_lv_nmos" in (w.lower() for w in words):
+            nodes = [w for w in words[1:] if "=" not in w]
+            if len(nodes) != 5:
+                raise CharacteriseError(f"{path}: a finger without four nodes: {line.strip()}")
+            words[4] = "gnd"
+            fingers += 1
+            line = " ".join(words)
+        lines.append(line)
+    if not fingers:
+        raise CharacteriseError(f"{path}: a netlist without sg13_lv_nmos")
+    target = Path(folder) / path.name
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
 def draw_variant(variant, folder, source):
     """Schematic, layout and extraction set-up of a swept unit under folder."""
     folder = Path(folder)
@@ -488,7 +518,7 @@ def netlists(config, found_variants, points, out, jobs, source, design_path):
         return wiring.signoff_extract("unit.toml", [UNIT], folder / "extract", root=folder)[UNIT]
 
     wanted = sorted({(point.wiring, point.condition.temp) for point in points
-                     if point.wiring not in ("none", "nominal")})
+                     if point.wiring not in ("none", "nominal", TIED)})
     tasks = [("nominal", None)] + wanted if wanted else []
     if tasks:
         try:
@@ -514,6 +544,9 @@ def netlists(config, found_variants, points, out, jobs, source, design_path):
         for model in (MODELS if variant.name == "base" else (SIZED_MODEL,)):
             models[("signoff", variant.name, model)] = model_copy(
                 extracted[variant.name], model, copies / "signoff" / variant.name)
+    for model in MODELS:
+        models[("tied", "base", model)] = body_tied(models[("signoff", "base", model)],
+                                                    copies / "tied")
     for key, path in own.items():
         for model in MODELS:
             models[("own", key, model)] = model_copy(path, model, copies / "own" / key)
@@ -536,6 +569,8 @@ def measure(points, bench_text, devices, models, out, jobs):
                 includes = [devices[(point.variant.name, point.model, point.form)]]
             elif source == "signoff":
                 includes = [models[("signoff", point.variant.name, point.model)]]
+            elif source == "signoff_tied":
+                includes = [models[("tied", point.variant.name, point.model)]]
             elif source == "magic_nominal":
                 includes = [models[("own", "nominal", point.model)]]
             else:
@@ -565,7 +600,7 @@ def rows(points, figures):
     table = []
     for point in points:
         values = dict(figures[point.run(point.sources()[0])])
-        if point.wiring not in ("none", "nominal"):
+        if point.wiring not in ("none", "nominal", TIED):
             base = figures[point.run("magic_nominal")]
             changed = figures[point.run(f"magic_{point.wiring}")]
             for name in PRIMARY + ONSTATE:
@@ -663,7 +698,7 @@ COLUMNS = [
     ("ron_ohm", float), ("ron_rf_ohm", float), ("xon_ohm", float), ("coff_ff", float),
     ("goff_us", float), ("q_off", float), ("ron_coff_fs", float),
 ]
-VIEWS = {"device": ("none",), "unit": ("nominal", "high", "low")}
+VIEWS = {"device": ("none",), "unit": ("nominal", "high", "low", TIED)}
 
 
 def csv_text(table, source):

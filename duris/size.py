@@ -556,9 +556,11 @@ def array_models(design, config, unit_table, units):
     plan = buses.draw_plan(buses.sized(design, units), units)
     corners = buses.wiring_corners(config)
     rows = buses.unit_rows(unit_table, corners)
+    ties = buses.ring_ties(unit_table, corners)
     figures = {}
     for name, (_, wiring_at) in corners.items():
-        found = buses.array_figures(plan, wiring_at, buses.unit_from_table(rows[name]))
+        unit = buses.unit_from_table(rows[name])
+        found = buses.array_figures(plan, wiring_at, unit, buses.ring_tie(unit, ties[name]))
         figures[name] = {key: found[key] for key in ("ron_ohm", "xon_ohm", "coff_f",
                                                      "rser_off_ohm")}
     return figures, plan

@@ -158,6 +158,48 @@ def test_unit_from_a_table_row():
     assert unit.off() == pytest.approx(complex(120e-6, OMEGA * 5e-15), rel=1e-9)
 
 
+def test_ring_tie_adds_to_the_admittance():
+    row = {"ron_rf_ohm": 66.0, "xon_ohm": -11.0, "coff_ff": 5.0, "goff_us": 120.0}
+    tie = {"ron_rf_ohm": -0.5, "xon_ohm": 0.25, "coff_ff": 0.3, "goff_us": -10.0}
+    placed = buses.ring_tie(buses.unit_from_table(row), tie)
+    assert 1 / placed.on() == pytest.approx(complex(65.5, -10.75))
+    assert placed.off() == pytest.approx(complex(110e-6, OMEGA * 5.3e-15), rel=1e-9)
+    assert placed.coff_f == pytest.approx(5.3e-15)
+
+
+def test_ring_tie_that_leaves_no_unit():
+    row = {"ron_rf_ohm": 66.0, "xon_ohm": -11.0, "coff_ff": 5.0, "goff_us": 120.0}
+    tie = {"ron_rf_ohm": 0.0, "xon_ohm": 0.0, "coff_ff": -6.0, "goff_us": 0.0}
+    with pytest.raises(buses.BusError, match="leaves no unit"):
+        buses.ring_tie(buses.unit_from_table(row), tie)
+
+
+def _tie_rows(nominal, tied):
+    base = {"variant": "base", "view": "unit", "process": "tt", "condition": "tt",
+            "model": "rf", "ron_rf_ohm": 33.0, "xon_ohm": -1.0, "goff_us": 100.0}
+    return [dict(base, wiring="nominal", coff_ff=nominal), dict(base, wiring="tied", coff_ff=tied)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ring_ties_in_both_orders(order):
+    corners = {"tt": ("tt", None)}
+    ties = buses.ring_ties(_tie_rows(7.7, 8.0)[::order], corners)
+    assert ties["tt"]["coff_ff"] == pytest.approx(0.3)
+    assert buses.ring_ties(_tie_rows(8.0, 7.7)[::order], corners)["tt"]["coff_ff"] == \
+        pytest.approx(-0.3)
+
+
+def test_ring_ties_without_a_tied_row():
+    with pytest.raises(buses.BusError, match="tied rows"):
+        buses.ring_ties(_tie_rows(7.7, 8.0)[:1], {"tt": ("tt", None)})
+
+
+def test_tied_units_in_the_committed_table(unit_table, config):
+    """On the RF model the tied unit reads more Coff than the lone one at every corner."""
+    ties = buses.ring_ties(unit_table, buses.wiring_corners(config))
+    assert all(0 < tie["coff_ff"] < 0.1 * 7.7 for tie in ties.values())
+
+
 # ------------------------------------------------------------------------------
 # Growth with the unit count
 # ------------------------------------------------------------------------------

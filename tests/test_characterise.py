@@ -219,6 +219,28 @@ def test_width_that_does_not_split_the_gate(design):
         characterise.widened(design, 3.0)
 
 
+def test_body_tied_moves_only_the_bodies(tmp_path):
+    source = tmp_path / "duris_unit.spice"
+    source.write_text(".subckt duris_unit d ctrl gnd\n"
+                      "X1 d__1 g gnd__2 gnd__7 sg13_lv_nmos w=5u l=0.13u rfmode=1\n"
+                      "X0 ctrl g gnd__7 rppd w=0.5u l=2.65u\n"
+                      "R1 gnd__7 gnd 53.6\n.ends\n")
+    lines = characterise.body_tied(source, tmp_path / "tied").read_text().splitlines()
+    assert lines[1] == "X1 d__1 g gnd__2 gnd sg13_lv_nmos w=5u l=0.13u rfmode=1"
+    assert lines[2:] == ["X0 ctrl g gnd__7 rppd w=0.5u l=2.65u", "R1 gnd__7 gnd 53.6", ".ends"]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("X1 d g gnd sg13_lv_nmos w=5u\n", "four nodes"),
+    ("R1 a b 1\n", "without sg13_lv_nmos"),
+])
+def test_body_tied_refuses(tmp_path, text, words):
+    source = tmp_path / "bad.spice"
+    source.write_text(text)
+    with pytest.raises(characterise.CharacteriseError, match=words):
+        characterise.body_tied(source, tmp_path / "tied")
+
+
 def test_short_resistor_segment_stops():
     with pytest.raises(kit.KitError, match="least is 0.5 um"):
         kit.rppd_length_um(1000, 0.5, 1)
@@ -235,6 +257,7 @@ def test_plan_counts(root, design):
         assert len([p for p in mine if p.view == "device" and p.form == "multi"]) == 5 * 3 + 1
         assert len([p for p in mine if p.view == "device" and p.form == "fingers"]) == 5 * 3 + 1
         assert len([p for p in mine if p.wiring == "nominal"]) == 5 * 3 + 1
+        assert len([p for p in mine if p.wiring == "tied"]) == 5 * 3 + 1
         assert {(p.condition.name, p.wiring) for p in mine if p.wiring in ("high", "low")} == \
             {("ss", "high"), ("ff", "low")}
     assert all(p.form == "fingers" for p in points if p.view == "unit")

@@ -204,10 +204,11 @@ def test_spread_from_three_y11_figures(bench_tt, side):
     sizer, compiled, extracted = coffs
     assert compiled < min(sizer, extracted)
     error = abs(sizer - extracted) / extracted * 100
+    # the figures are printed to six digits and the error is a small difference
+    # of two of them, so it is held to 0.002 percentage points
     assert bench_tt[f"{side}_sizer_error_signed_pct"] == pytest.approx(
-        (sizer - extracted) / extracted * 100, rel=1e-3)
-    # the figures are printed to six digits, and the error is a small difference
-    assert error <= bench_tt["sizer_coff_error_pct"] * (1 + 1e-3)
+        (sizer - extracted) / extracted * 100, rel=1e-3, abs=2e-3)
+    assert error <= bench_tt["sizer_coff_error_pct"] + 2e-3
 
 
 def test_bench_counts_the_sized_units(root, bench_tt):
