@@ -97,7 +97,9 @@ The units' own share is N times the extracted unit's Coff less the device's, fro
 
 The rail metal (Metal3 to TopMetal1), its width and the cut count are chosen together for the least capacitance, with the drain wiring's Ron share held at half of the array's Ron budget (5 % of the schematic Ron). A rail fed at its middle and loaded evenly is taken at a twelfth of its end-to-end resistance. Capacitance is the bus model's plate per area and fringe per edge to the substrate from the kit's ITF (doc/unit_wiring.rst, Section 9). The feed stack, the control rails, ground metal and coupling to the units' metal beneath are left out, because every plan needs them, so the floor is a lower bound. The tap rule is run on each unit, and a unit that fails it cannot be drawn.
 
-The floors of ``make floor`` on 2026-12-21 are listed in the table below, as a percentage of the schematic array Coff.
+On the RF model, with one device a finger as the schematic, ``make floor`` of 2026-12-22 at the sized 13 units gives tile_4 the least tap-clean floor at tt, 15.2 % (13.7 % at ss, 16.2 % at ff), then facing_4 at 16.2 % and row_4 at 18.4 %. The 2-finger plans sit at 28.7 to 40.7 %, because the lone 2-finger unit's own share rises on the RF model, and the 12-finger plans are left out, since their unit fails the tap rule in characterise. Every floor is above the 10 % of coff_agreement and the gate of 8 %.
+
+The floors of ``make floor`` on 2026-12-21, on the default model, are listed in the table below, as a percentage of the schematic array Coff.
 
 .. list-table::
    :header-rows: 1

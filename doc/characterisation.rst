@@ -139,9 +139,9 @@ Three sweeps are run at each sign-off corner's own process and conditions, on th
      - 2, 4, 8 and 12 fingers of 5 um
      - the gate resistor times the gate width
 
-A swept unit is drawn and extracted on its own. A narrower or wider finger keeps the design's contact density, so its contact rows scale with the width. Every resistor of the sweeps is drawn straight. Each swept unit must pass the tap rule (rules/taps.py) and signoff's drc and lvs before its figures count, and one that fails is left out of the table with the check that it failed (build/unit/variants.json, committed as views/unit_variants.json). Three units failed in the run of this document. The unit of 16 fingers of 1.25 um fails drc with 32 Metal1 spacing errors (M1.b) between its narrow strips, and the units of 8 and 12 fingers of 5 um fail the tap rule. The issue asked for the 1.25 um unit, so it stays listed as a miss in Section 5.
+A swept unit is drawn and extracted on its own. A narrower or wider finger keeps the design's contact density, so its contact rows scale with the width. Every resistor of the sweeps is drawn straight. Each swept unit must pass the tap rule (rules/taps.py) and signoff's drc and lvs before its figures count, and one that fails is left out of the table with the check that it failed (build/unit/variants.json, committed as views/unit_variants.json). Two units failed in the run of this document: the units of 8 and 12 fingers of 5 um fail the tap rule, and are left out. The unit of 16 fingers of 1.25 um is drawn with one Via1 column on each drain strip, because the two-column pad would come within 0.18 um of the source Metal1 (rule M1.b) on so short a finger, and it passes every check.
 
-Every ngspice run has one thread and a folder of its own under build/unit/runs/, and the runs go to a pool sized to the cores. No run draws a random number. The whole step took 56 s on 8 cores.
+Every ngspice run has one thread and a folder of its own under build/unit/runs/, and the runs go to a pool sized to the cores. No run draws a random number. The whole step took about 1 minute on 8 cores.
 
 4. Results
 ==========
@@ -292,6 +292,13 @@ The sweeps at tt are given below, on the RF model at the tt process and conditio
      - 35.65
      - 8.226
      - 293
+   * - 1.5 kOhm, 16 x 1.25 um
+     - 10.28
+     - 4.83
+     - 5.56
+     - 37.72
+     - 9.693
+     - 366
    * - 1.5 kOhm, 8 x 2.5 um
      - 7.42
      - 4.80
@@ -314,7 +321,7 @@ The sweeps at tt are given below, on the RF model at the tt process and conditio
      - 4.105
      - 283
 
-Under the RF model the off-state loss is mostly the device's own substrate network. A gate resistor of 20 kOhm raises the extracted Q from 4.7 to 6.1 at tt, and costs 6 % of Coff and 8 % of Ron times Coff. Narrower fingers raise the Q of one multi-finger device (7.4 at 2.5 um against 5.9 at 5 um), but not the Q of the form that the extraction gives, which stays near 5 and costs 11 % more Coff. That gain is the form's alone, so the narrow unit is no better on the switch's figures (design review R25). The 2-finger unit of 10 um gives the lowest Ron times Coff of the sweep at every corner (263 fs at tt, 387 fs at ss, 216 fs at ff), 3 % below the design's unit. The sweep rows at ss and ff are in views/unit_table.csv, and ``make characterise`` prints the best extracted unit for each figure.
+Under the RF model the off-state loss is mostly the device's own substrate network. A gate resistor of 20 kOhm raises the extracted Q from 4.7 to 6.1 at tt, and costs 6 % of Coff and 8 % of Ron times Coff. Narrower fingers raise the Q of one multi-finger device (10.3 at 1.25 um and 7.4 at 2.5 um against 5.9 at 5 um), but not the Q of the form that the extraction gives, which stays between 4.7 and 5.6 and costs 11 to 25 % more Coff. That gain is the form's alone, so the narrow unit is no better on the switch's figures (design review R25). The 2-finger unit of 10 um gives the lowest Ron times Coff of the sweep at every corner (263 fs at tt, 387 fs at ss, 216 fs at ff), 3 % below the design's unit. The sweep rows at ss and ff are in views/unit_table.csv, and ``make characterise`` prints the best extracted unit for each figure.
 
 The finger-count rows feed the floor analysis (doc/array_buses.rst, Section 3), which leaves out the candidates whose unit failed a check.
 
@@ -330,4 +337,4 @@ The checks below are held by tests/test_characterise.py and tests/test_rf_model.
 - A corner that cornerMOSlv.lib does not hold (nokit) stops the command with the list of those it holds, and leaves no table.
 - The committed table is compared with views/wiring.csv for the same extracted unit at tt, ss with high wiring and ff with low, and for the compiled schematic. Coff and ron_rf_ohm agree within 0.5 % and the DC Ron within 10 %.
 - The unit's wiring share at tt is held to the design file's unit budgets (design review R3). Both tests stand in tests/misses.txt as listed misses, with Coff at +5.1 % against 4 % and Ron at +12.6 % against 5 %.
-- The swept unit of 16 fingers of 1.25 um fails drc and is left out of the table, so the finger-width sweep lacks its narrowest point.
+- The swept units of 8 and 12 fingers of 5 um fail the tap rule and are left out of the table, so the finger-count sweep lacks them and the floor analysis leaves out its 12-finger plans.

@@ -5,7 +5,7 @@ DURIS design review findings
 1. Findings of the plan review
 ==============================
 
-The findings below are those of the Design review of the DURIS plan (Sections 1 and 2), and each of them changed the plan. R17 to R21 come from its review of the two-row array plan. The table gives each finding with the test or run that now covers it. A finding that nothing covers yet has a row of its own in signoff/pending under ``duris:review:``.
+The findings below are those of the Design review of the DURIS plan (Sections 1 and 2), and each of them changed the plan. R17 to R21 come from its review of the two-row array plan, and R22 to R26 from its review of the change to the kit's RF device model. The table gives each finding with the test or run that now covers it. A finding that nothing covers yet has a row of its own in signoff/pending under ``duris:review:``.
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +25,12 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - A cap_cmim stub end is not a short at 78 GHz, and sizing on it passes sign-off while the real capacitor fails S22.
      - high
      - cap_rfcmim for stub ends and DC blocks, with the plate reactance in the stub length.
-     - duris_branch_tx and duris_branch_rx draw the stub end and the DC block as the kit's rfcmim PCell, 15 um plates with a 2 um feed from the sizing, and pass drc, lvs and pex in ``signoff run``. The stub end resonates at 69.0 GHz and is +1.70 Ohm at the 78.25 GHz tuning frequency, which the sizer takes off the stub length. test_branch holds that value and the sizer's 78 GHz reactance to an ngspice deck of its own within 5 %. Extracted, the capacitors' reactance agrees with the schematic within 0.01 Ohm, and their resistance is 0.5 to 0.7 Ohm higher (doc/branch_cells.rst, Sections 1 and 2).
+     - duris_branch_tx and duris_branch_rx draw the stub end and the DC block as the kit's rfcmim PCell, 15 um plates with a 2 um feed from the sizing, and pass drc, lvs and pex in ``signoff run``. The stub end resonates at 69.0 GHz and is +1.91 Ohm at the 79.50 GHz tuning frequency, which the sizer takes off the stub length. test_branch holds that value and the sizer's 78 GHz reactance to an ngspice deck of its own within 5 %. Extracted, the capacitors' reactance agrees with the schematic within 0.015 Ohm, and their resistance is 0.5 to 0.7 Ohm higher (doc/branch_cells.rst, Sections 1 and 2).
    * - R3
      - The PCell's Metal1 strips add about 21 % to the unit Coff, so the array agreement row fails and the stub detunes.
      - high
      - A wiring budget of 8 % of unit Coff, met by trimmed metal and straps on different metals, and characterisation of the extracted unit.
-     - Partly. The unit is drawn as 4 fingers of 5 um with the drain contacted in the middle of its strip. ``make characterise`` measures the extracted unit at every process corner and writes the table that the sizer reads (doc/characterisation.rst). Its extracted Coff is 7.9 % over the device at tt, against a target of 4 %, and test_characterise holds that share to the design file's budget as a listed miss (tests/misses.txt, pending ``duris:wiring:unit_coff``). The proof bench compares corner by corner with the same corner's sizer entry and counts units by gate width. The counts agree at tt, ss and ff, and coff_agreement misses at 19 to 20 % (doc/branch_cells.rst, Section 3, pending ``spdt:spec:coff_agreement``).
+     - Partly. The unit is drawn as 4 fingers of 5 um with the drain contacted in the middle of its strip. ``make characterise`` measures the extracted unit at every process corner and writes the table that the sizer reads (doc/characterisation.rst). On the RF model its extracted Coff is 5.1 % over one device a finger at tt, against a target of 4 %, and test_characterise holds that share to the design file's budget as a listed miss (tests/misses.txt, pending ``duris:wiring:unit_coff``). The proof bench compares corner by corner with the same corner's sizer entry and counts units by gate width. The counts agree at tt, ss and ff, and coff_agreement misses at 21 to 23 % (doc/branch_cells.rst, Section 3, pending ``spdt:spec:coff_agreement``).
    * - R4
      - Sizing for isolation alone fails S22 at ss and 86 GHz.
      - high
@@ -40,7 +40,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - The first insertion-loss budget was about 1 dB short.
      - medium
      - The restated budget and a sized per-unit gate resistor.
-     - Partly. The gate resistor is a design-file value (1.5 kOhm for the 4-finger unit), drawn as a straight rppd. ``make characterise`` sweeps it over 0.5, 1.5 and 5 kOhm. The device's off-state Q at tt is 11.9, 34.1 and 114.5, close to the restated budget's, but the extracted unit's is 7.6, 11.6 and 34.3, held down by its wiring. The 2-finger unit at the same resistor times width keeps 21.9 (doc/characterisation.rst, Section 3.3). The 3-port model of the sizer gives 9.66 dB at ss for 13 units, and the unit table's 5 kOhm variant recovers 0.7 dB of it, because the buses hold much of the off-state series resistance (doc/sizing.rst, Section 7). No bench checks the budget yet (pending ``duris:review:R5``).
+     - Partly. The gate resistor is a design-file value (1.5 kOhm for the 4-finger unit), drawn as a straight rppd. ``make characterise`` sweeps it over 1.5, 3, 5, 10 and 20 kOhm on the RF model, where the extracted unit's off-state Q at tt is 4.7, 5.4, 5.7, 5.9 and 6.1. The device's own substrate network sets it, so a larger resistor recovers little, and in the sizer's 3-port model the 20 kOhm unit is 0.1 dB worse at ss than the design's (study/sizing_levers.py, doc/sizing.rst, Section 7). The insertion-loss budget itself needs the sp bench (pending ``duris:review:R5``).
    * - R6
      - ngspice refuses an LTRA line with loss conductance, and TXL has no AC response.
      - medium
@@ -121,7 +121,32 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - The compiled netlist is always the smallest of the three Coff values, so a sizer without a bus model passes the 10 % spread while its stub resonates 1.6 GHz low.
      - high
      - The proof bench also prints the sizer's error against the extracted array alone, held within 3 % by an own check.
-     - The proof bench prints sizer_coff_error_pct, and the own row sizer_coff_error in signoff/spdt.toml holds it within 3 % at every corner (1.36, 1.83 and 1.07 % at tt, ss and ff). The fault no_bus_capacitance patches a copy of the bus model to leave the buses' capacitance out, sizes again and fails that row (131.9 fF against 147.1 fF at tt, -10.3 %), while coff_agreement alone would not change.
+     - The proof bench prints sizer_coff_error_pct, and the own row sizer_coff_error in signoff/spdt.toml holds it within 3 % at every corner. On the RF model it first read 3.3 and 3.6 % at tt and ss, because the lone unit's body returned through its ring while the array's rings abut. The bus model now takes the change that tying every finger's body to gnd makes in the extracted unit (+0.31 fF at tt), and the row reads 0.21, 0.25 and 0.18 % at tt, ss and ff (doc/branch_cells.rst, Section 3). The fault no_bus_capacitance patches a copy of the bus model to leave the buses' capacitance out, sizes again and must fail that row.
+   * - R22
+     - signoff's extraction carries rfmode=1 only onto fingers whose gate net keeps a schematic name, which held for the unit and for none of the 52 fingers of each array and branch, so the arrays were simulated on the default model.
+     - high
+     - Every simulated finger carries rfmode=1, by named gate nets or by an own netlist with a 'tool:' row, and a project check fails on any finger without it.
+     - The compiler labels each unit's gate net with its flattened schematic name (xuN/g in the arrays, xa/xuN/g in the branches), and the extraction then keeps rfmode=1 on 4 of 4 fingers of duris_unit and 52 of 52 of each array and branch, so no 'tool:' row is needed. ``make rfmode`` (duris/rfmode.py) reads signoff's extraction of every cell, the committed schematics and the own Magic netlists, and fails on any finger without rfmode=1 (test_rfmode). The fault gate_label_dropped drops the last unit's label and must fail it.
+   * - R23
+     - A via-stack stub return puts ant and gnd of duris_spdt on one net, which signoff refuses, and the plan's claim that duris_spdt's LVS drops the switch transistors was wrong.
+     - high
+     - A via-stack return comes with a cap_rfcmim DC block at ANT, counted in the 3-port model.
+     - Not built. The sizer still ends each stub in a 15 um cap_rfcmim and has no DC block at ANT (pending ``duris:review:R23``).
+   * - R24
+     - On the RF model's extracted unit, a design sized on insertion loss fails isolation at ss, and signoff can prove the half-array fault only on a row that the design passes.
+     - high
+     - Isolation at ss and S11 and S22 are held first, and insertion loss is the row given up.
+     - Not built. The sizer still searches the least margin over every row (pending ``duris:review:R24``).
+   * - R25
+     - The Q gain of narrower fingers appears only in one multi-finger device, not in one device a finger as Magic extracts it, so a sweep on the bare device would pick a worse unit.
+     - medium
+     - Finger width and count are swept on the extracted unit, the table shows both forms, and the compiled netlist's form is chosen so that the Coff agreement measures the layout.
+     - The unit table gives both device models and both forms, and the sweeps of finger width at 20 um of gate, finger count and gate resistor run on the RF model with the device in both forms and as the extracted unit. At 2.5 um the one-device Q is 7.4 against 5.9 at 5 um, while the extracted unit's is 5.2 against 4.7 (doc/characterisation.rst, Sections 2 and 4.3). The compiled netlist is one device a finger with pre_layout=0, and the proof's Coff spread is given under both forms (doc/branch_cells.rst, Section 3).
+   * - R26
+     - The plan expected ron_coff to be met at tt, while the extracted unit on the RF model gives 271 fs at tt.
+     - low
+     - ron_coff is expected at ff only.
+     - The unit bench of ``signoff run`` reads 271 fs at tt, 402 fs at ss and 220 fs at ff, so the stretch row is met at ff only (pending ``duris:stretch:ron_coff``).
 
 2. Cases from the second review
 ===============================

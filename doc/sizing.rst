@@ -7,7 +7,7 @@ DURIS switch sizing
 
 ``duris size`` (``make size``, also run by ``make``) chooses the unit count of each branch array and the frequency at which the stubs are tuned, from the extracted unit table (views/unit_table.csv), the array bus model (doc/unit_wiring.rst, Section 9), the line model of Section 2 and the kit's cap_rfcmim. It writes build/size/spdt.json, and the compiler takes both arrays' unit counts from that file. The design file holds the bands, port impedances, margins, largest unit count, tuning range, stub impedance, capacitor sizes and the longest allowed branch feed, and the limits come from the specification's limits file.
 
-The default design, sized by ``make size`` on 2026-12-21, is given below. Both branches are equal.
+The default design, sized by ``make size`` on 2026-12-22 on the kit's RF device model, is given below. Both branches are equal.
 
 .. list-table::
    :header-rows: 1
@@ -17,23 +17,23 @@ The default design, sized by ``make size`` on 2026-12-21, is given below. Both b
    * - units a branch
      - 13 units of 4 fingers of 5 um (260 um of gate)
    * - stub tuning frequency
-     - 78.25 GHz
+     - 79.50 GHz
    * - quarter-wave lines
      - 50 Ohm, 17.34 um wide, 560.0 um long, eps_eff 2.944
    * - stubs
-     - 50 Ohm, 17.34 um wide, 64.2 um long, 22.0 pH for the 187.7 fF the off array shows through its feed at tt
+     - 50 Ohm, 17.34 um wide, 83.8 um long, 28.3 pH for the 141.8 fF the off array shows through its feed at tt
    * - stub end
-     - cap_rfcmim of 15 um with a 2 um feed, +1.70 Ohm at 78.25 GHz, series resonance 69.0 GHz at tt
+     - cap_rfcmim of 15 um with a 2 um feed, +1.91 Ohm at 79.50 GHz, series resonance 69.0 GHz at tt
    * - DC blocks
      - cap_rfcmim of 15 um with a 2 um feed
    * - branch feed
      - 0.22 Ohm and 6.72 pH at tt (landing 0.72 pH, hub stack 1.52 pH, drain rail 4.48 pH)
    * - array at tt (bus model)
-     - Ron 3.04 Ohm, Coff 145.1 fF, off-state series resistance 1.54 Ohm
+     - Ron 3.03 Ohm, Coff 116.6 fF, off-state series resistance 3.34 Ohm
    * - array at ss_high (bus model)
-     - Ron 4.86 Ohm, Coff 149.4 fF, off-state series resistance 2.52 Ohm
+     - Ron 4.87 Ohm, Coff 118.5 fF, off-state series resistance 4.22 Ohm
 
-The 3-port model's worst figures of that run are listed below, each the worst point of 71 to 76 GHz and 81 to 86 GHz in 0.5 GHz steps over both switch states. The targets are the specification's limits with the design file's margins (1 dB on isolation, 0.5 dB on S11 and S22, none on insertion loss).
+The array's units are the extracted unit on the RF model, with the change that tying every finger's body to gnd makes in it (doc/characterisation.rst, Section 3), because in the array the rings abut and hold the bodies. The 3-port model's worst figures of that run are listed below, each the worst point of 71 to 76 GHz and 81 to 86 GHz in 0.5 GHz steps over both switch states. The targets are the specification's limits with the design file's margins (1 dB on isolation, 0.5 dB on S11 and S22, none on insertion loss).
 
 .. list-table::
    :header-rows: 1
@@ -44,27 +44,29 @@ The 3-port model's worst figures of that run are listed below, each the worst po
      - S11
      - S22
    * - tt
-     - 7.42 dB (86 GHz)
-     - 20.67 dB (86 GHz)
-     - -7.74 dB (86 GHz)
-     - -5.08 dB (86 GHz)
+     - 6.91 dB (86 GHz)
+     - 20.66 dB (86 GHz)
+     - -8.79 dB (86 GHz)
+     - -6.57 dB (71 GHz)
    * - ss, high-resistance wiring
-     - 9.66 dB (86 GHz)
-     - 19.21 dB (86 GHz)
-     - -8.04 dB (86 GHz)
-     - -4.28 dB (86 GHz)
+     - 8.48 dB (86 GHz)
+     - 19.16 dB (86 GHz)
+     - -9.15 dB (86 GHz)
+     - -5.69 dB (86 GHz)
    * - ff, low-resistance wiring
-     - 7.19 dB (71 GHz)
-     - 21.45 dB (86 GHz)
-     - -5.91 dB (71 GHz)
-     - -4.26 dB (71 GHz)
+     - 6.13 dB (71 GHz)
+     - 21.36 dB (86 GHz)
+     - -7.33 dB (71 GHz)
+     - -5.66 dB (71 GHz)
    * - target
      - at most 4.0 dB
      - at least 19.0 dB
      - at most -10.5 dB
      - at most -10.5 dB
 
-Isolation at ss is met from 13 to 26 units at each count's best tuning frequency. No unit count meets insertion loss, S11 and S22 at the same time, so the sizing stands with those three figures missed, each listed in signoff/pending under ``duris:size:``. Section 7 gives the terms that cost the most.
+The same sizing on the kit's default device model (``make size`` on 2026-12-21, before the RF model) gave 7.42, 9.66 and 7.19 dB of insertion loss, 20.67, 19.21 and 21.45 dB of isolation and -5.08, -4.28 and -4.26 dB of S22 at tt, ss and ff, also with 13 units. On the RF model the off array's Coff is 20 % lower, which moves the tuning to 79.50 GHz and brings S22 and the loss 1 to 1.5 dB closer, while its off-state series resistance is about twice as high.
+
+Isolation at ss is met from 13 to 27 units at each count's best tuning frequency. No unit count meets insertion loss, S11 and S22 at the same time, so the sizing stands with those three figures missed, each listed in signoff/pending under ``duris:size:``. Section 7 gives the terms that cost the most.
 
 2. Line model
 =============
@@ -197,7 +199,7 @@ The thesis "E-Band SPDT RF Switch for a Class F PA in III-V Nanowire MOSFET Tech
 6. Search
 =========
 
-The least margin of each unit count at its best tuning frequency, from the same run, is listed below. Counts above 31 give no stub in the tuning range, because the feed resonates with the array below 74 GHz.
+The least margin of each unit count at its best tuning frequency, from the same run, is listed below. Counts above 34 give no stub in the tuning range, because the feed resonates with the array below 74 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -207,46 +209,46 @@ The least margin of each unit count at its best tuning frequency, from the same 
      - least margin
      - figure of least margin
    * - 5
-     - 83.50 GHz
-     - -3.80 dB
+     - 83.75 GHz
+     - -3.81 dB
      - isolation at ss
    * - 7
-     - 81.75 GHz
-     - -2.09 dB
+     - 83.75 GHz
+     - -2.03 dB
      - isolation at ss
    * - 8
-     - 79.75 GHz
-     - -2.13 dB
-     - S22 at ss
+     - 82.50 GHz
+     - -1.58 dB
+     - insertion loss at ss
    * - 9
-     - 79.50 GHz
-     - -3.15 dB
-     - S22 at ss
+     - 81.25 GHz
+     - -2.08 dB
+     - insertion loss at ss
    * - 11
-     - 78.75 GHz
-     - -4.90 dB
+     - 80.00 GHz
+     - -3.40 dB
      - S22 at ss
    * - 13
-     - 78.25 GHz
-     - -6.24 dB
+     - 79.50 GHz
+     - -4.84 dB
      - S22 at ff
    * - 15
-     - 78.50 GHz
-     - -7.66 dB
-     - insertion loss at ss
+     - 79.00 GHz
+     - -5.99 dB
+     - S22 at ff
    * - 18
-     - 79.25 GHz
-     - -11.23 dB
+     - 82.00 GHz
+     - -8.52 dB
      - insertion loss at ss
 
-Below 13 units isolation at ss misses its target, and above 7 units the match and the loss fall faster than isolation rises. The count of least misses overall is 7 or 8, 2.1 dB short, and the rule takes 13 because isolation is the figure the sizer may not give up.
+Below 13 units isolation at ss misses its target, and above 8 units the match and the loss fall faster than isolation rises. The count of least misses overall is 8, 1.6 dB short, and the rule takes 13 because isolation is the figure the sizer may not give up.
 
-The same run compares one stub at ANT with one stub a branch, as the first case of the sizing study. The ANT stub's length is searched up to half a wave for the least worst insertion loss at tt (424 um), because no length at ANT tunes out arrays that sit a quarter wave away. It gives 12.15 dB of insertion loss and -3.82 dB of S11 at tt, against 7.42 and -7.74 dB with a stub at each branch node, which confirms the branch-node stubs of the plan.
+The same run compares one stub at ANT with one stub a branch, as the first case of the sizing study. The ANT stub's length is searched up to half a wave for the least worst insertion loss at tt (430 um), because no length at ANT tunes out arrays that sit a quarter wave away. It gives 10.39 dB of insertion loss and -4.27 dB of S11 at tt, against 6.91 and -8.79 dB with a stub at each branch node, which confirms the branch-node stubs of the plan.
 
 7. Loss and match terms
 =======================
 
-study/sizing_levers.py takes the sized 13 units, changes one term at a time, retunes the stub and gives the worst figures (build/study/sizing/levers.csv, run on 2026-12-21). The results are listed below.
+study/sizing_levers.py takes the sized 13 units, changes one term at a time, retunes the stub and gives the worst figures (build/study/sizing/levers.csv, run on 2026-12-22 on the RF model). The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -259,63 +261,77 @@ study/sizing_levers.py takes the sized 13 units, changes one term at a time, ret
      - IL at ff
      - S22 at ff
    * - as sized
-     - 78.25 GHz
-     - 9.66 dB
-     - 19.21 dB
-     - -4.28 dB
-     - 7.19 dB
-     - -4.26 dB
+     - 79.50 GHz
+     - 8.48 dB
+     - 19.16 dB
+     - -5.69 dB
+     - 6.13 dB
+     - -5.66 dB
    * - no feed inductance
-     - 78.75 GHz
-     - 7.13 dB
-     - 19.10 dB
-     - -6.37 dB
-     - 5.23 dB
-     - -6.46 dB
+     - 80.00 GHz
+     - 6.73 dB
+     - 19.36 dB
+     - -7.59 dB
+     - 4.89 dB
+     - -7.58 dB
    * - no feed resistance
-     - 78.00 GHz
-     - 9.51 dB
-     - 19.43 dB
-     - -4.21 dB
-     - 6.98 dB
-     - -4.36 dB
+     - 79.25 GHz
+     - 8.37 dB
+     - 19.40 dB
+     - -5.68 dB
+     - 6.00 dB
+     - -5.74 dB
    * - lossless stub end
-     - 77.50 GHz
-     - 9.32 dB
-     - 19.06 dB
-     - -4.32 dB
-     - 5.72 dB
-     - -4.29 dB
-   * - lossless lines and stubs
-     - 77.25 GHz
-     - 7.75 dB
-     - 17.69 dB
-     - -4.51 dB
+     - 79.00 GHz
+     - 8.17 dB
+     - 19.10 dB
+     - -5.88 dB
      - 5.33 dB
-     - -4.64 dB
+     - -5.90 dB
+   * - lossless lines and stubs
+     - 78.50 GHz
+     - 6.54 dB
+     - 17.83 dB
+     - -6.23 dB
+     - 4.73 dB
+     - -6.19 dB
    * - no series resistance in the off array
      - 79.00 GHz
-     - 7.19 dB
-     - 19.15 dB
-     - -3.55 dB
-     - 7.42 dB
-     - -3.50 dB
+     - 5.58 dB
+     - 19.20 dB
+     - -5.10 dB
+     - 5.22 dB
+     - -5.25 dB
    * - gate resistor 5 kOhm (the unit table's sweep)
-     - 78.00 GHz
-     - 8.98 dB
-     - 19.12 dB
-     - -4.02 dB
-     - 7.01 dB
-     - -4.16 dB
+     - 79.00 GHz
+     - 8.52 dB
+     - 19.14 dB
+     - -5.48 dB
+     - 6.05 dB
+     - -5.61 dB
+   * - gate resistor 20 kOhm
+     - 79.00 GHz
+     - 8.62 dB
+     - 19.16 dB
+     - -5.37 dB
+     - 6.21 dB
+     - -5.38 dB
+   * - 2 fingers of 10 um a unit
+     - 79.50 GHz
+     - 8.24 dB
+     - 19.15 dB
+     - -5.83 dB
+     - 5.94 dB
+     - -5.81 dB
    * - tile plan of the same units
-     - 78.25 GHz
-     - 8.35 dB
-     - 20.28 dB
-     - -4.72 dB
-     - 6.48 dB
-     - -4.80 dB
+     - 79.25 GHz
+     - 7.63 dB
+     - 20.35 dB
+     - -6.15 dB
+     - 5.67 dB
+     - -6.19 dB
 
-No single term closes the gap. The feed inductance costs most (2.5 dB of loss and 2 dB of S22 at ss), then the off array's series resistance, the lines' own loss and the rail's length. The cause beneath them is the array's capacitance: 13 units show 188 fF at the node through the feed, so the stub's resonator sits at about 11 Ohm, and every series resistance in it is a large share of that. The array's Ron times Coff, about 730 fs at ss with high-resistance wiring against 538 fs for the bare device, sets how much capacitance a given isolation brings. The gate resistor alone recovers 0.7 dB, less than the plan's budget expected, because the buses hold much of the off-state series resistance.
+No single term closes the gap. On the RF model the off array's series resistance costs most (2.9 dB of loss at ss), then the lines' own loss (1.9 dB) and the feed inductance (1.8 dB of loss and 1.9 dB of S22). The off array's series resistance is now mostly the devices' own substrate network, so a larger gate resistor does not recover it. A 5 or 20 kOhm resistor raises the unit's Coff more than its Q and loses 0.04 to 0.14 dB. The 2-finger unit of 10 um, the best Ron times Coff of the sweep, gains 0.24 dB. The tile plan of the same units, with a feed 2.2 pH shorter, gains 0.85 dB and 1.2 dB of isolation.
 
 8. Not modelled
 ===============
@@ -324,6 +340,6 @@ The model leaves out the items below, and each is a pending row or a listed miss
 
 - duris_spdt is not drawn and the lines step does not read the drawn branches yet, so the feed is the design file's bound and the array's drawn plan, not a drawn branch (``duris:cell:duris_spdt``, ``duris:step:lines``). The extracted branch cells add 0.5 Ohm to the DC block and 0.7 Ohm to the stub end, which the sizer does not carry (doc/branch_cells.rst, Section 2).
 - The sp and acsk benches that would judge the figures on extracted branches are not written (``duris:bench:sp``, ``duris:bench:acsk``).
-- The bus model's Coff share at ss with high-resistance wiring runs 26 to 90 % below the extraction for rows of 6 to 26 units (tests/misses.txt), so the sizer's array Coff at ss is low by about 4 % at 13 units (149.4 fF against 156.1 fF extracted).
-- The bus model's off-state series resistance is 48 % above the extraction's at 13 units and tt (1.537 against 1.038 Ohm, doc/unit_wiring.rst, Section 9), so the sizer's insertion loss is pessimistic. With no off-array series resistance at all the loss at ss falls by 2.5 dB (Section 7), so this error is worth less than that, and it does not close the gap.
-- The proof bench compares the sizer's array Coff with the compiled and extracted arrays at tt, ss and ff. The sizer is 1.36, 1.83 and 1.07 % low (doc/branch_cells.rst, Section 3). At tt its Ron of 3.04 Ohm is 2.8 % below make wiring's extraction of the 13-unit array (3.13 Ohm), which no bench checks.
+- The bus model's Coff share at ss with high-resistance wiring runs 6 to 24 % below the extraction for rows of 6 to 26 units, and at ff with low-resistance wiring 16 to 27 % above it (views/bus_model.csv, tests/misses.txt).
+- The bus model's off-state series resistance is taken from the units, whose ring tie lowers it, and from the buses. At 13 units and tt it reads 3.34 Ohm against 3.37 Ohm extracted (make wiring).
+- The proof bench compares the sizer's array Coff with the compiled and extracted arrays at tt, ss and ff. The sizer is 0.21, 0.25 and 0.18 % high (doc/branch_cells.rst, Section 3). At tt its Ron of 3.03 Ohm is 2.5 % below make wiring's extraction of the 13-unit array (3.10 Ohm), which no bench checks.

@@ -105,7 +105,33 @@ The hand sum counts the drain strip's 6 contacts and 4 Via1 and the two source s
 3. Results
 ==========
 
-The figures below are those of ``make wiring`` on the layouts of this tree (2026-12-21), which views/wiring.csv holds as well. The sign-off compares that file with every new run.
+3.1 On the RF model
+-------------------
+
+Every finger is now simulated on the kit's RF model, and the schematic is one device a finger with pre_layout=0 (doc/characterisation.rst, Section 2). The figures of ``make wiring`` on 2026-12-22, which views/wiring.csv holds, are given below at tt. The sign-off compares that file with every new run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - Ron schematic / extracted (Ohm)
+     - Coff schematic / extracted (fF)
+     - Rs off schematic / extracted (Ohm)
+   * - duris_unit
+     - 29.79 / 33.53 (+12.6 %)
+     - 7.355 / 7.729 (+5.1 %)
+     - 54.69 / 53.69
+   * - duris_array_tx and duris_array_rx, 13 units
+     - 2.291 / 3.104 (+35.5 %)
+     - 95.61 / 116.4 (+21.8 %)
+     - 4.207 / 3.365
+
+On the RF model the device's own substrate network sets the off-state series resistance, so the wiring no longer dominates it, and the array's extracted off-state series resistance is 20 % below its schematic's. The array's bodies are held by the abutting rings, while the lone schematic unit's are ideal, and both the rings and the buses enter that difference. The array's Coff is 21.8 % over the schematic against the gate of 8 %, and both budgets stay on signoff/pending.
+
+3.2 On the default model
+------------------------
+
+The figures below are those of ``make wiring`` on 2026-12-21, before the change to the RF model, with the default model and a schematic of one device of 4 fingers. They are kept for the layout history of Sections 4 to 8.
 
 .. list-table::
    :header-rows: 1
@@ -665,6 +691,26 @@ The model draws the array in memory with duris/array_cell.py and reads the bus g
      - times the Magic variant's area and perimeter coefficients over the nominal ones (hrhc, lrlc)
 
 The drain path is a nodal network of the spine between the rails' centres, one hub a row (Via4 and TopVia1 by count), each rail by squares between the landings, and each landing's Via2 and Via3 by count. The ground path is the Metal1 of the rings, bands and bar as lines along each row boundary, the rings' sides between rows, the edge columns by squares of their parallel metals, and one ptap node joined to each ring through its contacts. Port gnd is the text point of the array's gnd label. Each unit is its on-state impedance, or its off-state admittance, at 78 GHz, split into equal branches from its drain to the points where its source Metal1 meets the ring. The branches are scaled so that the unit on its own, with its own ring and its gnd label at the ring's corner, gives back the unit table's figure. The buses' capacitance to ground loads the drain nodes in proportion to each part's own area and edges. Plate is counted over the part of a metal that no lower drain metal covers and fringe on every edge of every metal, as Magic counts it, and an edge facing drain metal of its own layer within 5 um keeps (2/pi) atan(gap/h) of its fringe. Drain metal facing ground metal of its own layer within 5 um gains a parallel-plate side term.
+
+On the RF model the units of an array are taken with the change that tying every finger's body to gnd makes in the extracted unit (doc/characterisation.rst, Section 3), since the abutting rings hold the bodies in an array while the lone unit's body returns through its ring. That change counts in the model's bus share, because the extracted share is taken over the lone units. ``make compare`` of 2026-12-22 on the RF model gave the bus shares below at 13 units, and views/bus_model.csv holds every size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Ron share model / extracted (Ohm)
+     - Coff share model / extracted (fF)
+   * - tt
+     - 0.4468 / 0.5248 (-14.9 %)
+     - 16.14 / 15.92 (+1.4 %)
+   * - ss_high
+     - 0.9824 / 1.0727 (-8.4 %)
+     - 15.81 / 18.01 (-12.2 %)
+   * - ff_low
+     - 0.2268 / 0.2840 (-20.1 %)
+     - 15.16 / 13.06 (+16.1 %)
+
+Without the ring tie the Coff share at tt was -23.8 % at 13 units, and the sizer's array Coff 3.3 % low against the extraction. The misses of 20 % that remain are listed in tests/misses.txt. The text and tables that follow are from the default model, on 2026-12-21.
 
 The bus share of a figure is the array's figure less that of N units in parallel. The model is compared with extracted arrays of half, one and twice the sized unit count, each drawn by the compiler under build/buses/units_N/, extracted by ``signoff extract`` with rc and measured with the bench of ``make wiring`` (Section 2). The model is then fed the extracted unit of the same run, so the comparison tests the buses alone. ``make compare`` runs it and writes build/buses/compare.csv, which views/bus_model.csv holds and sign-off compares. The table below is from that run on 2026-12-21, with the shares in Ohm and fF and the model's error over the extraction.
 

@@ -46,9 +46,9 @@ def with_variant(unit_table, variant):
         return row["process"], row["condition"]
 
     base = {key(row): row for row in unit_table if row["variant"] == "base"
-            and row["view"] == "unit" and row["wiring"] == "nominal"}
+            and row["view"] == "unit" and row["wiring"] == "nominal" and row["model"] == "rf"}
     found = {key(row): row for row in unit_table if row["variant"] == variant
-             and row["view"] == "unit"}
+             and row["view"] == "unit" and row["wiring"] == "nominal" and row["model"] == "rf"}
     if not found:
         raise SystemExit(f"sizing_levers: the unit table has no {variant} rows")
     ratio = {corner: {name: found[corner][name] / base[corner][name] for name in SCALED}
@@ -92,9 +92,12 @@ def main():
 
     cases = [(name, {corner: change(part) for corner, part in sized.items()})
              for name, change in LEVERS]
-    figures_5k, plan_5k = size.array_models(design, config, with_variant(unit_table, "gate_5000"),
-                                            units)
-    cases.append(("gate resistor 5 kOhm", size.branches(fixed, figures_5k, plan_5k)))
+    for name, variant in (("gate resistor 5 kOhm", "gate_5000"),
+                          ("gate resistor 20 kOhm", "gate_20000"),
+                          ("2 fingers of 10 um", "width_10")):
+        figures_unit, plan_unit = size.array_models(design, config,
+                                                    with_variant(unit_table, variant), units)
+        cases.append((name, size.branches(fixed, figures_unit, plan_unit)))
     tiled = characterise._changed(design, {"buses.plan": "tile"})
     figures_tile, plan_tile = size.array_models(tiled, config, unit_table, units)
     cases.append(("tile plan", size.branches(fixed, figures_tile, plan_tile)))

@@ -9,9 +9,9 @@ Two commands build and check the default design on a machine with the tools of S
 | command | what it does |
 |---|---|
 | `make` | makes a Python 3.11 venv in .venv, draws the unit of the default design (designs/spdt_78g.toml), characterises it at every process corner into build/unit/, sizes the switch into build/size/spdt.json, compiles the cells at the sized unit counts into netlists and layouts under build/, and gives the arrays' figures from the bus model into build/buses/ |
-| `make check` | does what `make` does, gives the floor analysis, compares the bus model with extracted arrays of three sizes, runs the own tap and ground rules, the wiring measurement, pytest and `signoff run signoff/spdt.toml`, and prints signoff/pending |
+| `make check` | does what `make` does, gives the floor analysis, compares the bus model with extracted arrays of three sizes, runs the own tap, ground and rfmode rules, the wiring measurement, pytest and `signoff run signoff/spdt.toml`, and prints signoff/pending |
 
-The CI script .ci/run installs the Debian packages that are missing and then runs `make check`.
+The CI script .ci/run installs the Debian packages that are missing and then runs `make check`. Each flow step is a file target on the files it reads, so `make size` or `make compile` on a fresh clone builds the steps before it, and a step that is up to date is not run again.
 
 ## 2. Tools
 
@@ -35,7 +35,7 @@ The cells below are compiled from the design file, with the unit counts and bran
 
 | cell | contents | ports |
 |---|---|---|
-| duris_unit | one sg13_lv_nmos of 4 fingers, an rppd gate resistor and a closed ptap ring | d ctrl gnd |
+| duris_unit | one sg13_lv_nmos of 4 fingers, an rppd gate resistor and a closed ptap ring; the schematic writes one device a finger | d ctrl gnd |
 | duris_array_tx | the sized TX count of duris_unit instances (13 at present) in one row, or in a near-square tile with the plan `tile`, with a centre drain feed | d ctrl gnd |
 | duris_array_rx | the same for the RX branch | d ctrl gnd |
 | duris_branch_tx | duris_array_tx, a cap_rfcmim DC block from the node to the port and a cap_rfcmim stub end one stub length away, over a Metal1 plane; the array's drain is a pin of its own | node drain stub port ctrl gnd |
@@ -49,7 +49,9 @@ Every cell is extracted with resistance and capacitance. `make wiring` simulates
 
 ## 5. Characterisation
 
-`make characterise` (`duris characterise`) runs the sign-off unit bench, benches/unit.sp, on the kit model of the device and on the extracted duris_unit. It covers every corner of the kit's cornerMOSlv.lib at the conditions of the three sign-off corners, and tt at the 1.08 V control level of the Monte Carlo row. It writes build/unit/CORNER.json for each process corner, build/unit/worst.json and the committed views/unit_table.csv, with Ron, the on-state impedance at 78 GHz, Coff, off-state conductance and Q, and Ron times Coff. Sweeps of the gate resistor, the finger width and the finger count come from the design file. `signoff run` runs the same bench on the extracted unit at its three corners for the stretch row ron_coff. doc/characterisation.rst gives the method and the figures.
+Every switch finger is simulated on the kit's RF model, sg13_lv_nmos with rfmode=1, which holds the gate and substrate networks that set the off-state loss at 78 GHz. The design file names the model (unit.model) and the compiled schematic's device form (unit.netlist_form), and the netlister writes rfmode on every finger. signoff's extraction keeps rfmode=1 only on fingers whose gate net keeps a schematic name, so the compiler labels each unit's gate net in the arrays and branches with its flattened schematic name. `make rfmode` (`duris rfmode`) fails if any finger of signoff's extraction of a cell, of a committed schematic or of an own Magic netlist lacks rfmode=1.
+
+`make characterise` (`duris characterise`) runs the sign-off unit bench, benches/unit.sp, on the device and on the extracted duris_unit, under both device models, with the device as one multi-finger device and as one device a finger. It covers every corner of the kit's cornerMOSlv.lib at the conditions of the three sign-off corners, and tt at the 1.08 V control level of the Monte Carlo row. It writes build/unit/CORNER.json for each process corner, build/unit/worst.json and the committed views/unit_table.csv, with Ron, the on-state impedance at 78 GHz, Coff, off-state conductance and Q, and Ron times Coff. The extracted unit is also run with every finger's body tied to gnd, as the abutting rings hold it in an array, and the bus model takes that change. Sweeps of the gate resistor, the finger width and the finger count come from the design file and run on the RF model. A swept unit counts only once it passes the tap rule, drc and lvs, and the verdicts are committed as views/unit_variants.json. The sizer takes only the RF model on the extracted unit. `signoff run` runs the same bench on the extracted unit at its three corners for the stretch row ron_coff. doc/characterisation.rst gives the method and the figures.
 
 ## 6. Array bus model and floor analysis
 
@@ -63,19 +65,19 @@ The sizer needs an array's figures before the array is drawn. `make buses` (`dur
 
 ## 8. Proof bench
 
-`signoff run` runs the proof bench (`duris proof`, a command bench) at tt, ss and ff. For each array it compares the sizer's unit count and Coff at nominal wiring with the compiled schematic and the extracted layout, counts units by gate width and takes Coff from the Y11 testbench of `make wiring`. It prints unit_count_spread and coff_spread_pct for the rows unit_count_agreement and coff_agreement, and the sizer's Coff error against the extracted array for the project's own row sizer_coff_error (at most 3 %). doc/branch_cells.rst, Section 3, gives the method and the figures. At present the unit counts agree and the sizer is within 1.9 % at every corner, while coff_agreement misses at 19 to 20 %, which is the arrays' wiring (signoff/pending).
+`signoff run` runs the proof bench (`duris proof`, a command bench) at tt, ss and ff. For each array it compares the sizer's unit count and Coff at nominal wiring with the compiled schematic and the extracted layout, counts units by gate width and takes Coff from the Y11 testbench of `make wiring`. It prints unit_count_spread and coff_spread_pct for the rows unit_count_agreement and coff_agreement, and the sizer's Coff error against the extracted array for the project's own row sizer_coff_error (at most 3 %). doc/branch_cells.rst, Section 3, gives the method and the figures. At present the unit counts agree and the sizer is within 0.3 % at every corner, while coff_agreement misses at 21 to 23 %, which is the arrays' wiring (signoff/pending).
 
 ## 9. Files
 
 | path | contents |
 |---|---|
 | designs/ | design files, the only place a number of a design is typed; the unit counts come from the sizing |
-| duris/ | the compiler: design reader, netlister, cell layouts (canvas.py, unit_cell.py, array_cell.py, branch_cell.py, compiler.py), unit characterisation, bus model, floor analysis, line model, cap_rfcmim runs, sizer, wiring measurement, own Magic extraction and the proof bench (proof.py) |
+| duris/ | the compiler: design reader, netlister, cell layouts (canvas.py, unit_cell.py, array_cell.py, branch_cell.py, compiler.py), unit characterisation, bus model, floor analysis, line model, cap_rfcmim runs, sizer, wiring measurement, own Magic extraction, the proof bench (proof.py) and the rfmode check (rfmode.py) |
 | rules/taps.py | own substrate-tap rule (KLayout Python) |
 | rules/ground.py | own array ground connectivity rule (KLayout Python) |
 | benches/ | ngspice benches that `signoff run` runs (unit.sp) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suites, their inputs (cases/), files cut from elsewhere with the commands that cut them (fixtures/) and the planted faults and patches (faults/) |
-| views/ | generated views that are committed (unit_table.csv, wiring.csv, bus_model.csv) |
+| views/ | generated views that are committed (unit_table.csv, unit_variants.json, wiring.csv, bus_model.csv) |
 | study/ | layout and sizing studies, which make and CI do not run, each writing to its own folder under build/study/ |
 | doc/ | design notes and the design review table |
