@@ -235,7 +235,7 @@ The table below gives the design's unit at each sign-off corner's own process on
      - 12.1
      - 287
 
-On the RF model the extracted unit is 12.6 % above the device in the extracted form in Ron and 5.1 % above it in Coff at tt. The default model gave 25 to 32 % more Coff and more than twice the Q at every corner. The stretch row ron_coff (at most 250 fs) is met at ff only: the unit bench of ``signoff run`` reads 271 fs at tt, 402 fs at ss and 220 fs at ff.
+On the RF model the extracted unit is 12.6 % above the device in the extracted form in Ron and 5.1 % above it in Coff at tt. The default model gave 25 to 35 % more Coff and more than twice the Q at every corner. The stretch row ron_coff (at most 250 fs) is met at ff only: the unit bench of ``signoff run`` reads 271 fs at tt, 402 fs at ss and 220 fs at ff.
 
 4.2 Worst process at each condition
 -----------------------------------

@@ -439,9 +439,6 @@ def device_netlists(found_variants, out, source):
 # Checks of a swept unit before its figures count
 # ------------------------------------------------------------------------------
 
-CHECKS = ("taps", "drc", "lvs")
-
-
 def check_variant(folder, design_path):
     """Tap rule, drc and lvs of a drawn variant: {check: (passed, words)}."""
     folder = Path(folder).resolve()

@@ -241,6 +241,27 @@ def test_body_tied_refuses(tmp_path, text, words):
         characterise.body_tied(source, tmp_path / "tied")
 
 
+def test_variant_checks_fail_without_a_layout(root, tmp_path):
+    """A folder with no layout and no sign-off configuration passes nothing."""
+    results = characterise.check_variant(tmp_path, root / "designs" / "spdt_78g.toml")
+    assert set(results) == {"taps", "drc", "lvs"}
+    assert not any(passed for passed, _ in results.values())
+
+
+def test_variant_checks_read_a_garbled_report(root, tmp_path, monkeypatch):
+    report = tmp_path / "build" / "signoff" / "unit" / "report.json"
+
+    def garbled_run(command, **kwargs):
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text('{"checks": {"drc": "pass"}}' if "signoff" in command[0] else "")
+        return characterise.subprocess.CompletedProcess(command, 0, "taps: PASS\n", "")
+
+    monkeypatch.setattr(characterise.subprocess, "run", garbled_run)
+    results = characterise.check_variant(tmp_path, root / "designs" / "spdt_78g.toml")
+    assert results["taps"][0]
+    assert not results["drc"][0] and not results["lvs"][0]
+
+
 def test_short_resistor_segment_stops():
     with pytest.raises(kit.KitError, match="least is 0.5 um"):
         kit.rppd_length_um(1000, 0.5, 1)
