@@ -159,7 +159,8 @@ wiring: $(WIRING)
 # every finger of the extracted cells, the committed schematics and the own
 # Magic netlists of the unit and arrays on rfmode=1
 WIRED_CELLS  := duris_unit duris_array_tx duris_array_rx
-OWN_NETLISTS := $(foreach variant,nominal high low,$(foreach cell,$(WIRED_CELLS),\
+OWN_NETLISTS := $(foreach cell,$(WIRED_CELLS),build/wiring/signoff/netlists/$(cell).spice) \
+                $(foreach variant,nominal high low,$(foreach cell,$(WIRED_CELLS),\
                     build/wiring/magic/$(variant)/$(cell)/$(cell).spice)) \
                 $(foreach variant,nominal high_125c low_-40c,build/unit/magic/$(variant)/duris_unit.spice)
 

@@ -340,6 +340,6 @@ The model leaves out the items below, and each is a pending row or a listed miss
 
 - duris_spdt is not drawn and the lines step does not read the drawn branches yet, so the feed is the design file's bound and the array's drawn plan, not a drawn branch (``duris:cell:duris_spdt``, ``duris:step:lines``). The extracted branch cells add 0.5 Ohm to the DC block and 0.7 Ohm to the stub end, which the sizer does not carry (doc/branch_cells.rst, Section 2).
 - The sp and acsk benches that would judge the figures on extracted branches are not written (``duris:bench:sp``, ``duris:bench:acsk``).
-- The bus model's Coff share at ss with high-resistance wiring runs 6 to 24 % below the extraction for rows of 6 to 26 units, and at ff with low-resistance wiring 16 to 27 % above it (views/bus_model.csv, tests/misses.txt).
-- The bus model's off-state series resistance is taken from the units, whose ring tie lowers it, and from the buses. At 13 units and tt it reads 3.34 Ohm against 3.37 Ohm extracted (make wiring).
+- The bus model's Coff share at ss with high-resistance wiring runs 6 to 24 % below the extraction for rows of 6 to 26 units, and at ff with low-resistance wiring 17 to 27 % above it (views/bus_model.csv, tests/misses.txt).
+- The bus model's off-state series resistance is taken from the units, whose ring tie lowers it, and from the buses. At 13 units and tt it reads 3.34 Ohm against 3.38 Ohm extracted (make wiring).
 - The proof bench compares the sizer's array Coff with the compiled and extracted arrays at tt, ss and ff. The sizer is 0.21, 0.25 and 0.18 % high (doc/branch_cells.rst, Section 3). At tt its Ron of 3.03 Ohm is 2.5 % below make wiring's extraction of the 13-unit array (3.10 Ohm), which no bench checks.

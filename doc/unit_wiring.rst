@@ -35,6 +35,8 @@ The units take about half of the arrays' allowance, so the buses keep the other 
 
 ``make wiring`` (duris/wiring.py) extracts duris_unit, duris_array_tx and duris_array_rx with ``signoff extract`` and simulates each schematic and each extracted netlist in ngspice, one thread a run and one folder a run, in a pool sized to the cores. Port d is driven with 1 V AC at 78 GHz and y is the current into it.
 
+The layouts carry a label on each unit's gate net, so that signoff's extraction keeps the RF model on every finger (doc/characterisation.rst, Section 2). With those labels signoff's rc extraction of an array is not repeatable. It spreads the first extraction's capacitance over the pieces of each net in the order of the pieces' names, which Magic numbers afresh in each run, and 2 of 48 extractions of the arrays gave 3.387 Ohm of off-state series resistance and 116.37 fF at tt where the others gave 3.365 Ohm and 116.42 fF. The committed tables must be rebuilt to the digit, so ``make wiring`` and ``make compare`` extract copies of the layouts that keep only the port labels, which gave one netlist in 48 runs, and write rfmode=1 on every finger themselves. ``make rfmode`` reads those netlists too. signoff's own extraction for its benches keeps the labels, and its figures move by that much from run to run.
+
 .. list-table::
    :header-rows: 1
 
@@ -123,10 +125,10 @@ Every finger is now simulated on the kit's RF model, and the schematic is one de
      - 54.69 / 53.69
    * - duris_array_tx and duris_array_rx, 13 units
      - 2.291 / 3.104 (+35.5 %)
-     - 95.61 / 116.4 (+21.8 %)
-     - 4.207 / 3.365
+     - 95.61 / 116.3 (+21.7 %)
+     - 4.207 / 3.376
 
-On the RF model the device's own substrate network sets the off-state series resistance, so the wiring no longer dominates it, and the array's extracted off-state series resistance is 20 % below its schematic's. The array's bodies are held by the abutting rings, while the lone schematic unit's are ideal, and both the rings and the buses enter that difference. The array's Coff is 21.8 % over the schematic against the gate of 8 %, and both budgets stay on signoff/pending.
+On the RF model the device's own substrate network sets the off-state series resistance, so the wiring no longer dominates it, and the array's extracted off-state series resistance is 19.7 % below its schematic's. The array's bodies are held by the abutting rings, while the lone schematic unit's are ideal, and both the rings and the buses enter that difference. The array's Coff is 21.7 % over the schematic against the gate of 8 %, and both budgets stay on signoff/pending.
 
 3.2 On the default model
 ------------------------
@@ -702,13 +704,13 @@ On the RF model the units of an array are taken with the change that tying every
      - Coff share model / extracted (fF)
    * - tt
      - 0.4468 / 0.5248 (-14.9 %)
-     - 16.14 / 15.92 (+1.4 %)
+     - 16.14 / 15.82 (+2.0 %)
    * - ss_high
      - 0.9824 / 1.0727 (-8.4 %)
-     - 15.81 / 18.01 (-12.2 %)
+     - 15.81 / 17.91 (-11.7 %)
    * - ff_low
      - 0.2268 / 0.2840 (-20.1 %)
-     - 15.16 / 13.06 (+16.1 %)
+     - 15.16 / 12.96 (+17.0 %)
 
 Without the ring tie the Coff share at tt was -23.8 % at 13 units, and the sizer's array Coff 3.3 % low against the extraction. The misses of 20 % that remain are listed in tests/misses.txt. The text and tables that follow are from the default model, on 2026-12-21.
 

@@ -887,8 +887,7 @@ def measure_size(config, folder, jobs):
     folder = Path(folder).resolve()
     local = wiring.Config(folder / "array.toml", str(folder / "cells" / "{cell}.spice"),
                           str(folder / "gds" / "{cell}.gds"), config.corners)
-    figures = wiring.measure(local, folder / "wiring", cells=(UNIT, ARRAY), jobs=jobs,
-                             root=folder)
+    figures = wiring.measure(local, folder / "wiring", cells=(UNIT, ARRAY), jobs=jobs)
     return {(row["cell"], row["corner"]): row for row in wiring.rows(figures, (UNIT, ARRAY))}
 
 

@@ -343,27 +343,6 @@ def simulate(deck_text, folder):
 # Netlists
 # ------------------------------------------------------------------------------
 
-RFMODE = re.compile(r"(?i)^rfmode=")
-
-
-def set_rfmode(text, value, require=None):
-    """The netlist with rfmode=value on every sg13_lv_nmos line. With require,
-    every such line must already carry rfmode=require."""
-    lines, fingers = [], 0
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][:1].lower() == "x" and "sg13_lv_nmos" in (w.lower() for w in words):
-            fingers += 1
-            given = [w.split("=", 1)[1] for w in words if RFMODE.match(w)]
-            if require is not None and given != [str(require)]:
-                raise CharacteriseError(f"a finger without rfmode={require}: {line.strip()}")
-            line = " ".join([w for w in words if not RFMODE.match(w)] + [f"rfmode={value}"])
-        lines.append(line)
-    if not fingers:
-        raise CharacteriseError("a netlist without sg13_lv_nmos")
-    return "\n".join(lines) + "\n"
-
-
 def model_copy(path, model, folder):
     """The extracted netlist at path under the given model, checked to carry the
     RF model on every finger as extracted."""
@@ -373,8 +352,8 @@ def model_copy(path, model, folder):
     except OSError as error:
         raise CharacteriseError(f"{path}: {error}") from None
     try:
-        text = set_rfmode(text, design_file.DEVICE_MODELS[model], require=1)
-    except CharacteriseError as error:
+        text = wiring.set_rfmode(text, design_file.DEVICE_MODELS[model], require=1)
+    except wiring.WiringError as error:
         raise CharacteriseError(f"{path}: {error}") from None
     target = Path(folder) / f"{path.stem}_{model}.spice"
     target.parent.mkdir(parents=True, exist_ok=True)

@@ -323,6 +323,82 @@ def signoff_extract(config, cells, folder, jobs=1, root=None):
     return netlists
 
 
+RFMODE = re.compile(r"(?i)^rfmode=")
+
+
+def set_rfmode(text, value, require=None):
+    """The netlist with rfmode=value on every sg13_lv_nmos line. With require,
+    every such line must already carry rfmode=require."""
+    lines, fingers = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][:1].lower() == "x" and "sg13_lv_nmos" in (w.lower() for w in words):
+            fingers += 1
+            given = [w.split("=", 1)[1] for w in words if RFMODE.match(w)]
+            if require is not None and given != [str(require)]:
+                raise WiringError(f"a finger without rfmode={require}: {line.strip()}")
+            line = " ".join([w for w in words if not RFMODE.match(w)] + [f"rfmode={value}"])
+        lines.append(line)
+    if not fingers:
+        raise WiringError("a netlist without sg13_lv_nmos")
+    return "\n".join(lines) + "\n"
+
+
+def without_names(source, target, ports=magic.PORTS):
+    """A copy of a layout whose top cell keeps only its port labels."""
+    import klayout.db as db
+
+    source = Path(source)
+    if not source.is_file():
+        raise WiringError(f"{source}: layout is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(source))
+    except RuntimeError as error:
+        raise WiringError(f"{source}: {error}") from None
+    top = layout.top_cell()
+    for index in layout.layer_indexes():
+        shapes = top.shapes(index)
+        for text in list(shapes.each(db.Shapes.STexts)):
+            if text.text.string not in ports:
+                shapes.erase(text)
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+    return target
+
+
+# signoff's rc extraction spreads the first extraction's capacitance over the
+# pieces of each net in the order of the pieces' names, which Magic numbers
+# afresh in each run. With the arrays' gate labels that gives one of two
+# netlists from run to run, so the own measurements extract a copy without
+# them, which is repeatable, and write rfmode=1 on every finger themselves.
+def repeatable_extract(config, cells, folder, jobs=1):
+    """Netlists of cells on the RF model, extracted by signoff from copies of
+    their layouts that keep only the port labels."""
+    folder = Path(folder).resolve()
+    shutil.rmtree(folder, ignore_errors=True)
+    for cell in cells:
+        without_names(config.layout_of(cell), folder / "gds" / f"{cell}.gds")
+        schematic = config.schematic_of(cell)
+        if not schematic.is_file():
+            raise WiringError(f"{schematic}: schematic is missing")
+        (folder / "cells").mkdir(parents=True, exist_ok=True)
+        shutil.copy(schematic, folder / "cells" / f"{cell}.spice")
+    (folder / "local.toml").write_text(local_config(cells))
+    raw = signoff_extract("local.toml", cells, folder / "raw", jobs=jobs, root=folder)
+    netlists = {}
+    for cell, path in raw.items():
+        try:
+            text = set_rfmode(path.read_text(), 1)
+        except WiringError as error:
+            raise WiringError(f"{path}: {error}") from None
+        netlists[cell] = folder / "netlists" / f"{cell}.spice"
+        netlists[cell].parent.mkdir(parents=True, exist_ok=True)
+        netlists[cell].write_text(text)
+    return netlists
+
+
 def magic_extract(config, flat, cell, variant, temp, folder):
     """Own Magic netlist in a wiring variant, with its resistors at temp (None: as extracted)."""
     scale = 1.0 if temp is None else kit.wiring_scale(temp)
@@ -348,15 +424,13 @@ def schematic_includes(config, cell):
     return includes
 
 
-def measure(config, out, cells=CELLS, jobs=None, root=None):
-    """Figures of every run, keyed by (cell, view, device corner); root is the folder
-    that the configuration's paths start from."""
+def measure(config, out, cells=CELLS, jobs=None):
+    """Figures of every run, keyed by (cell, view, device corner)."""
     out = Path(out)
     jobs = jobs or len(os.sched_getaffinity(0))
     corners = config.corners
 
-    netlists = signoff_extract(config.path, cells, out / "signoff", jobs=min(jobs, len(cells)),
-                               root=root)
+    netlists = repeatable_extract(config, cells, out / "signoff", jobs=min(jobs, len(cells)))
 
     # own Magic runs, one nominal and one a variant, at that variant's temperature
     flat = {}

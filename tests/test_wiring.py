@@ -221,6 +221,52 @@ def test_magic_netlist_made_simulable():
     assert lines[-1] == ".ends"
 
 
+FINGERS = ("X1 d g gnd gnd sg13_lv_nmos w=5u l=0.13u pre_layout=0\n"
+           "X2 gnd g d gnd sg13_lv_nmos w=5u l=0.13u rfmode=0\n"
+           "X3 ctrl g gnd rppd w=0.5u l=2.65u\n")
+
+
+def test_set_rfmode_on_every_finger():
+    lines = wiring.set_rfmode(FINGERS, 1).splitlines()
+    assert lines[0].endswith("pre_layout=0 rfmode=1") and lines[1].endswith("l=0.13u rfmode=1")
+    assert lines[2] == "X3 ctrl g gnd rppd w=0.5u l=2.65u"
+
+
+@pytest.mark.parametrize("text, words", [
+    (FINGERS, "without rfmode=1"),
+    ("X3 ctrl g gnd rppd w=0.5u\n", "without sg13_lv_nmos"),
+    ("", "without sg13_lv_nmos"),
+])
+def test_set_rfmode_refuses(text, words):
+    with pytest.raises(wiring.WiringError, match=words):
+        wiring.set_rfmode(text, 0, require=1)
+
+
+def test_layout_without_names_keeps_the_ports(tmp_path):
+    import klayout.db as db
+    layout = db.Layout()
+    top = layout.create_cell("duris_array_tx")
+    child = layout.create_cell("duris_unit")
+    metal = layout.layer(8, 25)
+    for name in ("d", "ctrl", "gnd", "xu1/g", "xu2/g"):
+        top.shapes(metal).insert(db.Text(name, db.Trans(0, 0)))
+    child.shapes(metal).insert(db.Text("d", db.Trans(0, 0)))
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    layout.write(str(tmp_path / "named.gds"))
+    wiring.without_names(tmp_path / "named.gds", tmp_path / "plain.gds")
+    plain = db.Layout()
+    plain.read(str(tmp_path / "plain.gds"))
+    texts = lambda cell: sorted(t.text.string for t in plain.cell(cell).shapes(
+        plain.layer(8, 25)).each(db.Shapes.STexts))
+    assert texts("duris_array_tx") == ["ctrl", "d", "gnd"]
+    assert texts("duris_unit") == ["d"]
+
+
+def test_layout_without_names_of_a_missing_file(tmp_path):
+    with pytest.raises(wiring.WiringError, match="missing"):
+        wiring.without_names(tmp_path / "none.gds", tmp_path / "plain.gds")
+
+
 def test_magic_ties_only_capacitor_nets():
     text = magic.simulable((CASES / "magic_raw.spice").read_text(), "duris_unit", RESISTOR)
     assert [line for line in text.splitlines() if line.startswith("Rfloat")] == ["Rfloat0 body gnd 1e15"]
