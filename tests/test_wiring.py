@@ -520,4 +520,4 @@ def test_measurement_without_layout(monkeypatch, tmp_path):
     assert wiring.main([str(ROOT / "designs" / "spdt_78g.toml")]) == 2
     report = json.loads((tmp_path / "build" / "wiring" / "wiring.json").read_text())
     assert report["pass"] is False
-    assert "signoff extract exited" in report["error"]
+    assert "layout is missing" in report["error"]

@@ -45,7 +45,7 @@ The buses of the arrays are described in doc/array_buses.rst, and their dimensio
 
 ## 4. Wiring
 
-Every cell is extracted with resistance and capacitance. `make wiring` simulates each cell's schematic and its extracted netlist at 78 GHz and compares on-state Ron, off-state Coff and off-state series resistance. The corners are the three sign-off corners with the kit's nominal wiring, ss with the kit's high-resistance Magic variant at 125 C, and ff with the low-resistance variant at -40 C. The design file holds the budgets, and a budget that is missed must stand on signoff/pending. doc/unit_wiring.rst gives the method and the figures.
+Every cell is extracted with resistance and capacitance. `make wiring` simulates each cell's schematic and its extracted netlist at 78 GHz and compares on-state Ron, off-state Coff and off-state series resistance. It extracts copies of the layouts without the gate-net labels, because signoff's rc extraction of a labelled array is not repeatable to the digit that the committed tables need, and writes rfmode=1 on every finger itself. The corners are the three sign-off corners with the kit's nominal wiring, ss with the kit's high-resistance Magic variant at 125 C, and ff with the low-resistance variant at -40 C. The design file holds the budgets, and a budget that is missed must stand on signoff/pending. doc/unit_wiring.rst gives the method and the figures.
 
 ## 5. Characterisation
 
