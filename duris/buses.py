@@ -798,7 +798,8 @@ def ring_ties(table, corners):
         for wiring_name in ("nominal", "tied"):
             chosen = [row for row in table if row["variant"] == "base" and row["view"] == "unit"
                       and row["process"] == device_corner and row["condition"] == device_corner
-                      and row["wiring"] == wiring_name and row["model"] == SIZED_MODEL]
+                      and row["wiring"] == wiring_name
+                      and row["model"] == characterise.SIZED_MODEL]
             if len(chosen) != 1:
                 raise BusError(f"the unit table holds {len(chosen)} {wiring_name} rows of the "
                                f"unit at {device_corner}, not one")
@@ -992,17 +993,14 @@ def compare(design, config, sizes, out, jobs, source, ties):
 # Command
 # ------------------------------------------------------------------------------
 
-# the unit table's model that the sizer takes, on the extracted unit
-SIZED_MODEL = "rf"
-
-
 def unit_rows(table, corners):
     """The base unit's extracted table row on the RF model for each wiring corner."""
     found = {}
     for name, (device_corner, wiring_at) in corners.items():
         chosen = [row for row in table if row["variant"] == "base" and row["view"] == "unit"
                   and row["process"] == device_corner and row["condition"] == device_corner
-                  and row["wiring"] == wiring_at.variant and row["model"] == SIZED_MODEL]
+                  and row["wiring"] == wiring_at.variant
+                  and row["model"] == characterise.SIZED_MODEL]
         if len(chosen) != 1:
             raise BusError(f"the unit table holds {len(chosen)} rows of the unit at {name}, "
                            "not one")

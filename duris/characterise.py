@@ -425,8 +425,9 @@ def check_variant(folder, design_path):
     results = {}
     rule = Path(__file__).resolve().parent.parent / "rules" / "taps.py"
     try:
-        done = subprocess.run([sys.executable, str(rule), "--design", str(Path(design_path).resolve()),
-                               str(gds)], capture_output=True, text=True, timeout=TIMEOUT_S,
+        command = [sys.executable, str(rule), "--design", str(Path(design_path).resolve()),
+                   str(gds)]
+        done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S,
                               stdin=subprocess.DEVNULL)
         words = (done.stdout + done.stderr).strip().splitlines()
         results["taps"] = (done.returncode == 0 and "taps: PASS" in words,
