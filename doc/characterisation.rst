@@ -118,8 +118,10 @@ Each point of the design's unit is simulated under both models, in the views giv
      - the nominal netlist plus the change that the kit's hrhc Magic variant makes in an own Magic extraction, with metal resistance raised by 0.35 %/K to 125 C
    * - unit, low (ff only)
      - the same with the lrlc variant at -40 C
+   * - unit, tied
+     - the nominal netlist with every finger's body on the gnd port
 
-The extraction keeps rfmode=1 on every finger of duris_unit, and the characterise step stops if any finger of an extracted netlist lacks it. The default-model rows run a copy of each extracted netlist with rfmode=0. The high and low views are made as in ``make wiring`` (doc/unit_wiring.rst, Section 2), so that the two extractions' other differences stay out of them.
+The extraction keeps rfmode=1 on every finger of duris_unit, and the characterise step stops if any finger of an extracted netlist lacks it. The lone unit's body returns to its one gnd label through the ring (53.6 Ohm at tt), while in an array the rings abut and the ground bars hold them. The tied view gives the unit as it sits in an array, and the bus model takes its change over the nominal view (doc/unit_wiring.rst, Section 9). On the RF model tying the bodies raises the extracted unit's Coff from 7.73 to 8.04 fF and its Q from 4.7 to 5.2 at tt. On the default model it raises the Q from 11.6 to 24.4, so the ring, not the strips, held down the extracted Q that earlier runs saw. The default-model rows run a copy of each extracted netlist with rfmode=0. The high and low views are made as in ``make wiring`` (doc/unit_wiring.rst, Section 2), so that the two extractions' other differences stay out of them.
 
 Three sweeps are run at each sign-off corner's own process and conditions, on the RF model, in both device forms and as the extracted unit. The sweeps come from the [characterise] table of the design file and are listed below.
 
