@@ -6,15 +6,15 @@ from dataclasses import dataclass
 
 from .canvas import CUTS, Canvas, Drawn, nm, pcell, snap
 
+# instance name of the array in the branch schematic, lower case as extracted
+ARRAY_INSTANCE = "xa"
+
 # ------------------------------------------------------------------------------
 # cap_rfcmim PCell geometry, about its plate's lower left corner
 # ------------------------------------------------------------------------------
 
 # The feeds leave the plate at its middle: PLUS on TopMetal1 to the west and
 # MINUS on Metal5 to the east, each running to the outer edge of the Metal1 ring.
-# instance name of the array in the branch schematic, lower case as extracted
-ARRAY_INSTANCE = "xa"
-
 RING_OUTER = 5.6
 RING_INNER = 3.6
 RING_OVERLAP = 1.0

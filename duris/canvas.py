@@ -121,16 +121,12 @@ class Canvas:
         return counts
 
     def port(self, drawn, name, metal, x1, y1, x2, y2):
-        import pya
         self.box(metal + "pin", x1, y1, x2, y2)
-        text = pya.Text(name, pya.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2)))
-        self.cell.shapes(self.layer(metal + "txt")).insert(text)
-        self.cell.shapes(self.layer(metal)).insert(text)
+        self.label(name, metal, (x1 + x2) / 2, (y1 + y2) / 2)
         drawn.ports.append(Port(name, metal, (x1, y1, x2, y2)))
 
-
     def label(self, name, metal, x, y):
-        """A net name on metal that is no port, for the extraction to keep."""
+        """A net name on metal, a port's or one for the extraction to keep."""
         import pya
         text = pya.Text(name, pya.Trans(nm(x), nm(y)))
         self.cell.shapes(self.layer(metal + "txt")).insert(text)

@@ -31,7 +31,7 @@ class MagicError(Exception):
 # Magic joins every label of one name into one ideal node, so the units' own
 # d, ctrl and gnd labels are dropped before the array is flattened, and so are
 # the top cell's gate-net names, which only sign-off's extraction reads.
-def flatten(source, cell, target):
+def read_layout(source):
     import klayout.db as db
 
     source = Path(source)
@@ -42,6 +42,13 @@ def flatten(source, cell, target):
         layout.read(str(source))
     except RuntimeError as error:
         raise MagicError(f"{source}: {error}") from None
+    return layout
+
+
+def flatten(source, cell, target):
+    import klayout.db as db
+
+    layout = read_layout(source)
     top = layout.cell(cell)
     if top is None:
         raise MagicError(f"{source}: no cell {cell}")

@@ -348,14 +348,10 @@ def without_names(source, target, ports=magic.PORTS):
     """A copy of a layout whose top cell keeps only its port labels."""
     import klayout.db as db
 
-    source = Path(source)
-    if not source.is_file():
-        raise WiringError(f"{source}: layout is missing")
-    layout = db.Layout()
     try:
-        layout.read(str(source))
-    except RuntimeError as error:
-        raise WiringError(f"{source}: {error}") from None
+        layout = magic.read_layout(source)
+    except magic.MagicError as error:
+        raise WiringError(str(error)) from None
     top = layout.top_cell()
     for index in layout.layer_indexes():
         shapes = top.shapes(index)
