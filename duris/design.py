@@ -101,7 +101,8 @@ SCHEMA = {
         "highest_ghz": (float, 1e-3),
     },
     "mim": {
-        "stub_um": (float, MIM_SIDE_UM),
+        "stub_plates_um": (list, (float, MIM_SIDE_UM)),
+        "stub_feeds_um": (list, (float, MIM_FEED_UM)),
         "block_um": (float, MIM_SIDE_UM),
         "feed_um": (float, MIM_FEED_UM),
     },

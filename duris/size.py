@@ -23,8 +23,10 @@ FREQUENCY_HZ = 78e9
 
 # sizing corner, wiring corner of the bus model and unit table
 CORNERS = {"tt": "tt", "ss": "ss_high", "ff": "ff_low"}
-CHECKED = {"isolation": ("ss",), "s11": ("ss", "ff"), "s22": ("ss", "ff"),
-           "insertion_loss": ("ss", "ff")}
+CHECKED = {"isolation": ("ss",), "s11": ("tt", "ss", "ff"), "s22": ("tt", "ss", "ff"),
+           "insertion_loss": ("tt", "ss", "ff")}
+# held first, with their margins; insertion loss is then made as low as it goes
+HELD    = ("isolation", "s11", "s22")
 STATES  = ("tx", "rx")
 
 
@@ -216,11 +218,12 @@ def branch_network(frequency, branch, on, port_ohm, stub=True):
     return network ** block
 
 
-def switch_network(frequency, tx, rx, state, port_ohm, antenna_stub=None):
+def switch_network(frequency, tx, rx, state, port_ohm, antenna_stub=None, antenna_block=None):
     """ANT, TX and RX as ports 1 to 3, with the path of state conducting.
 
     The conducting path's array is off. antenna_stub is a branch whose stub
     alone is placed at ANT, and then neither branch has its own stub.
+    antenna_block is the Y matrix of a DC block in series with ANT.
     """
     skrf = _skrf()
     lumped = _media(frequency, port_ohm)
@@ -234,6 +237,10 @@ def switch_network(frequency, tx, rx, state, port_ohm, antenna_stub=None):
     if not own:
         shunt = lumped.shunt(stub_network(frequency, antenna_stub, port_ohm))
         network = skrf.network.connect(shunt, 1, network, 0)
+    if antenna_block is not None:
+        block = skrf.Network(frequency=frequency, s=skrf.network.y2s(antenna_block, port_ohm),
+                             z0=port_ohm)
+        network = skrf.network.connect(block, 1, network, 0)
     return network
 
 
@@ -248,6 +255,169 @@ def switch_figures(network, state):
         "s11": decibels(s[:, 0, 0]),
         "s22": decibels(s[:, on, on]),
     }
+
+
+# ------------------------------------------------------------------------------
+# 3-port model by nodal analysis, for the search
+# ------------------------------------------------------------------------------
+
+# The search runs the same parts as switch_network through plain ABCD and Y
+# matrices, over every tuning at once, because scikit-rf's cascades take about
+# 25 ms a switch state; tests/test_size.py holds the two together.
+
+def _line_abcd(line):
+    angle = line.gamma * line.length_m
+    cosh, sinh = numpy.cosh(angle), numpy.sinh(angle)
+    return cosh, line.impedance * sinh, sinh / line.impedance, cosh
+
+
+def stub_admittance(branch, lengths_m=None):
+    """Admittance into the shorted stub at each band point, one row a stub length."""
+    stub = branch.stub
+    lengths = numpy.atleast_1d(stub.length_m if lengths_m is None else lengths_m)[:, None]
+    tanh = numpy.tanh(stub.gamma * lengths)
+    impedance = stub.impedance * (branch.stub_end + stub.impedance * tanh) \
+        / (stub.impedance + branch.stub_end * tanh)
+    return 1 / impedance
+
+
+def array_admittance(branch, frequency_hz, on):
+    omega = 2 * math.pi * numpy.asarray(frequency_hz)
+    return 1 / (branch.feed_r_ohm + 1j * omega * branch.feed_l_h
+                + 1 / branch.array.admittance(frequency_hz, on))
+
+
+def branch_y(branch, frequency_hz, on, stub_y):
+    """Y matrix entries (y11, y12, y21, y22) of line, node and DC block, ANT first."""
+    a, b, c, d = _line_abcd(branch.line)
+    node = array_admittance(branch, frequency_hz, on) + stub_y
+    # the shunt node after the line
+    a, b, c, d = a + b * node, b, c + d * node, d
+    # the DC block from its Y matrix
+    y11, y12, y21, y22 = (branch.block[:, 0, 0], branch.block[:, 0, 1],
+                          branch.block[:, 1, 0], branch.block[:, 1, 1])
+    ba, bb = -y22 / y21, -1 / y21
+    bc, bd = -(y11 * y22 - y12 * y21) / y21, -y11 / y21
+    a, b, c, d = a * ba + b * bc, a * bb + b * bd, c * ba + d * bc, c * bb + d * bd
+    return d / b, -(a * d - b * c) / b, -1 / b, a / b
+
+
+def switch_s(tx, rx, state, port_ohm, frequency_hz, tx_stub_y, rx_stub_y, antenna_block=None):
+    """S matrix of ANT, TX and RX at each stub row and band point, shape (rows, points, 3, 3)."""
+    t11, t12, t21, t22 = branch_y(tx, frequency_hz, state != "tx", tx_stub_y)
+    r11, r12, r21, r22 = branch_y(rx, frequency_hz, state != "rx", rx_stub_y)
+    t11, t12, t21, t22, r11, r12, r21, r22 = numpy.broadcast_arrays(
+        t11, t12, t21, t22, r11, r12, r21, r22)
+    y = numpy.zeros(t11.shape + (3, 3), dtype=complex)
+    y[..., 0, 0] = t11 + r11
+    y[..., 0, 1], y[..., 1, 0], y[..., 1, 1] = t12, t21, t22
+    y[..., 0, 2], y[..., 2, 0], y[..., 2, 2] = r12, r21, r22
+    if antenna_block is not None:
+        # the tee's node is inner, behind the block
+        b11, b12, b21, b22 = (antenna_block[:, 0, 0], antenna_block[:, 0, 1],
+                              antenna_block[:, 1, 0], antenna_block[:, 1, 1])
+        inner = y[..., 0, 0] + b22
+        column = y[..., 1:, 0].copy()
+        row = y[..., 0, 1:].copy()
+        reduced = numpy.zeros_like(y)
+        reduced[..., 0, 0] = b11 - b12 * b21 / inner
+        reduced[..., 0, 1:] = -b12[..., None] * row / inner[..., None]
+        reduced[..., 1:, 0] = -column * b21[..., None] / inner[..., None]
+        reduced[..., 1:, 1:] = y[..., 1:, 1:] - column[..., :, None] * row[..., None, :] \
+            / inner[..., None, None]
+        y = reduced
+    identity = numpy.eye(3)
+    return numpy.linalg.solve(identity + port_ohm * y, identity - port_ohm * y)
+
+
+def s_figures(s, state):
+    """Figures in dB from an S matrix of any leading shape."""
+    on, off = (1, 2) if state == "tx" else (2, 1)
+    decibels = lambda value: 20 * numpy.log10(numpy.abs(value))  # noqa: E731
+    return {
+        "insertion_loss": -decibels(s[..., on, 0]),
+        "isolation": -decibels(s[..., off, 0]),
+        "s11": decibels(s[..., 0, 0]),
+        "s22": decibels(s[..., on, on]),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Power budget at one band point
+# ------------------------------------------------------------------------------
+
+BUDGET_TERMS = ("reflected", "antenna block", "line", "feed", "off array", "stub line",
+                "stub return", "DC block", "on branch")
+
+
+def _inverse_abcd(abcd, voltage, current):
+    """Far-side voltage and current of a 2-port from its near side."""
+    a, b, c, d = abcd
+    determinant = a * d - b * c
+    return (d * voltage - b * current) / determinant, (-c * voltage + a * current) / determinant
+
+
+def _y_abcd(y):
+    y11, y12, y21, y22 = y[0, 0], y[0, 1], y[1, 0], y[1, 1]
+    return -y22 / y21, -1 / y21, -(y11 * y22 - y12 * y21) / y21, -y11 / y21
+
+
+def _power(voltage, current):
+    return float((voltage * numpy.conj(current)).real)
+
+
+def power_budget(tx, rx, state, port_ohm, frequency_hz, index, tx_stub_y, rx_stub_y,
+                 antenna_block=None):
+    """Share of the power incident at ANT that each part takes at one band point,
+    with the path of state conducting: the terms of BUDGET_TERMS and "delivered",
+    which add up to one."""
+    s = switch_s(tx, rx, state, port_ohm, frequency_hz, tx_stub_y, rx_stub_y, antenna_block)
+    s = s.reshape(-1, len(frequency_hz), 3, 3)[0, index]
+    root = math.sqrt(port_ohm)
+    voltage, current = root * (1 + s[0, 0]), (1 - s[0, 0]) / root
+    found = dict.fromkeys(BUDGET_TERMS, 0.0)
+    found["reflected"] = float(abs(s[0, 0]) ** 2)
+    if antenna_block is not None:
+        inner = _inverse_abcd(_y_abcd(antenna_block[index]), voltage, current)
+        found["antenna block"] = _power(voltage, current) - _power(*inner)
+        voltage, current = inner
+
+    on, off = (tx, rx) if state == "tx" else (rx, tx)
+    count = len(frequency_hz)
+    on_stubs = (tx_stub_y if state == "tx" else rx_stub_y).reshape(-1, count)[0]
+    off_stubs = (rx_stub_y if state == "tx" else tx_stub_y).reshape(-1, count)[0]
+    on_stub = on_stubs[index]
+
+    # each branch's share of the tee, from its input admittance into a matched port
+    def input_admittance(branch, conducting, stubs):
+        y11, y12, y21, y22 = (numpy.broadcast_to(value, (count,))[index] for value in
+                              branch_y(branch, frequency_hz, conducting, stubs))
+        return y11 - y12 * y21 / (y22 + 1 / port_ohm)
+
+    y_on = input_admittance(on, False, on_stubs)
+    y_off = input_admittance(off, True, off_stubs)
+    current_on = current * y_on / (y_on + y_off)
+    found["on branch"] = _power(voltage, current - current_on)
+
+    # along the conducting path
+    line = tuple(value[index] for value in _line_abcd(on.line))
+    node_v, node_i = _inverse_abcd(line, voltage, current_on)
+    found["line"] = _power(voltage, current_on) - _power(node_v, node_i)
+    array_y = complex(array_admittance(on, frequency_hz[index], False))
+    array_i = node_v * array_y
+    found["feed"] = float(abs(array_i) ** 2 * on.feed_r_ohm)
+    found["off array"] = _power(node_v, array_i) - found["feed"]
+    stub_i = node_v * on_stub
+    a, b, c, d = (value[index] for value in _line_abcd(on.stub))
+    end_i = stub_i / (c * on.stub_end[index] + d)
+    found["stub return"] = float(abs(end_i) ** 2 * on.stub_end[index].real)
+    found["stub line"] = _power(node_v, stub_i) - found["stub return"]
+    block_i = node_i - array_i - stub_i
+    port_v, port_i = _inverse_abcd(_y_abcd(on.block[index]), node_v, block_i)
+    found["DC block"] = _power(node_v, block_i) - _power(port_v, port_i)
+    found["delivered"] = _power(port_v, port_i)
+    found["s21"] = float(abs(s[1 if state == "tx" else 2, 0]) ** 2)
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -330,9 +500,11 @@ def read_targets(limits_path, design):
 
 
 def judge(worst_by_corner, targets):
-    """Least margin over the checked figures and corners, and the misses."""
+    """Least margin of the held figures, the misses of every checked figure, and
+    the worst insertion loss over its corners."""
     least = None
     misses = []
+    loss = None
     for figure, corners in CHECKED.items():
         for corner in corners:
             if corner not in worst_by_corner:
@@ -340,11 +512,23 @@ def judge(worst_by_corner, targets):
             value, frequency, state = worst_by_corner[corner][figure]
             margin = targets.margin(figure, value)
             point = (margin, figure, corner, value, frequency, state)
-            if least is None or margin < least[0]:
+            if figure in HELD and (least is None or margin < least[0]):
                 least = point
+            if figure == "insertion_loss" and (loss is None or value > loss[3]):
+                loss = point
             if margin < 0:
                 misses.append(point)
-    return least, misses
+    return least, misses, loss
+
+
+def rank(least, loss):
+    """Sort key of a design, greater being better: a design that holds isolation,
+    S11 and S22 with their margins beats every one that does not, and among those
+    that hold them the lower insertion loss wins; among those that do not, the
+    greater least margin wins, then the lower loss."""
+    if least[0] >= 0:
+        return (1, -loss[3], 0.0)
+    return (0, least[0], -loss[3])
 
 
 PENDING_PREFIX = "duris:size:"
@@ -455,6 +639,32 @@ def corner_stack(stack, wiring_at):
 RESONANCE_SWEEP_HZ = numpy.arange(30, 151) * 1e9
 
 
+@dataclass(frozen=True)
+class StubReturn:
+    """How the stub's far end reaches the plane: a via stack, or a cap_rfcmim of
+    one plate side and feed width, as an impedance at each corner's band points
+    and as a reactance at each tuning frequency at tt."""
+    kind: str
+    plate_um: float
+    feed_um: float
+    z_end: dict
+    x_end_tt: numpy.ndarray
+    resonance_hz: float
+    r_ohm: float = 0.0
+    l_h: float = 0.0
+
+    @property
+    def name(self):
+        if self.kind == "via":
+            return "via stack"
+        return f"cap_rfcmim {self.plate_um:g} um, {self.feed_um:g} um feed"
+
+    @property
+    def antenna_block(self):
+        """A via stack joins ANT to gnd in DC, so ANT then has a DC block of its own."""
+        return self.kind == "via"
+
+
 @dataclass
 class Fixed:
     """Everything of the sizing that does not depend on the unit count."""
@@ -466,16 +676,42 @@ class Fixed:
     stub: dict
     stacks: dict
     wirings: dict
-    stub_end: dict
     block: dict
-    x_end_tt: numpy.ndarray
-    stub_resonance_hz: float
+    returns: list
     landing: dict
     metal: str = "TopMetal2"
 
 
-def fixed_parts(design, config, limits_path, out):
-    """Lines, capacitors and targets at every sizing corner."""
+def stub_feeds_um(design, plate_um):
+    """The design file's feed widths that fit the plate, and the widest that does."""
+    from . import mim
+    widest = plate_um - mim.FEED_MARGIN_UM
+    feeds = sorted({feed for feed in design["mim.stub_feeds_um"] if feed <= widest} | {widest})
+    return feeds
+
+
+def via_return(stack, metal, plane, width_um):
+    """The via stack from the stub's metal down to the plane under a square of the
+    stub's width, every cut level filled."""
+    from . import lines
+    cuts = {via: cut_count(via, width_um, width_um) for via in lines_cut_names(stack, plane, metal)}
+    return lines.via_stack(stack, plane, metal, width_um, cuts, name="stub return")
+
+
+def lines_cut_names(stack, lower, upper):
+    """Via levels from lower up to upper metal."""
+    above = {low: (high, via) for (low, high), (via, _) in stack.vias.items()}
+    names, metal = [], lower
+    while metal != upper:
+        if metal not in above or len(names) > len(stack.vias):
+            raise SizeError(f"the ITF has no via path from {lower} up to {upper}")
+        metal, via = above[metal]
+        names.append(via)
+    return names
+
+
+def fixed_parts(design, config, limits_path, out, log=print):
+    """Lines, capacitors, stub returns and targets at every sizing corner."""
     from . import buses, lines, mim
 
     band = band_frequencies(design)
@@ -511,23 +747,45 @@ def fixed_parts(design, config, limits_path, out):
             length = shapes[role].get("length_um", 0.0) * 1e-6
             found[corner] = Line(strip.impedance(band), strip.gamma(band), length)
 
-    # capacitors, one ngspice run each per corner
+    # DC blocks, one ngspice run a corner
     capacitors = mim.corner_capacitors(limits_path)
-    stub_end, block, x_end = {}, {}, None
-    resonance = None
+    block = {}
     for corner in CORNERS:
         library, temp = _corner_capacitor(capacitors, corner)
-        end = mim.run(design["mim.stub_um"], library, temp, sweep,
-                      Path(out) / "mim" / f"stub_{corner}", wfeed_um=design["mim.feed_um"])
         through = mim.run(design["mim.block_um"], library, temp, sweep,
                           Path(out) / "mim" / f"block_{corner}", wfeed_um=design["mim.feed_um"])
-        stub_end[corner] = pick(sweep, end.z_end, band)
         block[corner] = pick(sweep, through.y, band)
-        if corner == "tt":
-            x_end = pick(sweep, end.z_end, tunings).imag
-            wide = mim.run(design["mim.stub_um"], library, temp, RESONANCE_SWEEP_HZ,
-                           Path(out) / "mim" / "stub_resonance", wfeed_um=design["mim.feed_um"])
-            resonance = mim.series_resonance_hz(wide)
+
+    # stub returns: the via stack, then every capacitor plate and feed
+    returns = []
+    omega_band, omega_tuning = 2 * math.pi * band, 2 * math.pi * tunings
+    ends = {corner: via_return(stacks[corner], metal, plane, shapes["stub"]["width_um"])
+            for corner in CORNERS}
+    returns.append(StubReturn("via", 0.0, 0.0,
+                              {corner: part.r_ohm + 1j * omega_band * part.l_h
+                               for corner, part in ends.items()},
+                              omega_tuning * ends["tt"].l_h, math.inf,
+                              ends["tt"].r_ohm, ends["tt"].l_h))
+    for plate in design["mim.stub_plates_um"]:
+        for feed in stub_feeds_um(design, plate):
+            z_end, x_end = {}, None
+            tag = f"stub_{plate:g}_{feed:g}"
+            for corner in CORNERS:
+                library, temp = _corner_capacitor(capacitors, corner)
+                end = mim.run(plate, library, temp, sweep, Path(out) / "mim" / f"{tag}_{corner}",
+                              wfeed_um=feed)
+                z_end[corner] = pick(sweep, end.z_end, band)
+                if corner == "tt":
+                    x_end = pick(sweep, end.z_end, tunings).imag
+                    wide = mim.run(plate, library, temp, RESONANCE_SWEEP_HZ,
+                                   Path(out) / "mim" / f"{tag}_resonance", wfeed_um=feed)
+                    try:
+                        resonance = mim.series_resonance_hz(wide)
+                    except mim.MimError:
+                        resonance = math.nan
+            returns.append(StubReturn("cap", plate, feed, z_end, x_end, resonance))
+    log(f"size: {len(returns)} stub returns, the via stack and "
+        f"{len(returns) - 1} capacitor plates and feeds")
 
     # a line that ends over the hub has no landing
     landing = {}
@@ -538,8 +796,8 @@ def fixed_parts(design, config, limits_path, out):
         else:
             landing[corner] = []
 
-    fixed = Fixed(band, tunings, port, targets, line, stub, stacks, wirings, stub_end, block,
-                  x_end, resonance, landing, metal)
+    fixed = Fixed(band, tunings, port, targets, line, stub, stacks, wirings, block, returns,
+                  landing, metal)
     return fixed, shapes
 
 
@@ -550,17 +808,86 @@ def _corner_capacitor(capacitors, corner):
     return entry.capacitors, entry.temp_c
 
 
-def array_models(design, config, unit_table, units):
-    """Bus-model figures at every wiring corner, and the drawn plan."""
-    from . import buses
-    plan = buses.draw_plan(buses.sized(design, units), units)
+# ------------------------------------------------------------------------------
+# Arrays of each plan and unit
+# ------------------------------------------------------------------------------
+
+def with_plan(design, plan):
+    from . import design as design_file
+    values = {table: dict(keys) for table, keys in design.values.items()}
+    values["buses"]["plan"] = plan
+    return design_file.Design(name=design.name, values=values)
+
+
+@dataclass(frozen=True)
+class UnitChoice:
+    """A unit of the characterised sweeps: its design, and its unit-table rows at
+    each wiring corner with the ring tie."""
+    name: str
+    design: object
+    rows: dict
+    ties: dict
+    gate_um: float
+
+
+def unit_choices(design, config, unit_table):
+    """The design's own unit, then each swept unit that the unit table holds.
+
+    Only the design's unit is characterised with the high- and low-resistance
+    wiring and with its bodies tied, so a swept unit takes the design unit's
+    ratio of each figure between those views and its nominal view.
+    """
+    from . import buses, characterise
     corners = buses.wiring_corners(config)
-    rows = buses.unit_rows(unit_table, corners)
-    ties = buses.ring_ties(unit_table, corners)
+    base_rows = buses.unit_rows(unit_table, corners)
+    base_ties = buses.ring_ties(unit_table, corners)
+    found = [UnitChoice("base", design, base_rows, base_ties,
+                        design["unit.finger_width_um"] * design["unit.fingers"])]
+    for variant in characterise.variants(design)[1:]:
+        rows, ties = {}, {}
+        for name, (device_corner, wiring_at) in corners.items():
+            chosen = [row for row in unit_table if row["variant"] == variant.name
+                      and row["view"] == "unit" and row["process"] == device_corner
+                      and row["condition"] == device_corner and row["wiring"] == "nominal"
+                      and row["model"] == characterise.SIZED_MODEL]
+            if not chosen:
+                break
+            if len(chosen) > 1:
+                raise SizeError(f"the unit table holds {len(chosen)} nominal rows of "
+                                f"{variant.name} at {device_corner}")
+            row = dict(chosen[0])
+            nominal = [base for base in unit_table if base["variant"] == "base"
+                       and base["view"] == "unit" and base["process"] == device_corner
+                       and base["condition"] == device_corner and base["wiring"] == "nominal"
+                       and base["model"] == characterise.SIZED_MODEL]
+            if len(nominal) != 1:
+                raise SizeError(f"the unit table holds {len(nominal)} nominal rows of the "
+                                f"unit at {device_corner}, not one")
+            for key in buses.TIE_FIGURES:
+                row[key] = row[key] * base_rows[name][key] / nominal[0][key]
+            rows[name] = row
+            ties[name] = {key: base_ties[name][key] * row[key] / base_rows[name][key]
+                          for key in buses.TIE_FIGURES}
+        else:
+            gate = variant.design["unit.finger_width_um"] * variant.design["unit.fingers"]
+            found.append(UnitChoice(variant.name, variant.design, rows, ties, gate))
+    return found
+
+
+def array_models(design, config, unit_table, units, corners=None, choice=None):
+    """Bus-model figures at the wiring corners (every one unless named), and the
+    drawn plan."""
+    from . import buses
+    if choice is None:
+        choice = UnitChoice("base", design, buses.unit_rows(unit_table, buses.wiring_corners(config)),
+                            buses.ring_ties(unit_table, buses.wiring_corners(config)), 0.0)
+    plan = buses.draw_plan(buses.sized(choice.design, units), units)
     figures = {}
-    for name, (_, wiring_at) in corners.items():
-        unit = buses.unit_from_table(rows[name])
-        found = buses.array_figures(plan, wiring_at, unit, buses.ring_tie(unit, ties[name]))
+    for name, (_, wiring_at) in buses.wiring_corners(config).items():
+        if corners is not None and name not in corners:
+            continue
+        unit = buses.unit_from_table(choice.rows[name])
+        found = buses.array_figures(plan, wiring_at, unit, buses.ring_tie(unit, choice.ties[name]))
         figures[name] = {key: found[key] for key in ("ron_ohm", "xon_ohm", "coff_f",
                                                      "rser_off_ohm")}
     return figures, plan
@@ -603,7 +930,7 @@ def cut_count(via, width_um, height_um):
     return across[0] * across[1]
 
 
-def branches(fixed, figures, plan):
+def branches(fixed, figures, plan, stub_return):
     """One branch per sizing corner, the stub not yet cut to length."""
     from . import lines
     found = {}
@@ -611,7 +938,7 @@ def branches(fixed, figures, plan):
         array = figures[wiring_name]
         parts = feed_parts(fixed, plan, corner)
         resistance, inductance = lines.feed(parts)
-        found[corner] = Branch(fixed.line[corner], fixed.stub[corner], fixed.stub_end[corner],
+        found[corner] = Branch(fixed.line[corner], fixed.stub[corner], stub_return.z_end[corner],
                                fixed.block[corner], resistance, inductance,
                                ArrayModel.from_figures(array["ron_ohm"], array["xon_ohm"],
                                                        array["coff_f"], array["rser_off_ohm"]))
@@ -623,91 +950,195 @@ def frequency_axis(band_hz):
     return skrf.Frequency.from_f(band_hz, unit="hz")
 
 
-def evaluate(branch_by_corner, corners, frequency, port_ohm, antenna_stub=False):
+def evaluate(branch_by_corner, corners, frequency, port_ohm, antenna_stub=False,
+             antenna_block=None):
     """Worst figures at each corner, over both states, of the switch built of
-    two equal branches."""
+    two equal branches, by scikit-rf; antenna_block holds the ANT block's Y
+    matrix at each corner."""
     worst = {}
     for corner in corners:
         branch = branch_by_corner[corner]
         stub = branch if antenna_stub else None
+        block = None if antenna_block is None else antenna_block[corner]
         by_state = {state: switch_figures(switch_network(frequency, branch, branch, state,
-                                                         port_ohm, antenna_stub=stub), state)
+                                                         port_ohm, antenna_stub=stub,
+                                                         antenna_block=block), state)
                     for state in STATES}
         worst[corner] = worst_figures(by_state, frequency.f)
     return worst
 
 
-def best_tuning(fixed, branch_by_corner, stub_ohm, stub_eps_eff):
-    """The tuning frequency of greatest least margin, for one unit count."""
-    frequency = frequency_axis(fixed.band_hz)
-    checked = sorted({corner for corners in CHECKED.values() for corner in corners})
-    best = None
-    for tuning, x_end in zip(fixed.tuning_hz, fixed.x_end_tt):
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def _worst_rows(by_state, frequencies_hz):
+    """Worst point of each figure over band points and both states, for each
+    stub row: {figure: (values, Hz, states)} as arrays over the rows."""
+    found = {}
+    for figure, sense in SENSES.items():
+        stacked = numpy.stack([by_state[state][figure] for state in STATES])
+        if not numpy.all(numpy.isfinite(stacked)):
+            raise SizeError(f"a {figure} figure is not finite")
+        rows = stacked.shape[1]
+        flat = stacked.transpose(1, 0, 2).reshape(rows, -1)
+        index = numpy.argmax(flat, axis=1) if sense == "max" else numpy.argmin(flat, axis=1)
+        state_index, point = numpy.divmod(index, stacked.shape[2])
+        found[figure] = (flat[numpy.arange(rows), index], frequencies_hz[point], state_index)
+    return found
+
+
+def tunings(fixed, branch_by_corner, stub_return, stub_ohm, stub_eps_eff):
+    """Every tuning frequency of the range that gives a stub, with the worst figures
+    of each at every corner: a list of (Stub, {corner: worst figures})."""
+    stubs = []
+    for tuning, x_end in zip(fixed.tuning_hz, stub_return.x_end_tt):
         try:
-            stub = tune(branch_by_corner["tt"], tuning, x_end, stub_ohm, stub_eps_eff)
+            stubs.append(tune(branch_by_corner["tt"], tuning, x_end, stub_ohm, stub_eps_eff))
         except (SizeError, ValueError):
             # past the feed's series resonance, or a stub end above the stub
             continue
-        cut = {corner: with_stub(branch, stub.length_m)
-               for corner, branch in branch_by_corner.items()}
-        worst = evaluate(cut, checked, frequency, fixed.port_ohm)
-        least, misses = judge(worst, fixed.targets)
-        if best is None or least[0] > best["least"][0]:
-            best = {"stub": stub, "least": least, "misses": misses, "branches": cut}
+    if not stubs:
+        return []
+    lengths = numpy.array([stub.length_m for stub in stubs])
+    worst = [dict() for _ in stubs]
+    for corner, branch in branch_by_corner.items():
+        stub_y = stub_admittance(branch, lengths)
+        block = fixed.block[corner] if stub_return.antenna_block else None
+        by_state = {state: s_figures(switch_s(branch, branch, state, fixed.port_ohm,
+                                              fixed.band_hz, stub_y, stub_y, block), state)
+                    for state in STATES}
+        rows = _worst_rows(by_state, fixed.band_hz)
+        for index in range(len(stubs)):
+            worst[index][corner] = {figure: (float(values[index]), float(points[index]),
+                                             STATES[int(states[index])])
+                                    for figure, (values, points, states) in rows.items()}
+    return list(zip(stubs, worst))
+
+
+def best_tuning(fixed, branch_by_corner, stub_ohm, stub_eps_eff, stub_return=None):
+    """The tuning frequency of best rank, for one unit count."""
+    stub_return = stub_return or fixed.returns[0]
+    best = None
+    for stub, worst in tunings(fixed, branch_by_corner, stub_return, stub_ohm, stub_eps_eff):
+        least, misses, loss = judge(worst, fixed.targets)
+        key = rank(least, loss)
+        if best is None or key > best["rank"]:
+            best = {"stub": stub, "least": least, "misses": misses, "loss": loss, "rank": key,
+                    "worst": worst}
     if best is None:
         raise SizeError("no tuning frequency gives a stub for this array and feed")
+    best["branches"] = {corner: with_stub(branch, best["stub"].length_m)
+                        for corner, branch in branch_by_corner.items()}
+    best["return"] = stub_return
     return best
 
 
-def isolation_met(found):
-    return not any(miss[1] == "isolation" for miss in found["misses"])
+def held_met(found):
+    return found["least"][0] >= 0
 
 
-def search(design, config, unit_table, fixed, shapes, log=print):
-    """The smallest unit count that meets every checked figure at some tuning.
+def _tried_row(units, plan, stub_return, unit, found):
+    margin, figure, corner, value, frequency, state = found["least"]
+    loss = found["loss"]
+    return {"units": units, "plan": plan, "return": stub_return.name, "unit": unit,
+            "tuning_hz": found["stub"].tuning_hz, "least_margin_db": margin, "figure": figure,
+            "corner": corner, "value_db": value, "frequency_hz": frequency, "state": state,
+            "held": held_met(found), "loss_db": loss[3], "loss_corner": loss[2],
+            "loss_by_corner_db": {name: found["worst"][name]["insertion_loss"][0]
+                                  for name in CORNERS}}
 
-    Where no count does, the count of greatest least margin among those that
-    meet isolation is taken, and its misses are reported with it. Where no
-    count meets isolation, the design cannot be sized.
-    """
-    tried = []
-    candidates = []
-    for units in range(1, design["switch.max_units"] + 1):
-        figures, plan = array_models(design, config, unit_table, units)
+
+def search_counts(design, config, unit_table, fixed, shapes, plan, choice, counts, log):
+    """Best tuning of every stub return at each unit count, for one plan and unit:
+    a list of (units, figures, drawn plan, {return name: found})."""
+    results = []
+    for units in counts:
         try:
-            found = best_tuning(fixed, branches(fixed, figures, plan), shapes["stub"]["ohms"],
-                                shapes["stub"]["eps_eff"])
-        except SizeError as error:
-            log(f"size: {units:>3} units, {error}")
-            tried.append({"units": units, "tuning_hz": None, "least_margin_db": None,
-                          "figure": None, "corner": None, "value_db": None,
-                          "frequency_hz": None, "state": None, "isolation_met": False})
+            figures, drawn = array_models(with_plan(choice.design, plan), config, unit_table,
+                                          units, corners=set(CORNERS.values()),
+                                          choice=replace(choice,
+                                                         design=with_plan(choice.design, plan)))
+        except Exception as error:  # noqa: BLE001
+            from . import buses
+            if not isinstance(error, (buses.BusError, ValueError)):
+                raise
+            log(f"size: {units:>3} units, {plan}, {choice.name}: {error}")
             continue
-        margin, figure, corner, value, frequency, state = found["least"]
-        tried.append({"units": units, "tuning_hz": found["stub"].tuning_hz,
-                      "least_margin_db": margin, "figure": figure, "corner": corner,
-                      "value_db": value, "frequency_hz": frequency, "state": state,
-                      "isolation_met": isolation_met(found)})
-        log(f"size: {units:>3} units, best tuning {found['stub'].tuning_hz / 1e9:6.2f} GHz, "
-            f"least margin {margin:+6.2f} dB ({figure} at {corner}, "
-            f"{frequency / 1e9:g} GHz, {state} on)")
-        if not found["misses"]:
-            return units, figures, plan, found, tried
-        if isolation_met(found):
-            candidates.append((margin, -units, units, figures, plan, found))
+        by_return = {}
+        for stub_return in fixed.returns:
+            try:
+                found = best_tuning(fixed, branches(fixed, figures, drawn, stub_return),
+                                    shapes["stub"]["ohms"], shapes["stub"]["eps_eff"],
+                                    stub_return)
+            except SizeError:
+                continue
+            by_return[stub_return.name] = found
+        results.append((units, figures, drawn, by_return))
+    return results
 
-    if not candidates:
-        scored = [row for row in tried if row["least_margin_db"] is not None]
-        if not scored:
-            raise SizeError(f"no unit count up to switch.max_units = "
-                            f"{design['switch.max_units']} gives a stub")
-        best = max(scored, key=lambda row: row["least_margin_db"])
+
+def search(design, config, unit_table, fixed, shapes, log=print, plans=None, choices=None):
+    """The design of best rank over unit counts, tuning frequencies, stub returns,
+    plans and units.
+
+    The design's own unit is searched over every count for both plans. Each swept
+    unit is then searched, on the chosen plan, at the counts of about the same
+    gate width as the chosen count.
+    """
+    from . import array_cell
+    plans = plans or array_cell.PLANS
+    choices = choices if choices is not None else unit_choices(design, config, unit_table)
+    base, swept = choices[0], choices[1:]
+    tried = []
+    best = {}
+
+    def consider(plan, choice, results):
+        for units, figures, drawn, by_return in results:
+            for name, found in by_return.items():
+                tried.append(_tried_row(units, plan, found["return"], choice.name, found))
+                key = found["rank"] + (-units,)
+                if choice.name not in best or key > best[choice.name][0]:
+                    best[choice.name] = (key, units, plan, choice, figures, drawn, found)
+            if by_return:
+                top = max(by_return.values(), key=lambda found: found["rank"])
+                margin, figure, corner, value, frequency, state = top["least"]
+                log(f"size: {units:>3} units, {plan}, {choice.name}, {top['return'].name} "
+                    f"at {top['stub'].tuning_hz / 1e9:6.2f} GHz, held margin {margin:+6.2f} dB "
+                    f"({figure} at {corner}), IL {top['loss'][3]:5.2f} dB")
+            else:
+                log(f"size: {units:>3} units, {plan}, {choice.name}: no tuning gives a stub")
+
+    counts = range(1, design["switch.max_units"] + 1)
+    for plan in plans:
+        consider(plan, base, search_counts(design, config, unit_table, fixed, shapes, plan, base,
+                                           counts, log))
+    if base.name not in best:
         raise SizeError(f"no unit count up to switch.max_units = {design['switch.max_units']} "
-                        f"meets isolation at ss with its margin; the best was {best['units']} "
-                        f"units tuned at {best['tuning_hz'] / 1e9:g} GHz, {best['figure']} "
-                        f"at {best['corner']} {best['least_margin_db']:+.2f} dB from its target")
-    _, _, units, figures, plan, found = max(candidates, key=lambda item: item[:2])
-    return units, figures, plan, found, tried
+                        "gives a stub")
+    chosen_plan, chosen_units = best[base.name][2], best[base.name][1]
+    for choice in swept:
+        middle = chosen_units * base.gate_um / choice.gate_um
+        window = range(max(1, math.floor(middle) - UNIT_WINDOW),
+                       min(design["switch.max_units"], math.ceil(middle) + UNIT_WINDOW) + 1)
+        consider(chosen_plan, choice, search_counts(design, config, unit_table, fixed, shapes,
+                                                    chosen_plan, choice, window, log))
+
+    _, units, plan, choice, figures, drawn, found = best[base.name]
+    ranked = sorted(best.values(), key=lambda item: item[0], reverse=True)
+    return {"units": units, "plan": plan, "unit": choice, "figures": figures, "drawn": drawn,
+            "found": found, "tried": tried,
+            "units_ranked": [{"unit": item[3].name, "units": item[1], "plan": item[2],
+                              "return": item[6]["return"].name,
+                              "held_margin_db": item[6]["least"][0],
+                              "held_figure": item[6]["least"][1],
+                              "held_corner": item[6]["least"][2],
+                              "loss_db": item[6]["loss"][3], "held": held_met(item[6])}
+                             for item in ranked]}
+
+
+# counts searched either side of the chosen gate width for each swept unit
+UNIT_WINDOW = 3
 
 
 # ------------------------------------------------------------------------------
@@ -720,14 +1151,57 @@ def _figures_json(worst):
             for corner, found in worst.items()}
 
 
-def report(design, source, units, figures, found, fixed, shapes, tried, feeds, compared):
+def _return_json(stub_return):
+    found = {"kind": stub_return.kind, "name": stub_return.name}
+    if stub_return.kind == "cap":
+        found.update({"plate_um": stub_return.plate_um, "feed_um": stub_return.feed_um,
+                      "resonance_hz": (None if math.isnan(stub_return.resonance_hz)
+                                       else stub_return.resonance_hz)})
+    else:
+        found.update({"r_ohm": stub_return.r_ohm, "l_h": stub_return.l_h})
+    return found
+
+
+def best_of(tried, **match):
+    """The row of best rank among the tried rows that match."""
+    rows = [row for row in tried if all(row[key] == value for key, value in match.items())]
+    if not rows:
+        return None
+    return max(rows, key=lambda row: ((1, -row["loss_db"], 0.0) if row["held"]
+                                      else (0, row["least_margin_db"], -row["loss_db"]),
+                                      -row["units"]))
+
+
+def floor(tried):
+    """Least insertion loss at each corner of any design tried that holds
+    isolation, S11 and S22 with their margins, and the design that gives it."""
+    found = {}
+    for corner in CORNERS:
+        held = [row for row in tried if row["held"]]
+        if not held:
+            found[corner] = None
+            continue
+        row = min(held, key=lambda row: (row["loss_by_corner_db"][corner], row["units"]))
+        found[corner] = {"loss_db": row["loss_by_corner_db"][corner],
+                         **{key: row[key] for key in ("units", "plan", "return", "unit",
+                                                      "tuning_hz")}}
+    return found
+
+
+def report(design, source, searched, fixed, shapes, feeds, compared, figures_all):
+    found = searched["found"]
     stub = found["stub"]
+    units = searched["units"]
     margin, figure, corner, value, frequency, state = found["least"]
+    loss = found["loss"]
+    tried = searched["tried"]
+    stub_return = found["return"]
     return {
         "generator": GENERATOR,
         "design": design.name,
         "source": str(source),
-        "arrays": {side: {"units": units, "array": figures} for side in ("tx", "rx")},
+        "arrays": {side: {"units": units, "array": figures_all} for side in ("tx", "rx")},
+        "plan": searched["plan"],
         "tuning_hz": stub.tuning_hz,
         "line": {key: shapes["line"][key] for key in ("ohms", "width_um", "length_um",
                                                       "z0_ohm", "eps_eff", "sections")},
@@ -735,17 +1209,27 @@ def report(design, source, units, figures, found, fixed, shapes, tried, feeds, c
                  "eps_eff": shapes["stub"]["eps_eff"], "length_um": stub.length_m * 1e6,
                  "inductance_h": stub.inductance_h, "node_coff_f": stub.coff_f,
                  "x_end_ohm": stub.x_end_ohm},
-        "mim": {"stub_um": design["mim.stub_um"], "block_um": design["mim.block_um"],
-                "feed_um": design["mim.feed_um"], "stub_resonance_hz": fixed.stub_resonance_hz},
+        "stub_return": _return_json(stub_return),
+        "mim": {"block_um": design["mim.block_um"], "feed_um": design["mim.feed_um"],
+                "antenna_block": stub_return.antenna_block},
         "feed": feeds,
         "targets": {name: fixed.targets.target(name) for name in SENSES},
         "figures": found["figures"],
         "least_margin": {"db": margin, "figure": figure, "corner": corner, "value_db": value,
                          "frequency_hz": frequency, "state": state},
+        "loss": {"db": loss[3], "corner": loss[2], "frequency_hz": loss[4], "state": loss[5]},
         "misses": [{"figure": miss_figure, "corner": miss_corner, "margin_db": miss_margin,
                     "value_db": miss_value, "frequency_hz": miss_frequency, "state": miss_state}
                    for miss_margin, miss_figure, miss_corner, miss_value, miss_frequency,
                    miss_state in found["misses"]],
+        "returns": [{"return": item.name,
+                     "best": best_of(tried, plan=searched["plan"], unit="base",
+                                     **{"return": item.name})}
+                    for item in fixed.returns],
+        "plans": {plan: best_of(tried, plan=plan, unit="base")
+                  for plan in sorted({row["plan"] for row in tried})},
+        "units": searched["units_ranked"],
+        "floor": floor(tried),
         "antenna_stub": compared,
         "search": tried,
     }
@@ -753,9 +1237,13 @@ def report(design, source, units, figures, found, fixed, shapes, tried, feeds, c
 
 def text_report(sizing):
     line, stub = sizing["line"], sizing["stub"]
+    ret = sizing["stub_return"]
+    feed_corner = sizing["feed"]["tt"]
     lines = [
-        f"SPDT sizing of {sizing['design']}: {sizing['arrays']['tx']['units']} units a branch, "
-        f"stub tuned at {sizing['tuning_hz'] / 1e9:.2f} GHz",
+        f"SPDT sizing of {sizing['design']}: {sizing['arrays']['tx']['units']} units a branch "
+        f"as a {sizing['plan']}, stub tuned at {sizing['tuning_hz'] / 1e9:.2f} GHz, "
+        f"returned by a {ret['name']}"
+        + (", DC block at ANT" if sizing["mim"]["antenna_block"] else ""),
         f"  line   {line['ohms']:6.1f} Ohm  {line['width_um']:6.2f} um wide  "
         f"{line['length_um']:7.1f} um long  eps_eff {line['eps_eff']:.3f}  "
         f"{line['sections']} ladder sections",
@@ -764,6 +1252,8 @@ def text_report(sizing):
         f"{stub['node_coff_f'] * 1e15:.2f} fF, end {stub['x_end_ohm']:+.2f} Ohm",
         f"  feed   " + "  ".join(f"{corner} {feed['r_ohm']:.3f} Ohm {feed['l_h'] * 1e12:.2f} pH"
                                  for corner, feed in sizing["feed"].items()),
+        f"         tt: " + ", ".join(f"{part['name']} {part['l_h'] * 1e12:.2f} pH"
+                                     for part in feed_corner["parts"]),
         "",
         f"  {'corner':<7}{'IL dB':>8}{'iso dB':>8}{'S11 dB':>8}{'S22 dB':>8}"
         f"   worst points (GHz, path on)",
@@ -776,12 +1266,39 @@ def text_report(sizing):
     targets = sizing["targets"]
     lines.append(f"  {'target':<7}" + "".join(f"{targets[figure]:>8.2f}" for figure in SENSES))
     least = sizing["least_margin"]
-    lines.append(f"  least margin {least['db']:+.2f} dB: {least['figure']} at {least['corner']}, "
-                 f"{least['frequency_hz'] / 1e9:g} GHz")
+    lines.append(f"  least margin of isolation, S11 and S22 {least['db']:+.2f} dB: "
+                 f"{least['figure']} at {least['corner']}, {least['frequency_hz'] / 1e9:g} GHz")
     for miss in sizing["misses"]:
         lines.append(f"  miss: {miss['figure']} at {miss['corner']} {miss['value_db']:.2f} dB at "
                      f"{miss['frequency_hz'] / 1e9:g} GHz, {miss['margin_db']:+.2f} dB from "
                      f"its target")
+
+    def row_text(row):
+        if row is None:
+            return "no stub"
+        return (f"{row['units']:>3} units at {row['tuning_hz'] / 1e9:6.2f} GHz, held margin "
+                f"{row['least_margin_db']:+6.2f} dB ({row['figure']} at {row['corner']}), "
+                f"IL {row['loss_db']:5.2f} dB")
+
+    lines += ["", "  stub returns, on the chosen plan:"]
+    for item in sizing["returns"]:
+        lines.append(f"  {item['return']:<34} {row_text(item['best'])}")
+    lines += ["", "  plans:"]
+    for plan, row in sizing["plans"].items():
+        lines.append(f"  {plan:<34} {row_text(row)}, {row['return'] if row else ''}")
+    lines += ["", "  units of the characterised sweeps, on the chosen plan:"]
+    for row in sizing["units"]:
+        lines.append(f"  {row['unit']:<12}{row['units']:>3} units, {row['return']:<32} held "
+                     f"margin {row['held_margin_db']:+6.2f} dB ({row['held_figure']} at "
+                     f"{row['held_corner']}), IL {row['loss_db']:5.2f} dB")
+    lines += ["", "  least insertion loss of any design tried that holds isolation, S11 and S22:"]
+    for corner, row in sizing["floor"].items():
+        if row is None:
+            lines.append(f"  {corner:<7} none holds them")
+        else:
+            lines.append(f"  {corner:<7} {row['loss_db']:5.2f} dB, {row['units']} units, "
+                         f"{row['plan']}, {row['return']}, {row['unit']}, tuned at "
+                         f"{row['tuning_hz'] / 1e9:.2f} GHz")
     lines.append("")
     lines.append(f"  one stub at ANT instead of one a branch, "
                  f"{sizing['antenna_stub']['length_um']:.0f} um long:")
@@ -796,8 +1313,13 @@ def text_report(sizing):
 # ------------------------------------------------------------------------------
 
 def size(design, config, limits_path, unit_table, out, source, log=print):
-    fixed, shapes = fixed_parts(design, config, limits_path, out)
-    units, figures, plan, found, tried = search(design, config, unit_table, fixed, shapes, log)
+    fixed, shapes = fixed_parts(design, config, limits_path, out, log)
+    searched = search(design, config, unit_table, fixed, shapes, log)
+    found, plan = searched["found"], searched["drawn"]
+
+    # every wiring corner of the chosen arrays, for the proof bench
+    figures_all, _ = array_models(with_plan(design, searched["plan"]), config, unit_table,
+                                  searched["units"])
 
     from . import lines
     feeds = {}
@@ -808,16 +1330,31 @@ def size(design, config, limits_path, unit_table, out, source, log=print):
                          "parts": [{"kind": part.kind, "name": part.name, "r_ohm": part.r_ohm,
                                     "l_h": part.l_h} for part in parts]}
 
+    # the chosen design again through scikit-rf
     frequency = frequency_axis(fixed.band_hz)
-    found["figures"] = _figures_json(evaluate(found["branches"], list(CORNERS), frequency,
-                                              fixed.port_ohm))
+    antenna_block = fixed.block if found["return"].antenna_block else None
+    worst = evaluate(found["branches"], list(CORNERS), frequency, fixed.port_ohm,
+                     antenna_block=antenna_block)
+    for corner in CORNERS:
+        for figure in SENSES:
+            if abs(worst[corner][figure][0] - found["worst"][corner][figure][0]) > AGREE_DB:
+                raise SizeError(f"the nodal and scikit-rf models differ in {figure} at {corner}: "
+                                f"{found['worst'][corner][figure][0]:.6f} against "
+                                f"{worst[corner][figure][0]:.6f} dB")
+    found["figures"] = _figures_json(worst)
+
     length = antenna_stub_length(found["branches"]["tt"], frequency, fixed.port_ohm,
                                  shapes["stub"]["eps_eff"], design["switch.centre_ghz"] * 1e9)
     moved = {corner: with_stub(branch, length) for corner, branch in found["branches"].items()}
     compared = {"length_um": length * 1e6,
                 "figures": _figures_json(evaluate(moved, list(CORNERS), frequency,
-                                                  fixed.port_ohm, antenna_stub=True))}
-    return report(design, source, units, figures, found, fixed, shapes, tried, feeds, compared)
+                                                  fixed.port_ohm, antenna_stub=True,
+                                                  antenna_block=antenna_block))}
+    return report(design, source, searched, fixed, shapes, feeds, compared, figures_all)
+
+
+# the search's nodal model and scikit-rf, on the chosen design
+AGREE_DB = 1e-6
 
 
 ANTENNA_STEP_M = 2e-6
@@ -872,6 +1409,11 @@ def main(argv=None):
     print(text_report(sizing))
     print(f"size: wrote {target}")
     status = 0
+    first = sizing["units"][0]["unit"]
+    if first != "base":
+        print(f"size: FAIL, the swept unit {first} ranks above the design file's unit; "
+              "the design file's [unit] must describe the unit of best rank")
+        status = 1
     for figure, state in sizing["verdicts"].items():
         if state == "failed":
             print(f"size: FAIL, {figure} misses its target and signoff/pending does not list "

@@ -2,6 +2,7 @@
 # test_size.py  3-port model, tuning and unit-count search
 # ==============================================================================
 
+import dataclasses
 import math
 
 import numpy
@@ -156,6 +157,37 @@ def test_three_port_agrees_with_nodal_analysis(state):
 
 
 @pytest.mark.parametrize("state", size.STATES)
+@pytest.mark.parametrize("block", (None, 0.3e-12))
+def test_search_model_agrees_with_scikit_rf_and_nodal_analysis(state, block):
+    tx = tuned(branch(ron=4.0, coff=100e-15, feed_l=3e-12), 80e9)
+    rx = tuned(branch(ron=6.0, coff=80e-15, feed_l=2e-12), 80e9)
+    antenna_block = None if block is None else capacitor_y(block)
+    network = size.switch_network(frequency(), tx, rx, state, PORT, antenna_block=antenna_block)
+    found = size.switch_s(tx, rx, state, PORT, BAND_HZ, size.stub_admittance(tx),
+                          size.stub_admittance(rx), antenna_block)
+    assert found.shape == (1, len(BAND_HZ), 3, 3)
+    assert numpy.allclose(found[0], network.s, atol=1e-9)
+    if block is None:
+        index = int(numpy.flatnonzero(BAND_HZ == 76e9)[0])
+        assert numpy.allclose(found[0, index], nodal_s(tx, rx, state, 76e9), atol=1e-9)
+
+
+def test_antenna_block_in_series_loses_its_own_resistance():
+    # a 1 Ohm resistor as the ANT block adds about 1/(2 x 50) of the power to the loss
+    part = tuned(branch(ron=3.0, coff=94e-15, rser=0.0), 78e9)
+    resistor = numpy.array([[[1.0, -1.0], [-1.0, 1.0]]] * len(BAND_HZ))
+    plain = size.s_figures(size.switch_s(part, part, "tx", PORT, BAND_HZ,
+                                         size.stub_admittance(part), size.stub_admittance(part)),
+                           "tx")
+    blocked = size.s_figures(size.switch_s(part, part, "tx", PORT, BAND_HZ,
+                                           size.stub_admittance(part), size.stub_admittance(part),
+                                           resistor), "tx")
+    centre = int(numpy.argmin(abs(BAND_HZ - 76e9)))
+    added = blocked["insertion_loss"][0, centre] - plain["insertion_loss"][0, centre]
+    assert added == pytest.approx(20 * math.log10(1 + 1 / 100), rel=0.1)
+
+
+@pytest.mark.parametrize("state", size.STATES)
 def test_antenna_stub_agrees_with_nodal_analysis(state):
     part = tuned(branch(ron=4.0, coff=100e-15, feed_l=3e-12), 80e9)
     network = size.switch_network(frequency(), part, part, state, PORT, antenna_stub=part)
@@ -242,28 +274,114 @@ def test_targets_just_past_each_limit():
     assert TARGETS.margin("insertion_loss", 3.99) > 0
 
 
-def test_judge_reads_isolation_at_ss_only_and_matching_at_ss_and_ff():
-    worst = {"ss": corner_figures(), "ff": corner_figures(isolation=10.0)}
-    least, misses = size.judge(worst, TARGETS)
+def test_judge_reads_isolation_at_ss_only_and_matching_at_every_corner():
+    worst = {"tt": corner_figures(isolation=10.0), "ss": corner_figures(),
+             "ff": corner_figures(isolation=10.0)}
+    least, misses, loss = size.judge(worst, TARGETS)
     assert misses == []
-    worst = {"ss": corner_figures(), "ff": corner_figures(s22=-10.4)}
-    least, misses = size.judge(worst, TARGETS)
-    assert [(miss[1], miss[2]) for miss in misses] == [("s22", "ff")]
-    assert least[1:3] == ("s22", "ff")
+    assert least[1:3] == ("isolation", "ss")
+    for corner in ("tt", "ss", "ff"):
+        changed = dict(worst, **{corner: corner_figures(s22=-10.4, isolation=worst[corner]
+                                                        ["isolation"][0])})
+        least, misses, _ = size.judge(changed, TARGETS)
+        assert [(miss[1], miss[2]) for miss in misses] == [("s22", corner)]
+        assert least[1:3] == ("s22", corner)
 
 
 @pytest.mark.parametrize("corners", (("ss", "ff"), ("ff", "ss")))
 def test_judge_takes_the_least_margin_in_either_order(corners):
     first, second = corners
-    worst = {first: corner_figures(s11=-10.6), second: corner_figures(s11=-10.8)}
-    least, _ = size.judge(worst, TARGETS)
+    worst = {"tt": corner_figures(), first: corner_figures(s11=-10.6),
+             second: corner_figures(s11=-10.8)}
+    least, _, _ = size.judge(worst, TARGETS)
     assert least[1:3] == ("s11", first)
     assert least[0] == pytest.approx(0.1)
 
 
+@pytest.mark.parametrize("corners", (("tt", "ff"), ("ff", "tt")))
+def test_judge_takes_the_worst_loss_in_either_order(corners):
+    first, second = corners
+    worst = {"ss": corner_figures(loss=3.0), first: corner_figures(loss=3.6),
+             second: corner_figures(loss=3.4)}
+    _, misses, loss = size.judge(worst, TARGETS)
+    assert loss[2:4] == (first, 3.6)
+    assert misses == []
+
+
 def test_judge_fails_on_a_missing_corner():
     with pytest.raises(size.SizeError):
-        size.judge({"ss": corner_figures()}, TARGETS)
+        size.judge({"ss": corner_figures(), "ff": corner_figures()}, TARGETS)
+
+
+# ------------------------------------------------------------------------------
+# The rule: isolation, S11 and S22 held first, then the least loss
+# ------------------------------------------------------------------------------
+
+def ranked(**changes):
+    worst = {corner: corner_figures() for corner in ("tt", "ss", "ff")}
+    for corner in ("tt", "ss", "ff"):
+        worst[corner] = corner_figures(**changes)
+    least, _, loss = size.judge(worst, TARGETS)
+    return size.rank(least, loss)
+
+
+# isolation just inside its target and loss just past its limit, against the
+# other way round; S22 the same
+TRADES = (
+    (dict(isolation=19.01, loss=4.01), dict(isolation=18.99, loss=3.99)),
+    (dict(s22=-10.51, loss=4.01), dict(s22=-10.49, loss=3.99)),
+    (dict(s11=-10.51, loss=4.01), dict(s11=-10.49, loss=3.99)),
+)
+
+
+@pytest.mark.parametrize("held, lossless", TRADES)
+@pytest.mark.parametrize("order", (0, 1))
+def test_a_design_that_holds_isolation_and_match_beats_a_lower_loss(held, lossless, order):
+    designs = [("held", ranked(**held)), ("lossless", ranked(**lossless))]
+    if order:
+        designs.reverse()
+    assert max(designs, key=lambda item: item[1])[0] == "held"
+
+
+@pytest.mark.parametrize("order", (0, 1))
+def test_among_held_designs_the_lower_loss_wins(order):
+    designs = [("low", ranked(loss=4.5)), ("high", ranked(loss=4.51))]
+    if order:
+        designs.reverse()
+    assert max(designs, key=lambda item: item[1])[0] == "low"
+
+
+@pytest.mark.parametrize("order", (0, 1))
+def test_among_missed_designs_the_greater_held_margin_wins(order):
+    designs = [("nearer", ranked(isolation=18.9, loss=6.0)),
+               ("farther", ranked(isolation=18.8, loss=3.0))]
+    if order:
+        designs.reverse()
+    assert max(designs, key=lambda item: item[1])[0] == "nearer"
+
+
+def tried_row(units, held, margin, loss, **by_corner):
+    losses = {"tt": loss, "ss": loss, "ff": loss}
+    losses.update(by_corner)
+    return {"units": units, "plan": "tile", "return": "via stack", "unit": "base",
+            "tuning_hz": 80e9, "least_margin_db": margin, "figure": "isolation", "corner": "ss",
+            "held": held, "loss_db": max(losses.values()), "loss_by_corner_db": losses}
+
+
+@pytest.mark.parametrize("order", (0, 1))
+def test_best_of_and_floor_in_either_order(order):
+    rows = [tried_row(9, True, 0.1, 5.0, tt=4.6), tried_row(10, True, 0.4, 5.2, ff=4.4),
+            tried_row(8, False, -0.2, 4.0)]
+    if order:
+        rows.reverse()
+    assert size.best_of(rows)["units"] == 9
+    assert size.best_of(rows, units=8)["units"] == 8
+    assert size.best_of(rows, plan="row") is None
+    found = size.floor(rows)
+    assert (found["tt"]["units"], found["tt"]["loss_db"]) == (9, 4.6)
+    assert (found["ff"]["units"], found["ff"]["loss_db"]) == (10, 4.4)
+    assert found["ss"]["units"] == 9
+    assert size.floor([tried_row(8, False, -0.2, 4.0)]) == {"tt": None, "ss": None, "ff": None}
 
 
 # ------------------------------------------------------------------------------
@@ -307,41 +425,51 @@ def fake_fixed():
     quarter = size.quarter_wave_m(78e9, EPS_EFF)
     lines = {corner: ideal_line(quarter) for corner in size.CORNERS}
     stubs = {corner: ideal_line(0.0) for corner in size.CORNERS}
-    ends = {corner: numpy.full(BAND_HZ.shape, 0.2 + 0.0j) for corner in size.CORNERS}
     blocks = {corner: capacitor_y(10e-12) for corner in size.CORNERS}
     tunings = numpy.array([78e9, 80e9, 82e9])
-    return size.Fixed(BAND_HZ, tunings, PORT, TARGETS, lines, stubs, {}, {}, ends, blocks,
-                      numpy.zeros(tunings.shape), 70e9, {})
+    via = size.StubReturn("via", 0.0, 0.0,
+                          {corner: numpy.full(BAND_HZ.shape, 0.2 + 0.0j) for corner in size.CORNERS},
+                          numpy.zeros(tunings.shape), math.inf)
+    return size.Fixed(BAND_HZ, tunings, PORT, TARGETS, lines, stubs, {}, {}, blocks, [via], {})
 
 
 def patch_arrays(monkeypatch, unit_ron):
-    def array_models(design, config, unit_table, units):
+    def array_models(design, config, unit_table, units, corners=None, choice=None):
         figures = {}
         for name in size.CORNERS.values():
             figures[name] = {"ron_ohm": unit_ron / units, "xon_ohm": -0.1,
                              "coff_f": 11e-15 * units, "rser_off_ohm": 0.3}
         return figures, {"units": units}
     monkeypatch.setattr(size, "array_models", array_models)
+    monkeypatch.setattr(size, "with_plan", lambda design, plan: design)
     monkeypatch.setattr(size, "feed_parts", lambda fixed, plan, corner: [])
     import duris.lines as lines
     monkeypatch.setattr(lines, "feed", lambda parts: (0.05, 1e-12), raising=False)
 
 
-def test_search_stops_when_no_count_meets_isolation(monkeypatch):
+def run_search(max_units):
+    design = search_design(max_units)
+    shapes = {"stub": {"ohms": 50.0, "eps_eff": EPS_EFF}}
+    choices = [size.UnitChoice("base", design, {}, {}, 20.0)]
+    return size.search(design, None, None, fake_fixed(), shapes, log=lambda text: None,
+                       plans=("tile",), choices=choices)
+
+
+def test_search_takes_the_greatest_held_margin_when_nothing_holds(monkeypatch):
     patch_arrays(monkeypatch, unit_ron=400.0)
-    shapes = {"stub": {"ohms": 50.0, "eps_eff": EPS_EFF}}
-    with pytest.raises(size.SizeError, match="meets isolation"):
-        size.search(search_design(4), None, None, fake_fixed(), shapes, log=lambda text: None)
+    found = run_search(4)
+    assert not any(row["held"] for row in found["tried"])
+    best = max(row["least_margin_db"] for row in found["tried"])
+    assert found["found"]["least"][0] == best
+    assert found["units_ranked"][0]["unit"] == "base"
 
 
-def test_search_takes_the_smallest_count_that_meets(monkeypatch):
+def test_search_takes_the_least_loss_of_the_held_designs(monkeypatch):
     patch_arrays(monkeypatch, unit_ron=40.0)
-    shapes = {"stub": {"ohms": 50.0, "eps_eff": EPS_EFF}}
-    units, _, _, found, tried = size.search(search_design(12), None, None, fake_fixed(), shapes,
-                                            log=lambda text: None)
-    assert not found["misses"]
-    assert all(row["least_margin_db"] < 0 for row in tried[:-1])
-    assert tried[-1]["units"] == units
+    found = run_search(12)
+    held = [row for row in found["tried"] if row["held"]]
+    assert held and found["found"]["least"][0] >= 0
+    assert found["found"]["loss"][3] == min(row["loss_db"] for row in held)
 
 
 # ------------------------------------------------------------------------------
@@ -438,3 +566,38 @@ def test_garbled_unit_table_fails(root, tmp_path):
                         "--out", str(tmp_path / "size")])
     assert status == 2
     assert not (tmp_path / "size" / "spdt.json").exists()
+
+
+# ------------------------------------------------------------------------------
+# Power budget
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("state", size.STATES)
+@pytest.mark.parametrize("block", (None, 0.3e-12))
+def test_power_budget_adds_up_and_delivers_s21(state, block):
+    tx = tuned(branch(ron=4.0, coff=100e-15, rser=0.8, feed_l=3e-12), 80e9)
+    rx = tuned(branch(ron=6.0, coff=80e-15, rser=0.5, feed_l=2e-12), 80e9)
+    lossy = dataclasses.replace(tx.stub, gamma=tx.stub.gamma + 40.0)
+    tx = dataclasses.replace(tx, stub=lossy, line=ideal_line(tx.line.length_m, loss_np_m=20.0))
+    antenna_block = None if block is None else capacitor_y(block)
+    for index in (0, 3, 5):
+        found = size.power_budget(tx, rx, state, PORT, BAND_HZ, index, size.stub_admittance(tx),
+                                  size.stub_admittance(rx), antenna_block)
+        assert sum(found[term] for term in size.BUDGET_TERMS) + found["delivered"] == \
+            pytest.approx(1.0, abs=1e-9)
+        assert found["delivered"] == pytest.approx(found["s21"], rel=1e-9)
+        assert all(found[term] >= -1e-12 for term in size.BUDGET_TERMS)
+        assert found["feed"] > 0 and found["off array"] > 0 and found["stub return"] > 0
+        if state == "tx":
+            assert found["line"] > 0 and found["stub line"] > 0
+
+
+def test_power_budget_of_a_resistor_at_ant_by_hand():
+    # 1 Ohm in series at ANT takes |I|^2 x 1 Ohm of the power, I = (1 - S11) / sqrt(50)
+    part = tuned(branch(ron=3.0, coff=94e-15, rser=0.0), 78e9)
+    resistor = numpy.array([[[1.0, -1.0], [-1.0, 1.0]]] * len(BAND_HZ))
+    stub = size.stub_admittance(part)
+    s = size.switch_s(part, part, "tx", PORT, BAND_HZ, stub, stub, resistor)[0, 2]
+    found = size.power_budget(part, part, "tx", PORT, BAND_HZ, 2, stub, stub, resistor)
+    assert found["antenna block"] == pytest.approx(abs(1 - s[0, 0]) ** 2 / PORT, rel=1e-9)
+    assert found["antenna block"] == pytest.approx(1 / 51, rel=0.1)
