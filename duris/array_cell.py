@@ -13,12 +13,15 @@ from .canvas import (CLEAR, CUT_ABOVE, DBU, METAL_OVER_VIA, METALS, VIA, Canvas,
 # duris_array_tx, duris_array_rx
 # ------------------------------------------------------------------------------
 
-def grid(units, unit_w, unit_h):
-    """Columns and rows of the most nearly square tile that holds every unit."""
+def grid(units, unit_w, unit_h, fill=0.0):
+    """Columns and rows of the most nearly square tile that holds every unit,
+    with at least fill of a row in its last row."""
     best = None
     for columns in range(1, units + 1):
         rows = math.ceil(units / columns)
         if (rows - 1) * columns >= units:
+            continue
+        if rows > 1 and units - (rows - 1) * columns < fill * columns:
             continue
         aspect = max(columns * unit_w, rows * unit_h) / min(columns * unit_w, rows * unit_h)
         key = (round(aspect, 6), rows * columns - units)
@@ -56,7 +59,7 @@ class Buses:
     band_half:      float
     plan:           str   = "tile"
     pad_grow:       float = 0.0
-    feed:           str   = "row"
+    feed:           str   = "middle"
     feed_metal:     str   = ""
     feed_size:      tuple = (6.0, 4.0)
     mirror:         str   = "left"
@@ -97,6 +100,8 @@ class Buses:
 
 GAP = 0.2
 METAL3_SPACE = 0.21
+TOPMETAL1_SPACE = 1.64
+TILE_FILL = 0.5
 
 # tile: rows of the most nearly square grid, a rail a row and a centre spine
 # row: every unit on one rail, the spine reduced to the feed stack
@@ -238,7 +243,9 @@ def _place_units(name, cell, unit, units, buses):
     if buses.plan not in PLANS:
         raise ValueError(f"{name}: the array compiler draws no plan {buses.plan!r} "
                          f"({', '.join(PLANS)})")
-    columns, rows = grid(units, unit_w, unit_h)
+    # A last row of one or two units lengthens the spine for little current,
+    # which raises the feed's inductance, so the tile keeps its last row half full.
+    columns, rows = grid(units, unit_w, unit_h, fill=TILE_FILL)
     if buses.plan == "row":
         columns, rows = units, 1
     elif buses.grid_columns:
@@ -546,9 +553,16 @@ def _ports(canvas, drawn, tile, frame, rails, left_edge, right_edge, plan):
     ctrl = tile.unit.anchors["ctrl"]
     middle_row = (tile.rows - 1) // 2
     feed_y1, feed_y2 = rails[middle_row]
+    rail_h = frame.rail_y2 - frame.rail_y1
     if buses.feed == "centre":
-        feed_y1 = snap(tile.total_h / 2 - (frame.rail_y2 - frame.rail_y1) / 2)
-        feed_y2 = feed_y1 + frame.rail_y2 - frame.rail_y1
+        feed_y1 = snap(tile.total_h / 2 - rail_h / 2)
+        feed_y2 = feed_y1 + rail_h
+    elif buses.feed == "middle" and tile.rows % 2 == 0:
+        feed_y1 = snap((rails[0][0] + rails[-1][1]) / 2 - rail_h / 2)
+        feed_y2 = feed_y1 + rail_h
+    elif buses.feed not in ("row", "middle"):
+        raise ValueError(f"unknown feed point {buses.feed!r}")
+    plan["feed"] = _feed_landing(canvas, frame, plan, feed_y1, feed_y2)
     feed_metal = buses.feed_metal or frame.spine_high
     if METALS.index(feed_metal) > METALS.index(frame.spine_high):
         # the stack that the TopMetal2 line will land on, so its vias are measured here
@@ -570,6 +584,34 @@ def _ports(canvas, drawn, tile, frame, rails, left_edge, right_edge, plan):
     gnd = [port.box for port in drawn.ports if port.name == "gnd"]
     plan["gnd"] = [_centre((box[0], box[2]), 0.0, box) for box in gnd]
 
+
+
+def _feed_landing(canvas, frame, plan, feed_y1, feed_y2):
+    """TopMetal1 under the line's end, on which TopVia2 lands over the feed point.
+
+    A feed point on a row's hub lands on the hub. One between two hubs gets a
+    pad of the hub's size, grown to meet any hub nearer than the TopMetal1
+    space, because two boxes of one net closer than that fail TM1.b.
+    """
+    top = frame.spine_high
+    middle_y = (feed_y1 + feed_y2) / 2
+    hubs = [rail["hub"] for rail in plan["rails"] if top in rail["hub_metals"]]
+    for rail in plan["rails"]:
+        hub = rail["hub"]
+        if top in rail["hub_metals"] and hub[1] <= feed_y1 and feed_y2 <= hub[3]:
+            return {"box": hub, "metal": top, "drawn": False, "row": rail["row"]}
+    width = max(hub[2] - hub[0] for hub in hubs) if hubs else frame.spine_x2 - frame.spine_x1
+    height = max(hub[3] - hub[1] for hub in hubs) if hubs else feed_y2 - feed_y1
+    middle_x = (frame.spine_x1 + frame.spine_x2) / 2
+    x1, x2 = snap(middle_x - width / 2), snap(middle_x + width / 2)
+    y1, y2 = snap(middle_y - height / 2), snap(middle_y + height / 2)
+    for hub in hubs:
+        if hub[3] <= y1 and y1 - hub[3] < TOPMETAL1_SPACE:
+            y1 = hub[3]
+        if y2 <= hub[1] and hub[1] - y2 < TOPMETAL1_SPACE:
+            y2 = hub[1]
+    canvas.box(top, x1, y1, x2, y2)
+    return {"box": (x1, y1, x2, y2), "metal": top, "drawn": True, "row": None}
 
 
 def _port(drawn, name):

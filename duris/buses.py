@@ -295,6 +295,9 @@ def drain_shapes(plan):
             shapes.append((metal, rail["hub"], ("hub", rail["row"])))
     for metal in plan["spine_metals"]:
         shapes.append((metal, plan["spine"], ("spine",)))
+    feed = plan.get("feed")
+    if feed and feed["drawn"]:
+        shapes.append((feed["metal"], feed["box"], ("spine",)))
     return shapes
 
 
@@ -1069,6 +1072,10 @@ def main(argv=None):
             design = design_file.load_sized(args.design, args.sizing, geometry=False)
         else:
             design = design_file.load(args.design)
+            if Path(args.sizing).exists():
+                plan = design_file.read_plan(args.sizing, design.name)
+                if plan is not None:
+                    design = design_file.with_plan(design, plan)
         config = wiring.read_config(args.signoff)
         if args.compare:
             target = out / "compare.csv"

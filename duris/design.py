@@ -309,6 +309,21 @@ def read_geometry(path, design_name=None):
     return geometry
 
 
+def read_plan(path, design_name=None):
+    """The arrays' floorplan that the sizer chose, or None for a report without one."""
+    report = read_report(path, design_name)
+    if "plan" not in report:
+        return None
+    return _word(f"{path}: plan", report["plan"], PLANS)
+
+
+def with_plan(design, plan):
+    """The design with the arrays drawn on plan, one of array_cell.PLANS."""
+    values = {table: dict(keys) for table, keys in design.values.items()}
+    values["buses"]["plan"] = _word(f"{design.name}: buses.plan", plan, PLANS)
+    return Design(name=design.name, values=values)
+
+
 def with_units(design, tx, rx):
     """The design with the unit count of each array set."""
     values = {table: dict(keys) for table, keys in design.values.items()}
@@ -325,10 +340,14 @@ def with_geometry(design, geometry):
 
 
 def load_sized(path, sizing_path=SIZING, geometry=True):
-    """The design with its unit counts and, for the branches, the sized geometry."""
+    """The design with its unit counts, the sizer's floorplan where the report
+    names one, and, for the branches, the sized geometry."""
     design = load(path)
     counts = read_sizing(sizing_path, design.name)
     sized = with_units(design, counts["tx"], counts["rx"])
+    plan = read_plan(sizing_path, design.name)
+    if plan is not None:
+        sized = with_plan(sized, plan)
     if not geometry:
         return sized
     return with_geometry(sized, read_geometry(sizing_path, design.name))

@@ -515,6 +515,104 @@ def rail_feed(plan, stack, name="rail"):
     return FeedPart("rail", name, 0.0, float(energy))
 
 
+# ------------------------------------------------------------------------------
+# Feed from the line's end down to the units
+# ------------------------------------------------------------------------------
+
+def cut_count(via, width_um, height_um):
+    """Cuts of one via level that fit a rectangle."""
+    from . import canvas
+    if via not in canvas.CUTS:
+        raise LineError(f"no layout rules for {via}")
+    size, space, enclosure = canvas.CUTS[via]
+    across = [math.floor((side - 2 * enclosure + space) / (size + space))
+              for side in (width_um, height_um)]
+    if min(across) < 1:
+        raise LineError(f"no {via} fits a {width_um:g} by {height_um:g} um rectangle")
+    return across[0] * across[1]
+
+
+def _row_shares(plan):
+    count = len(plan["units"])
+    shares = {}
+    for record in plan["units"]:
+        shares[record["row"]] = shares.get(record["row"], 0.0) + 1 / count
+    return shares
+
+
+def array_feed(plan, stack, top_metal):
+    """Feed parts from the line's end on top_metal down to the array's units.
+
+    The line's end lands over plan["d"], on the TopMetal1 under it, and the
+    whole current flows down the top stack there. Each row's hub stack from
+    its rail up to the spine carries that row's share, and counts with the
+    square of its share, as the rails do. The hub under the top stack adds
+    their mutual inductance at its share, so a single row gets Rosa's formula
+    over the whole height. Rosa's long-bar form overstates a stack that is
+    shorter than it is wide (tests/misses.txt). Resistance is given for the
+    top cuts only, because the bus model holds the array from the spine down.
+    """
+    try:
+        landing = plan["feed"]
+        x1, y1, x2, y2 = landing["box"]
+        landing_metal = landing["metal"]
+        rails = plan["rails"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise LineError(f"the plan has no readable feed landing ({error})") from None
+    if not rails:
+        raise LineError("the plan has no rails")
+    if not (x1 <= plan["d"][0] <= x2 and y1 <= plan["d"][1] <= y2):
+        raise LineError(f"the feed point {plan['d']} is off its landing {landing['box']}")
+    lower = _conductor(stack, landing_metal)
+    upper = _conductor(stack, top_metal)
+    if upper.bottom_um <= lower.bottom_um + lower.thickness_um:
+        raise LineError(f"{top_metal} is not above {landing_metal}")
+
+    # top stack, landing metal included, over the landing
+    landing_side = math.sqrt((x2 - x1) * (y2 - y1))
+    top_cuts = {via: cut_count(via, x2 - x1, y2 - y1)
+                for via in _via_path(stack, landing_metal, top_metal)}
+    top = via_stack(stack, landing_metal, top_metal, landing_side, top_cuts, name="top stack")
+    top_height = upper.bottom_um - lower.bottom_um
+    top_l = bar_inductance_h(top_height, landing_side, landing_side)
+
+    # hub stacks, one a row, each at its row's share
+    shares = _row_shares(plan)
+    energy = 0.0
+    for rail in rails:
+        metals = rail["hub_metals"]
+        if landing_metal not in metals or metals[0] == landing_metal:
+            continue
+        hx1, hy1, hx2, hy2 = rail["hub"]
+        side = math.sqrt((hx2 - hx1) * (hy2 - hy1))
+        base = _conductor(stack, metals[0])
+        height = lower.bottom_um - (base.bottom_um + base.thickness_um)
+        share = shares.get(rail["row"], 0.0)
+        own = bar_inductance_h(height, side, side)
+        energy += share ** 2 * own
+        if rail["row"] == landing.get("row"):
+            # collinear bars of one section, L(a + b) = L(a) + L(b) + 2 M
+            whole = bar_inductance_h(height + top_height, side, side)
+            energy += share * (whole - own - bar_inductance_h(top_height, side, side))
+    parts = [FeedPart("via", "top stack", top.r_ohm, top_l)]
+    if energy:
+        parts.append(FeedPart("via", "hub stacks", 0.0, float(energy)))
+    parts.append(rail_feed(plan, stack))
+    return parts
+
+
+def _via_path(stack, lower_metal, upper_metal):
+    above = {low: (high, via) for (low, high), (via, _) in stack.vias.items()}
+    path = []
+    metal = lower_metal
+    while metal != upper_metal:
+        if metal not in above or len(path) > len(stack.vias):
+            raise LineError(f"the ITF has no via path from {lower_metal} up to {upper_metal}")
+        metal, via = above[metal]
+        path.append(via)
+    return path
+
+
 def feed(parts):
     """Series R and L of a branch feed."""
     parts = list(parts)

@@ -567,40 +567,28 @@ def array_models(design, config, unit_table, units):
 
 
 def feed_parts(fixed, plan, corner):
-    """Series parts from the line's end to the array's rail, at one corner.
+    """Series parts from the line's end to the array's units, at one corner.
 
-    The line lands on the hub of the first rail. The bus model holds the
-    array's resistance from the hub down, so the stack below the hub and the
-    rail add inductance only here.
+    The line's end lands over plan["d"], after the design file's landing
+    strip, which is none where the line ends right over that point. The bus
+    model holds the array's resistance from TopMetal1 down, so only the top
+    cuts add resistance here.
     """
     from . import lines
-    stack = fixed.stacks[corner]
-    rail = plan["rails"][0]
-    hub = rail["hub_metals"][-1]
-    x1, y1, x2, y2 = rail["hub"]
-    width, height = x2 - x1, y2 - y1
-    side = math.sqrt(width * height)
-    top = {"TopVia2": cut_count("TopVia2", width, height)}
-    vertical = lines.via_stack(stack, rail["hub_metals"][0], fixed.metal, side,
-                               {**rail["hub_cuts"], **top}, name="stack")
-    through = lines.via_stack(stack, hub, fixed.metal, side, top, name="top via")
-    distributed = lines.rail_feed(plan, stack)
-    return fixed.landing[corner] + [replace(vertical, r_ohm=through.r_ohm),
-                                    replace(distributed, r_ohm=0.0)]
+    try:
+        parts = lines.array_feed(plan, fixed.stacks[corner], fixed.metal)
+    except lines.LineError as error:
+        raise SizeError(f"feed at {corner}: {error}") from None
+    return fixed.landing[corner] + parts
 
 
 def cut_count(via, width_um, height_um):
     """Cuts of one via level that fit a rectangle."""
-    from . import canvas
-    rules = canvas.CUTS
-    if via not in rules:
-        raise SizeError(f"no layout rules for {via}")
-    size, space, enclosure = rules[via]
-    across = [math.floor((side - 2 * enclosure + space) / (size + space))
-              for side in (width_um, height_um)]
-    if min(across) < 1:
-        raise SizeError(f"no {via} fits a {width_um:g} by {height_um:g} um rectangle")
-    return across[0] * across[1]
+    from . import lines
+    try:
+        return lines.cut_count(via, width_um, height_um)
+    except lines.LineError as error:
+        raise SizeError(str(error)) from None
 
 
 def branches(fixed, figures, plan):

@@ -145,7 +145,8 @@ def _plan_of(design, units, **changes):
 
 
 @pytest.mark.parametrize("plan, units, grid", [("row", 9, (9, 1)), ("row", 4, (4, 1)),
-                                              ("tile", 9, (4, 3))])
+                                              ("tile", 9, (3, 3)), ("tile", 13, (5, 3)),
+                                              ("tile", 15, (4, 4))])
 def test_plan_sets_the_grid(design, plan, units, grid):
     drawn = _plan_of(design, units, **{"buses.plan": plan})
     assert drawn.anchors["plan"]["grid"] == grid

@@ -115,6 +115,47 @@ def test_load_sized_of_another_design(root, sizing):
 
 
 # ------------------------------------------------------------------------------
+# Floorplan from the sizing
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, plan", [("tile_plan", "tile"), ("row_plan", "row"),
+                                        ("good", None)])
+def test_plan_read(sizing, case, plan):
+    assert design_file.read_plan(sizing / f"{case}.json", "spdt_78g") == plan
+
+
+@pytest.mark.parametrize("case, words", [("unknown_plan", "plan: 'spiral' is not one of tile, row"),
+                                         ("number_plan", "plan: 2 is not a word")])
+def test_bad_plan_fails(root, sizing, case, words):
+    with pytest.raises(DesignError, match=re.escape(words)):
+        design_file.read_plan(sizing / f"{case}.json", "spdt_78g")
+    with pytest.raises(DesignError, match=re.escape(words)):
+        design_file.load_sized(root / "designs" / "spdt_78g.toml", sizing / f"{case}.json")
+
+
+@pytest.mark.parametrize("case, plan", [("tile_plan", "tile"), ("row_plan", "row")])
+def test_load_sized_takes_the_plan(root, sizing, design, case, plan):
+    sized = design_file.load_sized(root / "designs" / "spdt_78g.toml", sizing / f"{case}.json",
+                                   geometry=False)
+    assert sized["buses.plan"] == plan
+    assert sized["buses.rail_metals"] == design["buses.rail_metals"]
+
+
+def test_load_sized_without_a_plan_keeps_the_design_file(root, sizing, design):
+    sized = design_file.load_sized(root / "designs" / "spdt_78g.toml", sizing / "good.json")
+    assert sized["buses.plan"] == design["buses.plan"]
+
+
+def test_with_plan_leaves_the_design(design):
+    other = "tile" if design["buses.plan"] == "row" else "row"
+    changed = design_file.with_plan(design, other)
+    assert changed["buses.plan"] == other
+    assert design["buses.plan"] != other
+    with pytest.raises(DesignError, match="is not one of"):
+        design_file.with_plan(design, "facing")
+
+
+# ------------------------------------------------------------------------------
 # Design file tables
 # ------------------------------------------------------------------------------
 

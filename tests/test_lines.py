@@ -53,6 +53,22 @@ def tile_plan(design):
     return buses.draw_plan(buses.sized(tiled, UNITS), UNITS)
 
 
+# the sized count, at which the tile is 5 columns by 3 rows
+SIZED_UNITS = 13
+
+
+@pytest.fixture(scope="module")
+def sized_tile(design):
+    tiled = characterise._changed(design, {"buses.plan": "tile"})
+    return buses.draw_plan(buses.sized(tiled, SIZED_UNITS), SIZED_UNITS)
+
+
+@pytest.fixture(scope="module")
+def even_tile(design):
+    tiled = characterise._changed(design, {"buses.plan": "tile"})
+    return buses.draw_plan(buses.sized(tiled, 15), 15)
+
+
 def _mline(line, frequency_hz, plane_metal=True, disp="none", tand=None):
     from skrf import Frequency
     from skrf.media import MLine
@@ -666,3 +682,84 @@ def test_empty_feed_fails():
 def test_feed_of_something_else_fails():
     with pytest.raises(lines.LineError, match="is not a feed part"):
         lines.feed([(0.1, 1e-12)])
+
+
+# ------------------------------------------------------------------------------
+# Feed of the drawn arrays
+# ------------------------------------------------------------------------------
+
+def test_middle_landing_by_hand(sized_tile, stack):
+    # rows of 5, 5 and 3 units; the line lands on the middle row's 6 x 4 um hub,
+    # so every stack is a bar of side sqrt(24) = 4.8990 um, 2a = 9.7980 um
+    assert sized_tile["grid"] == (5, 3)
+    assert sized_tile["feed"]["row"] == 1
+    x1, y1, x2, y2 = sized_tile["feed"]["box"]
+    assert (x2 - x1, y2 - y1) == pytest.approx((6.0, 4.0), abs=1e-9)
+    # Rosa, 2e-7 H/m x l x (ln(2l / 2a) + 0.5 + 0.2235 x 2a / l):
+    # top, TopMetal1 bottom 6.83 to TopMetal2 bottom 11.63, l = 4.80 um
+    #   9.60e-13 x (-0.02042 + 0.5 + 0.45622) = 0.89840 pH at the whole current
+    # hub, Metal4 top 4.95 to TopMetal1 bottom 6.83, l = 1.88 um
+    #   3.76e-13 x (-0.95780 + 0.5 + 1.16483) = 0.26584 pH
+    # both, l = 6.68 um: 1.336e-12 x (0.31013 + 0.5 + 0.32782) = 1.52030 pH
+    # hubs at (5/13)^2, (5/13)^2, (3/13)^2: 0.26584 x 59/169 = 0.09281 pH
+    # middle hub and top, 2M = 1.52030 - 0.26584 - 0.89840 = 0.35606 pH at 5/13
+    #   = 0.13695 pH, so the hub stacks give 0.22976 pH
+    # 3 by 2 TopVia2 of 1.1 Ohm fit the hub: 0.18333 Ohm
+    top, hubs, rail = lines.array_feed(sized_tile, stack, "TopMetal2")
+    assert (top.name, hubs.name, rail.name) == ("top stack", "hub stacks", "rail")
+    assert top.l_h == pytest.approx(0.89840e-12, rel=2e-4, abs=0)
+    assert hubs.l_h == pytest.approx(0.22976e-12, rel=2e-4, abs=0)
+    assert top.r_ohm == pytest.approx(1.1 / 6, rel=1e-9, abs=0)
+    assert (hubs.r_ohm, rail.r_ohm) == (0.0, 0.0)
+    assert rail.l_h == lines.rail_feed(sized_tile, stack).l_h
+
+
+def test_single_row_keeps_one_bar(row_plan, stack):
+    # one row carries the whole current, so top and hub add up to one bar from
+    # the rail to TopMetal2
+    top, hubs, _ = lines.array_feed(row_plan, stack, "TopMetal2")
+    hub = row_plan["rails"][0]["hub"]
+    side = math.sqrt((hub[2] - hub[0]) * (hub[3] - hub[1]))
+    whole = lines.via_stack(stack, "Metal4", "TopMetal2", side, {
+        **row_plan["rails"][0]["hub_cuts"], "TopVia2": lines.cut_count("TopVia2", 6.0, 4.0)})
+    assert top.l_h + hubs.l_h == pytest.approx(whole.l_h, rel=1e-12, abs=0)
+
+
+def test_landing_between_two_hubs(even_tile, stack):
+    # four rows put the middle between the second and third hubs, on a pad
+    # that joins both, and no hub lies under the top stack
+    assert even_tile["grid"] == (4, 4)
+    landing = even_tile["feed"]
+    assert landing["drawn"] and landing["row"] is None
+    hubs = [rail["hub"] for rail in even_tile["rails"]]
+    assert landing["box"][1] <= hubs[1][3] and landing["box"][3] == hubs[2][1]
+    assert landing["box"][1] < even_tile["d"][1] < landing["box"][3]
+    shares = [sum(unit["row"] == row for unit in even_tile["units"]) / 15 for row in range(4)]
+    _, hubs_part, _ = lines.array_feed(even_tile, stack, "TopMetal2")
+    own = lines.bar_inductance_h(6.83 - 4.95, math.sqrt(24.0), math.sqrt(24.0))
+    assert hubs_part.l_h == pytest.approx(own * sum(share ** 2 for share in shares),
+                                          rel=1e-3, abs=0)
+
+
+def test_feed_point_off_its_landing_fails(sized_tile, stack):
+    moved = dict(sized_tile, d=(sized_tile["d"][0], sized_tile["d"][1] + 10.0))
+    with pytest.raises(lines.LineError, match="off its landing"):
+        lines.array_feed(moved, stack, "TopMetal2")
+
+
+def test_feed_without_a_landing_fails(sized_tile, stack):
+    bare = {key: value for key, value in sized_tile.items() if key != "feed"}
+    with pytest.raises(lines.LineError, match="no readable feed landing"):
+        lines.array_feed(bare, stack, "TopMetal2")
+
+
+@pytest.mark.parametrize("via, width, height, count", [("TopVia2", 6.0, 4.0, 6),
+                                                       ("TopVia2", 6.0, 6.0, 9),
+                                                       ("TopVia1", 6.0, 4.0, 24)])
+def test_cut_count(via, width, height, count):
+    assert lines.cut_count(via, width, height) == count
+
+
+def test_cut_count_of_a_small_box_fails():
+    with pytest.raises(lines.LineError, match="no TopVia2 fits"):
+        lines.cut_count("TopVia2", 1.5, 4.0)

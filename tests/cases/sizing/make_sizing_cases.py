@@ -40,6 +40,10 @@ CASES = [
                                                                   "rx": {"units": 9, "array": NO_SS}}}),
     ("text_coff",       "the TX Coff at tt as text",  {"arrays": {"tx": {"units": 9, "array": {**ARRAY, "tt": {"coff_f": "100f"}}},
                                                                   "rx": {"units": 9, "array": ARRAY}}}),
+    ("tile_plan",       "arrays on the tile plan",    {"plan": "tile"}),
+    ("row_plan",        "arrays on the row plan",     {"plan": "row"}),
+    ("unknown_plan",    "a plan no compiler draws",   {"plan": "spiral"}),
+    ("number_plan",     "the plan as a number",       {"plan": 2}),
 ]
 
 
