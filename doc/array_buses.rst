@@ -7,7 +7,7 @@ DURIS shunt array buses
 
 duris_array_tx and duris_array_rx place the sizing's count of duris_unit instances in one row, 13 each in the present sizing (doc/sizing.rst), with the units left of the centre mirrored so every drain bar lies close to the centre. The unit has 4 fingers of 5 um and a straight 1.5 kOhm rppd, and is 6.07 um wide and 7.56 um high. Its drain bar on Metal2 is 1.64 um long and 0.29 um high. The buses below are drawn by ``draw_array`` in duris/array_cell.py, with the dimensions of the [buses] table of designs/spdt_78g.toml and ``plan = "row"``.
 
-Each drain bar is widened on Metal2 into a landing as long as the bar, which reaches from 0.95 um below the bar to 0.75 um above it. It holds 16 Via2 to a Metal3 pad of the same size, and 16 Via3 join that pad to a Metal4 rail 2.07 um high along the row (72.53 um long for 13 units). At the middle of the rail a feed stack of Metal4, Metal5 and TopMetal1, 6 um wide and 4 um high, holds 112 Via4 and 24 TopVia1. Port d is labelled on TopMetal1 over the stack, where the TopMetal2 line will land through TopVia2.
+Each drain bar is widened on Metal2 into a landing as long as the bar, which reaches from 0.95 um below the bar to 0.75 um above it. It holds 16 Via2 to a Metal3 pad of the same size, and 16 Via3 join that pad to a Metal4 rail 2.07 um high along the row (72.53 um long for 13 units). At the middle of the rail a feed stack of Metal4, Metal5 and TopMetal1, 6 um wide and 4 um high, holds 112 Via4 and 24 TopVia1. Port d is labelled on TopMetal1 over the stack, where the TopMetal2 line will land through TopVia2 (Section 6).
 
 The unit's control contact sits at the height of its drain bar. A Metal3 control rail at that height would join every pad, so the array compiler moves it down, midway between the ring's lower side and the pads (1.565 um to 1.765 um above the row's base), and straps each control contact down to it on Metal3. A Metal4 spine 0.4 um wide at the left end joins the rail and carries the ctrl label. A control rail on Metal2, where it would cross the landings, is refused.
 
@@ -29,14 +29,14 @@ Ground is the units' ptap-ring mesh on Metal1. A ground bar 6 um high on Metal1 
      - Metal1
      - pin along the whole south edge of the ground bar, text at its middle
 
-The array of 13 units is 85.51 um wide and 13.59 um high with its ground bar and columns (1162 um2, from the built layout). The 9-unit row on which the plan was chosen (Section 4) was 61.23 um by 13.59 um, 832 um2 against 1278 um2 for the tile of Section 7 of 18 two-finger units (``signoff run`` area figures). The plan ``tile`` of the same table draws the units in the most nearly square grid with a rail a row and a TopMetal1 spine, as in Sections 7 and 8.
+The array of 13 units is 85.51 um wide and 13.59 um high with its ground bar and columns (1162 um2, from the built layout). The 9-unit row on which the plan was chosen (Section 4) was 61.23 um by 13.59 um, 832 um2 against 1278 um2 for the tile of Section 7 of 18 two-finger units (``signoff run`` area figures). The plan ``tile`` of the same table draws the units in the most nearly square grid whose last row is at least half full, with a rail a row, a hub a row and a TopMetal1 spine as wide as the hubs (6 um), and lands the line at the middle of the spine (Section 6). The earlier tiles of Sections 8 and 9 had a 2 um spine and took the grid without the fill rule. The sizer chooses the plan, and a sizing report that holds the key ``plan`` overrides ``buses.plan`` of the design file in the compiler and the bus model, and so in every step that reads the built arrays (``make wiring``, ``make compare`` and the proof bench).
 
 2. Measurement
 ==============
 
 Each variant is compiled into its own folder under build/study/array_buses/ and extracted with ``signoff extract`` and ``parasitics = "rc"``. study/switch_bench.py runs the bench of ``make wiring`` at tt (doc/unit_wiring.rst, Section 2): d is driven with 1 V AC at 78 GHz, with ctrl at 1.2 V for Ron and at 0 V for Coff and the off-state series resistance. With y the current into d, Ron and the series resistance are Re(1/y), and Coff is Im(y) over 2 pi f.
 
-The bus share of a variant is its extracted figure less that of its extracted units in parallel, and it is also given as a percentage of the schematic array. The reference figures of the present row of 13 units, of the 9-unit row on which the plan was chosen, and of the tile of Section 7 are listed below (``make wiring`` and study/floor_plans.py, 2026-12-21).
+The bus share of a variant is its extracted figure less that of its extracted units in parallel, and it is also given as a percentage of the schematic array. The reference figures of the present row of 13 units, of the 9-unit row on which the plan was chosen, and of the tile of Section 8 are listed below (``make wiring`` and study/floor_plans.py, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ The bus share of a variant is its extracted figure less that of its extracted un
      - 3.699
      - 95.35
      - 0.970
-   * - extracted array, tile of Section 7 (r2_h_6x4)
+   * - extracted array, tile of Section 8 (r2_h_6x4)
      - 3.854
      - 110.81
      - 0.815
@@ -185,7 +185,7 @@ The two tap-clean plans of lowest floor are tile_4 and row_4.
 4. Drawn candidates and the choice
 ==================================
 
-study/floor_plans.py draws and extracts tile_4 and row_4, and the tile of Section 7 (tile_2) for reference, with the same bus dimensions, and measures them with the bench of ``make wiring`` at tt, ss_high and ff_low. It also gives the bus model's figures from the geometry that duris/array_cell.py records. The run of 2026-12-21 is listed in the table below, with each figure's ratio to the schematic array in brackets.
+study/floor_plans.py draws and extracts tile_4 and row_4, and the tile of Section 8 (tile_2) for reference, with the same bus dimensions, and measures them with the bench of ``make wiring`` at tt, ss_high and ff_low. It also gives the bus model's figures from the geometry that duris/array_cell.py records. The run of 2026-12-21 is listed in the table below, with each figure's ratio to the schematic array in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -248,13 +248,13 @@ study/floor_plans.py draws and extracts tile_4 and row_4, and the tile of Sectio
      - 104.80
      - 3.145
 
-Neither candidate is within the 8 % gate, so the one of lowest Coff is kept as the default, and that is row_4 (+20.2 % at tt against +21.5 % for tile_4). The choice costs Ron and loss. Against tile_4, row_4 has 5.8 % more Ron at tt (0.47 Ohm more at ss_high), 33 % more off-state series resistance, and a Ron times Coff of 432 against 413 Ohm fF. Against the tile of Section 7 it saves 8.5 fF and 446 um2 for 0.37 Ohm of Ron at tt and 0.47 Ohm of off-state series resistance.
+Neither candidate is within the 8 % gate, so the one of lowest Coff is kept as the default, and that is row_4 (+20.2 % at tt against +21.5 % for tile_4). The choice costs Ron and loss. Against tile_4, row_4 has 5.8 % more Ron at tt (0.47 Ohm more at ss_high), 33 % more off-state series resistance, and a Ron times Coff of 432 against 413 Ohm fF. Against the tile of Section 8 it saves 8.5 fF and 446 um2 for 0.37 Ohm of Ron at tt and 0.47 Ohm of off-state series resistance.
 
 A variant of tile_4 with landings no taller than the drain bar (tile_4_flat in study/floor_plans.py) gave 102.0 fF (1.198) and 4.370 Ohm (1.308) at tt. It is not kept, because it adds 9.5 % of Ron for 1.5 % of Coff.
 
-This is the third attempt at the Coff budget. The first round (Section 8) reached +19.9 % at best on an older unit, and the second (Section 7) +22.5 % with the kept tile, +20.2 % at best over its variants. The best figure of the third is +20.2 % on row_4, against a least floor of 14.7 %, so ``duris:wiring:array_coff`` and ``spdt:spec:coff_agreement`` stay on signoff/pending.
+This is the third attempt at the Coff budget. The first round (Section 9) reached +19.9 % at best on an older unit, and the second (Section 8) +22.5 % with the kept tile, +20.2 % at best over its variants. The best figure of the third is +20.2 % on row_4, against a least floor of 14.7 %, so ``duris:wiring:array_coff`` and ``spdt:spec:coff_agreement`` stay on signoff/pending.
 
-The bus model follows the extraction within 1.1 % on the total Coff of row_4 at tt and within 4 % at ss_high, but its off-state series resistance is 52 % high at tt on the 4-finger units, against 2 % on the tile of Section 7. Its Coff share misses by 32 % and 49 % at ss_high for 9 and 18 units (views/bus_model.csv, tests/misses.txt).
+The bus model follows the extraction within 1.1 % on the total Coff of row_4 at tt and within 4 % at ss_high, but its off-state series resistance is 52 % high at tt on the 4-finger units, against 2 % on the tile of Section 8. Its Coff share misses by 32 % and 49 % at ss_high for 9 and 18 units (views/bus_model.csv, tests/misses.txt).
 
 At the sized count of 13 units (doc/sizing.rst) both candidates were drawn and extracted again (``study/floor_plans.py --fingers 52 tile_4 row_4``, 2026-12-21), with the figures below.
 
@@ -321,12 +321,93 @@ The feed model of the line step needs the length and width of the path from d to
 
 In the default row every drain current flows along the rail and straight down through its unit to the bar, so no far row returns across the array (review R19). The lateral run along the rail is the longer path, 24.1 um each side of d over the units' Metal1.
 
-6. Ground connectivity
+6. Feed point and branch feed
+=============================
+
+The line's end lands over port d, which the array compiler places at the middle of the spine. With an odd number of rows, d is on the middle row's hub and the line lands on that hub's TopMetal1. With an even number, d lies between the two middle hubs, and a TopMetal1 pad of the hub's size is drawn there, grown to meet a hub nearer than the TopMetal1 space of 1.64 um (TM1.b). The single row is the one-row case of the same rule. The tile of 13 units is 5 columns by 3 rows (rows of 5, 5 and 3 units, 36.95 um by 28.71 um, 1061 um2), with d 11.655 um above the base of the first row. The tile of 15 units is 4 by 4, with the pad from 13.435 um to 18.18 um.
+
+``lines.array_feed`` gives the parts of the branch feed from the drawn plan, from the line's end down to the units, and ``size.feed_parts`` puts the landing strip of the design file (feed.longest_um) ahead of them. The parts are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 18 18
+
+   * - part
+     - model
+     - resistance
+     - inductance
+   * - landing
+     - TopMetal2 strip of feed.landing_width_um over the plane, feed.longest_um long; none where the line ends over d
+     - strip model
+     - strip model
+   * - top stack
+     - TopVia2 over the TopMetal1 under d, carrying the whole current, from the bottom of TopMetal1 to the bottom of TopMetal2 (4.8 um)
+     - the TopVia2 cuts
+     - Rosa's bar formula
+   * - hub stacks
+     - each row's stack from its rail to the bottom of TopMetal1 (1.88 um) at the square of the row's share of the current, and the hub under d with its mutual inductance to the top stack at the row's share
+     - none (bus model)
+     - Rosa's bar formula
+   * - rail
+     - rails over the ground bar and the spine between the edge columns, each segment at the square of its share (``lines.rail_feed``)
+     - none (bus model)
+     - loop inductance
+
+A single row therefore has Rosa's formula over the whole 6.68 um from the rail to TopMetal2, as before. Rosa's long-bar form is 29 % above the cross-section integral for a stack as short as the TopVia2 level, which is a listed miss of tests/test_lines.py. The Metal1 rings nearer the rails are left out of the return and the hub's length counts as rail, so the rail's loop is overstated.
+
+The bus model (``buses.array_figures`` with the unit table at nominal wiring) and ``lines.array_feed`` gave the figures below at the sized count of 13 units and tt, each run on 2026-12-22. The feed is given with the 2 um landing of the design file, and without it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - drawing
+     - Ron (Ohm)
+     - Coff (fF)
+     - series R off (Ohm)
+     - feed L (pH)
+   * - row, before and after
+     - 3.026
+     - 116.62
+     - 3.336
+     - 6.72, 6.00 without landing
+   * - tile 4 by 4, d on the second row, 2 um spine (before)
+     - 2.747
+     - 119.95
+     - 2.932
+     - 4.53
+   * - tile 5 by 3, d on the middle row, 6 um spine (after)
+     - 2.752
+     - 118.52
+     - 3.003
+     - 3.98, 3.25 without landing
+
+Both plans at 13 units were compiled and passed ``signoff run signoff/spdt.toml --only drc,lvs,pex`` for the unit, arrays and branches, together with ``make taps``, ``make ground`` and ``duris wiring`` (``make wiring``'s gate passes with the budgets open on signoff/pending). The tile of 15 units, which draws the pad, passed the same sign-off checks and the tap and ground rules. The extracted arrays of 13 units are listed below (tt, ``duris wiring``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - plan
+     - Ron (Ohm)
+     - Coff (fF)
+     - series R off (Ohm)
+   * - row
+     - 3.104
+     - 116.33
+     - 3.376
+   * - tile 5 by 3
+     - 2.786
+     - 116.75
+     - 3.123
+
+Other levers were tried on the bus model only. On the row of 13, a 2.5 um rail lowers the feed by 0.12 pH for 0.34 fF, and Metal4 and Metal5 rails lower it by 0.38 pH for 5.0 fF, so neither was drawn. On the 4 by 4 tile of 13, a spine on Metal5 and TopMetal1 lowers it by 0.10 pH for 0.45 fF.
+
+7. Ground connectivity
 ======================
 
 The ptap rings extract as the substrate node, so neither LVS nor extraction notices a row whose ground metal is cut off from the labelled bar. rules/ground.py (``make ground``, in ``make check``) therefore joins the metals and cuts from Metal1 to TopMetal2, with contacts taken as ending on Metal1 so that the ring diffusion joins nothing. It requires every metal net that holds a ptap contact to be one net, and that net to hold the gnd text of the top cell. Both arrays pass with one gnd net of 612 ptap contacts. The planted fault ground_row_cut opens the top row's ring where it meets the bar or the row below, and must fail the rule in ``signoff run``.
 
-7. Second round, tile of 2-finger units
+8. Second round, tile of 2-finger units
 =======================================
 
 The second round was run on the 2-finger unit that the arrays used before the floor analysis (5.73 um by 7.56 um, a 3 kOhm rppd folded once), starting from the first plan (r2_base). ``.venv/bin/python study/array_buses.py 'r2*'`` draws and measures every variant of this round and writes build/study/array_buses/table_r2.csv. The main variants are listed in the table below, where each row states how it differs from the row it names.
@@ -486,7 +567,7 @@ The plan kept from this round has a bus share of 0.155 Ohm (4.65 %) and 15.46 fF
 
 Every plan with the ground bar and columns, and with either a stack on every unit or a hub, has a Ron times Coff between 426 and 450 Ohm fF, whatever the rail metal, grid or via layout. Ron and Coff are therefore traded along one line. Only plans without a hub (r2x_rail_m5, r2_m3_hub2) or without the ground bar and columns (r2x_no_ground) lie well above it, at 460 to 470 Ohm fF.
 
-8. First round, tile of an older unit
+9. First round, tile of an older unit
 ====================================
 
 The first round was run on an older unit with a wider drain bar, tiled in 4 columns and 5 rows. Its references were 3.482 Ohm and 86.49 fF for the schematic array and 4.151 Ohm and 95.41 fF for 18 extracted units, and its allowance was 0.174 Ohm and 3.46 fF. The main variants are listed in the table below. Each variant changes the one named before it unless its row says otherwise. The variants are kept in study/array_buses.py, but on the present unit they give other figures, and some of them (m3_top_s5) no longer extract.
@@ -745,14 +826,14 @@ On the older unit, the first plan met the Ron allowance with 0.016 Ohm to spare 
 
 A negative bus share of the off-state series resistance is expected in both rounds. The units alone reach ground through their own ring to one corner, while the array also reaches it through the bar and columns.
 
-9. Ground label
-===============
+10. Ground label
+================
 
 Magic takes a port label as a point at its text, whatever pin rectangle is drawn around it. A gnd pin along the whole south side with its text at the middle gave exactly the figures of a small label at the middle, and the same pin with its text at the left end gave exactly those of a label at the left corner. Two gnd labels, at the corner and the middle, also gave the corner's figures, because only one label of a net becomes its port node. Eight labels along the side gave 0.352 Ohm of bus Ron, between the corner's 0.397 Ohm and the middle's 0.122 Ohm, in the ground variant.
 
 The gnd pin therefore spans the south side, where the Metal1 ground plane under the TopMetal2 line meets the array, and its text is placed at the middle of that side, under the line. Bus figures depend on that choice by about 0.27 Ohm, so they must be compared at the same label.
 
-10. Limits
+11. Limits
 ==========
 
 The Coff allowance could not be met with the 2-finger unit. Magic's fringe capacitance to the substrate is 35 aF/um per edge on Metal2, 29 aF/um on Metal4 and 37 aF/um on TopMetal1, and the drain bars of a full row span about 21 um, so the 18 units need about 100 um of rail and spine whatever the grid. The landing and pad of each unit add their edges on Metal2 and Metal3, and every Via1 to Via4 is taken as 9 Ohm, which sets how small those can be. Wider metal lowers Ron and adds Coff in about the same ratio, which is why the variants of section 3 keep Ron times Coff within 6 %.
