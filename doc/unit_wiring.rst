@@ -694,7 +694,7 @@ The model draws the array in memory with duris/array_cell.py and reads the bus g
 
 The drain path is a nodal network of the spine between the rails' centres, one hub a row (Via4 and TopVia1 by count), each rail by squares between the landings, and each landing's Via2 and Via3 by count. The ground path is the Metal1 of the rings, bands and bar as lines along each row boundary, the rings' sides between rows, the edge columns by squares of their parallel metals, and one ptap node joined to each ring through its contacts. Port gnd is the text point of the array's gnd label. Each unit is its on-state impedance, or its off-state admittance, at 78 GHz, split into equal branches from its drain to the points where its source Metal1 meets the ring. The branches are scaled so that the unit on its own, with its own ring and its gnd label at the ring's corner, gives back the unit table's figure. The buses' capacitance to ground loads the drain nodes in proportion to each part's own area and edges. Plate is counted over the part of a metal that no lower drain metal covers and fringe on every edge of every metal, as Magic counts it, and an edge facing drain metal of its own layer within 5 um keeps (2/pi) atan(gap/h) of its fringe. Drain metal facing ground metal of its own layer within 5 um gains a parallel-plate side term.
 
-On the RF model the units of an array are taken with the change that tying every finger's body to gnd makes in the extracted unit (doc/characterisation.rst, Section 3), since the abutting rings hold the bodies in an array while the lone unit's body returns through its ring. That change counts in the model's bus share, because the extracted share is taken over the lone units. ``make compare`` of 2026-12-22 on the RF model gave the bus shares below at 13 units, and views/bus_model.csv holds every size.
+On the RF model the units of an array are taken with the change that tying every finger's body to gnd makes in the extracted unit (doc/characterisation.rst, Section 3), since the abutting rings hold the bodies in an array while the lone unit's body returns through its ring. That change counts in the model's bus share, because the extracted share is taken over the lone units. ``make compare`` of 2026-12-22 on the RF model, with the 6 um spine and d at the middle of the row's rail (doc/array_buses.rst, Section 6), gave the bus shares below at 13 units, and views/bus_model.csv holds every size.
 
 .. list-table::
    :header-rows: 1
@@ -704,12 +704,12 @@ On the RF model the units of an array are taken with the change that tying every
      - Coff share model / extracted (fF)
    * - tt
      - 0.4468 / 0.5248 (-14.9 %)
-     - 16.14 / 15.82 (+2.0 %)
+     - 16.15 / 15.82 (+2.0 %)
    * - ss_high
-     - 0.9824 / 1.0727 (-8.4 %)
-     - 15.81 / 17.91 (-11.7 %)
+     - 0.9822 / 1.0707 (-8.3 %)
+     - 15.82 / 17.91 (-11.7 %)
    * - ff_low
-     - 0.2268 / 0.2840 (-20.1 %)
+     - 0.2268 / 0.2850 (-20.4 %)
      - 15.16 / 12.96 (+17.0 %)
 
 Without the ring tie the Coff share at tt was -23.8 % at 13 units, and the sizer's array Coff 3.3 % low against the extraction. The misses of 20 % that remain are listed in tests/misses.txt. The text and tables that follow are from the default model, on 2026-12-21.
