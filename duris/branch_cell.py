@@ -1,10 +1,11 @@
 # ==============================================================================
-# branch_cell.py  branch layout: array, DC block and stub end
+# branch_cell.py  branch layout: array, DC block and stub return
 # ==============================================================================
 
 from dataclasses import dataclass
 
 from .canvas import CUTS, Canvas, Drawn, nm, pcell, snap
+from .design import CAP_RETURN, STUB_RETURNS
 
 # instance name of the array in the branch schematic, lower case as extracted
 ARRAY_INSTANCE = "xa"
@@ -21,16 +22,25 @@ RING_OVERLAP = 1.0
 
 TOPMETAL2_WIDTH = 2.0
 
+# TM1.b and TM2.b
+TOPMETAL1_SPACE = 1.64
+TOPMETAL2_SPACE = 2.0
+
+# ports of a branch whose stub returns through a via stack; a capacitor return
+# adds the stub pin after the drain
+BRANCH_PORTS = ("node", "drain", "port", "ctrl", "gnd")
+
 
 @dataclass(frozen=True)
 class BranchPlan:
     line_width:    float
     stub_width:    float
     stub_length:   float
+    stub_return:   str
     stub_plate:    float
+    stub_feed:     float
     block_plate:   float
     feed_width:    float
-    landing:       float
     port_pad:      float
     via_patch:     float
     stub_pad:      float
@@ -42,14 +52,19 @@ class BranchPlan:
 
     @classmethod
     def from_design(cls, design):
+        kind = design["sized.stub_return"]
+        if kind not in STUB_RETURNS:
+            raise ValueError(f"sized.stub_return: {kind!r} is not one of {', '.join(STUB_RETURNS)}")
+        cap = kind == CAP_RETURN
         return cls(
             line_width=snap(design["sized.line_width_um"]),
             stub_width=snap(design["sized.stub_width_um"]),
             stub_length=snap(design["sized.stub_length_um"]),
-            stub_plate=design["sized.stub_plate_um"],
+            stub_return=kind,
+            stub_plate=design["sized.stub_plate_um"] if cap else None,
+            stub_feed=design["sized.stub_feed_um"] if cap else None,
             block_plate=design["sized.block_plate_um"],
             feed_width=design["sized.mim_feed_um"],
-            landing=design["feed.longest_um"],
             port_pad=design["branch.port_pad_um"],
             via_patch=design["branch.via_patch_um"],
             stub_pad=design["branch.stub_pad_um"],
@@ -60,6 +75,12 @@ class BranchPlan:
             plane_pitch=design["branch.plane_pitch_um"],
         )
 
+    @property
+    def ports(self):
+        if self.stub_return == CAP_RETURN:
+            return BRANCH_PORTS[:2] + ("stub",) + BRANCH_PORTS[2:]
+        return BRANCH_PORTS
+
 
 def _port_box(drawn, name):
     return next(port.box for port in drawn.ports if port.name == name)
@@ -69,20 +90,73 @@ def _mim(layout, plate, feed):
     return pcell(layout, "rfcmim", w=plate * 1e-6, l=plate * 1e-6, wfeed=feed * 1e-6)
 
 
+def _overlaps(first, second, margin=0.0):
+    return (first[0] < second[2] + margin and second[0] < first[2] + margin
+            and first[1] < second[3] + margin and second[1] < first[3] + margin)
+
+
+# ------------------------------------------------------------------------------
+# Link from the node to the DC block
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class BlockLink:
+    form:       str
+    patch:      tuple
+    boxes:      tuple
+    feed_y:     float
+    ring_west:  float
+    length_um:  float
+
+
+def block_links(node, array_box, plan):
+    """Both ways of reaching a DC block clear of the array on TopMetal2: level
+    with the node east of the array, or east of the stub north of the array."""
+    node_y = snap((node[1] + node[3]) / 2)
+    half = plan.via_patch / 2
+    links = {}
+
+    # east: the patch ends at the array's east edge or at the node
+    x1 = snap(max(node[2], array_box[2] - plan.via_patch))
+    patch = (x1, snap(node_y - half), snap(x1 + plan.via_patch), snap(node_y + half))
+    links["east"] = BlockLink("east", patch, ((node[2], patch[1], patch[2], patch[3]),), node_y,
+                              snap(max(patch[2], array_box[2]) + plan.clear), patch[2] - node[2])
+
+    # north: the stub leaves the node's whole north edge, so the riser keeps
+    # TopMetal2 spacing from it
+    feed_y = snap(max(node_y, array_box[3] + plan.clear + RING_OUTER + plan.block_plate / 2))
+    x1 = snap(node[2] + TOPMETAL2_SPACE)
+    patch = (x1, snap(feed_y - half), snap(x1 + plan.via_patch), snap(feed_y + half))
+    boxes = ((node[2], snap(node_y - half), patch[2], snap(node_y + half)),
+             (patch[0], snap(node_y - half), patch[2], patch[3]))
+    links["north"] = BlockLink("north", patch, boxes, feed_y, snap(patch[2] + plan.clear),
+                               patch[2] - node[2] + feed_y - node_y)
+    return links
+
+
 # ------------------------------------------------------------------------------
 # duris_branch_tx, duris_branch_rx
 # ------------------------------------------------------------------------------
 
 def draw_branch(layout, array, plan, name):
-    """Array at the origin, the node pad north of its hub, the DC block east of
-    the node and the stub end one stub length north of it, over a Metal1 plane."""
+    """Array at the origin, the node pad over its feed point, the DC block clear
+    of it and, for a capacitor return, the stub end one stub length north of the
+    node, over a Metal1 plane."""
     import pya
 
+    cap = plan.stub_return == CAP_RETURN
     if plan.line_width < TOPMETAL2_WIDTH or plan.stub_width < TOPMETAL2_WIDTH:
         raise ValueError(f"{name}: a line or stub under {TOPMETAL2_WIDTH} um of TopMetal2")
-    if plan.feed_width + 2 * CUTS["TopVia2"][2] > plan.via_patch:
+    enclosure = CUTS["TopVia2"][2]
+    if plan.feed_width + 2 * enclosure > plan.via_patch:
         raise ValueError(f"{name}: a {plan.via_patch} um via patch is narrower than the feed")
-    if plan.stub_length <= 0:
+    if cap and plan.stub_feed + 2 * enclosure > plan.stub_width:
+        raise ValueError(f"{name}: a {plan.stub_feed} um stub end feed is too wide for the "
+                         f"{plan.stub_width} um stub")
+    if plan.via_patch > plan.line_width:
+        raise ValueError(f"{name}: a {plan.via_patch} um via patch is wider than the "
+                         f"{plan.line_width} um node")
+    if cap and plan.stub_length <= 0:
         raise ValueError(f"{name}: a stub of {plan.stub_length} um")
 
     cell = layout.create_cell(name)
@@ -91,79 +165,100 @@ def draw_branch(layout, array, plan, name):
     cell.insert(pya.CellInstArray(array.cell.cell_index(), pya.Trans()))
 
     drain = _port_box(array, "d")
-    hub_top = _top_of(layout, array.cell, "TopMetal1")
-    array_box = array.cell.bbox().to_dtype(layout.dbu)
+    box = array.cell.bbox().to_dtype(layout.dbu)
+    array_box = (box.left, box.bottom, box.right, box.top)
     ring_top = _top_of(layout, array.cell, "Metal1")
-    centre_x = snap((drain[0] + drain[2]) / 2)
+    centre_x, centre_y = (snap(value) for value in array.anchors["plan"]["d"])
 
-    # node pad, one landing north of the hub
+    # node pad centred over the array's feed point, with no via down to the drain
     half = plan.line_width / 2
-    node = (snap(centre_x - half), snap(hub_top + plan.landing),
-            snap(centre_x + half), snap(hub_top + plan.landing + plan.line_width))
+    node = (snap(centre_x - half), snap(centre_y - half),
+            snap(centre_x + half), snap(centre_y + half))
     canvas.box("TopMetal2", *node)
-    node_y = snap((node[1] + node[3]) / 2)
 
-    # DC block east of the node, PLUS to the node and MINUS to the port; its
-    # feeds sit level with the node's middle unless its ring would then reach
-    # into the array
-    block = _mim(layout, plan.block_plate, plan.feed_width)
-    block_x = snap(node[2] + plan.clear + RING_OUTER)
-    feed_y = snap(max(node_y, array_box.top + plan.clear + RING_OUTER + plan.block_plate / 2))
+    # DC block on the shorter link, PLUS to the node and MINUS to the port
+    link = min(block_links(node, array_box, plan).values(), key=lambda found: found.length_um)
+    spine = _region(layout, array.cell, "TopMetal1")
+    patch_box = pya.Box(*(nm(value) for value in link.patch))
+    if not (spine & pya.Region(patch_box).sized(nm(TOPMETAL1_SPACE) - 1)).is_empty():
+        raise ValueError(f"{name}: the DC block's via patch comes within {TOPMETAL1_SPACE} um of "
+                         "the array's TopMetal1")
+    for link_box in link.boxes:
+        canvas.box("TopMetal2", *link_box)
+    feed_y = link.feed_y
     feed_half = plan.feed_width / 2
-    if feed_y + feed_half + CUTS["TopVia2"][2] > node[3]:
-        raise ValueError(f"{name}: the DC block's feed clears the array only above the "
-                         f"{plan.line_width} um node pad")
+    block = _mim(layout, plan.block_plate, plan.feed_width)
+    block_x = snap(link.ring_west + RING_OUTER)
     block_y = snap(feed_y - plan.block_plate / 2)
+    block_ring = (block_x - RING_OUTER, block_y - RING_OUTER,
+                  block_x + plan.block_plate + RING_OUTER, block_y + plan.block_plate + RING_OUTER)
+    if _overlaps(block_ring, array_box, plan.clear - 1e-6):
+        raise ValueError(f"{name}: the DC block's ring reaches into the array")
     cell.insert(pya.CellInstArray(block.cell_index(), pya.Trans(pya.Vector(nm(block_x), nm(block_y)))))
-    patch = (snap(node[2] - plan.via_patch), snap(max(node[1], feed_y - plan.via_patch / 2)),
-             node[2], snap(min(node[3], feed_y + plan.via_patch / 2)))
-    canvas.box("TopMetal1", *patch)
-    canvas.box("TopMetal1", patch[0], feed_y - feed_half, block_x - RING_INNER,
+    canvas.box("TopMetal1", *link.patch)
+    canvas.box("TopMetal1", link.patch[0], feed_y - feed_half, block_x - RING_INNER,
                feed_y + feed_half)
-    node_cuts = canvas.via_array("TopVia2", *patch)
+    node_cuts = canvas.via_array("TopVia2", *link.patch)
 
     # port pad from the end of MINUS, Metal5 up to TopMetal2
     minus_end = block_x + plan.block_plate + RING_OUTER
     port_x1 = snap(minus_end)
     port = (port_x1, snap(feed_y - plan.port_pad / 2), snap(port_x1 + plan.port_pad),
             snap(feed_y + plan.port_pad / 2))
-    if port[1] < array_box.top + plan.clear:
+    if _overlaps(port, array_box, plan.clear):
         raise ValueError(f"{name}: a {plan.port_pad} um port pad reaches into the array")
     canvas.box("Metal5", minus_end - RING_OVERLAP, feed_y - feed_half, port[0], feed_y + feed_half)
     port_cuts = _pad_stack(canvas, port)
+    cuts = {"node": node_cuts, "port": port_cuts}
+    keep_outs = [(block_x, block_y, plan.block_plate)]
+    top = max(block_ring[3], port[3]) + plan.plane_margin
 
     # stub end one stub length north of the node, PLUS turned to the south
-    stub_end = _mim(layout, plan.stub_plate, plan.feed_width)
-    stub_pad = (snap(centre_x - plan.stub_width / 2), snap(node[3] + plan.stub_length),
-                snap(centre_x + plan.stub_width / 2), snap(node[3] + plan.stub_length + plan.stub_pad))
-    canvas.box("TopMetal2", *stub_pad)
-    plate_y = snap(stub_pad[3] + plan.clear + RING_OUTER)
-    plate_x = snap(centre_x - plan.stub_plate / 2)
-    cell.insert(pya.CellInstArray(stub_end.cell_index(),
-                                  pya.Trans(pya.Trans.R90, pya.Vector(nm(plate_x + plan.stub_plate),
-                                                                      nm(plate_y)))))
-    stub_patch = (snap(centre_x - plan.via_patch / 2), stub_pad[1],
-                  snap(centre_x + plan.via_patch / 2), stub_pad[3])
-    canvas.box("TopMetal1", *stub_patch)
-    canvas.box("TopMetal1", centre_x - feed_half, stub_patch[1], centre_x + feed_half,
-               plate_y - RING_INNER)
-    stub_cuts = canvas.via_array("TopVia2", *stub_patch)
+    if cap:
+        stub_end = _mim(layout, plan.stub_plate, plan.stub_feed)
+        stub_half = plan.stub_feed / 2
+        stub_pad = (snap(centre_x - plan.stub_width / 2), snap(node[3] + plan.stub_length),
+                    snap(centre_x + plan.stub_width / 2),
+                    snap(node[3] + plan.stub_length + plan.stub_pad))
+        canvas.box("TopMetal2", *stub_pad)
+        plate_y = snap(stub_pad[3] + plan.clear + RING_OUTER)
+        plate_x = snap(centre_x - plan.stub_plate / 2)
+        stub_ring = (plate_x - RING_OUTER, plate_y - RING_OUTER,
+                     plate_x + plan.stub_plate + RING_OUTER, plate_y + plan.stub_plate + RING_OUTER)
+        if _overlaps(stub_ring, block_ring, plan.clear):
+            raise ValueError(f"{name}: the stub end's ring reaches the DC block's")
+        cell.insert(pya.CellInstArray(stub_end.cell_index(),
+                                      pya.Trans(pya.Trans.R90, pya.Vector(nm(plate_x + plan.stub_plate),
+                                                                          nm(plate_y)))))
+        patch_half = max(plan.via_patch, plan.stub_feed + 2 * enclosure) / 2
+        stub_patch = (snap(centre_x - patch_half), stub_pad[1],
+                      snap(centre_x + patch_half), stub_pad[3])
+        canvas.box("TopMetal1", *stub_patch)
+        canvas.box("TopMetal1", centre_x - stub_half, stub_patch[1], centre_x + stub_half,
+                   plate_y - RING_INNER)
+        cuts["stub"] = canvas.via_array("TopVia2", *stub_patch)
 
-    # stub end's MINUS to the plane through every metal
-    minus_top = plate_y + plan.stub_plate + RING_OUTER
-    ground = (snap(plate_x - RING_OUTER), snap(minus_top),
-              snap(plate_x + plan.stub_plate + RING_OUTER), snap(minus_top + plan.ground_stack))
-    canvas.box("Metal5", centre_x - feed_half, minus_top - RING_OVERLAP, centre_x + feed_half,
-               ground[1])
-    ground_cuts = canvas.stack("Metal1", "Metal5", *ground)
+        # stub end's MINUS to the plane through every metal
+        minus_top = plate_y + plan.stub_plate + RING_OUTER
+        ground = (snap(plate_x - RING_OUTER), snap(minus_top),
+                  snap(plate_x + plan.stub_plate + RING_OUTER), snap(minus_top + plan.ground_stack))
+        canvas.box("Metal5", centre_x - stub_half, minus_top - RING_OVERLAP, centre_x + stub_half,
+                   ground[1])
+        cuts["ground"] = canvas.stack("Metal1", "Metal5", *ground)
+        keep_outs.append((plate_x, plate_y, plan.stub_plate))
+        top = ground[3]
 
-    # Metal1 plane from the array's rings to the stub end's ground stack,
-    # overlapping each capacitor's ring but clear of its plate
-    plane = pya.Region(pya.Box(nm(array_box.left), nm(ring_top - 0.2),
-                               nm(max(array_box.right, port[2] + plan.plane_margin)),
-                               nm(ground[3])))
-    for x, y, plate in ((block_x, block_y, plan.block_plate),
-                        (plate_x, plate_y, plan.stub_plate)):
+    # Metal1 plane over the rings of the array's north or east side and round
+    # each capacitor's ring, clear of its plate
+    right = max(array_box[2], port[2] + plan.plane_margin)
+    plane = pya.Region()
+    if link.form == "north" or cap:
+        plane.insert(pya.Box(nm(array_box[0]), nm(ring_top - 0.2), nm(right), nm(top)))
+    if link.form == "east":
+        # the array's east edge is its ground column, from the bar up
+        plane.insert(pya.Box(nm(array_box[2] - 0.2), nm(array_box[1]), nm(right), nm(top)))
+    plane.merge()
+    for x, y, plate in keep_outs:
         keep_out = RING_OUTER - RING_OVERLAP
         plane -= pya.Region(pya.Box(nm(x - keep_out), nm(y - keep_out),
                                     nm(x + plate + keep_out), nm(y + plate + keep_out)))
@@ -174,21 +269,25 @@ def draw_branch(layout, array, plan, name):
     # ports
     canvas.port(drawn, "node", "TopMetal2", *node)
     canvas.port(drawn, "drain", "TopMetal1", *drain)
-    canvas.port(drawn, "stub", "TopMetal2", *stub_pad)
+    if cap:
+        canvas.port(drawn, "stub", "TopMetal2", *stub_pad)
     canvas.port(drawn, "port", "TopMetal2", *port)
     canvas.port(drawn, "ctrl", *_layer_box(array, "ctrl"))
     canvas.port(drawn, "gnd", *_layer_box(array, "gnd"))
 
     # the array's gate labels again, under the array instance's schematic name
-    for name, x, y in array.anchors["gates"]:
-        canvas.label(f"{ARRAY_INSTANCE}/{name}", "Metal1", x, y)
+    for gate, x, y in array.anchors["gates"]:
+        canvas.label(f"{ARRAY_INSTANCE}/{gate}", "Metal1", x, y)
 
     drawn.anchors.update({
-        "node": node, "stub": stub_pad, "port": port, "drain": drain, "hub_top": hub_top,
-        "block": (block_x, block_y, plan.block_plate), "stub_end": (plate_x, plate_y, plan.stub_plate),
-        "ground_stack": ground, "plane": plane.bbox().to_dtype(layout.dbu),
-        "cuts": {"node": node_cuts, "port": port_cuts, "stub": stub_cuts, "ground": ground_cuts},
+        "node": node, "port": port, "drain": drain, "feed_point": (centre_x, centre_y),
+        "block": (block_x, block_y, plan.block_plate), "block_ring": block_ring,
+        "link": link, "plane": plane.bbox().to_dtype(layout.dbu), "cuts": cuts,
+        "stub_return": plan.stub_return,
     })
+    if cap:
+        drawn.anchors.update({"stub": stub_pad, "stub_end": (plate_x, plate_y, plan.stub_plate),
+                              "ground_stack": ground})
     return drawn
 
 
@@ -219,6 +318,12 @@ def _pad_stack(canvas, box):
 def _layer_box(drawn, name):
     port = next(port for port in drawn.ports if port.name == name)
     return (port.layer, *port.box)
+
+
+def _region(layout, cell, metal):
+    from .kit import LAYERS
+    import pya
+    return pya.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS[metal]))).merged()
 
 
 def _top_of(layout, cell, metal):

@@ -85,18 +85,9 @@ class Canvas:
 
     def via_array(self, via, x1, y1, x2, y2, enclosure=None):
         """Vias of minimum size, as many as fit inside the box with the metal enclosure."""
-        size, space, widest = CUTS[via]
-        enclosure = widest if enclosure is None else enclosure
+        size, space, _ = CUTS[via]
         pitch = size + space
-        # one grid step of slack, so snapping the array keeps the enclosure
-        inner_x = (x2 - x1) - 2 * enclosure - GRID
-        inner_y = (y2 - y1) - 2 * enclosure - GRID
-        count_x = max(1, int((inner_x - size) // pitch) + 1)
-        count_y = max(1, int((inner_y - size) // pitch) + 1)
-        pitch_y = pitch
-        if count_x > 3 and count_y > 3 and via in WIDE_ARRAY_SPACE:
-            pitch_y = size + WIDE_ARRAY_SPACE[via]
-            count_y = max(1, int((inner_y - size) // pitch_y) + 1)
+        count_x, count_y, pitch_y = via_grid(via, x2 - x1, y2 - y1, enclosure)
         span_x = (count_x - 1) * pitch + size
         span_y = (count_y - 1) * pitch_y + size
         start_x = snap(((x1 + x2) - span_x) / 2)
@@ -131,6 +122,23 @@ class Canvas:
         text = pya.Text(name, pya.Trans(nm(x), nm(y)))
         self.cell.shapes(self.layer(metal + "txt")).insert(text)
         self.cell.shapes(self.layer(metal)).insert(text)
+
+
+def via_grid(via, width, height, enclosure=None):
+    """Columns, rows and row pitch of the via array that via_array draws in a box."""
+    size, space, widest = CUTS[via]
+    enclosure = widest if enclosure is None else enclosure
+    pitch = size + space
+    # one grid step of slack, so snapping the array keeps the enclosure
+    inner_x = width - 2 * enclosure - GRID
+    inner_y = height - 2 * enclosure - GRID
+    count_x = max(1, int((inner_x - size) // pitch) + 1)
+    count_y = max(1, int((inner_y - size) // pitch) + 1)
+    pitch_y = pitch
+    if count_x > 3 and count_y > 3 and via in WIDE_ARRAY_SPACE:
+        pitch_y = size + WIDE_ARRAY_SPACE[via]
+        count_y = max(1, int((inner_y - size) // pitch_y) + 1)
+    return count_x, count_y, pitch_y
 
 
 def new_layout():

@@ -17,6 +17,8 @@ def _compile(args):
     else:
         design = design_file.load_sized(args.design, args.sizing)
     cells = netlist.render(design, source=args.design, unit_only=args.unit_only)
+    if not args.unit_only:
+        netlist.check_ports(cells, args.signoff)
     layout_cells = None
     if args.gds:
         layout_cells = compiler.build_in_memory(design, unit_only=args.unit_only)
@@ -103,6 +105,8 @@ def main(argv=None):
                           help="unit counts of the arrays, from duris size")
     compile_.add_argument("--unit-only", action="store_true",
                           help="duris_unit alone, which needs no sizing")
+    compile_.add_argument("--signoff", default="signoff/spdt.toml",
+                          help="sign-off file whose cell ports the netlists must have")
     compile_.set_defaults(run=_compile)
 
     characterise_ = commands.add_parser("characterise", help="unit Ron and Coff at every corner")

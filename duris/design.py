@@ -28,9 +28,18 @@ SIZED_GEOMETRY = {
     "line_width_um":   ("line", "width_um"),
     "stub_width_um":   ("stub", "width_um"),
     "stub_length_um":  ("stub", "length_um"),
-    "stub_plate_um":   ("mim", "stub_um"),
     "block_plate_um":  ("mim", "block_um"),
     "mim_feed_um":     ("mim", "feed_um"),
+}
+
+# stub returns: a via stack into the plane, or a cap_rfcmim whose plate and
+# feed are the sizer's own
+VIA_RETURN = "via"
+CAP_RETURN = "cap"
+STUB_RETURNS = (VIA_RETURN, CAP_RETURN)
+CAP_GEOMETRY = {
+    "stub_plate_um":   "plate_um",
+    "stub_feed_um":    "feed_um",
 }
 
 # metal names of the kit's stack, lower to upper
@@ -48,6 +57,9 @@ DEVICE_FORMS = ("multi", "fingers")
 MIM_SIDE_UM = 7.0
 MIM_FEED_UM = 1.0
 TOPMETAL2_WIDTH_UM = 2.0
+
+# the PCell keeps this much of the plate's side beside the feed
+MIM_FEED_MARGIN_UM = 1.2
 
 
 # ------------------------------------------------------------------------------
@@ -168,6 +180,10 @@ class Design:
         if table == SIZED and table not in self.values:
             raise DesignError(f"{self.name}: {dotted} is not set, because the branch geometry "
                               "comes from the sizing (make size)")
+        if table == SIZED and key not in self.values[table]:
+            kind = self.values[table].get("stub_return")
+            raise DesignError(f"{self.name}: {dotted} is not set for a stub return of kind "
+                              f"{kind!r}")
         return self.values[table][key]
 
 
@@ -297,8 +313,41 @@ def read_sizing(path, design_name=None):
     return counts
 
 
+def _capacitor(path, where, plate, feed):
+    """Plate side and feed width of one cap_rfcmim, as the kit's PCell draws it."""
+    plate = _number(f"{path}: {where[0]}", plate, float, MIM_SIDE_UM)
+    feed = _number(f"{path}: {where[1]}", feed, float, MIM_FEED_UM)
+    if feed > plate - MIM_FEED_MARGIN_UM:
+        raise DesignError(f"{path}: a {feed:g} um feed ({where[1]}) does not fit a {plate:g} um "
+                          f"plate, which takes at most {plate - MIM_FEED_MARGIN_UM:g} um")
+    return plate, feed
+
+
+def read_stub_return(path, report):
+    """Kind of the stub's return and, for a capacitor, its plate and feed."""
+    found = report.get("stub_return")
+    if not isinstance(found, dict) or "kind" not in found:
+        raise DesignError(f"{path}: no stub_return.kind ({' or '.join(STUB_RETURNS)})")
+    kind = found["kind"]
+    if kind not in STUB_RETURNS:
+        raise DesignError(f"{path}: stub_return.kind {kind!r} is not one of "
+                          f"{', '.join(STUB_RETURNS)}")
+    if kind == VIA_RETURN:
+        extra = sorted(set(found) - {"kind"})
+        if extra:
+            raise DesignError(f"{path}: a via-stack return has no {', '.join(extra)}")
+        return {"stub_return": kind}
+    for entry in CAP_GEOMETRY.values():
+        if entry not in found:
+            raise DesignError(f"{path}: a capacitor return without stub_return.{entry}")
+    plate, feed = _capacitor(path, ("stub_return.plate_um", "stub_return.feed_um"),
+                             found["plate_um"], found["feed_um"])
+    return {"stub_return": kind, "stub_plate_um": plate, "stub_feed_um": feed}
+
+
 def read_geometry(path, design_name=None):
-    """Line, stub and capacitor dimensions of the branches, in um, from the sizer's report."""
+    """Line, stub and capacitor dimensions of the branches, in um, and the kind of
+    stub return, from the sizer's report."""
     report = read_report(path, design_name)
     geometry = {}
     for key, (table, entry) in SIZED_GEOMETRY.items():
@@ -306,6 +355,20 @@ def read_geometry(path, design_name=None):
         if not isinstance(section, dict) or entry not in section:
             raise DesignError(f"{path}: no {table}.{entry}")
         geometry[key] = _number(f"{path}: {table}.{entry}", section[entry], float, 1e-3)
+    geometry["block_plate_um"], geometry["mim_feed_um"] = _capacitor(
+        path, ("mim.block_um", "mim.feed_um"), geometry["block_plate_um"],
+        geometry["mim_feed_um"])
+    geometry.update(read_stub_return(path, report))
+
+    # A via-stack return puts ANT on gnd in DC, so only a block at ANT keeps it
+    # a port of its own (design review R23).
+    block = report["mim"].get("antenna_block")
+    if not isinstance(block, bool):
+        raise DesignError(f"{path}: mim.antenna_block {block!r} is not true or false")
+    if geometry["stub_return"] == VIA_RETURN and not block:
+        raise DesignError(f"{path}: a via-stack return needs mim.antenna_block = true, "
+                          "because ANT would otherwise sit on gnd")
+    geometry["antenna_block"] = block
     return geometry
 
 

@@ -366,6 +366,34 @@ def via_stack(stack, lower_metal, upper_metal, side_um, cuts, name="stack"):
     return FeedPart("via", name, resistance, bar_inductance_h(height, side, side))
 
 
+def stub_via_return(stack, width_um, length_um=None, lower_metal="Metal1",
+                    upper_metal="TopMetal2", name="stub return"):
+    """The via stack that returns a stub's far end to the plane.
+
+    Every level is drawn over the stub end, width_um across and length_um
+    along the stub (a square when length_um is not given), with as many cuts
+    as canvas.stack places there.
+    """
+    from . import canvas
+
+    width = _positive(width_um, "stub width")
+    length = width if length_um is None else _positive(length_um, "stub end length")
+    cuts = {}
+    metal = lower_metal
+    above = {low: (high, via) for (low, high), (via, _) in stack.vias.items()}
+    while metal != upper_metal and metal in above and len(cuts) <= len(stack.vias):
+        metal, via = above[metal]
+        if via not in canvas.CUTS:
+            raise LineError(f"{name}: no drawing rules for {via}")
+        columns, rows, _ = canvas.via_grid(via, width, length)
+        cuts[via] = columns * rows
+    part = via_stack(stack, lower_metal, upper_metal, math.sqrt(width * length), cuts, name)
+    lower = _conductor(stack, lower_metal)
+    upper = _conductor(stack, upper_metal)
+    height = upper.bottom_um - (lower.bottom_um + lower.thickness_um)
+    return FeedPart(part.kind, name, part.r_ohm, bar_inductance_h(height, width, length))
+
+
 # ------------------------------------------------------------------------------
 # Drain rails of the array
 # ------------------------------------------------------------------------------

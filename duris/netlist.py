@@ -2,13 +2,14 @@
 # netlist.py  SPICE schematics of the unit, arrays and branches
 # ==============================================================================
 
+import tomllib
 from pathlib import Path
 
 import jinja2
 
 from . import design as design_file
 from . import kit
-from .branch_cell import ARRAY_INSTANCE
+from .branch_cell import ARRAY_INSTANCE, BRANCH_PORTS
 
 GENERATOR = "duris netlist"
 
@@ -85,15 +86,54 @@ def render(design, source, unit_only=False, branches=True):
             name=name, units=units, **common)
     if not branches:
         return cells
+    kind = design["sized.stub_return"]
+    if kind not in design_file.STUB_RETURNS:
+        raise ValueError(f"sized.stub_return: {kind!r} is not one of "
+                         f"{', '.join(design_file.STUB_RETURNS)}")
+    cap = kind == design_file.CAP_RETURN
+    ports = BRANCH_PORTS[:2] + ("stub",) + BRANCH_PORTS[2:] if cap else BRANCH_PORTS
+    contents = "array, DC block and stub end" if cap else "array and DC block"
     for side in ("tx", "rx"):
         name = f"duris_branch_{side}"
         cells[name] = _templates.get_template("duris_branch.spice.j2").render(
-            banner=f"{name}.spice  {side.upper()} branch, array, DC block and stub end",
-            name=name, array=f"duris_array_{side}", instance=ARRAY_INSTANCE.upper(),
+            banner=f"{name}.spice  {side.upper()} branch, {contents}",
+            name=name, ports=" ".join(ports), array=f"duris_array_{side}",
+            instance=ARRAY_INSTANCE.upper(),
             block_plate=f"{design['sized.block_plate_um']:g}",
-            stub_plate=f"{design['sized.stub_plate_um']:g}",
-            feed=f"{design['sized.mim_feed_um']:g}", **common)
+            feed=f"{design['sized.mim_feed_um']:g}",
+            stub_plate=f"{design['sized.stub_plate_um']:g}" if cap else None,
+            stub_feed=f"{design['sized.stub_feed_um']:g}" if cap else None, **common)
     return cells
+
+
+def subckt_ports(text):
+    """Port names of the first .subckt of a netlist."""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            return tuple(words[2:])
+    raise ValueError("no .subckt line")
+
+
+def check_ports(cells, config_path):
+    """Every rendered cell that the sign-off file lists must have its ports."""
+    path = Path(config_path)
+    try:
+        config = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no such sign-off file") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    for entry in config.get("cell", []):
+        name = entry.get("name")
+        if name not in cells or "ports" not in entry:
+            continue
+        configured = tuple(str(entry["ports"]).split())
+        drawn = subckt_ports(cells[name])
+        if configured != drawn:
+            raise ValueError(f"{path}: {name} is configured with the ports "
+                             f"'{' '.join(configured)}', but the sizing's cell has "
+                             f"'{' '.join(drawn)}'")
 
 
 def write(cells, folder):

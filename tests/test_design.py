@@ -80,6 +80,49 @@ def test_sizing_not_an_object(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Branch geometry and stub return
+# ------------------------------------------------------------------------------
+
+def test_via_return_read(sizing):
+    geometry = design_file.read_geometry(sizing / "good.json", "spdt_78g")
+    assert geometry == {"line_width_um": 17.34, "stub_width_um": 17.34, "stub_length_um": 64.2,
+                        "block_plate_um": 15.0, "mim_feed_um": 2.0, "stub_return": "via",
+                        "antenna_block": True}
+
+
+def test_cap_return_read(sizing):
+    geometry = design_file.read_geometry(sizing / "cap_return.json", "spdt_78g")
+    assert geometry["stub_return"] == "cap"
+    assert (geometry["stub_plate_um"], geometry["stub_feed_um"]) == (26.0, 10.0)
+    assert (geometry["block_plate_um"], geometry["mim_feed_um"]) == (15.0, 2.0)
+    assert geometry["antenna_block"] is False
+
+
+@pytest.mark.parametrize("case, words", [
+    ("no_stub_return", "no stub_return.kind (via or cap)"),
+    ("old_mim",        "no stub_return.kind"),
+    ("unknown_return", "stub_return.kind 'short' is not one of via, cap"),
+    ("cap_no_plate",   "a capacitor return without stub_return.plate_um"),
+    ("cap_no_feed",    "a capacitor return without stub_return.feed_um"),
+    ("zero_plate",     "stub_return.plate_um: 0.0 is below 7.0"),
+    ("wide_stub_feed", "a 25.5 um feed (stub_return.feed_um) does not fit a 26 um plate"),
+    ("via_with_plate", "a via-stack return has no plate_um"),
+    ("no_ant_block",   "a via-stack return needs mim.antenna_block = true"),
+    ("small_block",    "mim.block_um: 5.0 is below 7.0"),
+])
+def test_bad_stub_return_fails(sizing, case, words):
+    with pytest.raises(DesignError, match=re.escape(words)):
+        design_file.read_geometry(sizing / f"{case}.json", "spdt_78g")
+
+
+def test_via_return_has_no_stub_end(root, sizing):
+    sized = design_file.load_sized(root / "designs" / "spdt_78g.toml", sizing / "good.json")
+    assert sized["sized.stub_return"] == "via"
+    with pytest.raises(DesignError, match="not set for a stub return of kind 'via'"):
+        sized["sized.stub_plate_um"]
+
+
+# ------------------------------------------------------------------------------
 # Sized and unsized designs
 # ------------------------------------------------------------------------------
 

@@ -327,3 +327,59 @@ def test_no_resonance(frequencies, sign):
 def test_result_shapes():
     with pytest.raises(mim.MimError):
         mim.MimResult(np.array([78e9]), np.zeros(2, dtype=complex), np.zeros((1, 2, 2), dtype=complex))
+
+
+# ------------------------------------------------------------------------------
+# Capacitor stub return of the sizer's own plate and feed
+# ------------------------------------------------------------------------------
+
+# A 1 A current into PLUS, so the voltage there is the impedance into the
+# capacitor. mim.run drives a voltage and reads the current instead.
+RETURN_DECK = """\
+* cap_rfcmim stub return, {side:g} um plate, {feed:g} um feed, cap_typ at 27 C
+.lib cornerCAP.lib cap_typ
+.temp 27
+Xreturn end 0 0 cap_rfcmim w={side:g}u l={side:g}u wfeed={feed:g}u
+Iend    0 end dc 0 ac 1
+.control
+set num_threads=1
+set numdgt=12
+ac lin 1 78e9 78e9
+let r_return_ohm = real(v(end))
+let x_return_ohm = imag(v(end))
+print r_return_ohm x_return_ohm
+.endc
+.end
+"""
+RETURN_SIDE = 26.0
+RETURN_FEED = 10.0
+
+
+@pytest.fixture(scope="module")
+def own_return(tmp_path_factory):
+    require("ngspice")
+    deck = RETURN_DECK.format(side=RETURN_SIDE, feed=RETURN_FEED)
+    found = wiring.simulate(deck, tmp_path_factory.mktemp("return_own"),
+                            lambda output, code: wiring.read_printed(
+                                output, ("r_return_ohm", "x_return_ohm"), code))
+    return complex(found["r_return_ohm"], found["x_return_ohm"])
+
+
+def _return_at_78_ghz(corner, feed, folder):
+    result = mim.run(RETURN_SIDE, corner.capacitors, corner.temp_c, [77e9, 78e9, 79e9], folder,
+                     wfeed_um=feed)
+    return complex(result.z_end[1])
+
+
+def test_capacitor_return_against_its_own_deck(corners, own_return, tmp_path):
+    found = _return_at_78_ghz(corners["tt"], RETURN_FEED, tmp_path)
+    assert abs(found - own_return) <= 0.02 * abs(own_return)
+    assert math.copysign(1, found.imag) == math.copysign(1, own_return.imag)
+
+
+@pytest.mark.parametrize("corner, feed", [("tt", 2.0), ("ss", RETURN_FEED), ("ff", RETURN_FEED)],
+                         ids=["narrow_feed", "ss_corner", "ff_corner"])
+def test_capacitor_return_deck_tells_feed_and_corner(corners, own_return, tmp_path, corner,
+                                                     feed):
+    found = _return_at_78_ghz(corners[corner], feed, tmp_path)
+    assert abs(found - own_return) > 0.02 * abs(own_return)

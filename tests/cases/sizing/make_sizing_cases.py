@@ -14,11 +14,13 @@ HERE = Path(__file__).parent
 ARRAY = {"tt": {"coff_f": 1.00e-13}, "ss": {"coff_f": 1.05e-13}, "ff": {"coff_f": 0.98e-13}}
 LINE  = {"width_um": 17.34, "length_um": 560.0}
 STUB  = {"width_um": 17.34, "length_um": 64.2}
-MIM   = {"stub_um": 15.0, "block_um": 15.0, "feed_um": 2.0}
+MIM   = {"block_um": 15.0, "feed_um": 2.0, "antenna_block": True}
+VIA   = {"kind": "via"}
+CAP   = {"kind": "cap", "plate_um": 26.0, "feed_um": 10.0}
 
 GOOD = {"generator": "duris size", "design": "spdt_78g",
         "arrays": {"tx": {"units": 9, "array": ARRAY}, "rx": {"units": 9, "array": ARRAY}},
-        "line": LINE, "stub": STUB, "mim": MIM}
+        "line": LINE, "stub": STUB, "stub_return": VIA, "mim": MIM}
 NO_SS = {corner: entry for corner, entry in ARRAY.items() if corner != "ss"}
 
 # case name, what it holds, keys changed over GOOD (None drops the key)
@@ -35,7 +37,20 @@ CASES = [
     ("wrong_design",    "sized for another design",   {"design": "spdt_94g"}),
     ("no_design",       "no design name",             {"design": None}),
     ("no_stub_length",  "a stub without its length",  {"stub": {"width_um": 17.34}}),
-    ("zero_plate",      "a stub end of 0 um",         {"mim": {**MIM, "stub_um": 0.0}}),
+    ("zero_plate",      "a stub end of 0 um",         {"stub_return": {**CAP, "plate_um": 0.0}}),
+    ("cap_return",      "a 26 um stub end, 10 um feed", {"stub_return": CAP,
+                                                         "mim": {**MIM, "antenna_block": False}}),
+    ("no_stub_return",  "no stub_return key",         {"stub_return": None}),
+    ("unknown_return",  "a return of unknown kind",   {"stub_return": {"kind": "short"}}),
+    ("cap_no_plate",    "a capacitor without plate",  {"stub_return": {"kind": "cap", "feed_um": 10.0}}),
+    ("cap_no_feed",     "a capacitor without feed",   {"stub_return": {"kind": "cap", "plate_um": 26.0}}),
+    ("wide_stub_feed",  "a feed wider than its plate", {"stub_return": {**CAP, "feed_um": 25.5}}),
+    ("via_with_plate",  "a via return with a plate",  {"stub_return": {"kind": "via", "plate_um": 15.0}}),
+    ("no_ant_block",    "a via return, no ANT block", {"mim": {**MIM, "antenna_block": False}}),
+    ("old_mim",         "the stub end in mim",        {"stub_return": None,
+                                                         "mim": {"stub_um": 15.0, "block_um": 15.0,
+                                                                 "feed_um": 2.0}}),
+    ("small_block",     "a 5 um DC block",            {"mim": {**MIM, "block_um": 5.0}}),
     ("no_ss_entry",     "no RX entry at ss",          {"arrays": {"tx": {"units": 9, "array": ARRAY},
                                                                   "rx": {"units": 9, "array": NO_SS}}}),
     ("text_coff",       "the TX Coff at tt as text",  {"arrays": {"tx": {"units": 9, "array": {**ARRAY, "tt": {"coff_f": "100f"}}},
