@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from duris import mim, wiring  # noqa: E402
+from duris import mim, netlist, wiring  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "study" / "branch"
@@ -30,13 +30,12 @@ DECK = """\
 {includes}
 .temp {temp:g}
 
-X1 node drain stub port ctrl 0 {cell}
+X1 {pins} {cell}
 Vctrl  ctrl  0 dc 0
 Vdrain drain 0 dc 0 ac 0
 Vnode  node  0 dc 0 ac 1
 Vport  port  0 dc 0 ac 0
-Vstub  stub  0 dc 0 ac 0
-
+{stub_source}
 .control
 set num_threads=1
 set numdgt=12
@@ -45,6 +44,12 @@ let z_block = -1 / (-i(vport))
 let r_block_ohm = real(z_block)
 let x_block_ohm = imag(z_block)
 print r_block_ohm x_block_ohm
+{stub_end}.endc
+.end
+"""
+
+STUB_SOURCE = "Vstub  stub  0 dc 0 ac 0\n"
+STUB_END = """\
 alter vnode ac = 0
 alter vstub ac = 1
 ac lin 1 {frequency:.12g} {frequency:.12g}
@@ -52,11 +57,10 @@ let z_end = 1 / (-i(vstub))
 let r_end_ohm = real(z_end)
 let x_end_ohm = imag(z_end)
 print r_end_ohm x_end_ohm
-.endc
-.end
 """
 
-FIGURES = ("r_block_ohm", "x_block_ohm", "r_end_ohm", "x_end_ohm")
+BLOCK_FIGURES = ("r_block_ohm", "x_block_ohm")
+END_FIGURES = ("r_end_ohm", "x_end_ohm")
 
 
 @dataclass(frozen=True)
@@ -68,11 +72,19 @@ class Corner:
     temp: float
 
 
-def deck(cell, view, corner, includes, frequency):
-    return DECK.format(cell=cell, view=view, corner=corner.name, process=corner.process,
+def deck(cell, pins, view, corner, includes, frequency):
+    stub = "stub" in pins
+    return DECK.format(cell=cell, pins=" ".join(pin if pin != "gnd" else "0" for pin in pins),
+                       view=view, corner=corner.name, process=corner.process,
                        resistors=corner.resistors, capacitors=corner.capacitors,
                        includes="\n".join(f".include {Path(path).resolve()}" for path in includes),
-                       temp=corner.temp, frequency=frequency)
+                       temp=corner.temp, frequency=frequency,
+                       stub_source=STUB_SOURCE if stub else "",
+                       stub_end=STUB_END.format(frequency=frequency) if stub else "")
+
+
+def _shown(value):
+    return "-" if math.isnan(value) else f"{value:.3f}"
 
 
 def main():
@@ -87,20 +99,22 @@ def main():
         side = cell.rsplit("_", 1)[1]
         schematic = [ROOT / "cells" / name for name in
                      ("duris_unit.spice", f"duris_array_{side}.spice", f"{cell}.spice")]
+        pins = netlist.subckt_ports(schematic[-1].read_text())
+        figures = BLOCK_FIGURES + (END_FIGURES if "stub" in pins else ())
         for name in CORNERS:
             found_corner = config.corners[name]
             corner = Corner(name, found_corner.process, found_corner.resistors,
                             capacitors[name].capacitors, found_corner.temp)
             found = {}
             for view, includes in (("schematic", schematic), ("extracted", [netlists[cell]])):
-                text = deck(cell, view, corner, includes, frequency)
+                text = deck(cell, pins, view, corner, includes, frequency)
                 found[view] = wiring.simulate(text, OUT / "runs" / f"{cell}_{view}_{name}",
-                                              lambda output, code: wiring.read_printed(
-                                                  output, FIGURES, code))
+                                              lambda output, code, wanted=figures:
+                                              wiring.read_printed(output, wanted, code))
             row = {"cell": cell, "corner": name, "frequency_ghz": frequency / 1e9}
-            for figure in FIGURES:
-                row[f"{figure}_schematic"] = found["schematic"][figure]
-                row[f"{figure}_extracted"] = found["extracted"][figure]
+            for figure in BLOCK_FIGURES + END_FIGURES:
+                for view in ("schematic", "extracted"):
+                    row[f"{figure}_{view}"] = found[view].get(figure, math.nan)
             rows.append(row)
 
     OUT.mkdir(parents=True, exist_ok=True)
@@ -113,11 +127,12 @@ def main():
     print(f"{'cell':<17}{'corner':<7}{'block R':>16}{'block X':>18}{'stub end R':>18}"
           f"{'stub end X':>18}")
     for row in rows:
-        pairs = "".join(f"{row[f'{figure}_schematic']:>8.3f}{row[f'{figure}_extracted']:>9.3f} "
-                        for figure in FIGURES)
+        pairs = "".join(f"{_shown(row[f'{figure}_schematic']):>8}"
+                        f"{_shown(row[f'{figure}_extracted']):>9} "
+                        for figure in BLOCK_FIGURES + END_FIGURES)
         print(f"{row['cell']:<17}{row['corner']:<7}{pairs}")
-    if not all(math.isfinite(value) for row in rows for key, value in row.items()
-               if key.endswith(("_schematic", "_extracted"))):
+    if not all(math.isfinite(row[f"{figure}_{view}"]) for row in rows
+               for figure in BLOCK_FIGURES for view in ("schematic", "extracted")):
         return 1
     return 0
 

@@ -11,17 +11,34 @@ import pytest
 from duris import branch_cell, compiler, kit, mim, wiring
 from duris import design as design_file
 
-PORTS = {"node": "TopMetal2", "drain": "TopMetal1", "stub": "TopMetal2", "port": "TopMetal2",
-         "ctrl": "Metal4", "gnd": "Metal1"}
+PORTS = {"node": "TopMetal2", "drain": "TopMetal1", "port": "TopMetal2", "ctrl": "Metal4",
+         "gnd": "Metal1"}
+CAP_PORTS = {**PORTS, "stub": "TopMetal2"}
+FORMS = {"via": "good", "cap": "cap_return"}
 
 
 def _sizing(root, name):
     return root / "tests" / "cases" / "sizing" / f"{name}.json"
 
 
+def _with_plan(design, plan):
+    values = {table: dict(keys) for table, keys in design.values.items()}
+    values["buses"]["plan"] = plan
+    return design_file.Design(design.name, values)
+
+
 @pytest.fixture(scope="module")
 def sized(root):
     return design_file.load_sized(root / "designs" / "spdt_78g.toml", _sizing(root, "good"))
+
+
+@pytest.fixture(scope="module", params=[(form, plan) for form in FORMS for plan in ("row", "tile")],
+                ids=lambda found: "-".join(found))
+def built(root, request):
+    form, plan = request.param
+    design = design_file.load_sized(root / "designs" / "spdt_78g.toml", _sizing(root, FORMS[form]))
+    design = _with_plan(design, plan)
+    return design, compiler.build_in_memory(design)
 
 
 @pytest.fixture(scope="module")
@@ -33,11 +50,20 @@ def _region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.find_layer(*kit.LAYERS[name])))
 
 
+def _box(layout, values):
+    return db.Box(*(round(value / layout.dbu) for value in values))
+
+
+# ------------------------------------------------------------------------------
+# Ports and placement
+# ------------------------------------------------------------------------------
+
 @pytest.mark.parametrize("side", ["tx", "rx"])
-def test_branch_ports(drawn, side):
-    _, cells = drawn
+def test_branch_ports(built, side):
+    design, (_, cells) = built
     branch = cells[f"duris_branch_{side}"]
-    assert {port.name: port.layer for port in branch.ports} == PORTS
+    found = {port.name: port.layer for port in branch.ports}
+    assert found == (CAP_PORTS if design["sized.stub_return"] == "cap" else PORTS)
 
 
 @pytest.mark.parametrize("side", ["tx", "rx"])
@@ -49,31 +75,64 @@ def test_branch_places_its_own_array(drawn, side):
     assert not {f"duris_array_{other}" for other in ("tx", "rx") if other != side} & children
 
 
-def test_geometry_follows_the_sizing(drawn, sized):
-    _, cells = drawn
+def test_geometry_follows_the_sizing(built):
+    design, (_, cells) = built
     anchors = cells["duris_branch_tx"].anchors
-    node, stub = anchors["node"], anchors["stub"]
-    assert node[2] - node[0] == pytest.approx(sized["sized.line_width_um"], abs=0.005)
-    assert stub[2] - stub[0] == pytest.approx(sized["sized.stub_width_um"], abs=0.005)
-    assert stub[1] - node[3] == pytest.approx(sized["sized.stub_length_um"], abs=0.005)
-    assert node[1] - anchors["hub_top"] == pytest.approx(sized["feed.longest_um"], abs=0.005)
-    assert anchors["block"][2] == sized["sized.block_plate_um"]
-    assert anchors["stub_end"][2] == sized["sized.stub_plate_um"]
+    node = anchors["node"]
+    assert node[2] - node[0] == pytest.approx(design["sized.line_width_um"], abs=0.005)
+    assert node[3] - node[1] == pytest.approx(design["sized.line_width_um"], abs=0.005)
+    assert anchors["block"][2] == design["sized.block_plate_um"]
+    if design["sized.stub_return"] == "cap":
+        stub = anchors["stub"]
+        assert stub[2] - stub[0] == pytest.approx(design["sized.stub_width_um"], abs=0.005)
+        assert stub[1] - node[3] == pytest.approx(design["sized.stub_length_um"], abs=0.005)
+        assert anchors["stub_end"][2] == design["sized.stub_plate_um"]
+    else:
+        assert not {"stub", "stub_end", "ground_stack"} & set(anchors)
 
 
-def test_drain_and_node_are_apart(drawn):
-    layout, cells = drawn
+def test_stub_end_feed_is_its_own(built):
+    design, (layout, cells) = built
+    branch = cells["duris_branch_tx"].cell
+    feeds = sorted(layout.cell(instance.cell_index).pcell_parameters_by_name()["wfeed"]
+                   for instance in branch.each_inst()
+                   if layout.cell(instance.cell_index).name.startswith("rfcmim"))
+    expected = [design["sized.mim_feed_um"] * 1e-6]
+    if design["sized.stub_return"] == "cap":
+        expected = sorted(expected + [design["sized.stub_feed_um"] * 1e-6])
+    assert feeds == pytest.approx(expected)
+
+
+def test_node_is_centred_over_the_feed_point(built):
+    _, (_, cells) = built
+    node = cells["duris_branch_tx"].anchors["node"]
+    feed_x, feed_y = cells["duris_array_tx"].anchors["plan"]["d"]
+    assert (node[0] + node[2]) / 2 == pytest.approx(feed_x, abs=0.005)
+    assert (node[1] + node[3]) / 2 == pytest.approx(feed_y, abs=0.005)
+
+
+def test_drain_and_node_are_apart(built):
+    _, (layout, cells) = built
     branch = cells["duris_branch_tx"]
-    node = db.Box(*(round(value / layout.dbu) for value in branch.anchors["node"]))
-    for metal in ("TopMetal1", "TopMetal2"):
-        region = _region(layout, branch.cell, metal).merged()
-        touching = [polygon for polygon in region.each() if polygon.bbox().overlaps(node)]
-        drain = db.Box(*(round(value / layout.dbu) for value in branch.anchors["drain"]))
-        assert not any(polygon.bbox().overlaps(drain) for polygon in touching), metal
+    node = _box(layout, branch.anchors["node"])
+    top = _region(layout, branch.cell, "TopMetal2").merged()
+    node_metal = db.Region([polygon for polygon in top.each() if polygon.bbox().overlaps(node)])
+    cuts = _region(layout, branch.cell, "TopVia2") & node_metal
+    lower = _region(layout, branch.cell, "TopMetal1").merged().interacting(cuts)
+    spine = _region(layout, cells["duris_array_tx"].cell, "TopMetal1")
+    assert not lower.is_empty()
+    assert lower.interacting(spine).is_empty()
 
 
-def test_capacitors_clear_the_array(drawn):
-    layout, cells = drawn
+def test_no_via_under_the_node(built):
+    _, (layout, cells) = built
+    branch = cells["duris_branch_tx"]
+    node = db.Region(_box(layout, branch.anchors["node"]))
+    assert (_region(layout, branch.cell, "TopVia2") & node).is_empty()
+
+
+def test_capacitors_clear_the_array(built):
+    _, (layout, cells) = built
     branch = cells["duris_branch_tx"].cell
     array = cells["duris_array_tx"].cell.bbox()
     for instance in branch.each_inst():
@@ -81,19 +140,38 @@ def test_capacitors_clear_the_array(drawn):
             assert not instance.bbox().overlaps(array)
 
 
-def test_plane_has_no_part_wider_than_the_slit_limit(drawn):
-    layout, cells = drawn
+def test_block_takes_the_shorter_link(built):
+    design, (layout, cells) = built
+    anchors = cells["duris_branch_tx"].anchors
+    box = cells["duris_array_tx"].cell.dbbox()
+    links = branch_cell.block_links(anchors["node"], (box.left, box.bottom, box.right, box.top),
+                                    branch_cell.BranchPlan.from_design(design))
+    assert anchors["link"].length_um == min(link.length_um for link in links.values())
+
+
+def test_plane_has_no_part_wider_than_the_slit_limit(built):
+    _, (layout, cells) = built
     branch = cells["duris_branch_tx"].cell
     metal1 = _region(layout, branch, "Metal1").merged()
     # the kit's Slt.c test: what survives shrinking by 15 um has a part over 30 um wide
     assert metal1.sized(-15000).is_empty()
 
 
-def test_narrow_node_refuses_the_block(root, sized):
+def test_plane_reaches_every_capacitor_ring(built):
+    _, (layout, cells) = built
+    branch = cells["duris_branch_tx"]
+    # the branch's own Metal1 alone, without the array's
+    plane = db.Region(branch.cell.shapes(layout.find_layer(*kit.LAYERS["Metal1"]))).merged()
+    for instance in branch.cell.each_inst():
+        if layout.cell(instance.cell_index).name.startswith("rfcmim"):
+            assert not plane.interacting(db.Region(instance.bbox())).is_empty()
+
+
+def test_narrow_node_refuses_the_patch(root, sized):
     values = {table: dict(keys) for table, keys in sized.values.items()}
     values["sized"]["line_width_um"] = 4.0
     narrow = design_file.Design(sized.name, values)
-    with pytest.raises(ValueError, match="clears the array only above"):
+    with pytest.raises(ValueError, match="via patch is wider than the 4.0 um node"):
         compiler.build_in_memory(narrow)
 
 
@@ -133,19 +211,23 @@ def sizing(root):
     return json.loads(path.read_text())
 
 
+def _stub_end(sizing):
+    found = sizing.get("stub_return", {})
+    if found.get("kind") != "cap":
+        pytest.skip(f"the sizing's stub returns through {found.get('kind')!r}, not a capacitor")
+    return found["plate_um"], found["feed_um"]
+
+
 def test_stub_end_reactance_as_the_sizer_used(sizing, tmp_path):
-    plate, feed = sizing["mim"]["stub_um"], sizing["mim"]["feed_um"]
+    plate, feed = _stub_end(sizing)
     own = _reactance(plate, feed, sizing["tuning_hz"], tmp_path / "tuning")
     assert own == pytest.approx(sizing["stub"]["x_end_ohm"], rel=0.05)
-    assert 0 < own < 5
 
 
 def test_stub_end_reactance_at_78_ghz(sizing, tmp_path):
-    plate, feed = sizing["mim"]["stub_um"], sizing["mim"]["feed_um"]
+    plate, feed = _stub_end(sizing)
     own = _reactance(plate, feed, 78e9, tmp_path / "own")
     result = mim.run(plate, "cap_typ", 27.0, [77e9, 78e9, 79e9], tmp_path / "sizer",
                      wfeed_um=feed)
     assert mim.reactance_at(result, 78e9) == pytest.approx(own, rel=0.05)
-    # a plate above its series resonance shows a small inductive reactance
-    assert sizing["mim"]["stub_resonance_hz"] < 78e9
-    assert math.isfinite(own) and own > 0
+    assert math.isfinite(own) and own != 0

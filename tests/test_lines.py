@@ -427,6 +427,45 @@ def test_hub_stack_by_via_count(stack):
     assert part.l_h == pytest.approx(lines.bar_inductance_h(height, 6.0, 6.0), rel=1e-12, abs=0)
 
 
+def test_stub_via_return_by_hand(stack):
+    # A 17.34 um square from Metal1 to TopMetal2, cuts as canvas.via_array lays
+    # them: (17.34 - 2 x enclosure - 0.005 - size) // pitch + 1 across.
+    #   Via1 to Via4: (17.34 - 0.1 - 0.005 - 0.19) // 0.41 + 1 = 42 columns, and
+    #                 rows at the wide-array pitch 0.48: 17.045 // 0.48 + 1 = 36
+    #   TopVia1:      (17.34 - 0.84 - 0.005 - 0.42) // 0.84 + 1 = 20 a side
+    #   TopVia2:      (17.34 - 1.0 - 0.005 - 0.9) // 1.96 + 1 = 8 a side
+    # ITF RPV: 9 Ohm for Via1 to Via4, 2.2 Ohm for TopVia1, 1.1 Ohm for TopVia2
+    #   R = 4 x 9 / 1512 + 2.2 / 400 + 1.1 / 64 = 0.023810 + 0.0055 + 0.017188 = 0.046497 Ohm
+    # Height from the top of Metal1 (1.48 + 0.42) to the bottom of TopMetal2 (11.63) is 9.73 um.
+    # Rosa: 2e-7 H/m x 9.73e-6 m x (ln(19.46 / 34.68) + 0.5 + 0.2235 x 34.68 / 9.73)
+    #     = 1.946e-12 H x (-0.57780 + 0.5 + 0.79660) = 1.946e-12 H x 0.71880 = 1.39879 pH
+    part = lines.stub_via_return(stack, 17.34)
+    assert (part.kind, part.name) == ("via", "stub return")
+    assert part.r_ohm == pytest.approx(0.046497, rel=1e-4, abs=0)
+    assert part.l_h == pytest.approx(1.39879e-12, rel=1e-4, abs=0)
+
+
+def test_stub_via_return_of_a_longer_end(stack):
+    # 17.34 um across and 6 um along the stub: TopVia2 8 by (6 - 1.905) // 1.96 + 1 = 3
+    part = lines.stub_via_return(stack, 17.34, 6.0)
+    square = lines.stub_via_return(stack, 17.34)
+    assert part.r_ohm > square.r_ohm
+    assert part.l_h == pytest.approx(lines.bar_inductance_h(9.73, 17.34, 6.0), rel=1e-9, abs=0)
+
+
+def test_stub_via_return_follows_the_corner_stack(stack):
+    high = dataclasses.replace(stack, vias={key: (via, 2 * ohms)
+                                            for key, (via, ohms) in stack.vias.items()})
+    assert lines.stub_via_return(high, 17.34).r_ohm == pytest.approx(
+        2 * lines.stub_via_return(stack, 17.34).r_ohm, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("width", [0.0, -3.0, "wide"])
+def test_stub_via_return_of_a_bad_width_fails(stack, width):
+    with pytest.raises(lines.LineError, match="stub width"):
+        lines.stub_via_return(stack, width)
+
+
 def _bar_integral_h(side_um, length_um):
     """Partial self-inductance of a square bar, the filament formula averaged over
     pairs of points of its cross-section."""
