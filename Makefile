@@ -80,8 +80,9 @@ $(UNIT_TABLE): $(FLOW_INPUTS) benches/unit.sp rules/taps.py $(SIGNOFF) cells/dur
 $(SIZING): $(FLOW_INPUTS) $(SIGNOFF) $(PENDING) $(UNIT_TABLE) | $(PY)
 	$(PY) -m duris.cli size $(DESIGN_FILE)
 
-# the arrays and branches at the sized unit counts, with duris_unit drawn again
-$(COMPILED) &: $(FLOW_INPUTS) $(SIZING) | $(PY)
+# the arrays and branches at the sized unit counts, with duris_unit drawn again;
+# the branches' ports must be those that signoff/spdt.toml lists
+$(COMPILED) &: $(FLOW_INPUTS) $(SIZING) signoff/spdt.toml | $(PY)
 	$(PY) -m duris.cli compile $(DESIGN_FILE) --cells build/cells --gds build/gds
 
 # array Ron and Coff at the sized unit count, units from the table plus the bus

@@ -5,7 +5,7 @@ Branch cells and the proof bench
 1. Branch cells
 ===============
 
-Each branch of the switch is a cell of its own, duris_branch_tx and duris_branch_rx, which holds its own array (duris_array_tx or duris_array_rx), a cap_rfcmim DC block from the branch node to the port and a cap_rfcmim stub end to ground. duris/branch_cell.py draws both from the kit's rfcmim PCell and the sizing, and the netlister writes their schematics from duris/templates/duris_branch.spice.j2. The ports are listed below.
+Each branch of the switch is a cell of its own, duris_branch_tx and duris_branch_rx, which holds its own array (duris_array_tx or duris_array_rx) and a cap_rfcmim DC block from the branch node to the port. The sizer chooses how the stub's far end is returned to the Metal1 plane (stub_return in build/size/spdt.json). With a via-stack return, the stack is drawn in duris_spdt at the stub's far end together with the DC block at ANT (mim.antenna_block), so the branch holds no part of the stub. With a capacitor return, the branch also holds a cap_rfcmim stub end to ground. duris/branch_cell.py draws both forms from the kit's rfcmim PCell and the sizing, and the netlister writes their schematics from duris/templates/duris_branch.spice.j2. The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -16,13 +16,13 @@ Each branch of the switch is a cell of its own, duris_branch_tx and duris_branch
      - net
    * - node
      - TopMetal2
-     - the branch node, a square pad one line width wide, where the quarter-wave line, the stub and the feed to the array meet; it carries the DC block's PLUS
+     - the branch node, a square pad one line width wide centred over the array's feed point, where the quarter-wave line, the stub and the feed to the array meet
    * - drain
      - TopMetal1
-     - the array's drain hub, apart from the node, so that the feed between them is drawn in duris_spdt and modelled in every RF testbench (second review, case 1)
+     - the array's drain, apart from the node, so that the feed between them is drawn in duris_spdt and modelled in every RF testbench (second review, case 1)
    * - stub
      - TopMetal2
-     - the far end of the stub, a pad one stub width wide over the stub end's PLUS
+     - capacitor return only, the far end of the stub, a pad one stub width wide over the stub end's PLUS
    * - port
      - TopMetal2
      - the branch port, a pad on a Metal5 to TopMetal2 stack at the DC block's MINUS
@@ -33,47 +33,142 @@ Each branch of the switch is a cell of its own, duris_branch_tx and duris_branch
      - Metal1
      - the array's ground bar, labelled at the same point as in the array
 
-The array sits at the origin. The node pad lies one feed length (feed.longest_um, 2 um) north of the hub, so the landing that duris_spdt draws is the one that the sizer models. The DC block is placed east of the node with its feeds level with the node, raised where its ring would otherwise reach into the array. The stub end lies one stub length (83.8 um at present) north of the node pad, turned so that PLUS faces the stub, and its MINUS goes down a Metal5 to Metal1 stack into the plane. A Metal1 plane runs from the rings of the array to the stub end's stack and joins both capacitor rings. Square holes of 3 um on a 20 um grid keep every part of it narrower than the kit's 30 um limit for unslotted Metal1 (Slt.c.M1). The dimensions that are not sized are the [branch] table of the design file.
+signoff/spdt.toml lists the via-stack ports, the expected choice. ``duris compile`` stops with both port lists when the sizing's form and the configured ports differ, so a capacitor return needs the stub port added to both [[cell]] entries.
 
-The plate sides (15 um) and the feed width (2 um) are the sizing's (mim.stub_um, mim.block_um, mim.feed_um in build/size/spdt.json). At 15 um the stub end is past its own series resonance (69.0 GHz), so its reactance at the 79.50 GHz tuning frequency is +1.91 Ohm, which the sizer takes off the stub length (doc/sizing.rst, Section 4). test_branch runs the kit's model in a deck of its own and holds both the sizer's reactance and the 78 GHz reactance of the sizer's ngspice runs to it within 5 %.
+The array sits at the origin. The node pad is centred over the array's feed point (plan["d"] of the drawn array, the hub in the row plan and the middle of the TopMetal1 spine in the tile plan). No via joins node and drain in the branch, because duris_spdt draws that feed. The DC block is placed clear of the array. Its PLUS is reached on TopMetal2 from the node's east edge to a 10 um TopVia2 patch, and on TopMetal1 from the patch to the PCell's feed, so that no TopMetal1 of the node crosses the array's spine. The compiler takes the shorter of two links:
 
-Both cells pass drc, lvs and pex with ``parasitics = "rc"`` in ``signoff run`` (2026-12-22). Each has 28 devices after merging: the 13 units' transistors and gate resistors, and the two capacitors.
+- east, with the block level with the node and its ring clear of the array's east edge,
+- north, with the block above the array and a TopMetal2 riser 2.0 um (TM2.b) east of the stub's edge.
+
+This link adds series length between the node and the DC block, which the sizer does not carry yet. The table below gives it for the 13-unit arrays, with R and L from ``lines.strip_feed`` for a 10 um TopMetal2 strip over Metal1 at 78 GHz on the typical ITF. The length runs from the node's edge to the far edge of the patch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bus plan
+     - link
+     - length
+     - R at 78 GHz
+     - L
+   * - row
+     - north
+     - 29.2 um
+     - 0.578 Ohm
+     - 10.6 pH
+   * - tile
+     - east
+     - 10.0 um
+     - 0.198 Ohm
+     - 3.62 pH
+
+A capacitor stub end lies one stub length north of the node pad, turned so that PLUS faces the stub, and its MINUS goes down a Metal5 to Metal1 stack into the plane. Its plate and feed are the sizer's (stub_return.plate_um and stub_return.feed_um) and may differ from the DC block's (mim.block_um and mim.feed_um). The TopVia2 patch under the stub pad is widened to the stub end's feed plus the via enclosure on each side.
+
+A Metal1 plane joins every capacitor ring to the array's ground. It starts on the array's north rings when the link runs north or a stub end is drawn, and on the array's east ground column when the link runs east. It reaches past the port pad and the highest ring, or up to the stub end's stack. Square holes of 3 um on a 20 um grid keep every part of it narrower than the kit's 30 um limit for unslotted Metal1 (Slt.c.M1). The dimensions that are not sized are the [branch] table of the design file.
+
+Both forms pass drc, lvs and pex with ``parasitics = "rc"`` in ``signoff run signoff/spdt.toml --only drc,lvs,pex`` on both bus plans. The via-stack runs used the committed configuration. The capacitor runs used a scratch sizing with a 26 um stub end on a 10 um feed, with the stub port added to the configuration and the schematics for that run only. The DC block was 15 um on a 2 um feed and both arrays held 13 units in every run. The results are listed below, for duris_branch_tx (duris_branch_rx gives the same figures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - stub return
+     - bus plan
+     - devices matched
+     - ports
+     - extracted wiring
+     - resistors
+   * - via
+     - row
+     - 66
+     - 5
+     - 74.8 fF
+     - 967
+   * - via
+     - tile
+     - 66
+     - 5
+     - 80.3 fF
+     - 765
+   * - cap
+     - row
+     - 67
+     - 6
+     - 85.35 fF
+     - 1114
+   * - cap
+     - tile
+     - 67
+     - 6
+     - 90.9 fF
+     - 986
+
+test_branch draws both forms on both plans from the sizing cases good.json and cap_return.json. It holds the ports, the node centred over the feed point, no TopVia2 under the node, the node's TopMetal1 apart from the spine, the capacitors clear of the array, the shorter link, the stub end's own feed and the plane within the slot rule. For a capacitor return in build/size/spdt.json, it also runs the kit's model in a deck of its own and holds the sizer's reactance at the tuning frequency and mim.run's at 78 GHz to it within 5 %.
 
 2. Extracted capacitors
 =======================
 
-study/branch_wiring.py extracts both branches with ``signoff extract`` and compares each capacitor with its schematic at the sized tuning frequency, 79.50 GHz. The DC block is read as the series impedance from node to port, with every other pin shorted in AC, and the stub end as the impedance into the stub pin. The table below gives the run of 2026-12-22 on the present layout. TX and RX agree to the last digit.
+study/branch_wiring.py extracts both branches with ``signoff extract`` and compares each capacitor with its schematic at the sized tuning frequency, 79.50 GHz. The DC block is read as the series impedance from node to port, with every other pin shorted in AC, and a capacitor stub end as the impedance into the stub pin. The sizing was the 13-unit one with its stub_return set by hand, and TX and RX agree to the last digit.
+
+The DC block (15 um plate, 2 um feed) in the via-stack form is given below. The row plan has the north link and the tile plan the east link. The capacitor form gives the same DC block figures within 0.001 Ohm.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 18 18 18 18
+   :widths: 10 22 22 22 22
 
    * - corner
-     - DC block R schematic / extracted (Ohm)
-     - DC block X schematic / extracted (Ohm)
-     - stub end R schematic / extracted (Ohm)
-     - stub end X schematic / extracted (Ohm)
+     - R row, schematic / extracted (Ohm)
+     - X row, schematic / extracted (Ohm)
+     - R tile, schematic / extracted (Ohm)
+     - X tile, schematic / extracted (Ohm)
    * - tt
-     - 0.820 / 1.331
+     - 0.820 / 1.345
      - 1.902 / 1.906
-     - 0.825 / 1.564
-     - 1.915 / 1.919
+     - 0.820 / 1.327
+     - 1.902 / 1.907
    * - ss
-     - 0.820 / 1.330
+     - 0.820 / 1.345
      - 2.432 / 2.438
-     - 0.825 / 1.570
-     - 2.449 / 2.462
+     - 0.820 / 1.326
+     - 2.432 / 2.439
    * - ff
-     - 0.820 / 1.331
+     - 0.820 / 1.346
      - 1.256 / 1.258
-     - 0.825 / 1.556
-     - 1.264 / 1.260
+     - 0.820 / 1.328
+     - 1.256 / 1.259
 
-The reactances agree within 0.015 Ohm, so the stub length that the sizer took stands. The extraction adds about 0.5 Ohm to the DC block and 0.7 Ohm to the stub end, which the sizer does not carry yet. The shares were found by moving the gnd label and by extracting the PCell alone:
+The stub end of the capacitor form (26 um plate, 10 um feed) is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 22 22
+
+   * - corner
+     - R row, schematic / extracted (Ohm)
+     - X row, schematic / extracted (Ohm)
+     - R tile, schematic / extracted (Ohm)
+     - X tile, schematic / extracted (Ohm)
+   * - tt
+     - 0.551 / 1.086
+     - 5.290 / 5.435
+     - 0.551 / 1.183
+     - 5.290 / 5.433
+   * - ss
+     - 0.551 / 1.088
+     - 5.469 / 5.624
+     - 0.551 / 1.185
+     - 5.469 / 5.623
+   * - ff
+     - 0.551 / 1.084
+     - 5.072 / 5.205
+     - 0.551 / 1.181
+     - 5.072 / 5.203
+
+The DC block's reactance agrees within 0.007 Ohm. The extraction adds 0.51 to 0.53 Ohm to the DC block and 0.54 to 0.63 Ohm to the 26 um stub end, and raises the stub end's reactance by 0.13 to 0.16 Ohm (about 2.7 %). The sizer carries none of these yet. Signoff's extraction holds no inductance and no skin effect, so the link of Section 1 shows only as DC resistance. The row's DC block reads 0.018 Ohm above the tile's, against 0.38 Ohm between their links at 78 GHz in the line model.
+
+The shares below were found on the earlier layout, whose stub end was a 15 um plate on a 2 um feed, by moving the gnd label and by extracting the PCell alone. They have not been measured again on the present layout.
 
 - 0.275 Ohm a capacitor is the PCell's own feeds (0.22 Ohm of Metal5 on MINUS and 0.05 Ohm of TopMetal1 on PLUS). The kit's model already holds its feed through the 1/wfeed term of its series resistance, and Magic does not honour the PCell's noqrc marker layers, so this share is counted twice and the extracted figures are that much pessimistic.
 - About 0.22 Ohm of the stub end is the plane from the stub end back to the gnd label on the array's ground bar. The stub's own return current flows in the same plane under the stub, which the line model already counts as the stub's loss, so part of this is counted twice too.
-- The rest, about 0.24 Ohm a capacitor, is the pads, the TopVia2 arrays (25 under each pad, 1.1 Ohm a cut) and the Metal5 and TopMetal1 that join them to the feeds. An earlier draw with 9 cuts under each pad and a 1 um gap before the port pad and the ground stack added 0.10 to 0.11 Ohm more to each capacitor.
+- The rest, about 0.24 Ohm a capacitor, is the pads, the TopVia2 arrays (25 under each pad, 1.1 Ohm a cut) and the Metal5 and TopMetal1 that join them to the feeds.
 
 3. Proof bench
 ==============
@@ -144,4 +239,4 @@ test_proof holds the proof's figures: a spread just past and just within the loc
 5. Not built
 ============
 
-duris_spdt, which draws the lines, the stubs and the feed from each node to its array drain, is not built, and neither are the sp and acsk benches that would place the modelled feed between node and drain. The doubly counted feed resistance of Section 2 is not taken out of the extraction, and the sizer does not carry the extracted resistance of the capacitors.
+duris_spdt, which draws the lines, the stubs, the via-stack return at each stub's far end, the DC block at ANT and the feed from each node to its array drain, is not built, and neither are the sp and acsk benches that would place the modelled feed between node and drain. The doubly counted feed resistance of Section 2 is not taken out of the extraction, and the sizer does not carry the extracted resistance of the capacitors or the link between node and DC block (Section 1).

@@ -161,6 +161,8 @@ The stub ends and DC blocks are the kit's cap_rfcmim, whose model holds the plat
 
 tests/test_mim.py compares the tt run with a hand calculation from the model's own expressions in capacitors_mod.lib (339.98 fF at 1 GHz and +1.656 Ohm at 78 GHz, held within 2 % and 0.5 Ohm).
 
+The stub's far end is returned either by a cap_rfcmim of the sizer's plate and feed or by a via stack from TopMetal2 into the Metal1 plane. ``lines.stub_via_return`` gives the stack as a feed part, with the cuts that the layout code places over the stub end on every level and Rosa's formula over the height from the top of Metal1 to the bottom of TopMetal2. For a 17.34 um square it gives 0.0465 Ohm and 1.399 pH at tt, which tests/test_lines.py holds to a hand calculation within 0.01 %. Rosa's formula is the long-bar form and gives 15.5 % (0.19 pH) more than the integral over the cross-section for a bar this squat, a listed miss of tests/test_lines.py. tests/test_mim.py runs a 26 um plate on a 10 um feed at tt in a deck of its own, driven by a current, and holds mim.run's 78 GHz impedance (0.551 + j5.117 Ohm) to it within 2 %. The same plate on a 2 um feed (0.935 + j8.105 Ohm) and the ss and ff corners (+j5.299 and +j4.895 Ohm) lie outside that window.
+
 5. Model and rule
 =================
 

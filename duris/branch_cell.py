@@ -75,11 +75,12 @@ class BranchPlan:
             plane_pitch=design["branch.plane_pitch_um"],
         )
 
-    @property
-    def ports(self):
-        if self.stub_return == CAP_RETURN:
-            return BRANCH_PORTS[:2] + ("stub",) + BRANCH_PORTS[2:]
-        return BRANCH_PORTS
+
+
+def branch_ports(stub_return):
+    if stub_return == CAP_RETURN:
+        return BRANCH_PORTS[:2] + ("stub",) + BRANCH_PORTS[2:]
+    return BRANCH_PORTS
 
 
 def _port_box(drawn, name):

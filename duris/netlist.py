@@ -9,7 +9,7 @@ import jinja2
 
 from . import design as design_file
 from . import kit
-from .branch_cell import ARRAY_INSTANCE, BRANCH_PORTS
+from .branch_cell import ARRAY_INSTANCE, branch_ports
 
 GENERATOR = "duris netlist"
 
@@ -91,7 +91,7 @@ def render(design, source, unit_only=False, branches=True):
         raise ValueError(f"sized.stub_return: {kind!r} is not one of "
                          f"{', '.join(design_file.STUB_RETURNS)}")
     cap = kind == design_file.CAP_RETURN
-    ports = BRANCH_PORTS[:2] + ("stub",) + BRANCH_PORTS[2:] if cap else BRANCH_PORTS
+    ports = branch_ports(kind)
     contents = "array, DC block and stub end" if cap else "array and DC block"
     for side in ("tx", "rx"):
         name = f"duris_branch_{side}"

@@ -493,6 +493,11 @@ def test_rosa_against_the_integral_for_the_topvia2_stack():
                                                                   rel=0.05, abs=0)
 
 
+def test_rosa_against_the_integral_for_the_stub_return(stack):
+    part = lines.stub_via_return(stack, 17.34)
+    assert part.l_h == pytest.approx(_bar_integral_h(17.34, 9.73), rel=0.05, abs=0)
+
+
 def test_via_stack_without_a_count_fails(stack):
     with pytest.raises(lines.LineError, match="no cut count for TopVia1"):
         lines.via_stack(stack, "Metal4", "TopMetal1", 6.0, {"Via4": 112})

@@ -38,8 +38,8 @@ The cells below are compiled from the design file, with the unit counts and bran
 | duris_unit | one sg13_lv_nmos of 4 fingers, an rppd gate resistor and a closed ptap ring; the schematic writes one device a finger | d ctrl gnd |
 | duris_array_tx | the sized TX count of duris_unit instances (13 at present) in one row, or in a near-square tile with the plan `tile`, with a centre drain feed | d ctrl gnd |
 | duris_array_rx | the same for the RX branch | d ctrl gnd |
-| duris_branch_tx | duris_array_tx, a cap_rfcmim DC block from the node to the port and a cap_rfcmim stub end one stub length away, over a Metal1 plane; the array's drain is a pin of its own | node drain stub port ctrl gnd |
-| duris_branch_rx | the same with duris_array_rx | node drain stub port ctrl gnd |
+| duris_branch_tx | duris_array_tx, a cap_rfcmim DC block from the node to the port and, for a capacitor stub return, a cap_rfcmim stub end one stub length away, over a Metal1 plane; the array's drain is a pin of its own | node drain port ctrl gnd, with stub after drain for a capacitor return |
+| duris_branch_rx | the same with duris_array_rx | as duris_branch_tx |
 
 The buses of the arrays are described in doc/array_buses.rst, and their dimensions are the [buses] table of the design file. The branch cells take the line and stub widths, the stub length and the capacitor plates from the sizing and their other dimensions from the [branch] table, and doc/branch_cells.rst describes them. After a change to the netlister or the design file, `make cells` refreshes the committed schematics. After a change to a layout, `make views` refreshes the committed unit table (views/unit_table.csv), wiring table (views/wiring.csv) and bus model comparison (views/bus_model.csv), which the sign-off also compares with the ones just measured.
 
