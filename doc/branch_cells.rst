@@ -40,7 +40,7 @@ The array sits at the origin. The node pad is centred over the array's feed poin
 - east, with the block level with the node and its ring clear of the array's east edge,
 - north, with the block above the array and a TopMetal2 riser 2.0 um (TM2.b) east of the stub's edge.
 
-This link adds series length between the node and the DC block, which the sizer does not carry yet. The table below gives it for the 13-unit arrays, with R and L from ``lines.strip_feed`` for a 10 um TopMetal2 strip over Metal1 at 78 GHz on the typical ITF. The length runs from the node's edge to the far edge of the patch.
+This link adds series length between the node and the DC block, which the sizer does not carry yet. The table below gives it for the 13-unit arrays, with R and L from ``lines.strip_feed`` for a 10 um TopMetal2 strip over Metal1 at 78 GHz on the typical ITF. The length is taken along the link from the node's edge to where the TopMetal1 feed leaves the patch.
 
 .. list-table::
    :header-rows: 1
