@@ -40,7 +40,7 @@ FLOOR_TABLE := build/floor/floor.csv
 COMPARISON  := build/buses/compare.csv
 WIRING      := build/wiring/wiring.csv build/wiring/wiring.json
 
-.PHONY: all venv unit compile characterise size buses floor compare cells views taps ground \
+.PHONY: sizing all venv unit compile characterise size buses floor compare cells views taps ground \
         wiring rfmode test signoff pending check clean
 
 # A step that fails leaves no output behind, so the next make runs it again
@@ -152,6 +152,10 @@ taps: $(PY)
 ground: $(PY)
 	$(PY) rules/ground.py $(ARRAY_GDS)
 
+# the sizing's misses and unit choice against the sizing items of signoff/pending
+sizing: $(SIZING)
+	$(PY) -m duris.cli size $(DESIGN_FILE) --judge
+
 # gated on the budgets of the design file and the wiring items of signoff/pending
 wiring: $(WIRING)
 	@$(PY) -c 'import json, sys; sys.exit(not json.load(open(sys.argv[1]))["pass"])' \
@@ -183,7 +187,7 @@ pending:
 signoff: pending
 	signoff run signoff/spdt.toml
 
-check: unit characterise size compile buses floor compare taps ground wiring rfmode test signoff
+check: unit characterise size sizing compile buses floor compare taps ground wiring rfmode test signoff
 
 clean:
 	rm -rf build

@@ -111,7 +111,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - With the line landed over one row, the far rows' current crosses the array to the ground side, about 5 to 7 pH in series with the array, which fails S22 at ss.
      - high
      - The feed model includes the far rows' return, and the floorplan is chosen on L and C together.
-     - Partly. doc/array_buses.rst, Section 5, gives the current path from d to the gnd side of each drawn plan. The default plan has one row, so no far row returns across it. The feed model holds the drain rail's loop over the ground bar for the row and tile plans, 4.48 pH for the row of 13 units and 2.2 pH less for a tile of them (doc/sizing.rst, Sections 3 and 7). The plan has not been chosen again on L and C together at the sized count (pending ``duris:review:R19``).
+     - The line ends over the middle of the array's spine, and the feed model gives the top stack, each row's hub stack by its share of the current and the rails' and spine's loop (doc/sizing.rst, Section 3). The sizer searches both plans at every count on their 3-port figures, which hold the feed's L and the array's C together, and takes the tile: at 9 units its feed is 2.82 pH against 4.57 pH for the row, and the row's best design holds isolation 0.35 dB worse and loses 0.37 dB more at ss (doc/sizing.rst, Section 6). The sized tile passes drc, lvs and pex in ``signoff run`` and is extracted by ``make wiring``.
    * - R20
      - A row whose ground metal is cut off from the labelled bar still passes LVS and extraction through the ring's substrate node, while on silicon it returns through the substrate.
      - high
@@ -131,12 +131,12 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - A via-stack stub return puts ant and gnd of duris_spdt on one net, which signoff refuses, and the plan's claim that duris_spdt's LVS drops the switch transistors was wrong.
      - high
      - A via-stack return comes with a cap_rfcmim DC block at ANT, counted in the 3-port model.
-     - Not built. The sizer still ends each stub in a 15 um cap_rfcmim and has no DC block at ANT (pending ``duris:review:R23``).
+     - The sizer weighs a via-stack return, with a cap_rfcmim DC block at ANT in the 3-port model, against 17 cap_rfcmim plates and feeds, and takes the via stack (doc/sizing.rst, Section 4). The branch cells then have no stub pin and no stub capacitor, so no cell has two ports on one net, and the via stack and the ANT block are drawn in duris_spdt, which is pending. tests/test_lines.py holds the via stack's R and L to a hand calculation.
    * - R24
      - On the RF model's extracted unit, a design sized on insertion loss fails isolation at ss, and signoff can prove the half-array fault only on a row that the design passes.
      - high
      - Isolation at ss and S11 and S22 are held first, and insertion loss is the row given up.
-     - Not built. The sizer still searches the least margin over every row (pending ``duris:review:R24``).
+     - The sizer holds isolation at ss and S11 and S22 at every corner first, with their margins, and makes insertion loss as low as it goes among the designs that hold them (doc/sizing.rst, Section 5), tested with designs that trade the rows in both orders. No swept design holds all three with the margins: 9 units miss isolation at ss by 0.07 dB and 10 units S22 at ff by 0.29 dB, while both meet the bare limits. Insertion loss and isolation stand in signoff/pending with the floor and three attempts.
    * - R25
      - The Q gain of narrower fingers appears only in one multi-finger device, not in one device a finger as Magic extracts it, so a sweep on the bare device would pick a worse unit.
      - medium

@@ -5,9 +5,9 @@ DURIS switch sizing
 1. Sized switch
 ===============
 
-``duris size`` (``make size``, also run by ``make``) chooses the unit count of each branch array and the frequency at which the stubs are tuned, from the extracted unit table (views/unit_table.csv), the array bus model (doc/unit_wiring.rst, Section 9), the line model of Section 2 and the kit's cap_rfcmim. It writes build/size/spdt.json, and the compiler takes both arrays' unit counts from that file. The design file holds the bands, port impedances, margins, largest unit count, tuning range, stub impedance, capacitor sizes and the longest allowed branch feed, and the limits come from the specification's limits file.
+``duris size`` (``make size``, also run by ``make``) chooses the unit count of each branch array, the stubs' tuning frequency, the stub's return, the array's floorplan and the unit, from the extracted unit table (views/unit_table.csv), the array bus model (doc/unit_wiring.rst, Section 9), the line model of Section 2, the feed model of Section 3 and the kit's cap_rfcmim. It writes build/size/spdt.json, from which the compiler takes the unit count, the plan, the stub return and the branch geometry. The design file holds the bands, port impedances, margins, largest unit count, tuning range, stub impedance, capacitor plates and feeds and the landing bound, and the limits come from the specification's limits file.
 
-The default design, sized by ``make size`` on 2026-12-22 on the kit's RF device model, is given below. Both branches are equal.
+The default design, sized by ``make size`` on 2026-12-22 after the stub returns, the middle feed and the new rule were built, is given below. Both branches are equal.
 
 .. list-table::
    :header-rows: 1
@@ -15,25 +15,27 @@ The default design, sized by ``make size`` on 2026-12-22 on the kit's RF device 
    * - quantity
      - value
    * - units a branch
-     - 13 units of 4 fingers of 5 um (260 um of gate)
+     - 9 units of 4 fingers of 5 um (180 um of gate), drawn as a 3 by 3 tile
    * - stub tuning frequency
-     - 79.50 GHz
+     - 81.00 GHz
    * - quarter-wave lines
      - 50 Ohm, 17.34 um wide, 560.0 um long, eps_eff 2.944
    * - stubs
-     - 50 Ohm, 17.34 um wide, 83.8 um long, 28.3 pH for the 141.8 fF the off array shows through its feed at tt
-   * - stub end
-     - cap_rfcmim of 15 um with a 2 um feed, +1.91 Ohm at 79.50 GHz, series resonance 69.0 GHz at tt
+     - 50 Ohm, 17.34 um wide, 140.5 um long, 44.0 pH for the 87.7 fF the off array shows through its feed at tt
+   * - stub return
+     - via stack from TopMetal2 to the Metal1 plane under a 17.34 um square, 0.046 Ohm and 1.40 pH
    * - DC blocks
-     - cap_rfcmim of 15 um with a 2 um feed
+     - cap_rfcmim of 15 um with a 2 um feed at TX and RX, and the same at ANT, because a via-stack return joins ANT to gnd in DC
    * - branch feed
-     - 0.22 Ohm and 6.72 pH at tt (landing 0.72 pH, hub stack 1.52 pH, drain rail 4.48 pH)
+     - 0.18 Ohm and 2.82 pH (top stack 0.90 pH, hub stacks 0.21 pH, drain rail and spine 1.72 pH), the line ending over the array's middle
+   * - link from node to DC block
+     - 10 um of 10 um wide TopMetal2, 0.20 Ohm and 3.62 pH at tt
    * - array at tt (bus model)
-     - Ron 3.03 Ohm, Coff 116.6 fF, off-state series resistance 3.34 Ohm
+     - Ron 3.91 Ohm, Coff 83.1 fF, off-state series resistance 4.19 Ohm
    * - array at ss_high (bus model)
-     - Ron 4.87 Ohm, Coff 118.5 fF, off-state series resistance 4.22 Ohm
+     - Ron 6.09 Ohm, Coff 85.5 fF, off-state series resistance 4.94 Ohm
 
-The array's units are the extracted unit on the RF model, with the change that tying every finger's body to gnd makes in it (doc/characterisation.rst, Section 3), because in the array the rings abut and hold the bodies. The 3-port model's worst figures of that run are listed below, each the worst point of 71 to 76 GHz and 81 to 86 GHz in 0.5 GHz steps over both switch states. The targets are the specification's limits with the design file's margins (1 dB on isolation, 0.5 dB on S11 and S22, none on insertion loss).
+The worst figures of the 3-port model in that run are listed below beside those of the sizing on the RF model before this change (13 units in a row, a 15 um capacitor stub end, a 6.72 pH feed). Each figure is the worst point of 71 to 76 GHz and 81 to 86 GHz in 0.5 GHz steps over both switch states. The targets are the specification's limits with the design file's margins (1 dB on isolation, 0.5 dB on S11 and S22, none on insertion loss).
 
 .. list-table::
    :header-rows: 1
@@ -44,29 +46,27 @@ The array's units are the extracted unit on the RF model, with the change that t
      - S11
      - S22
    * - tt
-     - 6.91 dB (86 GHz)
-     - 20.66 dB (86 GHz)
-     - -8.79 dB (86 GHz)
-     - -6.57 dB (71 GHz)
+     - 4.29 dB (6.91 dB before)
+     - 21.76 dB (20.66 dB)
+     - -13.07 dB (-8.79 dB)
+     - -11.87 dB (-6.57 dB)
    * - ss, high-resistance wiring
-     - 8.48 dB (86 GHz)
-     - 19.16 dB (86 GHz)
-     - -9.15 dB (86 GHz)
-     - -5.69 dB (86 GHz)
+     - 5.57 dB (8.48 dB)
+     - 18.93 dB (19.16 dB)
+     - -13.07 dB (-9.15 dB)
+     - -10.95 dB (-5.69 dB)
    * - ff, low-resistance wiring
-     - 6.13 dB (71 GHz)
-     - 21.36 dB (86 GHz)
-     - -7.33 dB (71 GHz)
-     - -5.66 dB (71 GHz)
+     - 3.45 dB (6.13 dB)
+     - 23.47 dB (21.36 dB)
+     - -13.09 dB (-7.33 dB)
+     - -11.57 dB (-5.66 dB)
    * - target
      - at most 4.0 dB
      - at least 19.0 dB
      - at most -10.5 dB
      - at most -10.5 dB
 
-The same sizing on the kit's default device model (``make size`` on 2026-12-21, before the RF model) gave 7.42, 9.66 and 7.19 dB of insertion loss, 20.67, 19.21 and 21.45 dB of isolation and -5.08, -4.28 and -4.26 dB of S22 at tt, ss and ff, also with 13 units. On the RF model the off array's Coff is 20 % lower, which moves the tuning to 79.50 GHz and brings S22 and the loss 1 to 1.5 dB closer, while its off-state series resistance is about twice as high.
-
-Isolation at ss is met from 13 to 27 units at each count's best tuning frequency. No unit count meets insertion loss, S11 and S22 at the same time, so the sizing stands with those three figures missed, each listed in signoff/pending under ``duris:size:``. Section 7 gives the terms that cost the most.
+S11 and S22 meet their targets at every corner. Isolation at ss is 0.07 dB short of its target and 0.93 dB inside the specification's 18 dB, and one unit more fails S22 at ff (Section 6). Insertion loss misses 4.0 dB at tt and ss and meets it at ff. Both misses stand in signoff/pending under ``duris:size:``, with the floor of Section 6 and the three attempts.
 
 2. Line model
 =============
@@ -106,7 +106,7 @@ The line's capacitance per length has not been compared with Magic's extraction 
 3. Branch feed
 ==============
 
-The branch feed is the series path from the line's end to the array, which the sign-off extraction carries without inductance. The line ends over the array's hub, and the design file bounds the landing between them (2 um of a 10 um TopMetal2 strip). The feed model gives three parts, listed below with the default design's figures at tt.
+The branch feed is the series path from the line's end to the array's units, which the sign-off extraction carries without inductance. The line ends right over the array's feed point, the middle of its TopMetal1 spine (doc/array_buses.rst, Section 6), so the design file's landing bound is 0 um. lines.array_feed gives three parts, listed below with the sized tile's figures at tt.
 
 .. list-table::
    :header-rows: 1
@@ -115,25 +115,27 @@ The branch feed is the series path from the line's end to the array, which the s
      - model
      - resistance
      - inductance
-   * - landing
-     - strip over the plane, R and L per length from the line model
-     - 0.040 Ohm
-     - 0.72 pH
-   * - hub stack
-     - Metal4 to TopMetal2 over the 6 by 4 um hub, Rosa's formula for a rectangular bar; only the six TopVia2 cuts count in R, because the bus model holds the hub below TopMetal1
+   * - top stack
+     - TopVia2 from the spine up to the line, Rosa's formula for a rectangular bar; only its cuts count in R, because the bus model holds the array from TopMetal1 down
      - 0.183 Ohm
-     - 1.52 pH
-   * - drain rail
-     - loop inductance of the Metal4 rail over the ground bar, by geometric mean distances, each segment weighted by the square of its share of the array's current
+     - 0.90 pH
+   * - hub stacks
+     - each row's stack from its rail up to the spine, weighted by the square of the row's share of the current
      - none (in the bus model)
-     - 4.48 pH
+     - 0.21 pH
+   * - drain rail and spine
+     - loop inductance of the rails over the ground bar and of the spine over the edge columns, by geometric mean distances, each segment weighted by the square of its share of the current
+     - none (in the bus model)
+     - 1.72 pH
 
-The rail's share grows with the row's length, from 3.05 pH at 9 units to 4.48 pH at 13, and a tile of the same 13 units gives a feed 2.2 pH lower (Section 7). Rosa's formula runs 29 % (0.09 pH) above the cross-section integral for a stack as short as the TopVia2 level alone, which is a listed miss of tests/test_lines.py. The Metal1 plane between the array's gnd side and the line's return, and the landing vias from the rail to each unit, are not modelled yet (pending ``duris:review:R12`` and ``duris:review:R19``).
+The feed is 2.82 pH, under the 3 pH target, against 6.72 pH for the row of 13 units that was sized before (landing 0.72, hub stack 1.52 and rail 4.48 pH). At 9 units the row gives 4.57 pH without a landing, and the tile of 13 units 3.25 pH. Rosa's formula runs above the cross-section integral for stacks as short as these, which is a listed miss of tests/test_lines.py. The Metal1 plane between the array's gnd side and the line's return is not modelled yet (pending ``duris:review:R12``).
 
-4. Capacitors
-=============
+The branch cell places its node pad over the feed point and reaches the DC block on TopMetal2 clear of the array (doc/branch_cells.rst, Section 1). The sizer carries that link as a series R and L from the line model between the node and the DC block, the shorter of the two ways the branch cell can draw it.
 
-The stub ends and DC blocks are the kit's cap_rfcmim, whose model holds the plate and feed inductance. duris/mim.py runs it in ngspice at each sign-off corner (cap_typ at 27 C, cap_wcs at 125 C, cap_bcs at -40 C) over one sweep that holds every band point and tuning frequency, as a one-port for the stub end and as a two-port Y matrix for the DC block. The 15 um plate with a 2 um feed gives the figures below.
+4. Capacitors and stub returns
+==============================
+
+The DC blocks, and the stub ends where the return is a capacitor, are the kit's cap_rfcmim, whose model holds the plate and feed inductance. duris/mim.py runs it in ngspice at each sign-off corner (cap_typ at 27 C, cap_wcs at 125 C, cap_bcs at -40 C) over one sweep that holds every band point and tuning frequency, as a one-port for the stub end and as a two-port Y matrix for the DC block. The 15 um plate with a 2 um feed gives the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -163,10 +165,53 @@ tests/test_mim.py compares the tt run with a hand calculation from the model's o
 
 The stub's far end is returned either by a cap_rfcmim of the sizer's plate and feed or by a via stack from TopMetal2 into the Metal1 plane. ``lines.stub_via_return`` gives the stack as a feed part, with the cuts that the layout code places over the stub end on every level and Rosa's formula over the height from the top of Metal1 to the bottom of TopMetal2. For a 17.34 um square it gives 0.0465 Ohm and 1.399 pH at tt, which tests/test_lines.py holds to a hand calculation within 0.01 %. Rosa's formula is the long-bar form and gives 15.5 % (0.19 pH) more than the integral over the cross-section for a bar this squat, a listed miss of tests/test_lines.py. tests/test_mim.py runs a 26 um plate on a 10 um feed at tt in a deck of its own, driven by a current, and holds mim.run's 78 GHz impedance (0.551 + j5.117 Ohm) to it within 2 %. The same plate on a 2 um feed (0.935 + j8.105 Ohm) and the ss and ff corners (+j5.299 and +j4.895 Ohm) lie outside that window.
 
+The stub's far end reaches the Metal1 plane either by a via stack or by a cap_rfcmim, and the sizer weighs every return on its 3-port figures. The via stack fills every cut level from TopMetal2 down to Metal1 under a square of the stub's width (lines.stub_via_return), 0.046 Ohm and 1.40 pH, held by a hand calculation in tests/test_lines.py. A via-stack return joins ANT to gnd in DC, so the model then puts a DC block of the same plate and feed in series with ANT (design review R23). The capacitors are the plates of the design file (10, 15, 26 and 40 um), each with the feeds of 2, 5, 10 and 20 um that fit it and with the widest feed it holds, run in ngspice at each corner as the DC blocks are. tests/test_mim.py compares the 26 um plate with a 10 um feed in a deck written apart from the sizer (0.551 + j5.117 Ohm at 78 GHz and tt). The best design of each return on the tile, from the same run, is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stub return
+     - units
+     - tuning
+     - least held margin
+     - insertion loss at ss
+   * - via stack, DC block at ANT
+     - 9
+     - 81.00 GHz
+     - -0.07 dB (isolation at ss)
+     - 5.57 dB
+   * - 10 um plate, 5 um feed
+     - 8
+     - 75.75 GHz
+     - -1.34 dB (S22 at ff)
+     - 5.49 dB
+   * - 15 um plate, 5 um feed
+     - 9
+     - 79.75 GHz
+     - -0.85 dB (S22 at ss)
+     - 5.62 dB
+   * - 26 um plate, 10 um feed
+     - 9
+     - 82.50 GHz
+     - -0.19 dB (isolation at ss)
+     - 5.41 dB
+   * - 40 um plate, 5 um feed
+     - 10
+     - 82.75 GHz
+     - -0.10 dB (S22 at ss)
+     - 5.57 dB
+   * - 40 um plate, 20 um feed
+     - 9
+     - 82.75 GHz
+     - -0.17 dB (isolation at ss)
+     - 5.33 dB
+
+The small plates sit near their own series resonance, whose reactance slope narrows the band and fails S22. The 40 um plates, whose resonance lies far below the band, come within 0.1 dB of the via stack and lose 0.24 dB less, but none holds every figure, and the via stack gives the greatest least margin. build/size/spdt.json lists all 18 returns.
+
 5. Model and rule
 =================
 
-The 3-port model is built in scikit-rf. Port 1 is ANT, which joins both quarter-wave lines. At each branch node the array sits behind its feed, the stub runs to its stub-end capacitor, and the DC block leads to port 2 (TX) or port 3 (RX). All ports are 50 Ohm. In the state TX on, the TX array is off and the RX array is on, and the other state is the mirror. Insertion loss is taken from the ANT port to the on port, isolation to the off port, S11 at ANT and S22 at the on port.
+The 3-port model joins ANT to both quarter-wave lines, through the ANT DC block where the stub return is a via stack. At each branch node the array sits behind its feed, the stub runs to its return, and the link and DC block lead to port 2 (TX) or port 3 (RX). All ports are 50 Ohm. In the state TX on, the TX array is off and the RX array is on, and the other state is the mirror. Insertion loss is taken from ANT to the on port, isolation to the off port, S11 at ANT and S22 at the on port.
 
 Each array is the bus model's figure at 78 GHz, fitted as a conductance with a parallel capacitance when on and as a series resistance and capacitance when off. The sizing corners and the wiring corners they take are listed below.
 
@@ -180,7 +225,7 @@ Each array is the bus model's figure at 78 GHz, fitted as a conductance with a p
    * - tt
      - tt, cap_typ, 27 C
      - nominal
-     - none (the stub is tuned here)
+     - S11, S22, insertion loss (the stub is tuned here)
    * - ss
      - ss, cap_wcs, 125 C
      - the kit's high-resistance variant at 125 C
@@ -190,158 +235,248 @@ Each array is the bus model's figure at 78 GHz, fitted as a conductance with a p
      - the low-resistance variant at -40 C
      - S11, S22, insertion loss
 
-For each unit count from 1 to the design file's largest (40), and for each tuning frequency from 74 to 90 GHz in 0.25 GHz steps, the stub is cut on tt figures. Its inductance is L = 1/(omega^2 C) at the tuning frequency, where C is the capacitance the off array shows at the node through its feed, so the feed enters the stub. Its length is l = lambda/(2 pi) atan((omega L - X)/Z), with X the stub end's reactance at the tuning frequency and Z the stub's impedance. The line impedance is Z0 = sqrt(ZL ZS), 50 Ohm for equal ports, and its length is a quarter wave at 78 GHz. A tuning frequency past the feed's series resonance with the array gives no stub and is skipped.
+For each plan (row and tile), unit count from 1 to the design file's largest (24), stub return and tuning frequency from 74 to 90 GHz in 0.25 GHz steps, the stub is cut on tt figures. Its inductance is L = 1/(omega^2 C) at the tuning frequency, where C is the capacitance the off array shows at the node through its feed, and its length is l = lambda/(2 pi) atan((omega L - X)/Z), with X the return's reactance at the tuning frequency and Z the stub's impedance. The line impedance is Z0 = sqrt(ZL ZS), and its length is a quarter wave at 78 GHz.
 
-The tuning frequency of greatest least margin is kept for each count. The smallest count that meets every checked figure is taken. Where no count does, the count of greatest least margin among those that meet isolation at ss is taken, and its misses are written with it. Where no count meets isolation at ss, the sizer stops with a message. A missed figure must stand in signoff/pending under ``duris:size:``, and a listed figure that is met fails the run too, so the list holds no stale row.
+The rule ranks designs as follows. Isolation at ss and S11 and S22 at every corner are held first, each with its margin. Among the designs that hold all of them, the one of least insertion loss (the worst over the three corners) wins. Where none holds them, the one of greatest least margin over those three figures wins, and then the one of less loss. The tuning of best rank is kept for each count, return and plan, and the design of best rank over all of them is the sizing. A missed figure must stand in signoff/pending under ``duris:size:``, and a listed figure that is met fails the run, so the list holds no stale row.
 
-The checks of the model are in tests/test_size.py. The 3-port S matrix is compared with a nodal analysis of the same parts written without scikit-rf, for both states, with one stub a branch and with one stub at ANT, within 1e-9. A test places the array of design review R4 at ss with a stub tuned at 78 GHz and finds its worst S22 at 86 GHz, and a higher tuning frequency lowers it by more than 0.5 dB. Worst points, worst states and least margins are fed unequal values in both orders, each target is tested just past its limit, and a garbled unit table, a missing limits row and an unknown pending item fail. The stub equations are held by a hand calculation and by the reference thesis's table, as follows.
+The search runs the parts through plain ABCD and Y matrices over every tuning at once, because scikit-rf's cascades took about 25 ms a switch state. The chosen design is then run again through scikit-rf, and the sizer stops if any worst figure differs by more than 1e-6 dB. A full ``make size`` takes about 90 s on one core.
+
+The checks are in tests/test_size.py. The nodal model, the scikit-rf network and a nodal analysis written in the test agree within 1e-9 in S for both states, with and without an ANT block. The rule is tested with designs that trade the rows in both orders: one that holds isolation (or S11, or S22) just inside its target and misses loss by 0.01 dB against one that misses it by 0.01 dB and meets loss, and the first must win in either order. Among held designs the lower loss wins and among missed ones the greater margin wins, again in both orders. A test places the array of design review R4 at ss with a stub tuned at 78 GHz, finds its worst S22 at 86 GHz and lowers it by more than 0.5 dB with a higher tuning frequency. Worst points, worst states, least margins and the worst loss are fed unequal values in both orders, each target is tested just past its limit, and a garbled unit table, a missing limits row and an unknown pending item fail. The stub equations are held by a hand calculation and by the reference thesis's table, as follows.
 
 The thesis "E-Band SPDT RF Switch for a Class F PA in III-V Nanowire MOSFET Technology" lists in Table 3.1 (Section 3.5) the stub inductance for five values of Coff at 78 GHz. tests/fixtures/cut_stub_table.py cuts that table from the reference copy into tests/fixtures/stub_table.txt, and tests/test_stub_table.py recomputes every row. 41.6 fF gives 100.08 pH against 100 pH, every row is within 0.08 % of its listed inductance, and every listed stub length in wavelengths is met within the table's rounding.
 
-6. Search
-=========
+6. Search and floor
+===================
 
-The least margin of each unit count at its best tuning frequency, from the same run, is listed below. Counts above 34 give no stub in the tuning range, because the feed resonates with the array below 74 GHz.
+The least held margin and the insertion loss of each unit count on the tile with a via-stack return, at each count's best tuning, are listed below from the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - units
-     - best tuning
-     - least margin
-     - figure of least margin
-   * - 5
-     - 83.75 GHz
-     - -3.81 dB
-     - isolation at ss
+     - tuning
+     - least held margin
+     - at the limits alone
+     - insertion loss at tt, ss, ff
    * - 7
-     - 83.75 GHz
-     - -2.03 dB
-     - isolation at ss
-   * - 8
-     - 82.50 GHz
-     - -1.58 dB
-     - insertion loss at ss
-   * - 9
      - 81.25 GHz
-     - -2.08 dB
-     - insertion loss at ss
+     - -1.60 dB (isolation at ss)
+     - -0.60 dB
+     - 3.78, 4.96, 3.01 dB
+   * - 8
+     - 81.00 GHz
+     - -0.79 dB (isolation at ss)
+     - +0.21 dB
+     - 4.01, 5.23, 3.20 dB
+   * - 9
+     - 81.00 GHz
+     - -0.07 dB (isolation at ss)
+     - +0.93 dB
+     - 4.29, 5.57, 3.45 dB
+   * - 10
+     - 81.75 GHz
+     - -0.29 dB (S22 at ff)
+     - +0.21 dB
+     - 4.57, 5.90, 3.69 dB
    * - 11
-     - 80.00 GHz
-     - -3.40 dB
-     - S22 at ss
-   * - 13
-     - 79.50 GHz
-     - -4.84 dB
-     - S22 at ff
-   * - 15
-     - 79.00 GHz
-     - -5.99 dB
-     - S22 at ff
-   * - 18
-     - 82.00 GHz
-     - -8.52 dB
+     - 81.75 GHz
+     - -1.04 dB (S22 at ff)
+     - -0.54 dB
+     - 4.86, 6.23, 3.94 dB
+
+Isolation at ss rises about 0.75 dB a unit, while S22 at ff falls about 0.75 dB a unit past 9, so 9 units hold both within 0.07 dB of the targets and 10 units within 0.29 dB. No count holds both with their margins. The row of 9 units gives 5.94 dB at ss and a held margin of -0.42 dB, because its rail adds 1.75 pH to the feed and its Ron at tt is 5 % higher (4.11 against 3.91 Ohm).
+
+The swept units of the characterisation were searched on the tile at counts of about the same gate width. Each swept unit takes the design unit's ratio between its nominal view and the high- and low-resistance and tied views, because only the design unit is extracted in those. The design unit stays unless a swept unit ranks better by more than the design file's unit_choice_db (0.1 dB). The swept units are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - unit
+     - units
+     - least held margin
      - insertion loss at ss
+   * - 4 fingers of 2.5 um
+     - 9
+     - -0.04 dB (S22 at ss)
+     - 5.74 dB
+   * - gate resistor 3 kOhm
+     - 9
+     - -0.05 dB (isolation at ss)
+     - 5.51 dB
+   * - 2 fingers of 10 um
+     - 9
+     - -0.06 dB (isolation at ss)
+     - 5.54 dB
+   * - 4 fingers of 5 um, 1.5 kOhm (design unit)
+     - 9
+     - -0.07 dB (isolation at ss)
+     - 5.57 dB
+   * - 2 fingers of 5 um, 3 kOhm
+     - 17
+     - -0.07 dB (isolation at ss)
+     - 5.48 dB
+   * - gate resistor 5 kOhm
+     - 9
+     - -0.10 dB (isolation at ss)
+     - 5.65 dB
+   * - gate resistor 20 kOhm
+     - 9
+     - -0.44 dB (isolation at ss)
+     - 5.86 dB
+   * - gate resistor 10 kOhm
+     - 9
+     - -0.46 dB (S22 at ss)
+     - 5.69 dB
+   * - 16 fingers of 1.25 um
+     - 8
+     - -0.75 dB (isolation at ss)
+     - 5.81 dB
 
-Below 13 units isolation at ss misses its target, and above 8 units the match and the loss fall faster than isolation rises. The count of least misses overall is 8, 1.6 dB short, and the rule takes 13 because isolation is the figure the sizer may not give up.
+The units lie within 0.1 dB of each other in held margin and loss, inside the error of their scaled corner views, so the design unit is kept.
 
-The same run compares one stub at ANT with one stub a branch, as the first case of the sizing study. The ANT stub's length is searched up to half a wave for the least worst insertion loss at tt (430 um), because no length at ANT tunes out arrays that sit a quarter wave away. It gives 10.39 dB of insertion loss and -4.27 dB of S11 at tt, against 6.91 and -8.79 dB with a stub at each branch node, which confirms the branch-node stubs of the plan.
+No design of the swept space (both plans, every count, every return, every swept unit, each at its best tuning) holds isolation, S11 and S22 with their margins, so the insertion-loss floor is given at the bare limits. The least insertion loss of a design tried that holds the three figures at their limits is 3.72 dB at tt and 4.84 dB at ss (15 units of 2 fingers of 5 um, a 40 um plate with a 5 um feed) and 2.96 dB at ff (8 units with a 3 kOhm gate resistor, a 40 um plate with a 10 um feed). At ss it is 0.84 dB above 4.0 dB. The off array's substrate loss and the lines' own loss set it (Section 7), and neither is a term that the layout can cut. The three recorded attempts are listed below.
 
-7. Loss and match terms
-=======================
+.. list-table::
+   :header-rows: 1
 
-study/sizing_levers.py takes the sized 13 units, changes one term at a time, retunes the stub and gives the worst figures (build/study/sizing/levers.csv, run on 2026-12-22 on the RF model). The results are listed below.
+   * - attempt
+     - design
+     - insertion loss at tt, ss, ff
+     - isolation at ss
+     - S22 worst
+   * - first sizing (make size, 2026-12-21)
+     - 13 units in a row, default device model, 15 um stub end, 6.7 pH feed
+     - 7.42, 9.66, 7.19 dB
+     - 19.21 dB
+     - -4.26 dB
+   * - RF-model re-size (make size, 2026-12-22)
+     - 13 units in a row, RF model, 15 um stub end, 6.7 pH feed
+     - 6.91, 8.48, 6.13 dB
+     - 19.16 dB
+     - -5.66 dB
+   * - this redesign (make size, 2026-12-22)
+     - 9 units as a tile, via-stack return with an ANT block, 2.8 pH feed
+     - 4.29, 5.57, 3.45 dB
+     - 18.93 dB
+     - -10.95 dB
+
+The same run compares one stub at ANT with one stub a branch, as the first case of the sizing study. The ANT stub's length is searched up to half a wave for the least worst insertion loss at tt (482 um). It gives 7.03 dB of insertion loss and -6.08 dB of S11 at tt, against 4.29 and -13.07 dB with a stub at each branch node.
+
+7. Loss budget
+==============
+
+study/sizing_levers.py splits the power incident at ANT at each corner's worst insertion-loss point into the share that each part takes, from the node voltages and currents of the sized switch (size.power_budget). The shares and the delivered power add up to one, and the delivered power equals the square of |S21| (tests/test_size.py). The dB column gives each term its share of the insertion loss in proportion to its power. The run of 2026-12-22 on the sizing of Section 1 (build/study/sizing/budget.csv) gives the budget below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - tt, 86 GHz, RX on
+     - ss, 86 GHz, TX on
+     - ff, 86 GHz, TX on
+   * - reflected at ANT
+     - 4.9 %, 0.34 dB
+     - 4.9 %, 0.38 dB
+     - 4.8 %, 0.30 dB
+   * - DC block at ANT
+     - 1.5 %, 0.10 dB
+     - 1.5 %, 0.12 dB
+     - 1.4 %, 0.09 dB
+   * - quarter-wave line
+     - 11.8 %, 0.81 dB
+     - 15.3 %, 1.18 dB
+     - 8.6 %, 0.54 dB
+   * - feed
+     - 0.8 %, 0.06 dB
+     - 0.7 %, 0.05 dB
+     - 1.0 %, 0.06 dB
+   * - off array
+     - 19.2 %, 1.31 dB
+     - 18.3 %, 1.41 dB
+     - 19.8 %, 1.24 dB
+   * - stub line
+     - 6.7 %, 0.46 dB
+     - 7.1 %, 0.55 dB
+     - 5.6 %, 0.35 dB
+   * - stub return
+     - 0.2 %, 0.01 dB
+     - 0.1 %, 0.01 dB
+     - 0.2 %, 0.01 dB
+   * - link and DC block at the port
+     - 0.8 %, 0.05 dB
+     - 0.6 %, 0.05 dB
+     - 0.9 %, 0.06 dB
+   * - leak into the on branch
+     - 16.9 %, 1.15 dB
+     - 23.7 %, 1.82 dB
+     - 12.5 %, 0.79 dB
+   * - insertion loss
+     - 4.29 dB
+     - 5.57 dB
+     - 3.45 dB
+
+The off array's series resistance, mostly the devices' own substrate network, is the largest single term, and the leak into the on branch comes next. At 86 GHz the quarter-wave line no longer turns the on array's short into an open, and the on branch takes that power in its line, array and port. The lines come third, because the thin Metal1 plane gives them a Q of about 12. The feed, the via-stack return, the link and the DC blocks together take under 0.3 dB.
+
+The same study removes one term at a time, retunes the stub and gives the worst figures (build/study/sizing/levers.csv), as listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - change
      - tuning
-     - IL at ss
+     - IL at tt, ss, ff
      - isolation at ss
      - S22 at ss
-     - IL at ff
-     - S22 at ff
    * - as sized
-     - 79.50 GHz
-     - 8.48 dB
-     - 19.16 dB
-     - -5.69 dB
-     - 6.13 dB
-     - -5.66 dB
+     - 81.00 GHz
+     - 4.29, 5.57, 3.45 dB
+     - 18.93 dB
+     - -10.95 dB
    * - no feed inductance
-     - 80.00 GHz
-     - 6.73 dB
-     - 19.36 dB
-     - -7.59 dB
-     - 4.89 dB
-     - -7.58 dB
+     - 81.25 GHz
+     - 4.03, 5.26, 3.22 dB
+     - 18.53 dB
+     - -11.80 dB
    * - no feed resistance
-     - 79.25 GHz
-     - 8.37 dB
-     - 19.40 dB
-     - -5.68 dB
-     - 6.00 dB
-     - -5.74 dB
-   * - lossless stub end
-     - 79.00 GHz
-     - 8.17 dB
-     - 19.10 dB
-     - -5.88 dB
-     - 5.33 dB
-     - -5.90 dB
-   * - lossless lines and stubs
-     - 78.50 GHz
-     - 6.54 dB
-     - 17.83 dB
-     - -6.23 dB
-     - 4.73 dB
-     - -6.19 dB
+     - 82.50 GHz
+     - 4.21, 5.49, 3.36 dB
+     - 19.08 dB
+     - -10.95 dB
+   * - lossless stub return
+     - 81.00 GHz
+     - 4.28, 5.55, 3.43 dB
+     - 18.93 dB
+     - -10.99 dB
+   * - lossless quarter-wave lines
+     - 82.25 GHz
+     - 3.34, 4.23, 2.79 dB
+     - 17.97 dB
+     - -10.30 dB
+   * - lossless stubs
+     - 81.00 GHz
+     - 3.68, 4.76, 3.01 dB
+     - 18.99 dB
+     - -12.83 dB
    * - no series resistance in the off array
-     - 79.00 GHz
-     - 5.58 dB
-     - 19.20 dB
-     - -5.10 dB
-     - 5.22 dB
-     - -5.25 dB
-   * - gate resistor 5 kOhm (the unit table's sweep)
-     - 79.00 GHz
-     - 8.52 dB
-     - 19.14 dB
-     - -5.48 dB
-     - 6.05 dB
-     - -5.61 dB
-   * - gate resistor 20 kOhm
-     - 79.00 GHz
-     - 8.62 dB
-     - 19.16 dB
-     - -5.37 dB
-     - 6.21 dB
-     - -5.38 dB
-   * - 2 fingers of 10 um a unit
-     - 79.50 GHz
-     - 8.24 dB
-     - 19.15 dB
-     - -5.83 dB
-     - 5.94 dB
-     - -5.81 dB
-   * - tile plan of the same units
-     - 79.25 GHz
-     - 7.63 dB
-     - 20.35 dB
-     - -6.15 dB
-     - 5.67 dB
-     - -6.19 dB
+     - 79.75 GHz
+     - 2.63, 3.49, 2.06 dB
+     - 19.39 dB
+     - -11.92 dB
+   * - no block link
+     - 81.75 GHz
+     - 4.29, 5.55, 3.44 dB
+     - 18.90 dB
+     - -10.76 dB
 
-No single term closes the gap. On the RF model the off array's series resistance costs most (2.9 dB of loss at ss), then the lines' own loss (1.9 dB) and the feed inductance (1.8 dB of loss and 1.9 dB of S22). The off array's series resistance is now mostly the devices' own substrate network, so a larger gate resistor does not recover it. A 5 or 20 kOhm resistor raises the unit's Coff more than its Q and loses 0.04 to 0.14 dB. The 2-finger unit of 10 um, the best Ron times Coff of the sweep, gains 0.24 dB. The tile plan of the same units, with a feed 2.2 pH shorter, gains 0.85 dB and 1.2 dB of isolation.
+No single term the layout controls closes the gap at ss. Only an off array without series resistance would meet 4.0 dB at every corner, and its resistance is the device's own.
 
 8. Not modelled
 ===============
 
 The model leaves out the items below, and each is a pending row or a listed miss.
 
-- duris_spdt is not drawn and the lines step does not read the drawn branches yet, so the feed is the design file's bound and the array's drawn plan, not a drawn branch (``duris:cell:duris_spdt``, ``duris:step:lines``). The extracted branch cells add 0.5 Ohm to the DC block and 0.7 Ohm to the stub end, which the sizer does not carry (doc/branch_cells.rst, Section 2).
+- duris_spdt is not drawn and the lines step does not read the drawn branches yet, so the lines, the stubs, the stub's via-stack return and the ANT DC block come from the sizing, not from a drawn layout (``duris:cell:duris_spdt``, ``duris:step:lines``). The extracted branch cells add about 0.5 Ohm to each DC block, which the sizer does not carry (doc/branch_cells.rst, Section 2).
 - The sp and acsk benches that would judge the figures on extracted branches are not written (``duris:bench:sp``, ``duris:bench:acsk``).
-- The bus model's Coff share at ss with high-resistance wiring runs 6 to 24 % below the extraction for rows of 6 to 26 units, and at ff with low-resistance wiring 17 to 27 % above it (views/bus_model.csv, tests/misses.txt).
-- The bus model's off-state series resistance is taken from the units, whose ring tie lowers it, and from the buses. At 13 units and tt it reads 3.34 Ohm against 3.38 Ohm extracted (make wiring).
-- The proof bench compares the sizer's array Coff with the compiled and extracted arrays at tt, ss and ff. The sizer is 0.21, 0.25 and 0.18 % high (doc/branch_cells.rst, Section 3). At tt its Ron of 3.03 Ohm is 2.5 % below make wiring's extraction of the 13-unit array (3.10 Ohm), which no bench checks.
+- The Metal1 plane between the array's gnd side and the line's return is not in the feed (``duris:review:R12``).
+- The swept units' high- and low-resistance and tied figures are scaled from the design unit's (Section 6).
+- The floor is taken over each design's best tuning, not over every tuning.

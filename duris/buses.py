@@ -259,7 +259,8 @@ def draw_plan(design, units):
     layout = canvas.new_layout()
     unit = unit_cell.draw_unit(layout, design)
     drawn = array_cell.draw_array(layout, unit, units, ARRAY, array_cell.Buses.from_design(design))
-    return drawn.anchors["plan"]
+    box = drawn.cell.bbox().to_dtype(layout.dbu)
+    return {**drawn.anchors["plan"], "box": (box.left, box.bottom, box.right, box.top)}
 
 
 # ------------------------------------------------------------------------------

@@ -71,7 +71,8 @@ def _buses(args):
 def _size(args):
     from . import size
     _delegate(size.main, [args.design, "--signoff", args.signoff, "--unit-table",
-                          args.unit_table, "--pending", args.pending, "--out", args.out])
+                          args.unit_table, "--pending", args.pending, "--out", args.out]
+              + (["--judge"] if args.judge else []))
 
 
 def _proof(args):
@@ -145,6 +146,8 @@ def main(argv=None):
     size_.add_argument("--unit-table", default="build/unit/unit_table.csv")
     size_.add_argument("--pending", default="signoff/pending")
     size_.add_argument("--out", default="build/size")
+    size_.add_argument("--judge", action="store_true",
+                       help="judge the written sizing against signoff/pending, without sizing")
     size_.set_defaults(run=_size)
 
     floor_ = commands.add_parser("floor", help="least array Coff of each floorplan")

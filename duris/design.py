@@ -105,6 +105,7 @@ SCHEMA = {
         "max_units": (int, 1),
         "tuning_ghz": (list, (float, 1e-3)),
         "tuning_step_ghz": (float, 1e-3),
+        "unit_choice_db": (float, 0.0),
     },
     "lines": {
         "metal": (str, STACK),
@@ -324,6 +325,10 @@ def _capacitor(path, where, plate, feed):
     return plate, feed
 
 
+# what the sizer reports of a via-stack return beside its kind
+VIA_FIGURES = {"name", "r_ohm", "l_h"}
+
+
 def read_stub_return(path, report):
     """Kind of the stub's return and, for a capacitor, its plate and feed."""
     found = report.get("stub_return")
@@ -334,7 +339,7 @@ def read_stub_return(path, report):
         raise DesignError(f"{path}: stub_return.kind {kind!r} is not one of "
                           f"{', '.join(STUB_RETURNS)}")
     if kind == VIA_RETURN:
-        extra = sorted(set(found) - {"kind"})
+        extra = sorted(set(found) - {"kind"} - VIA_FIGURES)
         if extra:
             raise DesignError(f"{path}: a via-stack return has no {', '.join(extra)}")
         return {"stub_return": kind}

@@ -9,6 +9,7 @@ import os
 import sys
 import tomllib
 from dataclasses import dataclass, replace
+from types import SimpleNamespace
 from pathlib import Path
 
 # one BLAS thread, so the figures do not change with the number of cores
@@ -162,6 +163,8 @@ class Branch:
     feed_r_ohm: float
     feed_l_h: float
     array: ArrayModel
+    link_r_ohm: float = 0.0
+    link_l_h: float = 0.0
 
 
 # ------------------------------------------------------------------------------
@@ -214,6 +217,12 @@ def branch_network(frequency, branch, on, port_ohm, stub=True):
     network = network ** lumped.shunt(array_network(frequency, branch, on, port_ohm))
     if stub:
         network = network ** lumped.shunt(stub_network(frequency, branch, port_ohm))
+    if branch.link_r_ohm or branch.link_l_h:
+        link = branch.link_r_ohm + 2j * math.pi * frequency.f * branch.link_l_h
+        series = numpy.zeros((len(frequency.f), 2, 2), dtype=complex)
+        series[:, 0, 0] = series[:, 1, 1] = link / (link + 2 * port_ohm)
+        series[:, 0, 1] = series[:, 1, 0] = 2 * port_ohm / (link + 2 * port_ohm)
+        network = network ** skrf.Network(frequency=frequency, s=series, z0=port_ohm)
     block = skrf.Network(frequency=frequency, s=skrf.network.y2s(branch.block, port_ohm), z0=port_ohm)
     return network ** block
 
@@ -287,12 +296,18 @@ def array_admittance(branch, frequency_hz, on):
                 + 1 / branch.array.admittance(frequency_hz, on))
 
 
+def branch_link(branch, frequency_hz):
+    return branch.link_r_ohm + 2j * math.pi * numpy.asarray(frequency_hz) * branch.link_l_h
+
+
 def branch_y(branch, frequency_hz, on, stub_y):
     """Y matrix entries (y11, y12, y21, y22) of line, node and DC block, ANT first."""
     a, b, c, d = _line_abcd(branch.line)
     node = array_admittance(branch, frequency_hz, on) + stub_y
-    # the shunt node after the line
+    # the shunt node after the line, then the link to the DC block
     a, b, c, d = a + b * node, b, c + d * node, d
+    link = branch_link(branch, frequency_hz)
+    a, b, c, d = a, a * link + b, c, c * link + d
     # the DC block from its Y matrix
     y11, y12, y21, y22 = (branch.block[:, 0, 0], branch.block[:, 0, 1],
                           branch.block[:, 1, 0], branch.block[:, 1, 1])
@@ -347,7 +362,7 @@ def s_figures(s, state):
 # ------------------------------------------------------------------------------
 
 BUDGET_TERMS = ("reflected", "antenna block", "line", "feed", "off array", "stub line",
-                "stub return", "DC block", "on branch")
+                "stub return", "block link", "DC block", "on branch")
 
 
 def _inverse_abcd(abcd, voltage, current):
@@ -413,8 +428,10 @@ def power_budget(tx, rx, state, port_ohm, frequency_hz, index, tx_stub_y, rx_stu
     found["stub return"] = float(abs(end_i) ** 2 * on.stub_end[index].real)
     found["stub line"] = _power(node_v, stub_i) - found["stub return"]
     block_i = node_i - array_i - stub_i
-    port_v, port_i = _inverse_abcd(_y_abcd(on.block[index]), node_v, block_i)
-    found["DC block"] = _power(node_v, block_i) - _power(port_v, port_i)
+    found["block link"] = float(abs(block_i) ** 2 * on.link_r_ohm)
+    block_v = node_v - block_i * complex(branch_link(on, frequency_hz[index]))
+    port_v, port_i = _inverse_abcd(_y_abcd(on.block[index]), block_v, block_i)
+    found["DC block"] = _power(block_v, block_i) - _power(port_v, port_i)
     found["delivered"] = _power(port_v, port_i)
     found["s21"] = float(abs(s[1 if state == "tx" else 2, 0]) ** 2)
     return found
@@ -470,11 +487,18 @@ class Targets:
             return getattr(self, figure) - self.match_margin
         return self.insertion_loss
 
-    def margin(self, figure, value):
-        """How far value is inside its target, in dB; negative where it misses."""
+    def margin(self, figure, value, bare=False):
+        """How far value is inside its target, or its limit where bare, in dB;
+        negative where it misses."""
+        target = getattr(self, figure) if bare else self.target(figure)
         if SENSES[figure] == "min":
-            return value - self.target(figure)
-        return self.target(figure) - value
+            return value - target
+        return target - value
+
+    def held_at_limits(self, worst_by_corner):
+        """Least margin of the held figures against the limits alone."""
+        return min(self.margin(figure, worst_by_corner[corner][figure][0], bare=True)
+                   for figure in HELD for corner in CHECKED[figure])
 
 
 def read_targets(limits_path, design):
@@ -680,6 +704,8 @@ class Fixed:
     returns: list
     landing: dict
     metal: str = "TopMetal2"
+    plane: str = "Metal1"
+    line_width_um: float = 0.0
 
 
 def stub_feeds_um(design, plate_um):
@@ -688,26 +714,6 @@ def stub_feeds_um(design, plate_um):
     widest = plate_um - mim.FEED_MARGIN_UM
     feeds = sorted({feed for feed in design["mim.stub_feeds_um"] if feed <= widest} | {widest})
     return feeds
-
-
-def via_return(stack, metal, plane, width_um):
-    """The via stack from the stub's metal down to the plane under a square of the
-    stub's width, every cut level filled."""
-    from . import lines
-    cuts = {via: cut_count(via, width_um, width_um) for via in lines_cut_names(stack, plane, metal)}
-    return lines.via_stack(stack, plane, metal, width_um, cuts, name="stub return")
-
-
-def lines_cut_names(stack, lower, upper):
-    """Via levels from lower up to upper metal."""
-    above = {low: (high, via) for (low, high), (via, _) in stack.vias.items()}
-    names, metal = [], lower
-    while metal != upper:
-        if metal not in above or len(names) > len(stack.vias):
-            raise SizeError(f"the ITF has no via path from {lower} up to {upper}")
-        metal, via = above[metal]
-        names.append(via)
-    return names
 
 
 def fixed_parts(design, config, limits_path, out, log=print):
@@ -759,7 +765,8 @@ def fixed_parts(design, config, limits_path, out, log=print):
     # stub returns: the via stack, then every capacitor plate and feed
     returns = []
     omega_band, omega_tuning = 2 * math.pi * band, 2 * math.pi * tunings
-    ends = {corner: via_return(stacks[corner], metal, plane, shapes["stub"]["width_um"])
+    ends = {corner: lines.stub_via_return(stacks[corner], shapes["stub"]["width_um"],
+                                          lower_metal=plane, upper_metal=metal)
             for corner in CORNERS}
     returns.append(StubReturn("via", 0.0, 0.0,
                               {corner: part.r_ohm + 1j * omega_band * part.l_h
@@ -797,7 +804,7 @@ def fixed_parts(design, config, limits_path, out, log=print):
             landing[corner] = []
 
     fixed = Fixed(band, tunings, port, targets, line, stub, stacks, wirings, block, returns,
-                  landing, metal)
+                  landing, metal, plane, shapes["line"]["width_um"])
     return fixed, shapes
 
 
@@ -814,9 +821,7 @@ def _corner_capacitor(capacitors, corner):
 
 def with_plan(design, plan):
     from . import design as design_file
-    values = {table: dict(keys) for table, keys in design.values.items()}
-    values["buses"]["plan"] = plan
-    return design_file.Design(name=design.name, values=values)
+    return design_file.with_plan(design, plan)
 
 
 @dataclass(frozen=True)
@@ -918,18 +923,46 @@ def cut_count(via, width_um, height_um):
         raise SizeError(str(error)) from None
 
 
-def branches(fixed, figures, plan, stub_return):
-    """One branch per sizing corner, the stub not yet cut to length."""
+def feeds(fixed, plan):
+    """Series R and L of the feed at each sizing corner."""
     from . import lines
+    return {corner: lines.feed(feed_parts(fixed, plan, corner)) for corner in CORNERS}
+
+
+def block_link(fixed, plan, design, corner):
+    """The TopMetal2 link from the node pad over the array's feed point to the DC
+    block's via patch, the shorter way the branch cell can draw it."""
+    from . import branch_cell, lines
+    width = fixed.line_width_um
+    x, y = plan["d"]
+    node = (x - width / 2, y - width / 2, x + width / 2, y + width / 2)
+    geometry = SimpleNamespace(via_patch=design["branch.via_patch_um"],
+                               clear=design["branch.clear_um"],
+                               block_plate=design["mim.block_um"])
+    length = min(link.length_um for link in branch_cell.block_links(node, plan["box"],
+                                                                     geometry).values())
+    strip = lines.strip(fixed.stacks[corner], fixed.metal, design["branch.via_patch_um"],
+                        plane=fixed.plane)
+    return lines.strip_feed(strip, max(length, 1e-3), FREQUENCY_HZ, name="block link")
+
+
+def links(fixed, plan, design):
+    return {corner: block_link(fixed, plan, design, corner) for corner in CORNERS}
+
+
+def branches(fixed, figures, plan, stub_return, feed_by_corner=None, link_by_corner=None):
+    """One branch per sizing corner, the stub not yet cut to length."""
+    feed_by_corner = feed_by_corner or feeds(fixed, plan)
     found = {}
     for corner, wiring_name in CORNERS.items():
         array = figures[wiring_name]
-        parts = feed_parts(fixed, plan, corner)
-        resistance, inductance = lines.feed(parts)
+        resistance, inductance = feed_by_corner[corner]
+        link = None if link_by_corner is None else link_by_corner[corner]
         found[corner] = Branch(fixed.line[corner], fixed.stub[corner], stub_return.z_end[corner],
                                fixed.block[corner], resistance, inductance,
                                ArrayModel.from_figures(array["ron_ohm"], array["xon_ohm"],
-                                                       array["coff_f"], array["rser_off_ohm"]))
+                                                       array["coff_f"], array["rser_off_ohm"]),
+                               link.r_ohm if link else 0.0, link.l_h if link else 0.0)
     return found
 
 
@@ -1013,7 +1046,7 @@ def best_tuning(fixed, branch_by_corner, stub_ohm, stub_eps_eff, stub_return=Non
         key = rank(least, loss)
         if best is None or key > best["rank"]:
             best = {"stub": stub, "least": least, "misses": misses, "loss": loss, "rank": key,
-                    "worst": worst}
+                    "worst": worst, "limit_margin": fixed.targets.held_at_limits(worst)}
     if best is None:
         raise SizeError("no tuning frequency gives a stub for this array and feed")
     best["branches"] = {corner: with_stub(branch, best["stub"].length_m)
@@ -1033,6 +1066,7 @@ def _tried_row(units, plan, stub_return, unit, found):
             "tuning_hz": found["stub"].tuning_hz, "least_margin_db": margin, "figure": figure,
             "corner": corner, "value_db": value, "frequency_hz": frequency, "state": state,
             "held": held_met(found), "loss_db": loss[3], "loss_corner": loss[2],
+            "limit_margin_db": found["limit_margin"],
             "loss_by_corner_db": {name: found["worst"][name]["insertion_loss"][0]
                                   for name in CORNERS}}
 
@@ -1054,9 +1088,12 @@ def search_counts(design, config, unit_table, fixed, shapes, plan, choice, count
             log(f"size: {units:>3} units, {plan}, {choice.name}: {error}")
             continue
         by_return = {}
+        feed_by_corner = feeds(fixed, drawn)
+        link_by_corner = links(fixed, drawn, design)
         for stub_return in fixed.returns:
             try:
-                found = best_tuning(fixed, branches(fixed, figures, drawn, stub_return),
+                found = best_tuning(fixed, branches(fixed, figures, drawn, stub_return,
+                                                    feed_by_corner, link_by_corner),
                                     shapes["stub"]["ohms"], shapes["stub"]["eps_eff"],
                                     stub_return)
             except SizeError:
@@ -1150,6 +1187,27 @@ def _return_json(stub_return):
     return found
 
 
+def better_units(ranked, tolerance_db):
+    """Swept units that beat the design file's unit by more than the tolerance:
+    in held margin, or, where the held margins are within it, in loss."""
+    base = next((row for row in ranked if row["unit"] == "base"), None)
+    if base is None:
+        raise SizeError("the unit ranking holds no row of the design file's unit")
+    found = []
+    for row in ranked:
+        if row["unit"] == "base":
+            continue
+        if base["held"] and not row["held"]:
+            continue
+        gained = row["held_margin_db"] - base["held_margin_db"]
+        if base["held"] and row["held"]:
+            gained = 0.0
+        if gained > tolerance_db or (abs(gained) <= tolerance_db
+                                     and base["loss_db"] - row["loss_db"] > tolerance_db):
+            found.append(row)
+    return found
+
+
 def best_of(tried, **match):
     """The row of best rank among the tried rows that match."""
     rows = [row for row in tried if all(row[key] == value for key, value in match.items())]
@@ -1160,12 +1218,14 @@ def best_of(tried, **match):
                                       -row["units"]))
 
 
-def floor(tried):
+def floor(tried, at_limits=False):
     """Least insertion loss at each corner of any design tried that holds
-    isolation, S11 and S22 with their margins, and the design that gives it."""
+    isolation, S11 and S22 with their margins, or at their limits alone, and
+    the design that gives it."""
     found = {}
     for corner in CORNERS:
-        held = [row for row in tried if row["held"]]
+        held = [row for row in tried
+                if (row["limit_margin_db"] >= 0 if at_limits else row["held"])]
         if not held:
             found[corner] = None
             continue
@@ -1218,6 +1278,8 @@ def report(design, source, searched, fixed, shapes, feeds, compared, figures_all
                   for plan in sorted({row["plan"] for row in tried})},
         "units": searched["units_ranked"],
         "floor": floor(tried),
+        "floor_at_limits": floor(tried, at_limits=True),
+        "unit_tolerance_db": design["switch.unit_choice_db"],
         "antenna_stub": compared,
         "search": tried,
     }
@@ -1287,6 +1349,14 @@ def text_report(sizing):
             lines.append(f"  {corner:<7} {row['loss_db']:5.2f} dB, {row['units']} units, "
                          f"{row['plan']}, {row['return']}, {row['unit']}, tuned at "
                          f"{row['tuning_hz'] / 1e9:.2f} GHz")
+    lines += ["", "  the same, holding isolation, S11 and S22 at their limits without the margins:"]
+    for corner, row in sizing["floor_at_limits"].items():
+        if row is None:
+            lines.append(f"  {corner:<7} none holds them")
+        else:
+            lines.append(f"  {corner:<7} {row['loss_db']:5.2f} dB, {row['units']} units, "
+                         f"{row['plan']}, {row['return']}, {row['unit']}, tuned at "
+                         f"{row['tuning_hz'] / 1e9:.2f} GHz")
     lines.append("")
     lines.append(f"  one stub at ANT instead of one a branch, "
                  f"{sizing['antenna_stub']['length_um']:.0f} um long:")
@@ -1310,13 +1380,16 @@ def size(design, config, limits_path, unit_table, out, source, log=print):
                                   searched["units"])
 
     from . import lines
-    feeds = {}
+    feed_report = {}
     for corner in CORNERS:
         parts = feed_parts(fixed, plan, corner)
         resistance, inductance = lines.feed(parts)
-        feeds[corner] = {"r_ohm": resistance, "l_h": inductance,
-                         "parts": [{"kind": part.kind, "name": part.name, "r_ohm": part.r_ohm,
-                                    "l_h": part.l_h} for part in parts]}
+        link = block_link(fixed, plan, design, corner)
+        feed_report[corner] = {"r_ohm": resistance, "l_h": inductance,
+                               "parts": [{"kind": part.kind, "name": part.name,
+                                          "r_ohm": part.r_ohm, "l_h": part.l_h}
+                                         for part in parts],
+                               "block_link": {"r_ohm": link.r_ohm, "l_h": link.l_h}}
 
     # the chosen design again through scikit-rf
     frequency = frequency_axis(fixed.band_hz)
@@ -1338,7 +1411,7 @@ def size(design, config, limits_path, unit_table, out, source, log=print):
                 "figures": _figures_json(evaluate(moved, list(CORNERS), frequency,
                                                   fixed.port_ohm, antenna_stub=True,
                                                   antenna_block=antenna_block))}
-    return report(design, source, searched, fixed, shapes, feeds, compared, figures_all)
+    return report(design, source, searched, fixed, shapes, feed_report, compared, figures_all)
 
 
 # the search's nodal model and scikit-rf, on the chosen design
@@ -1374,10 +1447,14 @@ def main(argv=None):
     parser.add_argument("--unit-table", default="build/unit/unit_table.csv")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--out", default="build/size")
+    parser.add_argument("--judge", action="store_true",
+                        help="judge the written report against signoff/pending, without sizing")
     args = parser.parse_args(argv)
 
     out = Path(args.out)
     target = out / "spdt.json"
+    if args.judge:
+        return judge_report(target, args.pending)
     target.unlink(missing_ok=True)
     out.mkdir(parents=True, exist_ok=True)
     try:
@@ -1396,11 +1473,16 @@ def main(argv=None):
     target.write_text(json.dumps(sizing, indent=2) + "\n")
     print(text_report(sizing))
     print(f"size: wrote {target}")
+    report_verdicts(sizing)
+    return 0
+
+
+def report_verdicts(sizing):
+    """Print each verdict and return 1 where a figure or the unit choice fails."""
     status = 0
-    first = sizing["units"][0]["unit"]
-    if first != "base":
-        print(f"size: FAIL, the swept unit {first} ranks above the design file's unit; "
-              "the design file's [unit] must describe the unit of best rank")
+    for row in better_units(sizing["units"], sizing["unit_tolerance_db"]):
+        print(f"size: FAIL, the swept unit {row['unit']} ranks above the design file's unit by "
+              f"more than switch.unit_choice_db; the design file's [unit] must describe it")
         status = 1
     for figure, state in sizing["verdicts"].items():
         if state == "failed":
@@ -1413,6 +1495,25 @@ def main(argv=None):
             status = 1
         elif state == "open":
             print(f"size: open, {figure} misses its target (listed in signoff/pending)")
+    return status
+
+
+def judge_report(path, pending_path):
+    """The verdicts of a written sizing against the present pending list, which
+    make check runs, so that a sizing run on a patched copy still writes its report."""
+    try:
+        sizing = json.loads(Path(path).read_text())
+        pending = read_pending(pending_path)
+        sizing["verdicts"] = verdicts([(miss["margin_db"], miss["figure"])
+                                       for miss in sizing["misses"]], pending)
+        status = report_verdicts(sizing)
+    except FileNotFoundError:
+        print(f"size: FAIL, no sizing report {path}, run make size first")
+        return 1
+    except (json.JSONDecodeError, KeyError, TypeError, SizeError) as error:
+        print(f"size: FAIL, {path} is not a readable sizing report ({error})")
+        return 1
+    print("size: PASS, every miss is listed" if status == 0 else "size: FAIL")
     return status
 
 

@@ -216,17 +216,22 @@ def test_array_table_of_any_form_fails(root, tmp_path):
 
 def test_new_tables_read(design):
     assert design["switch.bands_ghz"] == [71.0, 76.0, 81.0, 86.0]
-    assert design["switch.max_units"] == 40
+    assert design["switch.max_units"] == 24
     assert design["switch.tuning_ghz"] == [74.0, 90.0]
     assert (design["lines.metal"], design["lines.plane"]) == ("TopMetal2", "Metal1")
-    assert (design["mim.stub_um"], design["mim.block_um"]) == (15.0, 15.0)
+    assert design["mim.stub_plates_um"] == [10.0, 15.0, 26.0, 40.0]
+    assert design["mim.stub_feeds_um"] == [2.0, 5.0, 10.0, 20.0]
+    assert design["mim.block_um"] == 15.0
+    assert design["switch.unit_choice_db"] == 0.1
     assert design["feed.landing_width_um"] == 10.0
 
 
 @pytest.mark.parametrize("dotted, value", [
     ("switch.isolation_margin_db", 0.0),
     ("switch.max_units",           1),
-    ("mim.stub_um",                7.0),
+    ("mim.stub_plates_um",         [7.0]),
+    ("mim.stub_feeds_um",          [1.0]),
+    ("switch.unit_choice_db",      0.0),
     ("mim.block_um",               7.0),
     ("feed.landing_width_um",      2.0),
     ("feed.longest_um",            0.0),

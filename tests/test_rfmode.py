@@ -151,12 +151,15 @@ def test_built_cells_pass(tmp_path):
                           timeout=900)
     lines = done.stdout.splitlines()
     assert done.returncode == 0, done.stdout + done.stderr
-    assert lines[-1] == "rfmode: PASS, 424 of 424 fingers in 10 netlists"
+    # the unit's 4 fingers and 4 a unit in each array and branch, extracted and schematic
+    units = json.loads((ROOT / "build" / "size" / "spdt.json").read_text())["arrays"]["rx"]["units"]
+    fingers = 2 * (4 + 4 * 4 * units)
+    assert lines[-1] == f"rfmode: PASS, {fingers} of {fingers} fingers in 10 netlists"
 
     record = json.loads((tmp_path / "rfmode.json").read_text())
-    expected = {cell: 4 if cell == "duris_unit" else 52 for cell in CELLS}
+    expected = {cell: 4 if cell == "duris_unit" else 4 * units for cell in CELLS}
     for view in ("extracted", "schematic"):
         rows = {Path(row["netlist"]).stem: (row["fingers"], row["rfmode"])
                 for row in record["netlists"] if row["view"] == view}
         assert rows == {cell: (count, count) for cell, count in expected.items()}
-        assert sum(count for count, _ in rows.values()) == 4 + 4 * 52
+        assert sum(count for count, _ in rows.values()) == 4 + 4 * 4 * units

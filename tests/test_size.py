@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import dataclasses
+import json
 import math
 
 import numpy
@@ -443,6 +444,8 @@ def patch_arrays(monkeypatch, unit_ron):
     monkeypatch.setattr(size, "array_models", array_models)
     monkeypatch.setattr(size, "with_plan", lambda design, plan: design)
     monkeypatch.setattr(size, "feed_parts", lambda fixed, plan, corner: [])
+    monkeypatch.setattr(size, "links", lambda fixed, plan, design: {corner: None
+                                                                    for corner in size.CORNERS})
     import duris.lines as lines
     monkeypatch.setattr(lines, "feed", lambda parts: (0.05, 1e-12), raising=False)
 
@@ -601,3 +604,48 @@ def test_power_budget_of_a_resistor_at_ant_by_hand():
     found = size.power_budget(part, part, "tx", PORT, BAND_HZ, 2, stub, stub, resistor)
     assert found["antenna block"] == pytest.approx(abs(1 - s[0, 0]) ** 2 / PORT, rel=1e-9)
     assert found["antenna block"] == pytest.approx(1 / 51, rel=0.1)
+
+
+def unit_row(name, margin, loss):
+    return {"unit": name, "held_margin_db": margin, "held": margin >= 0, "loss_db": loss}
+
+
+@pytest.mark.parametrize("order", (0, 1))
+def test_a_swept_unit_must_beat_the_design_unit_by_the_tolerance(order):
+    rows = [unit_row("base", -0.07, 5.57), unit_row("margin_just_past", 0.04, 5.6),
+            unit_row("margin_just_short", 0.02, 5.6), unit_row("loss_just_past", -0.05, 5.45),
+            unit_row("loss_just_short", -0.05, 5.48)]
+    if order:
+        rows.reverse()
+    assert [row["unit"] for row in size.better_units(rows, 0.1)] == ["margin_just_past",
+                                                                      "loss_just_past"][::1 - 2 * order]
+    held = [unit_row("base", 0.2, 5.0), unit_row("unheld", -0.01, 4.0),
+            unit_row("lower", 0.1, 4.89), unit_row("close", 0.9, 4.95)]
+    assert [row["unit"] for row in size.better_units(held, 0.1)] == ["lower"]
+    with pytest.raises(size.SizeError):
+        size.better_units(held[1:], 0.1)
+
+
+# ------------------------------------------------------------------------------
+# Judging a written sizing
+# ------------------------------------------------------------------------------
+
+def written(tmp_path, misses, units=None):
+    sizing = {"misses": [{"figure": figure, "margin_db": -0.1} for figure in misses],
+              "units": units or [unit_row("base", -0.07, 5.57)], "unit_tolerance_db": 0.1}
+    path = tmp_path / "spdt.json"
+    path.write_text(json.dumps(sizing))
+    return path
+
+
+def test_judge_report(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("duris:size:isolation  short\n")
+    assert size.judge_report(written(tmp_path, ["isolation"]), pending) == 0
+    assert size.judge_report(written(tmp_path, ["isolation", "s22"]), pending) == 1
+    assert size.judge_report(written(tmp_path, []), pending) == 1
+    better = [unit_row("base", -0.07, 5.57), unit_row("wide", 0.1, 5.5)]
+    assert size.judge_report(written(tmp_path, ["isolation"], better), pending) == 1
+    assert size.judge_report(tmp_path / "missing.json", pending) == 1
+    (tmp_path / "spdt.json").write_text("{\"misses\": [")
+    assert size.judge_report(tmp_path / "spdt.json", pending) == 1
