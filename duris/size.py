@@ -1341,19 +1341,15 @@ def text_report(sizing):
         lines.append(f"  {row['unit']:<12}{row['units']:>3} units, {row['return']:<32} held "
                      f"margin {row['held_margin_db']:+6.2f} dB ({row['held_figure']} at "
                      f"{row['held_corner']}), IL {row['loss_db']:5.2f} dB")
-    lines += ["", "  least insertion loss of any design tried that holds isolation, S11 and S22:"]
-    for corner, row in sizing["floor"].items():
-        if row is None:
-            lines.append(f"  {corner:<7} none holds them")
-        else:
-            lines.append(f"  {corner:<7} {row['loss_db']:5.2f} dB, {row['units']} units, "
-                         f"{row['plan']}, {row['return']}, {row['unit']}, tuned at "
-                         f"{row['tuning_hz'] / 1e9:.2f} GHz")
-    lines += ["", "  the same, holding isolation, S11 and S22 at their limits without the margins:"]
-    for corner, row in sizing["floor_at_limits"].items():
-        if row is None:
-            lines.append(f"  {corner:<7} none holds them")
-        else:
+    for key, title in (("floor", "least insertion loss of any design tried that holds "
+                                 "isolation, S11 and S22:"),
+                       ("floor_at_limits", "the same, holding isolation, S11 and S22 at their "
+                                           "limits without the margins:")):
+        lines += ["", f"  {title}"]
+        for corner, row in sizing[key].items():
+            if row is None:
+                lines.append(f"  {corner:<7} none holds them")
+                continue
             lines.append(f"  {corner:<7} {row['loss_db']:5.2f} dB, {row['units']} units, "
                          f"{row['plan']}, {row['return']}, {row['unit']}, tuned at "
                          f"{row['tuning_hz'] / 1e9:.2f} GHz")
