@@ -324,7 +324,7 @@ In the default row every drain current flows along the rail and straight down th
 6. Feed point and branch feed
 =============================
 
-The line's end lands over port d, which the array compiler places at the middle of the spine. With an odd number of rows, d is on the middle row's hub and the line lands on that hub's TopMetal1. With an even number, d lies between the two middle hubs, and a TopMetal1 pad of the hub's size is drawn there, grown to meet a hub nearer than the TopMetal1 space of 1.64 um (TM1.b). The single row is the one-row case of the same rule. The tile of 13 units is 5 columns by 3 rows (rows of 5, 5 and 3 units, 36.95 um by 28.71 um, 1061 um2), with d 11.655 um above the base of the first row. The tile of 15 units is 4 by 4, with the pad from 13.435 um to 18.18 um above that base.
+The line's end lands over port d, which the array compiler places at the middle of the spine. With an odd number of rows, d is on the middle row's hub and the line lands on that hub's TopMetal1. With an even number, d lies between the two middle hubs, and a TopMetal1 pad of the hub's size is drawn there, grown to meet a hub nearer than the TopMetal1 space of 1.64 um (TM1.b). The single row is the one-row case of the same rule. Since the sizing of 2026-12-22 the design file also gives a landing pad (buses.feed_pad_um, 10 by 12 um), drawn at d wherever it is larger than the hub and merged with the spine and the hubs it meets, because the 6 cuts of TopVia2 that fit a 6 by 4 um hub put 0.18 Ohm in series with the array, where the pad's 30 cuts put 0.04 Ohm (doc/sizing.rst, Section 3). The figures below were taken before the pad. The tile of 13 units is 5 columns by 3 rows (rows of 5, 5 and 3 units, 36.95 um by 28.71 um, 1061 um2), with d 11.655 um above the base of the first row. The tile of 15 units is 4 by 4, with the pad from 13.435 um to 18.18 um above that base.
 
 ``lines.array_feed`` gives the parts of the branch feed from the drawn plan, from the line's end down to the units, and ``size.feed_parts`` puts the landing strip of the design file (feed.longest_um) ahead of them. The parts are listed in the table below.
 

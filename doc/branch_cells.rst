@@ -192,7 +192,7 @@ Coff comes from the Y11 testbench of ``make wiring`` (imaginary part of Y11 over
 
 Because the compiled netlist always gives the least Coff, the spread would pass a sizer that left out the buses (design review R21). The bench therefore also prints sizer_coff_error_pct, the magnitude of the sizer's error against the extracted array, and the project's own row sizer_coff_error in signoff/spdt.toml holds it within 3 %, the stub's tuning window. The fault no_bus_capacitance patches a copy of the bus model so that it leaves the buses' capacitance out, sizes again and must fail that row.
 
-Every finger that the bench simulates is on the kit's RF model. The compiled netlist is written as one device a finger with pre_layout=0 (doc/characterisation.rst, Section 2), the form that the extraction gives, so that the spread measures the layout and not the form. The figures of the proof bench in ``make check`` at each corner (2026-12-22, the sized 3 by 3 tile of 9 units) are given below, for the compiled netlist in that form. TX and RX are the same plan and agree, and the RX figures are shown.
+Every finger that the bench simulates is on the kit's RF model. The compiled netlist is written as one device a finger with pre_layout=0 (doc/characterisation.rst, Section 2), the form that the extraction gives, so that the spread measures the layout and not the form. The figures of the proof bench in ``make check`` at each corner (2026-12-22, the sized 6 by 3 tile of 17 2-finger units) are given below, for the compiled netlist in that form. TX and RX are the same plan and agree, and the RX figures are shown.
 
 .. list-table::
    :header-rows: 1
@@ -206,30 +206,30 @@ Every finger that the bench simulates is on the kit's RF model. The compiled net
      - coff_spread_pct
      - sizer_coff_error_pct
    * - tt
-     - 83.07
-     - 66.19
-     - 81.41
+     - 89.13
+     - 63.58
+     - 88.04
      - 0
-     - 25.50
-     - 2.04
+     - 40.19
+     - 1.25
    * - ss
-     - 85.85
-     - 69.06
-     - 84.10
+     - 91.87
+     - 66.40
+     - 90.74
      - 0
-     - 24.32
-     - 2.08
+     - 38.36
+     - 1.25
    * - ff
-     - 81.52
-     - 64.59
-     - 79.92
+     - 87.62
+     - 62.02
+     - 86.55
      - 0
-     - 26.22
-     - 2.00
+     - 41.28
+     - 1.24
 
-The row of 13 units that was sized before read 21.98, 20.79 and 22.70 % of spread and a sizer error of 0.21, 0.25 and 0.18 % (``signoff sim signoff/spdt.toml proof``, 2026-12-22). The tile's bus model overstates its buses' Coff by about 10 % of their share (doc/array_buses.rst, Section 6), which moves the sizer error to 2 %, still inside the 3 % of sizer_coff_error.
+The row of 13 4-finger units that was sized before read 21.98, 20.79 and 22.70 % of spread and a sizer error of 0.21, 0.25 and 0.18 % (``signoff sim signoff/spdt.toml proof``, 2026-12-22), and a 3 by 3 tile of 9 4-finger units, on the way to the present sizing, 25.5, 24.3 and 26.2 % with a sizer error of 2.0 %. The 2-finger unit carries more wiring of its own against its smaller device, so the spread grew, while the sizer stays within 1.3 % of the extraction.
 
-The same bench on a scratch copy whose compiled netlist was one device of 4 fingers (unit.netlist_form = "multi", the kit's default pre_layout=1) read 97.95, 100.09 and 97.54 fF compiled, and a spread of 19.06, 20.38 and 17.36 % at tt, ss and ff. That form's smaller spread comes from the kit's estimate of the wiring, which pre_layout=1 adds to the schematic device, not from the layout, so the finger form is kept. Under either form coff_agreement is missed at every corner, because the extracted arrays sit 21 to 26 % over their schematic, which is the wiring budget that three recorded layout attempts have not met (doc/array_buses.rst, Section 4). It stays on signoff/pending with these figures.
+The same bench on a scratch copy whose compiled netlist was one device of 4 fingers (unit.netlist_form = "multi", the kit's default pre_layout=1) read 97.95, 100.09 and 97.54 fF compiled, and a spread of 19.06, 20.38 and 17.36 % at tt, ss and ff. That form's smaller spread comes from the kit's estimate of the wiring, which pre_layout=1 adds to the schematic device, not from the layout, so the finger form is kept. Under either form coff_agreement is missed at every corner, because the extracted arrays sit 21 to 41 % over their schematic, which is the wiring budget that three recorded layout attempts have not met (doc/array_buses.rst, Section 4). It stays on signoff/pending with these figures.
 
 The sizer's array Coff first read 3.3 % and 3.6 % low at tt and ss on the RF model, past the 3 % of sizer_coff_error. The lone unit's body returns to its one gnd label through the ring (53.6 Ohm at tt), while in the array the rings abut and the ground bars hold them. Tying every finger's body to gnd raises the lone extracted unit from 7.73 to 8.04 fF, and the same tie moves the extracted array by only 0.6 fF, so the units in the array are nearly tied already. The bus model now takes that change from the unit table's tied view, and the sizer agreed with the extraction of the row of 13 within 0.3 % at every corner.
 

@@ -5,7 +5,7 @@ DURIS unit-cell characterisation
 1. Unit and figures
 ===================
 
-The switch unit duris_unit is one sg13_lv_nmos of 4 fingers of 5 um (l = 0.13 um) with a straight 1.5 kOhm rppd in its gate and a closed ptap ring, as set in designs/spdt_78g.toml. Every switch finger is simulated on the kit's RF model, sg13_lv_nmos with rfmode=1 (Section 2). ``duris characterise`` (``make characterise``, also run by ``make``) measures it in ngspice and writes the table that the sizer reads. Each figure is taken from the sign-off unit bench, benches/unit.sp, so the table and the ``unit`` bench of ``signoff run`` compute the same quantities in the same deck.
+The switch unit duris_unit is one sg13_lv_nmos of 2 fingers of 5 um (l = 0.13 um) with a straight 6 kOhm rppd in its gate and a closed ptap ring, as set in designs/spdt_78g.toml. It was the 4-finger unit with 1.5 kOhm until the sizer ranked the units of the sweeps on the switch's figures (doc/sizing.rst, Section 6). Every switch finger is simulated on the kit's RF model, sg13_lv_nmos with rfmode=1 (Section 2). ``duris characterise`` (``make characterise``, also run by ``make``) measures it in ngspice and writes the table that the sizer reads. Each figure is taken from the sign-off unit bench, benches/unit.sp, so the table and the ``unit`` bench of ``signoff run`` compute the same quantities in the same deck.
 
 The figures are defined in the table below. Port d is driven by a voltage source and the current into d is taken as Id, or as Y11 in the AC run.
 
@@ -148,7 +148,7 @@ Every ngspice run has one thread and a folder of its own under build/unit/runs/,
 4. Results
 ==========
 
-All figures in this section come from one run of ``make characterise`` on 2026-12-22, on the tree that changed this document. views/unit_table.csv holds every row of that run, and ``signoff run`` holds the committed table equal to the one just built.
+The figures of this section come from one run of ``make characterise`` on 2026-12-22 on the 4-finger unit with 1.5 kOhm, which was then the design's unit, and its sweeps about it. views/unit_table.csv now holds the run on the 2-finger unit with 6 kOhm and its sweeps about that unit, and ``signoff run`` holds the committed table equal to the one just built. The 2-finger unit's extracted figures at tt are 66.48 Ohm Ron and 4.141 fF Coff, and the unit bench reads Ron times Coff of 287, 430 and 232 fs at tt, ss and ff (``make check`` of 2026-12-22). The tables below were not run again on it.
 
 4.1 Unit at the sign-off corners
 --------------------------------

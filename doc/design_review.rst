@@ -40,7 +40,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - The first insertion-loss budget was about 1 dB short.
      - medium
      - The restated budget and a sized per-unit gate resistor.
-     - Partly. The gate resistor is a design-file value (1.5 kOhm for the 4-finger unit), drawn as a straight rppd. ``make characterise`` sweeps it over 1.5, 3, 5, 10 and 20 kOhm on the RF model, where the extracted unit's off-state Q at tt is 4.7, 5.4, 5.7, 5.9 and 6.1. The device's own substrate network sets it, so a larger resistor recovers little, and in the sizer's 3-port model the 20 kOhm unit is 0.1 dB worse at ss than the design's (study/sizing_levers.py, doc/sizing.rst, Section 7). The insertion-loss budget itself needs the sp bench (pending ``duris:review:R5``).
+     - Partly. The gate resistor is a design-file value (6 kOhm for the present 2-finger unit, 1.5 kOhm for the 4-finger unit before it), drawn as a straight rppd. ``make characterise`` sweeps it over 1.5, 3, 5, 10 and 20 kOhm on the RF model, where the extracted unit's off-state Q at tt is 4.7, 5.4, 5.7, 5.9 and 6.1. The device's own substrate network sets it, so a larger resistor recovers little, and in the sizer's 3-port model the 20 kOhm unit is 0.1 dB worse at ss than the design's (study/sizing_levers.py, doc/sizing.rst, Section 7). The insertion-loss budget itself needs the sp bench (pending ``duris:review:R5``).
    * - R6
      - ngspice refuses an LTRA line with loss conductance, and TXL has no AC response.
      - medium
@@ -111,7 +111,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - With the line landed over one row, the far rows' current crosses the array to the ground side, about 5 to 7 pH in series with the array, which fails S22 at ss.
      - high
      - The feed model includes the far rows' return, and the floorplan is chosen on L and C together.
-     - The line ends over the middle of the array's spine, and the feed model gives the top stack, each row's hub stack by its share of the current and the rails' and spine's loop (doc/sizing.rst, Section 3). The sizer searches both plans at every count on their 3-port figures, which hold the feed's L and the array's C together, and takes the tile: at 9 units its feed is 2.82 pH against 4.57 pH for the row, and the row's best design holds isolation 0.35 dB worse and loses 0.37 dB more at ss (doc/sizing.rst, Section 6). The sized tile passes drc, lvs and pex in ``signoff run`` and is extracted by ``make wiring``.
+     - The line ends over the middle of the array's spine, on a 10 by 12 um TopMetal1 pad, and the feed model gives the top stack, each row's hub stack by its share of the current and the rails' and spine's loop (doc/sizing.rst, Section 3). The sizer searches both plans at every count on their 3-port figures, which hold the feed's L and the array's C together, and takes the tile: for the sized 17 2-finger units its feed is 4.02 pH, and the row's best design misses isolation by 0.42 dB and loses 0.89 dB more at ss (doc/sizing.rst, Section 6). The sized tile passes drc, lvs and pex in ``signoff run`` and is extracted by ``make wiring``.
    * - R20
      - A row whose ground metal is cut off from the labelled bar still passes LVS and extraction through the ring's substrate node, while on silicon it returns through the substrate.
      - high
@@ -131,12 +131,12 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - A via-stack stub return puts ant and gnd of duris_spdt on one net, which signoff refuses, and the plan's claim that duris_spdt's LVS drops the switch transistors was wrong.
      - high
      - A via-stack return comes with a cap_rfcmim DC block at ANT, counted in the 3-port model.
-     - The sizer weighs a via-stack return, with a cap_rfcmim DC block at ANT in the 3-port model, against 17 cap_rfcmim plates and feeds, and takes the via stack (doc/sizing.rst, Section 4). The branch cells then have no stub pin and no stub capacitor, so no cell has two ports on one net, and the via stack and the ANT block are drawn in duris_spdt, which is pending. tests/test_lines.py holds the via stack's R and L to a hand calculation.
+     - The sizer weighs a via-stack return, with a cap_rfcmim DC block at ANT in the 3-port model, against 17 cap_rfcmim plates and feeds, and takes a 40 um plate with a 5 um feed, whose resonance lies below the band; the via stack misses S22 at ss by 0.06 dB and loses 0.33 dB more (doc/sizing.rst, Section 4). The branch cells draw the chosen form, and ``duris compile`` stops where the configured ports and the sizing's form disagree. tests/test_lines.py holds the via stack's R and L to a hand calculation, and tests/test_mim.py a capacitor return to a deck of its own.
    * - R24
      - On the RF model's extracted unit, a design sized on insertion loss fails isolation at ss, and signoff can prove the half-array fault only on a row that the design passes.
      - high
      - Isolation at ss and S11 and S22 are held first, and insertion loss is the row given up.
-     - The sizer holds isolation at ss and S11 and S22 at every corner first, with their margins, and makes insertion loss as low as it goes among the designs that hold them (doc/sizing.rst, Section 5), tested with designs that trade the rows in both orders. No swept design holds all three with the margins: 9 units miss isolation at ss by 0.07 dB and 10 units S22 at ff by 0.29 dB, while both meet the bare limits. Insertion loss and isolation stand in signoff/pending with the floor and three attempts.
+     - The sizer holds isolation at ss and S11 and S22 at every corner first, with their margins, and makes insertion loss as low as it goes among the designs that hold them (doc/sizing.rst, Section 5), tested with designs that trade the rows in both orders. The sized 17 2-finger units hold all three, the least by 0.02 dB, and insertion loss meets 4.0 dB at tt and ff and misses at ss with 5.16 dB, which stands in signoff/pending with the floor and three attempts.
    * - R25
      - The Q gain of narrower fingers appears only in one multi-finger device, not in one device a finger as Magic extracts it, so a sweep on the bare device would pick a worse unit.
      - medium

@@ -5,9 +5,9 @@ DURIS switch sizing
 1. Sized switch
 ===============
 
-``duris size`` (``make size``, also run by ``make``) chooses the unit count of each branch array, the stubs' tuning frequency, the stub's return, the array's floorplan and the unit, from the extracted unit table (views/unit_table.csv), the array bus model (doc/unit_wiring.rst, Section 9), the line model of Section 2, the feed model of Section 3 and the kit's cap_rfcmim. It writes build/size/spdt.json, from which the compiler takes the unit count, the plan, the stub return and the branch geometry. The design file holds the bands, port impedances, margins, largest unit count, tuning range, stub impedance, capacitor plates and feeds and the landing bound, and the limits come from the specification's limits file.
+``duris size`` (``make size``, also run by ``make``) chooses the unit count of each branch array, the stubs' tuning frequency, the stub's return, the array's floorplan and the unit, from the extracted unit table (views/unit_table.csv), the array bus model (doc/unit_wiring.rst, Section 9), the line model of Section 2, the feed model of Section 3 and the kit's cap_rfcmim. It writes build/size/spdt.json, from which the compiler takes the unit count, the plan, the stub return and the branch geometry. The design file holds the unit, the bands, port impedances, margins, largest unit count, tuning range, stub impedance, capacitor plates and feeds and the landing bound, and the limits come from the specification's limits file.
 
-The default design, sized by ``make size`` on 2026-12-22 after the stub returns, the middle feed and the new rule were built, is given below. Both branches are equal.
+The default design, sized by ``make size`` on 2026-12-22 after the stub returns, the middle feed, the new rule and the unit choice were built, is given below. Both branches are equal.
 
 .. list-table::
    :header-rows: 1
@@ -15,27 +15,27 @@ The default design, sized by ``make size`` on 2026-12-22 after the stub returns,
    * - quantity
      - value
    * - units a branch
-     - 9 units of 4 fingers of 5 um (180 um of gate), drawn as a 3 by 3 tile
+     - 17 units of 2 fingers of 5 um with a 6 kOhm gate resistor (170 um of gate), drawn as a 6 by 3 tile
    * - stub tuning frequency
-     - 81.00 GHz
+     - 82.25 GHz
    * - quarter-wave lines
      - 50 Ohm, 17.34 um wide, 560.0 um long, eps_eff 2.944
    * - stubs
-     - 50 Ohm, 17.34 um wide, 140.5 um long, 44.0 pH for the 87.7 fF the off array shows through its feed at tt
+     - 50 Ohm, 17.34 um wide, 56.1 um long, 38.2 pH for the 98.1 fF the off array shows through its feed at tt
    * - stub return
-     - via stack from TopMetal2 to the Metal1 plane under a 17.34 um square, 0.046 Ohm and 1.40 pH
+     - cap_rfcmim of 40 um with a 5 um feed, +11.35 Ohm at 82.25 GHz and tt, its series resonance below the 30 GHz that the sizer sweeps
    * - DC blocks
-     - cap_rfcmim of 15 um with a 2 um feed at TX and RX, and the same at ANT, because a via-stack return joins ANT to gnd in DC
+     - cap_rfcmim of 15 um with a 2 um feed at TX and RX; a capacitor return needs none at ANT
    * - branch feed
-     - 0.18 Ohm and 2.82 pH (top stack 0.90 pH, hub stacks 0.21 pH, drain rail and spine 1.72 pH), the line ending over the array's middle
+     - 0.04 Ohm and 4.02 pH (top stack 0.67 pH over a 10 by 12 um TopMetal1 pad, hub stacks 0.21 pH, drain rails and spine 3.14 pH), the line ending over the array's middle
    * - link from node to DC block
      - 10 um of 10 um wide TopMetal2, 0.20 Ohm and 3.62 pH at tt
    * - array at tt (bus model)
-     - Ron 3.91 Ohm, Coff 83.1 fF, off-state series resistance 4.19 Ohm
+     - Ron 4.04 Ohm, Coff 89.1 fF, off-state series resistance 3.00 Ohm
    * - array at ss_high (bus model)
-     - Ron 6.09 Ohm, Coff 85.5 fF, off-state series resistance 4.94 Ohm
+     - Ron 6.13 Ohm, Coff 93.5 fF, off-state series resistance 3.53 Ohm
 
-The worst figures of the 3-port model in that run are listed below beside those of the sizing on the RF model before this change (13 units in a row, a 15 um capacitor stub end, a 6.72 pH feed). Each figure is the worst point of 71 to 76 GHz and 81 to 86 GHz in 0.5 GHz steps over both switch states. The targets are the specification's limits with the design file's margins (1 dB on isolation, 0.5 dB on S11 and S22, none on insertion loss).
+The worst figures of the 3-port model in that run are listed below beside those of the sizing on the RF model before this change (13 units of 4 fingers with 1.5 kOhm in a row, a 15 um capacitor stub end, a 6.72 pH feed). Each figure is the worst point of 71 to 76 GHz and 81 to 86 GHz in 0.5 GHz steps over both switch states. The targets are the specification's limits with the design file's margins (1 dB on isolation, 0.5 dB on S11 and S22, none on insertion loss).
 
 .. list-table::
    :header-rows: 1
@@ -46,27 +46,31 @@ The worst figures of the 3-port model in that run are listed below beside those 
      - S11
      - S22
    * - tt
-     - 4.29 dB (6.91 dB before)
-     - 21.76 dB (20.66 dB)
-     - -13.07 dB (-8.79 dB)
-     - -11.87 dB (-6.57 dB)
+     - 3.93 dB (6.91 dB before)
+     - 21.60 dB (20.66 dB)
+     - -14.25 dB (-8.79 dB)
+     - -11.48 dB (-6.57 dB)
    * - ss, high-resistance wiring
-     - 5.57 dB (8.48 dB)
-     - 18.93 dB (19.16 dB)
-     - -13.07 dB (-9.15 dB)
-     - -10.95 dB (-5.69 dB)
+     - 5.16 dB (8.48 dB)
+     - 19.02 dB (19.16 dB)
+     - -14.71 dB (-9.15 dB)
+     - -10.63 dB (-5.69 dB)
    * - ff, low-resistance wiring
-     - 3.45 dB (6.13 dB)
-     - 23.47 dB (21.36 dB)
-     - -13.09 dB (-7.33 dB)
-     - -11.57 dB (-5.66 dB)
+     - 3.16 dB (6.13 dB)
+     - 22.95 dB (21.36 dB)
+     - -12.34 dB (-7.33 dB)
+     - -10.53 dB (-5.66 dB)
    * - target
      - at most 4.0 dB
      - at least 19.0 dB
      - at most -10.5 dB
      - at most -10.5 dB
 
-S11 and S22 meet their targets at every corner. Isolation at ss is 0.07 dB short of its target and 0.93 dB inside the specification's 18 dB, and one unit more fails S22 at ff (Section 6). Insertion loss misses 4.0 dB at tt and ss and meets it at ff. Both misses stand in signoff/pending under ``duris:size:``, with the floor of Section 6 and the three attempts.
+Isolation at ss and S11 and S22 at every corner meet their targets with the margins, the least by 0.02 dB (isolation at ss). Insertion loss meets 4.0 dB at tt and ff and misses it at ss by 1.16 dB, which stands in signoff/pending under ``duris:size:insertion_loss`` with the floor of Section 6 and the three attempts.
+
+The margins are thin, and the choice between designs of the last few hundredths of a dB rests on the model. On the way to this design, the 4-finger unit with a 1.5 kOhm gate resistor held isolation only to within 0.07 dB of its target, a 10 by 12 um TopMetal1 landing pad in place of the 6 by 4 um hub took 0.15 Ohm of TopVia2 out of the feed and made it hold, and the sweep's units then ranked a 3 kOhm and later the 2-finger unit better by 0.35 and 0.30 dB of loss, so the design file's unit was changed twice (Section 6).
+
+The 2-finger unit carries more wiring of its own (unit Coff +10.7 % over its device against +5.1 % for the 4-finger unit), and its extracted array sits 38 % over its schematic in Coff, against 23 % for the 4-finger tile. The sizer's figures take the extracted unit and the bus model, so the switch's figures include that wiring, but the proof's coff_agreement, already missed, is missed by more (doc/branch_cells.rst, Section 3).
 
 2. Line model
 =============
@@ -106,7 +110,7 @@ The line's capacitance per length has not been compared with Magic's extraction 
 3. Branch feed
 ==============
 
-The branch feed is the series path from the line's end to the array's units, which the sign-off extraction carries without inductance. The line ends right over the array's feed point, the middle of its TopMetal1 spine (doc/array_buses.rst, Section 6), so the design file's landing bound is 0 um. lines.array_feed gives three parts, listed below with the sized tile's figures at tt.
+The branch feed is the series path from the line's end to the array's units, which the sign-off extraction carries without inductance. The line ends right over the array's feed point, the middle of its TopMetal1 spine (doc/array_buses.rst, Section 6), so the design file's landing bound is 0 um. Under the line's end the array compiler draws a TopMetal1 pad of the design file's size (10 by 12 um), merged with the spine and the hubs it meets, and the TopVia2 cuts over it carry the whole feed current. lines.array_feed gives three parts, listed below with the sized tile's figures at tt.
 
 .. list-table::
    :header-rows: 1
@@ -116,19 +120,19 @@ The branch feed is the series path from the line's end to the array's units, whi
      - resistance
      - inductance
    * - top stack
-     - TopVia2 from the spine up to the line, Rosa's formula for a rectangular bar; only its cuts count in R, because the bus model holds the array from TopMetal1 down
-     - 0.183 Ohm
-     - 0.90 pH
+     - TopVia2 from the pad up to the line, Rosa's formula for a rectangular bar; only its 30 cuts count in R, because the bus model holds the array from TopMetal1 down
+     - 0.037 Ohm
+     - 0.67 pH
    * - hub stacks
      - each row's stack from its rail up to the spine, weighted by the square of the row's share of the current
      - none (in the bus model)
      - 0.21 pH
-   * - drain rail and spine
+   * - drain rails and spine
      - loop inductance of the rails over the ground bar and of the spine over the edge columns, by geometric mean distances, each segment weighted by the square of its share of the current
      - none (in the bus model)
-     - 1.72 pH
+     - 3.14 pH
 
-The feed is 2.82 pH, under the 3 pH target, against 6.72 pH for the row of 13 units that was sized before (landing 0.72, hub stack 1.52 and rail 4.48 pH). At 9 units the row gives 4.57 pH without a landing, and the tile of 13 units 3.25 pH. Rosa's formula runs above the cross-section integral for stacks as short as these, which is a listed miss of tests/test_lines.py. The Metal1 plane between the array's gnd side and the line's return is not modelled yet (pending ``duris:review:R12``).
+The feed is 4.02 pH, above the 3 pH target, because the 6 by 3 tile of 2-finger units has rails of six units. The 9-unit tile of 4-finger units that the search passed on the way gave 2.71 pH, and the row of 13 that was sized before 6.72 pH (landing 0.72, hub stack 1.52 and rail 4.48 pH). With the 6 by 4 um hub as the landing the top stack had 6 cuts and 0.18 Ohm, which cost 0.15 dB of isolation at ss. Rosa's formula runs above the cross-section integral for stacks as short as these, which is a listed miss of tests/test_lines.py. The Metal1 plane between the array's gnd side and the line's return is not modelled yet (pending ``duris:review:R12``).
 
 The branch cell places its node pad over the feed point and reaches the DC block on TopMetal2 clear of the array (doc/branch_cells.rst, Section 1). The sizer carries that link as a series R and L from the line model between the node and the DC block, the shorter of the two ways the branch cell can draw it.
 
@@ -176,37 +180,42 @@ The stub's far end reaches the Metal1 plane either by a via stack or by a cap_rf
      - least held margin
      - insertion loss at ss
    * - via stack, DC block at ANT
-     - 9
-     - 81.00 GHz
-     - -0.07 dB (isolation at ss)
-     - 5.57 dB
-   * - 10 um plate, 5 um feed
-     - 8
-     - 75.75 GHz
-     - -1.34 dB (S22 at ff)
+     - 17
+     - 80.75 GHz
+     - -0.06 dB (S22 at ss)
      - 5.49 dB
+   * - 10 um plate, 5 um feed
+     - 14
+     - 75.50 GHz
+     - -1.72 dB (S22 at ss)
+     - 5.39 dB
    * - 15 um plate, 5 um feed
-     - 9
+     - 15
      - 79.75 GHz
-     - -0.85 dB (S22 at ss)
-     - 5.62 dB
-   * - 26 um plate, 10 um feed
-     - 9
-     - 82.50 GHz
-     - -0.19 dB (isolation at ss)
-     - 5.41 dB
-   * - 40 um plate, 5 um feed
-     - 10
-     - 82.75 GHz
-     - -0.10 dB (S22 at ss)
-     - 5.57 dB
-   * - 40 um plate, 20 um feed
-     - 9
-     - 82.75 GHz
-     - -0.17 dB (isolation at ss)
-     - 5.33 dB
+     - -1.02 dB (isolation at ss)
+     - 5.32 dB
+   * - 26 um plate, 5 um feed
+     - 16
+     - 82.00 GHz
+     - -0.48 dB (isolation at ss)
+     - 5.29 dB
+   * - 40 um plate, 2 um feed
+     - 17
+     - 82.00 GHz
+     - +0.01 dB (isolation at ss)
+     - 5.18 dB
+   * - 40 um plate, 5 um feed (sized)
+     - 17
+     - 82.25 GHz
+     - +0.02 dB (isolation at ss)
+     - 5.16 dB
+   * - 40 um plate, 38.8 um feed
+     - 17
+     - 82.25 GHz
+     - -0.08 dB (S22 at ss)
+     - 5.28 dB
 
-The small plates sit near their own series resonance, whose reactance slope narrows the band and fails S22. The 40 um plates, whose resonance lies far below the band, come within 0.1 dB of the via stack and lose 0.24 dB less, but none holds every figure, and the via stack gives the greatest least margin. build/size/spdt.json lists all 18 returns.
+The small plates sit near their own series resonance, whose reactance slope narrows the band and fails S22 or isolation. The 40 um plates resonate below 30 GHz, so their reactance is an inductance that shortens the stub, and they lose 0.3 dB less at ss than the via stack with its ANT block, which also just misses S22 at ss. A wide feed lowers the plate's resistance but adds inductance, and 5 um is the best of the sweep. build/size/spdt.json lists all 18 returns.
 
 5. Model and rule
 =================
@@ -239,7 +248,7 @@ For each plan (row and tile), unit count from 1 to the design file's largest (24
 
 The rule ranks designs as follows. Isolation at ss and S11 and S22 at every corner are held first, each with its margin. Among the designs that hold all of them, the one of least insertion loss (the worst over the three corners) wins. Where none holds them, the one of greatest least margin over those three figures wins, and then the one of less loss. The tuning of best rank is kept for each count, return and plan, and the design of best rank over all of them is the sizing. A missed figure must stand in signoff/pending under ``duris:size:``, and a listed figure that is met fails the run, so the list holds no stale row.
 
-The search runs the parts through plain ABCD and Y matrices over every tuning at once, because scikit-rf's cascades took about 25 ms a switch state. The chosen design is then run again through scikit-rf, and the sizer stops if any worst figure differs by more than 1e-6 dB. A full ``make size`` takes about 90 s on one core.
+The search runs the parts through plain ABCD and Y matrices over every tuning at once, because scikit-rf's cascades took about 25 ms a switch state. The chosen design is then run again through scikit-rf, and the sizer stops if any worst figure differs by more than 1e-6 dB. A full ``make size`` takes about two minutes on one core.
 
 The checks are in tests/test_size.py. The nodal model, the scikit-rf network and a nodal analysis written in the test agree within 1e-9 in S for both states, with and without an ANT block. The rule is tested with designs that trade the rows in both orders: one that holds isolation (or S11, or S22) just inside its target and misses loss by 0.01 dB against one that misses it by 0.01 dB and meets loss, and the first must win in either order. Among held designs the lower loss wins and among missed ones the greater margin wins, again in both orders. A test places the array of design review R4 at ss with a stub tuned at 78 GHz, finds its worst S22 at 86 GHz and lowers it by more than 0.5 dB with a higher tuning frequency. Worst points, worst states, least margins and the worst loss are fed unequal values in both orders, each target is tested just past its limit, and a garbled unit table, a missing limits row and an unknown pending item fail. The stub equations are held by a hand calculation and by the reference thesis's table, as follows.
 
@@ -248,7 +257,7 @@ The thesis "E-Band SPDT RF Switch for a Class F PA in III-V Nanowire MOSFET Tech
 6. Search and floor
 ===================
 
-The least held margin and the insertion loss of each unit count on the tile with a via-stack return, at each count's best tuning, are listed below from the same run.
+The least held margin and the insertion loss of each unit count on the tile with the sized 40 um return, at each count's best tuning, are listed below from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -258,83 +267,98 @@ The least held margin and the insertion loss of each unit count on the tile with
      - least held margin
      - at the limits alone
      - insertion loss at tt, ss, ff
-   * - 7
-     - 81.25 GHz
-     - -1.60 dB (isolation at ss)
-     - -0.60 dB
-     - 3.78, 4.96, 3.01 dB
-   * - 8
-     - 81.00 GHz
-     - -0.79 dB (isolation at ss)
-     - +0.21 dB
-     - 4.01, 5.23, 3.20 dB
-   * - 9
-     - 81.00 GHz
-     - -0.07 dB (isolation at ss)
-     - +0.93 dB
-     - 4.29, 5.57, 3.45 dB
-   * - 10
+   * - 15
+     - 83.00 GHz
+     - -0.77 dB (isolation at ss)
+     - +0.23 dB
+     - 3.73, 4.94, 2.98 dB
+   * - 16
+     - 83.00 GHz
+     - -0.39 dB (isolation at ss)
+     - +0.34 dB
+     - 3.89, 5.12, 3.13 dB
+   * - 17
+     - 82.25 GHz
+     - +0.02 dB (isolation at ss)
+     - +0.53 dB
+     - 3.93, 5.16, 3.16 dB
+   * - 18
      - 81.75 GHz
-     - -0.29 dB (S22 at ff)
-     - +0.21 dB
-     - 4.57, 5.90, 3.69 dB
-   * - 11
-     - 81.75 GHz
-     - -1.04 dB (S22 at ff)
-     - -0.54 dB
-     - 4.86, 6.23, 3.94 dB
+     - -0.39 dB (S22 at ss)
+     - +0.11 dB
+     - 4.09, 5.35, 3.30 dB
+   * - 19
+     - 81.50 GHz
+     - -0.86 dB (S22 at ss)
+     - -0.36 dB
+     - 4.25, 5.54, 3.44 dB
 
-Isolation at ss rises about 0.75 dB a unit, while S22 at ff falls about 0.75 dB a unit past 9, so 9 units hold both within 0.07 dB of the targets and 10 units within 0.29 dB. No count holds both with their margins. The row of 9 units gives 5.94 dB at ss and a held margin of -0.42 dB, because its rail adds 1.75 pH to the feed and its Ron at tt is 5 % higher (4.11 against 3.91 Ohm).
+Isolation at ss rises about 0.4 dB a unit of 2 fingers, while S22 at ss falls about 0.4 dB a unit past 17, so 17 units is the one count that holds both with their margins. The row of 17 units gives 6.05 dB at ss and a held margin of -0.42 dB, because its rail is twice as long.
 
-The swept units of the characterisation were searched on the tile at counts of about the same gate width. Each swept unit takes the design unit's ratio between its nominal view and the high- and low-resistance and tied views, because only the design unit is extracted in those. The design unit stays unless a swept unit ranks better by more than the design file's unit_choice_db (0.1 dB). The swept units are listed below.
+The swept units of the characterisation were searched on the tile at counts of about the same gate width. Each swept unit takes the design unit's ratio between its nominal view and the high- and low-resistance and tied views, because only the design unit is extracted in those. The design unit stays unless a swept unit ranks better by more than the design file's unit_choice_db (0.1 dB). The units of the run are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - unit
      - units
+     - stub return
      - least held margin
      - insertion loss at ss
-   * - 4 fingers of 2.5 um
-     - 9
-     - -0.04 dB (S22 at ss)
-     - 5.74 dB
-   * - gate resistor 3 kOhm
-     - 9
-     - -0.05 dB (isolation at ss)
-     - 5.51 dB
-   * - 2 fingers of 10 um
-     - 9
-     - -0.06 dB (isolation at ss)
-     - 5.54 dB
-   * - 4 fingers of 5 um, 1.5 kOhm (design unit)
-     - 9
-     - -0.07 dB (isolation at ss)
-     - 5.57 dB
-   * - 2 fingers of 5 um, 3 kOhm
-     - 17
-     - -0.07 dB (isolation at ss)
-     - 5.48 dB
    * - gate resistor 5 kOhm
+     - 17
+     - 40 um plate
+     - +0.02 dB
+     - 5.13 dB
+   * - 2 fingers of 5 um, 6 kOhm (design unit)
+     - 17
+     - 40 um plate
+     - +0.02 dB
+     - 5.16 dB
+   * - 4 fingers of 5 um, 3 kOhm
      - 9
-     - -0.10 dB (isolation at ss)
-     - 5.65 dB
-   * - gate resistor 20 kOhm
-     - 9
-     - -0.44 dB (isolation at ss)
-     - 5.86 dB
+     - 40 um plate
+     - +0.01 dB
+     - 5.17 dB
+   * - gate resistor 3 kOhm
+     - 17
+     - via stack
+     - +0.02 dB
+     - 5.42 dB
+   * - gate resistor 1.5 kOhm
+     - 17
+     - via stack
+     - +0.06 dB
+     - 5.58 dB
+   * - 4 fingers of 2.5 um
+     - 16
+     - via stack
+     - -0.37 dB
+     - 5.61 dB
    * - gate resistor 10 kOhm
-     - 9
-     - -0.46 dB (S22 at ss)
+     - 16
+     - via stack
+     - -0.42 dB
      - 5.69 dB
-   * - 16 fingers of 1.25 um
-     - 8
-     - -0.75 dB (isolation at ss)
-     - 5.81 dB
+   * - 8 fingers of 1.25 um
+     - 15
+     - 40 um plate
+     - -0.88 dB
+     - 5.59 dB
+   * - 1 finger of 10 um
+     - 14
+     - 40 um plate
+     - -1.03 dB
+     - 6.31 dB
+   * - gate resistor 20 kOhm
+     - 14
+     - via stack
+     - -1.33 dB
+     - 5.24 dB
 
-The units lie within 0.1 dB of each other in held margin and loss, inside the error of their scaled corner views, so the design unit is kept.
+The unit was changed twice by this rule. With the 4-finger unit of 1.5 kOhm, a 3 kOhm resistor ranked 0.35 dB better in loss, and with that unit the 2-finger unit of 6 kOhm (its sweep variant of half the fingers, at the same resistor times gate width) ranked 0.30 dB better. With the 2-finger unit as the design unit, no swept unit ranks better by more than 0.1 dB.
 
-No design of the swept space (both plans, every count, every return, every swept unit, each at its best tuning) holds isolation, S11 and S22 with their margins, so the insertion-loss floor is given at the bare limits. The least insertion loss of a design tried that holds the three figures at their limits is 3.72 dB at tt and 4.84 dB at ss (15 units of 2 fingers of 5 um, a 40 um plate with a 5 um feed) and 2.96 dB at ff (8 units with a 3 kOhm gate resistor, a 40 um plate with a 10 um feed). At ss it is 0.84 dB above 4.0 dB. The off array's substrate loss and the lines' own loss set it (Section 7), and neither is a term that the layout can cut. The three recorded attempts are listed below.
+The least insertion loss of any design tried that holds isolation, S11 and S22 with their margins (both plans, every count, every return, every swept unit, each at its best tuning) is 3.91 dB at tt, 5.13 dB at ss and 3.15 dB at ff, all with 17 units of the 5 kOhm sweep unit and a 40 um plate. At ss it is 1.13 dB above 4.0 dB. Holding the three figures only at their limits, it is 3.64, 4.81 and 2.91 dB. The off array's substrate loss, the leak into the on branch and the lines' own loss set it (Section 7), and none is a term that the layout can cut. The three recorded attempts are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -355,12 +379,12 @@ No design of the swept space (both plans, every count, every return, every swept
      - 19.16 dB
      - -5.66 dB
    * - this redesign (make size, 2026-12-22)
-     - 9 units as a tile, via-stack return with an ANT block, 2.8 pH feed
-     - 4.29, 5.57, 3.45 dB
-     - 18.93 dB
-     - -10.95 dB
+     - 17 2-finger units as a tile, 40 um stub end, 4.0 pH feed
+     - 3.93, 5.16, 3.16 dB
+     - 19.02 dB
+     - -10.53 dB
 
-The same run compares one stub at ANT with one stub a branch, as the first case of the sizing study. The ANT stub's length is searched up to half a wave for the least worst insertion loss at tt (482 um). It gives 7.03 dB of insertion loss and -6.08 dB of S11 at tt, against 4.29 and -13.07 dB with a stub at each branch node.
+The same run compares one stub at ANT with one stub a branch, as the first case of the sizing study. The ANT stub's length is searched up to half a wave for the least worst insertion loss at tt (406 um). It gives 7.35 dB of insertion loss and -5.00 dB of S11 at tt, against 3.93 and -14.25 dB with a stub at each branch node.
 
 7. Loss budget
 ==============
@@ -371,51 +395,47 @@ study/sizing_levers.py splits the power incident at ANT at each corner's worst i
    :header-rows: 1
 
    * - term
-     - tt, 86 GHz, RX on
-     - ss, 86 GHz, TX on
+     - tt, 86 GHz, TX on
+     - ss, 86 GHz, RX on
      - ff, 86 GHz, TX on
    * - reflected at ANT
-     - 4.9 %, 0.34 dB
-     - 4.9 %, 0.38 dB
-     - 4.8 %, 0.30 dB
-   * - DC block at ANT
-     - 1.5 %, 0.10 dB
-     - 1.5 %, 0.12 dB
-     - 1.4 %, 0.09 dB
+     - 3.4 %, 0.22 dB
+     - 3.4 %, 0.25 dB
+     - 3.3 %, 0.20 dB
    * - quarter-wave line
-     - 11.8 %, 0.81 dB
-     - 15.3 %, 1.18 dB
-     - 8.6 %, 0.54 dB
+     - 12.4 %, 0.82 dB
+     - 16.4 %, 1.21 dB
+     - 8.9 %, 0.54 dB
    * - feed
-     - 0.8 %, 0.06 dB
+     - 0.2 %, 0.01 dB
+     - 0.2 %, 0.01 dB
+     - 0.3 %, 0.01 dB
+   * - off array
+     - 18.6 %, 1.23 dB
+     - 18.5 %, 1.37 dB
+     - 18.4 %, 1.13 dB
+   * - stub line
+     - 3.4 %, 0.22 dB
+     - 3.6 %, 0.27 dB
+     - 2.8 %, 0.17 dB
+   * - stub return (40 um plate)
+     - 4.0 %, 0.26 dB
+     - 3.0 %, 0.22 dB
+     - 4.8 %, 0.29 dB
+   * - link and DC block at the port
+     - 0.9 %, 0.06 dB
      - 0.7 %, 0.05 dB
      - 1.0 %, 0.06 dB
-   * - off array
-     - 19.2 %, 1.31 dB
-     - 18.3 %, 1.41 dB
-     - 19.8 %, 1.24 dB
-   * - stub line
-     - 6.7 %, 0.46 dB
-     - 7.1 %, 0.55 dB
-     - 5.6 %, 0.35 dB
-   * - stub return
-     - 0.2 %, 0.01 dB
-     - 0.1 %, 0.01 dB
-     - 0.2 %, 0.01 dB
-   * - link and DC block at the port
-     - 0.8 %, 0.05 dB
-     - 0.6 %, 0.05 dB
-     - 0.9 %, 0.06 dB
    * - leak into the on branch
-     - 16.9 %, 1.15 dB
-     - 23.7 %, 1.82 dB
-     - 12.5 %, 0.79 dB
+     - 16.8 %, 1.11 dB
+     - 23.8 %, 1.76 dB
+     - 12.3 %, 0.75 dB
    * - insertion loss
-     - 4.29 dB
-     - 5.57 dB
-     - 3.45 dB
+     - 3.93 dB
+     - 5.16 dB
+     - 3.16 dB
 
-The off array's series resistance, mostly the devices' own substrate network, is the largest single term, and the leak into the on branch comes next. At 86 GHz the quarter-wave line no longer turns the on array's short into an open, and the on branch takes that power in its line, array and port. The lines come third, because the thin Metal1 plane gives them a Q of about 12. The feed, the via-stack return, the link and the DC blocks together take under 0.3 dB.
+The off array's series resistance, mostly the devices' own substrate network, and the leak into the on branch are the largest terms. At 86 GHz the quarter-wave line no longer turns the on array's short into an open, and the on branch takes that power in its line, array and port. The lines come next, because the thin Metal1 plane gives them a Q of about 12. There is no DC block at ANT with a capacitor return. The capacitor return takes 0.2 to 0.3 dB, and the feed, the link and the port's DC block together under 0.1 dB.
 
 The same study removes one term at a time, retunes the stub and gives the worst figures (build/study/sizing/levers.csv), as listed below.
 
@@ -428,54 +448,59 @@ The same study removes one term at a time, retunes the stub and gives the worst 
      - isolation at ss
      - S22 at ss
    * - as sized
-     - 81.00 GHz
-     - 4.29, 5.57, 3.45 dB
-     - 18.93 dB
-     - -10.95 dB
-   * - no feed inductance
-     - 81.25 GHz
-     - 4.03, 5.26, 3.22 dB
-     - 18.53 dB
-     - -11.80 dB
-   * - no feed resistance
-     - 82.50 GHz
-     - 4.21, 5.49, 3.36 dB
-     - 19.08 dB
-     - -10.95 dB
-   * - lossless stub return
-     - 81.00 GHz
-     - 4.28, 5.55, 3.43 dB
-     - 18.93 dB
-     - -10.99 dB
-   * - lossless quarter-wave lines
      - 82.25 GHz
-     - 3.34, 4.23, 2.79 dB
-     - 17.97 dB
-     - -10.30 dB
+     - 3.93, 5.16, 3.16 dB
+     - 19.02 dB
+     - -10.63 dB
+   * - no feed inductance
+     - 83.00 GHz
+     - 3.58, 4.72, 2.93 dB
+     - 18.44 dB
+     - -11.93 dB
+   * - no feed resistance
+     - 82.25 GHz
+     - 3.91, 5.14, 3.14 dB
+     - 19.07 dB
+     - -10.65 dB
+   * - lossless stub return
+     - 82.00 GHz
+     - 3.60, 4.86, 2.81 dB
+     - 19.02 dB
+     - -11.02 dB
+   * - lossless quarter-wave lines
+     - 83.00 GHz
+     - 2.96, 3.78, 2.65 dB
+     - 18.05 dB
+     - -10.94 dB
    * - lossless stubs
-     - 81.00 GHz
-     - 3.68, 4.76, 3.01 dB
-     - 18.99 dB
-     - -12.83 dB
+     - 82.25 GHz
+     - 3.65, 4.78, 2.96 dB
+     - 19.05 dB
+     - -11.24 dB
    * - no series resistance in the off array
-     - 79.75 GHz
-     - 2.63, 3.49, 2.06 dB
-     - 19.39 dB
-     - -11.92 dB
+     - 81.50 GHz
+     - 2.63, 3.22, 2.29 dB
+     - 19.43 dB
+     - -10.51 dB
+   * - lossless DC blocks
+     - 82.25 GHz
+     - 3.84, 5.06, 3.07 dB
+     - 18.88 dB
+     - -10.25 dB
    * - no block link
-     - 81.75 GHz
-     - 4.29, 5.55, 3.44 dB
-     - 18.90 dB
-     - -10.76 dB
+     - 82.75 GHz
+     - 3.92, 5.14, 3.17 dB
+     - 18.98 dB
+     - -10.43 dB
 
-No single term the layout controls closes the gap at ss. Only an off array without series resistance would meet 4.0 dB at every corner, and its resistance is the device's own.
+No single term that the layout controls closes the gap at ss. Lossless lines or an off array without series resistance would meet 4.0 dB at ss, and neither is open to the layout. A feed without inductance gains 0.44 dB at ss but gives up 0.56 dB of isolation.
 
 8. Not modelled
 ===============
 
 The model leaves out the items below, and each is a pending row or a listed miss.
 
-- duris_spdt is not drawn and the lines step does not read the drawn branches yet, so the lines, the stubs, the stub's via-stack return and the ANT DC block come from the sizing, not from a drawn layout (``duris:cell:duris_spdt``, ``duris:step:lines``). The extracted branch cells add about 0.5 Ohm to each DC block, which the sizer does not carry (doc/branch_cells.rst, Section 2).
+- duris_spdt is not drawn and the lines step does not read the drawn branches yet, so the lines and stubs come from the sizing, not from a drawn layout (``duris:cell:duris_spdt``, ``duris:step:lines``). The extracted branch cells add about 0.5 Ohm to each capacitor, which the sizer does not carry (doc/branch_cells.rst, Section 2).
 - The sp and acsk benches that would judge the figures on extracted branches are not written (``duris:bench:sp``, ``duris:bench:acsk``).
 - The Metal1 plane between the array's gnd side and the line's return is not in the feed (``duris:review:R12``).
 - The swept units' high- and low-resistance and tied figures are scaled from the design unit's (Section 6).

@@ -119,14 +119,14 @@ Every finger is now simulated on the kit's RF model, and the schematic is one de
      - Ron schematic / extracted (Ohm)
      - Coff schematic / extracted (fF)
      - Rs off schematic / extracted (Ohm)
-   * - duris_unit
-     - 29.79 / 33.53 (+12.6 %)
-     - 7.355 / 7.729 (+5.1 %)
-     - 54.69 / 53.69
-   * - duris_array_tx and duris_array_rx, 9 units as a 3 by 3 tile
-     - 3.310 / 3.939 (+19.0 %)
-     - 66.19 / 81.37 (+22.9 %)
-     - 6.076 / 4.371
+   * - duris_unit, 2 fingers of 5 um, 6 kOhm
+     - 59.74 / 66.48 (+11.3 %)
+     - 3.740 / 4.141 (+10.7 %)
+     - 90.19 / 78.18
+   * - duris_array_tx and duris_array_rx, 17 2-finger units as a 6 by 3 tile
+     - 3.514 / 4.082 (+16.2 %)
+     - 63.58 / 88.03 (+38.5 %)
+     - 5.306 / 3.063
 
 On the RF model the device's own substrate network sets the off-state series resistance, so the wiring no longer dominates it, and the array's extracted off-state series resistance is 19.7 % below its schematic's. The array's bodies are held by the abutting rings, while the lone schematic unit's are ideal, and both the rings and the buses enter that difference. The array's Coff is 21.7 % over the schematic against the gate of 8 %, and both budgets stay on signoff/pending.
 
@@ -325,7 +325,7 @@ The budgets stand as follows at tt.
      - 5 %
      - missed, on signoff/pending
 
-The arrays are a 3 by 3 tile of 9 units of 4 fingers, the count and plan of the present sizing (doc/sizing.rst), measured by ``make views`` on 2026-12-22. The row of 13 units that was sized before read +35.5 % Ron, +21.7 % Coff and 3.376 Ohm of off-state series resistance at tt. Against the first arrays (18 units of 4 x 2.5 um, tiled), which read Ron 5.375 Ohm, Coff 103.7 fF and off-state series resistance 1.959 Ohm at tt for the RX array, the tile of 18 two-finger units of Section 6 read 3.854 Ohm, 110.8 fF and 0.815 Ohm, and the row of 9 four-finger units 4.221 Ohm, 102.3 fF and 1.283 Ohm.
+The arrays are a 6 by 3 tile of 17 units of 2 fingers, the unit, count and plan of the present sizing (doc/sizing.rst), measured by ``make views`` on 2026-12-22. The 4-finger unit sized before read 29.79 / 33.53 Ohm Ron (+12.6 %) and 7.355 / 7.729 fF Coff (+5.1 %) at tt. The row of 13 4-finger units read +35.5 % Ron, +21.7 % Coff and 3.376 Ohm of off-state series resistance at tt, and the 3 by 3 tile of 9 4-finger units +19.0 % and +22.9 %. Against the first arrays (18 units of 4 x 2.5 um, tiled), which read Ron 5.375 Ohm, Coff 103.7 fF and off-state series resistance 1.959 Ohm at tt for the RX array, the tile of 18 two-finger units of Section 6 read 3.854 Ohm, 110.8 fF and 0.815 Ohm, and the row of 9 four-finger units 4.221 Ohm, 102.3 fF and 1.283 Ohm.
 
 4. Unit layout
 ==============
@@ -802,7 +802,7 @@ The bus share of a figure is the array's figure less that of N units in parallel
 
 The arrays are the default row at 6, 13 and 26 units of 4 fingers, half, one and twice the sized count. At tt the Ron share is within 20 % at every size and the Coff share at 6 and 13 units, and whole arrays agree closer, because the units carry most of each figure. At 13 units the model gives 3.040 Ohm and 145.1 fF at tt against 3.128 Ohm and 147.1 fF extracted, and 4.855 Ohm and 149.4 fF against 4.974 Ohm and 156.1 fF at ss_high. The Coff share misses by 22.1 % at 26 units and tt, and at ss_high by 26.0 %, 38.1 % and 89.9 % at 6, 13 and 26 units, where the model's array Coff at 26 units falls to 2.0 fF over its units. At ff_low the Ron share misses by 24.7 % and 21.2 % at 6 and 13 units. These six cases stand in tests/misses.txt. The model's off-state series resistance is 48 % above the extraction's at 13 units and tt (1.537 against 1.038 Ohm), which no test holds and which makes the sizer's insertion loss pessimistic. The lone 4-finger unit has 17 Ohm of off-state series resistance through its ring, and an Im(Y11) over omega reading falls by (omega R C) squared over one, so the lone unit's Coff and the model's core are both taken low where that resistance is high. That is one likely part of the ss_high misses, which grow with the row's length, and was not followed further.
 
-The sizing of 2026-12-22 chose a 3 by 3 tile of 9 units, and views/bus_model.csv now holds the tiles of 4, 9 and 18 units (``make views`` of 2026-12-22). At tt the bus model's Ron share is 10 to 16 % low and its Coff share 12 to 14 % high, and at ss_high both are within 9 %. At ff_low the Coff share is 25 to 29 % high at every size and the Ron share 24.6 % low at 18 units, which are listed misses of tests/test_buses.py. The paragraphs above and the table describe the row of 6, 13 and 26 units that was compared before.
+The sizing of 2026-12-22 chose a 6 by 3 tile of 17 2-finger units, and views/bus_model.csv now holds the tiles of 8, 17 and 34 of them (``make views`` of 2026-12-22). The bus model's Coff share is within 12 % at every size and corner, while its Ron share is 23 to 26 % low at tt and 34 to 37 % low at ff_low, which are listed misses of tests/test_buses.py, and within 16 % at ss_high. The paragraphs above and the table describe the row of 6, 13 and 26 units that was compared before.
 
 On the row of 4, 9 and 18 units, before the sizer chose the count, the same comparison was within 20 % at tt on both shares and missed at ss_high by 31.8 % and 48.8 % on the Coff share at 9 and 18 units, and at ff_low by 23.5 % and 24.0 % on the Ron share at 4 and 9 units (``make compare`` of 2026-12-21, 9 units then typed in the design file). At 9 units it gave 4.134 Ohm and 101.2 fF at tt against 4.221 Ohm and 102.3 fF extracted.
 

@@ -62,6 +62,7 @@ class Buses:
     feed:           str   = "middle"
     feed_metal:     str   = ""
     feed_size:      tuple = (6.0, 4.0)
+    feed_pad:       tuple = (0.0, 0.0)
     mirror:         str   = "left"
     grid_columns:   int   = 0
     ring_copy:      str   = ""
@@ -93,8 +94,12 @@ class Buses:
             bar_height=design["buses.ground_bar_um"],
             bar_metals=tuple(design["buses.ground_metals"]),
             band_half=design["buses.band_half_um"],
+            feed_pad=tuple(design["buses.feed_pad_um"]),
         )
         given.update(changes)
+        if len(given["feed_pad"]) != 2:
+            raise ValueError(f"buses.feed_pad_um {list(given['feed_pad'])} is not a width "
+                             "and a height")
         return cls(**given)
 
 
@@ -562,7 +567,7 @@ def _ports(canvas, drawn, tile, frame, rails, left_edge, right_edge, plan):
         feed_y2 = feed_y1 + rail_h
     elif buses.feed not in ("row", "middle"):
         raise ValueError(f"unknown feed point {buses.feed!r}")
-    plan["feed"] = _feed_landing(canvas, frame, plan, feed_y1, feed_y2)
+    plan["feed"] = _feed_landing(canvas, frame, plan, feed_y1, feed_y2, buses.feed_pad)
     feed_metal = buses.feed_metal or frame.spine_high
     if METALS.index(feed_metal) > METALS.index(frame.spine_high):
         # the stack that the TopMetal2 line will land on, so its vias are measured here
@@ -586,22 +591,27 @@ def _ports(canvas, drawn, tile, frame, rails, left_edge, right_edge, plan):
 
 
 
-def _feed_landing(canvas, frame, plan, feed_y1, feed_y2):
+def _feed_landing(canvas, frame, plan, feed_y1, feed_y2, pad=(0.0, 0.0)):
     """TopMetal1 under the line's end, on which TopVia2 lands over the feed point.
 
-    A feed point on a row's hub lands on the hub. One between two hubs gets a
-    pad of the hub's size, grown to meet any hub nearer than the TopMetal1
-    space, because two boxes of one net closer than that fail TM1.b.
+    The landing is a pad of the design's size, or of the hub's where that is
+    larger, and a feed point on a row's hub with no larger pad lands on the hub
+    itself. A pad is grown to meet any hub nearer than the TopMetal1 space,
+    because two boxes of one net closer than that fail TM1.b.
     """
     top = frame.spine_high
     middle_y = (feed_y1 + feed_y2) / 2
     hubs = [rail["hub"] for rail in plan["rails"] if top in rail["hub_metals"]]
+    row = None
     for rail in plan["rails"]:
         hub = rail["hub"]
         if top in rail["hub_metals"] and hub[1] <= feed_y1 and feed_y2 <= hub[3]:
-            return {"box": hub, "metal": top, "drawn": False, "row": rail["row"]}
+            row = rail["row"]
+            if pad[0] <= hub[2] - hub[0] and pad[1] <= hub[3] - hub[1]:
+                return {"box": hub, "metal": top, "drawn": False, "row": row}
     width = max(hub[2] - hub[0] for hub in hubs) if hubs else frame.spine_x2 - frame.spine_x1
     height = max(hub[3] - hub[1] for hub in hubs) if hubs else feed_y2 - feed_y1
+    width, height = max(width, pad[0]), max(height, pad[1])
     middle_x = (frame.spine_x1 + frame.spine_x2) / 2
     x1, x2 = snap(middle_x - width / 2), snap(middle_x + width / 2)
     y1, y2 = snap(middle_y - height / 2), snap(middle_y + height / 2)
@@ -611,7 +621,7 @@ def _feed_landing(canvas, frame, plan, feed_y1, feed_y2):
         if y2 <= hub[1] and hub[1] - y2 < TOPMETAL1_SPACE:
             y2 = hub[1]
     canvas.box(top, x1, y1, x2, y2)
-    return {"box": (x1, y1, x2, y2), "metal": top, "drawn": True, "row": None}
+    return {"box": (x1, y1, x2, y2), "metal": top, "drawn": True, "row": row}
 
 
 def _port(drawn, name):

@@ -166,6 +166,7 @@ SCHEMA = {
         "ground_column_um": (float, 0.2),
         "column_landing_um": (float, 0.0),
         "band_half_um": (float, 0.0),
+        "feed_pad_um": (list, (float, 0.0)),
     },
 }
 

@@ -575,8 +575,10 @@ def array_feed(plan, stack, top_metal):
     whole current flows down the top stack there. Each row's hub stack from
     its rail up to the spine carries that row's share, and counts with the
     square of its share, as the rails do. The hub under the top stack adds
-    their mutual inductance at its share, so a single row gets Rosa's formula
-    over the whole height. Rosa's long-bar form overstates a stack that is
+    their mutual inductance at its share, so a single row landing on its hub
+    gets Rosa's formula over the whole height. Under a landing pad wider than
+    the hub the mutual term is still taken at the hub's section, which
+    approximates the step in width. Rosa's long-bar form overstates a stack that is
     shorter than it is wide (tests/misses.txt). Resistance is given for the
     top cuts only, because the bus model holds the array from the spine down.
     """

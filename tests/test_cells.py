@@ -85,7 +85,8 @@ def test_swept_width_keeps_metal1_space(design, width, columns):
     metal1 = db.Region(top.begin_shapes_rec(layout.layer(8, 0))).merged()
     assert metal1.space_check(canvas.nm(unit_cell.METAL1_SPACE)).is_empty()
     vias = db.Region(top.begin_shapes_rec(layout.layer(19, 0)))
-    drains = changed["unit.fingers"] // 2
+    # drain strips take the odd columns of fingers + 1, so a single finger has one
+    drains = (changed["unit.fingers"] + 1) // 2
     assert vias.count() == drains * changed["unit.drain_vias"] * columns + 1
 
 
@@ -135,6 +136,12 @@ def test_array_gnd_labelled_once_on_south_side(built, cell):
 # Plans
 # ------------------------------------------------------------------------------
 
+# The grids and control rails below are stated for the 4-finger unit with a
+# 1.5 kOhm gate resistor, 6.07 by 7.56 um with its control contact at the height
+# of its drain bar, so that unit is drawn whatever the design file holds.
+FOUR_FINGERS = {"unit.fingers": 4, "gate_resistor.ohms": 1500}
+
+
 def _plan_of(design, units, **changes):
     from duris import characterise
     changed = characterise._changed(with_units(design, units, units), changes)
@@ -148,7 +155,7 @@ def _plan_of(design, units, **changes):
                                               ("tile", 9, (3, 3)), ("tile", 13, (5, 3)),
                                               ("tile", 15, (4, 4))])
 def test_plan_sets_the_grid(design, plan, units, grid):
-    drawn = _plan_of(design, units, **{"buses.plan": plan})
+    drawn = _plan_of(design, units, **FOUR_FINGERS, **{"buses.plan": plan})
     assert drawn.anchors["plan"]["grid"] == grid
     assert len(drawn.anchors["plan"]["rails"]) == grid[1]
 
@@ -164,7 +171,7 @@ def test_plan_the_array_compiler_does_not_know(design):
 def test_control_rail_clears_the_drain_pads(design):
     # the unit's control contact sits at the height of its drain bar, so a Metal3
     # rail at that height would join ctrl to every Metal3 pad
-    plan = _plan_of(design, 9).anchors["plan"]
+    plan = _plan_of(design, 9, **FOUR_FINGERS).anchors["plan"]
     pads = db.Region()
     for record in plan["units"]:
         for metal, (x1, y1, x2, y2) in record["shapes"]:
@@ -177,21 +184,22 @@ def test_control_rail_clears_the_drain_pads(design):
     assert not pads.is_empty() and not rails.is_empty()
     assert (pads & rails.sized(canvas.nm(array_cell.METAL3_SPACE) - 1)).is_empty()
     rail = plan["ctrl"][0][1]
-    assert rail[3] < _port_box(design, "ctrl")[1]
+    assert rail[3] < _port_box(design, "ctrl", **FOUR_FINGERS)[1]
 
 
 def test_no_room_for_the_control_rail(design):
     # pads reaching down to the ring leave the moved control rail no room
     with pytest.raises(ValueError, match="no room for the control rail below the drain pads"):
-        _plan_of(design, 9, **{"buses.pad_below_um": 3.5})
+        _plan_of(design, 9, **FOUR_FINGERS, **{"buses.pad_below_um": 3.5})
 
 
 def test_control_rail_on_the_landing_metal_is_refused(design):
     with pytest.raises(ValueError, match="Metal2 control rail crosses the drain landings"):
-        _plan_of(design, 9, **{"buses.ctrl_metal": "Metal2"})
+        _plan_of(design, 9, **FOUR_FINGERS, **{"buses.ctrl_metal": "Metal2"})
 
 
-def _port_box(design, name):
+def _port_box(design, name, **changes):
+    from duris import characterise
     layout = canvas.new_layout()
-    unit = unit_cell.draw_unit(layout, design)
+    unit = unit_cell.draw_unit(layout, characterise._changed(design, changes))
     return next(port.box for port in unit.ports if port.name == name)

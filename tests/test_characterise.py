@@ -194,22 +194,34 @@ def test_condition_with_temperatures(root, tmp_path):
 
 def test_swept_variants(design):
     found = {variant.name: variant for variant in characterise.variants(design)}
-    assert list(found) == ["base", "gate_3000", "gate_5000", "gate_10000", "gate_20000",
-                           "width_1p25", "width_2p5", "width_10", "fingers_2", "fingers_8",
-                           "fingers_12"]
+    ohms, width = design["gate_resistor.ohms"], design["unit.finger_width_um"]
+    fingers_now = design["unit.fingers"]
+    gates = [f"gate_{value:g}" for value in design["characterise.gate_resistor_ohms"]
+             if value != ohms]
+    widths = [f"width_{characterise.number_name(value)}"
+              for value in design["characterise.finger_widths_um"] if value != width]
+    counts = [f"fingers_{value}" for value in design["characterise.finger_counts"]
+              if value != fingers_now]
+    assert list(found) == ["base"] + gates + widths + counts
     assert all(found[name].design["gate_resistor.bends"] == 0 for name in found)
     # finger widths keep the gate width and the gate resistor
-    gate = design["unit.fingers"] * design["unit.finger_width_um"]
-    for name, fingers in (("width_1p25", 16), ("width_2p5", 8), ("width_10", 2)):
+    gate = fingers_now * width
+    for name in widths:
         variant = found[name]
-        assert variant.fingers == fingers
         assert variant.fingers * variant.finger_width_um == pytest.approx(gate)
-        assert variant.gate_resistor_ohm == design["gate_resistor.ohms"]
+        assert variant.gate_resistor_ohm == ohms
     # units of other finger counts keep the gate resistor times the gate width
-    for name in ("fingers_2", "fingers_8", "fingers_12"):
+    for name in counts:
         variant = found[name]
-        assert variant.gate_resistor_ohm * variant.fingers == pytest.approx(
-            design["gate_resistor.ohms"] * design["unit.fingers"])
+        assert variant.gate_resistor_ohm * variant.fingers == pytest.approx(ohms * fingers_now)
+
+
+def test_swept_variants_of_the_four_finger_unit(design):
+    four = characterise._changed(design, {"unit.fingers": 4, "gate_resistor.ohms": 3000})
+    found = {variant.name: variant for variant in characterise.variants(four)}
+    for name, fingers in (("width_1p25", 16), ("width_2p5", 8), ("width_10", 2)):
+        assert found[name].fingers == fingers
+    assert found["fingers_2"].gate_resistor_ohm == 6000
     narrow = found["width_2p5"].design
     assert (narrow["unit.drain_contacts"], narrow["unit.source_contacts"]) == (3, 4)
 
@@ -283,8 +295,8 @@ def test_plan_counts(root, design):
             {("ss", "high"), ("ff", "low")}
     assert all(p.form == "fingers" for p in points if p.view == "unit")
     swept = [p for p in points if p.variant.name != "base"]
-    # 10 swept units at 3 conditions, device in two forms and the extracted unit
-    assert len(swept) == 10 * 3 * 3
+    # each swept unit at 3 conditions, device in two forms and the extracted unit
+    assert len(swept) == (len(characterise.variants(design)) - 1) * 3 * 3
     assert all(p.process == p.condition.process and p.model == "rf" for p in swept)
 
 

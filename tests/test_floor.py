@@ -106,10 +106,16 @@ def test_unknown_plan():
         floor.least_wires("spiral", geometry, 9)
 
 
+# Sized units of 4 fingers, whatever the design file's unit:
+#   9 units hold 36 fingers, 36 / 2 = 18 and 36 / 12 = 3
+#   10 units hold 40 fingers, 40 / 4 = 10
+#   13 units hold 52 fingers, 52 / 12 = 4.33, so 5
+#   12 units hold 48 fingers, 48 / 12 = 4
 @pytest.mark.parametrize("units, fingers, expected", [(9, 2, 18), (9, 12, 3), (10, 4, 10),
                                                      (13, 12, 5), (12, 12, 4)])
 def test_unit_count_keeps_the_sized_gate_width(design, units, fingers, expected):
-    assert floor.unit_count(design_file.with_units(design, 1, units), fingers) == expected
+    four = characterise._changed(design, {"unit.fingers": 4})
+    assert floor.unit_count(design_file.with_units(four, 1, units), fingers) == expected
 
 
 def test_unsized_design_has_no_gate_width(design):

@@ -47,14 +47,17 @@ def row_plan(design):
     return buses.draw_plan(buses.sized(design, UNITS), UNITS)
 
 
+# The tile of nine units is drawn with the 4-finger unit and its 1.5 kOhm gate
+# resistor, on which it is 3 by 3, because the tall 2-finger unit gives 6 by 2.
 @pytest.fixture(scope="module")
 def tile_plan(design):
-    tiled = characterise._changed(design, {"buses.plan": "tile"})
+    tiled = characterise._changed(design, {"buses.plan": "tile", "unit.fingers": 4,
+                                           "gate_resistor.ohms": 1500})
     return buses.draw_plan(buses.sized(tiled, UNITS), UNITS)
 
 
-# the sized count, at which the tile is 5 columns by 3 rows
-SIZED_UNITS = 13
+# the sized count, at which the tile is 6 columns by 3 rows
+SIZED_UNITS = 17
 
 
 @pytest.fixture(scope="module")
@@ -733,52 +736,69 @@ def test_feed_of_something_else_fails():
 # ------------------------------------------------------------------------------
 
 def test_middle_landing_by_hand(sized_tile, stack):
-    # rows of 5, 5 and 3 units; the line lands on the middle row's 6 x 4 um hub,
-    # so every stack is a bar of side sqrt(24) = 4.8990 um, 2a = 9.7980 um
-    assert sized_tile["grid"] == (5, 3)
-    assert sized_tile["feed"]["row"] == 1
-    x1, y1, x2, y2 = sized_tile["feed"]["box"]
-    assert (x2 - x1, y2 - y1) == pytest.approx((6.0, 4.0), abs=1e-9)
+    # rows of 6, 6 and 5 units; the line lands on a 10 x 12 um TopMetal1 pad
+    # drawn over the middle row's 6 x 4 um hub and merged with the 6 um spine
+    assert sized_tile["grid"] == (6, 3)
+    landing = sized_tile["feed"]
+    assert landing["drawn"] and landing["row"] == 1
+    x1, y1, x2, y2 = landing["box"]
+    assert (x2 - x1, y2 - y1) == pytest.approx((10.0, 12.0), abs=1e-9)
+    hub = sized_tile["rails"][1]["hub"]
+    assert x1 <= hub[0] and hub[2] <= x2 and y1 <= hub[1] and hub[3] <= y2
+    spine = sized_tile["spine"]
+    assert x1 <= spine[0] and spine[2] <= x2 and spine[1] < y1 and y2 < spine[3]
+    # The top stack is a bar of side sqrt(120) = 10.954 um, 2a = 21.909 um, and
+    # each hub stack one of side sqrt(24) = 4.8990 um, 2a = 9.7980 um.
     # Rosa, 2e-7 H/m x l x (ln(2l / 2a) + 0.5 + 0.2235 x 2a / l):
     # top, TopMetal1 bottom 6.83 to TopMetal2 bottom 11.63, l = 4.80 um
-    #   9.60e-13 x (-0.02042 + 0.5 + 0.45622) = 0.89840 pH at the whole current
+    #   9.60e-13 x (-0.82513 + 0.5 + 1.02013) = 0.66720 pH at the whole current
     # hub, Metal4 top 4.95 to TopMetal1 bottom 6.83, l = 1.88 um
-    #   3.76e-13 x (-0.95780 + 0.5 + 1.16483) = 0.26584 pH
-    # both, l = 6.68 um: 1.336e-12 x (0.31013 + 0.5 + 0.32782) = 1.52030 pH
-    # hubs at (5/13)^2, (5/13)^2, (3/13)^2: 0.26584 x 59/169 = 0.09281 pH
-    # middle hub and top, 2M = 1.52030 - 0.26584 - 0.89840 = 0.35606 pH at 5/13
-    #   = 0.13695 pH, so the hub stacks give 0.22976 pH
-    # 3 by 2 TopVia2 of 1.1 Ohm fit the hub: 0.18333 Ohm
+    #   3.76e-13 x (-0.95776 + 0.5 + 1.16481) = 0.26585 pH
+    # hubs at (6/17)^2, (6/17)^2, (5/17)^2: 0.26585 x 97/289 = 0.08923 pH
+    # The mutual term of the middle hub and the top is taken at the hub's section:
+    #   top at 2a = 9.7980 um, 9.60e-13 x (-0.02041 + 0.5 + 0.45622) = 0.89837 pH
+    #   both, l = 6.68 um, 1.336e-12 x (0.31009 + 0.5 + 0.32782) = 1.52025 pH
+    #   2M = 1.52025 - 0.26585 - 0.89837 = 0.35603 pH at 6/17 = 0.12566 pH
+    # so the hub stacks give 0.08923 + 0.12566 = 0.21489 pH
+    # TopVia2 of 0.9 um at 1.06 um space, 0.5 um inside the pad:
+    #   (10 - 1.0 + 1.06) // 1.96 = 5 across and (12 - 1.0 + 1.06) // 1.96 = 6 along,
+    #   30 cuts of 1.1 Ohm = 0.036667 Ohm
     top, hubs, rail = lines.array_feed(sized_tile, stack, "TopMetal2")
     assert (top.name, hubs.name, rail.name) == ("top stack", "hub stacks", "rail")
-    assert top.l_h == pytest.approx(0.89840e-12, rel=2e-4, abs=0)
-    assert hubs.l_h == pytest.approx(0.22976e-12, rel=2e-4, abs=0)
-    assert top.r_ohm == pytest.approx(1.1 / 6, rel=1e-9, abs=0)
+    assert top.l_h == pytest.approx(0.66720e-12, rel=2e-4, abs=0)
+    assert hubs.l_h == pytest.approx(0.21489e-12, rel=2e-4, abs=0)
+    assert top.r_ohm == pytest.approx(1.1 / 30, rel=1e-9, abs=0)
     assert (hubs.r_ohm, rail.r_ohm) == (0.0, 0.0)
     assert rail.l_h == lines.rail_feed(sized_tile, stack).l_h
 
 
-def test_single_row_keeps_one_bar(row_plan, stack):
+def test_single_row_keeps_one_bar(design, stack):
     # one row carries the whole current, so top and hub add up to one bar from
-    # the rail to TopMetal2
-    top, hubs, _ = lines.array_feed(row_plan, stack, "TopMetal2")
-    hub = row_plan["rails"][0]["hub"]
+    # the rail to TopMetal2; without a feed pad the line lands on the 6 x 4 um
+    # hub itself, which keeps the bar's section the same all the way up
+    bare = characterise._changed(design, {"buses.feed_pad_um": [0.0, 0.0]})
+    plan = buses.draw_plan(buses.sized(bare, UNITS), UNITS)
+    hub = plan["rails"][0]["hub"]
+    assert plan["feed"]["box"] == hub and not plan["feed"]["drawn"]
+    top, hubs, _ = lines.array_feed(plan, stack, "TopMetal2")
     side = math.sqrt((hub[2] - hub[0]) * (hub[3] - hub[1]))
     whole = lines.via_stack(stack, "Metal4", "TopMetal2", side, {
-        **row_plan["rails"][0]["hub_cuts"], "TopVia2": lines.cut_count("TopVia2", 6.0, 4.0)})
+        **plan["rails"][0]["hub_cuts"], "TopVia2": lines.cut_count("TopVia2", 6.0, 4.0)})
     assert top.l_h + hubs.l_h == pytest.approx(whole.l_h, rel=1e-12, abs=0)
 
 
 def test_landing_between_two_hubs(even_tile, stack):
-    # four rows put the middle between the second and third hubs, on a pad
-    # that joins both, and no hub lies under the top stack
-    assert even_tile["grid"] == (4, 4)
+    # two rows put the middle between the two hubs, 14.4 um apart, on the
+    # 10 x 12 um pad, which reaches down over the lower hub and is grown the
+    # last 0.165 um up to the upper one; the feed point lies over neither hub
+    assert even_tile["grid"] == (8, 2)
     landing = even_tile["feed"]
     assert landing["drawn"] and landing["row"] is None
     hubs = [rail["hub"] for rail in even_tile["rails"]]
-    assert landing["box"][1] <= hubs[1][3] and landing["box"][3] == hubs[2][1]
+    assert landing["box"][1] <= hubs[0][3] and landing["box"][3] == hubs[1][1]
     assert landing["box"][1] < even_tile["d"][1] < landing["box"][3]
-    shares = [sum(unit["row"] == row for unit in even_tile["units"]) / 15 for row in range(4)]
+    assert hubs[0][3] < even_tile["d"][1] < hubs[1][1]
+    shares = [sum(unit["row"] == row for unit in even_tile["units"]) / 15 for row in range(2)]
     _, hubs_part, _ = lines.array_feed(even_tile, stack, "TopMetal2")
     own = lines.bar_inductance_h(6.83 - 4.95, math.sqrt(24.0), math.sqrt(24.0))
     assert hubs_part.l_h == pytest.approx(own * sum(share ** 2 for share in shares),

@@ -86,11 +86,25 @@ def test_unit_only_needs_no_sizing(root, tmp_path, capsys):
     assert capsys.readouterr().out == "compiled duris_unit\n"
 
 
+CAP_PORTS = 'ports = "node drain stub port ctrl gnd"'
+VIA_PORTS = 'ports = "node drain port ctrl gnd"'
+
+
+def config_of(root, tmp_path, form):
+    """The committed sign-off file with the branch ports of one stub-return form."""
+    text = (root / "signoff" / "spdt.toml").read_text()
+    text = text.replace(VIA_PORTS, CAP_PORTS) if form == "cap" else text.replace(CAP_PORTS,
+                                                                                  VIA_PORTS)
+    path = tmp_path / f"spdt_{form}.toml"
+    path.write_text(text)
+    return str(path)
+
+
 def test_compile_takes_the_sizing(root, tmp_path):
     cells = tmp_path / "cells"
     status = cli.main(["compile", str(root / "designs" / "spdt_78g.toml"), "--cells", str(cells),
-                       "--gds", "",
-                       "--sizing", _sizing(root, "unequal")])
+                       "--gds", "", "--sizing", _sizing(root, "unequal"),
+                       "--signoff", config_of(root, tmp_path, "via")])
     assert status == 0
     for name, count in (("duris_array_tx", 10), ("duris_array_rx", 8)):
         text = (cells / f"{name}.spice").read_text()
@@ -209,16 +223,28 @@ def test_branch_netlists(root, case, ports, stub_end):
         assert instances.get("XS") == stub_end
 
 
-def test_configured_ports_are_the_via_form(root):
-    sized = design_file.load_sized(root / "designs" / "spdt_78g.toml", _sizing(root, "good"))
+def test_configured_ports_are_the_sized_form(root):
+    # the sizing chose a capacitor return, whose branches have a stub pin
+    sized = design_file.load_sized(root / "designs" / "spdt_78g.toml", _sizing(root, "cap_return"))
     netlist.check_ports(netlist.render(sized, "test"), root / "signoff" / "spdt.toml")
+
+
+def test_via_return_against_capacitor_ports_stops(root, tmp_path, capsys):
+    cells = tmp_path / "cells"
+    status = cli.main(["compile", str(root / "designs" / "spdt_78g.toml"), "--cells", str(cells),
+                       "--gds", "", "--sizing", _sizing(root, "good"),
+                       "--signoff", config_of(root, tmp_path, "cap")])
+    assert status != 0
+    assert ("duris_branch_tx is configured with the ports 'node drain stub port ctrl gnd', but "
+            "the sizing's cell has 'node drain port ctrl gnd'") in capsys.readouterr().err
+    assert not cells.exists()
 
 
 def test_capacitor_return_against_via_ports_stops(root, tmp_path, capsys):
     cells = tmp_path / "cells"
     status = cli.main(["compile", str(root / "designs" / "spdt_78g.toml"), "--cells", str(cells),
                        "--gds", "", "--sizing", _sizing(root, "cap_return"),
-                       "--signoff", str(root / "signoff" / "spdt.toml")])
+                       "--signoff", config_of(root, tmp_path, "via")])
     assert status != 0
     assert ("duris_branch_tx is configured with the ports 'node drain port ctrl gnd', but the "
             "sizing's cell has 'node drain stub port ctrl gnd'") in capsys.readouterr().err
@@ -226,12 +252,10 @@ def test_capacitor_return_against_via_ports_stops(root, tmp_path, capsys):
 
 
 def test_capacitor_return_against_its_own_ports(root, tmp_path):
-    config = tmp_path / "spdt.toml"
-    config.write_text((root / "signoff" / "spdt.toml").read_text().replace(
-        'ports = "node drain port ctrl gnd"', 'ports = "node drain stub port ctrl gnd"'))
     status = cli.main(["compile", str(root / "designs" / "spdt_78g.toml"),
                        "--cells", str(tmp_path / "cells"), "--gds", "",
-                       "--sizing", _sizing(root, "cap_return"), "--signoff", str(config)])
+                       "--sizing", _sizing(root, "cap_return"),
+                       "--signoff", config_of(root, tmp_path, "cap")])
     assert status == 0
 
 

@@ -135,12 +135,13 @@ def test_short_finger_leaves_a_fraction(root):
         pytest.approx(12.9375, abs=1e-9)
 
 
-def test_compiled_hierarchy_counts(root):
+def test_compiled_hierarchy_counts(root, design):
     text = (root / "cells" / "duris_unit.spice").read_text() \
         + (root / "cells" / "duris_array_tx.spice").read_text()
     width = proof.gate_width_um(text, "duris_array_tx")
     instances = (root / "cells" / "duris_array_tx.spice").read_text().count("\nXU")
-    assert width == pytest.approx(20.0 * instances)
+    unit_um = design["unit.fingers"] * design["unit.finger_width_um"]
+    assert width == pytest.approx(unit_um * instances)
 
 
 def test_netlist_without_a_device_stops(root):

@@ -6,20 +6,20 @@ import math
 
 import pytest
 
-from duris import characterise, wiring
+from duris import characterise, kit, wiring
 
 FREQUENCY_HZ = 78e9
 
 # A deck of its own, written apart from benches/unit.sp and the characterise
-# step: the kit's device of 4 fingers of 5 um at tt and 27 C, off, its drain
-# driven at 78 GHz.
+# step: the kit's device of the design file's unit at tt and 27 C, off, its
+# drain driven at 78 GHz.
 DECK = """\
 * sg13_lv_nmos off at 78 GHz, rfmode={rfmode}, gate {gate}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .temp 27
 Vd    drain 0 dc 0 ac 1
-XM1   drain gate 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 rfmode={rfmode}
+XM1   drain gate 0 0 sg13_lv_nmos w={width}u l={length}u ng={fingers} rfmode={rfmode}
 {gate_path}
 .control
 set num_threads=1
@@ -33,15 +33,22 @@ print cap_ff quality
 """
 
 GATES = {
-    # the unit's 1.5 kOhm rppd to a grounded control line
-    "resistor": "XR1 0 gate 0 rppd w=0.5u l=2.65u b=0",
+    # the unit's rppd to a grounded control line
+    "resistor": "XR1 0 gate 0 rppd w={width}u l={length:.2f}u b={bends}",
     # a gate left floating but for a leak that keeps the operating point
     "floating": "Rleak gate 0 1e15",
 }
 
 
-def _own(tmp_path, rfmode, gate):
-    deck = DECK.format(rfmode=rfmode, gate=gate, gate_path=GATES[gate])
+def _own(tmp_path, design, rfmode, gate):
+    resistor_w = design["gate_resistor.width_um"]
+    bends = design["gate_resistor.bends"]
+    gate_path = GATES[gate].format(
+        width=resistor_w, bends=bends,
+        length=kit.rppd_length_um(design["gate_resistor.ohms"], resistor_w, bends))
+    deck = DECK.format(rfmode=rfmode, gate=gate, gate_path=gate_path,
+                       width=design["unit.fingers"] * design["unit.finger_width_um"],
+                       length=design["unit.length_um"], fingers=design["unit.fingers"])
 
     def reader(output, returncode=0):
         return wiring.read_printed(output, ("cap_ff", "quality"), returncode)
@@ -62,11 +69,13 @@ def _table_row(table, model):
 
 
 @pytest.mark.parametrize("model, rfmode", [("rf", 1), ("default", 0)])
-def test_table_against_own_deck(tmp_path, table, model, rfmode):
-    """The two models differ by about 25 % in Coff and a factor of 6 in Q here,
-    so a swapped model column fails by far."""
-    own = _own(tmp_path, rfmode, "resistor")
+def test_table_against_own_deck(tmp_path, design, table, model, rfmode):
+    """The two models differ by about 20 % in Coff and a factor of 12 in Q on
+    the 2-finger unit with 6 kOhm, so a swapped model column fails by far."""
+    own = _own(tmp_path, design, rfmode, "resistor")
     row = _table_row(table, model)
+    assert (row["fingers"], row["finger_width_um"], row["gate_resistor_ohm"]) == pytest.approx(
+        (design["unit.fingers"], design["unit.finger_width_um"], design["gate_resistor.ohms"]))
     assert row["coff_ff"] == pytest.approx(own["cap_ff"], rel=0.01)
     assert row["q_off"] == pytest.approx(own["quality"], rel=0.02)
 
@@ -77,11 +86,11 @@ def test_models_far_apart_in_the_table(table):
     assert default["coff_ff"] > 1.15 * rf["coff_ff"]
 
 
-def test_floating_gate_quality(tmp_path):
+def test_floating_gate_quality(tmp_path, design):
     """With the gate floating the default model has no loss path but the
     junctions, and its Q is three orders of magnitude above the RF model's."""
-    rf = _own(tmp_path, 1, "floating")["quality"]
-    default = _own(tmp_path, 0, "floating")["quality"]
+    rf = _own(tmp_path, design, 1, "floating")["quality"]
+    default = _own(tmp_path, design, 0, "floating")["quality"]
     assert 3 < rf < 20
     assert default > 1000 * rf
     assert math.isfinite(default)

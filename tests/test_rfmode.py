@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from duris import design as design_file
 from duris import rfmode
 
 ROOT  = Path(__file__).resolve().parent.parent
@@ -151,15 +152,17 @@ def test_built_cells_pass(tmp_path):
                           timeout=900)
     lines = done.stdout.splitlines()
     assert done.returncode == 0, done.stdout + done.stderr
-    # the unit's 4 fingers and 4 a unit in each array and branch, extracted and schematic
+    # the unit's fingers, once in the unit and once a unit in each array and
+    # branch, in the extraction and in the schematics
     units = json.loads((ROOT / "build" / "size" / "spdt.json").read_text())["arrays"]["rx"]["units"]
-    fingers = 2 * (4 + 4 * 4 * units)
+    each = design_file.load(ROOT / "designs" / "spdt_78g.toml")["unit.fingers"]
+    fingers = 2 * (each + 4 * each * units)
     assert lines[-1] == f"rfmode: PASS, {fingers} of {fingers} fingers in 10 netlists"
 
     record = json.loads((tmp_path / "rfmode.json").read_text())
-    expected = {cell: 4 if cell == "duris_unit" else 4 * units for cell in CELLS}
+    expected = {cell: each if cell == "duris_unit" else each * units for cell in CELLS}
     for view in ("extracted", "schematic"):
         rows = {Path(row["netlist"]).stem: (row["fingers"], row["rfmode"])
                 for row in record["netlists"] if row["view"] == view}
         assert rows == {cell: (count, count) for cell, count in expected.items()}
-        assert sum(count for count, _ in rows.values()) == 4 + 4 * 4 * units
+        assert sum(count for count, _ in rows.values()) == each + 4 * each * units

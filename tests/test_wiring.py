@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from duris import cli, kit, magic, wiring
+from duris import design as design_file
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "wiring"
@@ -288,7 +289,10 @@ def test_magic_netlist_of_another_cell():
 
 
 def test_gate_resistor_from_schematic(unit_schematic, tmp_path):
-    assert magic.gate_resistor(unit_schematic) == {"w": "0.500u", "l": "2.650u", "b": "0"}
+    design = design_file.load(ROOT / "designs" / "spdt_78g.toml")
+    length = kit.rppd_length_um(design["gate_resistor.ohms"], design["gate_resistor.width_um"],
+                                design["gate_resistor.bends"])
+    assert magic.gate_resistor(unit_schematic) == {"w": "0.500u", "l": f"{length:.3f}u", "b": "0"}
     with pytest.raises(magic.MagicError, match="unit schematic is missing"):
         magic.gate_resistor(tmp_path / "duris_unit.spice")
 
@@ -457,7 +461,8 @@ def test_measurement(monkeypatch, tmp_path, capsys):
     library = tomllib.loads((tmp_path / "signoff" / "spdt.toml").read_text())["library"]
     cells = str(Path(library["schematic"]).parent)
     layouts = str(Path(library["layout"]).parent)
-    sizing = ROOT / "tests" / "cases" / "sizing" / "good.json"
+    # the committed sign-off file is written for the sized capacitor return
+    sizing = ROOT / "tests" / "cases" / "sizing" / "cap_return.json"
     assert cli.main(["compile", str(design), "--cells", cells, "--gds", layouts,
                      "--sizing", str(sizing)]) == 0
 

@@ -43,8 +43,8 @@ CASES = [
 # written to tests/cases/buses/: case name, pattern, replacement, words of the error
 BUS_CASES = [
     ("unknown_metal", r'(?m)^(rail_metals\s*=\s*).*$',    r'\1["Metal9"]',  "Metal9"),
-    ("tall_rails",    r"(?m)^(rail_height_um\s*=\s*).*$", r"\g<1>7.5",       "no gap"),
-    ("tall_hubs",     r"(?m)^(hub_height_um\s*=\s*).*$",  r"\g<1>8.0",       "next row's hub"),
+    ("tall_rails",    r"(?m)^(rail_height_um\s*=\s*).*$", r"\g<1>15.0",       "no gap"),
+    ("tall_hubs",     r"(?m)^(hub_height_um\s*=\s*).*$",  r"\g<1>15.0",       "next row's hub"),
     ("wide_spine",    r"(?m)^(spine_width_um\s*=\s*).*$", r"\g<1>80.0",      "as wide as"),
     ("wide_landing",  r"(?ms)^(\[buses\]\n.*?^landing_width_um\s*=\s*)[^\n]*", r"\g<1>7.0",
      "wider than the unit"),

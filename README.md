@@ -36,7 +36,7 @@ The cells below are compiled from the design file, with the unit counts and bran
 | cell | contents | ports |
 |---|---|---|
 | duris_unit | one sg13_lv_nmos of 4 fingers, an rppd gate resistor and a closed ptap ring; the schematic writes one device a finger | d ctrl gnd |
-| duris_array_tx | the sized TX count of duris_unit instances (9 at present) in the plan the sizer chose, one row or a near-square tile (a tile of 3 by 3 at present), with the drain fed at the middle | d ctrl gnd |
+| duris_array_tx | the sized TX count of duris_unit instances (17 at present) in the plan the sizer chose, one row or a near-square tile (a tile of 6 by 3 at present), with the drain fed at the middle | d ctrl gnd |
 | duris_array_rx | the same for the RX branch | d ctrl gnd |
 | duris_branch_tx | duris_array_tx, a cap_rfcmim DC block from the node to the port and, for a capacitor stub return, a cap_rfcmim stub end one stub length away, over a Metal1 plane; the array's drain is a pin of its own | node drain port ctrl gnd, with stub after drain for a capacitor return |
 | duris_branch_rx | the same with duris_array_rx | as duris_branch_tx |
@@ -61,11 +61,11 @@ The sizer needs an array's figures before the array is drawn. `make buses` (`dur
 
 ## 7. Sizing
 
-`make size` (`duris size DESIGN`) chooses the unit count of each branch, the stubs' tuning frequency, the stub's return (a via stack into the plane, with a DC block at ANT, or a cap_rfcmim of the design file's plates and feeds), the array's plan and the unit, in a 3-port model of the switch. The arrays come from the unit table and the bus model, the lines, stubs and branch feeds from the project's analytic model of a TopMetal2 strip over a Metal1 plane (duris/lines.py, with the kit's ITF), and the capacitors from ngspice runs of the kit's cap_rfcmim (duris/mim.py). Isolation at ss and S11 and S22 at every corner are held first with the design file's margins, and insertion loss is then made as low as it goes. The search runs a nodal model, and the chosen design is run again in scikit-rf. It writes build/size/spdt.json and prints the sized figures, the misses, the best design of each return, plan and swept unit, the insertion-loss floor and a comparison with one stub at ANT. A missed figure must stand on signoff/pending under `duris:size:`. doc/sizing.rst gives the model, its checks and the present sizing, which misses isolation at ss by 0.07 dB of its margin and insertion loss at tt and ss in the model. study/sizing_levers.py gives the loss budget by term and the cost of each term.
+`make size` (`duris size DESIGN`) chooses the unit count of each branch, the stubs' tuning frequency, the stub's return (a via stack into the plane, with a DC block at ANT, or a cap_rfcmim of the design file's plates and feeds), the array's plan and the unit, in a 3-port model of the switch. The arrays come from the unit table and the bus model, the lines, stubs and branch feeds from the project's analytic model of a TopMetal2 strip over a Metal1 plane (duris/lines.py, with the kit's ITF), and the capacitors from ngspice runs of the kit's cap_rfcmim (duris/mim.py). Isolation at ss and S11 and S22 at every corner are held first with the design file's margins, and insertion loss is then made as low as it goes. The search runs a nodal model, and the chosen design is run again in scikit-rf. It writes build/size/spdt.json and prints the sized figures, the misses, the best design of each return, plan and swept unit, the insertion-loss floor and a comparison with one stub at ANT. A missed figure must stand on signoff/pending under `duris:size:`. doc/sizing.rst gives the model, its checks and the present sizing, which holds isolation, S11 and S22 with their margins and misses insertion loss at ss in the model. study/sizing_levers.py gives the loss budget by term and the cost of each term.
 
 ## 8. Proof bench
 
-`signoff run` runs the proof bench (`duris proof`, a command bench) at tt, ss and ff. For each array it compares the sizer's unit count and Coff at nominal wiring with the compiled schematic and the extracted layout, counts units by gate width and takes Coff from the Y11 testbench of `make wiring`. It prints unit_count_spread and coff_spread_pct for the rows unit_count_agreement and coff_agreement, and the sizer's Coff error against the extracted array for the project's own row sizer_coff_error (at most 3 %). doc/branch_cells.rst, Section 3, gives the method and the figures. At present the unit counts agree and the sizer is within 2.1 % at every corner, while coff_agreement misses at 24 to 26 %, which is the arrays' wiring (signoff/pending).
+`signoff run` runs the proof bench (`duris proof`, a command bench) at tt, ss and ff. For each array it compares the sizer's unit count and Coff at nominal wiring with the compiled schematic and the extracted layout, counts units by gate width and takes Coff from the Y11 testbench of `make wiring`. It prints unit_count_spread and coff_spread_pct for the rows unit_count_agreement and coff_agreement, and the sizer's Coff error against the extracted array for the project's own row sizer_coff_error (at most 3 %). doc/branch_cells.rst, Section 3, gives the method and the figures. At present the unit counts agree and the sizer is within 1.3 % at every corner, while coff_agreement misses at 38 to 41 %, which is the arrays' wiring (signoff/pending).
 
 ## 9. Files
 
