@@ -132,7 +132,55 @@ The branch feed is the series path from the line's end to the array's units, whi
      - none (in the bus model)
      - 3.14 pH
 
-The feed is 4.02 pH, above the 3 pH target, because the 6 by 3 tile of 2-finger units has rails of six units. The 9-unit tile of 4-finger units that the search passed on the way gave 2.71 pH, and the row of 13 that was sized before 6.72 pH (landing 0.72, hub stack 1.52 and rail 4.48 pH). With the 6 by 4 um hub as the landing the top stack had 6 cuts and 0.18 Ohm, which cost 0.15 dB of isolation at ss. Rosa's formula runs above the cross-section integral for stacks as short as these, which is a listed miss of tests/test_lines.py. The Metal1 plane between the array's gnd side and the line's return is not modelled yet (pending ``duris:review:R12``).
+The feed is 4.02 pH, above the 3 pH target, because the 6 by 3 tile of 2-finger units has rails of six units. study/feed_grids.py draws the 17 units with 3 to 9 columns and retunes the sized return for each (build/study/feed/grids.csv, 2026-12-22), as listed below. The 6 by 3 tile that the compiler draws gives the least feed and the only held design, so 4.02 pH is the least that this tile reaches at the sized count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - grid
+     - feed
+     - Coff at tt
+     - off-state series R at tt
+     - least held margin
+     - insertion loss at ss
+   * - 3 by 6
+     - 4.87 pH
+     - 96.0 fF
+     - 2.59 Ohm
+     - -0.80 dB (S22 at ss)
+     - 5.39 dB
+   * - 4 by 5
+     - 4.43 pH
+     - 93.9 fF
+     - 2.70 Ohm
+     - -0.46 dB (S22 at ff)
+     - 5.28 dB
+   * - 5 by 4
+     - 4.74 pH
+     - 91.4 fF
+     - 2.85 Ohm
+     - -0.40 dB (S22 at ss)
+     - 5.29 dB
+   * - 6 by 3 (drawn)
+     - 4.02 pH
+     - 89.1 fF
+     - 3.00 Ohm
+     - +0.02 dB (isolation at ss)
+     - 5.16 dB
+   * - 7 by 3
+     - 4.18 pH
+     - 89.2 fF
+     - 3.01 Ohm
+     - +0.00 dB (isolation at ss)
+     - 5.19 dB
+   * - 9 by 2
+     - 5.37 pH
+     - 87.1 fF
+     - 3.19 Ohm
+     - -0.12 dB (isolation at ss)
+     - 5.37 dB
+
+The 9-unit tile of 4-finger units that the search passed on the way gave 2.71 pH, and the row of 13 that was sized before 6.72 pH (landing 0.72, hub stack 1.52 and rail 4.48 pH). With the 6 by 4 um hub as the landing the top stack had 6 cuts and 0.18 Ohm, which cost 0.15 dB of isolation at ss. Rosa's formula runs above the cross-section integral for stacks as short as these, which is a listed miss of tests/test_lines.py. The Metal1 plane between the array's gnd side and the line's return is not modelled yet (pending ``duris:review:R12``).
 
 The branch cell places its node pad over the feed point and reaches the DC block on TopMetal2 clear of the array (doc/branch_cells.rst, Section 1). The sizer carries that link as a series R and L from the line model between the node and the DC block, the shorter of the two ways the branch cell can draw it.
 
