@@ -846,30 +846,32 @@ def unit_choices(design, config, unit_table):
     corners = buses.wiring_corners(config)
     base_rows = buses.unit_rows(unit_table, corners)
     base_ties = buses.ring_ties(unit_table, corners)
+
+    def nominal(variant, device_corner):
+        chosen = [row for row in unit_table if row["variant"] == variant
+                  and row["view"] == "unit" and row["process"] == device_corner
+                  and row["condition"] == device_corner and row["wiring"] == "nominal"
+                  and row["model"] == characterise.SIZED_MODEL]
+        if len(chosen) > 1:
+            raise SizeError(f"the unit table holds {len(chosen)} nominal rows of "
+                            f"{variant} at {device_corner}")
+        return chosen[0] if chosen else None
+
     found = [UnitChoice("base", design, base_rows, base_ties,
                         design["unit.finger_width_um"] * design["unit.fingers"])]
     for variant in characterise.variants(design)[1:]:
         rows, ties = {}, {}
-        for name, (device_corner, wiring_at) in corners.items():
-            chosen = [row for row in unit_table if row["variant"] == variant.name
-                      and row["view"] == "unit" and row["process"] == device_corner
-                      and row["condition"] == device_corner and row["wiring"] == "nominal"
-                      and row["model"] == characterise.SIZED_MODEL]
-            if not chosen:
+        for name, (device_corner, _) in corners.items():
+            chosen = nominal(variant.name, device_corner)
+            if chosen is None:
                 break
-            if len(chosen) > 1:
-                raise SizeError(f"the unit table holds {len(chosen)} nominal rows of "
-                                f"{variant.name} at {device_corner}")
-            row = dict(chosen[0])
-            nominal = [base for base in unit_table if base["variant"] == "base"
-                       and base["view"] == "unit" and base["process"] == device_corner
-                       and base["condition"] == device_corner and base["wiring"] == "nominal"
-                       and base["model"] == characterise.SIZED_MODEL]
-            if len(nominal) != 1:
-                raise SizeError(f"the unit table holds {len(nominal)} nominal rows of the "
-                                f"unit at {device_corner}, not one")
+            base = nominal("base", device_corner)
+            if base is None:
+                raise SizeError(f"the unit table holds no nominal row of the unit at "
+                                f"{device_corner}")
+            row = dict(chosen)
             for key in buses.TIE_FIGURES:
-                row[key] = row[key] * base_rows[name][key] / nominal[0][key]
+                row[key] = row[key] * base_rows[name][key] / base[key]
             rows[name] = row
             ties[name] = {key: base_ties[name][key] * row[key] / base_rows[name][key]
                           for key in buses.TIE_FIGURES}
@@ -883,12 +885,13 @@ def array_models(design, config, unit_table, units, corners=None, choice=None):
     """Bus-model figures at the wiring corners (every one unless named), and the
     drawn plan."""
     from . import buses
+    wiring_corners = buses.wiring_corners(config)
     if choice is None:
-        choice = UnitChoice("base", design, buses.unit_rows(unit_table, buses.wiring_corners(config)),
-                            buses.ring_ties(unit_table, buses.wiring_corners(config)), 0.0)
+        choice = UnitChoice("base", design, buses.unit_rows(unit_table, wiring_corners),
+                            buses.ring_ties(unit_table, wiring_corners), 0.0)
     plan = buses.draw_plan(buses.sized(choice.design, units), units)
     figures = {}
-    for name, (_, wiring_at) in buses.wiring_corners(config).items():
+    for name, (_, wiring_at) in wiring_corners.items():
         if corners is not None and name not in corners:
             continue
         unit = buses.unit_from_table(choice.rows[name])
@@ -1074,17 +1077,14 @@ def _tried_row(units, plan, stub_return, unit, found):
 def search_counts(design, config, unit_table, fixed, shapes, plan, choice, counts, log):
     """Best tuning of every stub return at each unit count, for one plan and unit:
     a list of (units, figures, drawn plan, {return name: found})."""
+    from . import buses
+    planned = replace(choice, design=with_plan(choice.design, plan))
     results = []
     for units in counts:
         try:
-            figures, drawn = array_models(with_plan(choice.design, plan), config, unit_table,
-                                          units, corners=set(CORNERS.values()),
-                                          choice=replace(choice,
-                                                         design=with_plan(choice.design, plan)))
-        except Exception as error:  # noqa: BLE001
-            from . import buses
-            if not isinstance(error, (buses.BusError, ValueError)):
-                raise
+            figures, drawn = array_models(planned.design, config, unit_table, units,
+                                          corners=set(CORNERS.values()), choice=planned)
+        except (buses.BusError, ValueError) as error:
             log(f"size: {units:>3} units, {plan}, {choice.name}: {error}")
             continue
         by_return = {}

@@ -229,25 +229,17 @@ def test_configured_ports_are_the_sized_form(root):
     netlist.check_ports(netlist.render(sized, "test"), root / "signoff" / "spdt.toml")
 
 
-def test_via_return_against_capacitor_ports_stops(root, tmp_path, capsys):
+@pytest.mark.parametrize("sized, configured", (("good", "cap"), ("cap_return", "via")))
+def test_return_against_the_other_form_stops(root, tmp_path, capsys, sized, configured):
+    ports = {"via": "node drain port ctrl gnd", "cap": "node drain stub port ctrl gnd"}
+    built = "cap" if configured == "via" else "via"
     cells = tmp_path / "cells"
     status = cli.main(["compile", str(root / "designs" / "spdt_78g.toml"), "--cells", str(cells),
-                       "--gds", "", "--sizing", _sizing(root, "good"),
-                       "--signoff", config_of(root, tmp_path, "cap")])
+                       "--gds", "", "--sizing", _sizing(root, sized),
+                       "--signoff", config_of(root, tmp_path, configured)])
     assert status != 0
-    assert ("duris_branch_tx is configured with the ports 'node drain stub port ctrl gnd', but "
-            "the sizing's cell has 'node drain port ctrl gnd'") in capsys.readouterr().err
-    assert not cells.exists()
-
-
-def test_capacitor_return_against_via_ports_stops(root, tmp_path, capsys):
-    cells = tmp_path / "cells"
-    status = cli.main(["compile", str(root / "designs" / "spdt_78g.toml"), "--cells", str(cells),
-                       "--gds", "", "--sizing", _sizing(root, "cap_return"),
-                       "--signoff", config_of(root, tmp_path, "via")])
-    assert status != 0
-    assert ("duris_branch_tx is configured with the ports 'node drain port ctrl gnd', but the "
-            "sizing's cell has 'node drain stub port ctrl gnd'") in capsys.readouterr().err
+    assert (f"duris_branch_tx is configured with the ports '{ports[configured]}', but the "
+            f"sizing's cell has '{ports[built]}'") in capsys.readouterr().err
     assert not cells.exists()
 
 
