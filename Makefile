@@ -39,15 +39,17 @@ BUS_MODEL   := build/buses/model.stamp
 FLOOR_TABLE := build/floor/floor.csv
 COMPARISON  := build/buses/compare.csv
 WIRING      := build/wiring/wiring.csv build/wiring/wiring.json
+LINES       := build/lines.spice
+SP_COMPARE  := build/sp/compare.csv
 
-.PHONY: sizing all venv unit compile characterise size buses floor compare cells views taps ground \
-        wiring rfmode test signoff pending check clean
+.PHONY: sizing all venv unit compile characterise size buses floor compare lines spcompare cells \
+        views taps ground wiring rfmode test signoff pending check clean
 
 # A step that fails leaves no output behind, so the next make runs it again
 # instead of building on a failed sizing.
 .DELETE_ON_ERROR:
 
-all: unit characterise size compile buses
+all: unit characterise size compile buses lines
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -106,6 +108,18 @@ $(COMPARISON): $(FLOW_INPUTS) $(SIGNOFF) $(UNIT_TABLE) $(SIZING) | $(PY)
 $(WIRING) &: $(FLOW_INPUTS) $(SIGNOFF) $(PENDING) $(SCHEMATICS) $(UNIT_FILES) $(COMPILED) | $(PY)
 	$(PY) -m duris.cli wiring $(DESIGN_FILE) || [ $$? -eq 1 ]
 
+# lines, stubs, feeds and block links of both branches, from the sizing
+$(LINES): $(FLOW_INPUTS) $(SIZING) | $(PY)
+	$(PY) -m duris.cli lines $(DESIGN_FILE)
+
+# the sp bench at tt on the extracted branches against the sizer's model
+# signoff sim exits 1 on a missed row, which still leaves the figures; a run
+# that gave none leaves no sp_figures.json in its emptied folder, and
+# sp-compare stops there.
+$(SP_COMPARE): $(FLOW_INPUTS) $(SIGNOFF) $(SIZING) $(LINES) $(COMPILED) benches/sp.sp | $(PY)
+	signoff sim signoff/spdt.toml sp --corner tt --samples 0 || [ $$? -eq 1 ]
+	$(PY) -m duris.cli sp-compare --out $@
+
 unit: $(UNIT_FILES)
 
 characterise: $(UNIT_TABLE)
@@ -120,6 +134,10 @@ floor: $(FLOOR_TABLE)
 
 compare: $(COMPARISON)
 
+lines: $(LINES)
+
+spcompare: $(SP_COMPARE)
+
 # refresh the committed schematics after a change to the netlister or design
 # Only a schematic that differs is copied, because the characterisation and
 # the wiring measurement read the committed ones and rerun on a newer file.
@@ -132,13 +150,14 @@ cells: $(UNIT_FILES) $(COMPILED)
 # and drawn again on the new unit table
 # The wiring is measured again here, after the schematics are refreshed, and a
 # missed budget (exit 1) still writes its table.
-views: $(UNIT_TABLE) $(SIZING) cells $(COMPARISON)
+views: $(UNIT_TABLE) $(SIZING) cells $(COMPARISON) $(SP_COMPARE)
 	$(PY) -m duris.cli wiring $(DESIGN_FILE) || [ $$? -eq 1 ]
 	mkdir -p views
 	cp build/unit/unit_table.csv views/unit_table.csv
 	cp build/unit/variants.json views/unit_variants.json
 	cp build/wiring/wiring.csv views/wiring.csv
 	cp build/buses/compare.csv views/bus_model.csv
+	cp $(SP_COMPARE) views/sp_compare.csv
 
 # ------------------------------------------------------------------------------
 # Own checks
@@ -187,7 +206,8 @@ pending:
 signoff: pending
 	signoff run signoff/spdt.toml
 
-check: unit characterise size sizing compile buses floor compare taps ground wiring rfmode test signoff
+check: unit characterise size sizing compile buses floor compare lines spcompare taps ground wiring \
+       rfmode test signoff
 
 clean:
 	rm -rf build

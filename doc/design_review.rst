@@ -20,7 +20,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - Feed inductance inside a branch never reaches the benches, because sign-off extracts C only. A few pH of feed moves S22 by 2 to 4 dB.
      - high
      - Compact arrays with a centre feed, a bounded feed length, and a series R-L per feed from the line model.
-     - Partly. The arrays are drawn as one row of units with the drain fed at its centre, or as near-square tiles with a centre spine (test_cells). The design file bounds the landing (feed.longest_um), and duris/lines.py gives the feed's series R and L from the landing, the hub stack and the drain rail, with one inductance held to a hand calculation (test_lines). The sizer tunes the stub through the feed (6.72 pH for the row of 13 units, doc/sizing.rst, Section 3). The branch cells bring the array drain out apart from the node and draw the node pad one landing from the hub (doc/branch_cells.rst, Section 1). The benches that would carry the feed are not written (pending ``duris:review:R1``).
+     - Partly. The arrays are drawn as one row of units with the drain fed at its centre, or as near-square tiles with a centre spine (test_cells). The design file bounds the landing (feed.longest_um), and duris/lines.py gives the feed's series R and L from the landing, the hub stack and the drain rail, with one inductance held to a hand calculation (test_lines). The sizer tunes the stub through the feed (6.72 pH for the row of 13 units, doc/sizing.rst, Section 3). The branch cells bring the array drain out apart from the node and draw the node pad one landing from the hub (doc/branch_cells.rst, Section 1). The sp bench places each feed from build/lines.spice between the node and the array drain of the extracted branch (doc/sp_bench.rst, Section 1). That feed comes from the sizing, and the feed read from drawn geometry needs duris_spdt (pending ``duris:review:R1``).
    * - R2
      - A cap_cmim stub end is not a short at 78 GHz, and sizing on it passes sign-off while the real capacitor fails S22.
      - high
@@ -40,7 +40,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - The first insertion-loss budget was about 1 dB short.
      - medium
      - The restated budget and a sized per-unit gate resistor.
-     - Partly. The gate resistor is a design-file value (6 kOhm for the present 2-finger unit, 1.5 kOhm for the 4-finger unit before it), drawn as a straight rppd. ``make characterise`` sweeps it over 1.5, 3, 5, 10 and 20 kOhm on the RF model, where the extracted unit's off-state Q at tt is 4.7, 5.4, 5.7, 5.9 and 6.1. The device's own substrate network sets it, so a larger resistor recovers little, and in the sizer's 3-port model the 20 kOhm unit is 0.1 dB worse at ss than the design's (study/sizing_levers.py, doc/sizing.rst, Section 7). The insertion-loss budget itself needs the sp bench (pending ``duris:review:R5``).
+     - Partly. The gate resistor is a design-file value (6 kOhm for the present 2-finger unit, 1.5 kOhm for the 4-finger unit before it), drawn as a straight rppd. ``make characterise`` sweeps it over 1.5, 3, 5, 10 and 20 kOhm on the RF model, where the extracted unit's off-state Q at tt is 4.7, 5.4, 5.7, 5.9 and 6.1. The device's own substrate network sets it, so a larger resistor recovers little, and in the sizer's 3-port model the 20 kOhm unit is 0.1 dB worse at ss than the design's (study/sizing_levers.py, doc/sizing.rst, Section 7). The sp bench gives the whole loss on the extracted branches, 4.46 dB at tt and 4.86 dB at ss (doc/sp_bench.rst, Section 3). Its split into the budget's terms is not built (pending ``duris:review:R5``).
    * - R6
      - ngspice refuses an LTRA line with loss conductance, and TXL has no AC response.
      - medium
@@ -50,12 +50,12 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - One array cell shared by both branches left the half_isolation_array fault nothing to patch.
      - medium
      - Separate TX and RX array and branch cells.
-     - The arrays are separate cells, duris_array_tx and duris_array_rx, each with its own count in the sizing that the compiler reads (test_netlist, test_design, signoff lvs). The fault itself needs the sp bench (pending ``duris:fault:half_isolation_array``).
+     - The arrays are separate cells, duris_array_tx and duris_array_rx, each with its own count in the sizing that the compiler reads (test_netlist, test_design, signoff lvs). The fault half_isolation_array is a compiler patch that draws and netlists duris_array_rx with 8 of its 17 units, and ``signoff run`` catches it on spec:isolation at 13.9 dB at ss (doc/sp_bench.rst, Section 5).
    * - R8
      - Two faults named no single failing row.
      - medium
      - stub_short and gate_resistors_shorted both fail spec:s22, and stub_short patches the drawn stubs only.
-     - Not yet (pending ``duris:review:R8``).
+     - Partly. gate_resistors_shorted is a patch that replaces every rppd by a wire in schematic and layout, and s22 falls from -8.55 to about -6.2 dB under it. spec:s22 already fails on the unfaulted design, so signoff counts the fault as unproved (pending ``spdt:faults:gate_resistors_shorted``). stub_short needs the drawn stubs (pending ``duris:review:R8``).
    * - R9
      - No step wrote the Touchstone view.
      - medium
@@ -85,7 +85,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - Unit and array were held to the same 10 % and 8 % of the same base, so a unit at its budget left nothing for the buses, and the off array's wiring was missing from the insertion-loss budget.
      - high
      - One allowance for the array, split about evenly between units and buses, and the off array's wiring as a term of the insertion-loss budget.
-     - Partly. The design file splits the allowance (units 5 % Ron and 4 % Coff, arrays 10 % and 8 %), and ``make wiring`` reports both levels. The insertion-loss budget needs the sp bench (pending ``duris:review:R14``).
+     - Partly. The design file splits the allowance (units 5 % Ron and 4 % Coff, arrays 10 % and 8 %), and ``make wiring`` reports both levels. The sp bench's insertion loss holds the extracted off array with its wiring. The budget that names its share is not built (pending ``duris:review:R14``).
    * - R15
      - With contacts per strip from 1 to 7, the unit's Ron overhead ran from +31 % to +11 % while its Coff overhead ran from +7 % to +27 %, so no contact count met both budgets.
      - medium
@@ -164,7 +164,7 @@ The second review gave two cases, which were found by reading the plan and were 
    * - 1
      - The branch cell joins the array drain, the DC block and the node inside it, so a bench can add the feed only in series with the line. The port then sees the bare array resistance, and isolation reads about 1.7 dB better than the layout gives at ss and 86 GHz.
      - duris_branch_tx and duris_branch_rx bring the array drain out as a pin of its own. duris_spdt joins it to the node in metal, and every RF bench places the modelled feed, ground bus included, between the node and that pin.
-     - Partly. duris_branch_tx and duris_branch_rx bring the array's drain out as the pin drain, apart from the node, and LVS compares them with six distinct ports (doc/branch_cells.rst, Section 1). The case itself is not simulated, because duris_spdt and the sp bench are not built. The arithmetic holds with ideal elements: the RX node is 5.07 Ohm without the feed and 6.21 Ohm with it, 1.76 dB more voltage at the node. The rule stays in signoff/pending for those (``duris:review:second_case1``).
+     - Partly. duris_branch_tx and duris_branch_rx bring the array's drain out as the pin drain, apart from the node, and LVS compares them with six distinct ports (doc/branch_cells.rst, Section 1). The sp bench places the modelled feed between each node and drain pin of the extracted branches (doc/sp_bench.rst, Section 1). The metal join of node and drain comes with duris_spdt (pending ``duris:cell:duris_spdt``).
    * - 2
      - In duris_spdt the lines, stubs and branch nodes are all one net in LVS, and the benches join lines and branches in their own netlist. A quarter-wave line landed on the stub's capacitor end instead of the branch node would pass LVS, DRC and every RF row, so a dead TX path could be signed off.
      - An own connectivity check on duris_spdt: with the line and stub strips cut out of the layout, ANT, both branch nodes and both stub ends are separate nets, and each strip touches exactly its two intended nets.

@@ -94,6 +94,17 @@ def _rfmode(args):
     _delegate(rfmode.main, argv)
 
 
+def _lines(args):
+    from . import line_netlist
+    _delegate(line_netlist.main, [args.design, "--sizing", args.sizing, "--out", args.out])
+
+
+def _sp_compare(args):
+    from . import sp_figures
+    _delegate(sp_figures.compare_main, ["--run", args.folder, "--sizing", args.sizing,
+                                        "--out", args.out])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="duris")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -172,6 +183,20 @@ def main(argv=None):
                          help="own Magic netlist, besides the extracted cells and schematics")
     rfmode_.add_argument("--out", default="build/rfmode")
     rfmode_.set_defaults(run=_rfmode)
+
+    lines_ = commands.add_parser("lines", help="lines, stubs and feeds as SPICE for the RF "
+                                               "benches")
+    lines_.add_argument("design")
+    lines_.add_argument("--sizing", default=design_file.SIZING)
+    lines_.add_argument("--out", default="build/lines.spice")
+    lines_.set_defaults(run=_lines)
+
+    compare_ = commands.add_parser("sp-compare", help="sp bench at tt against the sizer's "
+                                                      "3-port model")
+    compare_.add_argument("--run", dest="folder", default="build/signoff/spdt.sim.sp/spec/sp/tt")
+    compare_.add_argument("--sizing", default=design_file.SIZING)
+    compare_.add_argument("--out", default="build/sp/compare.csv")
+    compare_.set_defaults(run=_sp_compare)
 
     args = parser.parse_args(argv)
     try:

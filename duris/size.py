@@ -1399,6 +1399,15 @@ def size(design, config, limits_path, unit_table, out, source, log=print):
                                 f"{found['worst'][corner][figure][0]:.6f} against "
                                 f"{worst[corner][figure][0]:.6f} dB")
     found["figures"] = _figures_json(worst)
+    band_points = {"frequency_hz": fixed.band_hz.tolist()}
+    for corner in CORNERS:
+        branch = found["branches"][corner]
+        block = None if antenna_block is None else antenna_block[corner]
+        band_points[corner] = {
+            state: {figure: values.tolist() for figure, values in switch_figures(
+                switch_network(frequency, branch, branch, state, fixed.port_ohm,
+                               antenna_block=block), state).items()}
+            for state in STATES}
 
     length = antenna_stub_length(found["branches"]["tt"], frequency, fixed.port_ohm,
                                  shapes["stub"]["eps_eff"], design["switch.centre_ghz"] * 1e9)
@@ -1407,7 +1416,9 @@ def size(design, config, limits_path, unit_table, out, source, log=print):
                 "figures": _figures_json(evaluate(moved, list(CORNERS), frequency,
                                                   fixed.port_ohm, antenna_stub=True,
                                                   antenna_block=antenna_block))}
-    return report(design, source, searched, fixed, shapes, feed_report, compared, figures_all)
+    sizing = report(design, source, searched, fixed, shapes, feed_report, compared, figures_all)
+    sizing["band_points"] = band_points
+    return sizing
 
 
 # the search's nodal model and scikit-rf, on the chosen design

@@ -8,8 +8,8 @@ Two commands build and check the default design on a machine with the tools of S
 
 | command | what it does |
 |---|---|
-| `make` | makes a Python 3.11 venv in .venv, draws the unit of the default design (designs/spdt_78g.toml), characterises it at every process corner into build/unit/, sizes the switch into build/size/spdt.json, compiles the cells at the sized unit counts into netlists and layouts under build/, and gives the arrays' figures from the bus model into build/buses/ |
-| `make check` | does what `make` does, gives the floor analysis, compares the bus model with extracted arrays of three sizes, runs the own tap, ground and rfmode rules, the wiring measurement, pytest and `signoff run signoff/spdt.toml`, and prints signoff/pending |
+| `make` | makes a Python 3.11 venv in .venv, draws the unit of the default design (designs/spdt_78g.toml), characterises it at every process corner into build/unit/, sizes the switch into build/size/spdt.json, compiles the cells at the sized unit counts into netlists and layouts under build/, gives the arrays' figures from the bus model into build/buses/, and writes the lines, stubs and feeds of the RF testbenches into build/lines.spice |
+| `make check` | does what `make` does, gives the floor analysis, compares the bus model with extracted arrays of three sizes, compares the sp testbench at tt with the sizer's model, runs the own tap, ground and rfmode rules, the wiring measurement, pytest and `signoff run signoff/spdt.toml`, and prints signoff/pending |
 
 The CI script .ci/run installs the Debian packages that are missing and then runs `make check`. Each flow step is a file target on the files it reads, so `make size` or `make compile` on a fresh clone builds the steps before it, and a step that is up to date is not run again.
 
@@ -20,7 +20,7 @@ The project needs the tools below. None of them is installed by the project.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, specification rows over corners, committed views and faults |
-| ngspice | unit characterisation, wiring measurements, the proof bench and the kit's cap_rfcmim for the sizer |
+| ngspice | unit characterisation, wiring measurements, the proof bench, the sp testbench and the kit's cap_rfcmim for the sizer |
 | Magic | extraction in the kit's high- and low-resistance wiring variants, for the wiring measurement |
 | Magic, Netgen, KLayout | extraction, LVS and DRC, run by `signoff` |
 | IHP SG13G2 kit under $PDK_ROOT | device models and the SG13_dev PCells |
@@ -67,17 +67,21 @@ The sizer needs an array's figures before the array is drawn. `make buses` (`dur
 
 `signoff run` runs the proof bench (`duris proof`, a command bench) at tt, ss and ff. For each array it compares the sizer's unit count and Coff at nominal wiring with the compiled schematic and the extracted layout, counts units by gate width and takes Coff from the Y11 testbench of `make wiring`. It prints unit_count_spread and coff_spread_pct for the rows unit_count_agreement and coff_agreement, and the sizer's Coff error against the extracted array for the project's own row sizer_coff_error (at most 3 %). doc/branch_cells.rst, Section 3, gives the method and the figures. At present the unit counts agree and the sizer is within 1.3 % at every corner, while coff_agreement misses at 38 to 41 %, which is the arrays' wiring (signoff/pending).
 
-## 9. Files
+## 9. S-parameter testbench
+
+`make lines` (`duris lines DESIGN`) writes build/lines.spice, the RLGC ladders of both quarter-wave lines and both stubs, each branch's feed from the node to the array drain and each block link, from the sizing until duris_spdt is drawn. `signoff run` runs benches/sp.sp on the extracted branch cells with that file at tt, ss and ff and over 40 mismatch samples. The deck has three 50 Ohm ports and sweeps both switch states, and its post script (`duris.sp_figures`) prints il_db, iso_db, s11_db and s22_db as the worst point of both bands and both states, and pass for mc_yield. `make spcompare` runs the testbench at tt and writes its difference from the sizer's model at three band points into build/sp/compare.csv, committed as views/sp_compare.csv. doc/sp_bench.rst gives the testbench, the figures at each corner beside the sizer's, and the faults it judges. At present isolation and S11 hold at every corner, and insertion loss, S22 and mc_yield miss (signoff/pending).
+
+## 10. Files
 
 | path | contents |
 |---|---|
 | designs/ | design files, the only place a number of a design is typed; the unit counts come from the sizing |
-| duris/ | the compiler: design reader, netlister, cell layouts (canvas.py, unit_cell.py, array_cell.py, branch_cell.py, compiler.py), unit characterisation, bus model, floor analysis, line model, cap_rfcmim runs, sizer, wiring measurement, own Magic extraction, the proof bench (proof.py) and the rfmode check (rfmode.py) |
+| duris/ | the compiler: design reader, netlister, cell layouts (canvas.py, unit_cell.py, array_cell.py, branch_cell.py, compiler.py), unit characterisation, bus model, floor analysis, line model, cap_rfcmim runs, sizer, wiring measurement, own Magic extraction, the proof bench (proof.py), the rfmode check (rfmode.py), the lines netlist for the RF testbenches (line_netlist.py) and the sp testbench's figures (sp_figures.py) |
 | rules/taps.py | own substrate-tap rule (KLayout Python) |
 | rules/ground.py | own array ground connectivity rule (KLayout Python) |
-| benches/ | ngspice benches that `signoff run` runs (unit.sp) |
+| benches/ | ngspice benches that `signoff run` runs (unit.sp, sp.sp) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suites, their inputs (cases/), files cut from elsewhere with the commands that cut them (fixtures/) and the planted faults and patches (faults/) |
-| views/ | generated views that are committed (unit_table.csv, unit_variants.json, wiring.csv, bus_model.csv) |
+| views/ | generated views that are committed (unit_table.csv, unit_variants.json, wiring.csv, bus_model.csv, sp_compare.csv) |
 | study/ | layout and sizing studies, which make and CI do not run, each writing to its own folder under build/study/ |
 | doc/ | design notes and the design review table |
