@@ -241,4 +241,4 @@ test_proof holds the proof's figures: a spread just past and just within the loc
 5. Not built
 ============
 
-duris_spdt, which draws the lines, the stubs, the via-stack return at each stub's far end, the DC block at ANT and the feed from each node to its array drain, is not built, and neither are the sp and acsk benches that would place the modelled feed between node and drain. The doubly counted feed resistance of Section 2 is not taken out of the extraction, and the sizer does not carry the extracted resistance of the capacitors or the link between node and DC block (Section 1).
+duris_spdt, which draws the lines, the stubs, the via-stack return at each stub's far end, the DC block at ANT and the feed from each node to its array drain, is not built. The sp bench places the modelled feed between node and drain (doc/sp_bench.rst), and the acsk bench is not built. The doubly counted feed resistance of Section 2 is not taken out of the extraction, and the sizer does not carry the extracted resistance of the capacitors or the link between node and DC block (Section 1).

@@ -124,7 +124,7 @@ Isolation and S11 hold at every corner. Insertion loss and S22 miss at every cor
 
 The testbench's match is best near 73 GHz, where S22 reads -14.7 dB at tt, so the stubs tune low. The node admittance of the extracted TX branch at tt, with its port in 50 Ohm and its array off, was taken by an ngspice run of the extracted netlist. The extracted array behind its modelled feed is 96.0 fF at 78.5 GHz against 97.4 fF in the sizer's model, so the array and feed agree. The rest of the branch cell, with the array's drain left off, is 24.9 fF against 3.0 fF for the DC block into 50 Ohm in the sizer's model. Magic gives the node net 15.3 fF of wiring capacitance, 9.1 fF to gnd, 4.3 fF to the drain and 1.5 fF to the port, from the node pad over the array and the link to the DC block. The sizer's model has none of it.
 
-A shorter stub was tried by hand, with build/lines.spice written for a 40 um stub and ``signoff sim signoff/spdt.toml sp`` run at each corner. It read 4.26, 4.64 and 4.12 dB of insertion loss and -10.78, -9.96 and -11.25 dB of S22 at tt, ss and ff, with isolation 21.2, 19.2 and 22.2 dB. S22 nearly holds, and insertion loss still misses, so the node load must enter the sizing before the stub is cut again.
+A shorter stub was tried outside the flow. build/lines.spice was written from a copy of the sizing with a 40 um stub, and ``signoff sim signoff/spdt.toml sp`` was run at each corner without mismatch. Nothing of that run is committed. It read 4.26, 4.64 and 4.12 dB of insertion loss and -10.78, -9.96 and -11.25 dB of S22 at tt, ss and ff, with isolation 21.2, 19.2 and 22.2 dB. S22 nearly holds, and insertion loss still misses, so the node load must enter the sizing before the stub is cut again.
 
 4. Against the sizer's model
 ============================

@@ -1387,11 +1387,22 @@ def size(design, config, limits_path, unit_table, out, source, log=print):
                                          for part in parts],
                                "block_link": {"r_ohm": link.r_ohm, "l_h": link.l_h}}
 
-    # the chosen design again through scikit-rf
+    # the chosen design again through scikit-rf, every band point kept for the sp bench
     frequency = frequency_axis(fixed.band_hz)
     antenna_block = fixed.block if found["return"].antenna_block else None
-    worst = evaluate(found["branches"], list(CORNERS), frequency, fixed.port_ohm,
-                     antenna_block=antenna_block)
+    band_points = {"frequency_hz": fixed.band_hz.tolist()}
+    worst = {}
+    for corner in CORNERS:
+        branch = found["branches"][corner]
+        block = None if antenna_block is None else antenna_block[corner]
+        by_state = {state: switch_figures(switch_network(frequency, branch, branch, state,
+                                                         fixed.port_ohm, antenna_block=block),
+                                          state)
+                    for state in STATES}
+        worst[corner] = worst_figures(by_state, frequency.f)
+        band_points[corner] = {state: {figure: values.tolist() for figure, values in
+                                       figures.items()}
+                               for state, figures in by_state.items()}
     for corner in CORNERS:
         for figure in SENSES:
             if abs(worst[corner][figure][0] - found["worst"][corner][figure][0]) > AGREE_DB:
@@ -1399,15 +1410,6 @@ def size(design, config, limits_path, unit_table, out, source, log=print):
                                 f"{found['worst'][corner][figure][0]:.6f} against "
                                 f"{worst[corner][figure][0]:.6f} dB")
     found["figures"] = _figures_json(worst)
-    band_points = {"frequency_hz": fixed.band_hz.tolist()}
-    for corner in CORNERS:
-        branch = found["branches"][corner]
-        block = None if antenna_block is None else antenna_block[corner]
-        band_points[corner] = {
-            state: {figure: values.tolist() for figure, values in switch_figures(
-                switch_network(frequency, branch, branch, state, fixed.port_ohm,
-                               antenna_block=block), state).items()}
-            for state in STATES}
 
     length = antenna_stub_length(found["branches"]["tt"], frequency, fixed.port_ohm,
                                  shapes["stub"]["eps_eff"], design["switch.centre_ghz"] * 1e9)
