@@ -71,16 +71,18 @@ def read_wrdata(path, vectors=PORTS):
     return found
 
 
+def point_index(frequencies_hz, point_hz, what):
+    """Index of the one frequency at a band point."""
+    found = numpy.flatnonzero(numpy.abs(numpy.asarray(frequencies_hz) - point_hz) <= MATCH_HZ)
+    if found.size != 1:
+        raise SpError(f"{what}: {found.size} rows at the band point {point_hz / 1e9:g} GHz, "
+                      "not one")
+    return int(found[0])
+
+
 def at_band(data, band_hz, path="sp output"):
     """The rows of data at each band point, in band order; every point must be there."""
-    frequency = data["frequency"]
-    indices = []
-    for point in band_hz:
-        found = numpy.flatnonzero(numpy.abs(frequency - point) <= MATCH_HZ)
-        if found.size != 1:
-            raise SpError(f"{path}: {found.size} rows at the band point {point / 1e9:g} GHz, "
-                          "not one")
-        indices.append(int(found[0]))
+    indices = [point_index(data["frequency"], point, path) for point in band_hz]
     return {name: values[indices] for name, values in data.items()}
 
 
@@ -89,13 +91,14 @@ def at_band(data, band_hz, path="sp output"):
 # ------------------------------------------------------------------------------
 
 def state_figures(data, state):
-    """Figures in dB at each point, ANT port 1, TX port 2 and RX port 3."""
-    on, off = ("s_2_1", "s_3_1") if state == "tx" else ("s_3_1", "s_2_1")
-    match = "s_2_2" if state == "tx" else "s_3_3"
-    decibels = lambda value: 20 * numpy.log10(numpy.abs(value))  # noqa: E731
+    """Figures in dB at each point, ANT port 1, TX port 2 and RX port 3, read as
+    the sizer reads its own S matrix."""
+    s = numpy.zeros((len(data["frequency"]), 3, 3), dtype=complex)
+    for name in PORTS:
+        row, column = (int(index) - 1 for index in name.split("_")[1:])
+        s[:, row, column] = data[name]
     with numpy.errstate(divide="ignore"):
-        figures = {"insertion_loss": -decibels(data[on]), "isolation": -decibels(data[off]),
-                   "s11": decibels(data["s_1_1"]), "s22": decibels(data[match])}
+        figures = size.s_figures(s, state)
     for name, values in figures.items():
         if not numpy.all(numpy.isfinite(values)):
             raise SpError(f"{name} in the {state} state is not finite")
@@ -162,14 +165,6 @@ COMPARED_GHZ = (71.0, 76.0, 86.0)
 COLUMNS      = ("frequency_ghz", "state", "figure", "sizer_db", "bench_db", "difference_db")
 
 
-def _point_index(frequencies_hz, point_hz, what):
-    found = [index for index, frequency in enumerate(frequencies_hz)
-             if abs(frequency - point_hz) <= MATCH_HZ]
-    if len(found) != 1:
-        raise SpError(f"{what}: {len(found)} band points at {point_hz / 1e9:g} GHz, not one")
-    return found[0]
-
-
 def compare(sizing, result, corner="tt", points_ghz=COMPARED_GHZ):
     """Rows of the sizer's figure, the bench's and their difference at each point,
     state and figure; the bench's result is that of figures()."""
@@ -181,8 +176,8 @@ def compare(sizing, result, corner="tt", points_ghz=COMPARED_GHZ):
         raise SpError(f"no band points at {corner} in the sizing or the sp result") from None
     rows = []
     for point in points_ghz:
-        model_index = _point_index(model_hz, point * 1e9, "sizing")
-        bench_index = _point_index(bench_hz, point * 1e9, "sp result")
+        model_index = point_index(model_hz, point * 1e9, "sizing")
+        bench_index = point_index(bench_hz, point * 1e9, "sp result")
         for state in STATES:
             for figure in PRINTED:
                 try:
