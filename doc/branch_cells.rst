@@ -106,7 +106,7 @@ test_branch draws both forms on both plans from the sizing cases good.json and c
 2. Extracted capacitors
 =======================
 
-study/branch_wiring.py extracts both branches with ``signoff extract`` and compares each capacitor with its schematic at the tuning frequency of the sizing it reads, 79.50 GHz in the run below. The DC block is read as the series impedance from node to port, with every other pin shorted in AC, and a capacitor stub end as the impedance into the stub pin. The sizing was the 13-unit one with its stub_return set by hand, and TX and RX agree to the last digit.
+study/branch_wiring.py extracts both branches with ``signoff extract`` and compares each capacitor with its schematic at the tuning frequency of the sizing it reads, 79.50 GHz in the run below. The DC block is read as the series impedance from node to port, with every other pin shorted in AC, and a capacitor stub end as the impedance into the stub pin. The sizing was the 13-unit one, with its stub_return edited in a copy of build/size/spdt.json, and TX and RX agree to the last digit.
 
 The DC block (15 um plate, 2 um feed) in the via-stack form is given below. The row plan has the north link and the tile plan the east link. The capacitor form gives the same DC block figures within 0.001 Ohm.
 
