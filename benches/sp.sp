@@ -41,15 +41,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 71 to 86 GHz in 0.5 GHz steps; the figures keep the two bands alone
+* 71 to 86 GHz in 0.5 GHz steps; the figures keep the two bands alone, and
+* acsk compares all nine S-parameters
 sp lin 31 71e9 86e9
-wrdata sp_tx.txt s_1_1 s_2_1 s_3_1 s_2_2 s_3_3
+wrdata sp_tx.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
 
 * RX path on
 alterparam tx_on = 0
 reset
 sp lin 31 71e9 86e9
-wrdata sp_rx.txt s_1_1 s_2_1 s_3_1 s_2_2 s_3_3
+wrdata sp_rx.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
 .endc
 
 .end

@@ -105,6 +105,20 @@ def _sp_compare(args):
                                         "--out", args.out])
 
 
+def _acsk(args):
+    from . import acsk
+    _delegate(acsk.main, [args.design, "--deck", args.deck, "--limits", args.limits])
+
+
+def _touchstone(args):
+    from . import touchstone
+    argv = [args.design, "--views", args.views, "--run-root", args.run_root,
+            "--limits", args.limits]
+    if args.collect:
+        argv += ["--collect", args.collect]
+    _delegate(touchstone.main, argv)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="duris")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -197,6 +211,22 @@ def main(argv=None):
     compare_.add_argument("--sizing", default=design_file.SIZING)
     compare_.add_argument("--out", default="build/sp/compare.csv")
     compare_.set_defaults(run=_sp_compare)
+
+    acsk_ = commands.add_parser("acsk", help="S matrix from .ac runs against the .sp run, "
+                                             "as a signoff command bench")
+    acsk_.add_argument("design")
+    acsk_.add_argument("--deck", default="benches/sp.sp")
+    acsk_.add_argument("--limits", default="signoff/spdt.limits.toml")
+    acsk_.set_defaults(run=_acsk)
+
+    touchstone_ = commands.add_parser("touchstone", help="Touchstone view: collect the tt "
+                                                         "files, or check them after signoff")
+    touchstone_.add_argument("design")
+    touchstone_.add_argument("--collect", metavar="RUN", default=None)
+    touchstone_.add_argument("--views", default="views")
+    touchstone_.add_argument("--run-root", default="build/signoff/spdt")
+    touchstone_.add_argument("--limits", default="signoff/spdt.limits.toml")
+    touchstone_.set_defaults(run=_touchstone)
 
     args = parser.parse_args(argv)
     try:

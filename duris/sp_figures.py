@@ -16,7 +16,7 @@ from . import design as design_file
 from . import size
 
 STATES  = size.STATES
-PORTS   = ("s_1_1", "s_2_1", "s_3_1", "s_2_2", "s_3_3")
+PORTS   = tuple(f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3))
 FILES   = {state: f"sp_{state}.txt" for state in STATES}
 PRINTED = {"insertion_loss": "il_db", "isolation": "iso_db", "s11": "s11_db", "s22": "s22_db"}
 RESULT  = "sp_figures.json"
@@ -90,13 +90,23 @@ def at_band(data, band_hz, path="sp output"):
 # Figures
 # ------------------------------------------------------------------------------
 
-def state_figures(data, state):
-    """Figures in dB at each point, ANT port 1, TX port 2 and RX port 3, read as
-    the sizer reads its own S matrix."""
+def s_matrix(data):
+    """The 3-port S matrix at each point of a wrdata file's vectors."""
     s = numpy.zeros((len(data["frequency"]), 3, 3), dtype=complex)
     for name in PORTS:
         row, column = (int(index) - 1 for index in name.split("_")[1:])
         s[:, row, column] = data[name]
+    return s
+
+
+def state_figures(data, state):
+    """Figures in dB at each point, ANT port 1, TX port 2 and RX port 3, read as
+    the sizer reads its own S matrix."""
+    return matrix_figures(s_matrix(data), state)
+
+
+def matrix_figures(s, state):
+    """Figures in dB at each point of an S matrix."""
     with numpy.errstate(divide="ignore"):
         figures = size.s_figures(s, state)
     for name, values in figures.items():

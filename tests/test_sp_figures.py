@@ -33,6 +33,9 @@ def state_data(il_db=3.0, iso_db=25.0, s11_db=-15.0, s22_db=-15.0, on="tx"):
             "s_3_1": leak if on == "tx" else through,
             "s_2_2": numpy.full(count, 0.5),
             "s_3_3": numpy.full(count, 0.5)}
+    # reverse and cross terms, which no figure reads
+    for name in ("s_1_2", "s_1_3", "s_2_3", "s_3_2"):
+        data[name] = numpy.full(count, 0.25j)
     match = "s_2_2" if on == "tx" else "s_3_3"
     data[match] = -numpy.broadcast_to(amplitude(numpy.asarray(s22_db, dtype=float)), (count,))
     return {name: numpy.asarray(values, dtype=complex if name != "frequency" else float)
