@@ -41,9 +41,10 @@ COMPARISON  := build/buses/compare.csv
 WIRING      := build/wiring/wiring.csv build/wiring/wiring.json
 LINES       := build/lines.spice
 SP_COMPARE  := build/sp/compare.csv
+TOUCHSTONE  := build/touchstone/spdt_tt_tx.s3p build/touchstone/spdt_tt_rx.s3p
 
 .PHONY: sizing all venv unit compile characterise size buses floor compare lines spcompare cells \
-        views taps ground wiring rfmode test signoff pending check clean
+        touchstone touchstone-check views taps ground wiring rfmode test signoff pending check clean
 
 # A step that fails leaves no output behind, so the next make runs it again
 # instead of building on a failed sizing.
@@ -120,6 +121,13 @@ $(SP_COMPARE): $(FLOW_INPUTS) $(SIGNOFF) $(SIZING) $(LINES) $(COMPILED) benches/
 	signoff sim signoff/spdt.toml sp --corner tt --samples 0 || [ $$? -eq 1 ]
 	$(PY) -m duris.cli sp-compare --out $@
 
+# the acsk bench at tt, whose Touchstone files are the committed view; the
+# collect step stops where the run wrote none
+$(TOUCHSTONE) &: $(FLOW_INPUTS) $(SIGNOFF) $(SIZING) $(LINES) $(COMPILED) benches/sp.sp | $(PY)
+	signoff sim signoff/spdt.toml acsk --corner tt --samples 0 || [ $$? -eq 1 ]
+	$(PY) -m duris.cli touchstone $(DESIGN_FILE) --collect build/signoff/spdt.sim.acsk/spec/acsk/tt \
+	    --views build/touchstone
+
 unit: $(UNIT_FILES)
 
 characterise: $(UNIT_TABLE)
@@ -138,6 +146,8 @@ lines: $(LINES)
 
 spcompare: $(SP_COMPARE)
 
+touchstone: $(TOUCHSTONE)
+
 # refresh the committed schematics after a change to the netlister or design
 # Only a schematic that differs is copied, because the characterisation and
 # the wiring measurement read the committed ones and rerun on a newer file.
@@ -150,7 +160,7 @@ cells: $(UNIT_FILES) $(COMPILED)
 # and drawn again on the new unit table
 # The wiring is measured again here, after the schematics are refreshed, and a
 # missed budget (exit 1) still writes its table.
-views: $(UNIT_TABLE) $(SIZING) cells $(COMPARISON) $(SP_COMPARE)
+views: $(UNIT_TABLE) $(SIZING) cells $(COMPARISON) $(SP_COMPARE) $(TOUCHSTONE)
 	$(PY) -m duris.cli wiring $(DESIGN_FILE) || [ $$? -eq 1 ]
 	mkdir -p views
 	cp build/unit/unit_table.csv views/unit_table.csv
@@ -158,6 +168,7 @@ views: $(UNIT_TABLE) $(SIZING) cells $(COMPARISON) $(SP_COMPARE)
 	cp build/wiring/wiring.csv views/wiring.csv
 	cp build/buses/compare.csv views/bus_model.csv
 	cp $(SP_COMPARE) views/sp_compare.csv
+	cp $(TOUCHSTONE) views/
 
 # ------------------------------------------------------------------------------
 # Own checks
@@ -206,8 +217,13 @@ pending:
 signoff: pending
 	signoff run signoff/spdt.toml
 
-check: unit characterise size sizing compile buses floor compare lines spcompare taps ground wiring \
-       rfmode test signoff
+# the committed Touchstone view and the run's files against the figures of the
+# last sign-off run
+touchstone-check: $(PY)
+	$(PY) -m duris.cli touchstone $(DESIGN_FILE)
+
+check: unit characterise size sizing compile buses floor compare lines spcompare touchstone taps \
+       ground wiring rfmode test signoff touchstone-check
 
 clean:
 	rm -rf build

@@ -60,7 +60,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - No step wrote the Touchstone view.
      - medium
      - acsk writes a .s3p per corner and state with scikit-rf.
-     - Not yet (pending ``duris:review:R9``).
+     - Yes. The acsk bench writes spdt_CORNER_STATE.s3p with scikit-rf in each corner's run folder and reads it back, ``make touchstone`` and ``make views`` commit the tt files in views/, and ``make touchstone-check`` compares their insertion loss with signoff's table and report after ``signoff run`` (doc/acsk_bench.rst, Section 3).
    * - R10
      - No single line's capacitance can be read from the extracted switch.
      - medium

@@ -32,7 +32,7 @@ Each branch is placed as the table below lists, from ANT outwards.
      - build/lines.spice
      - the branch cell's port pin and the 50 Ohm port
 
-The post script (``duris.sp_figures``) reads the two wrdata files of the run, keeps the 22 band points of 71 to 76 and 81 to 86 GHz, and prints the worst point of both bands and both states. A band point missing from either file, a garbled line or a figure that is not finite stops it with an error, so the run gives no figure. The printed figures are listed below.
+Each state's wrdata file holds all nine S-parameters, which the acsk bench compares with its own ``.ac`` runs (doc/acsk_bench.rst). The post script (``duris.sp_figures``) reads the two wrdata files of the run, keeps the 22 band points of 71 to 76 and 81 to 86 GHz, and prints the worst point of both bands and both states. A band point missing from either file, a garbled line or a figure that is not finite stops it with an error, so the run gives no figure. The printed figures are listed below.
 
 .. list-table::
    :header-rows: 1

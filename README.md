@@ -9,7 +9,7 @@ Two commands build and check the default design on a machine with the tools of S
 | command | what it does |
 |---|---|
 | `make` | makes a Python 3.11 venv in .venv, draws the unit of the default design (designs/spdt_78g.toml), characterises it at every process corner into build/unit/, sizes the switch into build/size/spdt.json, compiles the cells at the sized unit counts into netlists and layouts under build/, gives the arrays' figures from the bus model into build/buses/, and writes the lines, stubs and feeds of the RF testbenches into build/lines.spice |
-| `make check` | does what `make` does, gives the floor analysis, compares the bus model with extracted arrays of three sizes, compares the sp testbench at tt with the sizer's model, runs the own tap, ground and rfmode rules, the wiring measurement, pytest and `signoff run signoff/spdt.toml`, and prints signoff/pending |
+| `make check` | does what `make` does, gives the floor analysis, compares the bus model with extracted arrays of three sizes, compares the sp testbench at tt with the sizer's model, runs the acsk bench at tt for the Touchstone view, runs the own tap, ground and rfmode rules, the wiring measurement, pytest and `signoff run signoff/spdt.toml`, prints signoff/pending, and then checks the Touchstone view against the run's figures |
 
 The CI script .ci/run installs the Debian packages that are missing and then runs `make check`. Each flow step is a file target on the files it reads, so `make size` or `make compile` on a fresh clone builds the steps before it, and a step that is up to date is not run again.
 
@@ -20,7 +20,7 @@ The project needs the tools below. None of them is installed by the project.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction, specification rows over corners, committed views and faults |
-| ngspice | unit characterisation, wiring measurements, the proof bench, the sp testbench and the kit's cap_rfcmim for the sizer |
+| ngspice | unit characterisation, wiring measurements, the proof bench, the sp and acsk benches and the kit's cap_rfcmim for the sizer |
 | Magic | extraction in the kit's high- and low-resistance wiring variants, for the wiring measurement |
 | Magic, Netgen, KLayout | extraction, LVS and DRC, run by `signoff` |
 | IHP SG13G2 kit under $PDK_ROOT | device models and the SG13_dev PCells |
@@ -35,7 +35,7 @@ The cells below are compiled from the design file, with the unit counts and bran
 
 | cell | contents | ports |
 |---|---|---|
-| duris_unit | one sg13_lv_nmos of 4 fingers, an rppd gate resistor and a closed ptap ring; the schematic writes one device a finger | d ctrl gnd |
+| duris_unit | one sg13_lv_nmos of 2 fingers of 5 um, an rppd gate resistor and a closed ptap ring; the schematic writes one device a finger | d ctrl gnd |
 | duris_array_tx | the sized TX count of duris_unit instances (17 at present) in the plan the sizer chose, one row or a near-square tile (a tile of 6 by 3 at present), with the drain fed at the middle | d ctrl gnd |
 | duris_array_rx | the same for the RX branch | d ctrl gnd |
 | duris_branch_tx | duris_array_tx, a cap_rfcmim DC block from the node to the port and, for a capacitor stub return, a cap_rfcmim stub end one stub length away, over a Metal1 plane; the array's drain is a pin of its own | node drain port ctrl gnd, with stub after drain for a capacitor return |
@@ -71,17 +71,21 @@ The sizer needs an array's figures before the array is drawn. `make buses` (`dur
 
 `make lines` (`duris lines DESIGN`) writes build/lines.spice, the RLGC ladders of both quarter-wave lines and both stubs, each branch's feed from the node to the array drain and each block link, from the sizing until duris_spdt is drawn. `signoff run` runs benches/sp.sp on the extracted branch cells with that file at tt, ss and ff and over 40 mismatch samples. The deck has three 50 Ohm ports and sweeps both switch states, and its post script (`duris.sp_figures`) prints il_db, iso_db, s11_db and s22_db as the worst point of both bands and both states, and pass for mc_yield. `make spcompare` runs the testbench at tt and writes its difference from the sizer's model at three band points into build/sp/compare.csv, committed as views/sp_compare.csv. doc/sp_bench.rst gives the testbench, the figures at each corner beside the sizer's, and the faults it judges. At present isolation and S11 hold at every corner, and insertion loss, S22 and mc_yield miss (signoff/pending).
 
-## 10. Files
+## 10. AC S-parameter bench and Touchstone view
+
+`signoff run` runs the acsk bench (`duris acsk`, a command bench) at tt, ss and ff on the same extracted branches and lines as the sp testbench. It runs benches/sp.sp as it stands, then the same circuit with each port a source behind 50 Ohm and a current sense, in three `.ac` runs a state that drive ANT, TX and RX in turn. scikit-rf turns the port voltages and currents into the 3-port S matrix. The bench prints il_db, iso_db, s11_db and s22_db from that matrix, and delta_db, the largest difference from the `.sp` run in any S-parameter at any band point in either state, for the row sp_skrf_agreement (at most 0.3 dB). It writes spdt_CORNER_STATE.s3p for each state with scikit-rf into its run folder. `make touchstone` runs it at tt and copies the two tt files into build/touchstone/, `make views` commits them as views/spdt_tt_tx.s3p and views/spdt_tt_rx.s3p, and `make touchstone-check`, after `signoff run`, reads them back with scikit-rf and compares their insertion loss with signoff's table and report. doc/acsk_bench.rst gives the bench, its checks and the figures. At present delta_db is below 1e-6 dB at every corner.
+
+## 11. Files
 
 | path | contents |
 |---|---|
 | designs/ | design files, the only place a number of a design is typed; the unit counts come from the sizing |
-| duris/ | the compiler: design reader, netlister, cell layouts (canvas.py, unit_cell.py, array_cell.py, branch_cell.py, compiler.py), unit characterisation, bus model, floor analysis, line model, cap_rfcmim runs, sizer, wiring measurement, own Magic extraction, the proof bench (proof.py), the rfmode check (rfmode.py), the lines netlist for the RF testbenches (line_netlist.py) and the sp testbench's figures (sp_figures.py) |
+| duris/ | the compiler: design reader, netlister, cell layouts (canvas.py, unit_cell.py, array_cell.py, branch_cell.py, compiler.py), unit characterisation, bus model, floor analysis, line model, cap_rfcmim runs, sizer, wiring measurement, own Magic extraction, the proof bench (proof.py), the rfmode check (rfmode.py), the lines netlist for the RF testbenches (line_netlist.py), the sp testbench's figures (sp_figures.py), the acsk bench (acsk.py) and the Touchstone view (touchstone.py) |
 | rules/taps.py | own substrate-tap rule (KLayout Python) |
 | rules/ground.py | own array ground connectivity rule (KLayout Python) |
 | benches/ | ngspice benches that `signoff run` runs (unit.sp, sp.sp) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suites, their inputs (cases/), files cut from elsewhere with the commands that cut them (fixtures/) and the planted faults and patches (faults/) |
-| views/ | generated views that are committed (unit_table.csv, unit_variants.json, wiring.csv, bus_model.csv, sp_compare.csv) |
+| views/ | generated views that are committed (unit_table.csv, unit_variants.json, wiring.csv, bus_model.csv, sp_compare.csv, and the Touchstone files spdt_tt_tx.s3p and spdt_tt_rx.s3p) |
 | study/ | layout and sizing studies, which make and CI do not run, each writing to its own folder under build/study/ |
 | doc/ | design notes and the design review table |
