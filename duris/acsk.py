@@ -7,9 +7,8 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,13 +19,13 @@ from . import design as design_file
 from . import kit
 from . import size
 from . import sp_figures
+from . import wiring
 
 STATES    = size.STATES
 TX_ON     = {"tx": 1, "rx": 0}
 ENVIRON   = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 SP_DECK   = "benches/sp.sp"
 RESULT    = "acsk.json"
-TIMEOUT_S = 600
 
 # prefix of the nodes and sources that the .ac deck adds around each port
 OWN       = "acsk_"
@@ -228,32 +227,16 @@ def ac_deck(deck, title, header, netlist):
 # ngspice
 # ------------------------------------------------------------------------------
 
-def simulate(deck, folder, spiceinit=None):
-    """Run one deck in its own folder; the kit's .spiceinit loads the device models."""
-    tool = shutil.which("ngspice")
-    if tool is None:
-        raise AcskError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if spiceinit is not None:
-        shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "bench.cir").write_text(deck)
+def _clean(output, returncode):
+    return wiring.read_printed(output, (), returncode)
 
-    environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
+
+def simulate(deck, folder):
+    """Run one deck in its own folder under the kit's .spiceinit."""
     try:
-        done = subprocess.run([tool, "-b", "bench.cir"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=TIMEOUT_S,
-                              stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise AcskError(f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
-    output = done.stdout + done.stderr
-    (folder / "bench.out").write_text(output)
-    errors = [line.strip() for line in output.splitlines() if "error" in line.lower()]
-    if errors:
-        raise AcskError(f"{folder}: ngspice reported an error: {errors[0]}")
-    if done.returncode != 0:
-        raise AcskError(f"{folder}: ngspice exited {done.returncode}")
-    return output
+        wiring.simulate(deck, folder, reader=_clean)
+    except wiring.WiringError as error:
+        raise AcskError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
@@ -374,7 +357,6 @@ def phase_delta(sp, ac, band_hz):
 
 def read_limit(path, row="sp_skrf_agreement"):
     """The max of one row of the specification."""
-    import tomllib
     try:
         limits = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -479,13 +461,12 @@ def run(design_path, deck_path, limits_path, env):
         raise AcskError(f"cannot read {deck_path}: {error}") from None
     deck = read_sp_deck(text)
     corner, folder = env["SIGNOFF_CORNER"], Path(env["SIGNOFF_DIR"])
-    spiceinit = kit.spiceinit()
 
     sp_folder, ac_folder = folder / "sp", folder / "ac"
     simulate(sp_run_deck(text, f"acsk .sp run, {corner}", env["SIGNOFF_HEADER"],
-                         env["SIGNOFF_NETLIST"]), sp_folder, spiceinit)
+                         env["SIGNOFF_NETLIST"]), sp_folder)
     simulate(ac_deck(deck, f"acsk .ac runs, {corner}", env["SIGNOFF_HEADER"],
-                     env["SIGNOFF_NETLIST"]), ac_folder, spiceinit)
+                     env["SIGNOFF_NETLIST"]), ac_folder)
 
     z0 = [port.z0 for port in deck.ports]
     sp_runs, ac_runs, by_state, files = {}, {}, {}, {}
