@@ -8,7 +8,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -358,18 +357,12 @@ def phase_delta(sp, ac, band_hz):
 def read_limit(path, row="sp_skrf_agreement"):
     """The max of one row of the specification."""
     try:
-        limits = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise AcskError(f"no limits file {path}") from None
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise AcskError(f"{path}: {error}") from None
-    for spec in limits.get("spec", []):
-        if spec.get("name") == row:
-            bound = spec.get("max")
-            if isinstance(bound, bool) or not isinstance(bound, (int, float)):
-                raise AcskError(f"{path}: spec {row} has no max")
-            return float(bound)
-    raise AcskError(f"{path}: no {row} row")
+        bound = sp_figures.spec_bound(sp_figures.read_limits_file(path), path, row, "max")
+    except sp_figures.SpError as error:
+        raise AcskError(str(error)) from None
+    if bound is None:
+        raise AcskError(f"{path}: no {row} row")
+    return bound
 
 
 def within(found, limit):

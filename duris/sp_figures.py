@@ -125,23 +125,32 @@ def worst(by_state, band_hz):
         raise SpError(str(error)) from None
 
 
-def read_limits(path):
-    """Insertion loss and isolation limits of the specification."""
+def read_limits_file(path):
     try:
-        limits = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise SpError(f"no limits file {path}") from None
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SpError(f"{path}: {error}") from None
-    found = {}
+
+
+def spec_bound(limits, path, row, sense):
+    """One row's bound in a read limits file, or None where the row is absent."""
     for spec in limits.get("spec", []):
-        name = spec.get("name")
-        if name in ("insertion_loss", "isolation"):
-            bound = spec.get(size.SENSES[name])
+        if spec.get("name") == row:
+            bound = spec.get(sense)
             if isinstance(bound, bool) or not isinstance(bound, (int, float)):
-                raise SpError(f"{path}: spec {name} has no {size.SENSES[name]} limit")
-            found[name] = float(bound)
-    if set(found) != {"insertion_loss", "isolation"}:
+                raise SpError(f"{path}: spec {row} has no {sense} limit")
+            return float(bound)
+    return None
+
+
+def read_limits(path):
+    """Insertion loss and isolation limits of the specification."""
+    limits = read_limits_file(path)
+    found = {name: spec_bound(limits, path, name, size.SENSES[name])
+             for name in ("insertion_loss", "isolation")}
+    if None in found.values():
         raise SpError(f"{path}: no insertion_loss or isolation row")
     return found
 

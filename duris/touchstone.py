@@ -7,7 +7,6 @@ import csv
 import json
 import shutil
 import sys
-import tomllib
 from pathlib import Path
 
 from . import acsk
@@ -103,9 +102,9 @@ def table_value(path, row=FIGURE, corner=VIEW_CORNER):
 
 def read_corners(path):
     try:
-        limits = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ViewError(f"{path}: {error}") from None
+        limits = sp_figures.read_limits_file(path)
+    except sp_figures.SpError as error:
+        raise ViewError(str(error)) from None
     corners = [corner.get("name") for corner in limits.get("corner", [])]
     if not corners or not all(isinstance(name, str) for name in corners):
         raise ViewError(f"{path} names no corners")
