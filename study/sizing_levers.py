@@ -16,7 +16,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from duris import characterise, size, wiring  # noqa: E402
+from duris import characterise, size, threeport, wiring  # noqa: E402
 from duris import design as design_file  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,15 +88,15 @@ def budget(sizing, fixed, stub_return, cut):
     for corner, part in cut.items():
         worst = sizing["figures"][corner]["insertion_loss"]
         index = int(numpy.argmin(abs(fixed.band_hz - worst["frequency_hz"])))
-        stub_y = size.stub_admittance(part)
+        stub_y = threeport.stub_admittance(part)
         block = fixed.block[corner] if stub_return.antenna_block else None
-        found = size.power_budget(part, part, worst["state"], fixed.port_ohm, fixed.band_hz,
+        found = threeport.power_budget(part, part, worst["state"], fixed.port_ohm, fixed.band_hz,
                                   index, stub_y, stub_y, block)
         loss_db = -10 * math.log10(found["delivered"])
         lost = 1 - found["delivered"]
         row = {"corner": corner, "frequency_ghz": fixed.band_hz[index] / 1e9,
                "state": worst["state"], "il_db": loss_db}
-        for term in size.BUDGET_TERMS:
+        for term in threeport.BUDGET_TERMS:
             row[f"{term}_pct"] = 100 * found[term]
             row[f"{term}_db"] = loss_db * found[term] / lost
         rows.append(row)
@@ -140,7 +140,7 @@ def main():
     print(f"{'term':<16}" + "".join(f"{row['corner']:>18}" for row in spent))
     print(f"{'point':<16}" + "".join(f"{row['frequency_ghz']:>11.1f} GHz {row['state']:>2}"
                                      for row in spent))
-    for term in size.BUDGET_TERMS:
+    for term in threeport.BUDGET_TERMS:
         print(f"{term:<16}" + "".join(f"{row[f'{term}_pct']:>8.2f} % {row[f'{term}_db']:>5.2f} dB"
                                       for row in spent))
     print(f"{'insertion loss':<16}" + "".join(f"{row['il_db']:>16.2f} dB" for row in spent))

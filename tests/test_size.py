@@ -9,7 +9,7 @@ import math
 import numpy
 import pytest
 
-from duris import size
+from duris import size, threeport
 
 BAND_HZ = numpy.array([71e9, 73.5e9, 76e9, 81e9, 83.5e9, 86e9])
 EPS_EFF = 3.2
@@ -22,7 +22,7 @@ PORT    = 50.0
 
 def ideal_line(length_m, ohms=50.0, frequency_hz=BAND_HZ, loss_np_m=0.0):
     beta = 2 * math.pi * frequency_hz * math.sqrt(EPS_EFF) / size.LIGHT_M_S
-    return size.Line(numpy.full(frequency_hz.shape, ohms, dtype=complex),
+    return threeport.Line(numpy.full(frequency_hz.shape, ohms, dtype=complex),
                      loss_np_m + 1j * beta, length_m)
 
 
@@ -33,8 +33,8 @@ def capacitor_y(farads, frequency_hz=BAND_HZ):
 
 def branch(ron=5.0, coff=100e-15, rser=0.5, feed_l=0.0, stub_length=0.0, frequency_hz=BAND_HZ):
     quarter = size.quarter_wave_m(78e9, EPS_EFF)
-    array = size.ArrayModel.from_figures(ron, -0.1, coff, rser)
-    return size.Branch(ideal_line(quarter, frequency_hz=frequency_hz),
+    array = threeport.ArrayModel.from_figures(ron, -0.1, coff, rser)
+    return threeport.Branch(ideal_line(quarter, frequency_hz=frequency_hz),
                        ideal_line(stub_length, frequency_hz=frequency_hz),
                        numpy.full(frequency_hz.shape, 0.2 + 0.0j), capacitor_y(10e-12, frequency_hz),
                        0.1, feed_l, array)
@@ -87,7 +87,7 @@ def test_line_equations():
 # ------------------------------------------------------------------------------
 
 def test_array_model_returns_its_figures_at_78_ghz():
-    model = size.ArrayModel.from_figures(4.2, -0.3, 102e-15, 1.3)
+    model = threeport.ArrayModel.from_figures(4.2, -0.3, 102e-15, 1.3)
     on = 1 / model.admittance(78e9, True)
     assert on.real == pytest.approx(4.2, rel=1e-9)
     assert on.imag == pytest.approx(-0.3, rel=1e-9)
@@ -98,8 +98,8 @@ def test_array_model_returns_its_figures_at_78_ghz():
 
 def test_array_model_rejects_what_is_no_array():
     for figures in ((0.0, 0.0, 100e-15, 1.0), (4.0, 0.0, -1e-15, 1.0), (4.0, 0.0, 100e-15, 30.0)):
-        with pytest.raises(size.SizeError):
-            size.ArrayModel.from_figures(*figures)
+        with pytest.raises(threeport.ModelError):
+            threeport.ArrayModel.from_figures(*figures)
 
 
 def nodal_s(part_tx, part_rx, state, point, antenna_stub=False):
@@ -150,7 +150,7 @@ def nodal_s(part_tx, part_rx, state, point, antenna_stub=False):
 def test_three_port_agrees_with_nodal_analysis(state):
     tx = tuned(branch(ron=4.0, coff=100e-15, feed_l=3e-12), 80e9)
     rx = tuned(branch(ron=6.0, coff=80e-15, feed_l=2e-12), 80e9)
-    network = size.switch_network(frequency(), tx, rx, state, PORT)
+    network = threeport.switch_network(frequency(), tx, rx, state, PORT)
     for point in (76e9, 86e9):
         index = int(numpy.flatnonzero(BAND_HZ == point)[0])
         expected = nodal_s(tx, rx, state, point)
@@ -163,9 +163,9 @@ def test_search_model_agrees_with_scikit_rf_and_nodal_analysis(state, block):
     tx = tuned(branch(ron=4.0, coff=100e-15, feed_l=3e-12), 80e9)
     rx = tuned(branch(ron=6.0, coff=80e-15, feed_l=2e-12), 80e9)
     antenna_block = None if block is None else capacitor_y(block)
-    network = size.switch_network(frequency(), tx, rx, state, PORT, antenna_block=antenna_block)
-    found = size.switch_s(tx, rx, state, PORT, BAND_HZ, size.stub_admittance(tx),
-                          size.stub_admittance(rx), antenna_block)
+    network = threeport.switch_network(frequency(), tx, rx, state, PORT, antenna_block=antenna_block)
+    found = threeport.switch_s(tx, rx, state, PORT, BAND_HZ, threeport.stub_admittance(tx),
+                          threeport.stub_admittance(rx), antenna_block)
     assert found.shape == (1, len(BAND_HZ), 3, 3)
     assert numpy.allclose(found[0], network.s, atol=1e-9)
     if block is None:
@@ -177,11 +177,11 @@ def test_antenna_block_in_series_loses_its_own_resistance():
     # a 1 Ohm resistor as the ANT block adds about 1/(2 x 50) of the power to the loss
     part = tuned(branch(ron=3.0, coff=94e-15, rser=0.0), 78e9)
     resistor = numpy.array([[[1.0, -1.0], [-1.0, 1.0]]] * len(BAND_HZ))
-    plain = size.s_figures(size.switch_s(part, part, "tx", PORT, BAND_HZ,
-                                         size.stub_admittance(part), size.stub_admittance(part)),
+    plain = threeport.s_figures(threeport.switch_s(part, part, "tx", PORT, BAND_HZ,
+                                         threeport.stub_admittance(part), threeport.stub_admittance(part)),
                            "tx")
-    blocked = size.s_figures(size.switch_s(part, part, "tx", PORT, BAND_HZ,
-                                           size.stub_admittance(part), size.stub_admittance(part),
+    blocked = threeport.s_figures(threeport.switch_s(part, part, "tx", PORT, BAND_HZ,
+                                           threeport.stub_admittance(part), threeport.stub_admittance(part),
                                            resistor), "tx")
     centre = int(numpy.argmin(abs(BAND_HZ - 76e9)))
     added = blocked["insertion_loss"][0, centre] - plain["insertion_loss"][0, centre]
@@ -191,7 +191,7 @@ def test_antenna_block_in_series_loses_its_own_resistance():
 @pytest.mark.parametrize("state", size.STATES)
 def test_antenna_stub_agrees_with_nodal_analysis(state):
     part = tuned(branch(ron=4.0, coff=100e-15, feed_l=3e-12), 80e9)
-    network = size.switch_network(frequency(), part, part, state, PORT, antenna_stub=part)
+    network = threeport.switch_network(frequency(), part, part, state, PORT, antenna_stub=part)
     index = int(numpy.flatnonzero(BAND_HZ == 81e9)[0])
     assert numpy.allclose(network.s[index], nodal_s(part, part, state, 81e9, antenna_stub=True),
                           atol=1e-9)
@@ -202,16 +202,16 @@ def test_ports_are_ant_tx_rx():
     # TX on, the power reaches port 2, and port 3 sees almost none of it
     tx = tuned(branch(ron=5.0, coff=1e-18, rser=0.0), 78e9)
     rx = tuned(branch(ron=0.01, coff=100e-15), 78e9)
-    network = size.switch_network(frequency(), tx, rx, "tx", PORT)
-    figures = size.switch_figures(network, "tx")
+    network = threeport.switch_network(frequency(), tx, rx, "tx", PORT)
+    figures = threeport.switch_figures(network, "tx")
     assert numpy.all(figures["insertion_loss"] < 1.0)
     assert numpy.all(figures["isolation"] > 30.0)
 
 
 def test_antenna_stub_loses_more_than_a_stub_a_branch():
     part = tuned(branch(ron=3.0, coff=94e-15, rser=0.0), 78e9)
-    own = size.switch_figures(size.switch_network(frequency(), part, part, "tx", PORT), "tx")
-    shared = size.switch_figures(size.switch_network(frequency(), part, part, "tx", PORT,
+    own = threeport.switch_figures(threeport.switch_network(frequency(), part, part, "tx", PORT), "tx")
+    shared = threeport.switch_figures(threeport.switch_network(frequency(), part, part, "tx", PORT,
                                                      antenna_stub=part), "tx")
     centre = numpy.argmin(abs(BAND_HZ - 76e9))
     assert shared["insertion_loss"][centre] > own["insertion_loss"][centre] + 3.0
@@ -584,12 +584,12 @@ def test_power_budget_adds_up_and_delivers_s21(state, block):
     tx = dataclasses.replace(tx, stub=lossy, line=ideal_line(tx.line.length_m, loss_np_m=20.0))
     antenna_block = None if block is None else capacitor_y(block)
     for index in (0, 3, 5):
-        found = size.power_budget(tx, rx, state, PORT, BAND_HZ, index, size.stub_admittance(tx),
-                                  size.stub_admittance(rx), antenna_block)
-        assert sum(found[term] for term in size.BUDGET_TERMS) + found["delivered"] == \
+        found = threeport.power_budget(tx, rx, state, PORT, BAND_HZ, index, threeport.stub_admittance(tx),
+                                  threeport.stub_admittance(rx), antenna_block)
+        assert sum(found[term] for term in threeport.BUDGET_TERMS) + found["delivered"] == \
             pytest.approx(1.0, abs=1e-9)
         assert found["delivered"] == pytest.approx(found["s21"], rel=1e-9)
-        assert all(found[term] >= -1e-12 for term in size.BUDGET_TERMS)
+        assert all(found[term] >= -1e-12 for term in threeport.BUDGET_TERMS)
         assert found["feed"] > 0 and found["off array"] > 0 and found["stub return"] > 0
         if state == "tx":
             assert found["line"] > 0 and found["stub line"] > 0
@@ -599,9 +599,9 @@ def test_power_budget_of_a_resistor_at_ant_by_hand():
     # 1 Ohm in series at ANT takes |I|^2 x 1 Ohm of the power, I = (1 - S11) / sqrt(50)
     part = tuned(branch(ron=3.0, coff=94e-15, rser=0.0), 78e9)
     resistor = numpy.array([[[1.0, -1.0], [-1.0, 1.0]]] * len(BAND_HZ))
-    stub = size.stub_admittance(part)
-    s = size.switch_s(part, part, "tx", PORT, BAND_HZ, stub, stub, resistor)[0, 2]
-    found = size.power_budget(part, part, "tx", PORT, BAND_HZ, 2, stub, stub, resistor)
+    stub = threeport.stub_admittance(part)
+    s = threeport.switch_s(part, part, "tx", PORT, BAND_HZ, stub, stub, resistor)[0, 2]
+    found = threeport.power_budget(part, part, "tx", PORT, BAND_HZ, 2, stub, stub, resistor)
     assert found["antenna block"] == pytest.approx(abs(1 - s[0, 0]) ** 2 / PORT, rel=1e-9)
     assert found["antenna block"] == pytest.approx(1 / 51, rel=0.1)
 
