@@ -817,3 +817,98 @@ Three causes were found and mended while the model was brought to the extraction
 - With resistive units and no bus capacitance in the on state, the Ron share read +12 % at 18 units and +47 % at 9. The buses' capacitance acts on the units' on-state reactance (about -11 Ohm for one unit at tt) and lowers Re(1/y) by about 0.1 Ohm at 9 units, which is why the unit table now carries the on-state impedance at 78 GHz.
 
 The model's fringe coefficients run 7 % to 13 % above those of the kit's Magic rules (32.7 against 29.1 aF/um on Metal4), which accounts for most of the Coff excess at tt. The ptap node is an idealisation of the extraction and not of the silicon. The physical array's ground path is longer than both the extraction and the model show, and no figure here measures by how much.
+
+9.1 Effect on the sized switch
+------------------------------
+
+study/bus_ron_share.py evaluates the sizer's 3-port model on the sizing of doc/sizing.rst (17 units as a 6 by 3 tile, tuned at 82.25 GHz with a 56.11 um stub on a 40 um cap_rfcmim) with the arrays as the sizer models them, with each array's Ron taken from the extracted array of 17 units, and with its off-state series resistance taken from it as well. Xon and Coff stay as modelled. The ss and ff corners take the ss_high and ff_low rows of build/buses/compare.csv, which views/bus_model.csv holds, so no corner is scaled from another. The model's 17-unit rows of that table agree with the sizer's arrays within 0.1 %, and the change in Ron equals the error of the bus share within 0.1 mOhm (0.044 Ohm at tt). The arrays of the run are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wiring
+     - Ron sizer / extracted (Ohm)
+     - off-state series R sizer / extracted (Ohm)
+   * - tt
+     - nominal
+     - 4.038 / 4.082
+     - 3.004 / 3.063
+   * - ss
+     - high
+     - 6.134 / 6.185
+     - 3.527 / 3.477
+   * - ff
+     - low
+     - 3.086 / 3.119
+     - 2.757 / 2.876
+
+``.venv/bin/python study/bus_ron_share.py`` gave the worst figures below with the stub as sized, each change in brackets over the sizer's own figure (build/study/bus_ron_share.csv).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - arrays
+     - insertion loss (dB)
+     - isolation (dB)
+     - S11 (dB)
+     - S22 (dB)
+   * - tt
+     - sizer
+     - 3.929
+     - 21.596
+     - -14.249
+     - -11.485
+   * - tt
+     - extracted Ron
+     - 3.932 (+0.003)
+     - 21.524 (-0.072)
+     - -14.265 (-0.016)
+     - -11.483 (+0.002)
+   * - tt
+     - extracted Ron and series R
+     - 3.962 (+0.033)
+     - 21.520 (-0.076)
+     - -14.248 (+0.002)
+     - -11.462 (+0.023)
+   * - ss
+     - sizer
+     - 5.155
+     - 19.020
+     - -14.710
+     - -10.629
+   * - ss
+     - extracted Ron
+     - 5.159 (+0.003)
+     - 18.963 (-0.057)
+     - -14.719 (-0.009)
+     - -10.631 (-0.002)
+   * - ss
+     - extracted Ron and series R
+     - 5.132 (-0.024)
+     - 18.970 (-0.050)
+     - -14.784 (-0.074)
+     - -10.665 (-0.036)
+   * - ff
+     - sizer
+     - 3.159
+     - 22.949
+     - -12.342
+     - -10.533
+   * - ff
+     - extracted Ron
+     - 3.161 (+0.002)
+     - 22.884 (-0.065)
+     - -12.353 (-0.011)
+     - -10.531 (+0.002)
+   * - ff
+     - extracted Ron and series R
+     - 3.219 (+0.061)
+     - 22.877 (-0.072)
+     - -12.336 (+0.006)
+     - -10.516 (+0.018)
+
+With the stub retuned by the sizer's own search at 17 units, the tuning stays at 82.25 GHz, the stub grows to 56.13 um where the series resistance is changed too, and every figure is within 0.01 dB of the table above.
+
+The bus share's error therefore moves insertion loss by 0.003 dB at every corner. The sp testbench reads 0.53 dB more than the sizer at tt (doc/sp_bench.rst, Section 3), so the error explains under 1 % of that gap, and the extracted series resistance brings the part explained to 0.03 dB. The larger effect is on isolation, which falls by 0.06 to 0.07 dB. At ss the sized switch then gives 18.96 dB against the sizer's target of 19.0 dB (the 18 dB limit and the design file's 1 dB margin), and no tuning of the sizer's range restores the margin at 17 units with the sized return.
