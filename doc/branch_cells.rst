@@ -25,7 +25,7 @@ Each branch of the switch is a cell of its own, duris_branch_tx and duris_branch
      - capacitor return only, the far end of the stub, a pad one stub width wide over the stub end's PLUS
    * - port
      - TopMetal2
-     - the branch port, a pad on a Metal5 to TopMetal2 stack at the DC block's MINUS
+     - the branch port, a pad on a Metal5 to TopMetal2 stack at the DC block's MINUS, or on TopMetal1 and TopMetal2 at its PLUS when the block is turned
    * - ctrl
      - Metal4
      - the array's control bus
@@ -62,6 +62,26 @@ This link adds series length between the node and the DC block, which the sizer 
      - 3.62 pH
 
 A capacitor stub end lies one stub length north of the node pad, turned so that PLUS faces the stub, and its MINUS goes down a Metal5 to Metal1 stack into the plane. Its plate and feed are the sizer's (stub_return.plate_um and stub_return.feed_um) and may differ from the DC block's (mim.block_um and mim.feed_um). The TopVia2 patch under the stub pad is widened to the stub end's feed plus the via enclosure on each side.
+
+The stub end's ground stack carries a gnd label of its own at its centre. The stub's return current leaves the stack into the plane under the stub line, whose loss the line model already carries, so the extraction must not also charge the plane from the stub end back to the array's gnd label. Magic joins labels of one name into one node. On the sized 17-unit tile with its 40 um stub end, the label lowers the extracted resistance from the stub end's MINUS to gnd from 0.41 Ohm to 0.17 Ohm.
+
+The design file's branch.block_plus sets the side that the DC block's PLUS faces. With "node", as drawn above, PLUS (TopMetal1) faces the node and MINUS (Metal5) the port. With "port" the block is turned half a turn about its plate's centre, so that MINUS faces the node. The node's TopVia2 patch is then continued through TopVia1 to a Metal5 patch and the Metal5 feed, and the port pad is TopMetal1 and TopMetal2 only. The netlister swaps the block's pins in the branch schematics to match. An east link's Metal5 patch must clear the array's ground column, so it starts branch.clear_um past the array's east edge, and the link grows from 10.0 um to 20.78 um on the sized tile. The plane is also kept off the node's Metal5 patch. Without that cut the plane beside the ground column is wider than 10 um, and M1.f (0.6 um beside a wide line) fails against the array's own Metal1. Both forms pass drc, lvs and pex on the sized tile (build/size/spdt.json, 17 units, 40 um stub end on a 5 um feed). The extracted capacitance to gnd of the node and port nets of duris_branch_tx, summed over their subnodes, is listed below (duris_branch_rx gives the same figures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block_plus
+     - link
+     - node to gnd
+     - port to gnd
+   * - node
+     - east, 10.0 um
+     - 9.09 fF
+     - 8.69 fF
+   * - port
+     - east, 20.78 um
+     - 12.38 fF
+     - 5.45 fF
 
 A Metal1 plane joins every capacitor ring to the array's ground. It starts on the array's north rings when the link runs north or a stub end is drawn, and on the array's east ground column when the link runs east. It reaches past the port pad and the highest ring, or up to the stub end's stack. Square holes of 3 um on a 20 um grid keep every part of it narrower than the kit's 30 um limit for unslotted Metal1 (Slt.c.M1). The dimensions that are not sized are the [branch] table of the design file.
 
@@ -101,7 +121,7 @@ Both forms pass drc, lvs and pex with ``parasitics = "rc"`` in ``signoff run sig
      - 90.9 fF
      - 986
 
-test_branch draws both forms on both plans from the sizing cases good.json and cap_return.json. It holds the ports, the node centred over the feed point, no TopVia2 under the node, the node's TopMetal1 apart from the spine, the capacitors clear of the array, the shorter link, the stub end's own feed and the plane within the slot rule. For a capacitor return in build/size/spdt.json, it also runs the kit's model in a deck of its own and holds the sizer's reactance at the tuning frequency and mim.run's at 78 GHz to it within 5 %.
+test_branch draws both forms on both plans from the sizing cases good.json and cap_return.json. It holds the ports, the node centred over the feed point, no TopVia2 under the node, the node's TopMetal1 apart from the spine, the capacitors clear of the array, the shorter link, the stub end's own feed, the plane within the slot rule, the stub end's gnd label over its ground stack, and the turned DC block with Metal5 and TopVia1 under the node's patch and no Metal5 under the port pad. For a capacitor return in build/size/spdt.json, it also runs the kit's model in a deck of its own and holds the sizer's reactance at the tuning frequency and mim.run's at 78 GHz to it within 5 %.
 
 2. Extracted capacitors
 =======================
@@ -167,7 +187,7 @@ The DC block's reactance agrees within 0.007 Ohm. The extraction adds 0.51 to 0.
 The shares below were found on the earlier layout, whose stub end was a 15 um plate on a 2 um feed, by moving the gnd label and by extracting the PCell alone. They have not been measured again on the present layout.
 
 - 0.275 Ohm a capacitor is the PCell's own feeds (0.22 Ohm of Metal5 on MINUS and 0.05 Ohm of TopMetal1 on PLUS). The kit's model already holds its feed through the 1/wfeed term of its series resistance, and Magic does not honour the PCell's noqrc marker layers, so this share is counted twice and the extracted figures are that much pessimistic.
-- About 0.22 Ohm of the stub end is the plane from the stub end back to the gnd label on the array's ground bar. The stub's own return current flows in the same plane under the stub, which the line model already counts as the stub's loss, so part of this is counted twice too.
+- About 0.22 Ohm of the stub end was the plane from the stub end back to the gnd label on the array's ground bar. The stub's own return current flows in the same plane under the stub, which the line model already counts as the stub's loss, so part of this was counted twice too. The stub end's own gnd label (Section 1) now takes this share out of the extraction.
 - The rest, about 0.24 Ohm a capacitor, is the pads, the TopVia2 arrays (25 under each pad, 1.1 Ohm a cut) and the Metal5 and TopMetal1 that join them to the feeds.
 
 3. Proof bench

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from .canvas import CUTS, Canvas, Drawn, nm, pcell, snap
-from .design import CAP_RETURN, STUB_RETURNS
+from .design import BLOCK_PLUS, CAP_RETURN, STUB_RETURNS
 
 # instance name of the array in the branch schematic, lower case as extracted
 ARRAY_INSTANCE = "xa"
@@ -49,6 +49,7 @@ class BranchPlan:
     plane_margin:  float
     plane_hole:    float
     plane_pitch:   float
+    block_plus:    str
 
     @classmethod
     def from_design(cls, design):
@@ -56,6 +57,10 @@ class BranchPlan:
         if kind not in STUB_RETURNS:
             raise ValueError(f"sized.stub_return: {kind!r} is not one of {', '.join(STUB_RETURNS)}")
         cap = kind == CAP_RETURN
+        block_plus = design["branch.block_plus"]
+        if block_plus not in BLOCK_PLUS:
+            raise ValueError(f"branch.block_plus: {block_plus!r} is not one of "
+                             f"{', '.join(BLOCK_PLUS)}")
         return cls(
             line_width=snap(design["sized.line_width_um"]),
             stub_width=snap(design["sized.stub_width_um"]),
@@ -73,6 +78,7 @@ class BranchPlan:
             plane_margin=design["branch.plane_margin_um"],
             plane_hole=design["branch.plane_hole_um"],
             plane_pitch=design["branch.plane_pitch_um"],
+            block_plus=block_plus,
         )
 
 
@@ -117,8 +123,13 @@ def block_links(node, array_box, plan):
     half = plan.via_patch / 2
     links = {}
 
-    # east: the patch ends at the array's east edge or at the node
-    x1 = snap(max(node[2], array_box[2] - plan.via_patch))
+    # east: the patch ends at the array's east edge or at the node. A patch over
+    # MINUS carries Metal5, which must clear the ground column on that edge, so
+    # it starts past the edge instead.
+    if plan.block_plus == "port":
+        x1 = snap(max(node[2], array_box[2] + plan.clear))
+    else:
+        x1 = snap(max(node[2], array_box[2] - plan.via_patch))
     patch = (x1, snap(node_y - half), snap(x1 + plan.via_patch), snap(node_y + half))
     links["east"] = BlockLink("east", patch, ((node[2], patch[1], patch[2], patch[3]),), node_y,
                               snap(max(patch[2], array_box[2]) + plan.clear), patch[2] - node[2])
@@ -177,13 +188,19 @@ def draw_branch(layout, array, plan, name):
             snap(centre_x + half), snap(centre_y + half))
     canvas.box("TopMetal2", *node)
 
-    # DC block on the shorter link, PLUS to the node and MINUS to the port
+    # DC block on the shorter link, with the plate that block_plus leaves to the node
+    turned = plan.block_plus == "port"
     link = min(block_links(node, array_box, plan).values(), key=lambda found: found.length_um)
     spine = _region(layout, array.cell, "TopMetal1")
     patch_box = pya.Box(*(nm(value) for value in link.patch))
     if not (spine & pya.Region(patch_box).sized(nm(TOPMETAL1_SPACE) - 1)).is_empty():
         raise ValueError(f"{name}: the DC block's via patch comes within {TOPMETAL1_SPACE} um of "
                          "the array's TopMetal1")
+    if turned:
+        ground_metal = _region(layout, array.cell, "Metal5")
+        if not (ground_metal & pya.Region(patch_box).sized(nm(plan.clear) - 1)).is_empty():
+            raise ValueError(f"{name}: the DC block's via patch comes within {plan.clear} um of "
+                             "the array's Metal5")
     for link_box in link.boxes:
         canvas.box("TopMetal2", *link_box)
     feed_y = link.feed_y
@@ -195,23 +212,53 @@ def draw_branch(layout, array, plan, name):
                   block_x + plan.block_plate + RING_OUTER, block_y + plan.block_plate + RING_OUTER)
     if _overlaps(block_ring, array_box, plan.clear - 1e-6):
         raise ValueError(f"{name}: the DC block's ring reaches into the array")
-    cell.insert(pya.CellInstArray(block.cell_index(), pya.Trans(pya.Vector(nm(block_x), nm(block_y)))))
-    canvas.box("TopMetal1", *link.patch)
-    canvas.box("TopMetal1", link.patch[0], feed_y - feed_half, block_x - RING_INNER,
-               feed_y + feed_half)
-    node_cuts = canvas.via_array("TopVia2", *link.patch)
+    if turned:
+        # half a turn about the plate's centre keeps the plate and ring in place
+        placed = pya.Trans(pya.Trans.R180, pya.Vector(nm(block_x + plan.block_plate),
+                                                      nm(block_y + plan.block_plate)))
+    else:
+        placed = pya.Trans(pya.Vector(nm(block_x), nm(block_y)))
+    cell.insert(pya.CellInstArray(block.cell_index(), placed))
 
-    # port pad from the end of MINUS, Metal5 up to TopMetal2
-    minus_end = block_x + plan.block_plate + RING_OUTER
-    port_x1 = snap(minus_end)
+    # node side: TopMetal1 to PLUS, or on down through TopVia1 to MINUS
+    canvas.box("TopMetal1", *link.patch)
+    if turned:
+        canvas.box("Metal5", *link.patch)
+        canvas.box("Metal5", link.patch[0], feed_y - feed_half,
+                   block_x - RING_OUTER + RING_OVERLAP, feed_y + feed_half)
+        node_cuts = {"TopVia2": canvas.via_array("TopVia2", *link.patch),
+                     "TopVia1": canvas.via_array("TopVia1", *link.patch)}
+    else:
+        canvas.box("TopMetal1", link.patch[0], feed_y - feed_half, block_x - RING_INNER,
+                   feed_y + feed_half)
+        node_cuts = {"TopVia2": canvas.via_array("TopVia2", *link.patch)}
+
+    # port pad at the block's east feed, from Metal5 on MINUS or TopMetal1 on PLUS
+    east_end = block_x + plan.block_plate + RING_OUTER
+    port_x1 = snap(east_end)
     port = (port_x1, snap(feed_y - plan.port_pad / 2), snap(port_x1 + plan.port_pad),
             snap(feed_y + plan.port_pad / 2))
     if _overlaps(port, array_box, plan.clear):
         raise ValueError(f"{name}: a {plan.port_pad} um port pad reaches into the array")
-    canvas.box("Metal5", minus_end - RING_OVERLAP, feed_y - feed_half, port[0], feed_y + feed_half)
-    port_cuts = _pad_stack(canvas, port)
+    if turned:
+        canvas.box("TopMetal1", block_x + plan.block_plate + RING_INNER, feed_y - feed_half,
+                   port[0], feed_y + feed_half)
+    else:
+        canvas.box("Metal5", east_end - RING_OVERLAP, feed_y - feed_half, port[0],
+                   feed_y + feed_half)
+    port_cuts = _pad_stack(canvas, port, metal5=not turned)
     cuts = {"node": node_cuts, "port": port_cuts}
-    keep_outs = [(block_x, block_y, plan.block_plate)]
+
+    # The plane stays clear of each plate. A turned block's keep-out also reaches
+    # west over the node's Metal5, which keeps the plane beside an east link
+    # narrow enough for M1.f along the array's ground column.
+    keep_out = RING_OUTER - RING_OVERLAP
+    keep_outs = [(block_x - keep_out, block_y - keep_out, block_x + plan.block_plate + keep_out,
+                  block_y + plan.block_plate + keep_out)]
+    if turned:
+        x1, y1, x2, y2 = keep_outs[0]
+        keep_outs[0] = (link.patch[0] - plan.clear, min(y1, link.patch[1] - plan.clear), x2,
+                        max(y2, link.patch[3] + plan.clear))
     top = max(block_ring[3], port[3]) + plan.plane_margin
 
     # stub end one stub length north of the node, PLUS turned to the south
@@ -246,7 +293,18 @@ def draw_branch(layout, array, plan, name):
         canvas.box("Metal5", centre_x - stub_half, minus_top - RING_OVERLAP, centre_x + stub_half,
                    ground[1])
         cuts["ground"] = canvas.stack("Metal1", "Metal5", *ground)
-        keep_outs.append((plate_x, plate_y, plan.stub_plate))
+
+        # The stack carries a gnd label of its own. The stub's return current
+        # leaves it into the plane under the stub, whose loss the line model
+        # already carries, so the extraction must not also charge the plane from
+        # here back to the array's gnd label.
+        canvas.label("gnd", "Metal1", snap((ground[0] + ground[2]) / 2),
+                     snap((ground[1] + ground[3]) / 2))
+
+        far_x = plate_x + plan.stub_plate
+        far_y = plate_y + plan.stub_plate
+        keep_outs.append((plate_x - keep_out, plate_y - keep_out,
+                          far_x + keep_out, far_y + keep_out))
         top = ground[3]
 
     # Metal1 plane over the rings of the array's north or east side and round
@@ -259,10 +317,8 @@ def draw_branch(layout, array, plan, name):
         # the array's east edge is its ground column, from the bar up
         plane.insert(pya.Box(nm(array_box[2] - 0.2), nm(array_box[1]), nm(right), nm(top)))
     plane.merge()
-    for x, y, plate in keep_outs:
-        keep_out = RING_OUTER - RING_OVERLAP
-        plane -= pya.Region(pya.Box(nm(x - keep_out), nm(y - keep_out),
-                                    nm(x + plate + keep_out), nm(y + plate + keep_out)))
+    for box in keep_outs:
+        plane -= pya.Region(pya.Box(*(nm(value) for value in box)))
     plane -= _holes(plane, plan)
     for polygon in plane.each():
         canvas.polygon("Metal1", polygon)
@@ -284,7 +340,7 @@ def draw_branch(layout, array, plan, name):
         "node": node, "port": port, "drain": drain, "feed_point": (centre_x, centre_y),
         "block": (block_x, block_y, plan.block_plate), "block_ring": block_ring,
         "link": link, "plane": plane.bbox().to_dtype(layout.dbu), "cuts": cuts,
-        "stub_return": plan.stub_return,
+        "stub_return": plan.stub_return, "node_plate": "MINUS" if turned else "PLUS",
     })
     if cap:
         drawn.anchors.update({"stub": stub_pad, "stub_end": (plate_x, plate_y, plan.stub_plate),
@@ -306,10 +362,12 @@ def _holes(plane, plan):
     return holes.inside(inner)
 
 
-def _pad_stack(canvas, box):
-    """Metal5 to TopMetal2 over one box."""
-    counts = {"TopVia1": canvas.via_array("TopVia1", *box)}
-    canvas.box("Metal5", *box)
+def _pad_stack(canvas, box, metal5=True):
+    """Metal5 or TopMetal1 up to TopMetal2 over one box."""
+    counts = {}
+    if metal5:
+        counts["TopVia1"] = canvas.via_array("TopVia1", *box)
+        canvas.box("Metal5", *box)
     canvas.box("TopMetal1", *box)
     canvas.box("TopMetal2", *box)
     counts["TopVia2"] = canvas.via_array("TopVia2", *box)

@@ -52,6 +52,9 @@ DEVICE_MODELS = {"rf": 1, "default": 0}
 # one multi-finger device, or one device a finger as Magic extracts it
 DEVICE_FORMS = ("multi", "fingers")
 
+# side of the branch that the DC block's PLUS (TopMetal1) faces
+BLOCK_PLUS = ("node", "port")
+
 # least plate side and feed width of the kit's cap_rfcmim, from its model, and
 # the least TopMetal2 width (TM2.a)
 MIM_SIDE_UM = 7.0
@@ -132,6 +135,7 @@ SCHEMA = {
         "plane_margin_um": (float, 0.0),
         "plane_hole_um": (float, 0.5),
         "plane_pitch_um": (float, 1.0),
+        "block_plus": (str, BLOCK_PLUS),
     },
     "budget": {
         "array_coff_pct": (float, 0.0),

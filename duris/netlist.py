@@ -92,13 +92,18 @@ def render(design, source, unit_only=False, branches=True):
                          f"{', '.join(design_file.STUB_RETURNS)}")
     cap = kind == design_file.CAP_RETURN
     ports = branch_ports(kind)
+    plus = design["branch.block_plus"]
+    if plus not in design_file.BLOCK_PLUS:
+        raise ValueError(f"branch.block_plus: {plus!r} is not one of "
+                         f"{', '.join(design_file.BLOCK_PLUS)}")
+    minus = next(side for side in design_file.BLOCK_PLUS if side != plus)
     contents = "array, DC block and stub end" if cap else "array and DC block"
     for side in ("tx", "rx"):
         name = f"duris_branch_{side}"
         cells[name] = _templates.get_template("duris_branch.spice.j2").render(
             banner=f"{name}.spice  {side.upper()} branch, {contents}",
             name=name, ports=" ".join(ports), array=f"duris_array_{side}",
-            instance=ARRAY_INSTANCE.upper(),
+            instance=ARRAY_INSTANCE.upper(), plus=plus, minus=minus,
             block_plate=f"{design['sized.block_plate_um']:g}",
             feed=f"{design['sized.mim_feed_um']:g}",
             stub_plate=f"{design['sized.stub_plate_um']:g}" if cap else None,

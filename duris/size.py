@@ -615,7 +615,8 @@ def block_link(fixed, plan, design, corner):
     node = (x - width / 2, y - width / 2, x + width / 2, y + width / 2)
     geometry = SimpleNamespace(via_patch=design["branch.via_patch_um"],
                                clear=design["branch.clear_um"],
-                               block_plate=design["mim.block_um"])
+                               block_plate=design["mim.block_um"],
+                               block_plus=design["branch.block_plus"])
     length = min(link.length_um for link in branch_cell.block_links(node, plan["box"],
                                                                      geometry).values())
     strip = lines.strip(fixed.stacks[corner], fixed.metal, design["branch.via_patch_um"],

@@ -4,11 +4,12 @@
 
 import json
 import math
+import re
 
 import klayout.db as db
 import pytest
 
-from duris import branch_cell, compiler, kit, mim, wiring
+from duris import branch_cell, compiler, kit, mim, netlist, wiring
 from duris import design as design_file
 
 PORTS = {"node": "TopMetal2", "drain": "TopMetal1", "port": "TopMetal2", "ctrl": "Metal4",
@@ -27,6 +28,12 @@ def _with_plan(design, plan):
     return design_file.Design(design.name, values)
 
 
+def _with_block_plus(design, side):
+    values = {table: dict(keys) for table, keys in design.values.items()}
+    values["branch"]["block_plus"] = side
+    return design_file.Design(design.name, values)
+
+
 @pytest.fixture(scope="module")
 def sized(root):
     return design_file.load_sized(root / "designs" / "spdt_78g.toml", _sizing(root, "good"))
@@ -41,6 +48,15 @@ def built(root, request):
     return design, compiler.build_in_memory(design)
 
 
+@pytest.fixture(scope="module", params=[(form, plan) for form in FORMS for plan in ("row", "tile")],
+                ids=lambda found: "-".join(found))
+def turned(root, request):
+    form, plan = request.param
+    design = design_file.load_sized(root / "designs" / "spdt_78g.toml", _sizing(root, FORMS[form]))
+    design = _with_block_plus(_with_plan(design, plan), "port")
+    return design, compiler.build_in_memory(design)
+
+
 @pytest.fixture(scope="module")
 def drawn(sized):
     return compiler.build_in_memory(sized)
@@ -52,6 +68,34 @@ def _region(layout, cell, name):
 
 def _box(layout, values):
     return db.Box(*(round(value / layout.dbu) for value in values))
+
+
+def _own(layout, cell, name):
+    return db.Region(cell.shapes(layout.find_layer(*kit.LAYERS[name])))
+
+
+def _block(layout, branch, design):
+    plate = design["sized.block_plate_um"] * 1e-6
+    return next(instance for instance in branch.each_inst()
+                if layout.cell(instance.cell_index).name.startswith("rfcmim")
+                and layout.cell(instance.cell_index).pcell_parameters_by_name()["w"]
+                == pytest.approx(plate))
+
+
+def _feed_side(layout, instance, name, plate_x, plate):
+    """The side on which the PCell's metal leaves its plate by a whole feed."""
+    index = layout.find_layer(*kit.LAYERS[name])
+    box = db.Region(layout.cell(instance.cell_index).begin_shapes_rec(index)) \
+        .transformed(instance.trans).bbox().to_dtype(layout.dbu)
+    reach = branch_cell.RING_INNER
+    sides = {"west": box.left <= plate_x - reach, "east": box.right >= plate_x + plate + reach}
+    assert sum(sides.values()) == 1, sides
+    return next(side for side, found in sides.items() if found)
+
+
+def _texts(layout, cell, name):
+    index = layout.find_layer(*kit.LAYERS[name])
+    return [shape.text for shape in cell.shapes(index).each() if shape.is_text()]
 
 
 # ------------------------------------------------------------------------------
@@ -167,12 +211,118 @@ def test_plane_reaches_every_capacitor_ring(built):
             assert not plane.interacting(db.Region(instance.bbox())).is_empty()
 
 
+def test_stub_end_ground_stack_is_labelled_gnd(built):
+    design, (layout, cells) = built
+    branch = cells["duris_branch_tx"]
+    gnd_port = _box(layout, next(port.box for port in branch.ports if port.name == "gnd"))
+    for name in ("Metal1", "Metal1txt"):
+        found = sorted((text.trans.disp.to_p() for text in _texts(layout, branch.cell, name)
+                        if text.string == "gnd"), key=lambda point: point.y)
+        expected = [gnd_port.center()]
+        if design["sized.stub_return"] == "cap":
+            expected.append(_box(layout, branch.anchors["ground_stack"]).center())
+        assert found == expected, name
+
+
 def test_narrow_node_refuses_the_patch(root, sized):
     values = {table: dict(keys) for table, keys in sized.values.items()}
     values["sized"]["line_width_um"] = 4.0
     narrow = design_file.Design(sized.name, values)
     with pytest.raises(ValueError, match="via patch is wider than the 4.0 um node"):
         compiler.build_in_memory(narrow)
+
+
+# ------------------------------------------------------------------------------
+# DC block turned, MINUS to the node
+# ------------------------------------------------------------------------------
+
+def test_node_form_keeps_plus_to_the_node(built):
+    design, (layout, cells) = built
+    branch = cells["duris_branch_tx"]
+    assert design["branch.block_plus"] == "node"
+    assert branch.anchors["node_plate"] == "PLUS"
+    block = _block(layout, branch.cell, design)
+    assert block.trans.rot == db.Trans.R0.rot
+    x, _, plate = branch.anchors["block"]
+    assert _feed_side(layout, block, "Metal5", x, plate) == "east"
+    assert _feed_side(layout, block, "TopMetal1", x, plate) == "west"
+    patch = db.Region(_box(layout, branch.anchors["link"].patch))
+    port = db.Region(_box(layout, branch.anchors["port"]))
+    assert (_own(layout, branch.cell, "Metal5") & patch).is_empty()
+    assert (_own(layout, branch.cell, "TopVia1") & patch).is_empty()
+    assert (port - _own(layout, branch.cell, "Metal5")).is_empty()
+    assert not (_own(layout, branch.cell, "TopVia1") & port).is_empty()
+    if branch.anchors["link"].form == "east":
+        right = cells["duris_array_tx"].cell.dbbox().right
+        reach = branch.anchors["node"][2] + design["branch.via_patch_um"]
+        assert branch.anchors["link"].patch[2] == pytest.approx(max(right, reach))
+    text = netlist.render(design, "test")["duris_branch_tx"]
+    assert next(line.split() for line in text.splitlines()
+                if line.startswith("XB"))[1:4] == ["node", "port", "gnd"]
+
+
+def test_turned_block_faces_the_node_with_minus(turned):
+    design, (layout, cells) = turned
+    branch = cells["duris_branch_tx"]
+    assert branch.anchors["node_plate"] == "MINUS"
+    block = _block(layout, branch.cell, design)
+    assert block.trans.rot == db.Trans.R180.rot
+    x, y, plate = branch.anchors["block"]
+    assert block.bbox().center() == _box(layout, (x, y, x + plate, y + plate)).center()
+    minus = _feed_side(layout, block, "Metal5", x, plate)
+    plus = _feed_side(layout, block, "TopMetal1", x, plate)
+    assert (minus, plus) == ("west", "east")
+
+
+def test_turned_block_reaches_minus_through_topvia1(turned):
+    _, (layout, cells) = turned
+    branch = cells["duris_branch_tx"]
+    patch = db.Region(_box(layout, branch.anchors["link"].patch))
+    assert (patch - _own(layout, branch.cell, "Metal5")).is_empty()
+    assert (patch - _own(layout, branch.cell, "TopMetal1")).is_empty()
+    assert not (_own(layout, branch.cell, "TopVia1") & patch).is_empty()
+    assert not (_own(layout, branch.cell, "TopVia2") & patch).is_empty()
+    assert branch.anchors["cuts"]["node"]["TopVia1"] > 0
+
+
+def test_turned_port_pad_has_no_metal5(turned):
+    _, (layout, cells) = turned
+    branch = cells["duris_branch_tx"]
+    port = db.Region(_box(layout, branch.anchors["port"]))
+    assert (_region(layout, branch.cell, "Metal5") & port).is_empty()
+    assert (_region(layout, branch.cell, "TopVia1") & port).is_empty()
+    assert (port - _own(layout, branch.cell, "TopMetal1")).is_empty()
+    assert not (_own(layout, branch.cell, "TopVia2") & port).is_empty()
+    assert "TopVia1" not in branch.anchors["cuts"]["port"]
+
+
+def test_turned_block_keeps_clear_of_the_array(turned):
+    design, (layout, cells) = turned
+    branch = cells["duris_branch_tx"]
+    array = cells["duris_array_tx"].cell
+    assert not _block(layout, branch.cell, design).bbox().overlaps(array.bbox())
+    patch = db.Region(_box(layout, branch.anchors["link"].patch))
+    clear = round(design["branch.clear_um"] / layout.dbu)
+    assert (_region(layout, array, "Metal5") & patch.sized(clear - 1)).is_empty()
+
+
+def test_turned_block_swaps_the_schematic_pins(turned):
+    design, _ = turned
+    cells = netlist.render(design, "test")
+    for side in ("tx", "rx"):
+        lines = [line.split() for line in cells[f"duris_branch_{side}"].splitlines()]
+        block = next(words for words in lines if words and words[0] == "XB")
+        assert block[1:4] == ["port", "node", "gnd"]
+
+
+@pytest.mark.parametrize("word", ['"minus"', '"Port"', '""', "1"])
+def test_garbled_block_plus_fails_to_load(root, tmp_path, word):
+    text = (root / "designs" / "spdt_78g.toml").read_text()
+    edited, count = re.subn(r"(?m)^(block_plus\s*=\s*).*$", rf"\g<1>{word}", text)
+    assert count == 1
+    (tmp_path / "spdt_78g.toml").write_text(edited)
+    with pytest.raises(design_file.DesignError, match=r"branch\.block_plus"):
+        design_file.load(tmp_path / "spdt_78g.toml")
 
 
 # ------------------------------------------------------------------------------
