@@ -61,7 +61,7 @@ This link adds series length between the node and the DC block, which the sizer 
      - 0.198 Ohm
      - 3.62 pH
 
-A capacitor stub end lies one stub length north of the node pad, turned so that PLUS faces the stub, and its MINUS goes down a Metal5 to Metal1 stack into the plane. Its plate and feed are the sizer's (stub_return.plate_um and stub_return.feed_um) and may differ from the DC block's (mim.block_um and mim.feed_um). The TopVia2 patch under the stub pad is widened to the stub end's feed plus the via enclosure on each side.
+A capacitor stub end lies one stub length north of the node pad, turned so that PLUS faces the stub, and its MINUS goes down a Metal5 to Metal1 stack into the plane. Its plate and feed are the sizer's (stub_return.plate_um and stub_return.feed_um) and may differ from the DC block's (mim.block_um and mim.feed_um). The TopMetal1 patch under the stub pad takes the pad's whole width, so that the stub current crosses every TopVia2 cut that the pad holds (40 on a 17.34 um by 10 um pad).
 
 The stub end's ground stack carries a gnd label of its own at its centre. The stub's return current leaves the stack into the plane under the stub line, whose loss the line model already carries, so the extraction must not also charge the plane from the stub end back to the array's gnd label. Magic joins labels of one name into one node. On the sized 17-unit tile with its 40 um stub end, the label lowers the extracted resistance from the stub end's MINUS to gnd from 0.41 Ohm to 0.17 Ohm.
 
@@ -258,7 +258,84 @@ The sizer's array Coff first read 3.3 % and 3.6 % low at tt and ss on the RF mod
 
 test_proof holds the proof's figures: a spread just past and just within the locked 10 %, the worse array picked in both orders for each printed figure, a sizer entry that lacks a corner, a garbled or foreign sizing file, a Coff given as text, a netlist with no transistor, one without the array and one with a garbled width, and a unit count from a netlist of fingers with one finger short. It runs the bench at tt through ``signoff sim`` and recomputes each array's coff_spread_pct and signed sizer error from the three printed Y11 susceptances, with the formulas written out in the test. test_branch holds the ports, the array each branch places, the geometry against the sizing, the node apart from the drain, the capacitors clear of the array and the plane within the slot rule.
 
-5. Not built
+5. Node and stub-end load
+=========================
+
+The sizer's 3-port model carries what the branch cell draws at the line's end (duris/node.py). The compiler draws the TX branch of each candidate array, with a via-stack return so that no stub end enters the drawing, and Magic extracts its capacitances without resistance (about 1.4 s a candidate). The model takes the node's capacitance to gnd and ctrl as a shunt at the node, its capacitance to the drain across the feed, its capacitance to the port across the DC block and the port net's capacitance to gnd on the block's port side. A capacitor stub end is drawn once for each plate and feed on a stand-in branch of 12 units with a 100 um stub, which gives the stub pin's capacitance to gnd. Its series wiring is counted by squares and cuts: the pad's TopVia2 cuts, the TopMetal1 feed to the PCell, both PCell feeds (which Magic extracts beside the kit model's own feed term) and the Metal5 to Metal1 stack. The stub end is then the kit's capacitor behind that wiring, with the pad's capacitance across the stub pin.
+
+study/branch_node.py checks the model against signoff's extraction of duris_branch_tx at tt. The node is driven with the drain open, the port in 50 Ohm and the stub pin shorted in AC, at the sizing's tuning frequency, and the stub pin with every other pin shorted at 81 GHz. The model must give the node's capacitance in circuit, and the stub pin's resistance and reactance, each within 10 %. A model of the node without the port side must fail the first check, because the port side is nearly 40 % of the load (design review R28). test_node holds both on the study's record (tests/fixtures/branch_node), and the figures of the present layout are listed below.
+
+{NODE_TABLE}
+
+5.1 Choices
+-----------
+
+The choices that move the node's and the stub end's load were each drawn on the sizing of 2026-12-22 (17 units of the 6 kOhm unit as a tile, a 56.1 um stub tuned at 82.25 GHz on a 40 um plate with a 5 um feed), extracted with ``signoff extract`` and run in the sp bench at tt with that stub, not retuned. The node's capacitance is the in-circuit figure above at 82.25 GHz, and the stub pin is read at 81 GHz. The runs were made with scripts outside the project, and the sizer's own rank of each set came from ``duris size`` on a copy of the design file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - choice
+     - node in circuit
+     - stub pin
+     - IL / iso / S11 / S22 at tt (dB)
+   * - as drawn before (10 um port pad and via patch, PLUS to the node)
+     - 24.48 fF
+     - 1.518 + j12.041 Ohm
+     - 4.460 / 20.79 / -12.55 / -8.55
+   * - gnd label on the stub end's stack
+     - 24.48 fF
+     - 1.228 + j12.048 Ohm
+     - 4.421 / 20.62 / -12.70 / -8.61
+   * - port pad 5 um
+     - 22.24 fF
+     - 1.525 + j12.041 Ohm
+     - 4.434 / 20.96 / -12.93 / -9.07
+   * - port pad 4 um
+     - 21.84 fF
+     - 1.525 + j12.041 Ohm
+     - 4.429 / 20.99 / -13.00 / -9.16
+   * - via patch 6 um
+     - 22.46 fF
+     - 1.545 + j12.020 Ohm
+     - 4.435 / 20.87 / -12.75 / -8.82
+   * - via patch 4 um
+     - 21.45 fF
+     - 1.545 + j12.020 Ohm
+     - 4.436 / 20.92 / -12.85 / -8.94
+   * - port pad and via patch 4 um
+     - 18.84 fF
+     - 1.552 + j12.020 Ohm
+     - 4.408 / 21.12 / -13.29 / -9.59
+   * - stub pad 5 um tall
+     - 24.48 fF
+     - 1.552 + j11.952 Ohm
+     - 4.465 / 20.81 / -12.59 / -8.61
+
+Turning the DC block moves capacitance from the port side to the node, where the stub tunes it out (Section 1: 9.09 and 8.69 fF to gnd with PLUS to the node, 12.38 and 5.45 fF with MINUS to the node, on 10 um pads). The sizer ranks the sets below by the least margin of isolation at ss and S11 and S22 at every corner, with the node and stub end in its model, on the 6 kOhm unit. None of them holds all three with their margins. The 10 um DC block's series reactance outweighs its smaller plate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set (all with the stub end's gnd label)
+     - best capacitor return
+     - via-stack return
+   * - 10 um port pad and via patch, PLUS to the node
+     - -0.66 dB (40 um plate, 10 um feed)
+     - -0.45 dB
+   * - 4 um port pad and via patch, PLUS to the node
+     - -0.41 dB (40 um plate, 10 um feed)
+     - -0.18 dB
+   * - the same with a 10 um DC block
+     - -0.43 dB (40 um plate, 16.3 um feed)
+     - -0.38 dB
+   * - 4 um port pad and via patch, MINUS to the node
+     - -0.27 dB (40 um plate, 10 um feed)
+     - -0.04 dB
+
+The last set is drawn. The node pad stays one line width wide, because the line ends on it, and the compiler keeps the shorter link (east on the tile). The node pad's own share is 2.47 fF to gnd and 3.46 fF to the drain, which the feed joins in duris_spdt.
+
+6. Not built
 ============
 
 duris_spdt, which draws the lines, the stubs, the via-stack return at each stub's far end, the DC block at ANT and the feed from each node to its array drain, is not built. The sp bench places the modelled feed between node and drain (doc/sp_bench.rst), and the acsk bench is not built. The doubly counted feed resistance of Section 2 is not taken out of the extraction, and the sizer does not carry the extracted resistance of the capacitors or the link between node and DC block (Section 1).

@@ -5,7 +5,7 @@ DURIS design review findings
 1. Findings of the plan review
 ==============================
 
-The findings below are those of the Design review of the DURIS plan (Sections 1 and 2), and each of them changed the plan. R17 to R21 come from its review of the two-row array plan, and R22 to R26 from its review of the change to the kit's RF device model. The table gives each finding with the test or run that now covers it. A finding that nothing covers yet has a row of its own in signoff/pending under ``duris:review:``.
+The findings below are those of the Design review of the DURIS plan (Sections 1 and 2), and each of them changed the plan. R17 to R21 come from its review of the two-row array plan, R22 to R26 from its review of the change to the kit's RF device model, and R27 to R31 from its review of the branch node after the sp bench. The table gives each finding with the test or run that now covers it. A finding that nothing covers yet has a row of its own in signoff/pending under ``duris:review:``.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,31 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - low
      - ron_coff is expected at ff only.
      - The unit bench of ``signoff run`` reads 271 fs at tt, 402 fs at ss and 220 fs at ff, so the stretch row is met at ff only (pending ``duris:stretch:ron_coff``).
+   * - R27
+     - Cutting the node's load alone cannot close insertion loss at tt, because the stub end's feed and via stack add 0.73 Ohm to the kit's capacitor and tune the stub low.
+     - high
+     - The stub end's feed and via stack are in the sizer's model and the budget, and their wiring is cut in the layout.
+     - The sizer's stub end is the kit's capacitor behind its wiring by squares and cuts, with the pad's extracted capacitance across the stub pin (duris/node.py). The stub end's ground stack carries its own gnd label, the stub pad's TopVia2 patch takes the pad's whole width, and the sized feed is 10 um. test_node holds the wiring to a hand calculation and the model to the extracted stub pin within 10 % in resistance and reactance ({R27_FIGURES}; doc/branch_cells.rst, Section 5).
+   * - R28
+     - A check of the node net's capacitance alone leaves out the DC block's port side, nearly 40 % of the node's load, and passes a model that misses S22 at ss.
+     - high
+     - The model holds the block and its port side up to the port pin, and is checked as the node's admittance in circuit.
+     - The 3-port model carries the node's wiring, its capacitance to the drain across the feed, the wiring across the DC block and the port side's wiring, all from a Magic extraction of the branch that the compiler draws for each candidate (duris/threeport.py, duris/node.py). study/branch_node.py drives the extracted node with the drain open and the port in 50 Ohm, and test_node holds the model's capacitance in circuit within 10 % ({R28_FIGURES}). The same test requires a model without the port side to fail that check.
+   * - R29
+     - Ranking the held designs on a tt tier with a margin empties the tier, and the worst corner then ranks on ss, where the row is out of reach.
+     - medium
+     - The held designs are ranked on insertion loss at tt, the worse of the control at vdd and at 1.08 V, and the design file states the tt margin as a number.
+     - The sizer evaluates a fourth point, tt with the arrays' on state at the Monte Carlo row's control level (tt_1v08 of the unit table), and ranks the held designs on the worse of the two tt points (duris/size.py). switch.tt_loss_margin_db is 0.07 dB, and the report says whether the chosen design holds it. test_size holds the rule with designs that trade tt loss against the held rows and against ss loss in both orders, the worse of the two tt points in both orders, the margin just held and just past, and a sizing without the second tt point, which must fail.
+   * - R30
+     - Density fill in the line fields would move the lines' capacitance by 22 to 83 % and the quarter wave to about 58 GHz.
+     - high
+     - duris_spdt is a macro signed off without density, the compiler draws the kit's nofill shapes over every line's and stub's field, and the datasheet states the keep-out.
+     - Not yet. It comes with duris_spdt (pending ``duris:cell:duris_spdt``).
+   * - R31
+     - The lines step would add the node pad's capacitance a second time, and the ANT stem was left out.
+     - medium
+     - The pad's capacitance goes into the sizer's model only, and the lines step writes the ANT stem from the GDS.
+     - Partly. The node pad is drawn in the branch cell, so its capacitance comes with the extracted branch and the sizer's node load, and build/lines.spice adds none (duris/line_netlist.py writes lines, stubs, feeds and block links only). The ANT stem needs the drawn duris_spdt (pending ``duris:step:lines``).
 
 2. Cases from the second review
 ===============================

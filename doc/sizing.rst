@@ -270,7 +270,7 @@ The small plates sit near their own series resonance, whose reactance slope narr
 
 The 3-port model joins ANT to both quarter-wave lines, through the ANT DC block where the stub return is a via stack. At each branch node the array sits behind its feed, the stub runs to its return, and the link and DC block lead to port 2 (TX) or port 3 (RX). All ports are 50 Ohm. In the state TX on, the TX array is off and the RX array is on, and the other state is the mirror. Insertion loss is taken from ANT to the on port, isolation to the off port, S11 at ANT and S22 at the on port.
 
-Each array is the bus model's figure at 78 GHz, fitted as a conductance with a parallel capacitance when on and as a series resistance and capacitance when off. The sizing corners and the wiring corners they take are listed below.
+The model is duris/threeport.py. Each array is the bus model's figure at 78 GHz, fitted as a conductance with a parallel capacitance when on and as a series resistance and capacitance when off. The branch node also carries what the branch cell draws there, from a Magic extraction of the branch that the compiler draws for each candidate (doc/branch_cells.rst, Section 5): the node's wiring to gnd as a shunt, its capacitance to the drain across the feed, the wiring across the DC block and the port side's wiring to gnd after the block. The DC block's pins follow branch.block_plus, so a turned block puts the kit's MINUS at the node. A capacitor stub end is the kit's capacitor behind the stub end's wiring (pad cuts, TopMetal1 feed, both PCell feeds and the ground stack, by squares and cuts), with the stub pad's extracted capacitance across the stub pin. The sizing corners and the wiring corners they take are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -291,14 +291,18 @@ Each array is the bus model's figure at 78 GHz, fitted as a conductance with a p
      - ff, cap_bcs, -40 C
      - the low-resistance variant at -40 C
      - S11, S22, insertion loss
+   * - tt_1v08
+     - tt, cap_typ, 27 C, the on array at the Monte Carlo row's 1.08 V
+     - nominal
+     - ranks the held designs
 
 For each plan (row and tile), unit count from 1 to the design file's largest (24), stub return and tuning frequency from 74 to 90 GHz in 0.25 GHz steps, the stub is cut on tt figures. Its inductance is L = 1/(omega^2 C) at the tuning frequency, where C is the capacitance the off array shows at the node through its feed, and its length is l = lambda/(2 pi) atan((omega L - X)/Z), with X the return's reactance at the tuning frequency and Z the stub's impedance. The line impedance is Z0 = sqrt(ZL ZS), and its length is a quarter wave at 78 GHz.
 
-The rule ranks designs as follows. Isolation at ss and S11 and S22 at every corner are held first, each with its margin. Among the designs that hold all of them, the one of least insertion loss (the worst over the three corners) wins. Where none holds them, the one of greatest least margin over those three figures wins, and then the one of less loss. The tuning of best rank is kept for each count, return and plan, and the design of best rank over all of them is the sizing. A missed figure must stand in signoff/pending under ``duris:size:``, and a listed figure that is met fails the run, so the list holds no stale row.
+The rule ranks designs as follows. Isolation at ss and S11 and S22 at every corner are held first, each with its margin. Among the designs that hold all of them, the one of least insertion loss at tt wins, taking the worse of the control at 1.2 V and at 1.08 V, the Monte Carlo row's condition. Insertion loss is out of reach at ss in every swept design, so ranking on the worst corner would rank on ss (design review R29). Where none holds them, the one of greatest least margin over those three figures wins, and then the one of less worst loss. The design file's switch.tt_loss_margin_db (0.07 dB, which covers the Monte Carlo spread and the ANT stem of duris_spdt) is kept below the limit at tt, and the report says whether the chosen design holds it. A via-stack return is sized and reported, but with mim.via_return = "compared" it is never chosen, because its DC block at ANT and its stack are drawn in duris_spdt and the sp bench does not place them. The tuning of best rank is kept for each count, return and plan, and the design of best rank over all of them is the sizing. A missed figure must stand in signoff/pending under ``duris:size:``, and a listed figure that is met fails the run, so the list holds no stale row.
 
-The search runs the parts through plain ABCD and Y matrices over every tuning at once, because scikit-rf's cascades took about 25 ms a switch state. The chosen design is then run again through scikit-rf, and the sizer stops if any worst figure differs by more than 1e-6 dB. A full ``make size`` takes about two minutes on one core.
+The search runs the parts through plain ABCD and Y matrices over every tuning at once, because scikit-rf's cascades took about 25 ms a switch state. The chosen design is then run again through scikit-rf, and the sizer stops if any worst figure differs by more than 1e-6 dB. The node's extraction takes about 1.4 s a candidate, and a full ``make size`` takes about five minutes on one core.
 
-The checks are in tests/test_size.py. The nodal model, the scikit-rf network and a nodal analysis written in the test agree within 1e-9 in S for both states, with and without an ANT block. The rule is tested with designs that trade the rows in both orders: one that holds isolation (or S11, or S22) just inside its target and misses loss by 0.01 dB against one that misses it by 0.01 dB and meets loss, and the first must win in either order. Among held designs the lower loss wins and among missed ones the greater margin wins, again in both orders. A test places the array of design review R4 at ss with a stub tuned at 78 GHz, finds its worst S22 at 86 GHz and lowers it by more than 0.5 dB with a higher tuning frequency. Worst points, worst states, least margins and the worst loss are fed unequal values in both orders, each target is tested just past its limit, and a garbled unit table, a missing limits row and an unknown pending item fail. The stub equations are held by a hand calculation and by the reference thesis's table, as follows.
+The checks are in tests/test_size.py. The nodal model, the scikit-rf network and a nodal analysis written in the test agree within 1e-9 in S for both states, with and without an ANT block. The rule is tested with designs that trade the rows in both orders: one that holds isolation (or S11, or S22) just inside its target and misses loss by 0.01 dB against one that misses it by 0.01 dB and meets loss, and the first must win in either order. Among held designs the lower tt loss wins, also against a design of lower ss loss, the worse of the two tt points ranks, and among missed ones the greater margin wins, again in both orders. The tt margin is tested just held and just past, and a sizing without the 1.08 V point fails. A turned DC block must swap its Y matrix's pins. A test places the array of design review R4 at ss with a stub tuned at 78 GHz, finds its worst S22 at 86 GHz and lowers it by more than 0.5 dB with a higher tuning frequency. Worst points, worst states, least margins and the worst loss are fed unequal values in both orders, each target is tested just past its limit, and a garbled unit table, a missing limits row and an unknown pending item fail. The stub equations are held by a hand calculation and by the reference thesis's table, as follows.
 
 The thesis "E-Band SPDT RF Switch for a Class F PA in III-V Nanowire MOSFET Technology" lists in Table 3.1 (Section 3.5) the stub inductance for five values of Coff at 78 GHz. tests/fixtures/cut_stub_table.py cuts that table from the reference copy into tests/fixtures/stub_table.txt, and tests/test_stub_table.py recomputes every row. 41.6 fF gives 100.08 pH against 100 pH, every row is within 0.08 % of its listed inductance, and every listed stub length in wavelengths is met within the table's rounding.
 

@@ -278,7 +278,9 @@ def draw_branch(layout, array, plan, name):
         cell.insert(pya.CellInstArray(stub_end.cell_index(),
                                       pya.Trans(pya.Trans.R90, pya.Vector(nm(plate_x + plan.stub_plate),
                                                                           nm(plate_y)))))
-        patch_half = max(plan.via_patch, plan.stub_feed + 2 * enclosure) / 2
+        # the patch takes the pad's whole width, so that the stub current
+        # crosses as many TopVia2 cuts as the pad holds
+        patch_half = plan.stub_width / 2
         stub_patch = (snap(centre_x - patch_half), stub_pad[1],
                       snap(centre_x + patch_half), stub_pad[3])
         canvas.box("TopMetal1", *stub_patch)

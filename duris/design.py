@@ -55,6 +55,10 @@ DEVICE_FORMS = ("multi", "fingers")
 # side of the branch that the DC block's PLUS (TopMetal1) faces
 BLOCK_PLUS = ("node", "port")
 
+# a via-stack stub return is sized beside the capacitor returns, and chosen
+# only where the design file allows it
+VIA_RETURN_USE = ("compared", "chosen")
+
 # least plate side and feed width of the kit's cap_rfcmim, from its model, and
 # the least TopMetal2 width (TM2.a)
 MIM_SIDE_UM = 7.0
@@ -109,6 +113,7 @@ SCHEMA = {
         "tuning_ghz": (list, (float, 1e-3)),
         "tuning_step_ghz": (float, 1e-3),
         "unit_choice_db": (float, 0.0),
+        "tt_loss_margin_db": (float, 0.0),
     },
     "lines": {
         "metal": (str, STACK),
@@ -121,6 +126,7 @@ SCHEMA = {
         "stub_feeds_um": (list, (float, MIM_FEED_UM)),
         "block_um": (float, MIM_SIDE_UM),
         "feed_um": (float, MIM_FEED_UM),
+        "via_return": (str, VIA_RETURN_USE),
     },
     "feed": {
         "landing_width_um": (float, TOPMETAL2_WIDTH_UM),

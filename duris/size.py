@@ -8,7 +8,7 @@ import math
 import os
 import sys
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from types import SimpleNamespace
 from pathlib import Path
 
@@ -30,6 +30,12 @@ CHECKED = {"isolation": ("ss",), "s11": ("tt", "ss", "ff"), "s22": ("tt", "ss", 
            "insertion_loss": ("tt", "ss", "ff")}
 # held first, with their margins; insertion loss is then made as low as it goes
 HELD    = ("isolation", "s11", "s22")
+
+# The held designs are ranked on insertion loss at tt, the worse of the
+# control at vdd and at the Monte Carlo row's level; that second point takes
+# the tt wiring, lines and capacitors.
+RANKED_ROW  = "mc_yield"
+RANKED_FROM = "tt"
 
 
 class SizeError(ModelError):
@@ -219,14 +225,48 @@ def judge(worst_by_corner, targets):
     return least, misses, loss
 
 
-def rank(least, loss):
+def ranked_loss(worst):
+    """Worst insertion loss over the tt points that rank the held designs."""
+    points = [corner for corner in worst if corner == RANKED_FROM or corner.startswith(
+        RANKED_FROM + "_")]
+    if RANKED_FROM not in points or len(points) < 2:
+        raise SizeError(f"no insertion loss at {RANKED_FROM} and at the Monte Carlo row's "
+                        "level to rank on")
+    return max(worst[corner]["insertion_loss"][0] for corner in points)
+
+
+def rank(least, loss, tt_loss):
     """Sort key of a design, greater being better: a design that holds isolation,
     S11 and S22 with their margins beats every one that does not, and among those
-    that hold them the lower insertion loss wins; among those that do not, the
-    greater least margin wins, then the lower loss."""
+    that hold them the lower insertion loss at tt wins (ss, where the row is out
+    of reach, would rank the held designs on the wrong corner); among those that
+    do not, the greater least margin wins, then the lower worst loss."""
     if least[0] >= 0:
-        return (1, -loss[3], 0.0)
+        return (1, -tt_loss, -loss[3])
     return (0, least[0], -loss[3])
+
+
+def holds_tt_margin(tt_loss, targets, margin_db):
+    return tt_loss <= targets.insertion_loss - margin_db + 1e-9
+
+
+def ranked_condition(limits_path):
+    """Name of the unit table's condition of the Monte Carlo row, as characterise
+    writes it, and its control level."""
+    from . import characterise
+    try:
+        limits = tomllib.loads(Path(limits_path).read_text())
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise SizeError(f"{limits_path}: {error}") from None
+    rows = [spec for spec in limits.get("spec", []) if spec.get("name") == RANKED_ROW]
+    if len(rows) != 1:
+        raise SizeError(f"{limits_path}: {len(rows)} spec rows named {RANKED_ROW}, not one")
+    vdd = (rows[0].get("at") or {}).get("vdd")
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) \
+            or rows[0].get("corners") != [RANKED_FROM]:
+        raise SizeError(f"{limits_path}: {RANKED_ROW} is not stated at {RANKED_FROM} with "
+                        "one control level")
+    return f"{RANKED_FROM}_{characterise.volts_name(float(vdd))}", float(vdd)
 
 
 PENDING_PREFIX = "duris:size:"
@@ -263,7 +303,8 @@ def verdicts(misses, pending):
 # ------------------------------------------------------------------------------
 
 def node_capacitance_f(branch, frequency_hz):
-    """Capacitance the off array shows at the branch node through its feed."""
+    """Capacitance at the branch node: the off array through its feed, and the
+    node's and port's wiring, the DC block being a small series impedance."""
     omega = 2 * math.pi * frequency_hz
     impedance = (branch.feed_r_ohm + 1j * omega * branch.feed_l_h
                  + 1 / complex(branch.array.admittance(frequency_hz, False)))
@@ -271,7 +312,7 @@ def node_capacitance_f(branch, frequency_hz):
     if susceptance <= 0:
         raise SizeError(f"the off array behind its feed is not capacitive at "
                         f"{frequency_hz / 1e9:g} GHz")
-    return susceptance / omega
+    return susceptance / omega + branch.node_c_f + branch.port_c_f
 
 
 @dataclass(frozen=True)
@@ -350,6 +391,8 @@ class StubReturn:
     resonance_hz: float
     r_ohm: float = 0.0
     l_h: float = 0.0
+    wiring: tuple = ()
+    stub_f: float = 0.0
 
     @property
     def name(self):
@@ -380,19 +423,24 @@ class Fixed:
     metal: str = "TopMetal2"
     plane: str = "Metal1"
     line_width_um: float = 0.0
+    out: Path = None
+    loads: dict = field(default_factory=dict)
+    ranked: str = None
 
 
-def stub_feeds_um(design, plate_um):
-    """The design file's feed widths that fit the plate, and the widest that does."""
-    from . import mim
-    widest = plate_um - mim.FEED_MARGIN_UM
+def stub_feeds_um(design, plate_um, stub_width_um=math.inf):
+    """The design file's feed widths that fit the plate and the stub pad's TopVia2
+    patch, and the widest that does."""
+    from . import canvas, mim
+    widest = min(plate_um - mim.FEED_MARGIN_UM,
+                 canvas.snap(stub_width_um - 2 * canvas.CUTS["TopVia2"][2]) - canvas.GRID)
     feeds = sorted({feed for feed in design["mim.stub_feeds_um"] if feed <= widest} | {widest})
     return feeds
 
 
 def fixed_parts(design, config, limits_path, out, log=print):
     """Lines, capacitors, stub returns and targets at every sizing corner."""
-    from . import buses, lines, mim
+    from . import buses, lines, mim, node
 
     band = band_frequencies(design)
     tunings = tuning_frequencies(design)
@@ -434,7 +482,7 @@ def fixed_parts(design, config, limits_path, out, log=print):
         library, temp = _corner_capacitor(capacitors, corner)
         through = mim.run(design["mim.block_um"], library, temp, sweep,
                           Path(out) / "mim" / f"block_{corner}", wfeed_um=design["mim.feed_um"])
-        block[corner] = pick(sweep, through.y, band)
+        block[corner] = facing(pick(sweep, through.y, band), design["branch.block_plus"])
 
     # stub returns: the via stack, then every capacitor plate and feed
     returns = []
@@ -448,23 +496,31 @@ def fixed_parts(design, config, limits_path, out, log=print):
                               omega_tuning * ends["tt"].l_h, math.inf,
                               ends["tt"].r_ohm, ends["tt"].l_h))
     for plate in design["mim.stub_plates_um"]:
-        for feed in stub_feeds_um(design, plate):
+        for feed in stub_feeds_um(design, plate, shapes["stub"]["width_um"]):
             z_end, x_end = {}, None
             tag = f"stub_{plate:g}_{feed:g}"
+            stub_f = stub_pad_load(design, shapes, plate, feed, Path(out) / "node" / tag)
+            wiring = {corner: stub_wiring(design, stacks[corner], plate, feed,
+                                          shapes["stub"]["width_um"])
+                      for corner in CORNERS}
             for corner in CORNERS:
                 library, temp = _corner_capacitor(capacitors, corner)
                 end = mim.run(plate, library, temp, sweep, Path(out) / "mim" / f"{tag}_{corner}",
                               wfeed_um=feed)
-                z_end[corner] = pick(sweep, end.z_end, band)
+                ohms = sum(part.r_ohm for part in wiring[corner])
+                z_end[corner] = node.stub_end_impedance(pick(sweep, end.z_end, band), ohms,
+                                                        stub_f, band)
                 if corner == "tt":
-                    x_end = pick(sweep, end.z_end, tunings).imag
+                    x_end = node.stub_end_impedance(pick(sweep, end.z_end, tunings), ohms,
+                                                    stub_f, tunings).imag
                     wide = mim.run(plate, library, temp, RESONANCE_SWEEP_HZ,
                                    Path(out) / "mim" / f"{tag}_resonance", wfeed_um=feed)
                     try:
                         resonance = mim.series_resonance_hz(wide)
                     except mim.MimError:
                         resonance = math.nan
-            returns.append(StubReturn("cap", plate, feed, z_end, x_end, resonance))
+            returns.append(StubReturn("cap", plate, feed, z_end, x_end, resonance,
+                                      wiring=tuple(wiring["tt"]), stub_f=stub_f))
     log(f"size: {len(returns)} stub returns, the via stack and "
         f"{len(returns) - 1} capacitor plates and feeds")
 
@@ -478,8 +534,77 @@ def fixed_parts(design, config, limits_path, out, log=print):
             landing[corner] = []
 
     fixed = Fixed(band, tunings, port, targets, line, stub, stacks, wirings, block, returns,
-                  landing, metal, plane, shapes["line"]["width_um"])
+                  landing, metal, plane, shapes["line"]["width_um"], Path(out),
+                  ranked=ranked_condition(limits_path)[0])
     return fixed, shapes
+
+
+# ------------------------------------------------------------------------------
+# Drawn branch: node, port and stub-end wiring
+# ------------------------------------------------------------------------------
+
+# The stub pad's capacitance is taken once a stub return, from a branch of this
+# many units on the design file's plan, with the stub end this far from the
+# node, because the stub end's surroundings do not depend on the array.
+STAND_IN_UNITS  = 12
+STAND_IN_STUB_UM = 100.0
+
+
+def drawn_design(design, units, shapes, stub_return, stub_length_um):
+    """The design with the branch geometry that the compiler would draw."""
+    from . import design as design_file
+    geometry = {"line_width_um": shapes["line"]["width_um"],
+                "stub_width_um": shapes["stub"]["width_um"],
+                "stub_length_um": stub_length_um,
+                "block_plate_um": design["mim.block_um"], "mim_feed_um": design["mim.feed_um"],
+                "stub_return": stub_return[0], "antenna_block": stub_return[0] == "via"}
+    if stub_return[0] == "cap":
+        geometry.update(stub_plate_um=stub_return[1], stub_feed_um=stub_return[2])
+    return design_file.with_geometry(design_file.with_units(design, units, units), geometry)
+
+
+def stub_pad_load(design, shapes, plate_um, feed_um, folder):
+    """Capacitance from the stub pin to ground of a drawn capacitor stub end."""
+    from . import node
+    drawn = drawn_design(design, STAND_IN_UNITS, shapes, ("cap", plate_um, feed_um),
+                         STAND_IN_STUB_UM)
+    try:
+        return node.branch_load(drawn, folder).stub_f
+    except (node.NodeError, ValueError) as error:
+        raise SizeError(f"stub end {plate_um:g} um on a {feed_um:g} um feed: {error}") from None
+
+
+def stub_wiring(design, stack, plate_um, feed_um, stub_width_um):
+    from . import branch_cell, canvas, node
+    try:
+        return node.stub_end_wiring(stack, design["branch.stub_pad_um"],
+                                    canvas.snap(stub_width_um), design["branch.clear_um"],
+                                    feed_um, plate_um + 2 * branch_cell.RING_OUTER,
+                                    design["branch.ground_stack_um"])
+    except node.NodeError as error:
+        raise SizeError(f"stub end {plate_um:g} um on a {feed_um:g} um feed: {error}") from None
+
+
+def node_load(fixed, design, units, shapes, tag):
+    """Wiring capacitances of the node and port of a branch of units, drawn with a
+    via-stack return so that no stub end enters the drawing."""
+    from . import node
+    if tag not in fixed.loads:
+        drawn = drawn_design(design, units, shapes, ("via",), STAND_IN_STUB_UM)
+        folder = (fixed.out or Path("build/size")) / "node" / tag
+        fixed.loads[tag] = node.branch_load(drawn, folder)
+    return fixed.loads[tag]
+
+
+def facing(y, block_plus):
+    """The DC block's Y matrix with the node first: the kit's PLUS comes first,
+    so a block turned to put MINUS at the node has its pins swapped."""
+    y = numpy.asarray(y)
+    if block_plus == "node":
+        return y
+    if block_plus == "port":
+        return y[..., ::-1, ::-1].copy()
+    raise SizeError(f"branch.block_plus {block_plus!r} is not node or port")
 
 
 def _corner_capacitor(capacitors, corner):
@@ -509,7 +634,7 @@ class UnitChoice:
     gate_um: float
 
 
-def unit_choices(design, config, unit_table):
+def unit_choices(design, config, unit_table, ranked=None):
     """The design's own unit, then each swept unit that the unit table holds.
 
     Only the design's unit is characterised with the high- and low-resistance
@@ -552,7 +677,51 @@ def unit_choices(design, config, unit_table):
         else:
             gate = variant.design["unit.finger_width_um"] * variant.design["unit.fingers"]
             found.append(UnitChoice(variant.name, variant.design, rows, ties, gate))
+    if ranked is not None:
+        found = [with_ranked(choice, unit_table, ranked) for choice in found]
     return found
+
+
+def with_ranked(choice, unit_table, ranked):
+    """The unit choice with rows at the ranked tt point: the design unit's own
+    rows there, and a swept unit's tt rows scaled by the design unit's ratio."""
+    from . import buses, characterise
+
+    def row(wiring_name):
+        chosen = [entry for entry in unit_table if entry["variant"] == "base"
+                  and entry["view"] == "unit" and entry["process"] == RANKED_FROM
+                  and entry["condition"] == ranked and entry["wiring"] == wiring_name
+                  and entry["model"] == characterise.SIZED_MODEL]
+        if len(chosen) != 1:
+            raise SizeError(f"the unit table holds {len(chosen)} {wiring_name} rows of the unit "
+                            f"at {ranked}, not one")
+        return chosen[0]
+
+    nominal, tied = row("nominal"), row("tied")
+    tie = {key: tied[key] - nominal[key] for key in buses.TIE_FIGURES}
+    rows, ties = dict(choice.rows), dict(choice.ties)
+    if choice.name == "base":
+        rows[ranked], ties[ranked] = nominal, tie
+    else:
+        swept = choice.rows[RANKED_FROM]
+        scaled = dict(swept)
+        for key in buses.TIE_FIGURES:
+            scaled[key] = swept[key] * nominal[key] / _base_row(unit_table, RANKED_FROM)[key]
+        rows[ranked] = scaled
+        ties[ranked] = {key: tie[key] * scaled[key] / nominal[key] for key in buses.TIE_FIGURES}
+    return replace(choice, rows=rows, ties=ties)
+
+
+def _base_row(unit_table, condition):
+    from . import characterise
+    chosen = [entry for entry in unit_table if entry["variant"] == "base"
+              and entry["view"] == "unit" and entry["process"] == RANKED_FROM
+              and entry["condition"] == condition and entry["wiring"] == "nominal"
+              and entry["model"] == characterise.SIZED_MODEL]
+    if len(chosen) != 1:
+        raise SizeError(f"the unit table holds {len(chosen)} nominal rows of the unit at "
+                        f"{condition}, not one")
+    return chosen[0]
 
 
 def array_models(design, config, unit_table, units, corners=None, choice=None):
@@ -570,6 +739,15 @@ def array_models(design, config, unit_table, units, corners=None, choice=None):
             continue
         unit = buses.unit_from_table(choice.rows[name])
         found = buses.array_figures(plan, wiring_at, unit, buses.ring_tie(unit, choice.ties[name]))
+        figures[name] = {key: found[key] for key in ("ron_ohm", "xon_ohm", "coff_f",
+                                                     "rser_off_ohm")}
+    # the ranked tt point, on the tt wiring
+    for name in set(choice.rows) - set(wiring_corners):
+        if corners is not None and name not in corners:
+            continue
+        unit = buses.unit_from_table(choice.rows[name])
+        found = buses.array_figures(plan, wiring_corners[RANKED_FROM][1], unit,
+                                    buses.ring_tie(unit, choice.ties[name]))
         figures[name] = {key: found[key] for key in ("ron_ohm", "xon_ohm", "coff_f",
                                                      "rser_off_ohm")}
     return figures, plan
@@ -628,19 +806,26 @@ def links(fixed, plan, design):
     return {corner: block_link(fixed, plan, design, corner) for corner in CORNERS}
 
 
-def branches(fixed, figures, plan, stub_return, feed_by_corner=None, link_by_corner=None):
+def branches(fixed, figures, plan, stub_return, feed_by_corner=None, link_by_corner=None,
+             load=None):
     """One branch per sizing corner, the stub not yet cut to length."""
     feed_by_corner = feed_by_corner or feeds(fixed, plan)
     found = {}
-    for corner, wiring_name in CORNERS.items():
+    corners = dict(CORNERS)
+    if fixed.ranked in figures:
+        corners[fixed.ranked] = fixed.ranked
+    for corner, wiring_name in corners.items():
         array = figures[wiring_name]
-        resistance, inductance = feed_by_corner[corner]
-        link = None if link_by_corner is None else link_by_corner[corner]
-        found[corner] = Branch(fixed.line[corner], fixed.stub[corner], stub_return.z_end[corner],
-                               fixed.block[corner], resistance, inductance,
+        parts = RANKED_FROM if corner == fixed.ranked else corner
+        resistance, inductance = feed_by_corner[parts]
+        link = None if link_by_corner is None else link_by_corner[parts]
+        found[corner] = Branch(fixed.line[parts], fixed.stub[parts], stub_return.z_end[parts],
+                               fixed.block[parts], resistance, inductance,
                                ArrayModel.from_figures(array["ron_ohm"], array["xon_ohm"],
                                                        array["coff_f"], array["rser_off_ohm"]),
-                               link.r_ohm if link else 0.0, link.l_h if link else 0.0)
+                               link.r_ohm if link else 0.0, link.l_h if link else 0.0,
+                               *(() if load is None else (load.node_f, load.node_drain_f,
+                                                          load.bridge_f, load.port_f)))
     return found
 
 
@@ -703,7 +888,8 @@ def tunings(fixed, branch_by_corner, stub_return, stub_ohm, stub_eps_eff):
     worst = [dict() for _ in stubs]
     for corner, branch in branch_by_corner.items():
         stub_y = stub_admittance(branch, lengths)
-        block = fixed.block[corner] if stub_return.antenna_block else None
+        parts = RANKED_FROM if corner == fixed.ranked else corner
+        block = fixed.block[parts] if stub_return.antenna_block else None
         by_state = {state: s_figures(switch_s(branch, branch, state, fixed.port_ohm,
                                               fixed.band_hz, stub_y, stub_y, block), state)
                     for state in STATES}
@@ -721,9 +907,11 @@ def best_tuning(fixed, branch_by_corner, stub_ohm, stub_eps_eff, stub_return=Non
     best = None
     for stub, worst in tunings(fixed, branch_by_corner, stub_return, stub_ohm, stub_eps_eff):
         least, misses, loss = judge(worst, fixed.targets)
-        key = rank(least, loss)
+        tt_loss = ranked_loss(worst)
+        key = rank(least, loss, tt_loss)
         if best is None or key > best["rank"]:
             best = {"stub": stub, "least": least, "misses": misses, "loss": loss, "rank": key,
+                    "tt_loss": tt_loss,
                     "worst": worst, "limit_margin": fixed.targets.held_at_limits(worst)}
     if best is None:
         raise SizeError("no tuning frequency gives a stub for this array and feed")
@@ -746,29 +934,36 @@ def _tried_row(units, plan, stub_return, unit, found):
             "held": held_met(found), "loss_db": loss[3], "loss_corner": loss[2],
             "limit_margin_db": found["limit_margin"],
             "loss_by_corner_db": {name: found["worst"][name]["insertion_loss"][0]
-                                  for name in CORNERS}}
+                                  for name in found["worst"]},
+            "ranked_loss_db": found["tt_loss"]}
 
 
 def search_counts(design, config, unit_table, fixed, shapes, plan, choice, counts, log):
     """Best tuning of every stub return at each unit count, for one plan and unit:
     a list of (units, figures, drawn plan, {return name: found})."""
-    from . import buses
+    from . import buses, node
     planned = replace(choice, design=with_plan(choice.design, plan))
     results = []
     for units in counts:
         try:
             figures, drawn = array_models(planned.design, config, unit_table, units,
-                                          corners=set(CORNERS.values()), choice=planned)
+                                          corners=set(CORNERS.values()) | {fixed.ranked},
+                                          choice=planned)
         except (buses.BusError, ValueError) as error:
             log(f"size: {units:>3} units, {plan}, {choice.name}: {error}")
             continue
         by_return = {}
         feed_by_corner = feeds(fixed, drawn)
         link_by_corner = links(fixed, drawn, design)
+        try:
+            load = node_load(fixed, planned.design, units, shapes, f"{choice.name}_{plan}_{units}")
+        except (node.NodeError, ValueError) as error:
+            log(f"size: {units:>3} units, {plan}, {choice.name}: no branch drawn, {error}")
+            continue
         for stub_return in fixed.returns:
             try:
                 found = best_tuning(fixed, branches(fixed, figures, drawn, stub_return,
-                                                    feed_by_corner, link_by_corner),
+                                                    feed_by_corner, link_by_corner, load),
                                     shapes["stub"]["ohms"], shapes["stub"]["eps_eff"],
                                     stub_return)
             except ModelError:
@@ -788,7 +983,8 @@ def search(design, config, unit_table, fixed, shapes, log=print, plans=None, cho
     """
     from . import array_cell
     plans = plans or array_cell.PLANS
-    choices = choices if choices is not None else unit_choices(design, config, unit_table)
+    choices = choices if choices is not None else unit_choices(design, config, unit_table,
+                                                               fixed.ranked)
     base, swept = choices[0], choices[1:]
     tried = []
     best = {}
@@ -797,11 +993,14 @@ def search(design, config, unit_table, fixed, shapes, log=print, plans=None, cho
         for units, figures, drawn, by_return in results:
             for name, found in by_return.items():
                 tried.append(_tried_row(units, plan, found["return"], choice.name, found))
+                if not choosable(design, found["return"]):
+                    continue
                 key = found["rank"] + (-units,)
                 if choice.name not in best or key > best[choice.name][0]:
                     best[choice.name] = (key, units, plan, choice, figures, drawn, found)
-            if by_return:
-                top = max(by_return.values(), key=lambda found: found["rank"])
+            shown = [found for found in by_return.values() if choosable(design, found["return"])]
+            if shown:
+                top = max(shown, key=lambda found: found["rank"])
                 margin, figure, corner, value, frequency, state = top["least"]
                 log(f"size: {units:>3} units, {plan}, {choice.name}, {top['return'].name} "
                     f"at {top['stub'].tuning_hz / 1e9:6.2f} GHz, held margin {margin:+6.2f} dB "
@@ -837,6 +1036,13 @@ def search(design, config, unit_table, fixed, shapes, log=print, plans=None, cho
                              for item in ranked]}
 
 
+def choosable(design, stub_return):
+    """A via-stack return needs the DC block at ANT and the stack in duris_spdt,
+    which the sp bench does not model, so the design file may keep it as a
+    compared variant only."""
+    return stub_return.kind != "via" or design["mim.via_return"] == "chosen"
+
+
 # counts searched either side of the chosen gate width for each swept unit
 UNIT_WINDOW = 3
 
@@ -856,7 +1062,10 @@ def _return_json(stub_return):
     if stub_return.kind == "cap":
         found.update({"plate_um": stub_return.plate_um, "feed_um": stub_return.feed_um,
                       "resonance_hz": (None if math.isnan(stub_return.resonance_hz)
-                                       else stub_return.resonance_hz)})
+                                       else stub_return.resonance_hz),
+                      "pad_ff": stub_return.stub_f * 1e15,
+                      "wiring_tt": [{"name": part.name, "r_ohm": part.r_ohm}
+                                    for part in stub_return.wiring]})
     else:
         found.update({"r_ohm": stub_return.r_ohm, "l_h": stub_return.l_h})
     return found
@@ -888,7 +1097,7 @@ def best_of(tried, **match):
     rows = [row for row in tried if all(row[key] == value for key, value in match.items())]
     if not rows:
         return None
-    return max(rows, key=lambda row: ((1, -row["loss_db"], 0.0) if row["held"]
+    return max(rows, key=lambda row: ((1, -row["ranked_loss_db"], -row["loss_db"]) if row["held"]
                                       else (0, row["least_margin_db"], -row["loss_db"]),
                                       -row["units"]))
 
@@ -913,6 +1122,7 @@ def floor(tried, at_limits=False):
 
 def report(design, source, searched, fixed, shapes, feeds, compared, figures_all):
     found = searched["found"]
+    chosen = found["branches"][RANKED_FROM]
     stub = found["stub"]
     units = searched["units"]
     margin, figure, corner, value, frequency, state = found["least"]
@@ -933,6 +1143,13 @@ def report(design, source, searched, fixed, shapes, feeds, compared, figures_all
                  "inductance_h": stub.inductance_h, "node_coff_f": stub.coff_f,
                  "x_end_ohm": stub.x_end_ohm},
         "stub_return": _return_json(stub_return),
+        "node_load": {"node_ff": chosen.node_c_f * 1e15, "node_drain_ff": chosen.node_drain_c_f * 1e15,
+                      "bridge_ff": chosen.bridge_c_f * 1e15, "port_ff": chosen.port_c_f * 1e15},
+        "ranked": {"corner": fixed.ranked, "figures": _figures_json(
+                       {fixed.ranked: found["worst"][fixed.ranked]})[fixed.ranked],
+                   "loss_db": found["tt_loss"], "margin_db": design["switch.tt_loss_margin_db"],
+                   "holds_margin": holds_tt_margin(found["tt_loss"], fixed.targets,
+                                                   design["switch.tt_loss_margin_db"])},
         "mim": {"block_um": design["mim.block_um"], "feed_um": design["mim.feed_um"],
                 "antenna_block": stub_return.antenna_block},
         "feed": feeds,
@@ -990,6 +1207,13 @@ def text_report(sizing):
         lines.append(f"  {corner:<7}{values}   {points}")
     targets = sizing["targets"]
     lines.append(f"  {'target':<7}" + "".join(f"{targets[figure]:>8.2f}" for figure in SENSES))
+    ranked = sizing["ranked"]
+    lines.append(f"  ranked on insertion loss at tt, the worse of vdd and {ranked['corner']}: "
+                 f"{ranked['loss_db']:.2f} dB, margin of {ranked['margin_db']:g} dB "
+                 + ("held" if ranked["holds_margin"] else "not held"))
+    load = sizing["node_load"]
+    lines.append(f"  node wiring {load['node_ff']:.2f} fF, to drain {load['node_drain_ff']:.2f} fF, "
+                 f"across the block {load['bridge_ff']:.2f} fF, port side {load['port_ff']:.2f} fF")
     least = sizing["least_margin"]
     lines.append(f"  least margin of isolation, S11 and S22 {least['db']:+.2f} dB: "
                  f"{least['figure']} at {least['corner']}, {least['frequency_hz'] / 1e9:g} GHz")

@@ -70,6 +70,36 @@ class Branch:
     array: ArrayModel
     link_r_ohm: float = 0.0
     link_l_h: float = 0.0
+    node_c_f: float = 0.0
+    node_drain_c_f: float = 0.0
+    bridge_c_f: float = 0.0
+    port_c_f: float = 0.0
+
+
+def feed_impedance(branch, frequency_hz):
+    """The feed from node to array drain, with the node's capacitance to the
+    drain across it."""
+    omega = 2 * math.pi * numpy.asarray(frequency_hz)
+    impedance = branch.feed_r_ohm + 1j * omega * branch.feed_l_h
+    if branch.node_drain_c_f:
+        impedance = 1 / (1 / impedance + 1j * omega * branch.node_drain_c_f)
+    return impedance
+
+
+def block_y(branch, frequency_hz):
+    """Y matrix of the DC block with the wiring across it and on its port side."""
+    omega = 2 * math.pi * numpy.asarray(frequency_hz)
+    y = numpy.array(branch.block, dtype=complex)
+    bridge = 1j * omega * branch.bridge_c_f
+    y[:, 0, 0] += bridge
+    y[:, 1, 1] += bridge + 1j * omega * branch.port_c_f
+    y[:, 0, 1] -= bridge
+    y[:, 1, 0] -= bridge
+    return y
+
+
+def node_admittance(branch, frequency_hz):
+    return 1j * 2 * math.pi * numpy.asarray(frequency_hz) * branch.node_c_f
 
 
 # ------------------------------------------------------------------------------
@@ -108,9 +138,7 @@ def stub_network(frequency, branch, port_ohm):
 
 def array_network(frequency, branch, on, port_ohm):
     """The array behind its feed as a one-port."""
-    omega = 2 * math.pi * frequency.f
-    impedance = (branch.feed_r_ohm + 1j * omega * branch.feed_l_h
-                 + 1 / branch.array.admittance(frequency.f, on))
+    impedance = feed_impedance(branch, frequency.f) + 1 / branch.array.admittance(frequency.f, on)
     return _one_port(frequency, impedance, port_ohm)
 
 
@@ -120,6 +148,9 @@ def branch_network(frequency, branch, on, port_ohm, stub=True):
     lumped = _media(frequency, port_ohm)
     network = _line(frequency, branch.line, port_ohm)
     network = network ** lumped.shunt(array_network(frequency, branch, on, port_ohm))
+    if branch.node_c_f:
+        node = _one_port(frequency, 1 / node_admittance(branch, frequency.f), port_ohm)
+        network = network ** lumped.shunt(node)
     if stub:
         network = network ** lumped.shunt(stub_network(frequency, branch, port_ohm))
     if branch.link_r_ohm or branch.link_l_h:
@@ -128,7 +159,8 @@ def branch_network(frequency, branch, on, port_ohm, stub=True):
         series[:, 0, 0] = series[:, 1, 1] = link / (link + 2 * port_ohm)
         series[:, 0, 1] = series[:, 1, 0] = 2 * port_ohm / (link + 2 * port_ohm)
         network = network ** skrf.Network(frequency=frequency, s=series, z0=port_ohm)
-    block = skrf.Network(frequency=frequency, s=skrf.network.y2s(branch.block, port_ohm), z0=port_ohm)
+    block = skrf.Network(frequency=frequency, s=skrf.network.y2s(block_y(branch, frequency.f),
+                                                                 port_ohm), z0=port_ohm)
     return network ** block
 
 
@@ -196,9 +228,7 @@ def stub_admittance(branch, lengths_m=None):
 
 
 def array_admittance(branch, frequency_hz, on):
-    omega = 2 * math.pi * numpy.asarray(frequency_hz)
-    return 1 / (branch.feed_r_ohm + 1j * omega * branch.feed_l_h
-                + 1 / branch.array.admittance(frequency_hz, on))
+    return 1 / (feed_impedance(branch, frequency_hz) + 1 / branch.array.admittance(frequency_hz, on))
 
 
 def branch_link(branch, frequency_hz):
@@ -208,14 +238,14 @@ def branch_link(branch, frequency_hz):
 def branch_y(branch, frequency_hz, on, stub_y):
     """Y matrix entries (y11, y12, y21, y22) of line, node and DC block, ANT first."""
     a, b, c, d = _line_abcd(branch.line)
-    node = array_admittance(branch, frequency_hz, on) + stub_y
+    node = array_admittance(branch, frequency_hz, on) + stub_y + node_admittance(branch, frequency_hz)
     # the shunt node after the line, then the link to the DC block
     a, b, c, d = a + b * node, b, c + d * node, d
     link = branch_link(branch, frequency_hz)
     a, b, c, d = a, a * link + b, c, c * link + d
     # the DC block from its Y matrix
-    y11, y12, y21, y22 = (branch.block[:, 0, 0], branch.block[:, 0, 1],
-                          branch.block[:, 1, 0], branch.block[:, 1, 1])
+    block = block_y(branch, frequency_hz)
+    y11, y12, y21, y22 = block[:, 0, 0], block[:, 0, 1], block[:, 1, 0], block[:, 1, 1]
     ba, bb = -y22 / y21, -1 / y21
     bc, bd = -(y11 * y22 - y12 * y21) / y21, -y11 / y21
     a, b, c, d = a * ba + b * bc, a * bb + b * bd, c * ba + d * bc, c * bb + d * bd
@@ -332,10 +362,11 @@ def power_budget(tx, rx, state, port_ohm, frequency_hz, index, tx_stub_y, rx_stu
     end_i = stub_i / (c * on.stub_end[index] + d)
     found["stub return"] = float(abs(end_i) ** 2 * on.stub_end[index].real)
     found["stub line"] = _power(node_v, stub_i) - found["stub return"]
-    block_i = node_i - array_i - stub_i
+    node_c_i = node_v * complex(node_admittance(on, frequency_hz[index]))
+    block_i = node_i - array_i - stub_i - node_c_i
     found["block link"] = float(abs(block_i) ** 2 * on.link_r_ohm)
     block_v = node_v - block_i * complex(branch_link(on, frequency_hz[index]))
-    port_v, port_i = _inverse_abcd(_y_abcd(on.block[index]), block_v, block_i)
+    port_v, port_i = _inverse_abcd(_y_abcd(block_y(on, frequency_hz)[index]), block_v, block_i)
     found["DC block"] = _power(block_v, block_i) - _power(port_v, port_i)
     found["delivered"] = _power(port_v, port_i)
     found["s21"] = float(abs(s[1 if state == "tx" else 2, 0]) ** 2)

@@ -218,8 +218,9 @@ def test_branch_netlists(root, case, ports, stub_end):
         assert header[1:] == [f"duris_branch_{side}"] + ports
         instances = {line[0]: line[1:] for line in lines if line and line[0].startswith("X")}
         assert instances["XA"] == ["drain", "ctrl", "gnd", f"duris_array_{side}"]
-        assert instances["XB"] == ["node", "port", "gnd", "cap_rfcmim", "w=15u", "l=15u",
-                                   "wfeed=2u"]
+        # PLUS is the capacitor's first pin, on the side that the design file names
+        plus_first = ["node", "port"] if sized["branch.block_plus"] == "node" else ["port", "node"]
+        assert instances["XB"] == plus_first + ["gnd", "cap_rfcmim", "w=15u", "l=15u", "wfeed=2u"]
         assert instances.get("XS") == stub_end
 
 

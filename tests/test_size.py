@@ -9,7 +9,7 @@ import math
 import numpy
 import pytest
 
-from duris import size, threeport
+from duris import node, size, threeport
 
 BAND_HZ = numpy.array([71e9, 73.5e9, 76e9, 81e9, 83.5e9, 86e9])
 EPS_EFF = 3.2
@@ -319,11 +319,9 @@ def test_judge_fails_on_a_missing_corner():
 # ------------------------------------------------------------------------------
 
 def ranked(**changes):
-    worst = {corner: corner_figures() for corner in ("tt", "ss", "ff")}
-    for corner in ("tt", "ss", "ff"):
-        worst[corner] = corner_figures(**changes)
+    worst = {corner: corner_figures(**changes) for corner in ("tt", "ss", "ff", "tt_1v08")}
     least, _, loss = size.judge(worst, TARGETS)
-    return size.rank(least, loss)
+    return size.rank(least, loss, size.ranked_loss(worst))
 
 
 # isolation just inside its target and loss just past its limit, against the
@@ -366,7 +364,8 @@ def tried_row(units, held, margin, loss, **by_corner):
     losses.update(by_corner)
     return {"units": units, "plan": "tile", "return": "via stack", "unit": "base",
             "tuning_hz": 80e9, "least_margin_db": margin, "figure": "isolation", "corner": "ss",
-            "held": held, "loss_db": max(losses.values()), "loss_by_corner_db": losses}
+            "held": held, "loss_db": max(losses.values()), "loss_by_corner_db": losses,
+            "ranked_loss_db": losses["tt"]}
 
 
 @pytest.mark.parametrize("order", (0, 1))
@@ -419,7 +418,7 @@ class Design(dict):
 
 
 def search_design(max_units=6):
-    return Design({"switch.max_units": max_units})
+    return Design({"switch.max_units": max_units, "mim.via_return": "chosen"})
 
 
 def fake_fixed():
@@ -431,17 +430,21 @@ def fake_fixed():
     via = size.StubReturn("via", 0.0, 0.0,
                           {corner: numpy.full(BAND_HZ.shape, 0.2 + 0.0j) for corner in size.CORNERS},
                           numpy.zeros(tunings.shape), math.inf)
-    return size.Fixed(BAND_HZ, tunings, PORT, TARGETS, lines, stubs, {}, {}, blocks, [via], {})
+    return size.Fixed(BAND_HZ, tunings, PORT, TARGETS, lines, stubs, {}, {}, blocks, [via], {},
+                      ranked="tt_1v08")
 
 
 def patch_arrays(monkeypatch, unit_ron):
     def array_models(design, config, unit_table, units, corners=None, choice=None):
         figures = {}
-        for name in size.CORNERS.values():
-            figures[name] = {"ron_ohm": unit_ron / units, "xon_ohm": -0.1,
+        for name in (*size.CORNERS.values(), "tt_1v08"):
+            # the ranked point's control is lower, so its on-state Ron is higher
+            ron = unit_ron * (1.1 if name == "tt_1v08" else 1.0)
+            figures[name] = {"ron_ohm": ron / units, "xon_ohm": -0.1,
                              "coff_f": 11e-15 * units, "rser_off_ohm": 0.3}
         return figures, {"units": units}
     monkeypatch.setattr(size, "array_models", array_models)
+    monkeypatch.setattr(size, "node_load", lambda *args: node.NO_LOAD)
     monkeypatch.setattr(size, "with_plan", lambda design, plan: design)
     monkeypatch.setattr(size, "feed_parts", lambda fixed, plan, corner: [])
     monkeypatch.setattr(size, "links", lambda fixed, plan, design: {corner: None
@@ -472,7 +475,9 @@ def test_search_takes_the_least_loss_of_the_held_designs(monkeypatch):
     found = run_search(12)
     held = [row for row in found["tried"] if row["held"]]
     assert held and found["found"]["least"][0] >= 0
-    assert found["found"]["loss"][3] == min(row["loss_db"] for row in held)
+    assert found["found"]["tt_loss"] == min(row["ranked_loss_db"] for row in held)
+    assert found["found"]["tt_loss"] == max(found["found"]["worst"][corner]["insertion_loss"][0]
+                                            for corner in ("tt", "tt_1v08"))
 
 
 # ------------------------------------------------------------------------------
@@ -649,3 +654,91 @@ def test_judge_report(tmp_path):
     assert size.judge_report(tmp_path / "missing.json", pending) == 1
     (tmp_path / "spdt.json").write_text("{\"misses\": [")
     assert size.judge_report(tmp_path / "spdt.json", pending) == 1
+
+
+# ------------------------------------------------------------------------------
+# Held designs ranked on insertion loss at tt, the worse of vdd and 1.08 V
+# ------------------------------------------------------------------------------
+
+def held_design(tt=3.9, tt_low=3.95, ss=5.1, **changes):
+    worst = {"tt": corner_figures(loss=tt, **changes), "ss": corner_figures(loss=ss, **changes),
+             "ff": corner_figures(loss=3.2, **changes),
+             "tt_1v08": corner_figures(loss=tt_low, **changes)}
+    least, _, loss = size.judge(worst, TARGETS)
+    return size.rank(least, loss, size.ranked_loss(worst))
+
+
+@pytest.mark.parametrize("order", (0, 1))
+def test_held_designs_rank_on_tt_and_not_on_the_worst_corner(order):
+    # lower at tt but higher at ss, against the other way round
+    designs = [("tt", held_design(tt=3.90, tt_low=3.92, ss=5.40)),
+               ("ss", held_design(tt=3.95, tt_low=3.97, ss=5.10))]
+    if order:
+        designs.reverse()
+    assert max(designs, key=lambda item: item[1])[0] == "tt"
+
+
+@pytest.mark.parametrize("order", (0, 1))
+def test_the_worse_of_the_two_tt_points_ranks(order):
+    # equal at vdd, one worse at 1.08 V; and equal at 1.08 V, one worse at vdd
+    for first, second in (((3.90, 3.96), (3.90, 3.93)), ((3.96, 3.93), (3.93, 3.93))):
+        designs = [("worse", held_design(tt=first[0], tt_low=first[1])),
+                   ("better", held_design(tt=second[0], tt_low=second[1]))]
+        if order:
+            designs.reverse()
+        assert max(designs, key=lambda item: item[1])[0] == "better"
+
+
+@pytest.mark.parametrize("order", (0, 1))
+def test_a_held_design_beats_one_of_lower_tt_loss_that_misses_a_margin(order):
+    for changes in (dict(isolation=18.99), dict(s22=-10.49), dict(s11=-10.49)):
+        designs = [("held", held_design(tt=3.99, tt_low=3.99)),
+                   ("missed", held_design(tt=3.6, tt_low=3.6, **changes))]
+        if order:
+            designs.reverse()
+        assert max(designs, key=lambda item: item[1])[0] == "held"
+
+
+def test_the_tt_margin_just_held_and_just_past():
+    assert size.holds_tt_margin(3.93, TARGETS, 0.07)
+    assert not size.holds_tt_margin(3.9301, TARGETS, 0.07)
+    assert size.holds_tt_margin(3.9299, TARGETS, 0.07)
+
+
+def test_ranking_fails_without_the_second_tt_point():
+    worst = {corner: corner_figures() for corner in ("tt", "ss", "ff")}
+    with pytest.raises(size.SizeError):
+        size.ranked_loss(worst)
+    with pytest.raises(size.SizeError):
+        size.ranked_loss({"ss": corner_figures(), "tt_1v08": corner_figures()})
+
+
+def test_ranked_condition_from_the_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    row = '[[spec]]\nname = "mc_yield"\nfigure = "sp.pass"\nmin = 0.95\ncorners = {corners}\n{at}'
+    limits.write_text(row.format(corners='["tt"]', at="at = {vdd = 1.08}"))
+    assert size.ranked_condition(limits) == ("tt_1v08", 1.08)
+    for corners, at in (('["tt"]', ""), ('["ss"]', "at = {vdd = 1.08}"),
+                        ('["tt"]', 'at = {vdd = "low"}')):
+        limits.write_text(row.format(corners=corners, at=at))
+        with pytest.raises(size.SizeError):
+            size.ranked_condition(limits)
+    limits.write_text("")
+    with pytest.raises(size.SizeError):
+        size.ranked_condition(limits)
+
+
+# ------------------------------------------------------------------------------
+# The DC block's pins, node first
+# ------------------------------------------------------------------------------
+
+def test_a_turned_block_swaps_its_pins():
+    # unequal plates: PLUS 1 fF and MINUS 5 fF to ground beside 100 fF across
+    y = numpy.array([[[1.0 + 101j, -100j], [-100j, 2.0 + 105j]]])
+    assert numpy.array_equal(size.facing(y, "node"), y)
+    turned = size.facing(y, "port")
+    assert turned[0, 0, 0] == y[0, 1, 1] and turned[0, 1, 1] == y[0, 0, 0]
+    assert turned[0, 0, 1] == y[0, 1, 0] and turned[0, 1, 0] == y[0, 0, 1]
+    assert numpy.array_equal(size.facing(turned, "port"), y)
+    with pytest.raises(size.SizeError):
+        size.facing(y, "minus")

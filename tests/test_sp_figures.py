@@ -259,16 +259,26 @@ def test_compare_garbled_value_fails():
         sp_figures.compare(model_points(), result)
 
 
-# The committed comparison of the tt run with the sizer's model. The branch
-# cell loads each node with about 22 fF that the model leaves out, so S22 at
-# 86 GHz differs most (+4.36 dB).
-LARGEST_DB = 4.4
+# The committed comparison of the tt run with the sizer's model, at the three
+# compared band points of both states
+AGREEMENT_DB = {"insertion_loss": 0.3, "isolation": 0.3, "s11": 1.5, "s22": 1.5}
 
 
-def test_committed_comparison_largest():
+def committed_comparison():
     import csv
     with open(ROOT / "views" / "sp_compare.csv") as handle:
-        rows = [{**row, "difference_db": float(row["difference_db"])}
+        return [{**row, "difference_db": float(row["difference_db"])}
                 for row in csv.DictReader(handle)]
+
+
+def test_committed_comparison_shape():
+    rows = committed_comparison()
     assert len(rows) == len(sp_figures.COMPARED_GHZ) * 2 * 4
-    assert abs(sp_figures.largest(rows)["difference_db"]) <= LARGEST_DB
+    assert {row["figure"] for row in rows} == set(AGREEMENT_DB)
+
+
+@pytest.mark.parametrize("figure", sorted(AGREEMENT_DB))
+def test_committed_comparison_within_agreement(figure):
+    rows = [row for row in committed_comparison() if row["figure"] == figure]
+    worst = max(rows, key=lambda row: abs(row["difference_db"]))
+    assert abs(worst["difference_db"]) <= AGREEMENT_DB[figure], worst
