@@ -7,7 +7,7 @@ DURIS switch sizing
 
 ``duris size`` (``make size``, also run by ``make``) chooses the unit count of each branch array, the stubs' tuning frequency, the stub's return, the array's floorplan and the unit, from the extracted unit table (views/unit_table.csv), the array bus model (doc/unit_wiring.rst, Section 9), the line model of Section 2, the feed model of Section 3 and the kit's cap_rfcmim. It writes build/size/spdt.json, from which the compiler takes the unit count, the plan, the stub return and the branch geometry. The design file holds the unit, the bands, port impedances, margins, largest unit count, tuning range, stub impedance, capacitor plates and feeds and the landing bound, and the limits come from the specification's limits file.
 
-The default design, sized by ``make size`` on 2026-12-22 after the stub returns, the middle feed, the new rule and the unit choice were built, is given below. Both branches are equal.
+The default design, sized by ``make size`` on 2026-12-22 with the drawn branch node and stub end in the model (design review R27 to R29), is given below. Both branches are equal.
 
 .. list-table::
    :header-rows: 1
@@ -15,27 +15,29 @@ The default design, sized by ``make size`` on 2026-12-22 after the stub returns,
    * - quantity
      - value
    * - units a branch
-     - 17 units of 2 fingers of 5 um with a 6 kOhm gate resistor (170 um of gate), drawn as a 6 by 3 tile
+     - 17 units of 2 fingers of 5 um with a 3 kOhm gate resistor (170 um of gate), drawn as a 6 by 3 tile
    * - stub tuning frequency
-     - 82.25 GHz
+     - 81.50 GHz
    * - quarter-wave lines
      - 50 Ohm, 17.34 um wide, 560.0 um long, eps_eff 2.944
    * - stubs
-     - 50 Ohm, 17.34 um wide, 56.1 um long, 38.2 pH for the 98.1 fF the off array shows through its feed at tt
+     - 50 Ohm, 17.34 um wide, 52.8 um long, 36.0 pH for the 106.0 fF at the node at tt (the off array through its feed, and the node's and port's wiring)
    * - stub return
-     - cap_rfcmim of 40 um with a 5 um feed, +11.35 Ohm at 82.25 GHz and tt, its series resonance below the 30 GHz that the sizer sweeps
+     - cap_rfcmim of 40 um with a 10 um feed, +10.62 Ohm at 81.50 GHz and tt with its wiring (0.11 Ohm) and the stub pad's 14.0 fF
    * - DC blocks
-     - cap_rfcmim of 15 um with a 2 um feed at TX and RX; a capacitor return needs none at ANT
+     - cap_rfcmim of 15 um with a 2 um feed at TX and RX, turned so that MINUS faces the node; a capacitor return needs none at ANT
    * - branch feed
-     - 0.04 Ohm and 4.02 pH (top stack 0.67 pH over a 10 by 12 um TopMetal1 pad, hub stacks 0.21 pH, drain rails and spine 3.14 pH), the line ending over the array's middle
+     - 0.04 Ohm and 3.22 pH (top stack 0.67 pH, hub stacks 0.21 pH, drain rails and spine 2.33 pH), the line ending over the array's middle
    * - link from node to DC block
-     - 10 um of 10 um wide TopMetal2, 0.20 Ohm and 3.62 pH at tt
+     - 20.78 um of 4 um wide TopMetal2, 0.67 Ohm and 7.05 pH at tt
+   * - node and port wiring (Magic)
+     - node 9.39 fF to gnd, 3.60 fF to the drain, 1.25 fF across the block, port side 3.51 fF
    * - array at tt (bus model)
-     - Ron 4.04 Ohm, Coff 89.1 fF, off-state series resistance 3.00 Ohm
+     - Ron 4.02 Ohm, Coff 86.7 fF, off-state series resistance 3.42 Ohm
    * - array at ss_high (bus model)
-     - Ron 6.13 Ohm, Coff 93.5 fF, off-state series resistance 3.53 Ohm
+     - Ron 6.12 Ohm, Coff 90.8 fF, off-state series resistance 3.91 Ohm
 
-The worst figures of the 3-port model in that run are listed below beside those of the sizing on the RF model before this change (13 units of 4 fingers with 1.5 kOhm in a row, a 15 um capacitor stub end, a 6.72 pH feed). Each figure is the worst point of 71 to 76 GHz and 81 to 86 GHz in 0.5 GHz steps over both switch states. The targets are the specification's limits with the design file's margins (1 dB on isolation, 0.5 dB on S11 and S22, none on insertion loss).
+The worst figures of the 3-port model in that run are listed below beside those of the sizing before this change, whose model left out the node and stub end (the 6 kOhm unit, a 40 um stub end on a 5 um feed, tuned at 82.25 GHz). Each figure is the worst point of 71 to 76 GHz and 81 to 86 GHz in 0.5 GHz steps over both switch states. The targets are the specification's limits with the design file's margins (1 dB on isolation, 0.5 dB on S11 and S22, none on insertion loss).
 
 .. list-table::
    :header-rows: 1
@@ -46,31 +48,36 @@ The worst figures of the 3-port model in that run are listed below beside those 
      - S11
      - S22
    * - tt
-     - 3.93 dB (6.91 dB before)
-     - 21.60 dB (20.66 dB)
-     - -14.25 dB (-8.79 dB)
-     - -11.48 dB (-6.57 dB)
+     - 4.12 dB (3.93 dB before)
+     - 21.50 dB (21.60 dB)
+     - -13.58 dB (-14.25 dB)
+     - -11.38 dB (-11.48 dB)
+   * - tt, control at 1.08 V
+     - 4.16 dB
+     - 20.65 dB
+     - -13.82 dB
+     - -11.37 dB
    * - ss, high-resistance wiring
-     - 5.16 dB (8.48 dB)
-     - 19.02 dB (19.16 dB)
-     - -14.71 dB (-9.15 dB)
-     - -10.63 dB (-5.69 dB)
+     - 5.33 dB (5.16 dB)
+     - 18.86 dB (19.02 dB)
+     - -14.42 dB (-14.71 dB)
+     - -11.06 dB (-10.63 dB)
    * - ff, low-resistance wiring
-     - 3.16 dB (6.13 dB)
-     - 22.95 dB (21.36 dB)
-     - -12.34 dB (-7.33 dB)
-     - -10.53 dB (-5.66 dB)
+     - 3.42 dB (3.16 dB)
+     - 22.95 dB (22.95 dB)
+     - -11.82 dB (-12.34 dB)
+     - -10.46 dB (-10.53 dB)
    * - target
      - at most 4.0 dB
      - at least 19.0 dB
      - at most -10.5 dB
      - at most -10.5 dB
 
-Isolation at ss and S11 and S22 at every corner meet their targets with the margins, the least by 0.02 dB (isolation at ss). Insertion loss meets 4.0 dB at tt and ff and misses it at ss by 1.16 dB, which stands in signoff/pending under ``duris:size:insertion_loss`` with the floor of Section 6 and the three attempts.
+With the drawn branch in the model, no capacitor return of the swept space holds isolation, S11 and S22 with their margins. The chosen design misses the isolation target at ss by 0.14 dB and the S22 target at ff by 0.04 dB, each still inside its limit, and both stand in signoff/pending (``duris:size:isolation``, ``duris:size:s22``). A via-stack return holds all three by 0.08 dB with 18 units, and is kept as a compared variant (Section 5). Insertion loss misses 4.0 dB at tt by 0.12 dB and at ss by 1.33 dB. The least tt loss of any design tried that holds the three with their margins is 4.20 dB (17 units of the 5 kOhm unit, via stack), and 3.82 dB holding them at their limits alone (15 units, 40 um plate on a 10 um feed), so the row at tt is out of reach with the margins held.
 
-The margins are thin, and the choice between designs of the last few hundredths of a dB rests on the model. On the way to this design, the 4-finger unit with a 1.5 kOhm gate resistor held isolation only to within 0.07 dB of its target, a 10 by 12 um TopMetal1 landing pad in place of the 6 by 4 um hub took 0.15 Ohm of TopVia2 out of the feed and made it hold, and the sweep's units then ranked a 3 kOhm and later the 2-finger unit better by 0.35 and 0.30 dB of loss, so the design file's unit was changed twice (Section 6).
+The 6 kOhm unit ranked below the 3 kOhm unit of the sweep by more than switch.unit_choice_db once the node was in the model, so the design file's gate resistor was changed to 3 kOhm. The redrawn branch and the model's choices are given in doc/branch_cells.rst, Section 5.
 
-The 2-finger unit carries more wiring of its own (unit Coff +10.7 % over its device against +5.1 % for the 4-finger unit), and its extracted array sits 38 % over its schematic in Coff, against 23 % for the 4-finger tile. The sizer's figures take the extracted unit and the bus model, so the switch's figures include that wiring, but the proof's coff_agreement, already missed, is missed by more (doc/branch_cells.rst, Section 3).
+The 2-finger unit carries more wiring of its own than the 4-finger unit, and its extracted array sits about 38 % over its schematic in Coff. The sizer's figures take the extracted unit and the bus model, so the switch's figures include that wiring, but the proof's coff_agreement, already missed, is missed by more (doc/branch_cells.rst, Section 3).
 
 2. Line model
 =============

@@ -9,7 +9,7 @@ import re
 import klayout.db as db
 import pytest
 
-from duris import branch_cell, compiler, kit, mim, netlist, wiring
+from duris import branch_cell, compiler, kit, mim, netlist, node, wiring
 from duris import design as design_file
 
 PORTS = {"node": "TopMetal2", "drain": "TopMetal1", "port": "TopMetal2", "ctrl": "Metal4",
@@ -44,7 +44,7 @@ def sized(root):
 def built(root, request):
     form, plan = request.param
     design = design_file.load_sized(root / "designs" / "spdt_78g.toml", _sizing(root, FORMS[form]))
-    design = _with_plan(design, plan)
+    design = _with_block_plus(_with_plan(design, plan), "node")
     return design, compiler.build_in_memory(design)
 
 
@@ -226,9 +226,9 @@ def test_stub_end_ground_stack_is_labelled_gnd(built):
 
 def test_narrow_node_refuses_the_patch(root, sized):
     values = {table: dict(keys) for table, keys in sized.values.items()}
-    values["sized"]["line_width_um"] = 4.0
+    values["sized"]["line_width_um"] = 3.0
     narrow = design_file.Design(sized.name, values)
-    with pytest.raises(ValueError, match="via patch is wider than the 4.0 um node"):
+    with pytest.raises(ValueError, match="via patch is wider than the 3.0 um node"):
         compiler.build_in_memory(narrow)
 
 
@@ -369,9 +369,16 @@ def _stub_end(sizing):
 
 
 def test_stub_end_reactance_as_the_sizer_used(sizing, tmp_path):
+    # the sizer tunes on the kit's capacitor behind the stub end's wiring, with
+    # the stub pad's capacitance across the pin
     plate, feed = _stub_end(sizing)
-    own = _reactance(plate, feed, sizing["tuning_hz"], tmp_path / "tuning")
-    assert own == pytest.approx(sizing["stub"]["x_end_ohm"], rel=0.05)
+    tuning = sizing["tuning_hz"]
+    own = _reactance(plate, feed, tuning, tmp_path / "tuning")
+    kit = mim.run(plate, "cap_typ", 27.0, [tuning], tmp_path / "kit", wfeed_um=feed).z_end[0]
+    wiring_ohm = sum(part["r_ohm"] for part in sizing["stub_return"]["wiring_tt"])
+    expected = complex(node.stub_end_impedance(complex(kit.real, own), wiring_ohm,
+                                               sizing["stub_return"]["pad_ff"] * 1e-15, tuning))
+    assert expected.imag == pytest.approx(sizing["stub"]["x_end_ohm"], rel=0.05)
 
 
 def test_stub_end_reactance_at_78_ghz(sizing, tmp_path):

@@ -62,13 +62,15 @@ SIZED_UNITS = 17
 
 @pytest.fixture(scope="module")
 def sized_tile(design):
-    tiled = characterise._changed(design, {"buses.plan": "tile"})
+    # the hand calculations below were made on the unit with its 6 kOhm rppd,
+    # whose height sets the rows' pitch
+    tiled = characterise._changed(design, {"buses.plan": "tile", "gate_resistor.ohms": 6000})
     return buses.draw_plan(buses.sized(tiled, SIZED_UNITS), SIZED_UNITS)
 
 
 @pytest.fixture(scope="module")
 def even_tile(design):
-    tiled = characterise._changed(design, {"buses.plan": "tile"})
+    tiled = characterise._changed(design, {"buses.plan": "tile", "gate_resistor.ohms": 6000})
     return buses.draw_plan(buses.sized(tiled, 15), 15)
 
 

@@ -133,10 +133,11 @@ def test_locked_corners():
 
 
 # The committed view at tt, read back with scikit-rf, gives the insertion loss
-# that the recorded runs printed (tests/fixtures/acsk/README.md).
+# that the sp bench printed at tt for the redrawn branch (make spcompare of
+# 2026-12-22, il_db=4.2584).
 def test_committed_view_reads_back():
     from duris import design as design_file
     from duris import size
     band = size.band_frequencies(design_file.load(ROOT / "designs" / "spdt_78g.toml"))
     value = touchstone.worst_figure(ROOT / "views", "tt", band)
-    assert value == pytest.approx(4.4604, abs=1e-4)
+    assert value == pytest.approx(4.2584, abs=1e-4)
