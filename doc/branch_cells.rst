@@ -265,7 +265,31 @@ The sizer's 3-port model carries what the branch cell draws at the line's end (d
 
 study/branch_node.py checks the model against signoff's extraction of duris_branch_tx at tt. The node is driven with the drain open, the port in 50 Ohm and the stub pin shorted in AC, at the sizing's tuning frequency, and the stub pin with every other pin shorted at 81 GHz. The model must give the node's capacitance in circuit, and the stub pin's resistance and reactance, each within 10 %. A model of the node without the port side must fail the first check, because the port side is nearly 40 % of the load (design review R28). test_node holds both on the study's record (tests/fixtures/branch_node), and the figures of the present layout are listed below.
 
-{NODE_TABLE}
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - model
+     - extracted
+     - error
+   * - node capacitance in circuit, 81.50 GHz
+     - 18.97 fF
+     - 18.67 fF
+     - +1.6 %
+   * - the same without the port side
+     - 15.62 fF
+     - 18.67 fF
+     - -16.3 %
+   * - stub pin resistance, 81 GHz
+     - 0.932 Ohm
+     - 1.010 Ohm
+     - -7.7 %
+   * - stub pin reactance, 81 GHz
+     - 10.537 Ohm
+     - 10.535 Ohm
+     - 0.0 %
+
+The record is that of ``.venv/bin/python study/branch_node.py`` on the design of ``make all`` of 2026-12-22. The extraction holds no inductance and the sp bench places the link's from build/lines.spice, so the link is compared by its resistance alone. Before this change the node read 24.5 fF in circuit at 82.25 GHz and the stub pin 1.518 + j12.041 Ohm, against 0.79 + j11.16 Ohm for the kit's capacitor alone.
 
 5.1 Choices
 -----------

@@ -151,12 +151,12 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - Cutting the node's load alone cannot close insertion loss at tt, because the stub end's feed and via stack add 0.73 Ohm to the kit's capacitor and tune the stub low.
      - high
      - The stub end's feed and via stack are in the sizer's model and the budget, and their wiring is cut in the layout.
-     - The sizer's stub end is the kit's capacitor behind its wiring by squares and cuts, with the pad's extracted capacitance across the stub pin (duris/node.py). The stub end's ground stack carries its own gnd label, the stub pad's TopVia2 patch takes the pad's whole width, and the sized feed is 10 um. test_node holds the wiring to a hand calculation and the model to the extracted stub pin within 10 % in resistance and reactance ({R27_FIGURES}; doc/branch_cells.rst, Section 5).
+     - The sizer's stub end is the kit's capacitor behind its wiring by squares and cuts, with the pad's extracted capacitance across the stub pin (duris/node.py). The stub end's ground stack carries its own gnd label, the stub pad's TopVia2 patch takes the pad's whole width, and the sized feed is 10 um. test_node holds the wiring to a hand calculation and the model to the extracted stub pin within 10 % in resistance and reactance (the model reads 0.932 + j10.537 Ohm at 81 GHz against 1.010 + j10.535 Ohm extracted, -7.7 % and 0.0 %; doc/branch_cells.rst, Section 5).
    * - R28
      - A check of the node net's capacitance alone leaves out the DC block's port side, nearly 40 % of the node's load, and passes a model that misses S22 at ss.
      - high
      - The model holds the block and its port side up to the port pin, and is checked as the node's admittance in circuit.
-     - The 3-port model carries the node's wiring, its capacitance to the drain across the feed, the wiring across the DC block and the port side's wiring, all from a Magic extraction of the branch that the compiler draws for each candidate (duris/threeport.py, duris/node.py). study/branch_node.py drives the extracted node with the drain open and the port in 50 Ohm, and test_node holds the model's capacitance in circuit within 10 % ({R28_FIGURES}). The same test requires a model without the port side to fail that check.
+     - The 3-port model carries the node's wiring, its capacitance to the drain across the feed, the wiring across the DC block and the port side's wiring, all from a Magic extraction of the branch that the compiler draws for each candidate (duris/threeport.py, duris/node.py). study/branch_node.py drives the extracted node with the drain open and the port in 50 Ohm, and test_node holds the model's capacitance in circuit within 10 % (18.97 fF against 18.67 fF extracted at 81.5 GHz, +1.6 %, and 15.62 fF, -16.3 %, without the port side). The same test requires a model without the port side to fail that check.
    * - R29
      - Ranking the held designs on a tt tier with a margin empties the tier, and the worst corner then ranks on ss, where the row is out of reach.
      - medium
@@ -166,12 +166,12 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - Density fill in the line fields would move the lines' capacitance by 22 to 83 % and the quarter wave to about 58 GHz.
      - high
      - duris_spdt is a macro signed off without density, the compiler draws the kit's nofill shapes over every line's and stub's field, and the datasheet states the keep-out.
-     - Not yet. It comes with duris_spdt (pending ``duris:cell:duris_spdt``).
+     - Not yet. It comes with duris_spdt (pending ``duris:review:R30``).
    * - R31
      - The lines step would add the node pad's capacitance a second time, and the ANT stem was left out.
      - medium
      - The pad's capacitance goes into the sizer's model only, and the lines step writes the ANT stem from the GDS.
-     - Partly. The node pad is drawn in the branch cell, so its capacitance comes with the extracted branch and the sizer's node load, and build/lines.spice adds none (duris/line_netlist.py writes lines, stubs, feeds and block links only). The ANT stem needs the drawn duris_spdt (pending ``duris:step:lines``).
+     - Partly. The node pad is drawn in the branch cell, so its capacitance comes with the extracted branch and the sizer's node load, and build/lines.spice adds none (duris/line_netlist.py writes lines, stubs, feeds and block links only). The ANT stem needs the drawn duris_spdt (pending ``duris:review:R31``).
 
 2. Cases from the second review
 ===============================

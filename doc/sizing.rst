@@ -448,7 +448,7 @@ The same run compares one stub at ANT with one stub a branch, as the first case 
 7. Loss budget
 ==============
 
-study/sizing_levers.py splits the power incident at ANT at each corner's worst insertion-loss point into the share that each part takes, from the node voltages and currents of the sized switch (size.power_budget). The shares and the delivered power add up to one, and the delivered power equals the square of |S21| (tests/test_size.py). The dB column gives each term its share of the insertion loss in proportion to its power. The run of 2026-12-22 on the sizing of Section 1 (build/study/sizing/budget.csv) gives the budget below.
+study/sizing_levers.py splits the power incident at ANT at each corner's worst insertion-loss point into the share that each part takes, from the node voltages and currents of the sized switch (size.power_budget). The shares and the delivered power add up to one, and the delivered power equals the square of |S21| (tests/test_size.py). The dB column gives each term its share of the insertion loss in proportion to its power. The run of 2026-12-22 on the 6 kOhm sizing that preceded the present one, before the node and stub end were in the model (build/study/sizing/budget.csv), gives the budget below. It has not been run on the present sizing.
 
 .. list-table::
    :header-rows: 1
@@ -553,6 +553,37 @@ The same study removes one term at a time, retunes the stub and gives the worst 
      - -10.43 dB
 
 No single term that the layout controls closes the gap at ss. Lossless lines or an off array without series resistance would meet 4.0 dB at ss, and neither is open to the layout. A feed without inductance gains 0.44 dB at ss but gives up 0.56 dB of isolation.
+
+7.1 Line resistance
+-------------------
+
+After the node and stub end were carried and cut, insertion loss still misses 4.0 dB at tt, and the lines' own loss is the next term. The line model takes the conductor loss of Hammerstad and Jensen with the strip's and the plane's surface resistance averaged over the strip's width, so the Metal1 return is counted as if it were as narrow as the strip. study/line_return.py compares that with a second calculation, in which the plane carries the image current of a uniform strip, J(x) = (atan((x + w/2)/h) - atan((x - w/2)/h)) / (pi w), and its resistance is Rs times the integral of J squared. The figures at 78 GHz for the sized line are listed below (run of 2026-12-22).
+
+.. list-table::
+   :header-rows: 1
+
+   * - calculation
+     - strip (Ohm/mm)
+     - Metal1 return (Ohm/mm)
+     - total (Ohm/mm)
+     - loss of one quarter-wave line
+   * - line model
+     - 4.34
+     - 7.76
+     - 12.11
+     - 0.589 dB
+   * - second, strip as the model
+     - 4.34
+     - 2.65
+     - 6.99
+     - 0.340 dB
+   * - second, strip without current crowding
+     - 5.81
+     - 2.65
+     - 8.46
+     - 0.412 dB
+
+The surface resistance is 100.8 mOhm/sq for TopMetal2 and 180.2 mOhm/sq for the 0.42 um Metal1 plane, whose thickness is about one skin depth at 78 GHz. The return current spreads over an effective width of 68.1 um against the strip's 17.34 um, so the model's return is about three times the second calculation's, and each line is 0.18 to 0.25 dB lossier in the model than in it. The sizer and the sp bench both use the line model, so both carry that difference. The plane's holes (3 um on a 20 um grid) and its edges are left out of both calculations. The model is kept as it is until a third figure decides between them, either Magic's extraction of the line-only test layout with its plane (design review R10) or scikit-rf's MLine, which takes the same Hammerstad and Jensen form and so cannot.
 
 8. Not modelled
 ===============

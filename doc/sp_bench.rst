@@ -78,7 +78,7 @@ A sizing with a via-stack stub return has no stub pin on the branch cells, and `
 3. Figures
 ==========
 
-The figures of the testbench at each corner, from the ``make check`` run of 2026-12-22, are listed below beside the sizer's 3-port model of the same sizing (build/size/spdt.json). The limits are 4.0 dB insertion loss, 18 dB isolation and -10 dB for S11 and S22.
+The figures of the testbench at each corner, from the ``make check`` run of 2026-12-22 on the redrawn branch (doc/branch_cells.rst, Section 5), are listed below beside the sizer's 3-port model of the same sizing (build/size/spdt.json), which now carries the branch node and the stub end. The limits are 4.0 dB insertion loss, 18 dB isolation and -10 dB for S11 and S22.
 
 .. list-table::
    :header-rows: 1
@@ -92,51 +92,70 @@ The figures of the testbench at each corner, from the ``make check`` run of 2026
      - ff bench
      - ff sizer
    * - insertion loss (dB)
+     - 4.26
+     - 4.12
      - 4.46
-     - 3.93
-     - 4.86
-     - 5.16
-     - 4.24
-     - 3.16
+     - 5.33
+     - 4.17
+     - 3.42
    * - isolation (dB)
-     - 20.79
-     - 21.60
-     - 18.83
-     - 19.02
-     - 21.76
+     - 21.22
+     - 21.50
+     - 19.19
+     - 18.86
+     - 22.24
      - 22.95
    * - S11 (dB)
-     - -12.55
-     - -14.25
-     - -12.50
-     - -14.71
-     - -12.73
-     - -12.34
+     - -13.55
+     - -13.58
+     - -14.70
+     - -14.42
+     - -12.97
+     - -11.82
    * - S22 (dB)
-     - -8.55
-     - -11.48
-     - -8.00
-     - -10.63
-     - -8.84
-     - -10.53
+     - -11.09
+     - -11.38
+     - -11.51
+     - -11.06
+     - -10.80
+     - -10.46
 
-Isolation and S11 hold at every corner. Insertion loss and S22 miss at every corner, each at 86 GHz, and stand in signoff/pending. The sizer's ss and ff figures are taken with high and low wiring resistance, while the testbench's are at nominal wiring, which is why the sizer's ss loss is the higher of the two.
+Isolation, S11 and S22 hold at every corner. Insertion loss misses at every corner and stands in signoff/pending. The sizer's ss and ff figures are taken with high and low wiring resistance, while the testbench's are at nominal wiring, which is why the sizer's ss loss is the higher of the two. At ff the testbench reads 0.75 dB more loss than the sizer, a gap that the run of the 6 kOhm sizing showed too (4.24 against 3.16 dB) and that is not yet explained. The Monte Carlo row at tt and 1.08 V reads 4.298 to 4.303 dB of insertion loss and 20.40 to 20.43 dB of isolation over its 40 samples.
 
-The testbench's match is best near 73 GHz, where S22 reads -14.7 dB at tt, so the stubs tune low. The node admittance of the extracted TX branch at tt, with its port in 50 Ohm and its array off, was taken by an ngspice run of the extracted netlist. The extracted array behind its modelled feed is 96.0 fF at 78.5 GHz against 97.4 fF in the sizer's model, so the array and feed agree. The rest of the branch cell, with the array's drain left off, is 24.9 fF against 3.0 fF for the DC block into 50 Ohm in the sizer's model. Magic gives the node net 15.3 fF of wiring capacitance, 9.1 fF to gnd, 4.3 fF to the drain and 1.5 fF to the port, from the node pad over the array and the link to the DC block. The sizer's model has none of it.
-
-A shorter stub was tried outside the flow. build/lines.spice was written from a copy of the sizing with a 40 um stub, and ``signoff sim signoff/spdt.toml sp`` was run at each corner without mismatch. Nothing of that run is committed. It read 4.26, 4.64 and 4.12 dB of insertion loss and -10.78, -9.96 and -11.25 dB of S22 at tt, ss and ff, with isolation 21.2, 19.2 and 22.2 dB. S22 nearly holds, and insertion loss still misses, so the node load must enter the sizing before the stub is cut again.
+Before the node and stub end entered the sizer's model, the same bench read 4.46, 4.86 and 4.24 dB of insertion loss and -8.55, -8.00 and -8.84 dB of S22 at tt, ss and ff (make check of 2026-12-22), because the branch cell loaded each node with about 22 fF that the model left out and the stubs tuned low. Section 5 of doc/branch_cells.rst gives the node's load and the cuts that were made.
 
 4. Against the sizer's model
 ============================
 
-``make spcompare`` runs the testbench at tt with ``signoff sim`` and writes the difference from the sizer's model at 71, 76 and 86 GHz, both states and every figure, into build/sp/compare.csv, committed as views/sp_compare.csv. The largest difference is +4.36 dB, in S22 at 86 GHz (-8.55 dB in the testbench against -12.91 dB in the model), and test_sp_figures holds it at most 4.4 dB. Insertion loss differs by +0.20 dB at 71 GHz and +0.53 dB at 86 GHz. The cause is the branch cell's node load of Section 3. The model's branch is the array from the bus model, the feed and the DC block's kit model alone.
+``make spcompare`` runs the testbench at tt with ``signoff sim`` and writes the difference from the sizer's model at 71, 76 and 86 GHz, both states and every figure, into build/sp/compare.csv, committed as views/sp_compare.csv. The largest differences of the committed run (2026-12-22) are listed below, against the agreement that test_sp_figures holds for each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - largest difference, bench less sizer
+     - held within
+   * - insertion loss
+     - +0.287 dB at 71 GHz
+     - 0.3 dB
+   * - isolation
+     - -0.273 dB at 71 GHz
+     - 0.3 dB
+   * - S11
+     - -0.579 dB at 86 GHz
+     - 1.5 dB
+   * - S22
+     - +0.698 dB at 76 GHz
+     - 1.5 dB
+
+Before the node and stub end were in the model the largest difference was +4.36 dB in S22 at 86 GHz. The bench's extra loss at 71 GHz is not split into terms here.
 
 5. Monte Carlo and faults
 =========================
 
-mc_yield runs the testbench on 40 fixed-seed mismatch samples at tt with the control high at 1.08 V. In the ``make check`` run of 2026-12-22 no sample held insertion loss (4.501 to 4.506 dB), while isolation read 20.08 to 20.11 dB, so the yield is 0 and the row follows insertion_loss.
+mc_yield runs the testbench on 40 fixed-seed mismatch samples at tt with the control high at 1.08 V. In the ``make check`` run of 2026-12-22 no sample held insertion loss (4.298 to 4.303 dB), while isolation read 20.40 to 20.43 dB, so the yield is 0 and the row follows insertion_loss.
 
-Two planted faults are judged on this testbench, and their outcomes in the ``signoff run --only faults`` run of 2026-12-22 are listed below.
+Two planted faults are judged on this testbench, and their outcomes in the ``make check`` run of 2026-12-22 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -147,10 +166,10 @@ Two planted faults are judged on this testbench, and their outcomes in the ``sig
      - outcome
    * - half_isolation_array
      - duris_array_rx drawn and netlisted with 8 of its 17 units, sizing and stub as they are
-     - caught by spec:isolation, 13.90 dB at ss, 13.90 to 17.19 dB over the corners
+     - caught by spec:isolation, 14.61 dB at ss, 14.61 to 17.62 dB over the corners
    * - gate_resistors_shorted
      - every rppd a wire, in schematic and layout
-     - S22 -5.97 to -6.35 dB over the corners, but spec:s22 fails without the fault too, so the fault is open in signoff/pending
+     - caught by spec:s22, -8.40 dB at ss, -9.10 to -8.40 dB over the corners against -10.80 to -11.51 dB without the fault
 
 6. Checks
 =========

@@ -61,7 +61,7 @@ The sizer needs an array's figures before the array is drawn. `make buses` (`dur
 
 ## 7. Sizing
 
-`make size` (`duris size DESIGN`) chooses the unit count of each branch, the stubs' tuning frequency, the stub's return (a via stack into the plane, with a DC block at ANT, or a cap_rfcmim of the design file's plates and feeds), the array's plan and the unit, in a 3-port model of the switch. The arrays come from the unit table and the bus model, the lines, stubs and branch feeds from the project's analytic model of a TopMetal2 strip over a Metal1 plane (duris/lines.py, with the kit's ITF), and the capacitors from ngspice runs of the kit's cap_rfcmim (duris/mim.py). Isolation at ss and S11 and S22 at every corner are held first with the design file's margins, and insertion loss is then made as low as it goes. The search runs a nodal model, and the chosen design is run again in scikit-rf. It writes build/size/spdt.json and prints the sized figures, the misses, the best design of each return, plan and swept unit, the insertion-loss floor and a comparison with one stub at ANT. A missed figure must stand on signoff/pending under `duris:size:`. doc/sizing.rst gives the model, its checks and the present sizing, which holds isolation, S11 and S22 with their margins and misses insertion loss at ss in the model. study/sizing_levers.py gives the loss budget by term and the cost of each term.
+`make size` (`duris size DESIGN`) chooses the unit count of each branch, the stubs' tuning frequency, the stub's return (a via stack into the plane, with a DC block at ANT, or a cap_rfcmim of the design file's plates and feeds), the array's plan and the unit, in a 3-port model of the switch. The arrays come from the unit table and the bus model, the lines, stubs and branch feeds from the project's analytic model of a TopMetal2 strip over a Metal1 plane (duris/lines.py, with the kit's ITF), and the capacitors from ngspice runs of the kit's cap_rfcmim (duris/mim.py). Isolation at ss and S11 and S22 at every corner are held first with the design file's margins, and insertion loss is then made as low as it goes. The search runs a nodal model, and the chosen design is run again in scikit-rf. It writes build/size/spdt.json and prints the sized figures, the misses, the best design of each return, plan and swept unit, the insertion-loss floor and a comparison with one stub at ANT. A missed figure must stand on signoff/pending under `duris:size:`. The model (duris/threeport.py) carries the branch node, the port side of the DC block and the stub end that the branch cell draws, from a Magic extraction of the branch that the compiler draws for each candidate (duris/node.py), and study/branch_node.py compares them with signoff's extraction. Among the designs that hold the three, the least insertion loss at tt wins, the worse of the control at 1.2 V and at 1.08 V. doc/sizing.rst gives the model, its checks and the present sizing, 17 units of 2 fingers of 5 um with 3 kOhm, which misses the isolation target at ss by 0.14 dB and the S22 target at ff by 0.04 dB in the model, each inside its limit, and misses insertion loss at every corner. study/sizing_levers.py gives the loss budget by term and the cost of each term, and study/line_return.py the line model's resistance against a second calculation.
 
 ## 8. Proof bench
 
@@ -69,7 +69,7 @@ The sizer needs an array's figures before the array is drawn. `make buses` (`dur
 
 ## 9. S-parameter testbench
 
-`make lines` (`duris lines DESIGN`) writes build/lines.spice, the RLGC ladders of both quarter-wave lines and both stubs, each branch's feed from the node to the array drain and each block link, from the sizing until duris_spdt is drawn. `signoff run` runs benches/sp.sp on the extracted branch cells with that file at tt, ss and ff and over 40 mismatch samples. The deck has three 50 Ohm ports and sweeps both switch states, and its post script (`duris.sp_figures`) prints il_db, iso_db, s11_db and s22_db as the worst point of both bands and both states, and pass for mc_yield. `make spcompare` runs the testbench at tt and writes its difference from the sizer's model at three band points into build/sp/compare.csv, committed as views/sp_compare.csv. doc/sp_bench.rst gives the testbench, the figures at each corner beside the sizer's, and the faults it judges. At present isolation and S11 hold at every corner, and insertion loss, S22 and mc_yield miss (signoff/pending).
+`make lines` (`duris lines DESIGN`) writes build/lines.spice, the RLGC ladders of both quarter-wave lines and both stubs, each branch's feed from the node to the array drain and each block link, from the sizing until duris_spdt is drawn. `signoff run` runs benches/sp.sp on the extracted branch cells with that file at tt, ss and ff and over 40 mismatch samples. The deck has three 50 Ohm ports and sweeps both switch states, and its post script (`duris.sp_figures`) prints il_db, iso_db, s11_db and s22_db as the worst point of both bands and both states, and pass for mc_yield. `make spcompare` runs the testbench at tt and writes its difference from the sizer's model at three band points into build/sp/compare.csv, committed as views/sp_compare.csv. doc/sp_bench.rst gives the testbench, the figures at each corner beside the sizer's, and the faults it judges. In the make check run of 2026-12-22, isolation, S11 and S22 hold at every corner (S22 -11.09, -11.51 and -10.80 dB at tt, ss and ff), and insertion loss (4.26, 4.46 and 4.17 dB) and mc_yield miss (signoff/pending). The committed comparison agrees with the sizer within 0.29 dB in insertion loss and isolation and 0.70 dB in S11 and S22.
 
 ## 10. AC S-parameter bench and Touchstone view
 
