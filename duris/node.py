@@ -9,7 +9,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import kit, magic
 
 # nets of the branch cell that the sizer's model carries
 NETS = ("node", "drain", "port", "stub", "ctrl", "gnd")
@@ -103,24 +103,9 @@ def flat_copy(layout, cell, target):
     return target
 
 
-SCRIPT = """\
-crashbackups stop
-drc off
-gds read {gds}
-load {cell}
-select top cell
-expand
-extract style ngspice()
-extract do local
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-port makeall
-extract all
-ext2spice -o {netlist}
-quit -noprompt
-"""
+# Magic's own script without the resistance network
+SCRIPT = "".join(line for line in magic.SCRIPT.splitlines(keepends=True)
+                 if not line.startswith(("extresist", "ext2spice extresist")))
 
 
 def extract(gds, cell, folder):
@@ -133,6 +118,7 @@ def extract(gds, cell, folder):
     netlist = folder / f"{cell}.c.spice"
     netlist.unlink(missing_ok=True)
     (folder / "extract.tcl").write_text(SCRIPT.format(gds=Path(gds).resolve(), cell=cell,
+                                                      style=magic.STYLES["nominal"],
                                                       netlist=netlist.name))
     command = [tool, "-dnull", "-noconsole", "-rcfile", str(kit.magic_rcfile()), "extract.tcl"]
     try:

@@ -4,7 +4,6 @@
 # Run from the project root with the venv after make size and make compare:
 # .venv/bin/python study/bus_ron_share.py writes build/study/bus_ron_share.csv.
 
-import csv
 import dataclasses
 import json
 import sys
@@ -14,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from duris import buses, characterise, size, threeport, wiring  # noqa: E402
 from duris import design as design_file  # noqa: E402
+from study.sizing_levers import write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "study"
@@ -108,15 +108,6 @@ def runs(sizing, fixed, shapes, stub_return, parts):
                           antenna_block=block)
     found["retuned"] = run(best["stub"].tuning_hz, best["stub"].length_m, worst, fixed.targets)
     return found
-
-
-def write(path, rows):
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: f"{value:.4g}" if isinstance(value, float) else value
-                             for key, value in row.items()})
 
 
 def main():
