@@ -33,13 +33,13 @@ class ArrayModel:
         omega = 2 * math.pi * frequency_hz
         if ron_ohm <= 0 or coff_f <= 0 or rser_off_ohm < 0:
             raise ModelError(f"array figures Ron {ron_ohm:.4g} Ohm, Coff {coff_f:.4g} F and "
-                            f"series {rser_off_ohm:.4g} Ohm are not a shunt array")
+                             f"series {rser_off_ohm:.4g} Ohm are not a shunt array")
         on = 1 / complex(ron_ohm, xon_ohm)
         susceptance = omega * coff_f
         root = 1 - 4 * (susceptance * rser_off_ohm) ** 2
         if root <= 0:
             raise ModelError(f"Coff {coff_f:.4g} F with series {rser_off_ohm:.4g} Ohm "
-                            "describes no series RC")
+                             "describes no series RC")
         reactance = (-1 - math.sqrt(root)) / (2 * susceptance)
         return cls(on.real, on.imag / omega, rser_off_ohm, -1 / (omega * reactance))
 

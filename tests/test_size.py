@@ -742,3 +742,51 @@ def test_a_turned_block_swaps_its_pins():
     assert numpy.array_equal(size.facing(turned, "port"), y)
     with pytest.raises(size.SizeError):
         size.facing(y, "minus")
+
+
+# ------------------------------------------------------------------------------
+# The drawn node and port side in the model
+# ------------------------------------------------------------------------------
+
+def loaded(part, node=9.4e-15, drain=3.6e-15, bridge=1.25e-15, port=3.5e-15):
+    return dataclasses.replace(part, node_c_f=node, node_drain_c_f=drain, bridge_c_f=bridge,
+                               port_c_f=port)
+
+
+@pytest.mark.parametrize("state", size.STATES)
+def test_loaded_node_agrees_in_scikit_rf_and_the_search_model(state):
+    tx = loaded(tuned(branch(ron=4.0, coff=100e-15, feed_l=3e-12), 80e9))
+    rx = loaded(tuned(branch(ron=6.0, coff=80e-15, feed_l=2e-12), 80e9), node=5e-15, port=8e-15)
+    network = threeport.switch_network(frequency(), tx, rx, state, PORT)
+    found = threeport.switch_s(tx, rx, state, PORT, BAND_HZ, threeport.stub_admittance(tx),
+                               threeport.stub_admittance(rx))
+    assert numpy.allclose(found[0], network.s, atol=1e-9)
+
+
+def test_a_port_side_capacitance_by_hand():
+    # an ideal block with only port-side capacitance: the node sees it in full
+    part = tuned(branch(ron=4.0, coff=100e-15, feed_l=3e-12), 80e9)
+    big = capacitor_y(1e-6)
+    with_port = dataclasses.replace(part, block=big, port_c_f=10e-15)
+    with_node = dataclasses.replace(part, block=big, node_c_f=10e-15)
+    first = threeport.switch_s(with_port, with_port, "tx", PORT, BAND_HZ,
+                               threeport.stub_admittance(part), threeport.stub_admittance(part))
+    second = threeport.switch_s(with_node, with_node, "tx", PORT, BAND_HZ,
+                                threeport.stub_admittance(part), threeport.stub_admittance(part))
+    assert numpy.allclose(first, second, atol=1e-6)
+    plain = threeport.switch_s(part, part, "tx", PORT, BAND_HZ, threeport.stub_admittance(part),
+                               threeport.stub_admittance(part))
+    assert not numpy.allclose(first, plain, atol=1e-3)
+
+
+@pytest.mark.parametrize("state", size.STATES)
+def test_power_budget_adds_up_with_the_node_loaded(state):
+    tx = loaded(tuned(branch(ron=4.0, coff=100e-15, rser=0.8, feed_l=3e-12), 80e9))
+    rx = loaded(tuned(branch(ron=6.0, coff=80e-15, rser=0.5, feed_l=2e-12), 80e9))
+    for index in (0, 3, 5):
+        found = threeport.power_budget(tx, rx, state, PORT, BAND_HZ, index,
+                                       threeport.stub_admittance(tx),
+                                       threeport.stub_admittance(rx))
+        assert sum(found[term] for term in threeport.BUDGET_TERMS) + found["delivered"] == \
+            pytest.approx(1.0, abs=1e-9)
+        assert found["delivered"] == pytest.approx(found["s21"], rel=1e-9)
