@@ -33,14 +33,14 @@ Each branch of the switch is a cell of its own, duris_branch_tx and duris_branch
      - Metal1
      - the array's ground bar, labelled at the same point as in the array
 
-signoff/spdt.toml lists the via-stack ports, the expected choice. ``duris compile`` stops with both port lists when the sizing's form and the configured ports differ, so a capacitor return needs the stub port added to both [[cell]] entries.
+signoff/spdt.toml lists the capacitor-return ports, the sized form. ``duris compile`` stops with both port lists when the sizing's form and the configured ports differ, so a via-stack return needs the stub port taken out of both [[cell]] entries.
 
-The array sits at the origin. The node pad is centred over the array's feed point (plan["d"] of the drawn array, the hub in the row plan and the middle of the TopMetal1 spine in the tile plan). No via joins node and drain in the branch, because duris_spdt draws that feed. The DC block is placed clear of the array. Its PLUS is reached on TopMetal2 from the node's east edge to a 10 um TopVia2 patch, and on TopMetal1 from the patch to the PCell's feed, so that no TopMetal1 of the node crosses the array's spine. The compiler takes the shorter of two links:
+The array sits at the origin. The node pad is centred over the array's feed point (plan["d"] of the drawn array, the hub in the row plan and the middle of the TopMetal1 spine in the tile plan). No via joins node and drain in the branch, because duris_spdt draws that feed. The DC block is placed clear of the array. Its near plate is reached on TopMetal2 from the node's east edge to a TopVia2 patch (branch.via_patch_um, 4 um in the design file), and on TopMetal1 from the patch to the PCell's feed, so that no TopMetal1 of the node crosses the array's spine. The compiler takes the shorter of two links:
 
 - east, with the block level with the node and its ring clear of the array's east edge,
 - north, with the block above the array and a TopMetal2 riser 2.0 um (TM2.b) east of the stub's edge.
 
-This link adds series length between the node and the DC block, which the sizer carries as a series R and L (doc/sizing.rst, Section 3). At the sized 9-unit tile it is the east link, 10 um long, 0.20 Ohm and 3.62 pH at tt. The table below gives it for the 13-unit arrays, with R and L from ``lines.strip_feed`` for a 10 um TopMetal2 strip over Metal1 at 78 GHz on the typical ITF. The length is taken along the link from the node's edge to where the TopMetal1 feed leaves the patch.
+This link adds series length between the node and the DC block, which the sizer carries as a series R and L (doc/sizing.rst, Section 3). At the present sizing (17 units as a tile, the block turned) it is the east link, 20.78 um of 4 um TopMetal2, 0.67 Ohm and 7.05 pH at tt. The table below gives it for the 13-unit arrays of an earlier sizing with a 10 um patch, with R and L from ``lines.strip_feed`` for a 10 um TopMetal2 strip over Metal1 at 78 GHz on the typical ITF. The length is taken along the link from the node's edge to where the TopMetal1 feed leaves the patch.
 
 .. list-table::
    :header-rows: 1

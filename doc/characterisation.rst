@@ -148,7 +148,7 @@ Every ngspice run has one thread and a folder of its own under build/unit/runs/,
 4. Results
 ==========
 
-The figures of this section come from one run of ``make characterise`` on 2026-12-22 on the 4-finger unit with 1.5 kOhm, which was then the design's unit, and its sweeps about it. views/unit_table.csv now holds the run on the 2-finger unit with 6 kOhm and its sweeps about that unit, and ``signoff run`` holds the committed table equal to the one just built. The 2-finger unit's extracted figures at tt are 66.48 Ohm Ron and 4.141 fF Coff, and the unit bench reads Ron times Coff of 287, 430 and 232 fs at tt, ss and ff (``make check`` of 2026-12-22). The tables below were not run again on it.
+The figures of this section come from one run of ``make characterise`` on 2026-12-22 on the 4-finger unit with 1.5 kOhm, which was then the design's unit, and its sweeps about it. views/unit_table.csv now holds the run on the 2-finger unit with 3 kOhm and its sweeps about that unit, and ``signoff run`` holds the committed table equal to the one just built. With 6 kOhm the 2-finger unit's extracted figures at tt were 66.48 Ohm Ron and 4.141 fF Coff, and the unit bench read Ron times Coff of 287, 430 and 232 fs at tt, ss and ff. With 3 kOhm the bench reads 283, 425 and 229 fs (``make check`` of 2026-12-22). The gate resistor was changed when the branch node entered the sizer's model (doc/sizing.rst, Section 1). The tables below were not run again on either.
 
 4.1 Unit at the sign-off corners
 --------------------------------
