@@ -80,7 +80,7 @@ The sizer needs an array's figures before the array is drawn. `make buses` (`dur
 | path | contents |
 |---|---|
 | designs/ | design files, the only place a number of a design is typed; the unit counts come from the sizing |
-| duris/ | the compiler: design reader, netlister, cell layouts (canvas.py, unit_cell.py, array_cell.py, branch_cell.py, compiler.py), unit characterisation, bus model, floor analysis, line model, cap_rfcmim runs, sizer, wiring measurement, own Magic extraction, the proof bench (proof.py), the rfmode check (rfmode.py), the lines netlist for the RF testbenches (line_netlist.py), the sp testbench's figures (sp_figures.py), the acsk bench (acsk.py) and the Touchstone view (touchstone.py) |
+| duris/ | the compiler: design reader, netlister, cell layouts (canvas.py, unit_cell.py, array_cell.py, branch_cell.py, compiler.py), unit characterisation, bus model, floor analysis, line model, cap_rfcmim runs, the sizer (size.py) with its 3-port model and power budget (threeport.py) and the drawn branch node and stub end (node.py), wiring measurement, own Magic extraction, the proof bench (proof.py), the rfmode check (rfmode.py), the lines netlist for the RF testbenches (line_netlist.py), the sp testbench's figures (sp_figures.py), the acsk bench (acsk.py) and the Touchstone view (touchstone.py) |
 | rules/taps.py | own substrate-tap rule (KLayout Python) |
 | rules/ground.py | own array ground connectivity rule (KLayout Python) |
 | benches/ | ngspice benches that `signoff run` runs (unit.sp, sp.sp) |
