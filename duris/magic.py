@@ -99,8 +99,9 @@ quit -noprompt
 """
 
 
-def extract(flat, cell, variant, folder):
-    """Raw Magic netlist of cell with resistance, in the kit's wiring variant.
+def extract(flat, cell, variant, folder, script=None):
+    """Raw Magic netlist of cell with resistance, in the kit's wiring variant, or
+    as another script of the same fields gives it.
 
     flat is a layout written by flatten(), which must not run in several
     threads at once because klayout.db is not thread-safe.
@@ -117,11 +118,12 @@ def extract(flat, cell, variant, folder):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{cell}.raw.spice"
     netlist.unlink(missing_ok=True)
-    script = folder / "extract.tcl"
-    script.write_text(SCRIPT.format(gds=flat.resolve(), cell=cell, style=STYLES[variant],
-                                    netlist=netlist.name))
+    script_path = folder / "extract.tcl"
+    script_path.write_text((script or SCRIPT).format(gds=flat.resolve(), cell=cell,
+                                                     style=STYLES[variant],
+                                                     netlist=netlist.name))
 
-    command = [tool, "-dnull", "-noconsole", "-rcfile", str(kit.magic_rcfile()), script.name]
+    command = [tool, "-dnull", "-noconsole", "-rcfile", str(kit.magic_rcfile()), script_path.name]
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
                               timeout=TIMEOUT_S, stdin=subprocess.DEVNULL)

@@ -4,12 +4,10 @@
 
 import math
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, magic
+from . import magic
 
 # nets of the branch cell that the sizer's model carries
 NETS = ("node", "drain", "port", "stub", "ctrl", "gnd")
@@ -19,8 +17,6 @@ GROUNDED = ("gnd", "ctrl")
 
 # cap_rfcmim feeds inside the PCell, from the plate's edge to the ring's outer edge
 PCELL_FEED_UM = {"plus": 3.6 + 0.36, "minus": 5.6 - 0.6}
-
-TIMEOUT_S = 300
 
 
 class NodeError(Exception):
@@ -110,25 +106,10 @@ SCRIPT = "".join(line for line in magic.SCRIPT.splitlines(keepends=True)
 
 def extract(gds, cell, folder):
     """Magic's capacitances between nets of a flat layout, in F, without resistance."""
-    tool = shutil.which("magic")
-    if tool is None:
-        raise NodeError("magic is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / f"{cell}.c.spice"
-    netlist.unlink(missing_ok=True)
-    (folder / "extract.tcl").write_text(SCRIPT.format(gds=Path(gds).resolve(), cell=cell,
-                                                      style=magic.STYLES["nominal"],
-                                                      netlist=netlist.name))
-    command = [tool, "-dnull", "-noconsole", "-rcfile", str(kit.magic_rcfile()), "extract.tcl"]
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise NodeError(f"magic timed out after {TIMEOUT_S} s on {cell}") from None
-    (folder / "extract.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not netlist.is_file():
-        raise NodeError(f"magic wrote no netlist for {cell} (see {folder / 'extract.out'})")
+        netlist = magic.extract(gds, cell, "nominal", folder, script=SCRIPT)
+    except magic.MagicError as error:
+        raise NodeError(str(error)) from None
     return read_capacitances(netlist.read_text())
 
 
