@@ -448,53 +448,53 @@ The same run compares one stub at ANT with one stub a branch, as the first case 
 7. Loss budget
 ==============
 
-study/sizing_levers.py splits the power incident at ANT at each corner's worst insertion-loss point into the share that each part takes, from the node voltages and currents of the sized switch (size.power_budget). The shares and the delivered power add up to one, and the delivered power equals the square of |S21| (tests/test_size.py). The dB column gives each term its share of the insertion loss in proportion to its power. The run of 2026-12-22 on the 6 kOhm sizing that preceded the present one, before the node and stub end were in the model (build/study/sizing/budget.csv), gives the budget below. It has not been run on the present sizing.
+study/sizing_levers.py splits the power incident at ANT at each corner's worst insertion-loss point into the share that each part takes, from the node voltages and currents of the sized switch (size.power_budget). The shares and the delivered power add up to one, and the delivered power equals the square of |S21| (tests/test_size.py). The dB column gives each term its share of the insertion loss in proportion to its power. The run of 2026-12-22 on the sizing of Section 1, with the drawn node and stub end in the model (build/study/sizing/budget.csv), gives the budget below.
 
 .. list-table::
    :header-rows: 1
 
    * - term
      - tt, 86 GHz, TX on
-     - ss, 86 GHz, RX on
-     - ff, 86 GHz, TX on
+     - ss, 86 GHz, TX on
+     - ff, 71 GHz, TX on
    * - reflected at ANT
-     - 3.4 %, 0.22 dB
-     - 3.4 %, 0.25 dB
-     - 3.3 %, 0.20 dB
+     - 3.9 %, 0.26 dB
+     - 3.6 %, 0.27 dB
+     - 6.6 %, 0.41 dB
    * - quarter-wave line
-     - 12.4 %, 0.82 dB
-     - 16.4 %, 1.21 dB
-     - 8.9 %, 0.54 dB
+     - 12.5 %, 0.84 dB
+     - 16.4 %, 1.23 dB
+     - 6.7 %, 0.42 dB
    * - feed
      - 0.2 %, 0.01 dB
      - 0.2 %, 0.01 dB
-     - 0.3 %, 0.01 dB
+     - 0.1 %, 0.01 dB
    * - off array
-     - 18.6 %, 1.23 dB
-     - 18.5 %, 1.37 dB
-     - 18.4 %, 1.13 dB
+     - 17.8 %, 1.20 dB
+     - 17.4 %, 1.31 dB
+     - 11.7 %, 0.74 dB
    * - stub line
-     - 3.4 %, 0.22 dB
+     - 3.3 %, 0.22 dB
      - 3.6 %, 0.27 dB
-     - 2.8 %, 0.17 dB
-   * - stub return (40 um plate)
-     - 4.0 %, 0.26 dB
-     - 3.0 %, 0.22 dB
-     - 4.8 %, 0.29 dB
+     - 4.0 %, 0.25 dB
+   * - stub return (40 um plate, 10 um feed, with its wiring)
+     - 5.0 %, 0.33 dB
+     - 4.0 %, 0.30 dB
+     - 8.4 %, 0.53 dB
    * - link and DC block at the port
-     - 0.9 %, 0.06 dB
-     - 0.7 %, 0.05 dB
-     - 1.0 %, 0.06 dB
+     - 1.2 %, 0.08 dB
+     - 1.1 %, 0.08 dB
+     - 1.2 %, 0.08 dB
    * - leak into the on branch
-     - 16.8 %, 1.11 dB
-     - 23.8 %, 1.76 dB
-     - 12.3 %, 0.75 dB
+     - 17.5 %, 1.18 dB
+     - 24.5 %, 1.85 dB
+     - 15.7 %, 0.99 dB
    * - insertion loss
-     - 3.93 dB
-     - 5.16 dB
-     - 3.16 dB
+     - 4.12 dB
+     - 5.33 dB
+     - 3.42 dB
 
-The off array's series resistance, mostly the devices' own substrate network, and the leak into the on branch are the largest terms. At 86 GHz the quarter-wave line no longer turns the on array's short into an open, and the on branch takes that power in its line, array and port. The lines come next, because the thin Metal1 plane gives them a Q of about 12. There is no DC block at ANT with a capacitor return. The capacitor return takes 0.2 to 0.3 dB, and the feed, the link and the port's DC block together under 0.1 dB.
+The off array's series resistance, mostly the devices' own substrate network, and the leak into the on branch are the largest terms. At 86 GHz the quarter-wave line no longer turns the on array's short into an open, and the on branch takes that power in its line, array and port. The lines come next, because the thin Metal1 plane gives them a Q of about 12. There is no DC block at ANT with a capacitor return. The capacitor return with its wiring takes 0.3 to 0.5 dB, the link and the port's DC block together under 0.1 dB, and the feed 0.01 dB.
 
 The same study removes one term at a time, retunes the stub and gives the worst figures (build/study/sizing/levers.csv), as listed below.
 
@@ -507,52 +507,52 @@ The same study removes one term at a time, retunes the stub and gives the worst 
      - isolation at ss
      - S22 at ss
    * - as sized
-     - 82.25 GHz
-     - 3.93, 5.16, 3.16 dB
-     - 19.02 dB
-     - -10.63 dB
-   * - no feed inductance
-     - 83.00 GHz
-     - 3.58, 4.72, 2.93 dB
-     - 18.44 dB
-     - -11.93 dB
-   * - no feed resistance
-     - 82.25 GHz
-     - 3.91, 5.14, 3.14 dB
-     - 19.07 dB
-     - -10.65 dB
-   * - lossless stub return
-     - 82.00 GHz
-     - 3.60, 4.86, 2.81 dB
-     - 19.02 dB
-     - -11.02 dB
-   * - lossless quarter-wave lines
-     - 83.00 GHz
-     - 2.96, 3.78, 2.65 dB
-     - 18.05 dB
-     - -10.94 dB
-   * - lossless stubs
-     - 82.25 GHz
-     - 3.65, 4.78, 2.96 dB
-     - 19.05 dB
-     - -11.24 dB
-   * - no series resistance in the off array
      - 81.50 GHz
-     - 2.63, 3.22, 2.29 dB
-     - 19.43 dB
-     - -10.51 dB
-   * - lossless DC blocks
-     - 82.25 GHz
-     - 3.84, 5.06, 3.07 dB
+     - 4.12, 5.33, 3.42 dB
+     - 18.86 dB
+     - -11.06 dB
+   * - no feed inductance
+     - 82.00 GHz
+     - 3.84, 4.99, 3.26 dB
+     - 18.36 dB
+     - -12.08 dB
+   * - no feed resistance
+     - 81.50 GHz
+     - 4.11, 5.31, 3.41 dB
+     - 18.90 dB
+     - -11.07 dB
+   * - lossless stub return
+     - 81.25 GHz
+     - 3.70, 4.92, 2.93 dB
+     - 18.86 dB
+     - -11.61 dB
+   * - lossless quarter-wave lines
+     - 82.50 GHz
+     - 3.22, 3.95, 2.95 dB
+     - 17.89 dB
+     - -10.75 dB
+   * - lossless stubs
+     - 81.50 GHz
+     - 3.84, 4.95, 3.16 dB
      - 18.88 dB
-     - -10.25 dB
+     - -11.69 dB
+   * - no series resistance in the off array
+     - 80.75 GHz
+     - 2.91, 3.54, 2.52 dB
+     - 19.23 dB
+     - -10.62 dB
+   * - lossless DC blocks
+     - 81.25 GHz
+     - 4.04, 5.25, 3.32 dB
+     - 18.69 dB
+     - -10.56 dB
    * - no block link
-     - 82.75 GHz
-     - 3.92, 5.14, 3.17 dB
-     - 18.98 dB
-     - -10.43 dB
+     - 82.00 GHz
+     - 4.10, 5.28, 3.39 dB
+     - 18.71 dB
+     - -10.14 dB
 
-No single term that the layout controls closes the gap at ss. Lossless lines or an off array without series resistance would meet 4.0 dB at ss, and neither is open to the layout. A feed without inductance gains 0.44 dB at ss but gives up 0.56 dB of isolation.
+No single term that the layout controls closes the gap at ss. Lossless lines or an off array without series resistance would meet 4.0 dB at ss, and neither is open to the layout. At tt, lossless lines would meet it with 3.22 dB, and a lossless stub return or stubs nearly so (3.70 and 3.84 dB), which is why the lines' own loss is the next lever (Section 7.1).
 
 7.1 Line resistance
 -------------------

@@ -821,7 +821,7 @@ The model's fringe coefficients run 7 % to 13 % above those of the kit's Magic r
 9.1 Effect on the sized switch
 ------------------------------
 
-study/bus_ron_share.py evaluates the sizer's 3-port model on the sizing of doc/sizing.rst (17 units as a 6 by 3 tile, tuned at 82.25 GHz with a 56.11 um stub on a 40 um cap_rfcmim) with the arrays as the sizer models them, with each array's Ron taken from the extracted array of 17 units, and with its off-state series resistance taken from it as well. Xon and Coff stay as modelled. The ss and ff corners take the ss_high and ff_low rows of build/buses/compare.csv, which views/bus_model.csv holds, so no corner is scaled from another. The model's 17-unit rows of that table agree with the sizer's arrays within 0.1 %, and the change in Ron equals the error of the bus share within 0.1 mOhm (0.044 Ohm at tt). The arrays of the run are listed below.
+study/bus_ron_share.py evaluates the sizer's 3-port model on the sizing of doc/sizing.rst. The tables below are of its first run, on the 6 kOhm sizing without the branch node in the model (17 units as a 6 by 3 tile, tuned at 82.25 GHz with a 56.11 um stub on a 40 um cap_rfcmim). Run again on the present 3 kOhm sizing with the node in the model, it gives +0.003 dB of insertion loss at tt with the extracted Ron and +0.048 dB with the extracted off-state series resistance too, and -0.07 dB of isolation (build/study/bus_ron_share.csv of 2026-12-22). The study runs the model with the arrays as the sizer models them, with each array's Ron taken from the extracted array of 17 units, and with its off-state series resistance taken from it as well. Xon and Coff stay as modelled. The ss and ff corners take the ss_high and ff_low rows of build/buses/compare.csv, which views/bus_model.csv holds, so no corner is scaled from another. The model's 17-unit rows of that table agree with the sizer's arrays within 0.1 %, and the change in Ron equals the error of the bus share within 0.1 mOhm (0.044 Ohm at tt). The arrays of the run are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -829,6 +829,27 @@ def branches(fixed, figures, plan, stub_return, feed_by_corner=None, link_by_cor
     return found
 
 
+def sized_parts(design, config, unit_table, sizing, limits_path, out):
+    """The parts of a written sizing as the search built them, for the studies:
+    fixed parts, stub return, unit count, the arrays at every wiring corner and
+    one branch a sizing corner with the drawn node, the stub not yet cut."""
+    fixed, shapes = fixed_parts(design, config, limits_path, out, log=lambda text: None)
+    stub_return = next((item for item in fixed.returns
+                        if item.name == sizing["stub_return"]["name"]), None)
+    if stub_return is None:
+        raise SizeError(f"the sizing's stub return {sizing['stub_return']['name']!r} is not "
+                        "one of the design file's")
+    units, plan = sizing["arrays"]["rx"]["units"], sizing["plan"]
+    planned = with_plan(design, plan)
+    base = next(choice for choice in unit_choices(planned, config, unit_table, fixed.ranked)
+                if choice.name == "base")
+    figures, drawn = array_models(planned, config, unit_table, units, choice=base)
+    load = node_load(fixed, planned, units, shapes, f"base_{plan}_{units}")
+    parts = branches(fixed, figures, drawn, stub_return, feeds(fixed, drawn),
+                     links(fixed, drawn, design), load)
+    return fixed, shapes, stub_return, units, figures, parts
+
+
 def frequency_axis(band_hz):
     import skrf
     return skrf.Frequency.from_f(band_hz, unit="hz")

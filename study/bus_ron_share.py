@@ -31,14 +31,9 @@ def sized_design():
     config = wiring.read_config(ROOT / "signoff" / "spdt.toml")
     unit_table = characterise.read_csv(ROOT / "build" / "unit" / "unit_table.csv")
     sizing = json.loads((ROOT / "build" / "size" / "spdt.json").read_text())
-    fixed, shapes = size.fixed_parts(design, config, ROOT / "signoff" / "spdt.limits.toml",
-                                     OUT / "bus_ron_share" / "parts", log=lambda text: None)
-    stub_return = next(item for item in fixed.returns if item.name == sizing["stub_return"]["name"])
-    units, plan = sizing["arrays"]["rx"]["units"], sizing["plan"]
-    planned = size.with_plan(design, plan)
-    figures, drawn = size.array_models(planned, config, unit_table, units)
-    parts = size.branches(fixed, figures, drawn, stub_return, size.feeds(fixed, drawn),
-                          size.links(fixed, drawn, planned))
+    found = size.sized_parts(design, config, unit_table, sizing,
+                             ROOT / "signoff" / "spdt.limits.toml", OUT / "bus_ron_share" / "parts")
+    fixed, shapes, stub_return, units, figures, parts = found
     return sizing, fixed, shapes, stub_return, units, figures, parts
 
 
@@ -75,9 +70,15 @@ def with_extracted(parts, figures, extracted, series=True):
     off-state series resistance, from the extraction; Xon and Coff are kept."""
     changed = {}
     for corner, part in parts.items():
-        modelled = figures[size.CORNERS[corner]]
-        rser_off = extracted[corner]["rser_off_ohm"] if series else modelled["rser_off_ohm"]
-        array = threeport.ArrayModel.from_figures(extracted[corner]["ron_ohm"], modelled["xon_ohm"],
+        if corner in size.CORNERS:
+            modelled, found = figures[size.CORNERS[corner]], extracted[corner]
+        else:
+            # the ranked tt point at 1.08 V takes tt's ratio, having no extracted array
+            modelled, tt = figures[corner], figures[size.CORNERS["tt"]]
+            found = {key: extracted["tt"][key] * modelled[key] / tt[key]
+                     for key in ("ron_ohm", "rser_off_ohm")}
+        rser_off = found["rser_off_ohm"] if series else modelled["rser_off_ohm"]
+        array = threeport.ArrayModel.from_figures(found["ron_ohm"], modelled["xon_ohm"],
                                                   modelled["coff_f"], rser_off)
         changed[corner] = dataclasses.replace(part, array=array)
     return changed

@@ -66,14 +66,8 @@ def sized_design():
     config = wiring.read_config(ROOT / "signoff" / "spdt.toml")
     unit_table = characterise.read_csv(ROOT / "build" / "unit" / "unit_table.csv")
     sizing = json.loads((ROOT / "build" / "size" / "spdt.json").read_text())
-    fixed, shapes = size.fixed_parts(design, config, ROOT / "signoff" / "spdt.limits.toml",
-                                     OUT / "parts", log=lambda text: None)
-    stub_return = next(item for item in fixed.returns if item.name == sizing["stub_return"]["name"])
-    units, plan = sizing["arrays"]["rx"]["units"], sizing["plan"]
-    planned = size.with_plan(design, plan)
-    figures, drawn = size.array_models(planned, config, unit_table, units)
-    parts = size.branches(fixed, figures, drawn, stub_return, size.feeds(fixed, drawn),
-                          size.links(fixed, drawn, planned))
+    fixed, shapes, stub_return, _, _, parts = size.sized_parts(
+        design, config, unit_table, sizing, ROOT / "signoff" / "spdt.limits.toml", OUT / "parts")
     cut = {corner: size.with_stub(part, sizing["stub"]["length_um"] * 1e-6)
            for corner, part in parts.items()}
     return sizing, fixed, shapes, stub_return, parts, cut
@@ -85,7 +79,8 @@ def sized_design():
 
 def budget(sizing, fixed, stub_return, cut):
     rows = []
-    for corner, part in cut.items():
+    for corner in size.CORNERS:
+        part = cut[corner]
         worst = sizing["figures"][corner]["insertion_loss"]
         index = int(numpy.argmin(abs(fixed.band_hz - worst["frequency_hz"])))
         stub_y = threeport.stub_admittance(part)
