@@ -79,12 +79,12 @@ The tests below run in ``make check``.
    * - recorded runs
      - the ``.ac`` runs of the bench at tt (tests/fixtures/acsk) give the figures that the sp bench printed at tt to 1e-4 dB, and agree with its recorded run (tests/fixtures/sp) within 1e-5 dB
    * - view
-     - the view check with both figures agreeing, each 1.2e-4 dB off in either sign, the worst corner in either order, the ss files copied over the tt view, and a missing or garbled report, table, corner file or view file; the committed tt view reads back 4.4604 dB
+     - the view check with both figures agreeing, each 1.2e-4 dB off in either sign, the worst corner in either order, the ss files copied over the tt view, and a missing or garbled report, table, corner file or view file; the committed tt view of the present sizing reads back 4.2584 dB, the tt insertion loss of the sp bench (doc/sp_bench.rst, Section 3)
 
 5. Figures
 ==========
 
-The figures of the make check of 2026-12-22 on the present sizing (17 2-finger units as a tile, 56.1 um stub with a 40 um cap_rfcmim return) are listed below. The four band figures equal the sp bench's at every corner to the four decimals printed.
+The figures of the ``make check`` of 2026-12-23 on the present sizing (doc/sizing.rst, Section 1: 17 2-finger 3 kOhm units as a tile, a 52.8 um stub with a 40 um cap_rfcmim return on a 10 um feed) are listed below. The four band figures equal the sp bench's at every corner to the four decimals printed (doc/sp_bench.rst, Section 3).
 
 .. list-table::
    :header-rows: 1
@@ -100,31 +100,31 @@ The figures of the make check of 2026-12-22 on the present sizing (17 2-finger u
      - delta_deg
      - largest difference
    * - tt
-     - 4.4604
-     - 20.7930
-     - -12.5533
-     - -8.5467
-     - 1.00e-7
-     - S33 at 75.5 GHz, RX on
-     - 2.57e-7
-     - S33 at 83 GHz, RX on
+     - 4.2584
+     - 21.2234
+     - -13.5515
+     - -11.0900
+     - 1.25e-7
+     - S33 at 82.5 GHz, RX on
+     - 4.00e-7
+     - S33 at 71 GHz, RX on
    * - ss
-     - 4.8616
-     - 18.8344
-     - -12.5043
-     - -8.0003
-     - 6.97e-8
+     - 4.4572
+     - 19.1879
+     - -14.7018
+     - -11.5108
+     - 6.99e-8
      - S33 at 74.5 GHz, RX on
-     - 2.63e-7
-     - S33 at 85 GHz, RX on
+     - 5.32e-7
+     - S33 at 73 GHz, RX on
    * - ff
-     - 4.2432
-     - 21.7606
-     - -12.7258
-     - -8.8361
-     - 7.10e-8
-     - S22 at 74.5 GHz, TX on
-     - 2.65e-7
-     - S33 at 84.5 GHz, RX on
+     - 4.1746
+     - 22.2389
+     - -12.9710
+     - -10.7977
+     - 5.95e-8
+     - S22 at 76 GHz, TX on
+     - 4.36e-7
+     - S33 at 73.5 GHz, RX on
 
-sp_skrf_agreement is met at every corner. The differences are the rounding of the nine digits that ngspice's wrdata writes for the ``.ac`` vectors. The spec group of ``signoff run`` took 62 s in that run on two cores, against 44 s in the last make check before the bench. It is not run over the Monte Carlo samples, because no row takes its figures there, so no Touchstone file is written for a sample.
+sp_skrf_agreement is met at every corner. The differences are the rounding of the nine digits that ngspice's wrdata writes for the ``.ac`` vectors. The spec group of ``signoff run`` took 72 s in that run on two cores. It is not run over the Monte Carlo samples, because no row takes its figures there, so no Touchstone file is written for a sample.

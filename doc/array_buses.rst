@@ -5,7 +5,7 @@ DURIS shunt array buses
 1. Bus plan
 ===========
 
-duris_array_tx and duris_array_rx place the sizing's count of duris_unit instances in one row, 13 each in the present sizing (doc/sizing.rst), with the units left of the centre mirrored so every drain bar lies close to the centre. The unit has 4 fingers of 5 um and a straight 1.5 kOhm rppd, and is 6.07 um wide and 7.56 um high. Its drain bar on Metal2 is 1.64 um long and 0.29 um high. The buses below are drawn by ``draw_array`` in duris/array_cell.py, with the dimensions of the [buses] table of designs/spdt_78g.toml and ``plan = "row"``.
+duris_array_tx and duris_array_rx place the sizing's count of duris_unit instances in one row (plan "row", this section) or in a near-square tile (plan "tile", Section 8). The present sizing is a 6 by 3 tile of 17 2-finger 3 kOhm units (doc/sizing.rst, Section 1). The row below is given as drawn for the sizing of 2026-12-21, 13 units each, with the units left of the centre mirrored so every drain bar lies close to the centre. Its unit had 4 fingers of 5 um and a straight 1.5 kOhm rppd, and was 6.07 um wide and 7.56 um high. Its drain bar on Metal2 is 1.64 um long and 0.29 um high. The buses below are drawn by ``draw_array`` in duris/array_cell.py, with the dimensions of the [buses] table of designs/spdt_78g.toml and ``plan = "row"``.
 
 Each drain bar is widened on Metal2 into a landing as long as the bar, which reaches from 0.95 um below the bar to 0.75 um above it. It holds 16 Via2 to a Metal3 pad of the same size, and 16 Via3 join that pad to a Metal4 rail 2.07 um high along the row (72.53 um long for 13 units). At the middle of the rail a feed stack of Metal4, Metal5 and TopMetal1, 6 um wide and 4 um high, holds 112 Via4 and 24 TopVia1. Port d is labelled on TopMetal1 over the stack, where the TopMetal2 line will land through TopVia2 (Section 6).
 
@@ -36,7 +36,7 @@ The array of 13 units is 85.51 um wide and 13.59 um high with its ground bar and
 
 Each variant is compiled into its own folder under build/study/array_buses/ and extracted with ``signoff extract`` and ``parasitics = "rc"``. study/switch_bench.py runs the bench of ``make wiring`` at tt (doc/unit_wiring.rst, Section 2): d is driven with 1 V AC at 78 GHz, with ctrl at 1.2 V for Ron and at 0 V for Coff and the off-state series resistance. With y the current into d, Ron and the series resistance are Re(1/y), and Coff is Im(y) over 2 pi f.
 
-The bus share of a variant is its extracted figure less that of its extracted units in parallel, and it is also given as a percentage of the schematic array. The reference figures of the present row of 13 units, of the 9-unit row on which the plan was chosen, and of the tile of Section 8 are listed below (``make wiring`` and study/floor_plans.py, 2026-12-21).
+The bus share of a variant is its extracted figure less that of its extracted units in parallel, and it is also given as a percentage of the schematic array. The reference figures of the row of 13 4-finger units of that sizing, of the 9-unit row on which the plan was chosen, and of the tile of Section 8 are listed below (``make wiring`` and study/floor_plans.py, 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -355,7 +355,7 @@ The line's end lands over port d, which the array compiler places at the middle 
 
 A single row therefore has Rosa's formula over the whole 6.68 um from the rail to TopMetal2, as before. Rosa's long-bar form is 29 % above the cross-section integral for a stack as short as the TopVia2 level, which is a listed miss of tests/test_lines.py. The Metal1 rings nearer the rails are left out of the return and the hub's length counts as rail, so the rail's loop is overstated.
 
-The bus model (``buses.array_figures`` with the unit table at nominal wiring) and ``lines.array_feed`` gave the figures below at the sized count of 13 units and tt, each run on 2026-12-22. The feed is given with the 2 um landing of the design file, and without it.
+The bus model (``buses.array_figures`` with the unit table at nominal wiring) and ``lines.array_feed`` gave the figures below at the count of 13 4-finger units then sized and tt, each run on 2026-12-22. The feed is given with the 2 um landing of the design file, and without it.
 
 .. list-table::
    :header-rows: 1
@@ -568,7 +568,7 @@ The plan kept from this round has a bus share of 0.155 Ohm (4.65 %) and 15.46 fF
 Every plan with the ground bar and columns, and with either a stack on every unit or a hub, has a Ron times Coff between 426 and 450 Ohm fF, whatever the rail metal, grid or via layout. Ron and Coff are therefore traded along one line. Only plans without a hub (r2x_rail_m5, r2_m3_hub2) or without the ground bar and columns (r2x_no_ground) lie well above it, at 460 to 470 Ohm fF.
 
 9. First round, tile of an older unit
-====================================
+=====================================
 
 The first round was run on an older unit with a wider drain bar, tiled in 4 columns and 5 rows. Its references were 3.482 Ohm and 86.49 fF for the schematic array and 4.151 Ohm and 95.41 fF for 18 extracted units, and its allowance was 0.174 Ohm and 3.46 fF. The main variants are listed in the table below. Each variant changes the one named before it unless its row says otherwise. The variants are kept in study/array_buses.py, but on the present unit they give other figures, and some of them (m3_top_s5) no longer extract.
 

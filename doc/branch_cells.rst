@@ -63,25 +63,23 @@ This link adds series length between the node and the DC block, which the sizer 
 
 A capacitor stub end lies one stub length north of the node pad, turned so that PLUS faces the stub, and its MINUS goes down a Metal5 to Metal1 stack into the plane. Its plate and feed are the sizer's (stub_return.plate_um and stub_return.feed_um) and may differ from the DC block's (mim.block_um and mim.feed_um). The TopMetal1 patch under the stub pad takes the pad's whole width, so that the stub current crosses every TopVia2 cut that the pad holds (40 on a 17.34 um by 10 um pad).
 
-The stub end's ground stack carries a gnd label of its own at its centre. The stub's return current leaves the stack into the plane under the stub line, whose loss the line model already carries, so the extraction must not also charge the plane from the stub end back to the array's gnd label. Magic joins labels of one name into one node. On the sized 17-unit tile with its 40 um stub end, the label lowers the extracted resistance from the stub end's MINUS to gnd from 0.41 Ohm to 0.17 Ohm.
+The stub end's ground stack carries a gnd label of its own at its centre. The stub's return current leaves the stack into the plane under the stub line, whose loss the line model already carries, so the extraction must not also charge the plane from the stub end back to the array's gnd label. Magic joins labels of one name into one node. On the 17-unit tile of the earlier sizing of Section 5.1 (a 40 um stub end on a 5 um feed), the label lowered the extracted resistance from the stub end's MINUS to gnd from 0.41 Ohm to 0.17 Ohm.
 
-The design file's branch.block_plus sets the side that the DC block's PLUS faces. With "node", as drawn above, PLUS (TopMetal1) faces the node and MINUS (Metal5) the port. With "port" the block is turned half a turn about its plate's centre, so that MINUS faces the node. The node's TopVia2 patch is then continued through TopVia1 to a Metal5 patch and the Metal5 feed, and the port pad is TopMetal1 and TopMetal2 only. The netlister swaps the block's pins in the branch schematics to match. An east link's Metal5 patch must clear the array's ground column, so it starts branch.clear_um past the array's east edge, and the link grows from 10.0 um to 20.78 um on the sized tile. The plane is also kept off the node's Metal5 patch. Without that cut the plane beside the ground column is wider than 10 um, and M1.f (0.6 um beside a wide line) fails against the array's own Metal1. Both forms pass drc, lvs and pex on the sized tile (build/size/spdt.json, 17 units, 40 um stub end on a 5 um feed). The extracted capacitance to gnd of the node and port nets of duris_branch_tx, summed over their subnodes, is listed below (duris_branch_rx gives the same figures).
+The design file's branch.block_plus sets the side that the DC block's PLUS faces. With "node", as drawn above, PLUS (TopMetal1) faces the node and MINUS (Metal5) the port. With "port" the block is turned half a turn about its plate's centre, so that MINUS faces the node. The node's TopVia2 patch is then continued through TopVia1 to a Metal5 patch and the Metal5 feed, and the port pad is TopMetal1 and TopMetal2 only. The netlister swaps the block's pins in the branch schematics to match. An east link's Metal5 patch must clear the array's ground column, so it starts branch.clear_um past the array's east edge, and on the sized tile the link is 20.78 um long, against 10.0 um for the east link of the "node" form. The plane is also kept off the node's Metal5 patch. Without that cut the plane beside the ground column is wider than 10 um, and M1.f (0.6 um beside a wide line) fails against the array's own Metal1. The present sizing draws the "port" form, with a 4 um port pad and via patch and the stub end's 10 um feed (doc/sizing.rst, Section 1). That form passes drc, lvs and pex in ``signoff run``, and the "node" form passed them on the earlier sizing whose figures Section 5.1 gives. For the drawn branch of the present sizing, Magic's capacitance-only extraction in ``make size`` (node_load in build/size/spdt.json) gives the figures below for the nets of duris_branch_tx, each summed over the node's or port's subnodes (duris_branch_rx is drawn the same).
 
 .. list-table::
    :header-rows: 1
 
-   * - block_plus
-     - link
-     - node to gnd
-     - port to gnd
-   * - node
-     - east, 10.0 um
-     - 9.09 fF
-     - 8.69 fF
-   * - port
-     - east, 20.78 um
-     - 12.38 fF
-     - 5.45 fF
+   * - between
+     - capacitance
+   * - node and gnd or ctrl
+     - 9.39 fF
+   * - node and drain
+     - 3.60 fF
+   * - node and port, across the DC block
+     - 1.25 fF
+   * - port and gnd or ctrl
+     - 3.51 fF
 
 A Metal1 plane joins every capacitor ring to the array's ground. It starts on the array's north rings when the link runs north or a stub end is drawn, and on the array's east ground column when the link runs east. It reaches past the port pad and the highest ring, or up to the stub end's stack. Square holes of 3 um on a 20 um grid keep every part of it narrower than the kit's 30 um limit for unslotted Metal1 (Slt.c.M1). The dimensions that are not sized are the [branch] table of the design file.
 
@@ -212,7 +210,7 @@ Coff comes from the Y11 testbench of ``make wiring`` (imaginary part of Y11 over
 
 Because the compiled netlist always gives the least Coff, the spread would pass a sizer that left out the buses (design review R21). The bench therefore also prints sizer_coff_error_pct, the magnitude of the sizer's error against the extracted array, and the project's own row sizer_coff_error in signoff/spdt.toml holds it within 3 %, the stub's tuning window. The fault no_bus_capacitance patches a copy of the bus model so that it leaves the buses' capacitance out, sizes again and must fail that row.
 
-Every finger that the bench simulates is on the kit's RF model. The compiled netlist is written as one device a finger with pre_layout=0 (doc/characterisation.rst, Section 2), the form that the extraction gives, so that the spread measures the layout and not the form. The figures of the proof bench in ``make check`` at each corner (2026-12-22, the sized 6 by 3 tile of 17 2-finger units) are given below, for the compiled netlist in that form. TX and RX are the same plan and agree, and the RX figures are shown.
+Every finger that the bench simulates is on the kit's RF model. The compiled netlist is written as one device a finger with pre_layout=0 (doc/characterisation.rst, Section 2), the form that the extraction gives, so that the spread measures the layout and not the form. The figures of the proof bench in ``make check`` at each corner (2026-12-23, the sized 6 by 3 tile of 17 2-finger 3 kOhm units) are given below, for the compiled netlist in that form. TX and RX are the same plan and agree, and the RX figures are shown.
 
 .. list-table::
    :header-rows: 1
@@ -226,30 +224,30 @@ Every finger that the bench simulates is on the kit's RF model. The compiled net
      - coff_spread_pct
      - sizer_coff_error_pct
    * - tt
-     - 89.13
-     - 63.58
-     - 88.04
+     - 86.67
+     - 63.03
+     - 85.19
      - 0
-     - 40.19
-     - 1.25
+     - 37.51
+     - 1.74
    * - ss
-     - 91.87
-     - 66.40
-     - 90.74
+     - 89.40
+     - 65.83
+     - 87.87
      - 0
-     - 38.36
-     - 1.25
+     - 35.80
+     - 1.73
    * - ff
-     - 87.62
-     - 62.02
-     - 86.55
+     - 85.18
+     - 61.49
+     - 83.72
      - 0
-     - 41.28
-     - 1.24
+     - 38.51
+     - 1.74
 
-The row of 13 4-finger units that was sized before read 21.98, 20.79 and 22.70 % of spread and a sizer error of 0.21, 0.25 and 0.18 % (``signoff sim signoff/spdt.toml proof``, 2026-12-22), and a 3 by 3 tile of 9 4-finger units, on the way to the present sizing, 25.5, 24.3 and 26.2 % with a sizer error of 2.0 %. The 2-finger unit carries more wiring of its own against its smaller device, so the spread grew, while the sizer stays within 1.3 % of the extraction.
+The row of 13 4-finger units that was sized before read 21.98, 20.79 and 22.70 % of spread and a sizer error of 0.21, 0.25 and 0.18 % (``signoff sim signoff/spdt.toml proof``, 2026-12-22), and a 3 by 3 tile of 9 4-finger units, on the way to the present sizing, 25.5, 24.3 and 26.2 % with a sizer error of 2.0 %. The 2-finger unit carries more wiring of its own against its smaller device, so the spread grew, while the sizer stays within 1.8 % of the extraction.
 
-The same bench on a scratch copy whose compiled netlist was one device of 4 fingers (unit.netlist_form = "multi", the kit's default pre_layout=1) read 97.95, 100.09 and 97.54 fF compiled, and a spread of 19.06, 20.38 and 17.36 % at tt, ss and ff. That form's smaller spread comes from the kit's estimate of the wiring, which pre_layout=1 adds to the schematic device, not from the layout, so the finger form is kept. Under either form coff_agreement is missed at every corner, because the extracted arrays sit 21 to 41 % over their schematic, which is the wiring budget that three recorded layout attempts have not met (doc/array_buses.rst, Section 4). It stays on signoff/pending with these figures.
+On the row of 13 4-finger units, the same bench on a scratch copy whose compiled netlist was one device of 4 fingers (unit.netlist_form = "multi", the kit's default pre_layout=1) read 97.95, 100.09 and 97.54 fF compiled, and a spread of 19.06, 20.38 and 17.36 % at tt, ss and ff. That form's smaller spread comes from the kit's estimate of the wiring, which pre_layout=1 adds to the schematic device, not from the layout, so the finger form is kept. coff_agreement is missed at every corner: on the present tile the extracted arrays sit 35.8 to 38.5 % over their schematic, which is the wiring budget that three recorded layout attempts have not met (doc/array_buses.rst, Section 4). It stays on signoff/pending with these figures.
 
 The sizer's array Coff first read 3.3 % and 3.6 % low at tt and ss on the RF model, past the 3 % of sizer_coff_error. The lone unit's body returns to its one gnd label through the ring (53.6 Ohm at tt), while in the array the rings abut and the ground bars hold them. Tying every finger's body to gnd raises the lone extracted unit from 7.73 to 8.04 fF, and the same tie moves the extracted array by only 0.6 fF, so the units in the array are nearly tied already. The bus model now takes that change from the unit table's tied view, and the sizer agreed with the extraction of the row of 13 within 0.3 % at every corner.
 
@@ -336,7 +334,7 @@ The choices that move the node's and the stub end's load were each drawn on the 
      - 1.552 + j11.952 Ohm
      - 4.465 / 20.81 / -12.59 / -8.61
 
-Turning the DC block moves capacitance from the port side to the node, where the stub tunes it out (Section 1: 9.09 and 8.69 fF to gnd with PLUS to the node, 12.38 and 5.45 fF with MINUS to the node, on 10 um pads). The sizer ranks the sets below by the least margin of isolation at ss and S11 and S22 at every corner, with the node and stub end in its model, on the 6 kOhm unit. None of them holds all three with their margins. The 10 um DC block's series reactance outweighs its smaller plate.
+Turning the DC block moves capacitance from the port side to the node, where the stub tunes it out. On 10 um pads, signoff's extraction of that sizing gave the node and port nets 9.09 and 8.69 fF to gnd with PLUS to the node and 12.38 and 5.45 fF with MINUS to the node, each summed over its subnodes. The sizer ranks the sets below by the least margin of isolation at ss and S11 and S22 at every corner, with the node and stub end in its model, on the 6 kOhm unit. None of them holds all three with their margins. The 10 um DC block's series reactance outweighs its smaller plate.
 
 .. list-table::
    :header-rows: 1
@@ -362,4 +360,4 @@ The last set is drawn. The node pad stays one line width wide, because the line 
 6. Not built
 ============
 
-duris_spdt, which draws the lines, the stubs, the via-stack return at each stub's far end, the DC block at ANT and the feed from each node to its array drain, is not built. The sp bench places the modelled feed between node and drain (doc/sp_bench.rst), and the acsk bench is not built. The doubly counted feed resistance of Section 2 is not taken out of the extraction, and the sizer does not carry the extracted resistance of the capacitors or the link between node and DC block (Section 1).
+duris_spdt, which draws the lines, the stubs, the via-stack return at each stub's far end, the DC block at ANT and the feed from each node to its array drain, is not built. The sp bench, and the acsk bench that runs its deck, place the modelled feed between node and drain (doc/sp_bench.rst, Section 1). The doubly counted feed resistance of Section 2 is not taken out of the extraction. The sizer carries the link between node and DC block as a series R and L from the line model (doc/sizing.rst, Section 3) and the stub end's wiring by squares and cuts (Section 5), but not the DC block's extracted resistance (Section 2).

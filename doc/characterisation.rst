@@ -5,7 +5,7 @@ DURIS unit-cell characterisation
 1. Unit and figures
 ===================
 
-The switch unit duris_unit is one sg13_lv_nmos of 2 fingers of 5 um (l = 0.13 um) with a straight 6 kOhm rppd in its gate and a closed ptap ring, as set in designs/spdt_78g.toml. It was the 4-finger unit with 1.5 kOhm until the sizer ranked the units of the sweeps on the switch's figures (doc/sizing.rst, Section 6). Every switch finger is simulated on the kit's RF model, sg13_lv_nmos with rfmode=1 (Section 2). ``duris characterise`` (``make characterise``, also run by ``make``) measures it in ngspice and writes the table that the sizer reads. Each figure is taken from the sign-off unit bench, benches/unit.sp, so the table and the ``unit`` bench of ``signoff run`` compute the same quantities in the same deck.
+The switch unit duris_unit is one sg13_lv_nmos of 2 fingers of 5 um (l = 0.13 um) with a straight 3 kOhm rppd in its gate and a closed ptap ring, as set in designs/spdt_78g.toml. The sizer chose it from the units of the sweeps on the switch's figures (doc/sizing.rst, Sections 1 and 6). Every switch finger is simulated on the kit's RF model, sg13_lv_nmos with rfmode=1 (Section 2). ``duris characterise`` (``make characterise``, also run by ``make``) measures it in ngspice and writes the table that the sizer reads. Each figure is taken from the sign-off unit bench, benches/unit.sp, so the table and the ``unit`` bench of ``signoff run`` compute the same quantities in the same deck.
 
 The figures are defined in the table below. Port d is driven by a voltage source and the current into d is taken as Id, or as Y11 in the AC run.
 
@@ -37,14 +37,14 @@ The figures are defined in the table below. Port d is driven by a voltage source
      - both
      - ron_ohm times coff_ff
 
-Ron from the DC slope reads 3.6 % (tt) to 8.2 % (ss) above Re(1/Y11) at 78 GHz, the figure of ``make wiring``, and the schematic shows the same gap. The DC slope is the definition that the plan gives for ron_ohm. The array bus model (doc/unit_wiring.rst, Section 9) takes the on-state impedance at 78 GHz, ron_rf_ohm and xon_ohm, because the buses' capacitance acts on the device's reactance.
+On the extracted unit in views/unit_table.csv (nominal wiring, each corner at its own process), Ron from the DC slope reads 4.4 % above Re(1/Y11) at 78 GHz at tt (69.04 against 66.10 Ohm), 8.9 % at ss (99.74 against 91.62 Ohm) and 3.1 % at ff (57.00 against 55.30 Ohm). Re(1/Y11) is the figure of ``make wiring``. The schematic of one device a finger shows nearly the same gap, 4.3 %, 8.4 % and 3.0 %. The DC slope is the definition that the plan gives for ron_ohm. The array bus model (doc/unit_wiring.rst, Section 9) takes the on-state impedance at 78 GHz, ron_rf_ohm and xon_ohm, because the buses' capacitance acts on the device's reactance.
 
 2. Device models and forms
 ==========================
 
 The kit's sg13_lv_nmos has two models. The default one (rfmode=0) has neither the gate electrode's resistance nor the substrate network, so at 78 GHz the off device looks almost lossless. The RF model (rfmode=1) holds both, and they set the off-state loss. The design file names the model (unit.model, "rf" or "default"), and the netlister writes the matching rfmode on every finger. A missing or unknown name stops the netlister. The design uses "rf", and the sizer and every bench take only the RF model.
 
-The two models were compared at tt and 27 C on the kit's device of 4 fingers of 5 um in a deck of its own (tests/test_rf_model.py) and in the unit table. The table below gives the figures of that deck and of ``make characterise`` on 2026-12-22, on the tree of this document.
+The two models were compared at tt and 27 C in a deck of its own (tests/test_rf_model.py) and in the unit table. The table below gives the figures that deck and ``make characterise`` printed on 2026-12-22 for the 4-finger unit of 5 um with a 1.5 kOhm rppd, then the design's unit. The deck now runs on the present unit in every ``make check`` (test_rf_model), which holds it to the unit table and prints no figures, so the table was not taken again. For the present 2-finger unit with 3 kOhm, views/unit_table.csv gives at tt, behind the rppd, 5.026 fF and a Q of 36.7 on the default model against 4.183 fF and 5.62 on the RF model, and for the extracted unit at 1.2 V 69.04 Ohm, 5.283 fF and 21.9 against 69.04 Ohm, 4.105 fF and 5.59.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,7 @@ The two models were compared at tt and 27 C on the kit's device of 4 fingers of 
      - 35.0 Ohm, 10.21 fF, 11.6
      - 35.0 Ohm, 7.73 fF, 4.7
 
-The device also depends on its form. The schematic can hold one device of 4 fingers, or one device a finger as Magic extracts it. The finger form is written with pre_layout=0 and with the diffusion areas of strips shared between neighbouring fingers (0.95 um2 for half of a shared strip and 1.7 um2 for an outer strip), which are the values that the extraction gives the fingers. The kit's pre_layout=1, the default, adds an estimate of the wiring's overlap and fringe capacitance. With it the finger form read 9.18 fF at tt on the RF model, 19 % over the extracted unit, because that estimate and the extracted wiring both counted. With pre_layout=0 it reads 7.36 fF, and the extracted unit is 5.1 % above it, which is the drawn wiring alone.
+The device also depends on its form. The schematic can hold one device of the unit's fingers, or one device a finger as Magic extracts it. The finger form is written with pre_layout=0 and with the diffusion areas of strips shared between neighbouring fingers (0.95 um2 for half of a shared strip and 1.7 um2 for an outer strip), which are the values that the extraction gives the fingers. The kit's pre_layout=1, the default, adds an estimate of the wiring's overlap and fringe capacitance. On the 4-finger unit, the finger form with it read 9.18 fF at tt on the RF model, 19 % over the extracted unit, because that estimate and the extracted wiring both counted. With pre_layout=0 the present unit's finger form reads 3.708 fF at tt on the RF model, and the extracted unit is 10.7 % above it (4.105 fF, views/unit_table.csv), which is the drawn wiring alone.
 
 The compiled netlist cells/duris_unit.spice therefore takes the finger form (unit.netlist_form = "fingers"), so that the proof bench's Coff agreement measures the layout and not the form. The proof's figures under both forms are given in doc/branch_cells.rst, Section 3.
 
@@ -109,7 +109,7 @@ Each point of the design's unit is simulated under both models, in the views giv
    * - view, wiring, form
      - netlist
    * - device, none, multi
-     - the unit rendered as one sg13_lv_nmos of 4 fingers and the rppd, with no wiring
+     - the unit rendered as one sg13_lv_nmos of the unit's fingers and the rppd, with no wiring
    * - device, none, fingers
      - the unit rendered as one device a finger with pre_layout=0, as compiled
    * - unit, nominal, fingers
@@ -121,7 +121,7 @@ Each point of the design's unit is simulated under both models, in the views giv
    * - unit, tied
      - the nominal netlist with every finger's body on the gnd port
 
-The extraction keeps rfmode=1 on every finger of duris_unit, and the characterise step stops if any finger of an extracted netlist lacks it. The lone unit's body returns to its one gnd label through the ring (53.6 Ohm at tt), while in an array the rings abut and the ground bars hold them. The tied view gives the unit as it sits in an array, and the bus model takes its change over the nominal view (doc/unit_wiring.rst, Section 9). On the RF model tying the bodies raises the extracted unit's Coff from 7.73 to 8.04 fF and its Q from 4.7 to 5.2 at tt. On the default model it raises the Q from 11.6 to 24.4, so the ring, not the strips, held down the extracted Q that earlier runs saw. The default-model rows run a copy of each extracted netlist with rfmode=0. The high and low views are made as in ``make wiring`` (doc/unit_wiring.rst, Section 2), so that the two extractions' other differences stay out of them.
+The extraction keeps rfmode=1 on every finger of duris_unit, and the characterise step stops if any finger of an extracted netlist lacks it. The lone unit's body returns to its one gnd label through the ring (53.6 Ohm at tt), while in an array the rings abut and the ground bars hold them. The tied view gives the unit as it sits in an array, and the bus model takes its change over the nominal view (doc/unit_wiring.rst, Section 9). On the RF model tying the bodies raises the present unit's extracted Coff from 4.105 to 4.127 fF and its Q from 5.59 to 5.68 at tt. On the default model it raises the Q from 21.9 to 25.7 (views/unit_table.csv), so on that model the ring, not the strips, holds down part of the extracted Q. The default-model rows run a copy of each extracted netlist with rfmode=0. The high and low views are made as in ``make wiring`` (doc/unit_wiring.rst, Section 2), so that the two extractions' other differences stay out of them.
 
 Three sweeps are run at each sign-off corner's own process and conditions, on the RF model, in both device forms and as the extracted unit. The sweeps come from the [characterise] table of the design file and are listed below.
 
@@ -133,15 +133,15 @@ Three sweeps are run at each sign-off corner's own process and conditions, on th
      - held
    * - gate resistor
      - 1.5, 3, 5, 10 and 20 kOhm
-     - 4 fingers of 5 um
+     - 2 fingers of 5 um
    * - finger width
      - 1.25, 2.5, 5 and 10 um
-     - 20 um of gate and 1.5 kOhm, so 16, 8, 4 and 2 fingers
+     - 10 um of gate and 3 kOhm, so 8, 4, 2 and 1 fingers
    * - finger count
      - 2, 4, 8 and 12 fingers of 5 um
      - the gate resistor times the gate width
 
-A swept unit is drawn and extracted on its own. A narrower or wider finger keeps the design's contact density, so its contact rows scale with the width. Every resistor of the sweeps is drawn straight. Each swept unit must pass the tap rule (rules/taps.py) and signoff's drc and lvs before its figures count, and one that fails is left out of the table with the check that it failed (build/unit/variants.json, committed as views/unit_variants.json). Two units failed in the run of this document: the units of 8 and 12 fingers of 5 um fail the tap rule, and are left out. The unit of 16 fingers of 1.25 um is drawn with one Via1 column on each drain strip, because the two-column pad would come within 0.18 um of the source Metal1 (rule M1.b) on so short a finger, and it passes every check.
+A swept unit is drawn and extracted on its own. A narrower or wider finger keeps the design's contact density, so its contact rows scale with the width. Every resistor of the sweeps is drawn straight. Each swept unit must pass the tap rule (rules/taps.py) and signoff's drc and lvs before its figures count, and one that fails is left out of the table with the check that it failed (build/unit/variants.json, committed as views/unit_variants.json). Two units failed in the run that views/unit_variants.json holds: the units of 8 and 12 fingers of 5 um fail the tap rule, and are left out. The unit of 1.25 um fingers is drawn with one Via1 column on each drain strip, because the two-column pad would come within 0.18 um of the source Metal1 (rule M1.b) on so short a finger, and it passes every check.
 
 Every ngspice run has one thread and a folder of its own under build/unit/runs/, and the runs go to a pool sized to the cores. No run draws a random number. The whole step took about 1 minute on 8 cores.
 

@@ -20,27 +20,27 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - Feed inductance inside a branch never reaches the benches, because sign-off extracts C only. A few pH of feed moves S22 by 2 to 4 dB.
      - high
      - Compact arrays with a centre feed, a bounded feed length, and a series R-L per feed from the line model.
-     - Partly. The arrays are drawn as one row of units with the drain fed at its centre, or as near-square tiles with a centre spine (test_cells). The design file bounds the landing (feed.longest_um), and duris/lines.py gives the feed's series R and L from the landing, the hub stack and the drain rail, with one inductance held to a hand calculation (test_lines). The sizer tunes the stub through the feed (6.72 pH for the row of 13 units, doc/sizing.rst, Section 3). The branch cells bring the array drain out apart from the node and draw the node pad one landing from the hub (doc/branch_cells.rst, Section 1). The sp bench places each feed from build/lines.spice between the node and the array drain of the extracted branch (doc/sp_bench.rst, Section 1). That feed comes from the sizing, and the feed read from drawn geometry needs duris_spdt (pending ``duris:review:R1``).
+     - Partly. The arrays are drawn as one row of units with the drain fed at its centre, or as near-square tiles with a centre spine (test_cells). The design file bounds the landing (feed.longest_um), and duris/lines.py gives the feed's series R and L from the landing, the hub stack and the drain rail, with one inductance held to a hand calculation (test_lines). The sizer tunes the stub through the feed (3.22 pH for the sized tile of 17 units, doc/sizing.rst, Sections 1 and 3). The branch cells bring the array drain out apart from the node and centre the node pad over the array's feed point (doc/branch_cells.rst, Section 1). The sp bench places each feed from build/lines.spice between the node and the array drain of the extracted branch (doc/sp_bench.rst, Section 1). That feed comes from the sizing, and the feed read from drawn geometry needs duris_spdt (pending ``duris:review:R1``).
    * - R2
      - A cap_cmim stub end is not a short at 78 GHz, and sizing on it passes sign-off while the real capacitor fails S22.
      - high
      - cap_rfcmim for stub ends and DC blocks, with the plate reactance in the stub length.
-     - duris_branch_tx and duris_branch_rx draw the stub end and the DC block as the kit's rfcmim PCell, 15 um plates with a 2 um feed from the sizing, and pass drc, lvs and pex in ``signoff run``. The stub end resonates at 69.0 GHz and is +1.91 Ohm at the 79.50 GHz tuning frequency, which the sizer takes off the stub length. test_branch holds that value and the sizer's 78 GHz reactance to an ngspice deck of its own within 5 %. Extracted, the capacitors' reactance agrees with the schematic within 0.015 Ohm, and their resistance is 0.5 to 0.7 Ohm higher (doc/branch_cells.rst, Sections 1 and 2).
+     - duris_branch_tx and duris_branch_rx draw the stub end and the DC block as the kit's rfcmim PCell from the sizing, the DC block a 15 um plate on a 2 um feed and the stub end a 40 um plate on a 10 um feed, and pass drc, lvs and pex in ``signoff run``. With its wiring and the stub pad the stub end is +10.62 Ohm at the 81.50 GHz tuning frequency, which the sizer takes off the stub length (doc/sizing.rst, Section 1). test_branch holds the sizer's capacitor reactance at the tuning frequency and at 78 GHz to an ngspice deck of its own within 5 %. Extracted, the stub pin reads 1.010 + j10.535 Ohm at 81 GHz against the model's 0.932 + j10.537 Ohm (doc/branch_cells.rst, Section 5).
    * - R3
      - The PCell's Metal1 strips add about 21 % to the unit Coff, so the array agreement row fails and the stub detunes.
      - high
      - A wiring budget of 8 % of unit Coff, met by trimmed metal and straps on different metals, and characterisation of the extracted unit.
-     - Partly. The unit is drawn as 4 fingers of 5 um with the drain contacted in the middle of its strip. ``make characterise`` measures the extracted unit at every process corner and writes the table that the sizer reads (doc/characterisation.rst). On the RF model its extracted Coff is 5.1 % over one device a finger at tt, against a target of 4 %, and test_characterise holds that share to the design file's budget as a listed miss (tests/misses.txt, pending ``duris:wiring:unit_coff``). The proof bench compares corner by corner with the same corner's sizer entry and counts units by gate width. The counts agree at tt, ss and ff, and coff_agreement misses at 21 to 23 % (doc/branch_cells.rst, Section 3, pending ``spdt:spec:coff_agreement``).
+     - Partly. The unit is drawn as 2 fingers of 5 um with the drain contacted in the middle of its strip. ``make characterise`` measures the extracted unit at every process corner and writes the table that the sizer reads (doc/characterisation.rst). On the RF model its extracted Coff is 10.7 % over one device a finger at tt, against a target of 4 %, and test_characterise holds that share to the design file's budget as a listed miss (tests/misses.txt, pending ``duris:wiring:unit_coff``). The proof bench compares corner by corner with the same corner's sizer entry and counts units by gate width. The counts agree at tt, ss and ff, and coff_agreement misses at 35.8 to 38.5 % (doc/branch_cells.rst, Section 3, pending ``spdt:spec:coff_agreement``).
    * - R4
      - Sizing for isolation alone fails S22 at ss and 86 GHz.
      - high
      - The sizer picks the unit count and the tuning frequency together.
-     - ``duris size`` chooses the unit count and the tuning frequency together in a 3-port model, with isolation at ss and S11, S22 and insertion loss at ss and ff over every band point (doc/sizing.rst, Section 5). test_size holds the ss, 86 GHz point: a stub tuned at 78 GHz leaves its worst S22 at 86 GHz, and a higher tuning frequency lowers it. The sized design still misses S11, S22 and insertion loss in the model (pending ``duris:size:*``).
+     - ``duris size`` chooses the unit count and the tuning frequency together in a 3-port model, with isolation at ss and S11 and S22 at every corner over every band point, and insertion loss at tt (doc/sizing.rst, Section 5). test_size holds the ss, 86 GHz point: a stub tuned at 78 GHz leaves its worst S22 at 86 GHz, and a higher tuning frequency lowers it. The figures that the sized design misses in the model are those of R24 (pending ``duris:size:*``).
    * - R5
      - The first insertion-loss budget was about 1 dB short.
      - medium
      - The restated budget and a sized per-unit gate resistor.
-     - Partly. The gate resistor is a design-file value (6 kOhm for the present 2-finger unit, 1.5 kOhm for the 4-finger unit before it), drawn as a straight rppd. ``make characterise`` sweeps it over 1.5, 3, 5, 10 and 20 kOhm on the RF model, where the extracted unit's off-state Q at tt is 4.7, 5.4, 5.7, 5.9 and 6.1. The device's own substrate network sets it, so a larger resistor recovers little, and in the sizer's 3-port model the 20 kOhm unit is 0.1 dB worse at ss than the design's (study/sizing_levers.py, doc/sizing.rst, Section 7). The sp bench gives the whole loss on the extracted branches, 4.46 dB at tt and 4.86 dB at ss (doc/sp_bench.rst, Section 3). Its split into the budget's terms is not built (pending ``duris:review:R5``).
+     - Partly. The gate resistor is a design-file value (3 kOhm for the present 2-finger unit), drawn as a straight rppd. ``make characterise`` sweeps it over 1.5, 3, 5, 10 and 20 kOhm on the RF model, where the extracted unit's off-state Q at tt is 4.77, 5.59, 6.01, 6.45 and 6.74 (views/unit_table.csv). The device's own substrate network sets it, so a larger resistor recovers little, and in the sizer's search the 20 kOhm unit's best design, 14 units, misses the held figures by 1.44 dB (doc/sizing.rst, Section 6). The sp bench gives the whole loss on the extracted branches, 4.26 dB at tt and 4.46 dB at ss (doc/sp_bench.rst, Section 3). Its split into the budget's terms is not built (pending ``duris:review:R5``).
    * - R6
      - ngspice refuses an LTRA line with loss conductance, and TXL has no AC response.
      - medium
@@ -50,12 +50,12 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - One array cell shared by both branches left the half_isolation_array fault nothing to patch.
      - medium
      - Separate TX and RX array and branch cells.
-     - The arrays are separate cells, duris_array_tx and duris_array_rx, each with its own count in the sizing that the compiler reads (test_netlist, test_design, signoff lvs). The fault half_isolation_array is a compiler patch that draws and netlists duris_array_rx with 8 of its 17 units, and ``signoff run`` catches it on spec:isolation at 13.9 dB at ss (doc/sp_bench.rst, Section 5).
+     - The arrays are separate cells, duris_array_tx and duris_array_rx, each with its own count in the sizing that the compiler reads (test_netlist, test_design, signoff lvs). The fault half_isolation_array is a compiler patch that draws and netlists duris_array_rx with 8 of its 17 units, and ``signoff run`` catches it on spec:isolation at 14.61 dB at ss (doc/sp_bench.rst, Section 5).
    * - R8
      - Two faults named no single failing row.
      - medium
      - stub_short and gate_resistors_shorted both fail spec:s22, and stub_short patches the drawn stubs only.
-     - Partly. gate_resistors_shorted is a patch that replaces every rppd by a wire in schematic and layout, and s22 falls from -8.55 to about -6.2 dB under it. spec:s22 already fails on the unfaulted design, so signoff counts the fault as unproved (pending ``spdt:faults:gate_resistors_shorted``). stub_short needs the drawn stubs (pending ``duris:review:R8``).
+     - Partly. gate_resistors_shorted is a patch that replaces every rppd by a wire in schematic and layout. Under it s22 reads -9.10 to -8.40 dB over the corners, against -10.80 to -11.51 dB without it, so ``signoff run`` catches it on spec:s22 (doc/sp_bench.rst, Section 5). stub_short needs the drawn stubs (pending ``duris:review:R8``).
    * - R9
      - No step wrote the Touchstone view.
      - medium
@@ -90,12 +90,12 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - With contacts per strip from 1 to 7, the unit's Ron overhead ran from +31 % to +11 % while its Coff overhead ran from +7 % to +27 %, so no contact count met both budgets.
      - medium
      - The unit is traded on extracted Ron times Coff, with the contact count chosen from an extracted sweep.
-     - study/unit_layout.py sweeps contacts, vias, straps, gate bar and finger split on the extracted unit, and the chosen unit has the lowest Ron times Coff of the 2-finger plateau (doc/unit_wiring.rst). The case held: no variant met both targets. The arrays now use a 4-finger unit with the same strips and contacts, chosen by the floor analysis (doc/array_buses.rst, Section 4).
+     - study/unit_layout.py sweeps contacts, vias, straps, gate bar and finger split on the extracted unit, and the chosen unit has the lowest Ron times Coff of the 2-finger plateau (doc/unit_wiring.rst). The case held: no variant met both targets. The arrays use the 2-finger unit with the same strips and contacts, which the sizer ranked best of the characterised units (doc/sizing.rst, Section 6).
    * - R16
      - On a clean build no extracted array of the new unit count exists when the sizer runs, and a ratio taken from an extracted array would make coff_agreement pass by construction.
      - medium
      - An analytic model of the tile's buses feeds the sizer, and the proof bench compares it with the extracted arrays.
-     - duris/buses.py gives the arrays' figures from the unit table and an analytic model of the tile's buses, and ``make compare`` holds it against extracted arrays of half, one and twice the design's unit count. The proof bench compares the sizer's array with the extracted one at every sign-off corner: at 13 units its Coff is 1.36 % low at tt, 1.83 % at ss and 1.07 % at ff (doc/branch_cells.rst, Section 3). On the row of 6 to 26 units the bus model's Coff share at ss with high-resistance wiring misses by 26 to 90 %, and those cases stay listed in tests/misses.txt.
+     - duris/buses.py gives the arrays' figures from the unit table and an analytic model of the tile's buses, and ``make compare`` holds it against extracted arrays of half, one and twice the design's unit count. The proof bench compares the sizer's array with the extracted one at every sign-off corner: at the sized 17 units its Coff is 1.74 % high at tt, 1.73 % at ss and 1.74 % at ff (doc/branch_cells.rst, Section 3). On the row of 6 to 26 units the bus model's Coff share at ss with high-resistance wiring misses by 26 to 90 %, and those cases stay listed in tests/misses.txt.
 
    * - R17
      - Two rows facing one drain rail were said to cut the bus capacitance to a third of the tile's, but the rail's edges and the drain extensions across each ring give 50 to 80 % of it.
@@ -111,7 +111,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - With the line landed over one row, the far rows' current crosses the array to the ground side, about 5 to 7 pH in series with the array, which fails S22 at ss.
      - high
      - The feed model includes the far rows' return, and the floorplan is chosen on L and C together.
-     - The line ends over the middle of the array's spine, on a 10 by 12 um TopMetal1 pad, and the feed model gives the top stack, each row's hub stack by its share of the current and the rails' and spine's loop (doc/sizing.rst, Section 3). The sizer searches both plans at every count on their 3-port figures, which hold the feed's L and the array's C together, and takes the tile: for the sized 17 2-finger units its feed is 4.02 pH, and the row's best design misses isolation by 0.42 dB and loses 0.89 dB more at ss (doc/sizing.rst, Section 6). The sized tile passes drc, lvs and pex in ``signoff run`` and is extracted by ``make wiring``.
+     - The line ends over the middle of the array's spine, on a 10 by 12 um TopMetal1 pad, and the feed model gives the top stack, each row's hub stack by its share of the current and the rails' and spine's loop (doc/sizing.rst, Section 3). The sizer searches both plans at every count on their 3-port figures, which hold the feed's L and the array's C together, and takes the tile: for the sized 17 2-finger units its feed is 3.22 pH, and the row's best design (17 units with a via-stack return) misses the isolation target at ss by 0.58 dB and loses 0.92 dB more at ss (doc/sizing.rst, Sections 1 and 6). The sized tile passes drc, lvs and pex in ``signoff run`` and is extracted by ``make wiring``.
    * - R20
      - A row whose ground metal is cut off from the labelled bar still passes LVS and extraction through the ring's substrate node, while on silicon it returns through the substrate.
      - high
@@ -121,7 +121,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - The compiled netlist is always the smallest of the three Coff values, so a sizer without a bus model passes the 10 % spread while its stub resonates 1.6 GHz low.
      - high
      - The proof bench also prints the sizer's error against the extracted array alone, held within 3 % by an own check.
-     - The proof bench prints sizer_coff_error_pct, and the own row sizer_coff_error in signoff/spdt.toml holds it within 3 % at every corner. On the RF model it first read 3.3 and 3.6 % at tt and ss, because the lone unit's body returned through its ring while the array's rings abut. The bus model now takes the change that tying every finger's body to gnd makes in the extracted unit (+0.31 fF at tt), and the row reads 0.21, 0.25 and 0.18 % at tt, ss and ff (doc/branch_cells.rst, Section 3). The fault no_bus_capacitance patches a copy of the bus model to leave the buses' capacitance out, sizes again and must fail that row.
+     - The proof bench prints sizer_coff_error_pct, and the own row sizer_coff_error in signoff/spdt.toml holds it within 3 % at every corner. On the RF model it first read 3.3 and 3.6 % at tt and ss, because the lone unit's body returned through its ring while the array's rings abut. The bus model now takes the change that tying every finger's body to gnd makes in the extracted unit (+0.02 fF at tt on the present unit, views/unit_table.csv), and on the present sizing the row reads 1.74, 1.73 and 1.74 % at tt, ss and ff (doc/branch_cells.rst, Section 3). The fault no_bus_capacitance patches a copy of the bus model to leave the buses' capacitance out, sizes again and must fail that row.
    * - R22
      - signoff's extraction carries rfmode=1 only onto fingers whose gate net keeps a schematic name, which held for the unit and for none of the 52 fingers of each array and branch, so the arrays were simulated on the default model.
      - high
@@ -131,12 +131,12 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - A via-stack stub return puts ant and gnd of duris_spdt on one net, which signoff refuses, and the plan's claim that duris_spdt's LVS drops the switch transistors was wrong.
      - high
      - A via-stack return comes with a cap_rfcmim DC block at ANT, counted in the 3-port model.
-     - The sizer weighs a via-stack return, with a cap_rfcmim DC block at ANT in the 3-port model, against 17 cap_rfcmim plates and feeds, and takes a 40 um plate with a 5 um feed, whose resonance lies below the band; the via stack misses S22 at ss by 0.06 dB and loses 0.33 dB more (doc/sizing.rst, Section 4). The branch cells draw the chosen form, and ``duris compile`` stops where the configured ports and the sizing's form disagree. tests/test_lines.py holds the via stack's R and L to a hand calculation, and tests/test_mim.py a capacitor return to a deck of its own.
+     - The sizer weighs a via-stack return, with a cap_rfcmim DC block at ANT in the 3-port model, against 15 cap_rfcmim plates and feeds, and takes a 40 um plate with a 10 um feed, whose resonance lies below the band. The via stack holds isolation, S11 and S22 by 0.08 dB with 18 units but loses 0.24 dB more at tt (4.41 against 4.16 dB, the worse of the two tt points), and with mim.via_return = "compared" it is reported and never chosen, because the sp bench places no DC block at ANT (doc/sizing.rst, Sections 1 and 4). The branch cells draw the chosen form, and ``duris compile`` stops where the configured ports and the sizing's form disagree. tests/test_lines.py holds the via stack's R and L to a hand calculation, and tests/test_mim.py a capacitor return to a deck of its own.
    * - R24
      - On the RF model's extracted unit, a design sized on insertion loss fails isolation at ss, and signoff can prove the half-array fault only on a row that the design passes.
      - high
      - Isolation at ss and S11 and S22 are held first, and insertion loss is the row given up.
-     - The sizer holds isolation at ss and S11 and S22 at every corner first, with their margins, and makes insertion loss as low as it goes among the designs that hold them (doc/sizing.rst, Section 5), tested with designs that trade the rows in both orders. The sized 17 2-finger units hold all three, the least by 0.02 dB, and insertion loss meets 4.0 dB at tt and ff and misses at ss with 5.16 dB, which stands in signoff/pending with the floor and three attempts.
+     - The sizer holds isolation at ss and S11 and S22 at every corner first, with their margins, and makes insertion loss as low as it goes among the designs that hold them (doc/sizing.rst, Section 5), tested with designs that trade the rows in both orders. In the model the sized 17 2-finger units miss the isolation target at ss by 0.14 dB and the S22 target at ff by 0.04 dB, both inside their limits, and insertion loss misses 4.0 dB at tt with 4.12 dB and at ss with 5.33 dB and meets it at ff with 3.42 dB. The row stands in signoff/pending with the floor and the recorded attempts (doc/sizing.rst, Sections 1 and 6).
    * - R25
      - The Q gain of narrower fingers appears only in one multi-finger device, not in one device a finger as Magic extracts it, so a sweep on the bare device would pick a worse unit.
      - medium
@@ -146,7 +146,7 @@ The findings below are those of the Design review of the DURIS plan (Sections 1 
      - The plan expected ron_coff to be met at tt, while the extracted unit on the RF model gives 271 fs at tt.
      - low
      - ron_coff is expected at ff only.
-     - The unit bench of ``signoff run`` reads 271 fs at tt, 402 fs at ss and 220 fs at ff, so the stretch row is met at ff only (pending ``duris:stretch:ron_coff``).
+     - The unit bench of ``signoff run`` reads 283 fs at tt, 425 fs at ss and 229 fs at ff on the present 2-finger 3 kOhm unit, so the stretch row is met at ff only (pending ``duris:stretch:ron_coff``).
    * - R27
      - Cutting the node's load alone cannot close insertion loss at tt, because the stub end's feed and via stack add 0.73 Ohm to the kit's capacitor and tune the stub low.
      - high

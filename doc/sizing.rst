@@ -1,6 +1,6 @@
-==================
+===================
 DURIS switch sizing
-==================
+===================
 
 1. Sized switch
 ===============
@@ -137,9 +137,9 @@ The branch feed is the series path from the line's end to the array's units, whi
    * - drain rails and spine
      - loop inductance of the rails over the ground bar and of the spine over the edge columns, by geometric mean distances, each segment weighted by the square of its share of the current
      - none (in the bus model)
-     - 3.14 pH
+     - 2.33 pH
 
-The feed is 4.02 pH, above the 3 pH target, because the 6 by 3 tile of 2-finger units has rails of six units. study/feed_grids.py draws the 17 units with 3 to 9 columns and retunes the sized return for each (build/study/feed/grids.csv, 2026-12-22), as listed below. The 6 by 3 tile that the compiler draws gives the least feed and the only held design, so 4.02 pH is the least that this tile reaches at the sized count.
+The feed is 3.22 pH, above the 3 pH target, because the 6 by 3 tile of 2-finger units has rails of six units. study/feed_grids.py draws the 17 units with 3 to 9 columns and retunes the sized return for each. Its run of 2026-12-22 (build/study/feed/grids.csv) is listed below. It was made on the earlier sizing of the 6 kOhm unit, with a 40 um stub end on a 5 um feed and without the branch node in the model, whose 6 by 3 tile had a 4.02 pH feed, and it was not run again on the present sizing. On that sizing the 6 by 3 tile that the compiler draws gave the least feed and the only held design.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +224,7 @@ tests/test_mim.py compares the tt run with a hand calculation from the model's o
 
 The stub's far end is returned either by a cap_rfcmim of the sizer's plate and feed or by a via stack from TopMetal2 into the Metal1 plane. ``lines.stub_via_return`` gives the stack as a feed part, with the cuts that the layout code places over the stub end on every level and Rosa's formula over the height from the top of Metal1 to the bottom of TopMetal2. For a 17.34 um square it gives 0.0465 Ohm and 1.399 pH at tt, which tests/test_lines.py holds to a hand calculation within 0.01 %. Rosa's formula is the long-bar form and gives 15.5 % (0.19 pH) more than the integral over the cross-section for a bar this squat, a listed miss of tests/test_lines.py. tests/test_mim.py runs a 26 um plate on a 10 um feed at tt in a deck of its own, driven by a current, and holds mim.run's 78 GHz impedance (0.551 + j5.117 Ohm) to it within 2 %. The same plate on a 2 um feed (0.935 + j8.105 Ohm) and the ss and ff corners (+j5.299 and +j4.895 Ohm) lie outside that window.
 
-The stub's far end reaches the Metal1 plane either by a via stack or by a cap_rfcmim, and the sizer weighs every return on its 3-port figures. The via stack fills every cut level from TopMetal2 down to Metal1 under a square of the stub's width (lines.stub_via_return), 0.046 Ohm and 1.40 pH, held by a hand calculation in tests/test_lines.py. A via-stack return joins ANT to gnd in DC, so the model then puts a DC block of the same plate and feed in series with ANT (design review R23). The capacitors are the plates of the design file (10, 15, 26 and 40 um), each with the feeds of 2, 5, 10 and 20 um that fit it and with the widest feed it holds, run in ngspice at each corner as the DC blocks are. tests/test_mim.py compares the 26 um plate with a 10 um feed in a deck written apart from the sizer (0.551 + j5.117 Ohm at 78 GHz and tt). The best design of each return on the tile, from the same run, is listed below.
+The stub's far end reaches the Metal1 plane either by a via stack or by a cap_rfcmim, and the sizer weighs every return on its 3-port figures. The via stack fills every cut level from TopMetal2 down to Metal1 under a square of the stub's width (lines.stub_via_return), 0.046 Ohm and 1.40 pH, held by a hand calculation in tests/test_lines.py. A via-stack return joins ANT to gnd in DC, so the model then puts a DC block of the same plate and feed in series with ANT (design review R23). The capacitors are the plates of the design file (10, 15, 26 and 40 um), each with those of the feeds of 2, 5, 10 and 20 um that fit both the plate and the stub pad's patch, and with the widest feed that fits both, run in ngspice at each corner as the DC blocks are. tests/test_mim.py compares the 26 um plate with a 10 um feed in a deck written apart from the sizer (0.551 + j5.117 Ohm at 78 GHz and tt). The best design of each return on the tile in the ``make size`` run of 2026-12-23, which gave the same sizing as Section 1, is listed below for the via stack and for the widest feed of each plate, with every 40 um form. The insertion loss at tt is the ranked one, the worse of the control at 1.2 V and at 1.08 V.
 
 .. list-table::
    :header-rows: 1
@@ -233,44 +233,58 @@ The stub's far end reaches the Metal1 plane either by a via stack or by a cap_rf
      - units
      - tuning
      - least held margin
+     - insertion loss at tt
      - insertion loss at ss
-   * - via stack, DC block at ANT
-     - 17
-     - 80.75 GHz
-     - -0.06 dB (S22 at ss)
-     - 5.49 dB
-   * - 10 um plate, 5 um feed
+   * - via stack, DC block at ANT (compared only)
+     - 18
+     - 80.00 GHz
+     - +0.08 dB (S22 at ff)
+     - 4.41 dB
+     - 5.74 dB
+   * - 10 um plate, 8.8 um feed
      - 14
-     - 75.50 GHz
-     - -1.72 dB (S22 at ss)
-     - 5.39 dB
-   * - 15 um plate, 5 um feed
-     - 15
-     - 79.75 GHz
-     - -1.02 dB (isolation at ss)
-     - 5.32 dB
-   * - 26 um plate, 5 um feed
+     - 75.25 GHz
+     - -1.80 dB (isolation at ss)
+     - 4.48 dB
+     - 5.49 dB
+   * - 15 um plate, 13.8 um feed
      - 16
-     - 82.00 GHz
-     - -0.48 dB (isolation at ss)
-     - 5.29 dB
+     - 78.25 GHz
+     - -0.98 dB (S22 at ss)
+     - 4.34 dB
+     - 5.60 dB
+   * - 26 um plate, 16.3 um feed
+     - 17
+     - 80.50 GHz
+     - -0.23 dB (isolation at ss)
+     - 4.28 dB
+     - 5.52 dB
    * - 40 um plate, 2 um feed
      - 17
-     - 82.00 GHz
-     - +0.01 dB (isolation at ss)
-     - 5.18 dB
-   * - 40 um plate, 5 um feed (sized)
+     - 81.00 GHz
+     - -0.18 dB (isolation at ss)
+     - 4.38 dB
+     - 5.55 dB
+   * - 40 um plate, 5 um feed
      - 17
-     - 82.25 GHz
-     - +0.02 dB (isolation at ss)
-     - 5.16 dB
-   * - 40 um plate, 38.8 um feed
+     - 81.25 GHz
+     - -0.16 dB (isolation at ss)
+     - 4.20 dB
+     - 5.36 dB
+   * - 40 um plate, 10 um feed (sized)
      - 17
-     - 82.25 GHz
-     - -0.08 dB (S22 at ss)
-     - 5.28 dB
+     - 81.50 GHz
+     - -0.14 dB (isolation at ss)
+     - 4.16 dB
+     - 5.33 dB
+   * - 40 um plate, 16.3 um feed
+     - 17
+     - 81.50 GHz
+     - -0.15 dB (isolation at ss)
+     - 4.17 dB
+     - 5.34 dB
 
-The small plates sit near their own series resonance, whose reactance slope narrows the band and fails S22 or isolation. The 40 um plates resonate below 30 GHz, so their reactance is an inductance that shortens the stub, and they lose 0.3 dB less at ss than the via stack with its ANT block, which also just misses S22 at ss. A wide feed lowers the plate's resistance but adds inductance, and 5 um is the best of the sweep. build/size/spdt.json lists all 18 returns.
+The small plates sit near their own series resonance, whose reactance slope narrows the band and fails S22 or isolation. The 40 um plates resonate below 30 GHz, so their reactance is an inductance that shortens the stub. They lose 0.24 dB less at tt and 0.41 dB less at ss than the via stack with its ANT block, which alone holds the three figures with their margins and is never chosen (Section 5). A wide feed lowers the plate's resistance but adds inductance, and 10 um is the best of the sweep. build/size/spdt.json lists all 16 returns.
 
 5. Model and rule
 =================
@@ -316,7 +330,7 @@ The thesis "E-Band SPDT RF Switch for a Class F PA in III-V Nanowire MOSFET Tech
 6. Search and floor
 ===================
 
-The least held margin and the insertion loss of each unit count on the tile with the sized 40 um return, at each count's best tuning, are listed below from the same run.
+The least held margin and the insertion loss of each unit count on the tile with the sized return (40 um plate, 10 um feed), at each count's best tuning, are listed below from the ``make size`` run of 2026-12-23 (the same sizing as Section 1).
 
 .. list-table::
    :header-rows: 1
@@ -327,34 +341,34 @@ The least held margin and the insertion loss of each unit count on the tile with
      - at the limits alone
      - insertion loss at tt, ss, ff
    * - 15
-     - 83.00 GHz
-     - -0.77 dB (isolation at ss)
-     - +0.23 dB
-     - 3.73, 4.94, 2.98 dB
-   * - 16
-     - 83.00 GHz
-     - -0.39 dB (isolation at ss)
-     - +0.34 dB
-     - 3.89, 5.12, 3.13 dB
-   * - 17
      - 82.25 GHz
-     - +0.02 dB (isolation at ss)
-     - +0.53 dB
-     - 3.93, 5.16, 3.16 dB
-   * - 18
-     - 81.75 GHz
-     - -0.39 dB (S22 at ss)
-     - +0.11 dB
-     - 4.09, 5.35, 3.30 dB
-   * - 19
+     - -0.91 dB (isolation at ss)
+     - +0.09 dB
+     - 3.84, 5.00, 3.18 dB
+   * - 16
+     - 82.00 GHz
+     - -0.50 dB (isolation at ss)
+     - +0.50 dB
+     - 3.97, 5.15, 3.32 dB
+   * - 17
      - 81.50 GHz
-     - -0.86 dB (S22 at ss)
-     - -0.36 dB
-     - 4.25, 5.54, 3.44 dB
+     - -0.14 dB (isolation at ss)
+     - +0.46 dB
+     - 4.12, 5.33, 3.42 dB
+   * - 18
+     - 80.75 GHz
+     - -0.19 dB (S22 at ss)
+     - +0.31 dB
+     - 4.29, 5.53, 3.51 dB
+   * - 19
+     - 80.75 GHz
+     - -0.81 dB (S22 at ss)
+     - -0.31 dB
+     - 4.46, 5.71, 3.69 dB
 
-Isolation at ss rises about 0.4 dB a unit of 2 fingers, while S22 at ss falls about 0.4 dB a unit past 17, so 17 units is the one count that holds both with their margins. The row of 17 units gives 6.05 dB at ss and a held margin of -0.42 dB, because its rail is twice as long.
+Isolation at ss rises about 0.4 dB a unit of 2 fingers, while S22 at ss falls past 17 units, so no count holds both with their margins and 17 units has the greatest least margin. The row of 17 units with the same return gives 6.03 dB at ss and a held margin of -0.74 dB, because its rail is twice as long.
 
-The swept units of the characterisation were searched on the tile at counts of about the same gate width. Each swept unit takes the design unit's ratio between its nominal view and the high- and low-resistance and tied views, because only the design unit is extracted in those. The design unit stays unless a swept unit ranks better by more than the design file's unit_choice_db (0.1 dB). The units of the run are listed below.
+The swept units of the characterisation were searched on the tile at counts of about the same gate width. Each swept unit takes the design unit's ratio between its nominal view and the high- and low-resistance and tied views, because only the design unit is extracted in those. The design unit stays unless a swept unit ranks better by more than the design file's unit_choice_db (0.1 dB). The units of the same run are listed below, each with its best design. The insertion loss at tt is the ranked one, the worse of the control at 1.2 V and at 1.08 V.
 
 .. list-table::
    :header-rows: 1
@@ -363,61 +377,66 @@ The swept units of the characterisation were searched on the tile at counts of a
      - units
      - stub return
      - least held margin
+     - insertion loss at tt
      - insertion loss at ss
+   * - 2 fingers of 5 um, 3 kOhm (design unit)
+     - 17
+     - 40 um plate, 10 um feed
+     - -0.14 dB
+     - 4.16 dB
+     - 5.33 dB
    * - gate resistor 5 kOhm
      - 17
-     - 40 um plate
-     - +0.02 dB
-     - 5.13 dB
-   * - 2 fingers of 5 um, 6 kOhm (design unit)
-     - 17
-     - 40 um plate
-     - +0.02 dB
-     - 5.16 dB
-   * - 4 fingers of 5 um, 3 kOhm
-     - 9
-     - 40 um plate
-     - +0.01 dB
-     - 5.17 dB
-   * - gate resistor 3 kOhm
-     - 17
-     - via stack
-     - +0.02 dB
-     - 5.42 dB
+     - 40 um plate, 10 um feed
+     - -0.14 dB
+     - 4.16 dB
+     - 5.37 dB
    * - gate resistor 1.5 kOhm
      - 17
-     - via stack
-     - +0.06 dB
-     - 5.58 dB
+     - 40 um plate, 10 um feed
+     - -0.15 dB
+     - 4.36 dB
+     - 5.48 dB
+   * - 4 fingers of 5 um, 1.5 kOhm
+     - 9
+     - 40 um plate, 16.3 um feed
+     - -0.16 dB
+     - 4.27 dB
+     - 5.41 dB
    * - 4 fingers of 2.5 um
-     - 16
-     - via stack
-     - -0.37 dB
-     - 5.61 dB
+     - 17
+     - 40 um plate, 10 um feed
+     - -0.30 dB
+     - 4.42 dB
+     - 5.65 dB
    * - gate resistor 10 kOhm
      - 16
-     - via stack
-     - -0.42 dB
-     - 5.69 dB
-   * - 8 fingers of 1.25 um
-     - 15
-     - 40 um plate
-     - -0.88 dB
-     - 5.59 dB
+     - 40 um plate, 10 um feed
+     - -0.63 dB
+     - 4.31 dB
+     - 5.61 dB
    * - 1 finger of 10 um
      - 14
-     - 40 um plate
-     - -1.03 dB
-     - 6.31 dB
+     - 40 um plate, 16.3 um feed
+     - -1.04 dB
+     - 5.25 dB
+     - 6.56 dB
+   * - 8 fingers of 1.25 um
+     - 15
+     - 40 um plate, 16.3 um feed
+     - -1.04 dB
+     - 4.47 dB
+     - 5.69 dB
    * - gate resistor 20 kOhm
      - 14
-     - via stack
-     - -1.33 dB
-     - 5.24 dB
+     - 40 um plate, 16.3 um feed
+     - -1.44 dB
+     - 3.96 dB
+     - 5.25 dB
 
-The unit was changed twice by this rule. With the 4-finger unit of 1.5 kOhm, a 3 kOhm resistor ranked 0.35 dB better in loss, and with that unit the 2-finger unit of 6 kOhm (its sweep variant of half the fingers, at the same resistor times gate width) ranked 0.30 dB better. With the 2-finger unit as the design unit, no swept unit ranks better by more than 0.1 dB.
+No swept unit ranks better than the design unit by more than 0.1 dB. The held margins are read to more digits than the table shows: the design unit's is -0.1444 dB and the 5 kOhm unit's -0.1447 dB, so the design unit also ranks first on margin.
 
-The least insertion loss of any design tried that holds isolation, S11 and S22 with their margins (both plans, every count, every return, every swept unit, each at its best tuning) is 3.91 dB at tt, 5.13 dB at ss and 3.15 dB at ff, all with 17 units of the 5 kOhm sweep unit and a 40 um plate. At ss it is 1.13 dB above 4.0 dB. Holding the three figures only at their limits, it is 3.64, 4.81 and 2.91 dB. The off array's substrate loss, the leak into the on branch and the lines' own loss set it (Section 7), and none is a term that the layout can cut. The three recorded attempts are listed below.
+The least insertion loss of any design tried that holds isolation, S11 and S22 with their margins (both plans, every count, every return, every swept unit, each at its best tuning) is 4.20 dB at tt, 5.58 dB at ss and 3.30 dB at ff, all with 17 units of the 5 kOhm sweep unit and a via-stack return at 80.25 GHz, which the sizer compares and does not choose (Section 5). At tt, with the control at 1.2 V, it is 0.20 dB above 4.0 dB, and at ss 1.58 dB. Holding the three figures only at their limits, it is 3.82 dB at tt (15 units of the 5 kOhm unit, 40 um plate on a 10 um feed), 5.00 dB at ss (15 design units, the same return) and 3.06 dB at ff (15 units of the 5 kOhm unit, via stack). The off array's substrate loss, the leak into the on branch and the lines' own loss set it (Section 7), and none is a term that the layout can cut. The recorded attempts are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -437,18 +456,23 @@ The least insertion loss of any design tried that holds isolation, S11 and S22 w
      - 6.91, 8.48, 6.13 dB
      - 19.16 dB
      - -5.66 dB
-   * - this redesign (make size, 2026-12-22)
-     - 17 2-finger units as a tile, 40 um stub end, 4.0 pH feed
+   * - 2-finger tile, without the branch node in the model (make size, 2026-12-22)
+     - 17 2-finger 6 kOhm units as a tile, 40 um stub end on a 5 um feed, 4.0 pH feed
      - 3.93, 5.16, 3.16 dB
      - 19.02 dB
      - -10.53 dB
+   * - the drawn node and stub end in the model (make size, 2026-12-22, the present sizing)
+     - 17 2-finger 3 kOhm units as a tile, 40 um stub end on a 10 um feed, 3.2 pH feed
+     - 4.12, 5.33, 3.42 dB
+     - 18.86 dB
+     - -10.46 dB
 
-The same run compares one stub at ANT with one stub a branch, as the first case of the sizing study. The ANT stub's length is searched up to half a wave for the least worst insertion loss at tt (406 um). It gives 7.35 dB of insertion loss and -5.00 dB of S11 at tt, against 3.93 and -14.25 dB with a stub at each branch node.
+The same run compares one stub at ANT with one stub a branch, as the first case of the sizing study. The ANT stub's length is searched up to half a wave for the least worst insertion loss at tt (408 um). It gives 7.66 dB of insertion loss and -4.84 dB of S11 at tt, against 4.12 and -13.58 dB with a stub at each branch node.
 
 7. Loss budget
 ==============
 
-study/sizing_levers.py splits the power incident at ANT at each corner's worst insertion-loss point into the share that each part takes, from the node voltages and currents of the sized switch (size.power_budget). The shares and the delivered power add up to one, and the delivered power equals the square of |S21| (tests/test_size.py). The dB column gives each term its share of the insertion loss in proportion to its power. The run of 2026-12-22 on the sizing of Section 1, with the drawn node and stub end in the model (build/study/sizing/budget.csv), gives the budget below.
+study/sizing_levers.py splits the power incident at ANT at each corner's worst insertion-loss point into the share that each part takes, from the node voltages and currents of the sized switch (size.power_budget). The shares and the delivered power add up to one, and the delivered power equals the squared magnitude of S21 (tests/test_size.py). The dB column gives each term its share of the insertion loss in proportion to its power. The run of 2026-12-22 on the sizing of Section 1, with the drawn node and stub end in the model (build/study/sizing/budget.csv), gives the budget below.
 
 .. list-table::
    :header-rows: 1

@@ -56,7 +56,7 @@ Each state's wrdata file holds all nine S-parameters, which the acsk bench compa
 
 ``make lines`` (``duris lines DESIGN``) writes build/lines.spice from the sizing. duris_spdt is not drawn yet, so every length and width comes from build/size/spdt.json and the file's header says so. Lines and stubs are the ladders of duris/lines.py, symmetric RLGC sections with R taken at 78 GHz. Every part is at nominal sheet resistance and 27 C, as signoff extracts the branch cells, because the locked corners give a deck no wiring variant. The sizer's ss and ff use the high- and low-resistance wiring, so its figures there are not those of the testbench.
 
-The parts for the present sizing (17 2-finger units as a tile, 40 um cap_rfcmim stub return) are listed below.
+The parts for the present sizing (doc/sizing.rst, Section 1: 17 2-finger 3 kOhm units as a tile, a 40 um cap_rfcmim stub return on a 10 um feed), as build/lines.spice holds them after ``make lines``, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -67,11 +67,11 @@ The parts for the present sizing (17 2-finger units as a tile, 40 um cap_rfcmim 
    * - line
      - 50 Ohm TopMetal2 over Metal1, 17.34 um wide, 560.0 um long, 16 sections
    * - stub
-     - the same strip, 56.1 um long, 16 sections
+     - the same strip, 52.8 um long, 16 sections
    * - feed
-     - 0.037 Ohm and 4.02 pH, the top stack's R (not drawn in the branch cell) and the whole feed's L (the extraction has the rails and spine for R only)
+     - 0.037 Ohm and 3.22 pH, the top stack's R (not drawn in the branch cell) and the whole feed's L (the extraction has the rails and spine for R only)
    * - block link
-     - 3.62 pH, whose 0.20 Ohm is extracted inside the branch cell
+     - 7.05 pH for the 20.78 um of 4 um TopMetal2 from the node to the DC block, whose resistance (0.67 Ohm at 78 GHz in the line model) is extracted inside the branch cell
 
 A sizing with a via-stack stub return has no stub pin on the branch cells, and ``duris lines`` stops on it.
 

@@ -110,7 +110,7 @@ The hand sum counts the drain strip's 6 contacts and 4 Via1 and the two source s
 3.1 On the RF model
 -------------------
 
-Every finger is now simulated on the kit's RF model, and the schematic is one device a finger with pre_layout=0 (doc/characterisation.rst, Section 2). The figures of ``make wiring`` on 2026-12-22, which views/wiring.csv holds, are given below at tt. The sign-off compares that file with every new run.
+Every finger is now simulated on the kit's RF model, and the schematic is one device a finger with pre_layout=0 (doc/characterisation.rst, Section 2). The figures of ``make wiring`` that views/wiring.csv holds (``make views`` of 2026-12-22, on the present sizing) are given below at tt. The sign-off compares that file with every new run.
 
 .. list-table::
    :header-rows: 1
@@ -119,16 +119,18 @@ Every finger is now simulated on the kit's RF model, and the schematic is one de
      - Ron schematic / extracted (Ohm)
      - Coff schematic / extracted (fF)
      - Rs off schematic / extracted (Ohm)
-   * - duris_unit, 2 fingers of 5 um, 6 kOhm
-     - 59.74 / 66.48 (+11.3 %)
-     - 3.740 / 4.141 (+10.7 %)
-     - 90.19 / 78.18
+   * - duris_unit, 2 fingers of 5 um, 3 kOhm
+     - 59.63 / 66.10 (+10.9 %)
+     - 3.708 / 4.105 (+10.7 %)
+     - 100.9 / 86.13
    * - duris_array_tx and duris_array_rx, 17 2-finger units as a 6 by 3 tile
-     - 3.514 / 4.082 (+16.2 %)
-     - 63.58 / 88.03 (+38.5 %)
-     - 5.306 / 3.063
+     - 3.508 / 4.061 (+15.8 %)
+     - 63.03 / 85.16 (+35.1 %)
+     - 5.937 / 3.518
 
-On the RF model the device's own substrate network sets the off-state series resistance, so the wiring no longer dominates it, and the array's extracted off-state series resistance is 19.7 % below its schematic's. The array's bodies are held by the abutting rings, while the lone schematic unit's are ideal, and both the rings and the buses enter that difference. The array's Coff is 21.7 % over the schematic against the gate of 8 %, and both budgets stay on signoff/pending.
+On the RF model the device's own substrate network sets the off-state series resistance, so the wiring no longer dominates it, and the array's extracted off-state series resistance is 40.7 % below its schematic's. The array's bodies are held by the abutting rings, while the lone schematic unit's are ideal, and both the rings and the buses enter that difference. The array's Coff is 35.1 % over the schematic against the gate of 8 %, and both budgets stay on signoff/pending.
+
+The arrays of the table above are a 6 by 3 tile of 17 units of 2 fingers, the unit, count and plan of the present sizing (doc/sizing.rst, Section 1). The 4-finger unit sized before read 29.79 / 33.53 Ohm Ron (+12.6 %) and 7.355 / 7.729 fF Coff (+5.1 %) at tt. The row of 13 4-finger units read +35.5 % Ron, +21.7 % Coff and 3.376 Ohm of off-state series resistance at tt, and the 3 by 3 tile of 9 4-finger units +19.0 % and +22.9 %. Against the first arrays (18 units of 4 x 2.5 um, tiled), which read Ron 5.375 Ohm, Coff 103.7 fF and off-state series resistance 1.959 Ohm at tt for the RX array, the tile of 18 two-finger units of Section 6 read 3.854 Ohm, 110.8 fF and 0.815 Ohm, and the row of 9 four-finger units 4.221 Ohm, 102.3 fF and 1.283 Ohm.
 
 3.2 On the default model
 ------------------------
@@ -299,7 +301,7 @@ The figures below are those of ``make wiring`` on 2026-12-21, before the change 
      - 0.575
      - 0.833
 
-The budgets stand as follows at tt.
+The budgets stood as follows at tt in that run.
 
 .. list-table::
    :header-rows: 1
@@ -325,12 +327,10 @@ The budgets stand as follows at tt.
      - 5 %
      - missed, on signoff/pending
 
-The arrays are a 6 by 3 tile of 17 units of 2 fingers, the unit, count and plan of the present sizing (doc/sizing.rst), measured by ``make views`` on 2026-12-22. The 4-finger unit sized before read 29.79 / 33.53 Ohm Ron (+12.6 %) and 7.355 / 7.729 fF Coff (+5.1 %) at tt. The row of 13 4-finger units read +35.5 % Ron, +21.7 % Coff and 3.376 Ohm of off-state series resistance at tt, and the 3 by 3 tile of 9 4-finger units +19.0 % and +22.9 %. Against the first arrays (18 units of 4 x 2.5 um, tiled), which read Ron 5.375 Ohm, Coff 103.7 fF and off-state series resistance 1.959 Ohm at tt for the RX array, the tile of 18 two-finger units of Section 6 read 3.854 Ohm, 110.8 fF and 0.815 Ohm, and the row of 9 four-finger units 4.221 Ohm, 102.3 fF and 1.283 Ohm.
-
 4. Unit layout
 ==============
 
-The unit of this study holds one sg13_lv_nmos of 10 um total width (2 fingers of 5 um, length 0.13 um), a 3 kOhm rppd gate resistor folded once (w 0.5 um, 2.42 um per segment) and a closed ptap ring 0.44 um wide with contacts along all four sides. The design now draws the same strips in a unit of 4 fingers with a straight 1.5 kOhm resistor (doc/array_buses.rst, Section 4). The transistor is drawn by the SG13_dev nmos PCell and then flattened, so its contacts and Metal1 can be redrawn.
+The unit of this study holds one sg13_lv_nmos of 10 um total width (2 fingers of 5 um, length 0.13 um), a 3 kOhm rppd gate resistor folded once (w 0.5 um, 2.42 um per segment) and a closed ptap ring 0.44 um wide with contacts along all four sides. The design's unit has the same strips in 2 fingers of 5 um with a straight 3 kOhm resistor (doc/characterisation.rst, Section 1). The transistor is drawn by the SG13_dev nmos PCell and then flattened, so its contacts and Metal1 can be redrawn.
 
 The single drain strip is contacted in the 6 middle rows of its 14. Over the middle of those rows, 2 x 2 Via1 on a Metal1 pad 0.62 um wide lift the drain to a Metal2 strap, which is the drain port. The pad lies between the source contact groups, so it faces no source Metal1. Each source strip is contacted in its 4 lowest and 4 highest rows, and its Metal1 runs out to the ring at both ends. The gate bar is poly below the active, contacted at its right end, and reaches the gate-side head of the resistor on Metal1 with no via. The control port is a Metal2 pad on the other head.
 
@@ -649,7 +649,7 @@ Many 2-finger variants sit on a plateau of 351 to 356 fs. The chosen one, f2c_d6
 
 The arrays of the first two rounds tiled 18 units of this section in 5 columns and 4 rows with the left half mirrored. Each unit's Metal2 drain was widened into a landing with 15 Via2 to a Metal3 pad and 15 Via3 to a Metal4 rail across its row, and the rails met a TopMetal1 spine at the centre through one Metal4 to TopMetal1 stack a row. Split into 18 extracted units in parallel and the rest, that RX array's wiring at tt was +0.368 Ohm and +4.88 fF in the units and +0.155 Ohm and +15.46 fF in the buses. Shorting all drain wiring of the extracted array took its Ron from 3.854 to 3.431 Ohm, and shorting all ground wiring took it to 3.723 Ohm, so the drain path carried about three quarters of the wiring resistance.
 
-The floor analysis of doc/array_buses.rst, Sections 3 and 4, then replaced it with one row of 9 units of 4 fingers, each with the strips, contacts and Via1 of the 2-finger unit and a straight 1.5 kOhm gate resistor. At tt that array's wiring was +0.403 Ohm and +6.74 fF in the units and +0.477 Ohm and +10.44 fF in the buses. The sizer now sets the count to 13 (doc/sizing.rst), and the row of 13 has +0.279 Ohm and +9.73 fF in the units and +0.536 Ohm and +14.37 fF in the buses (``make wiring``, 2026-12-21). Neither level meets its half of the allowance.
+The floor analysis of doc/array_buses.rst, Sections 3 and 4, then replaced it with one row of 9 units of 4 fingers, each with the strips, contacts and Via1 of the 2-finger unit and a straight 1.5 kOhm gate resistor. At tt that array's wiring was +0.403 Ohm and +6.74 fF in the units and +0.477 Ohm and +10.44 fF in the buses. The sizer then set the count to 13, and the row of 13 had +0.279 Ohm and +9.73 fF in the units and +0.536 Ohm and +14.37 fF in the buses (``make wiring``, 2026-12-21). Neither level meets its half of the allowance.
 
 7. Why the budgets are not met
 ==============================
@@ -911,4 +911,4 @@ study/bus_ron_share.py evaluates the sizer's 3-port model on the sizing of doc/s
 
 With the stub retuned by the sizer's own search at 17 units, the tuning stays at 82.25 GHz, the stub grows to 56.13 um where the series resistance is changed too, and every figure is within 0.01 dB of the table above.
 
-The bus share's error therefore moves insertion loss by 0.003 dB at every corner. The sp testbench reads 0.53 dB more than the sizer at tt (doc/sp_bench.rst, Section 3), so the error explains under 1 % of that gap, and the extracted series resistance brings the part explained to 0.03 dB. The larger effect is on isolation, which falls by 0.06 to 0.07 dB. At ss the sized switch then gives 18.96 dB against the sizer's target of 19.0 dB (the 18 dB limit and the design file's 1 dB margin), and no tuning of the sizer's range restores the margin at 17 units with the sized return.
+The bus share's error therefore moves insertion loss by 0.003 dB at every corner. On that sizing the sp testbench read 0.53 dB more than the sizer at tt, so the error explains under 1 % of that gap, and the extracted series resistance brings the part explained to 0.03 dB. The larger effect is on isolation, which falls by 0.06 to 0.07 dB. At ss that sizing's switch then gives 18.96 dB against the sizer's target of 19.0 dB (the 18 dB limit and the design file's 1 dB margin), and no tuning of the sizer's range restores the margin at 17 units with the sized return.

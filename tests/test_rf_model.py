@@ -70,8 +70,9 @@ def _table_row(table, model):
 
 @pytest.mark.parametrize("model, rfmode", [("rf", 1), ("default", 0)])
 def test_table_against_own_deck(tmp_path, design, table, model, rfmode):
-    """The two models differ by about 20 % in Coff and a factor of 12 in Q on
-    the 2-finger unit with 6 kOhm, so a swapped model column fails by far."""
+    """The two models differ by 20 % in Coff and a factor of 6.5 in Q on the
+    design file's unit (views/unit_table.csv at tt), so a swapped model column
+    fails by far."""
     own = _own(tmp_path, design, rfmode, "resistor")
     row = _table_row(table, model)
     assert (row["fingers"], row["finger_width_um"], row["gate_resistor_ohm"]) == pytest.approx(

@@ -65,7 +65,7 @@ The sizer needs an array's figures before the array is drawn. `make buses` (`dur
 
 ## 8. Proof bench
 
-`signoff run` runs the proof bench (`duris proof`, a command bench) at tt, ss and ff. For each array it compares the sizer's unit count and Coff at nominal wiring with the compiled schematic and the extracted layout, counts units by gate width and takes Coff from the Y11 testbench of `make wiring`. It prints unit_count_spread and coff_spread_pct for the rows unit_count_agreement and coff_agreement, and the sizer's Coff error against the extracted array for the project's own row sizer_coff_error (at most 3 %). doc/branch_cells.rst, Section 3, gives the method and the figures. At present the unit counts agree and the sizer is within 1.3 % at every corner, while coff_agreement misses at 38 to 41 %, which is the arrays' wiring (signoff/pending).
+`signoff run` runs the proof bench (`duris proof`, a command bench) at tt, ss and ff. For each array it compares the sizer's unit count and Coff at nominal wiring with the compiled schematic and the extracted layout, counts units by gate width and takes Coff from the Y11 testbench of `make wiring`. It prints unit_count_spread and coff_spread_pct for the rows unit_count_agreement and coff_agreement, and the sizer's Coff error against the extracted array for the project's own row sizer_coff_error (at most 3 %). doc/branch_cells.rst, Section 3, gives the method and the figures. In the make check run of 2026-12-23 the unit counts agree and the sizer is within 1.8 % at every corner, while coff_agreement misses at 35.8 to 38.5 %, which is the arrays' wiring (signoff/pending).
 
 ## 9. S-parameter testbench
 
