@@ -84,44 +84,28 @@ The tests below run in ``make check``.
 5. Figures
 ==========
 
-The figures of the ``make check`` of 2026-12-23 on the present sizing (doc/sizing.rst, Section 1: 17 2-finger 3 kOhm units as a tile, a 52.8 um stub with a 40 um cap_rfcmim return on a 10 um feed) are listed below. The four band figures equal the sp bench's at every corner to the four decimals printed (doc/sp_bench.rst, Section 3).
+The comparison figures of the ``make check`` of 2026-12-23 on the present sizing (doc/sizing.rst, Section 1) are listed below. The bench's il_db, iso_db, s11_db and s22_db equal the sp bench's at every corner to the four decimals that both print, so they are given once, in doc/sp_bench.rst, Section 3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 10 10 11 10 11 22 11 17
+   :widths: 10 15 30 15 30
 
    * - corner
-     - il_db
-     - iso_db
-     - s11_db
-     - s22_db
      - delta_db
      - largest difference
      - delta_deg
      - largest difference
    * - tt
-     - 4.2584
-     - 21.2234
-     - -13.5515
-     - -11.0900
      - 1.25e-7
      - S33 at 82.5 GHz, RX on
      - 4.00e-7
      - S33 at 71 GHz, RX on
    * - ss
-     - 4.4572
-     - 19.1879
-     - -14.7018
-     - -11.5108
      - 6.99e-8
      - S33 at 74.5 GHz, RX on
      - 5.32e-7
      - S33 at 73 GHz, RX on
    * - ff
-     - 4.1746
-     - 22.2389
-     - -12.9710
-     - -10.7977
      - 5.95e-8
      - S22 at 76 GHz, TX on
      - 4.36e-7
